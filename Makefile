@@ -1,0 +1,41 @@
+# FAGUS build and checks
+
+CONFIG := signoff/fagus.toml
+XSCHEM_CELLS := fagus_div_cml23 fagus_c2s fagus_div_srpt23
+NETLISTS := $(XSCHEM_CELLS:%=build/netlist/%.spice)
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
+
+.PHONY: all netlists loop plot test pytest signoff clean
+
+all: loop plot
+
+# divider leaves from their schematics
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: ip/xschem/%.sch ip/xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd ip/xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc \
+		-o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# typical-corner closed loop and its plot
+loop: netlists
+	signoff sim $(CONFIG) loop --corner tt
+
+plot:
+	$(PYTHON) bench/plot_lock.py $(LOOP_TT) docs/lock_tt.png
+
+# continuous integration
+test: netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlists
+	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
