@@ -12,8 +12,8 @@ xcpp up upb dn dnb pump_en frc_up frc_dn trim4 trim3 trim2 trim1 trim0 nb pb vcm
 xcpi up upb dn dnb pump_en trim4 trim3 trim2 trim1 trim0 nb pb vi vdd vss fagus_cp_i
 
 * filter and its hold
-Nholdp holdb hold vdd vdd pmos_rvt nfin=2 l=21n
-Nholdn holdb hold vss vss nmos_rvt nfin=2 l=21n
+Nholdp holdb hold vdd vdd pmos_rvt nfin=2 l=42n
+Nholdn holdb hold vss vss nmos_rvt nfin=2 l=42n
 xlf vp vi vcm hold holdb vdd vss fagus_lf
 xwin vi vwlo vwhi vi_lo vi_hi vdd vss fagus_viwin
 
