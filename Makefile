@@ -7,17 +7,21 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
 
-.PHONY: all netlists loop plot test pytest signoff clean
+.PHONY: all schematics netlists loop plot test pytest signoff clean
 
 all: loop plot
 
 # divider leaves from their schematics
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: ip/xschem/%.sch ip/xschem/xschemrc
+# divider sheets from their device lists (the sheets are committed)
+schematics:
+	for cell in $(XSCHEM_CELLS); do $(PYTHON) ip/xschem/gen/sheet.py ip/xschem/gen/$$cell.spec ip/xschem; done
+
+# top_is_subckt makes the sheet's own .subckt line; without it xschem comments it out
+build/netlist/%.spice: ip/xschem/%.sch ip/xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
-	cd ip/xschem && xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschemrc \
-		-o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	xschem -n -s -q -x --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # typical-corner closed loop and its plot

@@ -91,7 +91,10 @@ class Deck:
                   "Cw_vi_hi vi_hi 0 {cwire}", ""]
         lines += extra
         out = self.workdir / f"{name}.txt"
-        lines += [".option method=trap",
+        # The kit flip-flops have no DC operating point at cold corners without a shunt on
+        # every node. 1 Gohm moves the held vi by less than 0.1 mV in a microsecond.
+        lines += [".option rshunt=1e9",
+                  ".option method=trap",
                   f".tran 1p {tstop:.6e} 0 {MAX_STEP}",
                   ".control",
                   "set wr_singlescale",
