@@ -62,3 +62,46 @@ was +/-18 mV. A second stage that copies the load brings it under 0.1 mV (mismat
 
 **Hold switch leakage.** A 4-fin hold switch leaked 2.5 mV/us at ff_hot. Leakage grows with fin count,
 not length, so the switch is 2 fins.
+
+## Detector, pumps and sampler (fagus_pfd, fagus_cp_p, fagus_cp_i, fagus_sampler)
+
+**Reset through the kit flip-flop was too slow.** The kit flip-flop takes about 66 ps from reset to
+output, so a PFD reset through it alone gave a 97 ps overlap. The outputs are now gated directly by the
+delayed AND of up and dn, which also resets the flip-flops.
+
+**Inverted kill signal.** An odd inverter count in the reset delay made a PFD that pulsed only during the
+overlap. The delay has an even count.
+
+**Weak pump switches.** lvt switches see only about 0.4 V of gate drive at mid-rail; their 67 mV drop cut
+Ip by 14 % at the top of the vp window at trim 31. The switches are slvt, 12 fins in the three-quarter
+branch.
+
+**Offset between the stacks and their references.** The long current-source stacks ran 2 % off the 42 nm
+reference diodes. The PMOS stacks are 161 nm long against 158 nm for the NMOS.
+
+**Simulator stalls on the kit flip-flop.** The time step collapsed with default tolerances, also with an
+always-on pass gate whose terminals sat at the rails. The pass gate was replaced by a one-inverter against
+two-inverter output path.
+
+## Divider (fagus_div and its leaves)
+
+**CML latch did not latch.** With rvt pairs and 2.5 kohm loads the latch settled at outp = outn = 0.6 V,
+its loop gain below 1 at that common mode. The input and hold pairs are slvt, the hold pair 1.5 times the
+input pair, with 3 kohm loads.
+
+**xschem wrote w=.** The stock nmos4/pmos4 format writes `w=@w`, which the OSDI model rejects. Each
+device overrides the format to write only nfin and l.
+
+**First fb edge too early.** With two retiming flops the first fb edge came N - 4 periods after the
+release, and the SRPT cells share one reset state, so it could not be tuned per cell. Six flops put it at
+N periods.
+
+**Kit cells above the leaves were missing from the sign-off netlist.** The retiming flops and buffers sat
+in fagus_div, which is not a leaf, so the sign-off netlist had no definition for the buffers. They moved
+into a leaf of their own, fagus_div_sync, and the fb buffer is two own inverters.
+
+## Closed loop (fagus_core)
+
+**No DC operating point with the PFD and a pump together.** The whole core failed gmin and source
+stepping at tt, and the kit flip-flops alone fail it at the cold corners. The loop decks set
+`rshunt=1e9`, a 1 Gohm shunt on every node, which moves the held vi by under 0.1 mV in a microsecond.
