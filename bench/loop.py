@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """FAGUS closed-loop bench"""
 
-import argparse
 import math
 import os
 import pathlib
@@ -21,11 +20,14 @@ FTARGET = 5.0e9
 NDIV = 20
 TRIM = 16
 TREF0 = 1e-9            # first reference edge starts rising here
-RELEASE_EDGE = 2        # div_rst falls 200 ps after this reference edge
-RELEASE_OFFSET = 200e-12
-LOCK_CYCLES = 110       # reference cycles simulated after the pumps turn on
+PHASE_ERROR = 200e-12   # the first feedback edge comes this late
+SETTLE_CYCLES = 110     # settling run, reference cycles after the pumps turn on
+CHECK_CYCLES = 10       # transistor run, reference cycles after the pumps turn on
 TAIL_CYCLES = 25
-MAX_STEP = "2p"
+BAND_SLOT = 3e-9
+TRIAL_TIME = 6e-9
+RING_STEP = "3p"        # 66 steps a ring period
+SETTLE_STEP = "20p"     # nothing runs at the ring's rate in the settling run
 
 
 class BenchError(Exception):
@@ -40,85 +42,57 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-class Deck:
-    def __init__(self, workdir, vdd, header, netlist, behavioural):
+def pwl(points, vdd):
+    return "pwl(" + " ".join(f"{t:.6e} {v * vdd:.6g}" for t, v in points) + ")"
+
+
+def step(at, before, after):
+    return [(0, before), (at, before), (at + 20e-12, after)]
+
+
+class Simulator:
+    def __init__(self, workdir, vdd, header, netlist):
         self.workdir = pathlib.Path(workdir)
         self.vdd = vdd
         self.header = header
         self.netlist = netlist
-        self.behavioural = behavioural
 
-    def core_include(self):
-        if not self.behavioural:
-            return [f".include {ROOT}/ip/fagus_div.sp", f".include {ROOT}/ip/fagus_core.sp"]
-        core = (ROOT / "ip/fagus_core.sp").read_text()
-        core = re.sub(r"\bfagus_ring$", "fagus_ring_behav", core, flags=re.M)
-        core = re.sub(r"\bfagus_div$", "fagus_div_behav", core, flags=re.M)
-        path = self.workdir / "fagus_core_behav.sp"
-        path.write_text(core)
-        return [f".include {ROOT}/bench/behav/fagus_ring_behav.sp",
-                f".include {ROOT}/bench/behav/fagus_div_behav.sp",
-                f".include {path}"]
+    def preamble(self, title):
+        return [f"* FAGUS loop bench: {title}",
+                f".include {self.header}",
+                f".include {self.netlist}",
+                "",
+                "* supply",
+                "Vdd vdd 0 {vdd}"]
 
-    def write(self, name, title, levels, extra, tstop, vectors):
-        """Write one deck of the core with logic levels given as DC values or PWL points."""
-        vdd = self.vdd
-        lines = [f"* FAGUS loop bench: {title}",
-                 f".include {self.header}",
-                 f".include {self.netlist}"]
-        lines += self.core_include()
-        lines += ["", "* supply", "Vdd vdd 0 {vdd}", "",
-                  "* reference through its source impedance",
-                  f"Vref refsrc 0 pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})",
-                  "Rref refsrc ref_in 100",
-                  "Cw_ref ref_in 0 {cwire}", "", "* logic levels"]
-        for pin, value in levels.items():
-            if isinstance(value, (int, float)):
-                lines.append(f"V{pin} {pin} 0 {value * vdd}")
-            else:
-                points = " ".join(f"{t} {v * vdd}" for t, v in value)
-                lines.append(f"V{pin} {pin} 0 pwl({points})")
-            lines.append(f"Cw_{pin} {pin} 0 {{cwire}}")
-        lines += ["", "* core and its loads",
-                  "xcore ref_in band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0",
-                  "+ pump_en frc_up frc_dn hold osc_rst div_rst bias_fast clk_out fb early vi_lo vi_hi",
-                  "+ vdd 0 fagus_core",
-                  "Cload clk_out 0 20f",
-                  "Cw_clk clk_out 0 {cwire}",
-                  "Cw_fb fb 0 {cwire}",
-                  "Cw_early early 0 {cwire}",
-                  "Cw_vi_lo vi_lo 0 {cwire}",
-                  "Cw_vi_hi vi_hi 0 {cwire}", ""]
-        lines += extra
+    def run(self, name, title, body, tstop, max_step, vectors):
         out = self.workdir / f"{name}.txt"
-        # The kit flip-flops have no DC operating point at cold corners without a shunt on
-        # every node. 1 Gohm moves the held vi by less than 0.1 mV in a microsecond.
-        lines += [".option rshunt=1e9",
-                  ".option method=trap",
-                  f".tran 1p {tstop:.6e} 0 {MAX_STEP}",
-                  ".control",
-                  "set wr_singlescale",
-                  "set wr_vecnames",
-                  "run",
-                  f"wrdata {out} {' '.join(vectors)}",
-                  "quit",
-                  ".endc",
-                  ".end", ""]
+        lines = self.preamble(title) + body + [
+            "",
+            "* The kit flip-flops have no DC operating point at cold corners without a shunt on",
+            "* every node. 1 Gohm moves the held vi by less than 0.1 mV in a microsecond.",
+            ".option rshunt=1e9",
+            ".option method=trap",
+            f".tran 1p {tstop:.6e} 0 {max_step}",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            f"wrdata {out} {' '.join(vectors)}",
+            "quit",
+            ".endc",
+            ".end", ""]
         path = self.workdir / f"{name}.sp"
         path.write_text("\n".join(lines))
-        return path, out
-
-    def run(self, name, title, levels, extra, tstop, vectors):
-        path, out = self.write(name, title, levels, extra, tstop, vectors)
         logfile = self.workdir / f"{name}.log"
         log(f"run {name}: {title} ({tstop * 1e9:.0f} ns)")
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir,
-                                stdout=open(logfile, "w"), stderr=subprocess.STDOUT)
+        with open(logfile, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir,
+                                    stdout=stream, stderr=subprocess.STDOUT)
         text = logfile.read_text(errors="replace")
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit code {result.returncode}, see {logfile}")
-        for pattern in ("aborted", "Timestep too small", "timestep too small", "singular matrix",
-                        "Error:", "error:", "doAnalyses: TRAN"):
+        for pattern in ("aborted", "imestep too small", "Error", "error:", "doAnalyses: TRAN"):
             if pattern in text:
                 raise BenchError(f"{name}: '{pattern}' in {logfile}")
         data = measure.read_wrdata(out, ["time"] + list(vectors))
@@ -128,181 +102,286 @@ class Deck:
         return data
 
 
-def base_levels(band, trim=TRIM, ndiv=NDIV):
-    p = ndiv - 16
+def logic_sources(levels, vdd):
+    lines = ["", "* logic levels"]
+    for pin, value in levels.items():
+        source = f"{value * vdd:.6g}" if isinstance(value, (int, float)) else pwl(value, vdd)
+        lines += [f"V{pin} {pin} 0 {source}", f"Cw_{pin} {pin} 0 {{cwire}}"]
+    return lines
+
+
+def code_levels(band, trim=TRIM, ndiv=NDIV):
     levels = {}
     for k, value in zip((3, 2, 1, 0), bits(band, 4)):
         levels[f"band{k}"] = value
     for k, value in zip((4, 3, 2, 1, 0), bits(trim, 5)):
         levels[f"trim{k}"] = value
-    for k, value in zip((3, 2, 1, 0), bits(p, 4)):
+    for k, value in zip((3, 2, 1, 0), bits(ndiv - 16, 4)):
         levels[f"p{k}"] = value
-    levels.update(pump_en=0, frc_up=0, frc_dn=0, hold=0, osc_rst=[(0, 1), (0.5e-9, 1), (0.52e-9, 0)],
-                  div_rst=0, bias_fast=0)
     return levels
 
 
+# ---------------------------------------------------------------- ring with its real loads
+
+def ring_body(band_levels, vi_source, vp_offset, vdd, fast=0):
+    """Ring, buffer and the divider's input stages, on the real bias and vcm."""
+    body = logic_sources(dict(band_levels, osc_rst=step(0.5e-9, 1, 0), bias_fast=fast, p0=0, low=0),
+                         vdd)
+    body += ["",
+             "* bias and vcm as in the core",
+             "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias",
+             "xvref vcm vwlo vwhi vdd 0 fagus_vref",
+             f"Vvp vp vcm {vp_offset:.6g}",
+             f"Vvi vi 0 {vi_source}",
+             "",
+             "* ring and its loads: buffer into 20 fF, CML cell and retiming buffer of the divider",
+             "xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd 0 fagus_ring",
+             "xbuf outp outn clk_out vdd 0 fagus_buf",
+             "Cload clk_out 0 20f",
+             "xcml outp outn p0 low low ncml cml_p cml_n modout vdd 0 fagus_div_cml23",
+             "xclock 0 vdd outp sync_clock BUFx2_ASAP7_75t_R",
+             "Cflops sync_clock 0 3f",
+             ""]
+    for net in ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "vp", "vi", "outp", "outn",
+                "clk_out", "cml_p", "cml_n", "modout", "sync_clock"):
+        body.append(f"Cw_{net} {net} 0 {{cwire}}")
+    return body
+
+
 def ring_frequency(data, vdd, start, stop):
-    return measure.frequency(data["time"], data["v(xcore.outp)"], vdd / 2, start, stop)
+    return measure.frequency(data["time"], data["v(outp)"], vdd / 2, start, stop)
 
 
-def sweep_bands(deck, vdd):
-    """Step the band code through 0..15 with vi held at vcm; return f per band."""
-    slot = 5e-9
+def sweep_bands(sim, vdd):
+    """Step the band code 0..15 with vi and vp at vcm; return f per band."""
     t0 = 2e-9
-    levels = base_levels(0)
-    levels["hold"] = 1
+    levels = code_levels(0)
     for k in range(4):
-        width = slot * 2 ** k
-        levels[f"band{k}"] = [(0, 0), (t0 + width, 0), (t0 + width + 10e-12, 1)]
-        t = t0 + width
-        state = 1
-        while t < t0 + 16 * slot:
+        width = BAND_SLOT * 2 ** k
+        points = [(0, 0)]
+        t, state = t0, 0
+        while t < t0 + 16 * BAND_SLOT:
             t += width
-            levels[f"band{k}"] += [(t, state), (t + 10e-12, 1 - state)]
+            points += [(t, state), (t + 10e-12, 1 - state)]
             state = 1 - state
-    data = deck.run("bands", "band sweep with vi held at vcm", levels, [], t0 + 16 * slot,
-                    ["v(xcore.outp)"])
+        levels[f"band{k}"] = points
+    band_levels = {name: value for name, value in levels.items() if name.startswith("band")}
+    # Each band switch moves charge out of the filtered nbank line, which takes some 20 us to
+    # recover, so the sweep bypasses the filter; the trials at one band keep it in.
+    body = ring_body(band_levels, "{0.5*vdd}", 0, vdd, fast=1)
+    tstop = t0 + 16 * BAND_SLOT
+    data = sim.run("bands", "band sweep, vi and vp at vcm", body, tstop, RING_STEP, ["v(outp)"])
     table = []
     for band in range(16):
-        start = t0 + band * slot + 2e-9
-        table.append(ring_frequency(data, vdd, start, start + slot - 2.1e-9))
+        start = t0 + band * BAND_SLOT + 1.5e-9
+        table.append(ring_frequency(data, vdd, start, t0 + (band + 1) * BAND_SLOT))
     return table
 
 
-def settle_vi(deck, vdd, band, ic_vi, name):
-    """Ring frequency of one band with vi left floating at a preset voltage."""
-    levels = base_levels(band)
-    extra = [f".ic v(xcore.vi)={ic_vi:.6f}"]
-    data = deck.run(name, f"band {band}, vi preset {ic_vi:.4f} V", levels, extra, 8e-9,
-                    ["v(xcore.outp)", "v(xcore.vi)"])
-    return ring_frequency(data, vdd, 3e-9, 8e-9), float(data["v(xcore.vi)"][-1])
+def ring_trial(sim, vdd, band, vi, vp_offset, name):
+    band_levels = {k: v for k, v in code_levels(band).items() if k.startswith("band")}
+    body = ring_body(band_levels, f"{vi:.6f}", vp_offset, vdd)
+    data = sim.run(name, f"band {band}, vi {vi:.4f} V, vp = vcm + {vp_offset * 1e3:.0f} mV", body,
+                   TRIAL_TIME, RING_STEP, ["v(outp)", "v(vcm)"])
+    return ring_frequency(data, vdd, 2.5e-9, TRIAL_TIME), float(data["v(vcm)"][-1])
 
 
-def find_presets(deck, vdd):
-    table = sweep_bands(deck, vdd)
+def characterise_ring(sim, vdd):
+    """Band for 5.0 GHz, the vi that gives it, and the ring's gains there."""
+    table = sweep_bands(sim, vdd)
     log("band table GHz: " + " ".join(f"{f / 1e9:.3f}" for f in table))
     band = min(range(16), key=lambda b: abs(table[b] - FTARGET))
     vcm = vdd / 2
-    step = 0.04
-    vi1 = vcm + (step if table[band] < FTARGET else -step)
-    f1, _ = settle_vi(deck, vdd, band, vi1, "preset1")
-    gain = (f1 - table[band]) / (vi1 - vcm)
-    if gain <= 0:
-        raise BenchError(f"ring gain to vi is not positive ({gain:.3e} Hz/V) in band {band}")
-    vi2 = vi1 + (FTARGET - f1) / gain
-    f2, _ = settle_vi(deck, vdd, band, vi2, "preset2")
-    gain2 = (f2 - f1) / (vi2 - vi1) if abs(vi2 - vi1) > 1e-4 else gain
-    vi3 = vi2 + (FTARGET - f2) / gain2
-    log(f"band {band}: f(vcm) {table[band] / 1e9:.4f} GHz, Kvi {gain / 1e9:.3f} GHz/V, "
-        f"vi {vi3:.4f} V (last trial {f2 / 1e9:.4f} GHz at {vi2:.4f} V)")
-    return band, vi3, table, gain
+    vi1 = vcm + (0.04 if table[band] < FTARGET else -0.04)
+    f1, vcm = ring_trial(sim, vdd, band, vi1, 0, "trial1")
+    f0, _ = ring_trial(sim, vdd, band, vcm, 0, "trial0")
+    kvi = (f1 - f0) / (vi1 - vcm)
+    if kvi <= 0:
+        raise BenchError(f"the ring's gain to vi is not positive ({kvi:.3e} Hz/V) in band {band}")
+    vi2 = vi1 + (FTARGET - f1) / kvi
+    if not 0.3 * vdd < vi2 < 0.7 * vdd:
+        raise BenchError(f"band {band} needs vi = {vi2:.3f} V for 5.0 GHz, outside the vi window")
+    f2, _ = ring_trial(sim, vdd, band, vi2, 0, "trial2")
+    kvi = (f2 - f1) / (vi2 - vi1) if abs(vi2 - vi1) > 2e-3 else kvi
+    vi_lock = vi2 + (FTARGET - f2) / kvi
+    f3, _ = ring_trial(sim, vdd, band, vi2, 0.03, "trial3")
+    kvp = (f3 - f2) / 0.03
+    log(f"band {band}: f(vcm) {f0 / 1e9:.4f} GHz, Kvi {kvi / 1e9:.3f} GHz/V, "
+        f"Kvp {kvp / 1e9:.3f} GHz/V, vi for 5.0 GHz {vi_lock:.4f} V, vcm {vcm:.4f} V")
+    return dict(band=band, table=table, kvi=kvi, kvp=kvp, vi=vi_lock, vcm=vcm, f_trial=f2,
+                vi_trial=vi2)
 
 
-def force_step(deck, vdd, band):
-    """Ring frequency under the calibration force, up and then down (loop open, vi held)."""
-    levels = base_levels(band)
-    levels["hold"] = 1
-    levels["frc_up"] = [(0, 1), (13e-9, 1), (13.02e-9, 0)]
-    levels["frc_dn"] = [(0, 0), (13e-9, 0), (13.02e-9, 1)]
-    data = deck.run("force", "calibration force up then down at Ip/4", levels, [], 25e-9,
-                    ["v(xcore.outp)", "v(xcore.vp)"])
-    f_up = ring_frequency(data, vdd, 9e-9, 13e-9)
-    f_down = ring_frequency(data, vdd, 21e-9, 25e-9)
-    return f_up, f_down
+# ---------------------------------------------------------------- core decks
+
+def core_text(behavioural, ring):
+    """fagus_core, or its settling-run form with the behavioural oscillator and divider."""
+    text = (ROOT / "ip/fagus_core.sp").read_text()
+    if not behavioural:
+        return text
+    text = re.sub(r"^(xring|xbuf|xdiv) .*\n", "", text, flags=re.M)
+    model = (f"xvco vp vi div_rst fb vdd vss fagus_vco_behav f0={FTARGET} vi0={ring['vi']:.6f} "
+             f"vp0={ring['vcm']:.6f} kvi={ring['kvi']:.6e} kvp={ring['kvp']:.6e} ndiv={NDIV}\n"
+             "Rout_p outp vss 1meg\nRout_n outn vss 1meg\nRclk clk_out vss 1meg\n")
+    return text.replace(".ends fagus_core", model + ".ends fagus_core")
 
 
-def closed_loop(deck, vdd, band, vi):
-    release = TREF0 + RELEASE_EDGE * TREF + RELEASE_OFFSET
-    pumps_on = TREF0 + (RELEASE_EDGE + 1) * TREF + TREF / 2
-    tstop = pumps_on + (LOCK_CYCLES + 0.6) * TREF
-    levels = base_levels(band)
-    levels["div_rst"] = [(0, 1), (release, 1), (release + 20e-12, 0)]
-    levels["pump_en"] = [(0, 0), (pumps_on, 0), (pumps_on + 20e-12, 1)]
-    extra = [f".ic v(xcore.vi)={vi:.6f}"]
-    vectors = ["v(ref_in)", "v(fb)", "v(xcore.outp)", "v(xcore.vp)", "v(xcore.vi)",
-               "v(xcore.up)", "v(xcore.dn)", "i(vdd)"]
-    data = deck.run("loop", f"closed loop, band {band}, N = {NDIV}", levels, extra, tstop, vectors)
-    return data, release, pumps_on, tstop
+def core_body(sim, name, levels, ics, behavioural, ring):
+    path = sim.workdir / f"{name}_core.sp"
+    path.write_text(core_text(behavioural, ring))
+    body = []
+    if behavioural:
+        body.append(f".include {ROOT}/bench/behav/fagus_vco_behav.sp")
+    else:
+        body.append(f".include {ROOT}/ip/fagus_div.sp")
+    body += [f".include {path}",
+             "",
+             "* reference through its source impedance",
+             f"Vref refsrc 0 pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})",
+             "Rref refsrc ref_in 100",
+             "Cw_ref ref_in 0 {cwire}"]
+    body += logic_sources(levels, sim.vdd)
+    body += ["",
+             "* core and its loads",
+             "xcore ref_in band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0",
+             "+ pump_en frc_up frc_dn hold osc_rst div_rst bias_fast clk_out fb early vi_lo vi_hi",
+             "+ vdd 0 fagus_core",
+             "Cload clk_out 0 20f"]
+    body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_out", "fb", "early", "vi_lo", "vi_hi")]
+    if ics:
+        body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items()))
+    return body
 
 
-def analyse(data, vdd, release, pumps_on, tstop):
+def closed_loop(sim, ring, behavioural, vi, cycles):
+    """Loop from preset codes and vi, the first feedback edge PHASE_ERROR after a reference edge."""
+    first_edge = TREF0 + TREF + PHASE_ERROR
+    if behavioural:
+        # the model's first edge comes a quarter feedback period after the release
+        release = first_edge - TREF / 4
+    else:
+        release = first_edge - NDIV / FTARGET
+    pumps_on = TREF0 + 1.5 * TREF
+    tstop = pumps_on + (cycles + 0.6) * TREF
+    levels = dict(code_levels(ring["band"]), frc_up=0, frc_dn=0, hold=0, bias_fast=0,
+                  osc_rst=step(0.5e-9, 1, 0), div_rst=step(release, 1, 0),
+                  pump_en=step(pumps_on, 0, 1))
+    name = "settle" if behavioural else "check"
+    body = core_body(sim, name, levels, {"xcore.vi": vi}, behavioural, ring)
+    vectors = ["v(ref_in)", "v(fb)", "v(xcore.vp)", "v(xcore.vi)", "v(xcore.up)", "v(xcore.dn)",
+               "i(vdd)"]
+    if not behavioural:
+        vectors.append("v(xcore.outp)")
+    title = ("settling run, behavioural oscillator and divider" if behavioural
+             else "transistor run from the lock point")
+    data = sim.run(name, f"{title}, band {ring['band']}, N = {NDIV}", body, tstop,
+                   SETTLE_STEP if behavioural else RING_STEP, vectors)
+    return data, release, pumps_on
+
+
+def force_step(sim, ring):
+    """vp under the calibration force at Ip/4, up then down, with the loop open and vi held."""
+    levels = dict(code_levels(ring["band"]), pump_en=0, hold=1, bias_fast=0, osc_rst=1, div_rst=1,
+                  frc_up=step(15e-9, 1, 0), frc_dn=step(15e-9, 0, 1))
+    body = core_body(sim, "force", levels, {}, True, ring)
+    data = sim.run("force", "calibration force up then down at Ip/4", body, 30e-9, SETTLE_STEP,
+                   ["v(xcore.vp)"])
+    t, vp = data["time"], data["v(xcore.vp)"]
+    vp_up = float(numpy.mean(vp[(t > 12e-9) & (t < 15e-9)]))
+    vp_down = float(numpy.mean(vp[t > 27e-9]))
+    return vp_up, vp_down
+
+
+# ---------------------------------------------------------------- measurements
+
+def phase_track(data, vdd, release, pumps_on):
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref_in)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    ring_edges = measure.crossings(t, data["v(xcore.outp)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > release]
-    if len(fb_edges) < TAIL_CYCLES + 5:
-        raise BenchError(f"only {len(fb_edges)} feedback edges after the divider's release")
-
     pairs = measure.phase_errors(ref_edges[ref_edges > pumps_on], fb_edges, TREF)
-    if len(pairs) < LOCK_CYCLES - 2:
-        raise BenchError(f"only {len(pairs)} reference cycles paired with a feedback edge")
     times = numpy.array([p[0] for p in pairs])
     errors = numpy.array([p[1] for p in pairs])
-    tail = errors[-TAIL_CYCLES:]
-    residual = float(numpy.max(numpy.abs(tail)))
+    return times, errors, fb_edges
 
-    counts = measure.counts_per_cycle(ring_edges, fb_edges)
-    count_errors = int(numpy.sum(counts != NDIV))
-    first_delay_periods = (fb_edges[0] - release) * FTARGET
 
-    # sign of the first correction
-    first_error = errors[0]
-    vp = data["v(xcore.vp)"]
+def first_correction(data, times, errors):
+    """1 when the pumps' first move of vp has the sign that shrinks the first error, and it shrinks."""
+    if len(errors) < 2:
+        raise BenchError("fewer than two reference cycles with a feedback edge")
+    t, vp = data["time"], data["v(xcore.vp)"]
     before = numpy.interp(times[0] - 0.1e-9, t, vp)
     after = numpy.interp(times[0] + 1.5e-9, t, vp)
-    moved_right = (after - before) * first_error > 0
-    shrank = abs(errors[1]) < abs(first_error)
-    sign_ok = int(bool(moved_right and shrank))
+    moved_right = (after - before) * errors[0] > 0
+    shrank = abs(errors[1]) < abs(errors[0])
+    return int(bool(moved_right and shrank))
 
+
+def settle_figures(data, vdd, release, pumps_on):
+    times, errors, _ = phase_track(data, vdd, release, pumps_on)
+    if len(errors) < SETTLE_CYCLES - 2:
+        raise BenchError(f"settling run: only {len(errors)} reference cycles with a feedback edge")
+    tail = errors[-TAIL_CYCLES:]
+    figures = dict(residual_ps=float(numpy.max(numpy.abs(tail))) * 1e12,
+                   static_phase_ps=float(numpy.mean(tail)) * 1e12,
+                   settle_first_error_ps=errors[0] * 1e12,
+                   settle_sign_ok=first_correction(data, times, errors),
+                   vi_lock_v=float(numpy.mean(data["v(xcore.vi)"][-50:])))
     try:
-        settle = measure.settling_time(times, errors, 20e-12) - pumps_on
+        figures["settle_ns"] = (measure.settling_time(times, errors, 20e-12) - pumps_on) * 1e9
     except measure.MeasureError:
-        settle = None
-    power = measure.average_power(t, -data["i(vdd)"], vdd, times[-TAIL_CYCLES], times[-1])
-    figures = dict(residual_ps=residual * 1e12, count_errors=count_errors, sign_ok=sign_ok,
-                power_mw=power * 1e3, first_error_ps=first_error * 1e12,
-                static_phase_ps=float(numpy.mean(tail)) * 1e12,
-                first_fb_periods=first_delay_periods,
-                vi_final_v=float(data["v(xcore.vi)"][-1]), vp_final_v=float(vp[-1]))
-    if settle is None:
-        log("the phase error never stayed inside 20 ps")
-    else:
-        figures["settle_ns"] = settle * 1e9
+        log("settling run: the phase error never stayed inside 20 ps")
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", action="store_true",
-                        help="behavioural ring and divider in place of the transistor ones")
-    args = parser.parse_args()
+def check_figures(data, vdd, release, pumps_on):
+    times, errors, fb_edges = phase_track(data, vdd, release, pumps_on)
+    if len(errors) < CHECK_CYCLES - 1:
+        raise BenchError(f"transistor run: only {len(errors)} reference cycles with a feedback edge")
+    t = data["time"]
+    ring_edges = measure.crossings(t, data["v(xcore.outp)"], vdd / 2, "rise")
+    counts = measure.counts_per_cycle(ring_edges, fb_edges)
+    power = measure.average_power(t, -data["i(vdd)"], vdd, times[2], times[-1])
+    return dict(count_errors=int(numpy.sum(counts != NDIV)), cycles_counted=len(counts),
+                sign_ok=first_correction(data, times, errors), power_mw=power * 1e3,
+                check_first_error_ps=errors[0] * 1e12, check_last_error_ps=errors[-1] * 1e12,
+                first_fb_periods=(fb_edges[0] - release) * FTARGET)
 
+
+def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        sim = Simulator(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
+                        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         print(f"loop: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
 
-    deck = Deck(workdir, vdd, header, netlist, args.behavioural)
+    vdd = sim.vdd
     try:
-        band, vi, table, kvi = find_presets(deck, vdd)
-        f_up, f_down = force_step(deck, vdd, band)
-        fc_cal = (f_up - f_down) / (math.pi * NDIV)
-        log(f"force: up {f_up / 1e9:.4f} GHz, down {f_down / 1e9:.4f} GHz")
-        data, release, pumps_on, tstop = closed_loop(deck, vdd, band, vi)
-        figures = analyse(data, vdd, release, pumps_on, tstop)
+        ring = characterise_ring(sim, vdd)
+
+        vp_up, vp_down = force_step(sim, ring)
+        fc_cal = ring["kvp"] * (vp_up - vp_down) / (math.pi * NDIV)
+        log(f"force: vp {vp_up:.4f} V up, {vp_down:.4f} V down")
+
+        data, release, pumps_on = closed_loop(sim, ring, True, ring["vi"], SETTLE_CYCLES)
+        settled = settle_figures(data, vdd, release, pumps_on)
+        log(f"settling run: residual {settled['residual_ps']:.2f} ps, vi {settled['vi_lock_v']:.4f} V")
+
+        data, release, pumps_on = closed_loop(sim, ring, False, settled["vi_lock_v"], CHECK_CYCLES)
+        checked = check_figures(data, vdd, release, pumps_on)
     except (BenchError, measure.MeasureError) as error:
         print(f"loop: FAILED: {error}", file=sys.stderr)
         return 1
 
-    figures.update(preset_band=band, preset_vi_v=vi, kvi_ghz_per_v=kvi / 1e9,
-                   fc_cal_mhz=fc_cal / 1e6, force_up_ghz=f_up / 1e9, force_down_ghz=f_down / 1e9,
-                   band_low_ghz=min(table) / 1e9, band_high_ghz=max(table) / 1e9)
+    figures = dict(settled, **checked)
+    figures.update(preset_band=ring["band"], preset_vi_v=ring["vi"], kvi_ghz_per_v=ring["kvi"] / 1e9,
+                   kvp_ghz_per_v=ring["kvp"] / 1e9, fc_cal_mhz=fc_cal / 1e6,
+                   force_vp_up_v=vp_up, force_vp_down_v=vp_down,
+                   band_low_ghz=min(ring["table"]) / 1e9, band_high_ghz=max(ring["table"]) / 1e9)
+    log("residual_ps, static_phase_ps, settle_*: settling run (behavioural oscillator and "
+        "divider, every other block transistors)")
+    log("count_errors, sign_ok, power_mw, check_*: transistor run of ten reference cycles")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -42,17 +42,26 @@ Cncml ncml vss {0.5p*cscale}
 Npbankp bank pcore vdd vdd pmos_rvt nfin=6 l=84n
 Npbankc bank pctat vdd vdd pmos_rvt nfin=48 l=84n
 Nbank bank bank vss vss nmos_rvt nfin=4 l=42n
-* RC low-pass to nbank: 20M * 1p, 8 kHz at tt, 11 kHz at ff.
-* 1 pF keeps the bypassed start short; the large R keeps its noise low.
-Rf bank nbank {20meg*rscale}
-Cf nbank vss {1p*cscale}
-* Bypass of Rf while fast = 1; 12 fins bring the bypassed start to ~55 ns at ss_hot
-Nbypassn bank fast nbank vss nmos_rvt nfin=12 l=42n
-Nbypassp bank fastb nbank vdd pmos_rvt nfin=12 l=42n
+* Start boost: while fast = 1, three more copies of the branch, sources and diode alike,
+* charge Cf at four times the current and the same voltage.
+Npbankp_fast boost_p pcore vdd vdd pmos_rvt nfin=18 l=84n
+Npbankc_fast boost_p pctat vdd vdd pmos_rvt nfin=144 l=84n
+Nboost_p bank fastb boost_p vdd pmos_rvt nfin=16 l=42n
+Nbank_fast boost_n bank vss vss nmos_rvt nfin=12 l=42n
+Nboost_n bank fast boost_n vss nmos_rvt nfin=16 l=42n
+* RC low-pass to nbank: 1M * 5.4p, 29.5 kHz at tt.
+* The ring's bank gates leak about 1 nA, so Rf stays small: 20 Mohm dropped nbank by 25 mV.
+Rf bank nbank {1meg*rscale}
+Cf nbank vss {5.4p*cscale}
+* Bypass of Rf while fast = 1
+Nbypassn bank fast nbank vss nmos_rvt nfin=48 l=42n
+Nbypassp bank fastb nbank vdd pmos_rvt nfin=48 l=42n
 Nfastn fastb fast vss vss nmos_rvt nfin=1 l=42n
 Nfastp fastb fast vdd vdd pmos_rvt nfin=1 l=42n
 * Wire loads
 Cw_pcore pcore vss {cwire}
+Cw_boost_p boost_p vss {cwire}
+Cw_boost_n boost_n vss {cwire}
 Cw_ncore ncore vss {cwire}
 Cw_degen degen vss {cwire}
 Cw_startup startup vss {cwire}

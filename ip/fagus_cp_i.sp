@@ -3,6 +3,9 @@
 * control
 Nenb_n enb en vss vss nmos_rvt nfin=1 l=21n
 Nenb_p enb en vdd vdd pmos_rvt nfin=1 l=21n
+* late dn complement for the sink's dump switch, as in fagus_cp_p
+Ndnl_n dnl dn vss vss nmos_rvt nfin=1 l=21n
+Ndnl_p dnl dn vdd vdd pmos_rvt nfin=1 l=21n
 * trim: a group's gates follow the bias line or sit at the rail
 Ntinv_t4_n tb_t4 trim4 vss vss nmos_rvt nfin=1 l=21n
 Ntinv_t4_p tb_t4 trim4 vdd vdd pmos_rvt nfin=1 l=21n
@@ -133,26 +136,33 @@ Nki8_t2 kix gn_t2 ki7 vss nmos_rvt nfin=32 l=158n
 Nki8_t1 kix gn_t1 ki7 vss nmos_rvt nfin=16 l=158n
 Nki8_t0 kix gn_t0 ki7 vss nmos_rvt nfin=8 l=158n
 * steering: to vi with up and en, else to the dump node held at vi, so the switch
-* nodes never move and share no charge with vi (there is no vcm port here); slvt, 6 fins
+* nodes never move and share no charge with vi (there is no vcm port here); slvt, 6 fins;
+* two switches in series on each path (one always on), so both paths drop alike;
+* the static ones three times wider for the stacks' headroom at ss_hot
 Nsi_vp sim upb six vdd pmos_slvt nfin=6 l=21n
-Nsi_vpen vi enb sim vdd pmos_slvt nfin=6 l=21n
-Nsi_dm dump up six vdd pmos_slvt nfin=6 l=21n
+Nsi_vpen vi enb sim vdd pmos_slvt nfin=18 l=21n
+Nsi_dm sid up six vdd pmos_slvt nfin=6 l=21n
+Nsi_dmon dump vss sid vdd pmos_slvt nfin=18 l=21n
 Nsi_dmen dump en six vdd pmos_slvt nfin=6 l=21n
 Nki_vp kim dn kix vss nmos_slvt nfin=6 l=21n
-Nki_vpen vi en kim vss nmos_slvt nfin=6 l=21n
-Nki_dm dump dnb kix vss nmos_slvt nfin=6 l=21n
+Nki_vpen vi en kim vss nmos_slvt nfin=18 l=21n
+Nki_dm kid dnl kix vss nmos_slvt nfin=6 l=21n
+Nki_dmon dump vdd kid vss nmos_slvt nfin=18 l=21n
 Nki_dmen dump enb kix vss nmos_slvt nfin=6 l=21n
 * dump buffer: unity-gain OTA, slvt pmos pair for vi up to 0.65 vdd
-* tail 2.5 uA from pb; loads at 84n for gain, so the dump sits within a few mV of vi
-Nbt bt pb vdd vdd pmos_rvt nfin=2 l=42n
-Nbin_p bd1 vi bt vdd pmos_slvt nfin=4 l=42n
-Nbin_m dump dump bt vdd pmos_slvt nfin=4 l=42n
-Nbld bd1 bd1 vss vss nmos_rvt nfin=2 l=84n
-Nblo dump bd1 vss vss nmos_rvt nfin=2 l=84n
+* the dump takes the idle difference of source and sink (about 1 % of Ii) at its
+* closed-loop output resistance 1/gm, and every mV of offset moves the static phase by
+* about 1 ps: tail 10 uA (a copy of the pb reference) for gm; loads at 168n for gain
+Nbt bt pb vdd vdd pmos_rvt nfin=8 l=42n
+Nbin_p bd1 vi bt vdd pmos_slvt nfin=8 l=42n
+Nbin_m dump dump bt vdd pmos_slvt nfin=8 l=42n
+Nbld bd1 bd1 vss vss nmos_rvt nfin=16 l=168n
+Nblo dump bd1 vss vss nmos_rvt nfin=16 l=168n
 * takes the steering kicks the slow buffer cannot
 Cdec_dump dump vss {100f*cscale}
 * wire loads
 Cw_enb enb vss {cwire}
+Cw_dnl dnl vss {cwire}
 Cw_tb_t4 tb_t4 vss {cwire}
 Cw_gp_t4 gp_t4 vss {cwire}
 Cw_gn_t4 gn_t4 vss {cwire}
@@ -185,7 +195,9 @@ Cw_ki6 ki6 vss {cwire}
 Cw_ki7 ki7 vss {cwire}
 Cw_kix kix vss {cwire}
 Cw_sim sim vss {cwire}
+Cw_sid sid vss {cwire}
 Cw_kim kim vss {cwire}
+Cw_kid kid vss {cwire}
 Cw_bt bt vss {cwire}
 Cw_bd1 bd1 vss {cwire}
 Cw_dump dump vss {cwire}

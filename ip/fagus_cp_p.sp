@@ -15,6 +15,11 @@ Nfub_n frc_upb frc_up vss vss nmos_rvt nfin=1 l=21n
 Nfub_p frc_upb frc_up vdd vdd pmos_rvt nfin=1 l=21n
 Nfdb_n frc_dnb frc_dn vss vss nmos_rvt nfin=1 l=21n
 Nfdb_p frc_dnb frc_dn vdd vdd pmos_rvt nfin=1 l=21n
+* late dn complement: the PFD's dnb leads dn by a stage, upb leads up; gating the sink's
+* vcm path from dn through one more stage gives the sink the source's order of edges
+* (vp path on, then vcm path off; vp off, then vcm on), so their edge charges cancel
+Ndnl_n dnl dn vss vss nmos_rvt nfin=3 l=21n
+Ndnl_p dnl dn vdd vdd pmos_rvt nfin=3 l=21n
 * trim: a group's gates follow the bias line or sit at the rail
 Ntinv_t4_n tb_t4 trim4 vss vss nmos_rvt nfin=1 l=21n
 Ntinv_t4_p tb_t4 trim4 vdd vdd pmos_rvt nfin=1 l=21n
@@ -242,31 +247,35 @@ Nkt8_t3 ktx gn_t3 kt7 vss nmos_rvt nfin=120 l=158n
 Nkt8_t2 ktx gn_t2 kt7 vss nmos_rvt nfin=60 l=158n
 Nkt8_t1 ktx gn_t1 kt7 vss nmos_rvt nfin=30 l=158n
 Nkt8_t0 ktx gn_t0 kt7 vss nmos_rvt nfin=15 l=158n
-* steering switches: slvt, as their gates see only 0.3-0.4 V at mid-rail; 12 fins keep
-* the 29 uA of the top code under 35 mV; a static switch in series gates each vp path
-* source three-quarter branch: to vp with up and sen, else to vcm
+* steering switches: slvt, as their gates see only 0.3-0.4 V at mid-rail. The PFD drives
+* 12 fins (a quarter branch 4); the static switches in series are three times wider, as at
+* ss_hot the stacks keep only 0.13 V at the window's edge and each mV of drop counts
+* source three-quarter branch: to vp with up and sen, else to vcm through as many
+* switches (one always on), so the stack drain sits at one level in both states
 Nst_vp stm upb stx vdd pmos_slvt nfin=12 l=21n
-Nst_vpen vp senb stm vdd pmos_slvt nfin=12 l=21n
-Nst_cm vcm up stx vdd pmos_slvt nfin=12 l=21n
+Nst_vpen vp senb stm vdd pmos_slvt nfin=36 l=21n
+Nst_cm stc up stx vdd pmos_slvt nfin=12 l=21n
+Nst_cmon vcm vss stc vdd pmos_slvt nfin=36 l=21n
 Nst_cmen vcm sen stx vdd pmos_slvt nfin=12 l=21n
 * source quarter branch: as above, and to vp alone under frc_up
 Nsq_vp sqm upb sqx vdd pmos_slvt nfin=4 l=21n
-Nsq_vpen vp senb sqm vdd pmos_slvt nfin=4 l=21n
-Nsq_frc vp frc_upb sqx vdd pmos_slvt nfin=4 l=21n
-Nsq_cmfrc sqn frc_up sqx vdd pmos_slvt nfin=4 l=21n
+Nsq_vpen vp senb sqm vdd pmos_slvt nfin=12 l=21n
+Nsq_frc vp frc_upb sqx vdd pmos_slvt nfin=12 l=21n
+Nsq_cmfrc sqn frc_up sqx vdd pmos_slvt nfin=12 l=21n
 Nsq_cm vcm up sqn vdd pmos_slvt nfin=4 l=21n
 Nsq_cmen vcm sen sqn vdd pmos_slvt nfin=4 l=21n
 * sink three-quarter branch
 Nkt_vp ktm dn ktx vss nmos_slvt nfin=12 l=21n
-Nkt_vpen vp sen ktm vss nmos_slvt nfin=12 l=21n
-Nkt_cm vcm dnb ktx vss nmos_slvt nfin=12 l=21n
+Nkt_vpen vp sen ktm vss nmos_slvt nfin=36 l=21n
+Nkt_cm ktc dnl ktx vss nmos_slvt nfin=12 l=21n
+Nkt_cmon vcm vdd ktc vss nmos_slvt nfin=36 l=21n
 Nkt_cmen vcm senb ktx vss nmos_slvt nfin=12 l=21n
 * sink quarter branch
 Nkq_vp kqm dn kqx vss nmos_slvt nfin=4 l=21n
-Nkq_vpen vp sen kqm vss nmos_slvt nfin=4 l=21n
-Nkq_frc vp frc_dn kqx vss nmos_slvt nfin=4 l=21n
-Nkq_cmfrc kqn frc_dnb kqx vss nmos_slvt nfin=4 l=21n
-Nkq_cm vcm dnb kqn vss nmos_slvt nfin=4 l=21n
+Nkq_vpen vp sen kqm vss nmos_slvt nfin=12 l=21n
+Nkq_frc vp frc_dn kqx vss nmos_slvt nfin=12 l=21n
+Nkq_cmfrc kqn frc_dnb kqx vss nmos_slvt nfin=12 l=21n
+Nkq_cm vcm dnl kqn vss nmos_slvt nfin=4 l=21n
 Nkq_cmen vcm senb kqn vss nmos_slvt nfin=4 l=21n
 * wire loads
 Cw_enb enb vss {cwire}
@@ -276,6 +285,7 @@ Cw_senm2 senm2 vss {cwire}
 Cw_senb senb vss {cwire}
 Cw_frc_upb frc_upb vss {cwire}
 Cw_frc_dnb frc_dnb vss {cwire}
+Cw_dnl dnl vss {cwire}
 Cw_tb_t4 tb_t4 vss {cwire}
 Cw_gp_t4 gp_t4 vss {cwire}
 Cw_gn_t4 gn_t4 vss {cwire}
@@ -324,9 +334,11 @@ Cw_kt6 kt6 vss {cwire}
 Cw_kt7 kt7 vss {cwire}
 Cw_ktx ktx vss {cwire}
 Cw_stm stm vss {cwire}
+Cw_stc stc vss {cwire}
 Cw_sqm sqm vss {cwire}
 Cw_sqn sqn vss {cwire}
 Cw_ktm ktm vss {cwire}
+Cw_ktc ktc vss {cwire}
 Cw_kqm kqm vss {cwire}
 Cw_kqn kqn vss {cwire}
 .ends fagus_cp_p

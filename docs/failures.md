@@ -49,6 +49,18 @@ without `uic`, which holds the nodes through the operating point and releases th
 **1 ms ramp aborted.** With a 5-10 ns maximum step, the slow-ramp run stopped with "timestep too small"
 during the steady start. A source with time marks every 0.1 ns over the first 20 ns fixes it.
 
+**nbank filter starved by gate leakage.** The first nbank filter was 20 Mohm and 1 pF. In the whole
+core at ss_cold the filtered line sat 25 mV below its source, because the ring's bank gates leak about
+1 nA, and the ring ran at 3.3 GHz in the band meant for 5 GHz. Rf is now 1 Mohm with 5.4 pF (29.5 kHz
+at tt). The larger capacitor would have slowed the start to 133 ns at ss_hot, so while bias_fast = 1
+three more copies of the bank branch (sources and diode) charge it at four times the current and the
+same voltage, through a 48-fin bypass: 74 ns at ss_hot.
+
+**Band switching disturbs nbank.** Each band switch charges the newly enabled bank gates from the
+filtered nbank line, which then takes some 20 us to recover, far longer than the band search allows.
+The loop bench's band sweep holds bias_fast = 1; the ring's bank must switch without loading nbank
+(listed in signoff/pending).
+
 ## References and filter (fagus_vref, fagus_viwin, fagus_lf)
 
 **Class-A vcm output could not source 50 uA at ss_hot.** Its output resistance rose to 740 ohm and it
@@ -78,6 +90,18 @@ branch.
 
 **Offset between the stacks and their references.** The long current-source stacks ran 2 % off the 42 nm
 reference diodes. The PMOS stacks are 161 nm long against 158 nm for the NMOS.
+
+**Sink edge order gave 9-11 ps of static phase at ss_cold.** upb and dnb lead up and dn by one
+inverter, so the source's vi switch saw the early edge and the sink's the late one. The sink's dump and
+vcm paths are now switched from a local inverter of dn, and each path has the same number of switches in
+series (an always-on switch in the dump and vcm paths). Static phase is within 6 ps at every corner.
+
+**Dump amplifier offset.** At idle the dump node absorbs 1-2 % of Ii through about 1/gm, which gave
+-9 mV and +8.3 ps at ff_hot. Four times the amplifier's tail current brought it to -5 mV and +5.9 ps.
+
+**A start-up transient read as static phase.** An early pump bench started with `uic` and guessed bias
+voltages; the long current-source stacks had not settled after 36 ns and gave +195 ps at ss_cold. Pump
+benches start from the DC point and check that each cycle's charge repeats the previous one.
 
 **Simulator stalls on the kit flip-flop.** The time step collapsed with default tolerances, also with an
 always-on pass gate whose terminals sat at the rails. The pass gate was replaced by a one-inverter against
