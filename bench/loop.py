@@ -21,13 +21,13 @@ NDIV = 20
 TRIM = 16
 TREF0 = 1e-9            # first reference edge starts rising here
 PHASE_ERROR = 200e-12   # the first feedback edge comes this late
-SETTLE_CYCLES = 110     # settling run, reference cycles after the pumps turn on
+SETTLE_CYCLES = 80      # settling run, reference cycles after the pumps turn on
 CHECK_CYCLES = 10       # transistor run, reference cycles after the pumps turn on
 TAIL_CYCLES = 25
 BAND_SLOT = 3e-9
 TRIAL_TIME = 6e-9
 RING_STEP = "3p"        # 66 steps a ring period
-SETTLE_STEP = "20p"     # nothing runs at the ring's rate in the settling run
+SETTLE_STEP = "5p"      # 20 ps steps lose the kit flip-flops at a reference edge
 
 
 class BenchError(Exception):
