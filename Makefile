@@ -7,14 +7,17 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
 
-.PHONY: all schematics netlists loop plot test pytest signoff clean
+.PHONY: all pumps schematics netlists loop plot test pytest signoff clean
 
 all: loop plot
 
 # divider leaves from their schematics
 netlists: $(NETLISTS)
 
-# divider sheets from their device lists (the sheets are committed)
+# generated sources (committed): charge pump netlists and divider sheets
+pumps:
+	$(PYTHON) ip/gen/pumps.py ip
+
 schematics:
 	for cell in $(XSCHEM_CELLS); do $(PYTHON) ip/xschem/gen/sheet.py ip/xschem/gen/$$cell.spec ip/xschem; done
 
