@@ -148,8 +148,17 @@ def ring_body(band_levels, vi_source, vp_offset, vdd, fast=0):
     return body
 
 
+def mid_swing(t, v, start, stop):
+    """The ring swings from its tail voltage to vdd, not rail to rail: count at mid-swing."""
+    window = v[(t >= start) & (t <= stop)]
+    if len(window) < 2:
+        raise BenchError(f"no samples between {start:.3e} s and {stop:.3e} s")
+    return 0.5 * (float(window.min()) + float(window.max()))
+
+
 def ring_frequency(data, vdd, start, stop):
-    return measure.frequency(data["time"], data["v(outp)"], vdd / 2, start, stop)
+    t, v = data["time"], data["v(outp)"]
+    return measure.frequency(t, v, mid_swing(t, v, start, stop), start, stop)
 
 
 def sweep_bands(sim, vdd):
@@ -236,10 +245,10 @@ def core_body(sim, name, levels, ics, behavioural, ring):
         body.append(f".include {ROOT}/ip/fagus_div.sp")
     body += [f".include {path}",
              "",
-             "* reference through its source impedance",
+             "* reference through its source impedance and line",
              f"Vref refsrc 0 pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})",
-             "Rref refsrc ref_in 100",
-             "Cw_ref ref_in 0 {cwire}"]
+             "Rref refsrc ref_in 200",
+             "Cref ref_in 0 10f"]
     body += logic_sources(levels, sim.vdd)
     body += ["",
              "* core and its loads",
@@ -339,7 +348,8 @@ def check_figures(data, vdd, release, pumps_on):
     if len(errors) < CHECK_CYCLES - 1:
         raise BenchError(f"transistor run: only {len(errors)} reference cycles with a feedback edge")
     t = data["time"]
-    ring_edges = measure.crossings(t, data["v(xcore.outp)"], vdd / 2, "rise")
+    outp = data["v(xcore.outp)"]
+    ring_edges = measure.crossings(t, outp, mid_swing(t, outp, times[0], times[-1]), "rise")
     counts = measure.counts_per_cycle(ring_edges, fb_edges)
     power = measure.average_power(t, -data["i(vdd)"], vdd, times[2], times[-1])
     return dict(count_errors=int(numpy.sum(counts != NDIV)), cycles_counted=len(counts),
