@@ -20,8 +20,8 @@ def main():
         print("usage: plot_lock.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
         return 2
     run = pathlib.Path(sys.argv[1])
-    data = measure.read_wrdata(run / "loop.txt", ["time", "v(ref_in)", "v(fb)", "v(xcore.vp)",
-                                                  "v(xcore.vi)"])
+    data = measure.read_wrdata(run / "settle.txt", ["time", "v(ref_in)", "v(fb)", "v(xcore.vp)",
+                                                    "v(xcore.vi)"])
     t = data["time"]
     vdd = float(numpy.max(data["v(ref_in)"]))
 
@@ -44,8 +44,8 @@ def main():
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("FAGUS lock at tt, N = 20, schematic\n"
-                    "signoff sim signoff/fagus.toml loop --corner tt", fontsize=9)
+    figure.suptitle("FAGUS lock at tt, N = 20: settling run of the loop bench (schematic pumps, PFD,\n"
+                    f"filter and bias; behavioural oscillator and divider), {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=80)
     print(f"plot_lock: wrote {sys.argv[2]}")

@@ -129,3 +129,20 @@ into a leaf of their own, fagus_div_sync, and the fb buffer is two own inverters
 **No DC operating point with the PFD and a pump together.** The whole core failed gmin and source
 stepping at tt, and the kit flip-flops alone fail it at the cold corners. The loop decks set
 `rshunt=1e9`, a 1 Gohm shunt on every node, which moves the held vi by under 0.1 mV in a microsecond.
+
+**A 1 Gohm DC shunt slows the ring at the slow corners.** The shunt that lets the kit flip-flops find
+an operating point also loads the filtered nbank net, about thirty nodes of it counting the devices'
+internal nodes, through Rf. At ss_cold that pulls nbank 14.5 mV low and the ring 8 % slow (4.58 GHz in
+the band that gives 5.00 GHz with a 1e11 shunt, where gate leakage alone drops nbank by 0.25 mV). The
+bench then finds no band that reaches 5.0 GHz inside the vi window at ss_cold and ss_hot. Neither a
+smaller shunt, nodesets from the shunted solution, nor nodesets on the PFD's state gave the whole core
+an operating point, so the slow corners of the loop rows stay pending.
+
+**Reference edges stopped the settling run.** The reference drove only the PFD and sampler inputs
+through 100 ohm, a 0.1 ps node, and the time step collapsed at reference edges ("trouble with node
+ref_in") with 20 ps and even 5 ps maximum steps. The bench now feeds the reference through 200 ohm and
+a 10 fF line, and the settling run keeps a 5 ps maximum step.
+
+**Ring edges missed at ff_hot.** The ring swings from its tail voltage to vdd (about 0.30-0.74 V at
+ff_hot), so in the upper bands it never crossed vdd/2 and the bench counted no edges. Ring edges are
+now taken at the middle of the measured swing.
