@@ -26,11 +26,18 @@ CHECK_CYCLES = 10       # transistor run, reference cycles after the pumps turn 
 TAIL_CYCLES = 25
 BAND_SLOT = 3e-9
 TRIAL_TIME = 6e-9
-RING_STEP = "3p"        # 66 steps a ring period
-SETTLE_STEP = "5p"      # 20 ps steps lose the kit flip-flops at a reference edge
+# (DC shunt, maximum step) tried in turn. The transistor ring runs share one shunt, so that the
+# check run starts at the lock point found by the ring runs; 1e9 ohm slows the ring through the
+# filtered nbank net (8 % at ss_cold), and larger shunts leave the whole core with no DC point.
+RING_RUNS = [(1e9, "2p")]
+SETTLE_RUNS = [(1e10, "5p"), (1e9, "2p")]
 
 
 class BenchError(Exception):
+    pass
+
+
+class SimulatorStall(Exception):
     pass
 
 
@@ -65,13 +72,24 @@ class Simulator:
                 "* supply",
                 "Vdd vdd 0 {vdd}"]
 
-    def run(self, name, title, body, tstop, max_step, vectors):
+    def run(self, name, title, body, tstop, attempts, vectors):
+        """Run with the first (shunt, maximum step) that gets through; ngspice's own failures
+        (no operating point, a collapsed time step) move on to the next."""
+        for number, (shunt, max_step) in enumerate(attempts):
+            try:
+                return self.attempt(name, title, body, tstop, shunt, max_step, vectors)
+            except SimulatorStall as stall:
+                if number == len(attempts) - 1:
+                    raise BenchError(str(stall)) from stall
+                log(f"{stall}; next: shunt {attempts[number + 1][0]:.0e} ohm, step "
+                    f"{attempts[number + 1][1]}")
+
+    def attempt(self, name, title, body, tstop, shunt, max_step, vectors):
         out = self.workdir / f"{name}.txt"
         lines = self.preamble(title) + body + [
             "",
-            "* The kit flip-flops have no DC operating point at cold corners without a shunt on",
-            "* every node. 1 Gohm moves the held vi by less than 0.1 mV in a microsecond.",
-            ".option rshunt=1e9",
+            "* The kit flip-flops have no DC operating point without a shunt on every node.",
+            f".option rshunt={shunt:.0e}",
             ".option method=trap",
             f".tran 1p {tstop:.6e} 0 {max_step}",
             ".control",
@@ -85,11 +103,14 @@ class Simulator:
         path = self.workdir / f"{name}.sp"
         path.write_text("\n".join(lines))
         logfile = self.workdir / f"{name}.log"
-        log(f"run {name}: {title} ({tstop * 1e9:.0f} ns)")
+        log(f"run {name}: {title} ({tstop * 1e9:.0f} ns, shunt {shunt:.0e} ohm, step {max_step})")
         with open(logfile, "w") as stream:
             result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir,
                                     stdout=stream, stderr=subprocess.STDOUT)
         text = logfile.read_text(errors="replace")
+        for pattern in ("imestep too small", "op failed", "DC solution failed"):
+            if pattern in text:
+                raise SimulatorStall(f"{name}: '{pattern}' in {logfile}")
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit code {result.returncode}, see {logfile}")
         for pattern in ("aborted", "imestep too small", "Error", "error:", "doAnalyses: TRAN"):
@@ -179,7 +200,7 @@ def sweep_bands(sim, vdd):
     # recover, so the sweep bypasses the filter; the trials at one band keep it in.
     body = ring_body(band_levels, "{0.5*vdd}", 0, vdd, fast=1)
     tstop = t0 + 16 * BAND_SLOT
-    data = sim.run("bands", "band sweep, vi and vp at vcm", body, tstop, RING_STEP, ["v(outp)"])
+    data = sim.run("bands", "band sweep, vi and vp at vcm", body, tstop, RING_RUNS, ["v(outp)"])
     table = []
     for band in range(16):
         start = t0 + band * BAND_SLOT + 1.5e-9
@@ -191,7 +212,7 @@ def ring_trial(sim, vdd, band, vi, vp_offset, name):
     band_levels = {k: v for k, v in code_levels(band).items() if k.startswith("band")}
     body = ring_body(band_levels, f"{vi:.6f}", vp_offset, vdd)
     data = sim.run(name, f"band {band}, vi {vi:.4f} V, vp = vcm + {vp_offset * 1e3:.0f} mV", body,
-                   TRIAL_TIME, RING_STEP, ["v(outp)", "v(vcm)"])
+                   TRIAL_TIME, RING_RUNS, ["v(outp)", "v(vcm)"])
     return ring_frequency(data, vdd, 2.5e-9, TRIAL_TIME), float(data["v(vcm)"][-1])
 
 
@@ -284,7 +305,7 @@ def closed_loop(sim, ring, behavioural, vi, cycles):
     title = ("settling run, behavioural oscillator and divider" if behavioural
              else "transistor run from the lock point")
     data = sim.run(name, f"{title}, band {ring['band']}, N = {NDIV}", body, tstop,
-                   SETTLE_STEP if behavioural else RING_STEP, vectors)
+                   SETTLE_RUNS if behavioural else RING_RUNS, vectors)
     return data, release, pumps_on
 
 
@@ -293,7 +314,7 @@ def force_step(sim, ring):
     levels = dict(code_levels(ring["band"]), pump_en=0, hold=1, bias_fast=0, osc_rst=1, div_rst=1,
                   frc_up=step(15e-9, 1, 0), frc_dn=step(15e-9, 0, 1))
     body = core_body(sim, "force", levels, {}, True, ring)
-    data = sim.run("force", "calibration force up then down at Ip/4", body, 30e-9, SETTLE_STEP,
+    data = sim.run("force", "calibration force up then down at Ip/4", body, 30e-9, SETTLE_RUNS,
                    ["v(xcore.vp)"])
     t, vp = data["time"], data["v(xcore.vp)"]
     vp_up = float(numpy.mean(vp[(t > 12e-9) & (t < 15e-9)]))
