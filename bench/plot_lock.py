@@ -16,8 +16,8 @@ TREF = 4e-9
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: plot_lock.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
+    if len(sys.argv) not in (3, 4):
+        print("usage: plot_lock.py RUN_FOLDER OUTPUT.png [CAPTION]", file=sys.stderr)
         return 2
     run = pathlib.Path(sys.argv[1])
     data = measure.read_wrdata(run / "settle.txt", ["time", "v(ref_in)", "v(fb)", "v(xcore.vp)",
@@ -33,7 +33,7 @@ def main():
     errors = numpy.array([p[1] for p in pairs])
 
     print(f"plot_lock: {len(pairs)} reference cycles from {run}")
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
     top.plot(t * 1e9, data["v(xcore.vp)"], label="vp", linewidth=0.6)
     top.plot(t * 1e9, data["v(xcore.vi)"], label="vi", linewidth=1.2)
     top.set_ylabel("V")
@@ -44,8 +44,9 @@ def main():
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("FAGUS lock at tt, N = 20: settling run of the loop bench (schematic pumps, PFD,\n"
-                    f"filter and bias; behavioural oscillator and divider), {run}", fontsize=8)
+    caption = sys.argv[3] if len(sys.argv) == 4 else str(run)
+    figure.suptitle("FAGUS at tt, N = 20: settling run of the loop bench (schematic pumps, PFD,\n"
+                    f"filter and bias; behavioural oscillator and divider)\n{caption}", fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=80)
     print(f"plot_lock: wrote {sys.argv[2]}")

@@ -19,7 +19,40 @@ A CMOS buffer drives the serializer's 20 fF clock load.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `make test` run (the whole sign-off on a clean clone), on the
+schematic; nothing is drawn. Every row not met stands in signoff/pending with its reason.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| bias start, worst of three starts (ns) | <= 100 | 48.9 | 67.1 | 74.1 | 32.1 | 35.5 | bias bench |
+| band for 5.0 GHz, f at vi = vcm (GHz) | | 11, 4.829 | none | none | 8, 4.910 | 6, 4.948 | loop bench, ring runs |
+| ring band table with vi = vcm (GHz) | | 3.18-5.60 | 2.34-5.05 | 3.00-4.94 | 3.46-6.21 | 4.11-6.18 | loop bench, ring runs (bias_fast = 1) |
+| Kvi, Kvp near 5.0 GHz (GHz/V) | | 2.59, 8.78 | | | 3.36, 11.67 | 2.37, 8.13 | loop bench, ring runs |
+| vp under the calibration force, up / down (V) | | 0.3768 / 0.3256 | | | 0.3885 / 0.3486 | 0.4048 / 0.3324 | loop bench, force run (transistor pumps and filter) |
+| crossover the calibration would infer (MHz) | | 7.2 | | | 7.4 | 9.4 | Kvp times the force step, over pi N |
+| phase error, first cycles of the settling run (ps) | residual <= 20 | 192, 166, 136, ... 3.7 at cycle 11, -15.9 at cycle 20 | | | | | loop bench, settling run, stopped at 85 ns |
+| lock (residual_ps), count_errors, sign_ok, power_mw | see limits | not measured | not measured | not measured | not measured | not measured | pending: see below |
+
+The loop rows are not met yet. In the settling run ngspice's time step collapses at a reference edge
+(the kit flip-flops of the PFD) after some tens of nanoseconds, and the retry at 2 ps steps runs at
+about 6 s a nanosecond, too slow for the settling and check runs to finish inside the bench's 45
+minutes. At ss_cold and ss_hot the 1 Gohm DC shunt that the whole core
+needs for an operating point slows the ring by 8 %, so no band reaches 5.0 GHz in the vi window.
+docs/lock_tt.png shows the tt settling run up to the collapse. The blocks' own figures (ring tables,
+pump currents and static phase, divider range, vref noise) were measured in the designers' decks
+outside sign-off; they are not repeated here because no sign-off run has made them yet.
+
+
+The loop bench is in the specification's two-run form, because the whole transistor loop would take
+hours a corner in ngspice (about 67 ms a time point for its 1,100 devices). Each figure names its run:
+
+- ring runs: the transistor ring with its buffer, the divider's input stages, the real bias and vcm,
+  which pick the band and vi for 5.0 GHz and measure Kvi and Kvp;
+- settling run: every block transistors except the ring and divider, which are a behavioural
+  oscillator-divider fitted to the ring runs at that corner, from preset codes and vi with the first
+  feedback edge 200 ps late, for 80 reference cycles;
+- check run: the whole transistor core for ten reference cycles, started at the lock point that the
+  settling run found, again with the first feedback edge 200 ps late.
 
 ## Commands
 

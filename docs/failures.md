@@ -146,3 +146,10 @@ a 10 fF line, and the settling run keeps a 5 ps maximum step.
 **Ring edges missed at ff_hot.** The ring swings from its tail voltage to vdd (about 0.30-0.74 V at
 ff_hot), so in the upper bands it never crossed vdd/2 and the bench counted no edges. Ring edges are
 now taken at the middle of the measured swing.
+
+**Time-step collapse in the settling run.** With the behavioural oscillator, the settling run takes
+5 ps steps and a 1e10 ohm DC shunt; at tt it stopped at 85 ns ("timestep too small", at a reference
+edge, inside the PFD's kit flip-flops), after the phase error had fallen from 192 ps to 3.7 ps in 11
+cycles. Gear integration, a heavier reference line, tighter or looser tolerances did not stop it; only
+2 ps steps with a 1e9 ohm shunt ran through, at about 6 s a nanosecond. Not fixed: the loop rows are
+pending.
