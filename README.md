@@ -38,13 +38,14 @@ The loop rows are not met yet. In the settling run ngspice's time step collapses
 about 6 s a nanosecond, too slow for the settling and check runs to finish inside the bench's 45
 minutes. At ss_cold and ss_hot the 1 Gohm DC shunt that the whole core
 needs for an operating point slows the ring by 8 %, so no band reaches 5.0 GHz in the vi window.
-docs/lock_tt.png shows the tt settling run up to the collapse. The blocks' own figures (ring tables,
+docs/lock_tt.png, drawn by bench/plot_lock.py from that run's tt settling run, shows it up to the
+collapse. The blocks' own figures (ring tables,
 pump currents and static phase, divider range, vref noise) were measured in the designers' decks
 outside sign-off; they are not repeated here because no sign-off run has made them yet.
 
-
 The loop bench is in the specification's two-run form, because the whole transistor loop would take
-hours a corner in ngspice (about 67 ms a time point for its 1,100 devices). Each figure names its run:
+hours a corner in ngspice: a 4 ns run of the whole core at tt took about 67 ms a time point for its
+1,100 devices, most of it in evaluating the devices. Each figure names its run:
 
 - ring runs: the transistor ring with its buffer, the divider's input stages, the real bias and vcm,
   which pick the band and vi for 5.0 GHz and measure Kvi and Kvp;
@@ -58,7 +59,7 @@ hours a corner in ngspice (about 67 ms a time point for its 1,100 devices). Each
 
 | command | what it does |
 |---|---|
-| `make` | netlists the divider's schematics, runs the closed-loop bench at the typical corner, and redraws docs/lock_tt.png |
+| `make` | netlists the divider's schematics, runs the closed-loop bench at the typical corner, and draws docs/lock_tt.png from its settling run |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run signoff/fagus.toml`, at every corner, then prints signoff/pending |
 
 While designing, `signoff sim signoff/fagus.toml BENCH --corner CORNER` runs one bench at one corner
