@@ -35,7 +35,7 @@ schematic; nothing is drawn. Every row not met stands in signoff/pending with it
 
 The loop rows are not met yet. In the settling run ngspice's time step collapses at a reference edge
 (the kit flip-flops of the PFD) after some tens of nanoseconds, and the retry at 2 ps steps runs at
-about 6 s a nanosecond, too slow for the settling and check runs to finish inside the bench's 45
+about 6 s a nanosecond, too slow for the settling and check runs to finish inside the bench's 35
 minutes. At ss_cold and ss_hot the 1 Gohm DC shunt that the whole core
 needs for an operating point slows the ring by 8 %, so no band reaches 5.0 GHz in the vi window.
 docs/lock_tt.png, drawn by bench/plot_lock.py from that run's tt settling run, shows it up to the
