@@ -7,17 +7,14 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
 
-.PHONY: all pumps schematics netlists loop plot test pytest signoff clean
+.PHONY: all schematics netlists loop loop-full plot test pytest signoff clean
 
 all: loop plot
 
 # divider leaves from their schematics
 netlists: $(NETLISTS)
 
-# generated sources (committed): charge pump netlists and divider sheets
-pumps:
-	$(PYTHON) ip/gen/pumps.py ip
-
+# generated sources (committed): divider sheets
 schematics:
 	for cell in $(XSCHEM_CELLS); do $(PYTHON) ip/xschem/gen/sheet.py ip/xschem/gen/$$cell.spec ip/xschem; done
 
@@ -32,7 +29,11 @@ loop: netlists
 	signoff sim $(CONFIG) loop --corner tt
 
 plot:
-	$(PYTHON) bench/plot_lock.py $(LOOP_TT) docs/lock_tt.png
+	$(PYTHON) bench/plot_lock.py $(LOOP_TT) doc/lock_tt.png
+
+# whole transistor loop at typical, 80 reference cycles (about an hour); no row reads it
+loop-full: netlists
+	signoff sim $(CONFIG) loop_full --corner tt
 
 # continuous integration
 test: netlists pytest signoff

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """FAGUS closed-loop bench"""
 
+import argparse
 import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -21,16 +23,32 @@ NDIV = 20
 TRIM = 16
 TREF0 = 1e-9            # first reference edge starts rising here
 PHASE_ERROR = 200e-12   # the first feedback edge comes this late
-SETTLE_CYCLES = 80      # settling run, reference cycles after the pumps turn on
-CHECK_CYCLES = 10       # transistor run, reference cycles after the pumps turn on
+SETTLE_CYCLES = 80      # settling runs, reference cycles after the pumps turn on
+CHECK_CYCLES = 10       # transistor check run, reference cycles after the pumps turn on
 TAIL_CYCLES = 25
+# The first fb edge comes FB_PERIODS ring periods after div_rst falls: two ring edges in
+# fagus_div_sync, then N less the four periods the 2/3 cells start into, then the chain's delay
+# (measured at tt: 17.3 periods for N = 20).
+FB_PERIODS = NDIV - 2.7
 BAND_SLOT = 3e-9
 TRIAL_TIME = 6e-9
-# (DC shunt, maximum step) tried in turn. The transistor ring runs share one shunt, so that the
-# check run starts at the lock point found by the ring runs; 1e9 ohm slows the ring through the
-# filtered nbank net (8 % at ss_cold), and larger shunts leave the whole core with no DC point.
-RING_RUNS = [(1e9, "2p")]
-SETTLE_RUNS = [(1e10, "5p"), (1e9, "2p")]
+
+# (maximum step, capacitive shunt) tried in turn when ngspice's time step collapses. The ring and
+# transistor runs keep 50 steps a ring cycle; the settling run's oscillator runs at the reference rate,
+# and only the PFD, pump and sampler edges need fine steps. A capacitive shunt (0.1 fF on every node,
+# device-internal ones too) moves no DC point; it carried the tt settling run through reference edges
+# at 5 ps, where without it the step collapsed. The bench prints its effect on the ring (cshunt_ring_pct).
+CSHUNT = 1e-16
+RING_STEPS = [("2p", 0), ("1p", 0)]
+SETTLE_STEPS = [("5p", CSHUNT), ("2p", 0)]
+CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
+
+# The ring's reset state: with osc_rst = 1 stage 1 is pulled apart and both outputs sit high. Its
+# cross-coupled keepers give it many DC solutions, so the decks name this one (levels in V, or "vdd").
+RING_NODESET = {"xring.p1": "vdd", "xring.n1": 0.3, "xring.p2": 0.3, "xring.n2": "vdd",
+                "xring.tail": 0.3, "outp": "vdd", "outn": "vdd"}
+# The sampler's SR latch is symmetric and starts at its metastable point: start it with q low.
+SAMPLER_IC = {"early": 0.0, "xcore.xsamp.qb": "vdd"}
 
 
 class BenchError(Exception):
@@ -57,12 +75,18 @@ def step(at, before, after):
     return [(0, before), (at, before), (at + 20e-12, after)]
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 class Simulator:
     def __init__(self, workdir, vdd, header, netlist):
         self.workdir = pathlib.Path(workdir)
         self.vdd = vdd
         self.header = header
         self.netlist = netlist
+        self.cpu = {}
 
     def preamble(self, title):
         return [f"* FAGUS loop bench: {title}",
@@ -73,24 +97,22 @@ class Simulator:
                 "Vdd vdd 0 {vdd}"]
 
     def run(self, name, title, body, tstop, attempts, vectors):
-        """Run with the first (shunt, maximum step) that gets through; ngspice's own failures
-        (no operating point, a collapsed time step) move on to the next."""
-        for number, (shunt, max_step) in enumerate(attempts):
+        """Run with the first (maximum step, shunt) that gets through; a collapsed step moves on."""
+        for number, (max_step, cshunt) in enumerate(attempts):
             try:
-                return self.attempt(name, title, body, tstop, shunt, max_step, vectors)
+                return self.attempt(name, title, body, tstop, max_step, cshunt, vectors)
             except SimulatorStall as stall:
                 if number == len(attempts) - 1:
                     raise BenchError(str(stall)) from stall
-                log(f"{stall}; next: shunt {attempts[number + 1][0]:.0e} ohm, step "
-                    f"{attempts[number + 1][1]}")
+                log(f"{stall}; next: maximum step {attempts[number + 1][0]}, "
+                    f"capacitive shunt {attempts[number + 1][1]:g} F")
 
-    def attempt(self, name, title, body, tstop, shunt, max_step, vectors):
+    def attempt(self, name, title, body, tstop, max_step, cshunt, vectors):
         out = self.workdir / f"{name}.txt"
-        lines = self.preamble(title) + body + [
-            "",
-            "* The kit flip-flops have no DC operating point without a shunt on every node.",
-            f".option rshunt={shunt:.0e}",
-            ".option method=trap",
+        shunt = [f".option cshunt={cshunt:g}"] if cshunt else []
+        lines = self.preamble(title) + body + [""] + shunt + [
+            "* more iterations for the transient's operating point, which the ring needs at ss_cold",
+            ".option method=trap itl1=1000",
             f".tran 1p {tstop:.6e} 0 {max_step}",
             ".control",
             "set wr_singlescale",
@@ -103,17 +125,24 @@ class Simulator:
         path = self.workdir / f"{name}.sp"
         path.write_text("\n".join(lines))
         logfile = self.workdir / f"{name}.log"
-        log(f"run {name}: {title} ({tstop * 1e9:.0f} ns, shunt {shunt:.0e} ohm, step {max_step})")
+        log(f"run {name}: {title} ({tstop * 1e9:.0f} ns, maximum step {max_step}, "
+            f"capacitive shunt {cshunt:g} F)")
+        cpu_before = child_cpu_seconds()
         with open(logfile, "w") as stream:
             result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir,
                                     stdout=stream, stderr=subprocess.STDOUT)
+        cpu = child_cpu_seconds() - cpu_before
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+        log(f"run {name}: {cpu:.0f} s of CPU")
         text = logfile.read_text(errors="replace")
-        for pattern in ("imestep too small", "op failed", "DC solution failed"):
-            if pattern in text:
-                raise SimulatorStall(f"{name}: '{pattern}' in {logfile}")
+        if "imestep too small" in text:
+            kept = logfile.with_name(f"{name}.{max_step}.log")
+            logfile.replace(kept)
+            raise SimulatorStall(f"{name}: 'timestep too small' in {kept}")
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit code {result.returncode}, see {logfile}")
-        for pattern in ("aborted", "imestep too small", "Error", "error:", "doAnalyses: TRAN"):
+        for pattern in ("aborted", "op failed", "DC solution failed", "Error", "error:",
+                        "doAnalyses: TRAN"):
             if pattern in text:
                 raise BenchError(f"{name}: '{pattern}' in {logfile}")
         data = measure.read_wrdata(out, ["time"] + list(vectors))
@@ -142,11 +171,17 @@ def code_levels(band, trim=TRIM, ndiv=NDIV):
     return levels
 
 
+def node_values(prefix, values, vdd):
+    """.ic or .nodeset terms; a level is in volts, or "vdd"."""
+    return " ".join(f"v({prefix}{node})={vdd if level == 'vdd' else level:.6f}"
+                    for node, level in values.items())
+
+
 # ---------------------------------------------------------------- ring with its real loads
 
-def ring_body(band_levels, vi_source, vp_offset, vdd, fast=0):
-    """Ring, buffer and the divider's input stages, on the real bias and vcm."""
-    body = logic_sources(dict(band_levels, osc_rst=step(0.5e-9, 1, 0), bias_fast=fast, p0=0, low=0),
+def ring_body(band_levels, vi_source, vp_offset, vdd):
+    """Ring, buffer and the divider's input stages, on the real bias and vcm in the loop's state."""
+    body = logic_sources(dict(band_levels, osc_rst=step(0.5e-9, 1, 0), bias_fast=0, p0=0, low=0),
                          vdd)
     body += ["",
              "* bias and vcm as in the core",
@@ -155,17 +190,17 @@ def ring_body(band_levels, vi_source, vp_offset, vdd, fast=0):
              f"Vvp vp vcm {vp_offset:.6g}",
              f"Vvi vi 0 {vi_source}",
              "",
-             "* ring and its loads: buffer into 20 fF, CML cell and retiming buffer of the divider",
+             "* ring and its loads: buffer into 20 fF, the CML cell and the divider's reset retiming",
              "xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd 0 fagus_ring",
              "xbuf outp outn clk_out vdd 0 fagus_buf",
              "Cload clk_out 0 20f",
              "xcml outp outn p0 low low ncml cml_p cml_n modout vdd 0 fagus_div_cml23",
-             "xclock 0 vdd outp sync_clock BUFx2_ASAP7_75t_R",
-             "Cflops sync_clock 0 3f",
+             "xsync outp low rst_sync rst_cells vdd 0 fagus_div_sync",
              ""]
     for net in ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "vp", "vi", "outp", "outn",
-                "clk_out", "cml_p", "cml_n", "modout", "sync_clock"):
+                "clk_out", "cml_p", "cml_n", "modout", "rst_sync", "rst_cells"):
         body.append(f"Cw_{net} {net} 0 {{cwire}}")
+    body.append(".nodeset " + node_values("", RING_NODESET, vdd))
     return body
 
 
@@ -177,7 +212,7 @@ def mid_swing(t, v, start, stop):
     return 0.5 * (float(window.min()) + float(window.max()))
 
 
-def ring_frequency(data, vdd, start, stop):
+def ring_frequency(data, start, stop):
     t, v = data["time"], data["v(outp)"]
     return measure.frequency(t, v, mid_swing(t, v, start, stop), start, stop)
 
@@ -196,24 +231,22 @@ def sweep_bands(sim, vdd):
             state = 1 - state
         levels[f"band{k}"] = points
     band_levels = {name: value for name, value in levels.items() if name.startswith("band")}
-    # Each band switch moves charge out of the filtered nbank line, which takes some 20 us to
-    # recover, so the sweep bypasses the filter; the trials at one band keep it in.
-    body = ring_body(band_levels, "{0.5*vdd}", 0, vdd, fast=1)
+    body = ring_body(band_levels, "{0.5*vdd}", 0, vdd)
     tstop = t0 + 16 * BAND_SLOT
-    data = sim.run("bands", "band sweep, vi and vp at vcm", body, tstop, RING_RUNS, ["v(outp)"])
+    data = sim.run("bands", "band sweep, vi and vp at vcm", body, tstop, RING_STEPS, ["v(outp)"])
     table = []
     for band in range(16):
         start = t0 + band * BAND_SLOT + 1.5e-9
-        table.append(ring_frequency(data, vdd, start, t0 + (band + 1) * BAND_SLOT))
+        table.append(ring_frequency(data, start, t0 + (band + 1) * BAND_SLOT))
     return table
 
 
-def ring_trial(sim, vdd, band, vi, vp_offset, name):
+def ring_trial(sim, vdd, band, vi, vp_offset, name, attempts=RING_STEPS):
     band_levels = {k: v for k, v in code_levels(band).items() if k.startswith("band")}
     body = ring_body(band_levels, f"{vi:.6f}", vp_offset, vdd)
     data = sim.run(name, f"band {band}, vi {vi:.4f} V, vp = vcm + {vp_offset * 1e3:.0f} mV", body,
-                   TRIAL_TIME, RING_RUNS, ["v(outp)", "v(vcm)"])
-    return ring_frequency(data, vdd, 2.5e-9, TRIAL_TIME), float(data["v(vcm)"][-1])
+                   TRIAL_TIME, attempts, ["v(outp)", "v(vcm)"])
+    return ring_frequency(data, 2.5e-9, TRIAL_TIME), float(data["v(vcm)"][-1])
 
 
 def characterise_ring(sim, vdd):
@@ -229,17 +262,19 @@ def characterise_ring(sim, vdd):
     if kvi <= 0:
         raise BenchError(f"the ring's gain to vi is not positive ({kvi:.3e} Hz/V) in band {band}")
     vi2 = vi1 + (FTARGET - f1) / kvi
-    if not 0.3 * vdd < vi2 < 0.7 * vdd:
+    if not 0.35 * vdd < vi2 < 0.65 * vdd:
         raise BenchError(f"band {band} needs vi = {vi2:.3f} V for 5.0 GHz, outside the vi window")
     f2, _ = ring_trial(sim, vdd, band, vi2, 0, "trial2")
     kvi = (f2 - f1) / (vi2 - vi1) if abs(vi2 - vi1) > 2e-3 else kvi
     vi_lock = vi2 + (FTARGET - f2) / kvi
     f3, _ = ring_trial(sim, vdd, band, vi2, 0.03, "trial3")
     kvp = (f3 - f2) / 0.03
+    shunted, _ = ring_trial(sim, vdd, band, vi2, 0, "trial_cshunt", [(RING_STEPS[0][0], CSHUNT)])
     log(f"band {band}: f(vcm) {f0 / 1e9:.4f} GHz, Kvi {kvi / 1e9:.3f} GHz/V, "
-        f"Kvp {kvp / 1e9:.3f} GHz/V, vi for 5.0 GHz {vi_lock:.4f} V, vcm {vcm:.4f} V")
+        f"Kvp {kvp / 1e9:.3f} GHz/V, vi for 5.0 GHz {vi_lock:.4f} V, vcm {vcm:.4f} V, "
+        f"capacitive shunt moves the ring {100 * (shunted / f2 - 1):+.3f} %")
     return dict(band=band, table=table, kvi=kvi, kvp=kvp, vi=vi_lock, vcm=vcm, f_trial=f2,
-                vi_trial=vi2)
+                vi_trial=vi2, cshunt_shift=shunted - f2)
 
 
 # ---------------------------------------------------------------- core decks
@@ -278,34 +313,37 @@ def core_body(sim, name, levels, ics, behavioural, ring):
              "+ vdd 0 fagus_core",
              "Cload clk_out 0 20f"]
     body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_out", "fb", "early", "vi_lo", "vi_hi")]
+    ic = node_values("", SAMPLER_IC, sim.vdd)
     if ics:
-        body.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items()))
+        ic += " " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items())
+    body.append(".ic " + ic)
+    if not behavioural:
+        body.append(".nodeset " + node_values("xcore.", RING_NODESET, sim.vdd))
     return body
 
 
-def closed_loop(sim, ring, behavioural, vi, cycles):
+def closed_loop(sim, ring, behavioural, vi, cycles, name):
     """Loop from preset codes and vi, the first feedback edge PHASE_ERROR after a reference edge."""
     first_edge = TREF0 + TREF + PHASE_ERROR
     if behavioural:
         # the model's first edge comes a quarter feedback period after the release
         release = first_edge - TREF / 4
     else:
-        release = first_edge - NDIV / FTARGET
+        release = first_edge - FB_PERIODS / FTARGET
     pumps_on = TREF0 + 1.5 * TREF
     tstop = pumps_on + (cycles + 0.6) * TREF
     levels = dict(code_levels(ring["band"]), frc_up=0, frc_dn=0, hold=0, bias_fast=0,
                   osc_rst=step(0.5e-9, 1, 0), div_rst=step(release, 1, 0),
                   pump_en=step(pumps_on, 0, 1))
-    name = "settle" if behavioural else "check"
     body = core_body(sim, name, levels, {"xcore.vi": vi}, behavioural, ring)
     vectors = ["v(ref_in)", "v(fb)", "v(xcore.vp)", "v(xcore.vi)", "v(xcore.up)", "v(xcore.dn)",
                "i(vdd)"]
     if not behavioural:
         vectors.append("v(xcore.outp)")
     title = ("settling run, behavioural oscillator and divider" if behavioural
-             else "transistor run from the lock point")
+             else f"transistor run of {cycles} reference cycles")
     data = sim.run(name, f"{title}, band {ring['band']}, N = {NDIV}", body, tstop,
-                   SETTLE_RUNS if behavioural else RING_RUNS, vectors)
+                   SETTLE_STEPS if behavioural else CHECK_STEPS, vectors)
     return data, release, pumps_on
 
 
@@ -314,7 +352,7 @@ def force_step(sim, ring):
     levels = dict(code_levels(ring["band"]), pump_en=0, hold=1, bias_fast=0, osc_rst=1, div_rst=1,
                   frc_up=step(15e-9, 1, 0), frc_dn=step(15e-9, 0, 1))
     body = core_body(sim, "force", levels, {}, True, ring)
-    data = sim.run("force", "calibration force up then down at Ip/4", body, 30e-9, SETTLE_RUNS,
+    data = sim.run("force", "calibration force up then down at Ip/4", body, 30e-9, SETTLE_STEPS,
                    ["v(xcore.vp)"])
     t, vp = data["time"], data["v(xcore.vp)"]
     vp_up = float(numpy.mean(vp[(t > 12e-9) & (t < 15e-9)]))
@@ -347,9 +385,9 @@ def first_correction(data, times, errors):
     return int(bool(moved_right and shrank))
 
 
-def settle_figures(data, vdd, release, pumps_on):
+def settle_figures(data, vdd, release, pumps_on, cycles):
     times, errors, _ = phase_track(data, vdd, release, pumps_on)
-    if len(errors) < SETTLE_CYCLES - 2:
+    if len(errors) < cycles - 2:
         raise BenchError(f"settling run: only {len(errors)} reference cycles with a feedback edge")
     tail = errors[-TAIL_CYCLES:]
     figures = dict(residual_ps=float(numpy.max(numpy.abs(tail))) * 1e12,
@@ -364,9 +402,9 @@ def settle_figures(data, vdd, release, pumps_on):
     return figures
 
 
-def check_figures(data, vdd, release, pumps_on):
+def check_figures(data, vdd, release, pumps_on, cycles):
     times, errors, fb_edges = phase_track(data, vdd, release, pumps_on)
-    if len(errors) < CHECK_CYCLES - 1:
+    if len(errors) < cycles - 1:
         raise BenchError(f"transistor run: only {len(errors)} reference cycles with a feedback edge")
     t = data["time"]
     outp = data["v(xcore.outp)"]
@@ -379,7 +417,40 @@ def check_figures(data, vdd, release, pumps_on):
                 first_fb_periods=(fb_edges[0] - release) * FTARGET)
 
 
+def two_runs(sim, ring):
+    """The specification's two-run form: behavioural settling, then ten transistor cycles."""
+    vdd = sim.vdd
+    data, release, pumps_on = closed_loop(sim, ring, True, ring["vi"], SETTLE_CYCLES, "settle")
+    settled = settle_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
+    log(f"settling run: residual {settled['residual_ps']:.2f} ps, vi {settled['vi_lock_v']:.4f} V")
+
+    # start the transistor ring at the lock point of its own deck, capacitive shunt included
+    vi_check = settled["vi_lock_v"] - ring["cshunt_shift"] / ring["kvi"]
+    data, release, pumps_on = closed_loop(sim, ring, False, vi_check, CHECK_CYCLES, "check")
+    checked = check_figures(data, vdd, release, pumps_on, CHECK_CYCLES)
+    log("residual_ps, static_phase_ps, settle_*: settling run (behavioural oscillator and "
+        "divider, every other block transistors)")
+    log("count_errors, sign_ok, power_mw, check_*: transistor run of ten reference cycles")
+    return dict(settled, **checked)
+
+
+def whole_transistor_run(sim, ring):
+    """The whole transistor loop from the same presets, settling and holding lock."""
+    vdd = sim.vdd
+    vi_start = ring["vi"] - ring["cshunt_shift"] / ring["kvi"]
+    data, release, pumps_on = closed_loop(sim, ring, False, vi_start, SETTLE_CYCLES, "full")
+    figures = settle_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
+    checked = check_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
+    figures.update(checked)
+    log("every figure: whole transistor run")
+    return figures
+
+
 def main():
+    parser = argparse.ArgumentParser(description="FAGUS closed-loop bench")
+    parser.add_argument("--full", action="store_true",
+                        help="settle the whole transistor loop in place of the two-run form")
+    options = parser.parse_args()
     try:
         sim = Simulator(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
                         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
@@ -390,29 +461,22 @@ def main():
     vdd = sim.vdd
     try:
         ring = characterise_ring(sim, vdd)
-
-        vp_up, vp_down = force_step(sim, ring)
-        fc_cal = ring["kvp"] * (vp_up - vp_down) / (math.pi * NDIV)
-        log(f"force: vp {vp_up:.4f} V up, {vp_down:.4f} V down")
-
-        data, release, pumps_on = closed_loop(sim, ring, True, ring["vi"], SETTLE_CYCLES)
-        settled = settle_figures(data, vdd, release, pumps_on)
-        log(f"settling run: residual {settled['residual_ps']:.2f} ps, vi {settled['vi_lock_v']:.4f} V")
-
-        data, release, pumps_on = closed_loop(sim, ring, False, settled["vi_lock_v"], CHECK_CYCLES)
-        checked = check_figures(data, vdd, release, pumps_on)
+        if options.full:
+            figures = whole_transistor_run(sim, ring)
+        else:
+            vp_up, vp_down = force_step(sim, ring)
+            log(f"force: vp {vp_up:.4f} V up, {vp_down:.4f} V down")
+            figures = two_runs(sim, ring)
+            figures.update(fc_cal_mhz=ring["kvp"] * (vp_up - vp_down) / (math.pi * NDIV) / 1e6,
+                           force_vp_up_v=vp_up, force_vp_down_v=vp_down)
     except (BenchError, measure.MeasureError) as error:
         print(f"loop: FAILED: {error}", file=sys.stderr)
         return 1
 
-    figures = dict(settled, **checked)
     figures.update(preset_band=ring["band"], preset_vi_v=ring["vi"], kvi_ghz_per_v=ring["kvi"] / 1e9,
-                   kvp_ghz_per_v=ring["kvp"] / 1e9, fc_cal_mhz=fc_cal / 1e6,
-                   force_vp_up_v=vp_up, force_vp_down_v=vp_down,
+                   kvp_ghz_per_v=ring["kvp"] / 1e9, cshunt_ring_pct=100 * ring["cshunt_shift"] / ring["f_trial"],
                    band_low_ghz=min(ring["table"]) / 1e9, band_high_ghz=max(ring["table"]) / 1e9)
-    log("residual_ps, static_phase_ps, settle_*: settling run (behavioural oscillator and "
-        "divider, every other block transistors)")
-    log("count_errors, sign_ok, power_mw, check_*: transistor run of ten reference cycles")
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in sim.cpu.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

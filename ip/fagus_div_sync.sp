@@ -1,30 +1,96 @@
 * FAGUS divider reset retiming
 .subckt fagus_div_sync clk rst rst_sync rst_cells vdd vss
+* rst high clears both state latches at once. After rst falls, a short pulse at each rising
+* clk edge sets the first latch, and at the next edge the second, whose set path passes the
+* first latch's state delayed past the end of the pulse: rst_sync falls on the second
+* rising clk edge after rst falls.
 
-* retiming clock from the ring
-Xclock_buf vss vdd clk sync_clock BUFx2_ASAP7_75t_R
-Xrst_inv vss vdd rst rst_b INVx1_ASAP7_75t_R
+* clock input: weak pull-down against a strong slvt pull-up puts the trip point near the
+* middle of the ring swing (trip 0.42-0.50 V over the corners, swing about 0.3 V to vdd);
+* 1 + 4 fins of gate on the ring. A two-high pull-down stack would float at -40 C.
+Nin_n clock_b clk vss vss nmos_rvt nfin=1 l=21n
+Nin_p clock_b clk vdd vdd pmos_slvt nfin=4 l=21n
+Nclock_n clock clock_b vss vss nmos_rvt nfin=2 l=21n
+Nclock_p clock clock_b vdd vdd pmos_rvt nfin=2 l=21n
 
-* six flops, set or cleared at once by rst, alternately (each QN inverts):
-* rst_sync rises with rst and falls just after the sixth clk rising edge
-* after rst falls, which puts the first fb edge N input periods after it
-Xsync1 vss vdd sync_clock vss vdd rst_b sync1 DFFASRHQNx1_ASAP7_75t_R
-Xsync2 vss vdd sync_clock sync1 rst_b vdd sync2 DFFASRHQNx1_ASAP7_75t_R
-Xsync3 vss vdd sync_clock sync2 vdd rst_b sync3 DFFASRHQNx1_ASAP7_75t_R
-Xsync4 vss vdd sync_clock sync3 rst_b vdd sync4 DFFASRHQNx1_ASAP7_75t_R
-Xsync5 vss vdd sync_clock sync4 vdd rst_b sync5 DFFASRHQNx1_ASAP7_75t_R
-Xsync6 vss vdd sync_clock sync5 rst_b vdd rst_sync DFFASRHQNx1_ASAP7_75t_R
+* edge pulse: clock high and its copy two gates later still low
+Nlate1_n late1 clock vss vss nmos_rvt nfin=1 l=21n
+Nlate1_p late1 clock vdd vdd pmos_rvt nfin=1 l=21n
+Nlate2_n late2 late1 vss vss nmos_rvt nfin=1 l=21n
+Nlate2_p late2 late1 vdd vdd pmos_rvt nfin=1 l=21n
+* pulse = NOR(clock_b, late2); late2 on top keeps the stack node tied between edges
+Npulse_n1 pulse clock_b vss vss nmos_rvt nfin=2 l=21n
+Npulse_n2 pulse late2 vss vss nmos_rvt nfin=2 l=21n
+Npulse_p1 pulse_m late2 vdd vdd pmos_rvt nfin=3 l=21n
+Npulse_p2 pulse clock_b pulse_m vdd pmos_rvt nfin=3 l=21n
 
-* the CML cell takes rst_sync straight from the flop (it decides the edge);
-* the CMOS cells are clocked a period later and take it through a buffer
-Xrst_buf vss vdd rst_sync rst_cells BUFx2_ASAP7_75t_R
+* reset input, two gates late: the release then meets the pulse of the clk crossing just
+* before it rather than after it, which puts the latency boundary 10-35 ps after a crossing
+Nrst_in_b_n rst_in_b rst vss vss nmos_rvt nfin=1 l=21n
+Nrst_in_b_p rst_in_b rst vdd vdd pmos_rvt nfin=1 l=21n
+Nrst_in_n rst_in rst_in_b vss vss nmos_rvt nfin=2 l=21n
+Nrst_in_p rst_in rst_in_b vdd vdd pmos_rvt nfin=2 l=21n
+
+* reset complement: supply of the state latches' pull-ups, so that no stack node floats
+* in reset
+Nrst_b_n rst_b rst_in vss vss nmos_rvt nfin=2 l=21n
+Nrst_b_p rst_b rst_in vdd vdd pmos_rvt nfin=2 l=21n
+
+* first state latch: pulse sets it, rst clears it
+Nset1_n state1_b pulse vss vss nmos_rvt nfin=2 l=21n
+Nkeep1_n state1_b state1 vss vss nmos_rvt nfin=1 l=21n
+Nkeep1_p1 keep1_m pulse vdd vdd pmos_rvt nfin=1 l=21n
+Nkeep1_p2 state1_b state1 keep1_m vdd pmos_rvt nfin=1 l=21n
+Nclr1_n state1 rst_in vss vss nmos_rvt nfin=2 l=21n
+Nst1_n state1 state1_b vss vss nmos_rvt nfin=1 l=21n
+Nst1_p state1 state1_b rst_b vdd pmos_rvt nfin=2 l=21n
+
+* first state delayed three gates, inverted: it must not reach the second latch
+* before the pulse that set the first one has ended
+Nhold1_n hold1 state1 vss vss nmos_rvt nfin=1 l=21n
+Nhold1_p hold1 state1 vdd vdd pmos_rvt nfin=1 l=21n
+Nhold2_n hold2 hold1 vss vss nmos_rvt nfin=1 l=21n
+Nhold2_p hold2 hold1 vdd vdd pmos_rvt nfin=1 l=21n
+Nhold3_n hold3 hold2 vss vss nmos_rvt nfin=1 l=21n
+Nhold3_p hold3 hold2 vdd vdd pmos_rvt nfin=1 l=21n
+
+* second state latch: the pulse passes hold3 (low once the first latch is set) onto state2_b
+Nset2_n state2_b pulse hold3 vss nmos_rvt nfin=2 l=21n
+Nkeep2_n state2_b state2 vss vss nmos_rvt nfin=1 l=21n
+Nkeep2_p1 keep2_m pulse vdd vdd pmos_rvt nfin=1 l=21n
+Nkeep2_p2 state2_b state2 keep2_m vdd pmos_rvt nfin=1 l=21n
+Nclr2_n state2 rst_in vss vss nmos_rvt nfin=2 l=21n
+Nst2_n state2 state2_b vss vss nmos_rvt nfin=1 l=21n
+Nst2_p state2 state2_b rst_b vdd pmos_rvt nfin=2 l=21n
+
+* rst_sync drives the CML cell's reset, about 8 fins of gate
+Nsync_n rst_sync state2 vss vss nmos_rvt nfin=2 l=21n
+Nsync_p rst_sync state2 vdd vdd pmos_rvt nfin=3 l=21n
+
+* rst_cells buffer: three 2/3 cells, about 18 fins of gate
+Ncells1_n cells_b rst_sync vss vss nmos_rvt nfin=1 l=21n
+Ncells1_p cells_b rst_sync vdd vdd pmos_rvt nfin=2 l=21n
+Ncells2_n rst_cells cells_b vss vss nmos_rvt nfin=3 l=21n
+Ncells2_p rst_cells cells_b vdd vdd pmos_rvt nfin=4 l=21n
 
 * wire loads
-Cw_sync_clock sync_clock vss {cwire}
+Cw_clock_b clock_b vss {cwire}
+Cw_clock clock vss {cwire}
+Cw_late1 late1 vss {cwire}
+Cw_late2 late2 vss {cwire}
+Cw_pulse pulse vss {cwire}
+Cw_pulse_m pulse_m vss {cwire}
+Cw_rst_in_b rst_in_b vss {cwire}
+Cw_rst_in rst_in vss {cwire}
 Cw_rst_b rst_b vss {cwire}
-Cw_sync1 sync1 vss {cwire}
-Cw_sync2 sync2 vss {cwire}
-Cw_sync3 sync3 vss {cwire}
-Cw_sync4 sync4 vss {cwire}
-Cw_sync5 sync5 vss {cwire}
+Cw_state1_b state1_b vss {cwire}
+Cw_state1 state1 vss {cwire}
+Cw_keep1_m keep1_m vss {cwire}
+Cw_hold1 hold1 vss {cwire}
+Cw_hold2 hold2 vss {cwire}
+Cw_hold3 hold3 vss {cwire}
+Cw_state2_b state2_b vss {cwire}
+Cw_state2 state2 vss {cwire}
+Cw_keep2_m keep2_m vss {cwire}
+Cw_cells_b cells_b vss {cwire}
 .ends fagus_div_sync

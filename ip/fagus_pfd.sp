@@ -1,68 +1,136 @@
 * FAGUS phase-frequency detector
 .subckt fagus_pfd ref fb up upb dn dnb vdd vss
-* input buffers, 2 then 3 fins: sharp clock edges into the kit flip-flops
-Nrefi_n refb ref vss vss nmos_rvt nfin=2 l=21n
-Nrefi_p refb ref vdd vdd pmos_rvt nfin=2 l=21n
-Nrefo_n refc refb vss vss nmos_rvt nfin=3 l=21n
-Nrefo_p refc refb vdd vdd pmos_rvt nfin=3 l=21n
-Nfbi_n fbb fb vss vss nmos_rvt nfin=2 l=21n
-Nfbi_p fbb fb vdd vdd pmos_rvt nfin=2 l=21n
-Nfbo_n fbc fbb vss vss nmos_rvt nfin=3 l=21n
-Nfbo_p fbc fbb vdd vdd pmos_rvt nfin=3 l=21n
-* state flip-flops, D = 1
-Xup vss vdd refc vdd rstb vdd qnu DFFASRHQNx1_ASAP7_75t_R
-Xdn vss vdd fbc vdd rstb vdd qnd DFFASRHQNx1_ASAP7_75t_R
-* up AND dn detect, 4-fin pull-up stack against the series pair
-Nrnor_n1 rst qnu vss vss nmos_rvt nfin=2 l=21n
-Nrnor_n2 rst qnd vss vss nmos_rvt nfin=2 l=21n
-Nrnor_p1 rstm qnu vdd vdd pmos_rvt nfin=4 l=21n
-Nrnor_p2 rst qnd rstm vdd pmos_rvt nfin=4 l=21n
-* kill: up AND dn, delayed, ends both pulses; the kit flip-flops reset some 65 ps later,
-* too slow to set a 25-40 ps overlap themselves
-Nrd1_n rstb rst vss vss nmos_rvt nfin=2 l=21n
-Nrd1_p rstb rst vdd vdd pmos_rvt nfin=2 l=21n
-Nrd2_n kill rstb vss vss nmos_rvt nfin=2 l=21n
-Nrd2_p kill rstb vdd vdd pmos_rvt nfin=2 l=21n
-* up gate: up = !qnu and no kill
-Nugn_n1 xu qnu vss vss nmos_rvt nfin=2 l=21n
-Nugn_n2 xu kill vss vss nmos_rvt nfin=2 l=21n
-Nugn_p1 xum kill vdd vdd pmos_rvt nfin=4 l=21n
-Nugn_p2 xu qnu xum vdd pmos_rvt nfin=4 l=21n
-* dn gate
-Ndgn_n1 xd qnd vss vss nmos_rvt nfin=2 l=21n
-Ndgn_n2 xd kill vss vss nmos_rvt nfin=2 l=21n
-Ndgn_p1 xdm kill vdd vdd pmos_rvt nfin=4 l=21n
-Ndgn_p2 xd qnd xdm vdd pmos_rvt nfin=4 l=21n
-* up drivers: upb one stage, up two; the upb pull-up and dn pull-down are
-* wider to end the switch-gate pulses (upb, dn) as early as up and dnb
-Nupbo_n upb xu vss vss nmos_rvt nfin=4 l=21n
-Nupbo_p upb xu vdd vdd pmos_rvt nfin=6 l=21n
-Nupi_n xua xu vss vss nmos_rvt nfin=2 l=21n
-Nupi_p xua xu vdd vdd pmos_rvt nfin=2 l=21n
-Nupo_n up xua vss vss nmos_rvt nfin=4 l=21n
-Nupo_p up xua vdd vdd pmos_rvt nfin=4 l=21n
-* dn drivers
-Ndnbo_n dnb xd vss vss nmos_rvt nfin=4 l=21n
-Ndnbo_p dnb xd vdd vdd pmos_rvt nfin=4 l=21n
-Ndni_n xda xd vss vss nmos_rvt nfin=2 l=21n
-Ndni_p xda xd vdd vdd pmos_rvt nfin=2 l=21n
-Ndno_n dn xda vss vss nmos_rvt nfin=6 l=21n
-Ndno_p dn xda vdd vdd pmos_rvt nfin=4 l=21n
+* Each side is a set-reset latch set by a short pulse at the rising clock edge (clock AND
+* its inverse delayed by three gates), which acts as a D = 1 flip-flop; rst clears both.
+* rst is q_up AND q_dn delayed by four inverters, which sets the up/dn overlap in lock.
+* Every stack holds a DC path in the idle state (no node between two off devices).
+
+* ref input buffer; the first stage trips low (3-fin lvt pull-down against 1 fin) to gain back
+* what the 30 ps ref edge loses against the sharp fb edge (about 7 ps);
+* ref_d1-ref_d3 delay the inverted clock three gates for the set pulse
+Nri_n ref_b ref vss vss nmos_lvt nfin=3 l=21n
+Nri_p ref_b ref vdd vdd pmos_rvt nfin=1 l=21n
+Nrc_n ref_c ref_b vss vss nmos_rvt nfin=2 l=21n
+Nrc_p ref_c ref_b vdd vdd pmos_rvt nfin=2 l=21n
+Nrd1_n ref_d1 ref_c vss vss nmos_rvt nfin=1 l=21n
+Nrd1_p ref_d1 ref_c vdd vdd pmos_rvt nfin=1 l=21n
+Nrd2_n ref_d2 ref_d1 vss vss nmos_rvt nfin=1 l=21n
+Nrd2_p ref_d2 ref_d1 vdd vdd pmos_rvt nfin=1 l=21n
+Nrd3_n ref_d3 ref_d2 vss vss nmos_rvt nfin=1 l=21n
+Nrd3_p ref_d3 ref_d2 vdd vdd pmos_rvt nfin=1 l=21n
+
+* up state latch: q_up_b = NOT(ref_c AND ref_d3 OR q_up), q_up = NOR(rst, q_up_b)
+* the clock device sits above the delayed one so that the stack node holds vss between edges
+Nrs_n1 q_up_b ref_c r_set vss nmos_rvt nfin=2 l=21n
+Nrs_n2 r_set ref_d3 vss vss nmos_rvt nfin=2 l=21n
+Nrs_n3 q_up_b q_up vss vss nmos_rvt nfin=1 l=21n
+Nrs_p1 r_hold ref_c vdd vdd pmos_rvt nfin=2 l=21n
+Nrs_p2 r_hold ref_d3 vdd vdd pmos_rvt nfin=2 l=21n
+Nrs_p3 q_up_b q_up r_hold vdd pmos_rvt nfin=2 l=21n
+Nrq_n1 q_up rst vss vss nmos_rvt nfin=2 l=21n
+Nrq_n2 q_up q_up_b vss vss nmos_rvt nfin=1 l=21n
+Nrq_p1 r_clear rst vdd vdd pmos_rvt nfin=2 l=21n
+Nrq_p2 q_up q_up_b r_clear vdd pmos_rvt nfin=2 l=21n
+
+* fb input buffer, 2 fins; fb_d1-fb_d3 delay the inverted clock three gates for the set pulse
+Nfi_n fb_b fb vss vss nmos_rvt nfin=2 l=21n
+Nfi_p fb_b fb vdd vdd pmos_rvt nfin=2 l=21n
+Nfc_n fb_c fb_b vss vss nmos_rvt nfin=2 l=21n
+Nfc_p fb_c fb_b vdd vdd pmos_rvt nfin=2 l=21n
+Nfd1_n fb_d1 fb_c vss vss nmos_rvt nfin=1 l=21n
+Nfd1_p fb_d1 fb_c vdd vdd pmos_rvt nfin=1 l=21n
+Nfd2_n fb_d2 fb_d1 vss vss nmos_rvt nfin=1 l=21n
+Nfd2_p fb_d2 fb_d1 vdd vdd pmos_rvt nfin=1 l=21n
+Nfd3_n fb_d3 fb_d2 vss vss nmos_rvt nfin=1 l=21n
+Nfd3_p fb_d3 fb_d2 vdd vdd pmos_rvt nfin=1 l=21n
+
+* dn state latch: q_dn_b = NOT(fb_c AND fb_d3 OR q_dn), q_dn = NOR(rst, q_dn_b)
+* the clock device sits above the delayed one so that the stack node holds vss between edges
+Nfs_n1 q_dn_b fb_c f_set vss nmos_rvt nfin=2 l=21n
+Nfs_n2 f_set fb_d3 vss vss nmos_rvt nfin=2 l=21n
+Nfs_n3 q_dn_b q_dn vss vss nmos_rvt nfin=1 l=21n
+Nfs_p1 f_hold fb_c vdd vdd pmos_rvt nfin=2 l=21n
+Nfs_p2 f_hold fb_d3 vdd vdd pmos_rvt nfin=2 l=21n
+Nfs_p3 q_dn_b q_dn f_hold vdd pmos_rvt nfin=2 l=21n
+Nfq_n1 q_dn rst vss vss nmos_rvt nfin=2 l=21n
+Nfq_n2 q_dn q_dn_b vss vss nmos_rvt nfin=1 l=21n
+Nfq_p1 f_clear rst vdd vdd pmos_rvt nfin=2 l=21n
+Nfq_p2 q_dn q_dn_b f_clear vdd pmos_rvt nfin=2 l=21n
+
+* reset: both = q_up AND q_dn from two mirrored pass gates, so that each state sees the same
+* load; then four inverters. The first inverter trips low (2-fin slvt pull-down against 1 fin)
+* so that rst rises before either latch reaches its metastable point: the operating point
+* then has no solution with both latches half set.
+Nand_un both q_up q_dn vss nmos_rvt nfin=1 l=21n
+Nand_up both q_up_b q_dn vdd pmos_rvt nfin=1 l=21n
+Nand_uoff both q_up_b vss vss nmos_rvt nfin=1 l=21n
+Nand_dn both q_dn q_up vss nmos_rvt nfin=1 l=21n
+Nand_dp both q_dn_b q_up vdd pmos_rvt nfin=1 l=21n
+Nand_doff both q_dn_b vss vss nmos_rvt nfin=1 l=21n
+Ndel_n both_b both vss vss nmos_slvt nfin=2 l=21n
+Ndel_p both_b both vdd vdd pmos_rvt nfin=1 l=21n
+* delay in slvt, the flavour with the least spread over the corners; wait1 is a stack of two
+* for twice the length
+Nwait1_n1 wait1 both_b wait1_n vss nmos_slvt nfin=1 l=21n
+Nwait1_n2 wait1_n both_b vss vss nmos_slvt nfin=1 l=21n
+Nwait1_p1 wait1 both_b wait1_p vdd pmos_slvt nfin=1 l=21n
+Nwait1_p2 wait1_p both_b vdd vdd pmos_slvt nfin=1 l=21n
+Nwait2_n wait2 wait1 vss vss nmos_slvt nfin=1 l=21n
+Nwait2_p wait2 wait1 vdd vdd pmos_slvt nfin=1 l=21n
+* rst drives four NOR inputs
+Nrst_n rst wait2 vss vss nmos_rvt nfin=2 l=21n
+Nrst_p rst wait2 vdd vdd pmos_rvt nfin=2 l=21n
+
+* up outputs: the pass gate in the upb path stands for the inverter in the up path
+Nupi_n up_i q_up vss vss nmos_rvt nfin=1 l=21n
+Nupi_p up_i q_up vdd vdd pmos_rvt nfin=2 l=21n
+Nupt_n up_t vdd q_up vss nmos_rvt nfin=1 l=21n
+Nupt_p up_t vss q_up vdd pmos_rvt nfin=1 l=21n
+Nupo_n up up_i vss vss nmos_rvt nfin=4 l=21n
+Nupo_p up up_i vdd vdd pmos_rvt nfin=4 l=21n
+Nupbo_n upb up_t vss vss nmos_rvt nfin=4 l=21n
+Nupbo_p upb up_t vdd vdd pmos_rvt nfin=4 l=21n
+
+* dn outputs: the pass gate in the dnb path stands for the inverter in the dn path
+Ndni_n dn_i q_dn vss vss nmos_rvt nfin=1 l=21n
+Ndni_p dn_i q_dn vdd vdd pmos_rvt nfin=2 l=21n
+Ndnt_n dn_t vdd q_dn vss nmos_rvt nfin=1 l=21n
+Ndnt_p dn_t vss q_dn vdd pmos_rvt nfin=1 l=21n
+Ndno_n dn dn_i vss vss nmos_rvt nfin=4 l=21n
+Ndno_p dn dn_i vdd vdd pmos_rvt nfin=4 l=21n
+Ndnbo_n dnb dn_t vss vss nmos_rvt nfin=4 l=21n
+Ndnbo_p dnb dn_t vdd vdd pmos_rvt nfin=4 l=21n
+
 * wire loads
-Cw_refb refb vss {cwire}
-Cw_refc refc vss {cwire}
-Cw_fbb fbb vss {cwire}
-Cw_fbc fbc vss {cwire}
-Cw_qnu qnu vss {cwire}
-Cw_qnd qnd vss {cwire}
+Cw_ref_b ref_b vss {cwire}
+Cw_ref_c ref_c vss {cwire}
+Cw_ref_d1 ref_d1 vss {cwire}
+Cw_ref_d2 ref_d2 vss {cwire}
+Cw_ref_d3 ref_d3 vss {cwire}
+Cw_q_up_b q_up_b vss {cwire}
+Cw_q_up q_up vss {cwire}
+Cw_r_set r_set vss {cwire}
+Cw_r_hold r_hold vss {cwire}
+Cw_r_clear r_clear vss {cwire}
+Cw_fb_b fb_b vss {cwire}
+Cw_fb_c fb_c vss {cwire}
+Cw_fb_d1 fb_d1 vss {cwire}
+Cw_fb_d2 fb_d2 vss {cwire}
+Cw_fb_d3 fb_d3 vss {cwire}
+Cw_q_dn_b q_dn_b vss {cwire}
+Cw_q_dn q_dn vss {cwire}
+Cw_f_set f_set vss {cwire}
+Cw_f_hold f_hold vss {cwire}
+Cw_f_clear f_clear vss {cwire}
+Cw_both both vss {cwire}
+Cw_both_b both_b vss {cwire}
 Cw_rst rst vss {cwire}
-Cw_rstm rstm vss {cwire}
-Cw_rstb rstb vss {cwire}
-Cw_kill kill vss {cwire}
-Cw_xu xu vss {cwire}
-Cw_xum xum vss {cwire}
-Cw_xd xd vss {cwire}
-Cw_xdm xdm vss {cwire}
-Cw_xua xua vss {cwire}
-Cw_xda xda vss {cwire}
+Cw_wait1 wait1 vss {cwire}
+Cw_wait1_n wait1_n vss {cwire}
+Cw_wait1_p wait1_p vss {cwire}
+Cw_wait2 wait2 vss {cwire}
+Cw_up_i up_i vss {cwire}
+Cw_up_t up_t vss {cwire}
+Cw_dn_i dn_i vss {cwire}
+Cw_dn_t dn_t vss {cwire}
 .ends fagus_pfd

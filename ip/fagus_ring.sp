@@ -2,15 +2,16 @@
 .subckt fagus_ring vp vi band3 band2 band1 band0 nbank rst outp outn vdd vss
 
 * stage 1
-* lvt pull-downs keep the shared tail near 0.2-0.3 V, headroom for the mirrors and the vi, vp devices
-Nmain_p1 p1 outp tail vss nmos_lvt nfin=192 l=42n
+* slvt pull-downs lift the shared tail to 0.25-0.41 V. With lvt ones it fell to 0.23 V at ss_hot,
+* the vi device left saturation and the top bands lost their overlap.
+Nmain_p1 p1 outp tail vss nmos_slvt nfin=192 l=42n
 NPmain_p1 p1 outp vdd vdd pmos_lvt nfin=96 l=42n
-Nmain_n1 n1 outn tail vss nmos_lvt nfin=192 l=42n
+Nmain_n1 n1 outn tail vss nmos_slvt nfin=192 l=42n
 NPmain_n1 n1 outn vdd vdd pmos_lvt nfin=96 l=42n
 * keepers at 0.42 of main
-Nkeep_p1 p1 n1 tail vss nmos_lvt nfin=80 l=42n
+Nkeep_p1 p1 n1 tail vss nmos_slvt nfin=80 l=42n
 NPkeep_p1 p1 n1 vdd vdd pmos_lvt nfin=40 l=42n
-Nkeep_n1 n1 p1 tail vss nmos_lvt nfin=80 l=42n
+Nkeep_n1 n1 p1 tail vss nmos_slvt nfin=80 l=42n
 NPkeep_n1 n1 p1 vdd vdd pmos_lvt nfin=40 l=42n
 * MOS load: sets 5 GHz at about 0.9 mA of tail current
 Nload_p1 vss p1 vss vss nmos_rvt nfin=192 l=42n
@@ -19,13 +20,13 @@ Nload_n1 vss n1 vss vss nmos_rvt nfin=192 l=42n
 NPload_n1 vdd n1 vdd vdd pmos_rvt nfin=192 l=42n
 
 * stage 2
-Nmain_p2 p2 p1 tail vss nmos_lvt nfin=192 l=42n
+Nmain_p2 p2 p1 tail vss nmos_slvt nfin=192 l=42n
 NPmain_p2 p2 p1 vdd vdd pmos_lvt nfin=96 l=42n
-Nmain_n2 n2 n1 tail vss nmos_lvt nfin=192 l=42n
+Nmain_n2 n2 n1 tail vss nmos_slvt nfin=192 l=42n
 NPmain_n2 n2 n1 vdd vdd pmos_lvt nfin=96 l=42n
-Nkeep_p2 p2 n2 tail vss nmos_lvt nfin=80 l=42n
+Nkeep_p2 p2 n2 tail vss nmos_slvt nfin=80 l=42n
 NPkeep_p2 p2 n2 vdd vdd pmos_lvt nfin=40 l=42n
-Nkeep_n2 n2 p2 tail vss nmos_lvt nfin=80 l=42n
+Nkeep_n2 n2 p2 tail vss nmos_slvt nfin=80 l=42n
 NPkeep_n2 n2 p2 vdd vdd pmos_lvt nfin=40 l=42n
 Nload_p2 vss p2 vss vss nmos_rvt nfin=192 l=42n
 NPload_p2 vdd p2 vdd vdd pmos_rvt nfin=192 l=42n
@@ -33,13 +34,13 @@ Nload_n2 vss n2 vss vss nmos_rvt nfin=192 l=42n
 NPload_n2 vdd n2 vdd vdd pmos_rvt nfin=192 l=42n
 
 * stage 3
-Nmain_p3 outp p2 tail vss nmos_lvt nfin=192 l=42n
+Nmain_p3 outp p2 tail vss nmos_slvt nfin=192 l=42n
 NPmain_p3 outp p2 vdd vdd pmos_lvt nfin=96 l=42n
-Nmain_n3 outn n2 tail vss nmos_lvt nfin=192 l=42n
+Nmain_n3 outn n2 tail vss nmos_slvt nfin=192 l=42n
 NPmain_n3 outn n2 vdd vdd pmos_lvt nfin=96 l=42n
-Nkeep_p3 outp outn tail vss nmos_lvt nfin=80 l=42n
+Nkeep_p3 outp outn tail vss nmos_slvt nfin=80 l=42n
 NPkeep_p3 outp outn vdd vdd pmos_lvt nfin=40 l=42n
-Nkeep_n3 outn outp tail vss nmos_lvt nfin=80 l=42n
+Nkeep_n3 outn outp tail vss nmos_slvt nfin=80 l=42n
 NPkeep_n3 outn outp vdd vdd pmos_lvt nfin=40 l=42n
 * smaller load: buffer and divider inputs make up the rest
 Nload_p3 vss outp vss vss nmos_rvt nfin=176 l=42n
@@ -48,7 +49,8 @@ Nload_n3 vss outn vss vss nmos_rvt nfin=176 l=42n
 NPload_n3 vdd outn vdd vdd pmos_rvt nfin=176 l=42n
 
 * reset
-* rst pulls p1 up and outn up, so n1 is driven low: stage 1 sits apart and outp = outn = vdd.
+* rst pulls p1 up and outn up, so n1 is driven low and stage 1 sits apart. outn sits 0.03-0.09 V
+* below vdd; the stage 3 keeper holds outp between 0.42 V (ss_cold, band 0) and 0.69 V.
 * Both pull-ups fight only starved pull-downs, but each must hold against the whole tail current.
 * Off copies on n1 and outp keep the loads equal.
 Ninv_rst rstb rst vss vss nmos_rvt nfin=2 l=21n
@@ -61,42 +63,30 @@ NPdummy_outp outp vdd vdd vdd pmos_lvt nfin=64 l=21n
 * base, always on
 Nbase tail nbank vss vss nmos_rvt nfin=2 l=42n
 
-* band bank, 8 fins a unit (about 36 uA)
-Ninv_b3 bandb3 band3 vss vss nmos_rvt nfin=2 l=21n
-NPinv_b3 bandb3 band3 vdd vdd pmos_rvt nfin=2 l=21n
-Npass_b3 gate3 band3 nbank vss nmos_rvt nfin=2 l=21n
-NPpass_b3 gate3 bandb3 nbank vdd pmos_rvt nfin=2 l=21n
-Noff_b3 gate3 bandb3 vss vss nmos_rvt nfin=2 l=21n
-Nbank_b3 tail gate3 vss vss nmos_rvt nfin=64 l=42n
-
-Ninv_b2 bandb2 band2 vss vss nmos_rvt nfin=2 l=21n
-NPinv_b2 bandb2 band2 vdd vdd pmos_rvt nfin=2 l=21n
-Npass_b2 gate2 band2 nbank vss nmos_rvt nfin=2 l=21n
-NPpass_b2 gate2 bandb2 nbank vdd pmos_rvt nfin=2 l=21n
-Noff_b2 gate2 bandb2 vss vss nmos_rvt nfin=2 l=21n
-Nbank_b2 tail gate2 vss vss nmos_rvt nfin=32 l=42n
-
-Ninv_b1 bandb1 band1 vss vss nmos_rvt nfin=2 l=21n
-NPinv_b1 bandb1 band1 vdd vdd pmos_rvt nfin=2 l=21n
-Npass_b1 gate1 band1 nbank vss nmos_rvt nfin=2 l=21n
-NPpass_b1 gate1 bandb1 nbank vdd pmos_rvt nfin=2 l=21n
-Noff_b1 gate1 bandb1 vss vss nmos_rvt nfin=2 l=21n
-Nbank_b1 tail gate1 vss vss nmos_rvt nfin=16 l=42n
-
-Ninv_b0 bandb0 band0 vss vss nmos_rvt nfin=2 l=21n
-NPinv_b0 bandb0 band0 vdd vdd pmos_rvt nfin=2 l=21n
-Npass_b0 gate0 band0 nbank vss nmos_rvt nfin=2 l=21n
-NPpass_b0 gate0 bandb0 nbank vdd pmos_rvt nfin=2 l=21n
-Noff_b0 gate0 bandb0 vss vss nmos_rvt nfin=2 l=21n
-Nbank_b0 tail gate0 vss vss nmos_rvt nfin=8 l=42n
+* band bank, 9 fins a unit (about 43 uA at tt)
+* Every bank gate stays on nbank; the band bit switches the drain. A band change then moves no
+* charge out of the nbank filter (1 Mohm, 5.4 pF, 5.4 us) but only the small drain node, from the
+* tail. An off unit's drain sits at vss through its own bank device, its DC path.
+* The switches are lvt, one fin a bank fin: 40-47 mV drop at the ss corners, band 15, which
+* leaves the bank drains at 0.21 V.
+Nswitch_b3 tail band3 drain3 vss nmos_lvt nfin=72 l=21n
+Nbank_b3 drain3 nbank vss vss nmos_rvt nfin=72 l=42n
+Nswitch_b2 tail band2 drain2 vss nmos_lvt nfin=36 l=21n
+Nbank_b2 drain2 nbank vss vss nmos_rvt nfin=36 l=42n
+Nswitch_b1 tail band1 drain1 vss nmos_lvt nfin=18 l=21n
+Nbank_b1 drain1 nbank vss vss nmos_rvt nfin=18 l=42n
+Nswitch_b0 tail band0 drain0 vss nmos_lvt nfin=9 l=21n
+Nbank_b0 drain0 nbank vss vss nmos_rvt nfin=9 l=42n
 
 * integral and proportional devices
-* slvt so that the whole vi window is above threshold. Both are degenerated alike, 34:119 fins
-* and 800:228.6 ohm, so Kvp/Kvi = 3.5 by geometry.
-Nvi tail vi deg_i vss nmos_slvt nfin=34 l=42n
-Rvi deg_i vss {800*rscale}
-Nvp tail vp deg_p vss nmos_slvt nfin=119 l=42n
-Rvp deg_p vss {228.6*rscale}
+* slvt so that the whole vi window is above threshold. Both are degenerated alike, 52:182 fins
+* and 1182:337.7 ohm, so Kvp/Kvi = 3.5 by geometry. Their standing current at vcm is band 0
+* (3.94 GHz at ff_hot), so the degeneration is the least that keeps Kvi within about 1.3x over
+* the window at ss_cold; 28 fins over 970 ohm gave 1.48x there.
+Nvi tail vi deg_i vss nmos_slvt nfin=52 l=42n
+Rvi deg_i vss {1182*rscale}
+Nvp tail vp deg_p vss nmos_slvt nfin=182 l=42n
+Rvp deg_p vss {337.7*rscale}
 
 * wire loads
 Cw_p1 p1 vss {cwire}
@@ -107,12 +97,8 @@ Cw_tail tail vss {cwire}
 Cw_rstb rstb vss {cwire}
 Cw_deg_i deg_i vss {cwire}
 Cw_deg_p deg_p vss {cwire}
-Cw_bandb3 bandb3 vss {cwire}
-Cw_bandb2 bandb2 vss {cwire}
-Cw_bandb1 bandb1 vss {cwire}
-Cw_bandb0 bandb0 vss {cwire}
-Cw_gate3 gate3 vss {cwire}
-Cw_gate2 gate2 vss {cwire}
-Cw_gate1 gate1 vss {cwire}
-Cw_gate0 gate0 vss {cwire}
+Cw_drain3 drain3 vss {cwire}
+Cw_drain2 drain2 vss {cwire}
+Cw_drain1 drain1 vss {cwire}
+Cw_drain0 drain0 vss {cwire}
 .ends fagus_ring

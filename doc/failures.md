@@ -107,6 +107,71 @@ benches start from the DC point and check that each cycle's charge repeats the p
 always-on pass gate whose terminals sat at the rails. The pass gate was replaced by a one-inverter against
 two-inverter output path.
 
+**Kit flip-flops in the analog core.** The kit's SPICE for DFFASRHQNx1 is its extraction, about 840
+resistors and capacitors down to 0.03 ohm and 0.006 fF. With it the core had no operating point without
+a 1 Gohm shunt on every node, and the settling run's time step collapsed at reference edges. fagus_pfd
+and fagus_div_sync now use latches of their own, with {cwire} on every internal net.
+
+**Runt PFD pulses.** The first own PFD detected "both set" from the latches' early complement nodes, so
+the reset arrived before either state node had swung, and the outputs never crossed half supply. The
+AND now reads q itself, with more delay in the reset.
+
+**Floating NOR stacks in the PFD.** Arm latches of NOR gates left PMOS stacks with both devices off while
+armed (clock low), and the operating point failed at ss_cold and ff_cold. A short set pulse at each
+rising edge replaced the arm latch, and every stack keeps a DC path when idle.
+
+**Half-set operating point.** The symmetric DC solution sat with both latches half set (q at 0.35-0.41 V).
+A pass-gate AND wired with gate and source swapped shorted q to the AND output; after that fix the point
+still existed until the reset detector's first inverter was made to trip low (2-fin slvt against 1 fin),
+so that the reset rises before a latch reaches its metastable point. The operating point now lands on
+idle at every corner with no shunt and no `.ic`.
+
+**Asymmetric AND.** One pass-gate AND loaded q_dn but not q_up and gave 3-12 ps of detector offset with
+identical inputs. Two mirrored pass gates give 0.00 ps.
+
+**Slow reference edge.** The 30 ps reference edge through 200 ohm delayed the ref path about 7 ps
+against fb. The first ref inverter trips low (3-fin lvt against 1 fin), which brings the aligned offset
+within +/-2 ps at every corner.
+
+**Retiming clock input too close to the ring's low level.** The first clock inverter of fagus_div_sync
+(1-fin rvt against 4-fin lvt) tripped at 0.385 V at ss_cold, where the ring swings down to about 0.35 V,
+and never toggled. An slvt PMOS puts the trip at 0.42-0.50 V over the corners.
+
+**Six retiming flip-flops.** Six flip-flops clocked at 5 GHz only delayed the first fb edge to N
+periods after the release; the loop bench knows N and the latency, so it can place the release itself.
+fagus_div_sync now has two latches: rst_sync falls on the second rising ring edge after div_rst falls,
+wherever div_rst falls at least 35 ps after a ring edge; releasing rst two gates late moved the ambiguous
+window from 20-51 ps to 7-35 ps after an edge. The loop bench places the release by that rule.
+
+**Pumps without a DC path at pump_en = 0.** The generated pumps stopped their currents between two off
+switches when disabled (cp_p: stm, sqm, ktm, kqm; cp_i: sim, kim), which alone left the core with no
+operating point. The hand-written pumps keep every current flowing: disabled, it is parked on vcm (cp_p)
+or on the dump node (cp_i).
+
+**Pump stacks cost a quarter of every evaluation.** Eight-deep stacks of six trim groups in four branches
+made 405 devices. The pumps now trim a local reference once ((12 + trim) fins on nb, one switch a bit)
+and mirror it into fixed two-deep l=84n pairs: 39 and 34 devices. The same 20 ns pump deck takes 11.6 s
+against 52.1 s.
+
+**Disabling cp_i by stopping its reference.** Pulling its gate line to vdd left the midpoints of every pair
+between two off devices, and the operating point gave NaN at ss_cold and ff_cold; the 4-fin pull-up also
+leaked 1 uA into vi at ss_hot. A shared enable switch parked on the dump keeps the currents flowing.
+
+**cp_i dump buffer too weak for held pulses.** At ss_cold, trim 31, with up held, the 10 uA buffer could not
+carry the sink's whole current and the operating point failed. Its output stage carries about 1.5 times
+the pb current.
+
+**cp_p headroom at ss_hot.** At vp = vcm + 0.15 V the source fell 6.6-7.9 % at trim 31, with 0.14 V left for
+a 200-fin pair after two switch drops. 96-fin enable switches and a 400-fin source pair in weak inversion
+keep it within 4.9 %.
+
+**One-stage dump follower 5-50 mV off over the vi window.** Its input device nearly left saturation at low
+vi and its tail at high vi, and each mV puts 4-7 aC a cycle on vi. A two-stage follower whose first stage
+drives a copy of its loads keeps it within 0.13 mV.
+
+**Up/down mismatch.** With 200-fin (cp_p) and 160-fin (cp_i) pairs, sigma(Iup - Idn)/I reached 7.4-8.3 % at
+ss_cold. 400-fin sink pairs in cp_p and 320-fin pairs in cp_i give 3.7-6.5 % over 30 fixed seeds.
+
 ## Divider (fagus_div and its leaves)
 
 **CML latch did not latch.** With rvt pairs and 2.5 kohm loads the latch settled at outp = outn = 0.6 V,
