@@ -43,12 +43,17 @@ RING_STEPS = [("2p", 0), ("1p", 0)]
 SETTLE_STEPS = [("5p", CSHUNT), ("2p", 0)]
 CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
 
-# The ring's reset state: with osc_rst = 1 stage 1 is pulled apart and both outputs sit high. Its
-# cross-coupled keepers give it many DC solutions, so the decks name this one (levels in V, or "vdd").
-RING_NODESET = {"xring.p1": "vdd", "xring.n1": 0.3, "xring.p2": 0.3, "xring.n2": "vdd",
-                "xring.tail": 0.3, "outp": "vdd", "outn": "vdd"}
+# The ring's reset state, as shares of vdd (the core's operating point at tt, band 15): with
+# osc_rst = 1 stage 1 is pulled apart, n1 and p2 sit at the tail and both outputs near vdd.
+RING_NODESET = {"xring.p1": 0.95, "xring.n1": 0.6, "xring.p2": 0.6, "xring.n2": 1.0,
+                "xring.tail": 0.6, "outp": 0.95, "outn": 0.87, "nbank": 0.63, "vcm": 0.5}
+# The ring's keepers give the decks that hold it many DC solutions, and no one way of starting found
+# the operating point at every corner and band, so each deck is tried from these starts in turn:
+# the codes as they are; the same with the nodeset above; the band bits held at band 0 until the
+# ring leaves reset, with the nodeset.
+STARTS = ("plain", "nodeset", "band0")
 # The sampler's SR latch is symmetric and starts at its metastable point: start it with q low.
-SAMPLER_IC = {"early": 0.0, "xcore.xsamp.qb": "vdd"}
+SAMPLER_IC = {"early": 0.0, "xcore.xsamp.qb": 1.0}
 
 
 class BenchError(Exception):
@@ -56,6 +61,10 @@ class BenchError(Exception):
 
 
 class SimulatorStall(Exception):
+    pass
+
+
+class OperatingPointFailure(Exception):
     pass
 
 
@@ -96,16 +105,28 @@ class Simulator:
                 "* supply",
                 "Vdd vdd 0 {vdd}"]
 
-    def run(self, name, title, body, tstop, attempts, vectors):
-        """Run with the first (maximum step, shunt) that gets through; a collapsed step moves on."""
-        for number, (max_step, cshunt) in enumerate(attempts):
-            try:
-                return self.attempt(name, title, body, tstop, max_step, cshunt, vectors)
-            except SimulatorStall as stall:
-                if number == len(attempts) - 1:
-                    raise BenchError(str(stall)) from stall
-                log(f"{stall}; next: maximum step {attempts[number + 1][0]}, "
-                    f"capacitive shunt {attempts[number + 1][1]:g} F")
+    def run(self, name, title, build, tstop, attempts, vectors):
+        """Run the deck that build(start) writes with the first (maximum step, shunt) and start that
+        get through: a failed operating point moves on to the next start, a collapsed step to the
+        next maximum step."""
+        failures = []
+        for max_step, cshunt in attempts:
+            tried = []
+            for start in STARTS:
+                body = build(start)
+                if body in tried:
+                    continue
+                tried.append(body)
+                try:
+                    return self.attempt(name, title, body, tstop, max_step, cshunt, vectors)
+                except OperatingPointFailure as failure:
+                    failures.append(str(failure))
+                    log(f"{failure}; next start")
+                except SimulatorStall as stall:
+                    failures.append(str(stall))
+                    log(f"{stall}; next maximum step")
+                    break
+        raise BenchError(f"{name}: no attempt got through: " + "; ".join(failures))
 
     def attempt(self, name, title, body, tstop, max_step, cshunt, vectors):
         out = self.workdir / f"{name}.txt"
@@ -135,6 +156,10 @@ class Simulator:
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
         log(f"run {name}: {cpu:.0f} s of CPU")
         text = logfile.read_text(errors="replace")
+        if "Transient op failed" in text or "initial timepoint" in text:
+            kept = logfile.with_name(f"{name}.{max_step}.op.log")
+            logfile.replace(kept)
+            raise OperatingPointFailure(f"{name}: no operating point, see {kept}")
         if "imestep too small" in text:
             kept = logfile.with_name(f"{name}.{max_step}.log")
             logfile.replace(kept)
@@ -171,18 +196,28 @@ def code_levels(band, trim=TRIM, ndiv=NDIV):
     return levels
 
 
-def node_values(prefix, values, vdd):
-    """.ic or .nodeset terms; a level is in volts, or "vdd"."""
-    return " ".join(f"v({prefix}{node})={vdd if level == 'vdd' else level:.6f}"
-                    for node, level in values.items())
+def band_levels(band, start="plain"):
+    """Band bits; from the band0 start they switch while the ring is still in reset."""
+    if start == "band0":
+        return {f"band{k}": step(0.2e-9, 0, value) if value else 0
+                for k, value in zip((3, 2, 1, 0), bits(band, 4))}
+    return {f"band{k}": value for k, value in zip((3, 2, 1, 0), bits(band, 4))}
+
+
+def node_values(prefix, shares, vdd):
+    """.ic or .nodeset terms from shares of vdd"""
+    return " ".join(f"v({prefix}{node})={share * vdd:.6f}" for node, share in shares.items())
+
+
+def ring_nodeset(prefix, start, vdd):
+    return [] if start == "plain" else [".nodeset " + node_values(prefix, RING_NODESET, vdd)]
 
 
 # ---------------------------------------------------------------- ring with its real loads
 
-def ring_body(band_levels, vi_source, vp_offset, vdd):
+def ring_body(bands, vi_source, vp_offset, vdd, start):
     """Ring, buffer and the divider's input stages, on the real bias and vcm in the loop's state."""
-    body = logic_sources(dict(band_levels, osc_rst=step(0.5e-9, 1, 0), bias_fast=0, p0=0, low=0),
-                         vdd)
+    body = logic_sources(dict(bands, osc_rst=step(0.5e-9, 1, 0), bias_fast=0, p0=0, low=0), vdd)
     body += ["",
              "* bias and vcm as in the core",
              "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias",
@@ -200,8 +235,7 @@ def ring_body(band_levels, vi_source, vp_offset, vdd):
     for net in ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "vp", "vi", "outp", "outn",
                 "clk_out", "cml_p", "cml_n", "modout", "rst_sync", "rst_cells"):
         body.append(f"Cw_{net} {net} 0 {{cwire}}")
-    body.append(".nodeset " + node_values("", RING_NODESET, vdd))
-    return body
+    return body + ring_nodeset("", start, vdd)
 
 
 def mid_swing(t, v, start, stop):
@@ -230,10 +264,11 @@ def sweep_bands(sim, vdd):
             points += [(t, state), (t + 10e-12, 1 - state)]
             state = 1 - state
         levels[f"band{k}"] = points
-    band_levels = {name: value for name, value in levels.items() if name.startswith("band")}
-    body = ring_body(band_levels, "{0.5*vdd}", 0, vdd)
+    bands = {name: value for name, value in levels.items() if name.startswith("band")}
     tstop = t0 + 16 * BAND_SLOT
-    data = sim.run("bands", "band sweep, vi and vp at vcm", body, tstop, RING_STEPS, ["v(outp)"])
+    data = sim.run("bands", "band sweep, vi and vp at vcm",
+                   lambda start: ring_body(bands, "{0.5*vdd}", 0, vdd, start), tstop, RING_STEPS,
+                   ["v(outp)"])
     table = []
     for band in range(16):
         start = t0 + band * BAND_SLOT + 1.5e-9
@@ -242,9 +277,9 @@ def sweep_bands(sim, vdd):
 
 
 def ring_trial(sim, vdd, band, vi, vp_offset, name, attempts=RING_STEPS):
-    band_levels = {k: v for k, v in code_levels(band).items() if k.startswith("band")}
-    body = ring_body(band_levels, f"{vi:.6f}", vp_offset, vdd)
-    data = sim.run(name, f"band {band}, vi {vi:.4f} V, vp = vcm + {vp_offset * 1e3:.0f} mV", body,
+    data = sim.run(name, f"band {band}, vi {vi:.4f} V, vp = vcm + {vp_offset * 1e3:.0f} mV",
+                   lambda start: ring_body(band_levels(band, start), f"{vi:.6f}", vp_offset, vdd,
+                                           start),
                    TRIAL_TIME, attempts, ["v(outp)", "v(vcm)"])
     return ring_frequency(data, 2.5e-9, TRIAL_TIME), float(data["v(vcm)"][-1])
 
@@ -291,7 +326,7 @@ def core_text(behavioural, ring):
     return text.replace(".ends fagus_core", model + ".ends fagus_core")
 
 
-def core_body(sim, name, levels, ics, behavioural, ring):
+def core_body(sim, name, levels, ics, behavioural, ring, start="plain"):
     path = sim.workdir / f"{name}_core.sp"
     path.write_text(core_text(behavioural, ring))
     body = []
@@ -318,7 +353,7 @@ def core_body(sim, name, levels, ics, behavioural, ring):
         ic += " " + " ".join(f"v({node})={value:.6f}" for node, value in ics.items())
     body.append(".ic " + ic)
     if not behavioural:
-        body.append(".nodeset " + node_values("xcore.", RING_NODESET, sim.vdd))
+        body += ring_nodeset("xcore.", start, sim.vdd)
     return body
 
 
@@ -335,14 +370,18 @@ def closed_loop(sim, ring, behavioural, vi, cycles, name):
     levels = dict(code_levels(ring["band"]), frc_up=0, frc_dn=0, hold=0, bias_fast=0,
                   osc_rst=step(0.5e-9, 1, 0), div_rst=step(release, 1, 0),
                   pump_en=step(pumps_on, 0, 1))
-    body = core_body(sim, name, levels, {"xcore.vi": vi}, behavioural, ring)
+
+    def build(start):
+        return core_body(sim, name, dict(levels, **band_levels(ring["band"], start)),
+                         {"xcore.vi": vi}, behavioural, ring, start)
+
     vectors = ["v(ref_in)", "v(fb)", "v(xcore.vp)", "v(xcore.vi)", "v(xcore.up)", "v(xcore.dn)",
                "i(vdd)"]
     if not behavioural:
         vectors.append("v(xcore.outp)")
     title = ("settling run, behavioural oscillator and divider" if behavioural
              else f"transistor run of {cycles} reference cycles")
-    data = sim.run(name, f"{title}, band {ring['band']}, N = {NDIV}", body, tstop,
+    data = sim.run(name, f"{title}, band {ring['band']}, N = {NDIV}", build, tstop,
                    SETTLE_STEPS if behavioural else CHECK_STEPS, vectors)
     return data, release, pumps_on
 
@@ -351,9 +390,9 @@ def force_step(sim, ring):
     """vp under the calibration force at Ip/4, up then down, with the loop open and vi held."""
     levels = dict(code_levels(ring["band"]), pump_en=0, hold=1, bias_fast=0, osc_rst=1, div_rst=1,
                   frc_up=step(15e-9, 1, 0), frc_dn=step(15e-9, 0, 1))
-    body = core_body(sim, "force", levels, {}, True, ring)
-    data = sim.run("force", "calibration force up then down at Ip/4", body, 30e-9, SETTLE_STEPS,
-                   ["v(xcore.vp)"])
+    data = sim.run("force", "calibration force up then down at Ip/4",
+                   lambda start: core_body(sim, "force", levels, {}, True, ring), 30e-9,
+                   SETTLE_STEPS, ["v(xcore.vp)"])
     t, vp = data["time"], data["v(xcore.vp)"]
     vp_up = float(numpy.mean(vp[(t > 12e-9) & (t < 15e-9)]))
     vp_down = float(numpy.mean(vp[t > 27e-9]))

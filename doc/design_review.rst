@@ -1,22 +1,180 @@
-# Design review table
+Design review
+=============
 
-The plan was reviewed twice before circuit work. The first round gave DR-1 to DR-10; a second reading
-of the plan gave four more cases (R2-1 to R2-4). Each row names the test or run that covers the case
-and where it stands. "Pending" rows are also in signoff/pending, with their reasons.
+The plan was reviewed before any circuit work (cases DR-1 to DR-10), read again for four more cases
+(R2-1 to R2-4), and the netlists of the first loop were reviewed once more before it locked (cases
+FL-1 to FL-10). Each row gives the failing case, its severity, the fix, the test or run that covers
+it and where it stands. A pending row is also in ``signoff/pending`` with its reason.
 
-| case | failing case | severity | fix | test or run | status |
-|---|---|---|---|---|---|
-| DR-1 | The calibration force at full current moves the ring ~1 GHz, out of the divider's range | high | Force at Ip/4 through quarter fingers of fagus_cp_p; trim searched upward from code 0 | loop bench prints `force_up_ghz`, `force_down_ghz` and `fc_cal_mhz` from a transistor force step; model bench prints the extreme frequencies of SEARCH and CAL | force step measured on the transistor pumps and filter (loop bench); the model bench is pending |
-| DR-2 | Bandwidth lands at the top of 6-12 MHz and only wc is trimmed | high | fc = 6.5 MHz, wp/wc = 10, Ii from the trimmed unit cells (Ii = Ip/2.5), vi and vp devices of one type and length | model bench rows loop_bw and peaking at N = 16 and 20, every corner | pending (model bench) |
-| DR-3 | vcm is not stiff under the calibration force | medium | fagus_vref drives vcm from a flipped-voltage follower (Rout <= 40 ohm) | pump bench prints the vcm shift under the force | pending (pump bench) |
-| DR-4 | Band bank fed raw from the beta multiplier misses the range at hot and cold corners | high | Temperature-flat bank branch with an RC of at most 30 kHz, bypassed while bias_fast = 1 | vco bench range rows at every corner; noise budget bias line; spur row | pending (vco bench, noise budget, pump bench) |
-| DR-5 | Too little integral range after the search and none for drift after lock | high | Degenerated vi device; half a step plus a 60 C drift either side of the hold level; vi window comparators (fagus_viwin) | vco bench span below and above hold per band; model case drifting 60 C after lock | pending (vco bench, model) |
-| DR-6 | Frequency monitor flags the lock it has just seen | high | Monitor armed on entering LOCKED with its history cleared, no flag before W + S | model bench monitor_quiet from reset; logic bench case | pending (logic, model) |
-| DR-7 | Lock detector looser than the monitor | medium | Lock = no cycle slip over 1024 cycles and vi inside its window; at most three relocks | logic bench cases (slipping loop, ndiv write, relock limit) | pending (logic) |
-| DR-8 | No defined start state for ring and divider | high | osc_rst pulls stage 1 apart; divider cells with reset, released together on the divider's own clock | loop bench `count_errors`, `sign_ok` and `first_fb_periods`; vco bench start from outp = outn | loop bench measured; vco bench pending |
-| DR-9 | Static phase error under mismatch reaches ~40 ps | high | Reset pulse 25-40 ps; pump sources sized for sigma(dI/I) <= 7 % | pump bench static_phase row, nominal and 10 seeds, every corner | pending (pump bench) |
-| DR-10 | Divider range short of what the loop visits | high | Rows tightened to 2.5-6.5 GHz (6.0 GHz with cmlwire = 2) | divider bench rows | pending (divider bench) |
-| R2-1 | A die with 12 ps of static phase error reads all early (or all late) at the sampler, so a lock rule that needs a balanced phase monitor never declares lock | high | Lock from D unchanged over 1024 cycles and vi inside its window; PMON_ACC is reported, never a lock condition | logic bench cases with +15 ps and -15 ps of static phase error | pending (logic) |
-| R2-2 | The relock count never clears, so a die swept from -40 C to 125 C and back reaches FAIL after four healthy relocks | medium | The relock count clears after LOCKED has held for 2^16 reference cycles (262 us) | logic bench cases: four well-separated relocks that succeed, and a loop that keeps dropping lock and must reach FAIL | pending (logic) |
-| R2-3 | The jitter budget leaves out vcm, whose noise reaches vp through Rp unattenuated | high | fagus_vref filters its ladder tap ahead of the follower; the noise budget takes the .noise of fagus_vref at vcm through Kvp as a line of its own | noise budget line for vcm | block filtered; noise budget pending |
-| R2-4 | A 10 ns supply ramp can start a beta multiplier whose start-up branch is too weak | high | The bias bench starts the bias three ways: a 10 ns ramp, a 1 ms ramp, and a steady supply from the zero-current state; bias_start takes the worst | bias bench, every corner | met at every corner (README results) |
+The loop bench is ``bench/loop.py``; its runs are named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 26 20 13
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - The calibration force at full current moves the ring about 1 GHz, out of the divider's range
+     - high
+     - Force at Ip/4 through the quarter of fagus_cp_p's source and sink; trim searched upward from
+       code 0
+     - loop bench force run prints ``force_vp_up_v``, ``force_vp_down_v`` and ``fc_cal_mhz``; the
+       model bench prints the extreme frequencies of SEARCH and CAL
+     - force run measured at tt; model bench pending
+   * - DR-2
+     - Bandwidth lands at the top of 6-12 MHz and only wc is trimmed
+     - high
+     - fc = 6.5 MHz, wp/wc = 10, Ii from the same trimmed reference (Ii = Ip/2.5), vi and vp
+       devices of one type and length (Kvp/Kvi = 3.5 by geometry)
+     - model bench rows loop_bw and peaking at N = 16 and 20, every corner
+     - pending (model bench)
+   * - DR-3
+     - vcm is not stiff under the calibration force
+     - medium
+     - fagus_vref drives vcm from a push-pull follower; Rp and the hold switch return to it
+     - pump bench prints the vcm shift under the force
+     - pending (pump bench)
+   * - DR-4
+     - The band bank fed raw from the beta multiplier misses the range at hot and cold corners
+     - high
+     - Temperature-flat bank branch with an RC of at most 30 kHz, bypassed while bias_fast = 1
+     - vco bench range rows at every corner; noise budget bias line; spur row
+     - pending (vco bench, noise budget, pump bench)
+   * - DR-5
+     - Too little integral range after the search and none for drift after lock
+     - high
+     - Degenerated vi device; half a step plus a 60 C drift either side of the hold level; vi
+       window comparators (fagus_viwin)
+     - vco bench span below and above hold per band; model case drifting 60 C after lock
+     - pending (vco bench, model)
+   * - DR-6
+     - The frequency monitor flags the lock it has just seen
+     - high
+     - Monitor armed on entering LOCKED with its history cleared, no flag before W + S
+     - model bench monitor_quiet from reset; logic bench case
+     - pending (logic, model)
+   * - DR-7
+     - The lock detector is looser than the monitor
+     - medium
+     - Lock = no cycle slip over 1024 cycles and vi inside its window; at most three relocks
+     - logic bench cases (slipping loop, ndiv write, relock limit)
+     - pending (logic)
+   * - DR-8
+     - No defined start state for ring and divider
+     - high
+     - osc_rst pulls ring stage 1 apart; the divider cells leave reset together on the ring edge
+       that fagus_div_sync retimes
+     - loop bench ``count_errors``, ``sign_ok`` and ``first_fb_periods`` (check run); vco bench
+       start from outp = outn
+     - check run measured at tt; vco bench pending
+   * - DR-9
+     - Static phase error under mismatch reaches about 40 ps
+     - high
+     - Reset pulse 25-40 ps; pump pairs sized for sigma(dI/I) <= 7 %
+     - pump bench static_phase row, nominal and 10 seeds, every corner
+     - pending (pump bench)
+   * - DR-10
+     - The divider's range is short of what the loop visits
+     - high
+     - Rows tightened to 2.5-6.5 GHz (6.0 GHz with cmlwire = 2)
+     - divider bench rows
+     - pending (divider bench); the new bank reaches 2.0 GHz in band 0 at ss_cold, listed
+   * - R2-1
+     - A die with 12 ps of static phase error reads all early (or all late) at the sampler, so a
+       lock rule that needs a balanced phase monitor never declares lock
+     - high
+     - Lock from D unchanged over 1024 cycles and vi inside its window; PMON_ACC is reported, never
+       a lock condition
+     - logic bench cases with +15 ps and -15 ps of static phase error
+     - pending (logic)
+   * - R2-2
+     - The relock count never clears, so a die swept from -40 C to 125 C and back reaches FAIL
+       after four healthy relocks
+     - medium
+     - The relock count clears after LOCKED has held for 2^16 reference cycles (262 us)
+     - logic bench cases: four separated relocks that succeed, and a loop that keeps dropping lock
+       and must reach FAIL
+     - pending (logic)
+   * - R2-3
+     - The jitter budget leaves out vcm, whose noise reaches vp through Rp
+     - high
+     - fagus_vref filters its ladder tap ahead of the follower; the noise budget takes the .noise
+       of fagus_vref at vcm through Kvp as a line of its own
+     - noise budget line for vcm
+     - block filtered; noise budget pending
+   * - R2-4
+     - A 10 ns supply ramp can start a beta multiplier whose start-up branch is too weak
+     - high
+     - The bias bench starts the bias three ways: a 10 ns ramp, a 1 ms ramp, and a steady supply
+       from the zero-current state; bias_start takes the worst
+     - bias bench, every corner
+     - met at every corner
+   * - FL-1
+     - With pump_en = 0 the pumps left nodes between two off switches, and the core had no
+       operating point
+     - high
+     - Hand-written pumps keep their currents flowing: parked on vcm (cp_p) or on the dump (cp_i)
+     - every loop-bench deck starts from its operating point with no DC shunt
+     - met at tt
+   * - FL-2
+     - A 1 Gohm DC shunt on every node loaded the filtered nbank line and slowed the ring 8 %
+     - high
+     - No rshunt in any deck; the settling and check runs take a 0.1 fF capacitive shunt, which
+       moves no DC point
+     - loop bench prints ``cshunt_ring_pct``
+     - met at tt
+   * - FL-3
+     - Kit standard cells inside the analog core (extracted parasitics) stopped the operating point
+       and the time step
+     - high
+     - fagus_pfd and fagus_div_sync are written in transistors, {cwire} on every internal net
+     - every loop-bench deck; no kit cell in the netlist
+     - met
+   * - FL-4
+     - Six retiming flip-flops only delayed the first fb edge
+     - medium
+     - Two latches in fagus_div_sync; the loop bench places the release by the measured count
+     - check run ``first_fb_periods`` and ``check_first_error_ps``
+     - measured at tt
+   * - FL-5
+     - The phase sampler's SR latch starts at its metastable point
+     - medium
+     - The decks start it with early low (``.ic``)
+     - every loop-bench deck
+     - met
+   * - FL-6
+     - Band switches drew charge from the filtered nbank line, some 20 us to recover
+     - high
+     - Bank gates always on nbank, switches in the bank drains
+     - ring designer's deck at tt (band changes settle in under 1 ns, nbank moves 157 uV); the vco
+       bench's band-change case
+     - tt shown outside sign-off; vco bench pending
+   * - FL-7
+     - The loop bench picked the band in the bypassed bias state
+     - medium
+     - The band sweep and trials run with bias_fast = 0
+     - loop bench ring runs
+     - met
+   * - FL-8
+     - The pumps' stacks and the divider set the simulation cost
+     - medium
+     - Pumps of 39 and 34 devices (were 260 and 145); the bench prints the CPU time of each run
+     - loop bench ``cpu_*_s``
+     - met at tt
+   * - FL-9
+     - No whole-transistor settling run
+     - medium
+     - ``make loop-full`` runs the all-transistor settling at tt (80 reference cycles)
+     - loop_full bench, recorded in the README
+     - see the README
+   * - FL-10
+     - The review table was not where the specification puts it
+     - low
+     - This file
+     - none needed
+     - met

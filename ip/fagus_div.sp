@@ -1,9 +1,10 @@
 * FAGUS feedback divider
 
 .subckt fagus_div inp inn p3 p2 p1 p0 rst ncml fb vdd vss
-* N = 16 + p0 + 2*p1 + 4*p2 + 8*p3. rst is asserted at once and released on a rising edge
-* of inp, so every cell leaves reset on the same input edge and the first fb edge follows
-* the release by N input periods.
+* N = 16 + p0 + 2*p1 + 4*p2 + 8*p3. rst is asserted at once and released on the second
+* rising edge of inp after it falls (where it falls at least 35 ps after an edge), so every
+* cell leaves reset on the same input edge and the first fb edge comes a fixed count of
+* input periods after the release.
 
 * reset retiming on the input clock
 Xsync inp rst rst_sync rst_cells vdd vss fagus_div_sync
