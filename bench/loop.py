@@ -26,10 +26,11 @@ PHASE_ERROR = 200e-12   # the first feedback edge comes this late
 SETTLE_CYCLES = 80      # settling runs, reference cycles after the pumps turn on
 CHECK_CYCLES = 10       # transistor check run, reference cycles after the pumps turn on
 TAIL_CYCLES = 25
-# The first fb edge comes FB_PERIODS ring periods after div_rst falls: two ring edges in
-# fagus_div_sync, then N less the four periods the 2/3 cells start into, then the chain's delay
-# (measured at tt: 17.3 periods for N = 20).
-FB_PERIODS = NDIV - 2.7
+# The first fb edge comes about 16.8 ring periods after div_rst falls for N = 20 (the retiming's two
+# ring edges, the count the 2/3 cells start into, the chain's delay; first_fb_periods at tt). The
+# retiming puts it on a ring edge, so the transistor runs start with a first error up to a ring
+# period short of PHASE_ERROR (check_first_error_ps).
+FB_PERIODS = 16.8
 BAND_SLOT = 3e-9
 TRIAL_TIME = 6e-9
 
@@ -40,7 +41,7 @@ TRIAL_TIME = 6e-9
 # at 5 ps, where without it the step collapsed. The bench prints its effect on the ring (cshunt_ring_pct).
 CSHUNT = 1e-16
 RING_STEPS = [("2p", 0), ("1p", 0)]
-SETTLE_STEPS = [("5p", CSHUNT), ("2p", 0)]
+SETTLE_STEPS = [("5p", CSHUNT), ("3p", CSHUNT), ("2p", 0)]
 CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
 
 # The ring's reset state, as shares of vdd (the core's operating point at tt, band 15): with

@@ -19,51 +19,72 @@ A CMOS buffer drives the serializer's 20 fF clock load.
 
 ## Results
 
-All figures below come from one `make test` run (the whole sign-off on a clean clone), on the
-schematic; nothing is drawn. Every row not met stands in signoff/pending with its reason.
+Every figure here comes from the schematic (transistor level, nothing drawn; ASAP7 draws no analog
+layout). Each names its run. "tt run" is `signoff sim signoff/fagus.toml loop --corner tt` on the
+commit that carries this table, and "corner runs" are the same bench at its other corners; CI's
+`make test` runs the same decks at every corner. The model, the logic and the block benches of the
+specification are not built yet, so their rows stand in signoff/pending with the rows not met.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
+| lock: residual phase error, last 25 reference cycles (ps) | <= 20 | 11.3 | no figure | 9.7 | 11.3 | 6.1 | loop bench, settling run |
+| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | no figure | no figure | 0 | no figure | loop bench, check run |
+| first correction shrinks the error | 1 | 1 | no figure | no figure | 1 | no figure | loop bench, check run |
+| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.35 | | | 1.76 | | loop bench, check run |
+| settling time to +/-20 ps from the preset (ns) | | 122 | | | 166 | | loop bench, settling run |
+| mean phase error over the last 25 cycles (ps) | | -8.4 | | | -7.7 | | loop bench, settling run |
+| band for 5.0 GHz; its f at vi = vcm (GHz) | | 11; 4.993 | | 14; 5.050 | 9; 4.903 | 6; 5.021 | loop bench, ring runs |
+| band table at vi = vcm, band 0 to 15 (GHz) | | 2.86-5.63 | | 2.94-5.17 | 2.93-6.03 | 3.93-6.32 | loop bench, ring runs |
+| Kvi, Kvp near 5.0 GHz (GHz/V) | | 2.16, 7.47 | | 1.41, 5.01 | 2.72, 9.34 | 2.02, 7.06 | loop bench, ring runs |
+| crossover the gain calibration would infer (MHz) | | 6.13 | | | 6.06 | | loop bench, force run with Kvp |
 | bias start, worst of three starts (ns) | <= 100 | 48.9 | 67.1 | 74.1 | 32.1 | 35.5 | bias bench |
-| band for 5.0 GHz, f at vi = vcm (GHz) | | 11, 4.829 | none | none | 8, 4.910 | 6, 4.948 | loop bench, ring runs |
-| ring band table with vi = vcm (GHz) | | 3.18-5.60 | 2.34-5.05 | 3.00-4.94 | 3.46-6.21 | 4.11-6.18 | loop bench, ring runs (bias_fast = 1) |
-| Kvi, Kvp near 5.0 GHz (GHz/V) | | 2.59, 8.78 | | | 3.36, 11.67 | 2.37, 8.13 | loop bench, ring runs |
-| vp under the calibration force, up / down (V) | | 0.3768 / 0.3256 | | | 0.3885 / 0.3486 | 0.4048 / 0.3324 | loop bench, force run (transistor pumps and filter) |
-| crossover the calibration would infer (MHz) | | 7.2 | | | 7.4 | 9.4 | Kvp times the force step, over pi N |
-| phase error, first cycles of the settling run (ps) | residual <= 20 | 192, 166, 136, ... 3.7 at cycle 11, -15.9 at cycle 20 | | | | | loop bench, settling run, stopped at 85 ns |
-| lock (residual_ps), count_errors, sign_ok, power_mw | see limits | not measured | not measured | not measured | not measured | not measured | pending: see below |
 
-The loop rows are not met yet. In the settling run ngspice's time step collapses at a reference edge
-(the kit flip-flops of the PFD) after some tens of nanoseconds, and the retry at 2 ps steps runs at
-about 6 s a nanosecond, too slow for the settling and check runs to finish inside the bench's 35
-minutes. At ss_cold and ss_hot the 1 Gohm DC shunt that the whole core
-needs for an operating point slows the ring by 8 %, so no band reaches 5.0 GHz in the vi window.
-docs/lock_tt.png, drawn by bench/plot_lock.py from that run's tt settling run, shows it up to the
-collapse. The blocks' own figures (ring tables,
-pump currents and static phase, divider range, vref noise) were measured in the designers' decks
-outside sign-off; they are not repeated here because no sign-off run has made them yet.
+The lock rows hold at tt and ff_cold. At ss_hot and ff_hot the transistor divider gives no fb edge in
+the check run, and at ss_cold the whole core finds no DC operating point from any of the bench's
+starts, so lock_corners, lock_count and lock_sign stay pending at every corner (signoff/pending says
+why). The ss_cold figures of the ring and settling runs are not given here because no ss_cold run has
+finished on this commit.
 
-The loop bench is in the specification's two-run form, because the whole transistor loop would take
-hours a corner in ngspice: a 4 ns run of the whole core at tt took about 67 ms a time point for its
-1,100 devices, most of it in evaluating the devices. Each figure names its run:
+doc/lock_tt.png, drawn by bench/plot_lock.py from the tt run's settling run, shows vp, vi and the
+phase error of each reference cycle: the error falls from 191 ps to within 20 ps in 122 ns, undershoots
+to about -20 ps while vi settles, and ends at -8 ps.
 
-- ring runs: the transistor ring with its buffer, the divider's input stages, the real bias and vcm,
-  which pick the band and vi for 5.0 GHz and measure Kvi and Kvp;
+### The loop bench
+
+The whole transistor loop would take about an hour a corner in ngspice, so the loop bench uses the
+specification's two-run form. Each figure names its run:
+
+- ring runs: the transistor ring with its real loads (buffer into 20 fF, the CML cell, the reset
+  retiming), on the real bias in the loop's state (bias_fast = 0) and the real vcm. They sweep the
+  bands at vi = vcm, pick the band nearest 5.0 GHz, find the vi for 5.0 GHz and measure Kvi and Kvp.
+- force run: the calibration force at Ip/4, up then down, with the loop open and vi held, on the
+  transistor pumps and filter; with Kvp it gives the crossover the calibration would infer.
 - settling run: every block transistors except the ring and divider, which are a behavioural
-  oscillator-divider fitted to the ring runs at that corner, from preset codes and vi with the first
-  feedback edge 200 ps late, for 80 reference cycles;
+  oscillator-divider fitted to the ring runs at that corner, from the preset band and vi with the first
+  fb edge 200 ps late, for 80 reference cycles.
 - check run: the whole transistor core for ten reference cycles, started at the lock point that the
-  settling run found, again with the first feedback edge 200 ps late.
+  settling run found. The divider's release is retimed onto a ring edge, so the first error is what
+  the ring's phase gives (78 ps at tt, 628 ps at ff_cold), not 200 ps.
+
+No deck has a DC shunt. The settling and check runs put 0.1 fF on every node (`.option cshunt`),
+which moves no DC point and carries the time step through the PFD's edges; it moves the ring by
+-0.21 % at tt (`cshunt_ring_pct`), and the check run starts from a vi corrected for it. In the tt run
+the ring runs took 250 s of CPU, the force run 30 s, the settling run 275 s and the check run about
+330 s; the bench prints each (`cpu_*_s`).
+
+`make loop-full` runs the whole transistor loop at tt for 80 reference cycles in place of the two runs
+(bench loop_full, which no row reads). Its result is not recorded yet.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | netlists the divider's schematics, runs the closed-loop bench at the typical corner, and draws docs/lock_tt.png from its settling run |
+| `make` | netlists the divider's schematics, runs the closed-loop bench at the typical corner, and draws doc/lock_tt.png from its settling run |
+| `make loop-full` | runs the whole transistor loop at the typical corner for 80 reference cycles (about an hour) |
 | `make test` | runs the Python tests and the whole sign-off, `signoff run signoff/fagus.toml`, at every corner, then prints signoff/pending |
 
 While designing, `signoff sim signoff/fagus.toml BENCH --corner CORNER` runs one bench at one corner
-(benches: loop, bias).
+(benches: loop, bias; loop_full only by `make loop-full`).
 
 ## Tools
 
@@ -82,4 +103,4 @@ PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pen
 | bench/ | the closed-loop bench (loop.py), the bias bench, the measurement module, bench-only behavioural models |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest cases of the measurement code |
-| docs/ | the review table, the design failures, plots |
+| doc/ | the review table (design_review.rst), the design failures (failures.md), plots |

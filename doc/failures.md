@@ -22,6 +22,23 @@ a segmentation fault. Each bench point is now its own deck.
 point with "trouble with node nbank" and still exited 0. Ring benches start from `.ic` on nbank with
 `uic`, and every bench reads the end of its log.
 
+**Band 0 too high at ff_hot.** At the hold level band 0 is the standing current of the vi and vp devices
+alone, which varies 2.7x from ss_cold to ff_hot (vcm follows vdd, the slvt threshold and rscale move);
+band 0 ran at 4.12 GHz. The vi and vp gain went to 0.82x and the bank unit from 8 to 9 fins: band 0 is
+3.94 GHz at ff_hot.
+
+**Too little degeneration broke Kvi linearity.** 28 fins over 970 ohm gave 1.48x over the vi window at
+ss_cold, whose low end sits near the slvt threshold. 52 fins over 1182 ohm give 1.32x.
+
+**Top bands lost overlap at ss_hot.** With lvt pull-downs the tail fell to 0.23 V in band 15, the vi device
+left saturation, Kvi at 5 GHz dropped to 1.2 GHz/V and the overlap to 2.7 %. slvt pull-downs lift the tail
+about 25 mV, for 3.0 %.
+
+**Ring operating point at ss_cold.** With the larger tails of the upper bands the transient's operating
+point failed at ss_cold although `.op` converged from the nodeset; more iterations (`itl1=1000`) or a
+start from band 0 get through. The loop bench tries its decks from three starts in turn (codes as they
+are, with a nodeset of the reset state, from band 0 with the nodeset).
+
 ## Output buffer (fagus_buf)
 
 **Slow edges and a skewed duty cycle.** The first cut gave 25 ps edges and a 1.7 % duty error, because
@@ -56,10 +73,10 @@ at tt). The larger capacitor would have slowed the start to 133 ns at ss_hot, so
 three more copies of the bank branch (sources and diode) charge it at four times the current and the
 same voltage, through a 48-fin bypass: 74 ns at ss_hot.
 
-**Band switching disturbs nbank.** Each band switch charges the newly enabled bank gates from the
-filtered nbank line, which then takes some 20 us to recover, far longer than the band search allows.
-The loop bench's band sweep holds bias_fast = 1; the ring's bank must switch without loading nbank
-(listed in signoff/pending).
+**Band switching disturbs nbank.** Each band switch charged the newly enabled bank gates from the
+filtered nbank line, which then took some 20 us to recover, far longer than the band search allows.
+The bank gates now sit on nbank always and the switches are in the bank drains: at tt a band change
+settles the ring within 1 ns and moves nbank by 157 uV at most (ring designer's deck, outside sign-off).
 
 ## References and filter (fagus_vref, fagus_viwin, fagus_lf)
 
@@ -192,8 +209,10 @@ into a leaf of their own, fagus_div_sync, and the fb buffer is two own inverters
 ## Closed loop (fagus_core)
 
 **No DC operating point with the PFD and a pump together.** The whole core failed gmin and source
-stepping at tt, and the kit flip-flops alone fail it at the cold corners. The loop decks set
-`rshunt=1e9`, a 1 Gohm shunt on every node, which moves the held vi by under 0.1 mV in a microsecond.
+stepping at tt, and the kit flip-flops alone fail it at the cold corners. The loop decks then set
+`rshunt=1e9`, a 1 Gohm shunt on every node. The cause was the pumps' floating nodes at pump_en = 0 and
+the kit flip-flops' extracted parasitics; both are gone (see the detector and pump entries), and no
+deck has a DC shunt now.
 
 **A 1 Gohm DC shunt slows the ring at the slow corners.** The shunt that lets the kit flip-flops find
 an operating point also loads the filtered nbank net, about thirty nodes of it counting the devices'
@@ -201,7 +220,7 @@ internal nodes, through Rf. At ss_cold that pulls nbank 14.5 mV low and the ring
 the band that gives 5.00 GHz with a 1e11 shunt, where gate leakage alone drops nbank by 0.25 mV). The
 bench then finds no band that reaches 5.0 GHz inside the vi window at ss_cold and ss_hot. Neither a
 smaller shunt, nodesets from the shunted solution, nor nodesets on the PFD's state gave the whole core
-an operating point, so the slow corners of the loop rows stay pending.
+an operating point. Fixed by removing the shunt with its cause.
 
 **Reference edges stopped the settling run.** The reference drove only the PFD and sampler inputs
 through 100 ohm, a 0.1 ps node, and the time step collapsed at reference edges ("trouble with node
@@ -216,5 +235,16 @@ now taken at the middle of the measured swing.
 5 ps steps and a 1e10 ohm DC shunt; at tt it stopped at 85 ns ("timestep too small", at a reference
 edge, inside the PFD's kit flip-flops), after the phase error had fallen from 192 ps to 3.7 ps in 11
 cycles. Gear integration, a heavier reference line, tighter or looser tolerances did not stop it; only
-2 ps steps with a 1e9 ohm shunt ran through, at about 6 s a nanosecond. Not fixed: the loop rows are
-pending.
+2 ps steps with a 1e9 ohm shunt ran through, at about 6 s a nanosecond. With the own PFD, the new pumps
+and no DC shunt, the tt settling run still collapsed at 107 ns with a 5 ps step (a falling reference
+edge) and needed 2 ps (494 s of CPU). A 0.1 fF capacitive shunt on every node (`cshunt=1e-16`) carries
+it through at 5 ps in about 300 s, with phase errors within 2 ps of the 2 ps run's; it moves the ring
+by -0.21 % at tt, which the bench prints and takes out of the check run's starting vi. At ff_cold the
+5 ps run still collapses at the first reference edge and the bench falls back to 2 ps.
+
+**The check run's first error is not 200 ps.** The release was placed for the first fb edge 200 ps
+after a reference edge, by the count measured on the first ring (17.3 ring periods at N = 20). With
+the new ring the first error was 78 ps. Moving the release half a ring period earlier (16.8 periods)
+left it at 78 ps: the retiming puts the release on a ring edge, so the first fb edge keeps the ring's
+phase, which the ring's start sets. Not fixed: the check run starts with the error that the ring's
+phase gives (78 ps at tt), and the bench prints it.
