@@ -6,6 +6,7 @@ NETLISTS := $(XSCHEM_CELLS:%=build/netlist/%.spice)
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
+LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
 
 .PHONY: all schematics netlists loop loop-full plot test pytest signoff clean
 
@@ -34,6 +35,7 @@ plot:
 # whole transistor loop at typical, 80 reference cycles (about an hour); no row reads it
 loop-full: netlists
 	signoff sim $(CONFIG) loop_full --corner tt
+	$(PYTHON) bench/plot_lock.py $(LOOP_FULL_TT) doc/lock_full_tt.png full
 
 # continuous integration
 test: netlists pytest signoff

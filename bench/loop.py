@@ -127,6 +127,9 @@ class Simulator:
                     failures.append(str(stall))
                     log(f"{stall}; next maximum step")
                     break
+            else:
+                # the step does not enter the operating point: no start got one
+                break
         raise BenchError(f"{name}: no attempt got through: " + "; ".join(failures))
 
     def attempt(self, name, title, body, tstop, max_step, cshunt, vectors):

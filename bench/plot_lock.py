@@ -13,15 +13,20 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 TREF = 4e-9
+TITLES = {
+    "settle": "settling run of the loop bench (schematic pumps, PFD,\nfilter and bias; behavioural oscillator and divider)",
+    "full": "whole transistor loop (make loop-full), schematic",
+}
 
 
 def main():
-    if len(sys.argv) not in (3, 4):
-        print("usage: plot_lock.py RUN_FOLDER OUTPUT.png [CAPTION]", file=sys.stderr)
+    if len(sys.argv) not in (3, 4) or sys.argv[3:] and sys.argv[3] not in TITLES:
+        print("usage: plot_lock.py RUN_FOLDER OUTPUT.png [settle|full]", file=sys.stderr)
         return 2
     run = pathlib.Path(sys.argv[1])
-    data = measure.read_wrdata(run / "settle.txt", ["time", "v(ref_in)", "v(fb)", "v(xcore.vp)",
-                                                    "v(xcore.vi)"])
+    which = sys.argv[3] if len(sys.argv) == 4 else "settle"
+    data = measure.read_wrdata(run / f"{which}.txt", ["time", "v(ref_in)", "v(fb)", "v(xcore.vp)",
+                                                      "v(xcore.vi)"])
     t = data["time"]
     vdd = float(numpy.max(data["v(ref_in)"]))
 
@@ -44,9 +49,7 @@ def main():
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    caption = sys.argv[3] if len(sys.argv) == 4 else str(run)
-    figure.suptitle("FAGUS at tt, N = 20: settling run of the loop bench (schematic pumps, PFD,\n"
-                    f"filter and bias; behavioural oscillator and divider)\n{caption}", fontsize=8)
+    figure.suptitle(f"FAGUS at tt, N = 20: {TITLES[which]}\n{run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=80)
     print(f"plot_lock: wrote {sys.argv[2]}")

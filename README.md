@@ -27,23 +27,23 @@ specification are not built yet, so their rows stand in signoff/pending with the
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| lock: residual phase error, last 25 reference cycles (ps) | <= 20 | 11.3 | no figure | 9.7 | 11.3 | 6.1 | loop bench, settling run |
+| lock: residual phase error, last 25 reference cycles (ps) | <= 20 | 11.3 | 18.8 | 9.7 | 11.3 | 6.1 | loop bench, settling run |
 | reference cycles whose ring-period count is not N (of 11) | 0 | 0 | no figure | no figure | 0 | no figure | loop bench, check run |
 | first correction shrinks the error | 1 | 1 | no figure | no figure | 1 | no figure | loop bench, check run |
 | supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.35 | | | 1.76 | | loop bench, check run |
 | settling time to +/-20 ps from the preset (ns) | | 122 | | | 166 | | loop bench, settling run |
 | mean phase error over the last 25 cycles (ps) | | -8.4 | | | -7.7 | | loop bench, settling run |
-| band for 5.0 GHz; its f at vi = vcm (GHz) | | 11; 4.993 | | 14; 5.050 | 9; 4.903 | 6; 5.021 | loop bench, ring runs |
-| band table at vi = vcm, band 0 to 15 (GHz) | | 2.86-5.63 | | 2.94-5.17 | 2.93-6.03 | 3.93-6.32 | loop bench, ring runs |
-| Kvi, Kvp near 5.0 GHz (GHz/V) | | 2.16, 7.47 | | 1.41, 5.01 | 2.72, 9.34 | 2.02, 7.06 | loop bench, ring runs |
+| band for 5.0 GHz; its f at vi = vcm (GHz) | | 11; 4.993 | 15; 4.963 | 14; 5.050 | 9; 4.903 | 6; 5.021 | loop bench, ring runs |
+| band table at vi = vcm, band 0 to 15 (GHz) | | 2.86-5.63 | 2.00-4.96 | 2.94-5.17 | 2.93-6.03 | 3.93-6.32 | loop bench, ring runs |
+| Kvi, Kvp near 5.0 GHz (GHz/V) | | 2.16, 7.47 | 2.20, 7.53 | 1.41, 5.01 | 2.72, 9.34 | 2.02, 7.06 | loop bench, ring runs |
 | crossover the gain calibration would infer (MHz) | | 6.13 | | | 6.06 | | loop bench, force run with Kvp |
 | bias start, worst of three starts (ns) | <= 100 | 48.9 | 67.1 | 74.1 | 32.1 | 35.5 | bias bench |
 
 The lock rows hold at tt and ff_cold. At ss_hot and ff_hot the transistor divider gives no fb edge in
 the check run, and at ss_cold the whole core finds no DC operating point from any of the bench's
 starts, so lock_corners, lock_count and lock_sign stay pending at every corner (signoff/pending says
-why). The ss_cold figures of the ring and settling runs are not given here because no ss_cold run has
-finished on this commit.
+why). At ss_cold band 15 runs 4.96 GHz at the hold level, so the ss_cold lock sits 17 mV above vcm
+on vi; the range rows belong to the vco bench, which is not built yet.
 
 doc/lock_tt.png, drawn by bench/plot_lock.py from the tt run's settling run, shows vp, vi and the
 phase error of each reference cycle: the error falls from 191 ps to within 20 ps in 122 ns, undershoots
@@ -73,7 +73,11 @@ the ring runs took 250 s of CPU, the force run 30 s, the settling run 275 s and 
 330 s; the bench prints each (`cpu_*_s`).
 
 `make loop-full` runs the whole transistor loop at tt for 80 reference cycles in place of the two runs
-(bench loop_full, which no row reads). Its result is not recorded yet.
+(bench loop_full, which no row reads) and draws doc/lock_full_tt.png. Its run on this commit took
+36 minutes (32 minutes of CPU in the loop run itself). From the ring's own phase the first fb edge came
+80 ps late; the error was inside 20 ps after 38 ns, every one of the 81 reference cycles counted
+exactly 20 ring periods, the first correction had the right sign, and over the last 25 cycles the
+largest error was 3.2 ps (mean +2.5 ps), at 1.35 mW.
 
 ## Commands
 
