@@ -26,11 +26,11 @@ PHASE_ERROR = 200e-12   # the first feedback edge comes this late
 SETTLE_CYCLES = 80      # settling runs, reference cycles after the pumps turn on
 CHECK_CYCLES = 10       # transistor check run, reference cycles after the pumps turn on
 TAIL_CYCLES = 25
-# The first fb edge comes about 16.8 ring periods after div_rst falls for N = 20 (the retiming's two
-# ring edges, the count the 2/3 cells start into, the chain's delay; first_fb_periods at tt). The
-# retiming puts it on a ring edge, so the transistor runs start with a first error up to a ring
-# period short of PHASE_ERROR (check_first_error_ps).
-FB_PERIODS = 16.8
+# The first fb edge comes on the 16th ring edge after div_rst falls for N = 20 (two edges in the
+# retiming, fourteen in the chain, every corner), 15.3-16.5 ring periods after the release. The
+# release is placed 16 periods ahead, so the transistor runs start with a first error within half
+# a ring period of PHASE_ERROR (check_first_error_ps).
+FB_PERIODS = 16.0
 BAND_SLOT = 3e-9
 TRIAL_TIME = 6e-9
 

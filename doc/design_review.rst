@@ -25,7 +25,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        code 0
      - loop bench force run prints ``force_vp_up_v``, ``force_vp_down_v`` and ``fc_cal_mhz``; the
        model bench prints the extreme frequencies of SEARCH and CAL
-     - force run measured at tt; model bench pending
+     - force run measured at four corners; model bench pending
    * - DR-2
      - Bandwidth lands at the top of 6-12 MHz and only wc is trimmed
      - high
@@ -71,7 +71,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        that fagus_div_sync retimes
      - loop bench ``count_errors``, ``sign_ok`` and ``first_fb_periods`` (check run); vco bench
        start from outp = outn
-     - check run measured at tt; vco bench pending
+     - check run: right count and sign at tt, ss_hot, ff_cold, ff_hot; ss_cold pending (no
+       operating point); vco bench pending
    * - DR-9
      - Static phase error under mismatch reaches about 40 ps
      - high
@@ -83,7 +84,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - high
      - Rows tightened to 2.5-6.5 GHz (6.0 GHz with cmlwire = 2)
      - divider bench rows
-     - pending (divider bench); the new bank reaches 2.0 GHz in band 0 at ss_cold, listed
+     - pending (divider bench); the CML cell's gain was raised after it stopped at the hot corners;
+       the new bank reaches 2.0 GHz in band 0 at ss_cold, listed
    * - R2-1
      - A die with 12 ps of static phase error reads all early (or all late) at the sampler, so a
        lock rule that needs a balanced phase monitor never declares lock
@@ -120,14 +122,14 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - high
      - Hand-written pumps keep their currents flowing: parked on vcm (cp_p) or on the dump (cp_i)
      - every loop-bench deck starts from its operating point with no DC shunt
-     - met at tt
+     - met at tt, ss_hot, ff_cold, ff_hot; the whole core at ss_cold pending
    * - FL-2
      - A 1 Gohm DC shunt on every node loaded the filtered nbank line and slowed the ring 8 %
      - high
      - No rshunt in any deck; the settling and check runs take a 0.1 fF capacitive shunt, which
        moves no DC point
      - loop bench prints ``cshunt_ring_pct``
-     - met at tt
+     - met
    * - FL-3
      - Kit standard cells inside the analog core (extracted parasitics) stopped the operating point
        and the time step
@@ -138,9 +140,10 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
    * - FL-4
      - Six retiming flip-flops only delayed the first fb edge
      - medium
-     - Two latches in fagus_div_sync; the loop bench places the release by the measured count
+     - Two latches in fagus_div_sync; the first fb edge comes on the 16th ring edge after the release
+       at every corner, and the loop bench places the release by that count
      - check run ``first_fb_periods`` and ``check_first_error_ps``
-     - measured at tt
+     - met at four corners (first error 102-255 ps)
    * - FL-5
      - The phase sampler's SR latch starts at its metastable point
      - medium
@@ -165,13 +168,13 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - medium
      - Pumps of 39 and 34 devices (were 260 and 145); the bench prints the CPU time of each run
      - loop bench ``cpu_*_s``
-     - met at tt
+     - met (tt bench 15 minutes, slowest corner 24)
    * - FL-9
      - No whole-transistor settling run
      - medium
      - ``make loop-full`` runs the all-transistor settling at tt (80 reference cycles)
      - loop_full bench, recorded in the README
-     - see the README
+     - run at tt
    * - FL-10
      - The review table was not where the specification puts it
      - low

@@ -20,39 +20,41 @@ A CMOS buffer drives the serializer's 20 fF clock load.
 ## Results
 
 Every figure here comes from the schematic (transistor level, nothing drawn; ASAP7 draws no analog
-layout). Each names its run. "tt run" is `signoff sim signoff/fagus.toml loop --corner tt` on the
-commit that carries this table, and "corner runs" are the same bench at its other corners; CI's
-`make test` runs the same decks at every corner. The model, the logic and the block benches of the
-specification are not built yet, so their rows stand in signoff/pending with the rows not met.
+layout). Each names its run. The "corner runs" are `signoff sim signoff/fagus.toml loop --corner
+CORNER` at each of the five corners on the commit that carries this table; CI's `make test` runs the
+same decks. The model, the logic and the block benches of the specification are not built yet, so
+their rows stand in signoff/pending with the rows not met.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| lock: residual phase error, last 25 reference cycles (ps) | <= 20 | 11.3 | 18.8 | 9.7 | 11.3 | 6.1 | loop bench, settling run |
-| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | no figure | no figure | 0 | no figure | loop bench, check run |
-| first correction shrinks the error | 1 | 1 | no figure | no figure | 1 | no figure | loop bench, check run |
-| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.35 | | | 1.76 | | loop bench, check run |
-| settling time to +/-20 ps from the preset (ns) | | 122 | | | 166 | | loop bench, settling run |
-| mean phase error over the last 25 cycles (ps) | | -8.4 | | | -7.7 | | loop bench, settling run |
-| band for 5.0 GHz; its f at vi = vcm (GHz) | | 11; 4.993 | 15; 4.963 | 14; 5.050 | 9; 4.903 | 6; 5.021 | loop bench, ring runs |
-| band table at vi = vcm, band 0 to 15 (GHz) | | 2.86-5.63 | 2.00-4.96 | 2.94-5.17 | 2.93-6.03 | 3.93-6.32 | loop bench, ring runs |
-| Kvi, Kvp near 5.0 GHz (GHz/V) | | 2.16, 7.47 | 2.20, 7.53 | 1.41, 5.01 | 2.72, 9.34 | 2.02, 7.06 | loop bench, ring runs |
-| crossover the gain calibration would infer (MHz) | | 6.13 | | | 6.06 | | loop bench, force run with Kvp |
+| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 11.4 | 18.8 | 9.6 | 12.7 | 6.0 | loop bench, settling run |
+| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | no figure | 0 | 0 | 0 | loop bench, check run |
+| first correction shrinks the error | 1 | 1 | no figure | 1 | 1 | 1 | loop bench, check run |
+| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.55 | no figure | 1.31 | 2.00 | 2.19 | loop bench, check run |
+| settling time to +/-20 ps from the preset (ns) | | 126 | | 50 | 174 | 98 | loop bench, settling run |
+| mean phase error over the last 25 cycles (ps) | | -8.4 | | -7.6 | -8.8 | -4.2 | loop bench, settling run |
+| first error of the check run (ps) | | 255 | | 102 | 220 | 244 | loop bench, check run |
+| band for 5.0 GHz; its f at vi = vcm (GHz) | | 11; 4.960 | 15; 4.963 | 14; 5.015 | 10; 5.069 | 6; 4.991 | loop bench, ring runs |
+| band table at vi = vcm, band 0 to 15 (GHz) | | 2.84-5.59 | 2.00-4.96 | 2.92-5.13 | 2.91-6.00 | 3.91-6.29 | loop bench, ring runs |
+| Kvi, Kvp near 5.0 GHz (GHz/V) | | 2.16, 7.40 | 2.20, 7.53 | 1.41, 4.94 | 2.56, 9.27 | 2.03, 6.99 | loop bench, ring runs |
+| crossover the gain calibration would infer (MHz) | | 6.06 | | 5.21 | 6.02 | 8.07 | loop bench, force run with Kvp |
 | bias start, worst of three starts (ns) | <= 100 | 48.9 | 67.1 | 74.1 | 32.1 | 35.5 | bias bench |
 
-The lock rows hold at tt and ff_cold. At ss_hot and ff_hot the transistor divider gives no fb edge in
-the check run, and at ss_cold the whole core finds no DC operating point from any of the bench's
-starts, so lock_corners, lock_count and lock_sign stay pending at every corner (signoff/pending says
-why). At ss_cold band 15 runs 4.96 GHz at the hold level, so the ss_cold lock sits 17 mV above vcm
-on vi; the range rows belong to the vco bench, which is not built yet.
+The lock rows hold at tt, ss_hot, ff_cold and ff_hot. At ss_cold the settling run locks, but the
+whole transistor core finds no DC operating point from any of the bench's starts, so the check run,
+and with it lock_corners, lock_count and lock_sign, stays pending (signoff/pending says why). At
+ss_cold band 15 runs 4.96 GHz at the hold level, so the lock sits 17 mV above vcm on vi; the range
+rows belong to the vco bench, which is not built yet. The figures left empty are printed only by a
+bench run that finishes.
 
 doc/lock_tt.png, drawn by bench/plot_lock.py from the tt run's settling run, shows vp, vi and the
-phase error of each reference cycle: the error falls from 191 ps to within 20 ps in 122 ns, undershoots
-to about -20 ps while vi settles, and ends at -8 ps.
+phase error of each reference cycle: the error falls from 191 ps to within 20 ps, undershoots to about
+-20 ps while vi settles, and ends near -8 ps.
 
 ### The loop bench
 
-The whole transistor loop would take about an hour a corner in ngspice, so the loop bench uses the
-specification's two-run form. Each figure names its run:
+The whole transistor loop took 36 minutes at tt in ngspice (`make loop-full`, below), over the
+specification's 30 minutes a corner, so the loop bench uses the specification's two-run form. Each figure names its run:
 
 - ring runs: the transistor ring with its real loads (buffer into 20 fF, the CML cell, the reset
   retiming), on the real bias in the loop's state (bias_fast = 0) and the real vcm. They sweep the
@@ -63,14 +65,16 @@ specification's two-run form. Each figure names its run:
   oscillator-divider fitted to the ring runs at that corner, from the preset band and vi with the first
   fb edge 200 ps late, for 80 reference cycles.
 - check run: the whole transistor core for ten reference cycles, started at the lock point that the
-  settling run found. The divider's release is retimed onto a ring edge, so the first error is what
-  the ring's phase gives (78 ps at tt, 628 ps at ff_cold), not 200 ps.
+  settling run found. The divider's release is retimed onto a ring edge, so the first error lies
+  within half a ring period of 200 ps.
 
 No deck has a DC shunt. The settling and check runs put 0.1 fF on every node (`.option cshunt`),
 which moves no DC point and carries the time step through the PFD's edges; it moves the ring by
--0.21 % at tt (`cshunt_ring_pct`), and the check run starts from a vi corrected for it. In the tt run
-the ring runs took 250 s of CPU, the force run 30 s, the settling run 275 s and the check run about
-330 s; the bench prints each (`cpu_*_s`).
+-0.20 % at tt (`cshunt_ring_pct`), and the check run starts from a vi corrected for it. Where a run's
+time step still collapses the bench retries it with a finer step, and where the operating point fails
+it tries the next of three starts (see bench/loop.py). In the tt run the ring runs took 256 s of CPU,
+the force run 27 s, the settling run 301 s and the check run 330 s; the bench prints each
+(`cpu_*_s`). The slowest corner, ff_cold, needed finer steps and took 24 minutes in all.
 
 `make loop-full` runs the whole transistor loop at tt for 80 reference cycles in place of the two runs
 (bench loop_full, which no row reads) and draws doc/lock_full_tt.png. Its run on this commit took

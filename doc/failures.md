@@ -206,6 +206,23 @@ N periods.
 in fagus_div, which is not a leaf, so the sign-off netlist had no definition for the buffers. They moved
 into a leaf of their own, fagus_div_sync, and the fb buffer is two own inverters.
 
+**Divider stopped at ff_hot and ss_hot.** In the first whole-transistor check runs the divider gave no fb
+edge at ss_hot and ff_hot, and the loop ran away (ring at 5.9 GHz at ff_hot). The CML 2/3 cell's tails
+were 1:1 copies of the ncml diode, so each hold pair's gm R was about 0.7 and the latches leaned on the
+clock swing for their extra tail current; at the hot corners, after the release, both latches relaxed
+to their balanced point and the c2s stopped after one edge. The tails are now three times the diode and
+the pairs twice their old size (the hold pair still 1.5 times the input pair): N = 20 divides right at
+4, 5 and 6 GHz at every corner in the divider designer's deck.
+
+**Free-running CML divider after the gain increase.** With the larger tails and no added load the latch
+loop ran by itself at about 7.5 GHz at ff_hot, and the slow ring edges could not steer it. 3 fF on each
+output-latch node (1.5 fF on the half-current latches) slows the free-running loop until the input
+controls it.
+
+**Divider step collapse at ff_cold.** With a 4 ps maximum step and no shunt the divider deck stopped at
+the c2s's first output edges at ff_cold; Gear failed at the same point. It runs with a 3 ps step or the
+capacitive shunt. Not explained.
+
 ## Closed loop (fagus_core)
 
 **No DC operating point with the PFD and a pump together.** The whole core failed gmin and source
@@ -242,9 +259,19 @@ it through at 5 ps in about 300 s, with phase errors within 2 ps of the 2 ps run
 by -0.21 % at tt, which the bench prints and takes out of the check run's starting vi. At ff_cold the
 5 ps run still collapses at the first reference edge and the bench falls back to 2 ps.
 
-**The check run's first error is not 200 ps.** The release was placed for the first fb edge 200 ps
-after a reference edge, by the count measured on the first ring (17.3 ring periods at N = 20). With
-the new ring the first error was 78 ps. Moving the release half a ring period earlier (16.8 periods)
-left it at 78 ps: the retiming puts the release on a ring edge, so the first fb edge keeps the ring's
-phase, which the ring's start sets. Not fixed: the check run starts with the error that the ring's
-phase gives (78 ps at tt), and the bench prints it.
+**The check run's first error was not 200 ps.** The release was placed for the first fb edge 200 ps
+after a reference edge by the count measured on the first ring (17.3 ring periods at N = 20), and the
+first error came out 78 ps at tt; moving the release half a period left it there. The first CML cell
+was only just dividing at tt and gave extra edges after its release, so its count was not a
+constant. With the CML cell fixed (see the divider entries) the first fb edge comes on the 16th ring
+edge after the release at every corner; the bench places the release 16 periods ahead, and the first
+errors are 102-255 ps.
+
+**No core operating point at ss_cold.** The whole core, ring and divider included, finds no operating
+point at ss_cold: gmin stepping, source stepping and the transient operating point fail from each of
+the bench's starts, and no option that leaves the circuit alone helps (gminsteps, srcsteps, gmin, itl,
+pivtol). Removing the buffer, or both pumps, lets it converge, and a complete nodeset of that corner's
+solution converges, so a solution exists but is reached only from near it. fagus_buf's cross-coupled
+equalisers make it a latch with no reset, and the ring's reset levels at ss_cold (outp 0.414 V, outn
+0.633 V) fall inside its hysteresis, so its DC state is not unique. Not fixed: the ss_cold check run
+stays pending.
