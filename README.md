@@ -53,7 +53,7 @@ phase error of each reference cycle: the error falls from 191 ps to within 20 ps
 
 ### The loop bench
 
-The whole transistor loop took 36 minutes at tt in ngspice (`make loop-full`, below), over the
+The whole transistor loop took 40 minutes at tt in ngspice (`make loop-full`, below), over the
 specification's 30 minutes a corner, so the loop bench uses the specification's two-run form. Each figure names its run:
 
 - ring runs: the transistor ring with its real loads (buffer into 20 fF, the CML cell, the reset
@@ -78,10 +78,10 @@ the force run 27 s, the settling run 301 s and the check run 330 s; the bench pr
 
 `make loop-full` runs the whole transistor loop at tt for 80 reference cycles in place of the two runs
 (bench loop_full, which no row reads) and draws doc/lock_full_tt.png. Its run on this commit took
-36 minutes (32 minutes of CPU in the loop run itself). From the ring's own phase the first fb edge came
-80 ps late; the error was inside 20 ps after 38 ns, every one of the 81 reference cycles counted
-exactly 20 ring periods, the first correction had the right sign, and over the last 25 cycles the
-largest error was 3.2 ps (mean +2.5 ps), at 1.35 mW.
+40 minutes (35 minutes of CPU in the loop run itself). The first fb edge came 256 ps late; the error
+was inside 20 ps after 54 ns, every one of the 81 reference cycles counted exactly 20 ring periods, the
+first correction had the right sign, and over the last 25 cycles the largest error was 7.8 ps (mean
+-4.0 ps), at 1.54 mW.
 
 ## Commands
 
