@@ -32,7 +32,7 @@ loop: netlists
 plot:
 	$(PYTHON) bench/plot_lock.py $(LOOP_TT) doc/lock_tt.png
 
-# whole transistor loop at typical, 80 reference cycles (about an hour); no row reads it
+# whole transistor loop at typical, 80 reference cycles (about 40 minutes); no row reads it
 loop-full: netlists
 	signoff sim $(CONFIG) loop_full --corner tt
 	$(PYTHON) bench/plot_lock.py $(LOOP_FULL_TT) doc/lock_full_tt.png full

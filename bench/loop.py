@@ -119,7 +119,7 @@ class Simulator:
                     continue
                 tried.append(body)
                 try:
-                    return self.attempt(name, title, body, tstop, max_step, cshunt, vectors)
+                    return self.attempt(name, title, body, tstop, max_step, cshunt, vectors, start)
                 except OperatingPointFailure as failure:
                     failures.append(str(failure))
                     log(f"{failure}; next start")
@@ -132,7 +132,7 @@ class Simulator:
                 break
         raise BenchError(f"{name}: no attempt got through: " + "; ".join(failures))
 
-    def attempt(self, name, title, body, tstop, max_step, cshunt, vectors):
+    def attempt(self, name, title, body, tstop, max_step, cshunt, vectors, start):
         out = self.workdir / f"{name}.txt"
         shunt = [f".option cshunt={cshunt:g}"] if cshunt else []
         lines = self.preamble(title) + body + [""] + shunt + [
@@ -161,7 +161,7 @@ class Simulator:
         log(f"run {name}: {cpu:.0f} s of CPU")
         text = logfile.read_text(errors="replace")
         if "Transient op failed" in text or "initial timepoint" in text:
-            kept = logfile.with_name(f"{name}.{max_step}.op.log")
+            kept = logfile.with_name(f"{name}.{max_step}.{start}.op.log")
             logfile.replace(kept)
             raise OperatingPointFailure(f"{name}: no operating point, see {kept}")
         if "imestep too small" in text:
@@ -369,6 +369,8 @@ def closed_loop(sim, ring, behavioural, vi, cycles, name):
         release = first_edge - TREF / 4
     else:
         release = first_edge - FB_PERIODS / FTARGET
+        # start the transistor ring at the lock point of its own deck, capacitive shunt included
+        vi -= ring["cshunt_shift"] / ring["kvi"]
     pumps_on = TREF0 + 1.5 * TREF
     tstop = pumps_on + (cycles + 0.6) * TREF
     levels = dict(code_levels(ring["band"]), frc_up=0, frc_dn=0, hold=0, bias_fast=0,
@@ -467,9 +469,8 @@ def two_runs(sim, ring):
     settled = settle_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
     log(f"settling run: residual {settled['residual_ps']:.2f} ps, vi {settled['vi_lock_v']:.4f} V")
 
-    # start the transistor ring at the lock point of its own deck, capacitive shunt included
-    vi_check = settled["vi_lock_v"] - ring["cshunt_shift"] / ring["kvi"]
-    data, release, pumps_on = closed_loop(sim, ring, False, vi_check, CHECK_CYCLES, "check")
+    data, release, pumps_on = closed_loop(sim, ring, False, settled["vi_lock_v"], CHECK_CYCLES,
+                                          "check")
     checked = check_figures(data, vdd, release, pumps_on, CHECK_CYCLES)
     log("residual_ps, static_phase_ps, settle_*: settling run (behavioural oscillator and "
         "divider, every other block transistors)")
@@ -480,8 +481,7 @@ def two_runs(sim, ring):
 def whole_transistor_run(sim, ring):
     """The whole transistor loop from the same presets, settling and holding lock."""
     vdd = sim.vdd
-    vi_start = ring["vi"] - ring["cshunt_shift"] / ring["kvi"]
-    data, release, pumps_on = closed_loop(sim, ring, False, vi_start, SETTLE_CYCLES, "full")
+    data, release, pumps_on = closed_loop(sim, ring, False, ring["vi"], SETTLE_CYCLES, "full")
     figures = settle_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
     checked = check_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
     figures.update(checked)
