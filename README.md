@@ -22,7 +22,7 @@ A CMOS buffer drives the serializer's 20 fF clock load.
 Every figure here comes from the schematic (transistor level, nothing drawn; ASAP7 draws no analog
 layout). Each names its run. The "corner runs" are `signoff sim signoff/fagus.toml loop --corner
 CORNER` at each of the five corners on the commit that carries this table. `bash .ci/run` on a clean
-clone of that code (24 minutes on 8 cores) gave the same lock, count, sign, power and bias figures at
+clone of that code (23 minutes on 8 cores) gave the same lock, count, sign, power and bias figures at
 every corner, and ended SIGNOFF OPEN with lock_tt, power and bias_start met. The model, the logic and the block benches of the specification are not built yet, so
 their rows stand in signoff/pending with the rows not met.
 
