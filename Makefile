@@ -8,7 +8,7 @@ PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
 LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
 
-.PHONY: all schematics netlists loop loop-full plot test pytest signoff clean
+.PHONY: all schematics netlists loop loop-full model logic noise-plot plot test pytest signoff clean
 
 all: loop plot
 
@@ -36,6 +36,17 @@ plot:
 loop-full: netlists
 	signoff sim $(CONFIG) loop_full --corner tt
 	$(PYTHON) bench/plot_lock.py $(LOOP_FULL_TT) doc/lock_full_tt.png full
+
+# the blocks measured at typical and the model on them; the logic bench
+model: netlists
+	signoff sim $(CONFIG) model --corner tt
+
+logic:
+	signoff sim $(CONFIG) logic
+
+# phase noise by source at typical, an estimate (doc/phase_noise_tt.png)
+noise-plot: netlists
+	signoff sim $(CONFIG) noise_plot --corner tt
 
 # continuous integration
 test: netlists pytest signoff

@@ -13,6 +13,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -44,15 +45,28 @@ RING_STEPS = [("2p", 0), ("1p", 0)]
 SETTLE_STEPS = [("5p", CSHUNT), ("3p", CSHUNT), ("2p", 0)]
 CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
 
-# The ring's reset state, as shares of vdd (the core's operating point at tt, band 15): with
-# osc_rst = 1 stage 1 is pulled apart, n1 and p2 sit at the tail and both outputs near vdd.
+# The ring's reset state, as shares of vdd (the core's operating point at tt, band 12): with
+# osc_rst = 1 stage 1 is pulled apart, n1, p2 and outp sit at the tail, outn near vdd.
 RING_NODESET = {"xring.p1": 0.95, "xring.n1": 0.6, "xring.p2": 0.6, "xring.n2": 1.0,
-                "xring.tail": 0.6, "outp": 0.95, "outn": 0.87, "nbank": 0.63, "vcm": 0.5}
+                "xring.tail": 0.6, "outp": 0.6, "outn": 0.95, "nbank": 0.63, "vcm": 0.5}
+# The beta multiplier's operating point (tt): without it one in three pump decks, and the ring
+# decks at ff_cold, ended their operating point in NaN.
+BIAS_NODESET = {"xbias.pcore": 0.493, "xbias.ncore": 0.535, "nb": 0.509, "pb": 0.514,
+                "xbias.pctat": 0.519, "xbias.ctatgate": 0.670, "xbias.vctat": 0.369,
+                "xbias.startup": 0.028, "xbias.pdrive": 0.501, "ncml": 0.573, "xbias.bank": 0.637}
 # The ring's keepers give the decks that hold it many DC solutions, and no one way of starting found
 # the operating point at every corner and band, so each deck is tried from these starts in turn:
-# the codes as they are; the same with the nodeset above; the band bits held at band 0 until the
-# ring leaves reset, with the nodeset.
-STARTS = ("plain", "nodeset", "band0")
+# the codes as they are; the same with the nodesets above; the band bits held at band 0 until the
+# ring leaves reset, with the nodesets.
+# Two more starts take the operating point of the ring with its loads in reset at band 0 and vi at
+# vcm, which converges at every corner ("snapshot"): as a nodeset, tried second, and as initial
+# conditions that skip the operating point ("uic"), tried last. After the ring's new reset, the whole
+# core at tt and the ring decks at ff_cold found their operating point from no other start.
+STARTS = ("plain", "snapshot", "nodeset", "band0", "uic")
+SNAPSHOT_PREFIXES = ("xring.", "xbuf.", "xbias.", "xvref.")
+SNAPSHOT_NETS = ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "outp", "outn")
+# the ring's loads in the ring decks alone: in the core the divider holds them in another state
+SNAPSHOT_LOADS = ("xcml.", "xsync.", "cml_p", "cml_n", "modout", "rst_sync", "rst_cells")
 # The sampler's SR latch is symmetric and starts at its metastable point: start it with q low.
 SAMPLER_IC = {"early": 0.0, "xcore.xsamp.qb": 1.0}
 
@@ -97,6 +111,7 @@ class Simulator:
         self.header = header
         self.netlist = netlist
         self.cpu = {}
+        self.snapshot = None
 
     def preamble(self, title):
         return [f"* FAGUS loop bench: {title}",
@@ -111,10 +126,19 @@ class Simulator:
         get through: a failed operating point moves on to the next start, a collapsed step to the
         next maximum step."""
         failures = []
+        order = STARTS
         for max_step, cshunt in attempts:
             tried = []
-            for start in STARTS:
-                body = build(start)
+            for start in order:
+                if start in ("snapshot", "uic"):
+                    if self.snapshot is None and self.ring_prefix(build("plain")) is not None:
+                        self.take_snapshot()
+                    lines = self.snapshot_lines(build("plain"), start)
+                    if not lines:
+                        continue
+                    body = build("plain") + lines
+                else:
+                    body = build(start)
                 if body in tried:
                     continue
                 tried.append(body)
@@ -126,11 +150,94 @@ class Simulator:
                 except SimulatorStall as stall:
                     failures.append(str(stall))
                     log(f"{stall}; next maximum step")
+                    # where only the start from initial conditions got past the operating point,
+                    # the finer steps start there at once
+                    if start == "uic":
+                        order = ("uic",)
                     break
             else:
                 # the step does not enter the operating point: no start got one
                 break
         raise BenchError(f"{name}: no attempt got through: " + "; ".join(failures))
+
+    @staticmethod
+    def ring_prefix(body):
+        """'' for a deck that holds the ring at its top, 'xcore.' for one that holds the core"""
+        for line in body:
+            if line.startswith("xring "):
+                return ""
+            if line.startswith("xcore "):
+                return "xcore."
+        return None
+
+    def snapshot_lines(self, body, start):
+        """The operating point in reset, named for this deck: a nodeset for the snapshot start, or
+        initial conditions for the uic start (which then skips the operating point); empty where
+        there is none or the deck holds no ring."""
+        prefix = self.ring_prefix(body)
+        if not self.snapshot or prefix is None:
+            return []
+        values = {node: value for node, value in self.snapshot.items()
+                  if prefix == "" or not node.startswith(SNAPSHOT_LOADS)}
+        if start == "snapshot":
+            terms = " ".join(f"v({prefix}{node})={value:.6g}" for node, value in values.items())
+            return ["", "* operating point in reset, as a starting guess", ".nodeset " + terms]
+        if prefix == "xcore.":
+            # vp sits on Cp behind Rp (2.4 ns): start it at vcm with the rest
+            values["vp"] = self.snapshot["vcm"]
+        terms = " ".join(f"v({prefix}{node})={value:.6g}" for node, value in values.items())
+        return ["", "* operating point in reset, as initial conditions", ".ic " + terms]
+
+    def take_snapshot(self):
+        """The operating point of the ring with its loads in reset, band 0 and vi at vcm (the least
+        tail current), which converges at every corner: every ring, buffer, bias and vref node.
+        Where a mismatch seed's own point fails, the same netlist without its offsets serves."""
+        self.snapshot = {}
+        values = self.reset_point(self.netlist, "snapshot")
+        text = pathlib.Path(self.netlist).read_text(errors="replace")
+        if values is None and "delvtrand" in text:
+            nominal = self.workdir / "snapshot_nominal.spice"
+            nominal.write_text(re.sub(r"\s+delvtrand=\{[^}]*\}", "", text))
+            values = self.reset_point(nominal, "snapshot_nominal")
+        if values is None:
+            log("no operating point in reset to start from")
+            return
+        self.snapshot = values
+        log(f"operating point in reset kept for {len(values)} ring, buffer, bias and vref nodes")
+
+    def reset_point(self, netlist, name):
+        """Node voltages of the ring deck in reset from ngspice's op, or None where it fails"""
+        path = self.workdir / f"{name}.sp"
+        values_file = self.workdir / f"{name}.txt"
+        body = ring_body(band_levels(0), "{0.5*vdd}", 0, self.vdd, "plain")
+        lines = [f"* FAGUS loop bench: operating point in reset, band 0",
+                 f".include {self.header}",
+                 f".include {netlist}",
+                 "",
+                 "* supply",
+                 "Vdd vdd 0 {vdd}"] + body + [
+            "", ".control", "op", f"print all > {values_file}", "quit", ".endc", ".end", ""]
+        path.write_text("\n".join(lines))
+        logfile = self.workdir / f"{name}.log"
+        cpu_before = child_cpu_seconds()
+        with open(logfile, "w") as stream:
+            subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir, stdout=stream,
+                           stderr=subprocess.STDOUT)
+        self.cpu[name] = self.cpu.get(name, 0.0) + child_cpu_seconds() - cpu_before
+        values = {}
+        if values_file.exists():
+            for line in values_file.read_text(errors="replace").splitlines():
+                match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+                if not match or "#" in match.group(1) or "branch" in match.group(1):
+                    continue
+                node, value = match.group(1), float(match.group(2))
+                if (node.startswith(SNAPSHOT_PREFIXES + SNAPSHOT_LOADS) or node in SNAPSHOT_NETS) \
+                        and math.isfinite(value):
+                    values[node] = value
+        if len(values) < len(SNAPSHOT_NETS):
+            log(f"no operating point in reset from {netlist} (see {logfile})")
+            return None
+        return values
 
     def attempt(self, name, title, body, tstop, max_step, cshunt, vectors, start):
         out = self.workdir / f"{name}.txt"
@@ -138,7 +245,7 @@ class Simulator:
         lines = self.preamble(title) + body + [""] + shunt + [
             "* more iterations for the transient's operating point, which the ring needs at ss_cold",
             ".option method=trap itl1=1000",
-            f".tran 1p {tstop:.6e} 0 {max_step}",
+            f".tran 1p {tstop:.6e} 0 {max_step}" + (" uic" if start == "uic" else ""),
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -214,7 +321,9 @@ def node_values(prefix, shares, vdd):
 
 
 def ring_nodeset(prefix, start, vdd):
-    return [] if start == "plain" else [".nodeset " + node_values(prefix, RING_NODESET, vdd)]
+    if start == "plain":
+        return []
+    return [".nodeset " + node_values(prefix, dict(BIAS_NODESET, **RING_NODESET), vdd)]
 
 
 # ---------------------------------------------------------------- ring with its real loads
@@ -308,7 +417,8 @@ def characterise_ring(sim, vdd):
     vi_lock = vi2 + (FTARGET - f2) / kvi
     f3, _ = ring_trial(sim, vdd, band, vi2, 0.03, "trial3")
     kvp = (f3 - f2) / 0.03
-    shunted, _ = ring_trial(sim, vdd, band, vi2, 0, "trial_cshunt", [(RING_STEPS[0][0], CSHUNT)])
+    shunted, _ = ring_trial(sim, vdd, band, vi2, 0, "trial_cshunt",
+                            [(max_step, CSHUNT) for max_step, _ in RING_STEPS])
     log(f"band {band}: f(vcm) {f0 / 1e9:.4f} GHz, Kvi {kvi / 1e9:.3f} GHz/V, "
         f"Kvp {kvp / 1e9:.3f} GHz/V, vi for 5.0 GHz {vi_lock:.4f} V, vcm {vcm:.4f} V, "
         f"capacitive shunt moves the ring {100 * (shunted / f2 - 1):+.3f} %")
@@ -462,20 +572,66 @@ def check_figures(data, vdd, release, pumps_on, cycles):
                 first_fb_periods=(fb_edges[0] - release) * FTARGET)
 
 
+# ---------------------------------------------------------------- the model
+
+def load_model():
+    """model/loop.py and model/noise.py, by path: the model folder is not a package"""
+    import importlib.util
+    modules = {}
+    for name in ("loop", "noise"):
+        spec = importlib.util.spec_from_file_location(f"fagus_model_{name}",
+                                                      ROOT / "model" / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[spec.name] = module
+        spec.loader.exec_module(module)
+        modules[name] = module
+    return modules
+
+
+def block_parameters(sim, ring):
+    """The model's parameters at this corner, each measured on the blocks' transistors here."""
+    pumps = blocks.pump_figures(blocks.pump_currents(sim))
+    passives = blocks.filter_values(sim)
+    reset = blocks.pfd_reset_width(sim)
+    ip16 = float(pumps["ip_a"][TRIM])
+    log(f"pumps: Ip {ip16 * 1e6:.2f} uA at trim {TRIM}, unit {pumps['iu_a'] * 1e9:.1f} nA a code, "
+        f"Ip/Ii {pumps['ratio']:.3f}, force share {pumps['force_share']:.4f}, up/down within "
+        f"{pumps['up_down_pct']:.2f} %; filter Rp {passives['rp_ohm']:.1f} ohm, Cp "
+        f"{passives['cp_f'] * 1e15:.1f} fF, Ci {passives['ci_f'] * 1e12:.3f} pF; PFD reset "
+        f"{reset * 1e12:.1f} ps")
+    # the model's pumps follow Ip = Iu (12 + trim); Iu is taken where the loop bench runs
+    params = dict(kvp_hz_per_v=ring["kvp"], kvi_hz_per_v=ring["kvi"], iu_a=ip16 / (12 + TRIM),
+                  trim=TRIM, ii_ratio=pumps["ratio"], rp_ohm=passives["rp_ohm"],
+                  cp_f=passives["cp_f"], ci_f=passives["ci_f"], ndiv=NDIV, fref_hz=FREF)
+    extra = dict(pfd_reset_s=reset, force_share=pumps["force_share"],
+                 pump_up_down_pct=pumps["up_down_pct"], ip_offset_codes=pumps["ip_offset_codes"])
+    return params, extra
+
+
+def step_agreement(model, params, errors):
+    """Largest difference between the model's phase-step response and a transistor run's errors,
+    started from the run's own first error, in % of the run's largest error."""
+    predicted = model["loop"].sampled_step_errors(len(errors), params, float(errors[0]))
+    return model["loop"].step_error_pct(predicted, errors), predicted
+
+
 def two_runs(sim, ring):
-    """The specification's two-run form: behavioural settling, then ten transistor cycles."""
+    """The specification's two-run form: behavioural settling, then ten transistor cycles.
+    Returns the figures and the phase errors of both runs."""
     vdd = sim.vdd
     data, release, pumps_on = closed_loop(sim, ring, True, ring["vi"], SETTLE_CYCLES, "settle")
     settled = settle_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
+    _, settle_errors, _ = phase_track(data, vdd, release, pumps_on)
     log(f"settling run: residual {settled['residual_ps']:.2f} ps, vi {settled['vi_lock_v']:.4f} V")
 
     data, release, pumps_on = closed_loop(sim, ring, False, settled["vi_lock_v"], CHECK_CYCLES,
                                           "check")
     checked = check_figures(data, vdd, release, pumps_on, CHECK_CYCLES)
+    _, check_errors, _ = phase_track(data, vdd, release, pumps_on)
     log("residual_ps, static_phase_ps, settle_*: settling run (behavioural oscillator and "
         "divider, every other block transistors)")
     log("count_errors, sign_ok, power_mw, check_*: transistor run of ten reference cycles")
-    return dict(settled, **checked)
+    return dict(settled, **checked), settle_errors, check_errors
 
 
 def whole_transistor_run(sim, ring):
@@ -485,14 +641,53 @@ def whole_transistor_run(sim, ring):
     figures = settle_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
     checked = check_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
     figures.update(checked)
+    _, errors, _ = phase_track(data, vdd, release, pumps_on)
     log("every figure: whole transistor run")
+    return figures, errors
+
+
+def model_figures(sim, ring, model, params, extra):
+    """The model at this corner: loop after trim, jitter estimate, and the logic on the
+    real-number models (cold start, monitor)."""
+    figures = model["loop"].figures(params)
+    noise = model["noise"].budget(sim.header, sim.netlist, sim.vdd, sim.workdir / "noise", ring,
+                                  params, sim)
+    figures.update(noise)
+    figures.update(run_logic(sim, ring, params, extra))
+    return figures
+
+
+def run_logic(sim, ring, params, extra):
+    """fagus_ctrl on the real-number models with this corner's parameters"""
+    values = dict(params, vcm_v=ring["vcm"], pfd_reset_s=extra["pfd_reset_s"],
+                  force_share=extra["force_share"])
+    for band, frequency in enumerate(ring["table"]):
+        values[f"band{band}_hz"] = frequency
+    path = sim.workdir / "model_params.txt"
+    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+    logfile = sim.workdir / "logic_model.log"
+    log(f"logic on the model: {path}")
+    before = child_cpu_seconds()
+    with open(logfile, "w") as stream:
+        result = subprocess.run([sys.executable, str(ROOT / "model/run_logic.py"), str(path)],
+                                cwd=sim.workdir, stdout=subprocess.PIPE, stderr=stream, text=True)
+    sim.cpu["logic"] = child_cpu_seconds() - before
+    if result.returncode != 0:
+        raise BenchError(f"the logic on the model failed (exit {result.returncode}), see {logfile}")
+    figures = measure.parse_figures(result.stdout)
+    for name in ("detect_cycles", "false_flags"):
+        if name not in figures:
+            raise BenchError(f"the logic on the model printed no {name}, see {logfile}")
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description="FAGUS closed-loop bench")
-    parser.add_argument("--full", action="store_true",
-                        help="settle the whole transistor loop in place of the two-run form")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--full", action="store_true",
+                      help="settle the whole transistor loop in place of the two-run form")
+    mode.add_argument("--model", action="store_true",
+                      help="measure the blocks and run the model only (the model bench)")
     options = parser.parse_args()
     try:
         sim = Simulator(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
@@ -502,23 +697,39 @@ def main():
         return 2
 
     vdd = sim.vdd
+    model = load_model()
+    model_errors = (model["loop"].LoopError, model["noise"].NoiseError)
     try:
         ring = characterise_ring(sim, vdd)
-        if options.full:
-            figures = whole_transistor_run(sim, ring)
+        params, extra = block_parameters(sim, ring)
+        if options.model:
+            figures = model_figures(sim, ring, model, params, extra)
+        elif options.full:
+            figures, errors = whole_transistor_run(sim, ring)
+            figures["step_error_pct"], _ = step_agreement(model, params, errors)
         else:
             vp_up, vp_down = force_step(sim, ring)
             log(f"force: vp {vp_up:.4f} V up, {vp_down:.4f} V down")
-            figures = two_runs(sim, ring)
+            figures, settle_errors, errors = two_runs(sim, ring)
             figures.update(fc_cal_mhz=ring["kvp"] * (vp_up - vp_down) / (math.pi * NDIV) / 1e6,
                            force_vp_up_v=vp_up, force_vp_down_v=vp_down)
-    except (BenchError, measure.MeasureError) as error:
+            figures["step_error_pct"], predicted = step_agreement(model, params, errors)
+            figures["settle_step_error_pct"], _ = step_agreement(model, params, settle_errors)
+            log(f"step_error_pct: the model at this corner's measured blocks and trim {TRIM} "
+                f"against the transistor run's {len(errors)} reference cycles; "
+                "settle_step_error_pct: the same against the settling run")
+            log("transistor run errors ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+            log("model errors ps:          " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
+    except (BenchError, measure.MeasureError, blocks.BlockError) + model_errors as error:
         print(f"loop: FAILED: {error}", file=sys.stderr)
         return 1
 
     figures.update(preset_band=ring["band"], preset_vi_v=ring["vi"], kvi_ghz_per_v=ring["kvi"] / 1e9,
                    kvp_ghz_per_v=ring["kvp"] / 1e9, cshunt_ring_pct=100 * ring["cshunt_shift"] / ring["f_trial"],
-                   band_low_ghz=min(ring["table"]) / 1e9, band_high_ghz=max(ring["table"]) / 1e9)
+                   band_low_ghz=min(ring["table"]) / 1e9, band_high_ghz=max(ring["table"]) / 1e9,
+                   pfd_reset_ps=extra["pfd_reset_s"] * 1e12, iu_na=params["iu_a"] * 1e9,
+                   ip_ii_ratio=params["ii_ratio"], rp_ohm=params["rp_ohm"], cp_ff=params["cp_f"] * 1e15,
+                   ci_pf=params["ci_f"] * 1e12)
     figures.update({f"cpu_{name}_s": seconds for name, seconds in sim.cpu.items()})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,6 +1,7 @@
 """Waveform measurements."""
 
 import math
+import re
 import warnings
 
 import numpy
@@ -246,3 +247,25 @@ def worst(values, key=abs):
     if any(isinstance(k, float) and math.isnan(k) for k in keys):
         raise MeasureError("NaN among the values")
     return values[max(range(len(values)), key=keys.__getitem__)]
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def parse_figures(text):
+    """Figures printed as 'name = number', one a line. Any other non-empty line, a name printed
+    twice or no figure at all is an error."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise MeasureError(f"line {number} is not 'name = number': {line!r}")
+        name, value = match.group(1), float(match.group(2))
+        if name in figures:
+            raise MeasureError(f"{name} is printed twice")
+        figures[name] = value
+    if not figures:
+        raise MeasureError("no figure printed")
+    return figures

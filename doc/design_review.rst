@@ -24,91 +24,97 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - Force at Ip/4 through the quarter of fagus_cp_p's source and sink; trim searched upward from
        code 0
      - loop bench force run prints ``force_vp_up_v``, ``force_vp_down_v`` and ``fc_cal_mhz``; the
-       model bench prints the extreme frequencies of SEARCH and CAL
-     - force run measured at four corners; model bench pending
+       model bench prints the extreme frequencies of SEARCH and CAL (``search_fmin_ghz``,
+       ``search_fmax_ghz``) from the logic on the real-number models; divider rows
+     - force run and model bench at every corner (README); the divider rows as the pending list
+       gives them
    * - DR-2
      - Bandwidth lands at the top of 6-12 MHz and only wc is trimmed
      - high
      - fc = 6.5 MHz, wp/wc = 10, Ii from the same trimmed reference (Ii = Ip/2.5), vi and vp
        devices of one type and length (Kvp/Kvi = 3.5 by geometry)
-     - model bench rows loop_bw and peaking at N = 16 and 20, every corner
-     - pending (model bench)
+     - model bench rows loop_bw and peaking at N = 16 and 20 after the calibration's trim, every
+       corner; the planted fault tests/faults/lf_integral_cap.patch moves peaking
+     - see the README's table (model bench)
    * - DR-3
      - vcm is not stiff under the calibration force
      - medium
      - fagus_vref drives vcm from a push-pull follower; Rp and the hold switch return to it
-     - pump bench prints the vcm shift under the force
-     - pending (pump bench)
+     - pump bench prints ``vcm_shift_mv`` under the force at the top trim code
+     - measured at every corner (pump bench, README)
    * - DR-4
      - The band bank fed raw from the beta multiplier misses the range at hot and cold corners
      - high
      - Temperature-flat bank branch with an RC of at most 30 kHz, bypassed while bias_fast = 1
-     - vco bench range rows at every corner; noise budget bias line; spur row
-     - pending (vco bench, noise budget, pump bench)
+     - vco bench range rows at every corner; noise budget line ``jitter_bias_ps``; spur row
+     - see the README's table (vco, model and pump benches)
    * - DR-5
      - Too little integral range after the search and none for drift after lock
      - high
      - Degenerated vi device; half a step plus a 60 C drift either side of the hold level; vi
        window comparators (fagus_viwin)
-     - vco bench span below and above hold per band; model case drifting 60 C after lock
-     - pending (vco bench, model)
+     - vco bench ``span_below_pct_min`` and ``span_above_pct_min``; logic bench case
+       test_temperature_drift_60c (60 C after lock on the real-number models, stays locked)
+     - the logic case passes; the spans fall short of half a step plus a 60 C drift in the bands
+       below 4-5 GHz at every corner (own pending row dr5_drift)
    * - DR-6
      - The frequency monitor flags the lock it has just seen
      - high
      - Monitor armed on entering LOCKED with its history cleared, no flag before W + S
-     - model bench monitor_quiet from reset; logic bench case
-     - pending (logic, model)
+     - model bench ``false_flags`` from reset (row monitor_quiet); logic bench cases
+       test_monitor_armed_at_lock and test_corners_locked_quiet
+     - met (logic bench; model bench, README)
    * - DR-7
      - The lock detector is looser than the monitor
      - medium
      - Lock = no cycle slip over 1024 cycles and vi inside its window; at most three relocks
-     - logic bench cases (slipping loop, ndiv write, relock limit)
-     - pending (logic)
+     - logic bench cases test_slipping_loop_never_locks, test_ndiv_write_relocks, test_relock_limit
+     - met (logic bench)
    * - DR-8
      - No defined start state for ring and divider
      - high
      - osc_rst pulls ring stage 1 apart; the divider cells leave reset together on the ring edge
        that fagus_div_sync retimes
      - loop bench ``count_errors``, ``sign_ok`` and ``first_fb_periods`` (check run); vco bench
-       start from outp = outn
-     - check run: right count and sign at tt, ss_hot, ff_cold, ff_hot; ss_cold pending (no
-       operating point); vco bench pending
+       ``start_ns`` from outp = outn with rst low
+     - see the README's table (loop and vco benches)
    * - DR-9
      - Static phase error under mismatch reaches about 40 ps
      - high
      - Reset pulse 25-40 ps; pump pairs sized for sigma(dI/I) <= 7 %
-     - pump bench static_phase row, nominal and 10 seeds, every corner
-     - pending (pump bench)
+     - pump bench static_phase row, nominal and 10 seeds, every corner; ``reset_width_ps``
+     - see the README's table (pump bench)
    * - DR-10
      - The divider's range is short of what the loop visits
      - high
      - Rows tightened to 2.5-6.5 GHz (6.0 GHz with cmlwire = 2)
-     - divider bench rows
-     - pending (divider bench); the CML cell's gain was raised after it stopped at the hot corners;
-       the new bank reaches 2.0 GHz in band 0 at ss_cold, listed
+     - divider bench rows div_fmax, div_fmin and their cmlwire = 2 forms; the model's divider
+       asserts its range
+     - see the README's table and the pending list (divider bench)
    * - R2-1
      - A die with 12 ps of static phase error reads all early (or all late) at the sampler, so a
        lock rule that needs a balanced phase monitor never declares lock
      - high
      - Lock from D unchanged over 1024 cycles and vi inside its window; PMON_ACC is reported, never
        a lock condition
-     - logic bench cases with +15 ps and -15 ps of static phase error
-     - pending (logic)
+     - logic bench cases test_static_phase_plus_15ps and test_static_phase_minus_15ps (LOCKED, PMON_ACC
+       reads +1024 and -1024)
+     - met (logic bench)
    * - R2-2
      - The relock count never clears, so a die swept from -40 C to 125 C and back reaches FAIL
        after four healthy relocks
      - medium
      - The relock count clears after LOCKED has held for 2^16 reference cycles (262 us)
-     - logic bench cases: four separated relocks that succeed, and a loop that keeps dropping lock
-       and must reach FAIL
-     - pending (logic)
+     - logic bench cases test_separated_relocks and test_relock_limit; the planted fault
+       tests/faults/logic_relock_clear.patch fails both
+     - met (logic bench)
    * - R2-3
      - The jitter budget leaves out vcm, whose noise reaches vp through Rp
      - high
      - fagus_vref filters its ladder tap ahead of the follower; the noise budget takes the .noise
        of fagus_vref at vcm through Kvp as a line of its own
-     - noise budget line for vcm
-     - block filtered; noise budget pending
+     - noise budget line ``jitter_vcm_ps`` (model bench)
+     - in the budget at every corner (README)
    * - R2-4
      - A 10 ns supply ramp can start a beta multiplier whose start-up branch is too weak
      - high
@@ -121,8 +127,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        operating point
      - high
      - Hand-written pumps keep their currents flowing: parked on vcm (cp_p) or on the dump (cp_i)
-     - every loop-bench deck starts from its operating point with no DC shunt
-     - met at tt, ss_hot, ff_cold, ff_hot; the whole core at ss_cold pending
+     - every loop-bench deck starts with no DC shunt
+     - see the README's table; the starts are in bench/loop.py
    * - FL-2
      - A 1 Gohm DC shunt on every node loaded the filtered nbank line and slowed the ring 8 %
      - high
@@ -154,9 +160,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - Band switches drew charge from the filtered nbank line, some 20 us to recover
      - high
      - Bank gates always on nbank, switches in the bank drains
-     - ring designer's deck at tt (band changes settle in under 1 ns, nbank moves 157 uV); the vco
-       bench's band-change case
-     - tt shown outside sign-off; vco bench pending
+     - vco bench ``band_settle_ns`` (band 7 to 8 with vi held)
+     - see the README's table (vco bench)
    * - FL-7
      - The loop bench picked the band in the bypassed bias state
      - medium

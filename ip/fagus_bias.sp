@@ -37,15 +37,15 @@ Cpb vdd pb {0.5p*cscale}
 Npcml ncml pcore vdd vdd pmos_rvt nfin=32 l=84n
 Ncml ncml ncml vss vss nmos_rvt nfin=4 l=21n
 Cncml ncml vss {0.5p*cscale}
-* Bank branch: PTAT (6 fins, ~4 uA) + CTAT (48 fins, ~16 uA) into the bank diode:
-* that ratio zeroes the slope at tt.
-Npbankp bank pcore vdd vdd pmos_rvt nfin=6 l=84n
-Npbankc bank pctat vdd vdd pmos_rvt nfin=48 l=84n
+* Bank branch: CTAT alone (60 fins, ~20 uA) into the bank diode. The bank falls about 11 %
+* from -40 to 125 C, against the ring's vi and vp devices, whose standing current rises with
+* temperature: with a flat bank, band 15 missed 5.0 GHz at ss_cold and the top bands lost their
+* overlap at ss_hot (see fagus_ring).
+Npbankc bank pctat vdd vdd pmos_rvt nfin=60 l=84n
 Nbank bank bank vss vss nmos_rvt nfin=4 l=42n
 * Start boost: while fast = 1, three more copies of the branch, sources and diode alike,
 * charge Cf at four times the current and the same voltage.
-Npbankp_fast boost_p pcore vdd vdd pmos_rvt nfin=18 l=84n
-Npbankc_fast boost_p pctat vdd vdd pmos_rvt nfin=144 l=84n
+Npbankc_fast boost_p pctat vdd vdd pmos_rvt nfin=180 l=84n
 Nboost_p bank fastb boost_p vdd pmos_rvt nfin=16 l=42n
 Nbank_fast boost_n bank vss vss nmos_rvt nfin=12 l=42n
 Nboost_n bank fast boost_n vss nmos_rvt nfin=16 l=42n

@@ -48,19 +48,32 @@ Nenable vi en vix vss nmos_slvt nfin=48 l=21n
 Npark dump en vix vdd pmos_slvt nfin=8 l=21n
 
 * dump buffer: a two-stage follower of vi
-* Every mV between dump and vi puts about 7 aC a cycle on vi (0.2-2.5 ps), and vi
+* Every mV between dump and vi puts about 7 aC a cycle on vi (0.7 ps at tt), and vi
 * spans 0.35-0.65 vdd: a one-stage buffer sat 5-50 mV off at the window edges.
 * Here the first stage sees equal drain voltages at any vi, as its output sits at
-* the gate of a copy of its loads: slvt loads and copy, 168n, 8 fins at half the
-* 4-fin tail against 48 fins at the 12-fin pb copy, the same density.
+* the gate of a copy of its loads: slvt loads and copy, four 168n in series, 32 fins
+* at half the 4-fin tail against 192 fins at the 12-fin pb copy, the same density.
+* Sized for mismatch: a 32-fin pair on single 8-fin loads left 10-13 mV of offset
+* (10 ps of static phase) in three of four seeds at tt. The 128-fin pair has 2.5 mV
+* sigma, the four-long loads run at a low gm and add ~1.3 mV. They keep the W/L, so
+* the Vgs, of the single loads: 8 fins four long took the pair's headroom at vi = 0.35 vdd.
 Ntail tail pb vdd vdd pmos_rvt nfin=4 l=42n
-Nbuffer_fb bufferd dump tail vdd pmos_slvt nfin=32 l=84n
-Nbuffer_in bufferx vi tail vdd pmos_slvt nfin=32 l=84n
-Nbuffer_diode bufferd bufferd vss vss nmos_slvt nfin=8 l=168n
-Nbuffer_load bufferx bufferd vss vss nmos_slvt nfin=8 l=168n
+Nbuffer_fb bufferd dump tail vdd pmos_slvt nfin=128 l=84n
+Nbuffer_in bufferx vi tail vdd pmos_slvt nfin=128 l=84n
+Nbuffer_diode1 bufferd bufferd diode1 vss nmos_slvt nfin=32 l=168n
+Nbuffer_diode2 diode1 bufferd diode2 vss nmos_slvt nfin=32 l=168n
+Nbuffer_diode3 diode2 bufferd diode3 vss nmos_slvt nfin=32 l=168n
+Nbuffer_diode4 diode3 bufferd vss vss nmos_slvt nfin=32 l=168n
+Nbuffer_load1 bufferx bufferd load1 vss nmos_slvt nfin=32 l=168n
+Nbuffer_load2 load1 bufferd load2 vss nmos_slvt nfin=32 l=168n
+Nbuffer_load3 load2 bufferd load3 vss nmos_slvt nfin=32 l=168n
+Nbuffer_load4 load3 bufferd vss vss nmos_slvt nfin=32 l=168n
 * output stage: it carries all of Ii while up or dn is held, up to 1.5 times
 * the pb line at trim 31, so 12 fins against the 8-fin pb diode
-Nbuffer_out dump bufferx vss vss nmos_slvt nfin=48 l=168n
+Nbuffer_out1 dump bufferx out1 vss nmos_slvt nfin=192 l=168n
+Nbuffer_out2 out1 bufferx out2 vss nmos_slvt nfin=192 l=168n
+Nbuffer_out3 out2 bufferx out3 vss nmos_slvt nfin=192 l=168n
+Nbuffer_out4 out3 bufferx vss vss nmos_slvt nfin=192 l=168n
 Nbuffer_source dump pb vdd vdd pmos_rvt nfin=12 l=42n
 Cmiller bufferx dump {50f*cscale}
 * takes the steering kicks the buffer is too slow for
@@ -84,6 +97,15 @@ Cw_sinks sinks vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_bufferd bufferd vss {cwire}
 Cw_bufferx bufferx vss {cwire}
+Cw_diode1 diode1 vss {cwire}
+Cw_diode2 diode2 vss {cwire}
+Cw_diode3 diode3 vss {cwire}
+Cw_load1 load1 vss {cwire}
+Cw_load2 load2 vss {cwire}
+Cw_load3 load3 vss {cwire}
+Cw_out1 out1 vss {cwire}
+Cw_out2 out2 vss {cwire}
+Cw_out3 out3 vss {cwire}
 Cw_dump dump vss {cwire}
 Cw_vix vix vss {cwire}
 .ends fagus_cp_i

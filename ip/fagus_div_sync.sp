@@ -13,23 +13,34 @@ Nin_p clock_b clk vdd vdd pmos_slvt nfin=4 l=21n
 Nclock_n clock clock_b vss vss nmos_rvt nfin=2 l=21n
 Nclock_p clock clock_b vdd vdd pmos_rvt nfin=2 l=21n
 
-* edge pulse: clock high and its copy two gates later still low
+* edge pulse: late1 (clock once more inverted, a sharp edge even when clk is slow) low while
+* late4, three gates later, is still low. A NOR on clock_b itself gave a runt pulse at slow
+* edges (0.55-0.62 V at 2.5 GHz tt and 1 GHz ff_hot) that could not set the second latch.
 Nlate1_n late1 clock vss vss nmos_rvt nfin=1 l=21n
 Nlate1_p late1 clock vdd vdd pmos_rvt nfin=1 l=21n
 Nlate2_n late2 late1 vss vss nmos_rvt nfin=1 l=21n
 Nlate2_p late2 late1 vdd vdd pmos_rvt nfin=1 l=21n
-* pulse = NOR(clock_b, late2); late2 on top keeps the stack node tied between edges
-Npulse_n1 pulse clock_b vss vss nmos_rvt nfin=2 l=21n
-Npulse_n2 pulse late2 vss vss nmos_rvt nfin=2 l=21n
-Npulse_p1 pulse_m late2 vdd vdd pmos_rvt nfin=3 l=21n
-Npulse_p2 pulse clock_b pulse_m vdd pmos_rvt nfin=3 l=21n
+Nlate3_n late3 late2 vss vss nmos_rvt nfin=1 l=21n
+Nlate3_p late3 late2 vdd vdd pmos_rvt nfin=1 l=21n
+Nlate4_n late4 late3 vss vss nmos_rvt nfin=1 l=21n
+Nlate4_p late4 late3 vdd vdd pmos_rvt nfin=1 l=21n
+* pulse = NOR(late1, late4); late4 on top keeps the stack node tied between edges
+Npulse_n1 pulse late1 vss vss nmos_rvt nfin=2 l=21n
+Npulse_n2 pulse late4 vss vss nmos_rvt nfin=2 l=21n
+Npulse_p1 pulse_m late4 vdd vdd pmos_rvt nfin=3 l=21n
+Npulse_p2 pulse late1 pulse_m vdd pmos_rvt nfin=3 l=21n
 
-* reset input, two gates late: the release then meets the pulse of the clk crossing just
-* before it rather than after it, which puts the latency boundary 10-35 ps after a crossing
+* reset input, four gates late: the pulse starts three gates after clock_b, so the release
+* meets the pulse of the clk crossing just before it rather than after it, which puts the
+* latency boundary 10-35 ps after a crossing
 Nrst_in_b_n rst_in_b rst vss vss nmos_rvt nfin=1 l=21n
 Nrst_in_b_p rst_in_b rst vdd vdd pmos_rvt nfin=1 l=21n
-Nrst_in_n rst_in rst_in_b vss vss nmos_rvt nfin=2 l=21n
-Nrst_in_p rst_in rst_in_b vdd vdd pmos_rvt nfin=2 l=21n
+Nrst_mid_n rst_mid rst_in_b vss vss nmos_rvt nfin=1 l=21n
+Nrst_mid_p rst_mid rst_in_b vdd vdd pmos_rvt nfin=1 l=21n
+Nrst_mid_b_n rst_mid_b rst_mid vss vss nmos_rvt nfin=1 l=21n
+Nrst_mid_b_p rst_mid_b rst_mid vdd vdd pmos_rvt nfin=1 l=21n
+Nrst_in_n rst_in rst_mid_b vss vss nmos_rvt nfin=2 l=21n
+Nrst_in_p rst_in rst_mid_b vdd vdd pmos_rvt nfin=2 l=21n
 
 * reset complement: supply of the state latches' pull-ups, so that no stack node floats
 * in reset
@@ -78,9 +89,13 @@ Cw_clock_b clock_b vss {cwire}
 Cw_clock clock vss {cwire}
 Cw_late1 late1 vss {cwire}
 Cw_late2 late2 vss {cwire}
+Cw_late3 late3 vss {cwire}
+Cw_late4 late4 vss {cwire}
 Cw_pulse pulse vss {cwire}
 Cw_pulse_m pulse_m vss {cwire}
 Cw_rst_in_b rst_in_b vss {cwire}
+Cw_rst_mid rst_mid vss {cwire}
+Cw_rst_mid_b rst_mid_b vss {cwire}
 Cw_rst_in rst_in vss {cwire}
 Cw_rst_b rst_b vss {cwire}
 Cw_state1_b state1_b vss {cwire}

@@ -440,3 +440,23 @@ def test_worst_empty():
 def test_worst_nan():
     with pytest.raises(MeasureError):
         measure.worst([1.0, float("nan")])
+
+
+# figures printed by a helper program
+
+def test_parse_figures_reads_each_name():
+    figures = measure.parse_figures("detect_cycles = 612\nfalse_flags = 0\n\nsearch_fmax_ghz = 5.21e0\n")
+    assert figures == {"detect_cycles": 612.0, "false_flags": 0.0, "search_fmax_ghz": 5.21}
+
+
+def test_parse_figures_keeps_sign_and_exponent():
+    figures = measure.parse_figures("a = -1.5e-3\nb = +.25\n")
+    assert figures["a"] == pytest.approx(-1.5e-3)
+    assert figures["b"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "detect_cycles = many\n", "detect_cycles 612\n",
+                                  "false_flags = 0\nfalse_flags = 1\n", "x = 1\nnoise here\n"])
+def test_parse_figures_refuses_garbled_output(text):
+    with pytest.raises(measure.MeasureError):
+        measure.parse_figures(text)

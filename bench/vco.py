@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""FAGUS oscillator bench"""
+
+import os
+import pathlib
+import sys
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+BANDS = 16
+VI_LEVELS = ("low", "hold", "high")
+# one slot: the time after a step for the ring to settle, then the time it is counted; lower
+# bands run slower and are counted longer, so every window holds at least four periods
+SETTLE_BAND = 1.0e-9
+SETTLE_VI = 0.4e-9
+COUNT = {0: 2.6e-9, 2: 2.0e-9, 4: 1.4e-9, 8: 1.0e-9}
+# the start (DR-8): rst low throughout, every stage's two outputs set equal by .ic, band 0 at the
+# bottom of the vi window (the least current); only the loads' asymmetry (the retiming clock hangs
+# on outp alone) pulls the ring out of its in-phase mode. The first slot is long enough to start
+# and then be counted.
+START_SLOT = 6.0e-9
+START_SHARE = 0.6          # every stage node at this share of vdd
+# The keepers and the buffer's current comparators leave the operating point hard to find from
+# some starts (ss_cold found none from the first): the starts are tried in turn, all with the
+# stage pairs equal; the second adds a nodeset of the tail and the bias, the third starts higher.
+START_NODESET = {"xring.tail": 0.35, "nbank": 0.63, "vcm": 0.5}
+START_HIGH = 0.8
+START_NODES = ("xring.p1", "xring.n1", "xring.p2", "xring.n2", "outp", "outn")
+FULL_SWING = 0.9          # started once every cycle holds this share of the final swing
+# the band change counted for settling: 7 -> 8 with vi held (the slots run in a snake, so vi is the
+# same either side of every band change); counted against the mean of the slot's last FINAL seconds
+SETTLE_FROM = 7
+SETTLE_SLOT = 8.0e-9
+SETTLE_FINAL = 2.5e-9
+SETTLE_TOLERANCE = 1e-3
+SETTLE_PERIODS = 4
+REFERENCE_PERIOD = 4e-9
+POWER_TARGET = 5.0e9
+EDGE = 20e-12
+ATTEMPTS = [("2p", 0), ("1p", 0)]
+
+
+class VcoError(Exception):
+    pass
+
+
+def log(message):
+    print(f"vco: {message}", file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------- measurements
+
+def overlap_pct(bottoms, tops):
+    """Least overlap of adjacent bands, (top of k - bottom of k+1) / bottom of k+1, in %;
+    returns (value, k) for the worst pair."""
+    bottoms = numpy.asarray(bottoms, dtype=float)
+    tops = numpy.asarray(tops, dtype=float)
+    if bottoms.ndim != 1 or bottoms.shape != tops.shape or bottoms.size < 2:
+        raise VcoError("overlap needs two equal lists of at least two bands")
+    if not (numpy.all(numpy.isfinite(bottoms)) and numpy.all(numpy.isfinite(tops))):
+        raise VcoError("non-finite band frequency")
+    if numpy.any(bottoms <= 0) or numpy.any(tops <= bottoms):
+        raise VcoError("a band whose top is not above its bottom")
+    overlaps = 100 * (tops[:-1] - bottoms[1:]) / bottoms[1:]
+    worst = int(numpy.argmin(overlaps))
+    return float(overlaps[worst]), worst
+
+
+def spans_pct(lows, holds, highs):
+    """Each band's reach below and above its hold level, in % of the hold level."""
+    lows, holds, highs = (numpy.asarray(x, dtype=float) for x in (lows, holds, highs))
+    if not (lows.shape == holds.shape == highs.shape) or lows.ndim != 1 or lows.size == 0:
+        raise VcoError("spans need three equal lists")
+    if not all(numpy.all(numpy.isfinite(x)) for x in (lows, holds, highs)):
+        raise VcoError("non-finite band frequency")
+    if numpy.any(holds <= 0):
+        raise VcoError("hold level frequency not positive")
+    return 100 * (holds - lows) / holds, 100 * (highs - holds) / holds
+
+
+def half_steps_pct(holds):
+    """Half the larger step to either neighbour at the hold level, in % of the band's hold level."""
+    holds = numpy.asarray(holds, dtype=float)
+    if holds.ndim != 1 or holds.size < 2 or not numpy.all(numpy.isfinite(holds)):
+        raise VcoError("half steps need at least two finite hold levels")
+    steps = numpy.abs(numpy.diff(holds))
+    larger = numpy.maximum(numpy.concatenate(([steps[0]], steps)),
+                           numpy.concatenate((steps, [steps[-1]])))
+    return 50 * larger / holds
+
+
+def start_time(t, outp, outn, stop, share=FULL_SWING, tail=5):
+    """Time from the start of the run until every cycle of outp - outn swings at least share of
+    the swing of its last tail cycles before stop; the swing must be differential."""
+    t, outp = measure._series(t, outp)
+    _, outn = measure._series(t, outn)
+    keep = t <= stop
+    t, diff = t[keep], outp[keep] - outn[keep]
+    rises = measure.crossings(t, diff, 0.0, "rise")
+    if rises.size < tail + 2:
+        raise VcoError(f"outp - outn crosses zero {rises.size} times: the ring did not start "
+                       "in its differential mode")
+    swings = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        cycle = diff[(t >= begin) & (t <= end)]
+        swings.append(float(cycle.max() - cycle.min()) if cycle.size else 0.0)
+    swings = numpy.array(swings)
+    final = float(numpy.median(swings[-tail:]))
+    if numpy.any(numpy.abs(swings[-tail:] / final - 1) > 1 - share):
+        raise VcoError("the swing is not steady at the end of the start slot")
+    common = outp[keep] + outn[keep]
+    if final <= 0 or final < 0.5 * float(numpy.ptp(common[t > rises[-tail - 1]])):
+        raise VcoError(f"differential swing {final:.3f} V is smaller than the common-mode one")
+    low = numpy.flatnonzero(swings < share * final)
+    if low.size == 0:
+        return float(rises[0]) - float(t[0])
+    if low[-1] >= swings.size - tail:
+        raise VcoError("the swing is still growing at the end of the start slot")
+    return float(rises[low[-1] + 1]) - float(t[0])
+
+
+def settle_time(t, v, change, stop, tolerance=SETTLE_TOLERANCE, periods=SETTLE_PERIODS,
+                final=SETTLE_FINAL):
+    """Time from change until the frequency, counted over runs of periods periods from each rising
+    edge, stays within tolerance of its mean over the last final seconds before stop: the start of
+    the first run from which every run is inside. Runs that begin before the change count too, so
+    a ring that is settled one period after the change reads one period."""
+    t, v = measure._series(t, v)
+    if not change < stop - final:
+        raise VcoError("settling window shorter than its final part")
+    level = loop.mid_swing(t, v, change, stop)
+    rises = measure.crossings(t, v, level, "rise")
+    rises = rises[rises <= stop]
+    before = numpy.flatnonzero(rises < change)
+    if before.size < periods or rises.size - before.size < 2 * periods + 2:
+        raise VcoError("too few rising edges either side of the band change")
+    rises = rises[before[-periods]:]
+    runs = periods / (rises[periods:] - rises[:-periods])
+    last = rises[rises >= stop - final]
+    if last.size < 3:
+        raise VcoError("fewer than three edges in the final part of the settling window")
+    f_final = (last.size - 1) / (last[-1] - last[0])
+    outside = numpy.flatnonzero(numpy.abs(runs / f_final - 1) > tolerance)
+    if outside.size == 0:
+        raise VcoError("the band change does not move the frequency")
+    settled = rises[outside[-1] + 1]
+    if settled + periods / f_final >= stop - final:
+        raise VcoError("the frequency is not settled before the final part of its window")
+    return max(float(settled) - change, 0.0), f_final
+
+
+# ---------------------------------------------------------------- schedule and deck
+
+def count_time(band):
+    return COUNT[max(k for k in COUNT if k <= band)]
+
+
+def schedule():
+    """Slots in time order: (band, vi level, start, settle, count). Bands rise; vi runs up the
+    window in even bands and down it in odd ones, so vi is held over every band change."""
+    slots, t = [], 0.0
+    for band in range(BANDS):
+        levels = VI_LEVELS if band % 2 == 0 else VI_LEVELS[::-1]
+        for index, level in enumerate(levels):
+            if band == 0 and index == 0:
+                settle, count = START_SLOT - count_time(0), count_time(0)
+            elif band == SETTLE_FROM + 1 and index == 0:
+                settle, count = SETTLE_SLOT - count_time(band), count_time(band)
+            else:
+                settle = SETTLE_BAND if index == 0 else SETTLE_VI
+                count = count_time(band)
+            slots.append((band, level, t, settle, count))
+            t += settle + count
+    return slots, t
+
+
+def band_sources(slots, vdd):
+    """Band bits and the vi selector (-1 low, 0 hold, +1 high) as PWL points."""
+    points = {f"band{k}": [(0.0, (slots[0][0] >> k) & 1)] for k in range(4)}
+    select = {"low": -1, "hold": 0, "high": 1}
+    points["vi_select"] = [(0.0, select[slots[0][1]])]
+    for band, level, start, _, _ in slots[1:]:
+        for k in range(4):
+            name = f"band{k}"
+            value = (band >> k) & 1
+            if value != points[name][-1][1]:
+                points[name] += [(start, points[name][-1][1]), (start + EDGE, value)]
+        if select[level] != points["vi_select"][-1][1]:
+            points["vi_select"] += [(start, points["vi_select"][-1][1]), (start + EDGE, select[level])]
+    return points
+
+
+def deck_body(slots, vdd, start="plain"):
+    """The sweep deck; start is one of loop.STARTS (see START_NODESET)."""
+    points = band_sources(slots, vdd)
+    select = points.pop("vi_select")
+    body = loop.logic_sources(dict(points, osc_rst=0, bias_fast=0, p0=0, low=0), vdd)
+    body += ["",
+             "* bias and vcm as in the core",
+             "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias",
+             "xvref vcm vwlo vwhi vdd 0 fagus_vref",
+             "Vvp vp vcm 0",
+             "",
+             "* vi from a source on the window taps and vcm: hold is vi = vcm, as the filter's hold",
+             "Vselect vi_select 0 " + "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in select) + ")",
+             "Bvi vi 0 v = v(vcm) + max(v(vi_select), 0) * (v(vwhi) - v(vcm))",
+             "+ + max(-v(vi_select), 0) * (v(vwlo) - v(vcm))",
+             "",
+             "* ring on its own supply, and its loads: buffer into 20 fF, the CML cell and the",
+             "* divider's reset retiming",
+             "Vring vdd_ring 0 {vdd}",
+             "xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd_ring 0 fagus_ring",
+             "xbuf outp outn clk_out vdd 0 fagus_buf",
+             "Cload clk_out 0 20f",
+             "xcml outp outn p0 low low ncml cml_p cml_n modout vdd 0 fagus_div_cml23",
+             "xsync outp low rst_sync rst_cells vdd 0 fagus_div_sync",
+             ""]
+    for net in ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "vp", "vi", "outp", "outn",
+                "clk_out", "cml_p", "cml_n", "modout", "rst_sync", "rst_cells"):
+        body.append(f"Cw_{net} {net} 0 {{cwire}}")
+    # the start: each stage's outputs equal, rst low; the operating point holds them there
+    share = START_HIGH if start == "band0" else START_SHARE
+    body.append(".ic " + " ".join(f"v({node})={share * vdd:.6f}" for node in START_NODES))
+    if start != "plain":
+        body.append(".nodeset " + loop.node_values("", START_NODESET, vdd))
+    return body
+
+
+class OscillatorSimulator(loop.Simulator):
+    def preamble(self, title):
+        lines = super().preamble(title)
+        lines[0] = f"* FAGUS oscillator bench: {title}"
+        return lines
+
+
+# ---------------------------------------------------------------- figures
+
+def sweep_figures(data, slots, vdd):
+    t = data["time"]
+    table = {}
+    for band, level, start, settle, count in slots:
+        begin, end = start + settle, start + settle + count
+        table[band, level] = loop.ring_frequency(data, begin, end)
+    lows = [table[b, "low"] for b in range(BANDS)]
+    holds = [table[b, "hold"] for b in range(BANDS)]
+    highs = [table[b, "high"] for b in range(BANDS)]
+    for band in range(BANDS):
+        if not lows[band] < holds[band] < highs[band]:
+            raise VcoError(f"band {band} does not rise with vi: {lows[band] / 1e9:.4f} "
+                           f"{holds[band] / 1e9:.4f} {highs[band] / 1e9:.4f} GHz")
+    overlap, pair = overlap_pct(lows, highs)
+    below, above = spans_pct(lows, holds, highs)
+    half = half_steps_pct(holds)
+    log("band  low GHz  hold GHz  high GHz  below %  above %  half step %")
+    for band in range(BANDS):
+        log(f"{band:4d}  {lows[band] / 1e9:7.4f}  {holds[band] / 1e9:8.4f}  {highs[band] / 1e9:8.4f}"
+            f"  {below[band]:7.2f}  {above[band]:7.2f}  {half[band]:10.2f}")
+    log(f"least overlap between bands {pair} and {pair + 1}")
+    # DR-5 asks of each band a span either side of its hold level of half a step plus the drift of
+    # a 60 C change; this bench runs at one temperature, so span_margin_pct_min leaves the drift out
+    log("span_margin_pct_min: least over bands of the smaller span less half a step (no drift)")
+    vwlo = float(numpy.mean(data["v(vwlo)"]))
+    vwhi = float(numpy.mean(data["v(vwhi)"]))
+    near = min(range(BANDS), key=lambda b: abs(holds[b] - POWER_TARGET))
+    kvi = (highs[near] - lows[near]) / (vwhi - vwlo)
+    # ring supply power in the hold slot nearest 5 GHz
+    band, level, start, settle, count = next(s for s in slots if s[:2] == (near, "hold"))
+    power = measure.average_power(t, -data["i(vring)"], vdd, start + settle, start + settle + count)
+    log(f"band {near}: hold {holds[near] / 1e9:.4f} GHz, Kvi over the window "
+        f"{kvi / 1e9:.3f} GHz/V, ring power {power * 1e3:.3f} mW; vwlo {vwlo:.4f} V, "
+        f"vcm {float(numpy.mean(data['v(vcm)'])):.4f} V, vwhi {vwhi:.4f} V")
+    return dict(fmin_ghz=lows[0] / 1e9, fmax_ghz=highs[-1] / 1e9, overlap_pct=overlap,
+                hold_low_ghz=min(holds) / 1e9, hold_high_ghz=max(holds) / 1e9,
+                span_below_pct_min=float(below.min()), span_above_pct_min=float(above.min()),
+                span_margin_pct_min=float((numpy.minimum(below, above) - half).min()),
+                half_step_pct_max=float(half.max()), power_band=near, power_mw=power * 1e3,
+                kvi_ghz_per_v=kvi / 1e9)
+
+
+def settle_figures(data, slots):
+    band, level, start, settle, count = next(s for s in slots
+                                             if s[0] == SETTLE_FROM + 1 and s[3] > SETTLE_BAND)
+    seconds, f_final = settle_time(data["time"], data["v(outp)"], start, start + settle + count)
+    nbank = data["v(nbank)"]
+    t = data["time"]
+    before = float(numpy.interp(start, t, nbank))
+    moved = float(numpy.max(numpy.abs(nbank[(t >= start) & (t <= start + settle + count)] - before)))
+    log(f"band {SETTLE_FROM} -> {band} at vi {level}: settled to "
+        f"{100 * SETTLE_TOLERANCE:.1f} % of {f_final / 1e9:.4f} GHz in {seconds * 1e9:.3f} ns; "
+        f"nbank moved {moved * 1e6:.0f} uV")
+    return dict(band_settle_ns=seconds * 1e9, band_settle_cycles=seconds / REFERENCE_PERIOD)
+
+
+def main():
+    try:
+        sim = OscillatorSimulator(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
+                                  os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"vco: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+    vdd = sim.vdd
+    slots, tstop = schedule()
+    vectors = ["v(outp)", "v(outn)", "v(nbank)", "v(vcm)", "v(vwlo)", "v(vwhi)", "i(vring)"]
+    try:
+        data = sim.run("sweep", f"16 bands over the vi window, start from outp = outn",
+                       lambda start: deck_body(slots, vdd, start), tstop, ATTEMPTS, vectors)
+        figures = sweep_figures(data, slots, vdd)
+        figures["start_ns"] = start_time(data["time"], data["v(outp)"], data["v(outn)"],
+                                         START_SLOT) * 1e9
+        log(f"start from each stage's outputs equal, band 0, vi low: full swing after "
+            f"{figures['start_ns']:.3f} ns")
+        figures.update(settle_figures(data, slots))
+    except (loop.BenchError, measure.MeasureError, VcoError) as error:
+        print(f"vco: FAILED: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = sum(sim.cpu.values())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,168 @@
+"""Buffer bench measurement tests."""
+
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+
+import buffer  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+STEP = 0.1e-12
+VDD = 0.7
+
+
+def clock(period, duty, cycles, rise=10e-12, fall=10e-12, delay=50e-12):
+    """Trapezoid clock from 0 to VDD with linear edges."""
+    corners = [(0.0, 0.0)]
+    for k in range(cycles):
+        start = delay + k * period
+        corners += [(start, 0.0), (start + rise, VDD), (start + duty * period, VDD),
+                    (start + duty * period + fall, 0.0)]
+    corners.append((delay + cycles * period + 20e-12, 0.0))
+    times, values = zip(*corners)
+    t = numpy.arange(0.0, times[-1], STEP)
+    return t, numpy.interp(t, times, values)
+
+
+# transition_times
+
+def test_rise_and_fall_times_apart():
+    # linear edges: 20-80 % takes 60 % of the edge
+    t, v = clock(200e-12, 0.5, 4, rise=10e-12, fall=20e-12)
+    rise = buffer.transition_times(t, v, 0.2 * VDD, 0.8 * VDD, "rise")
+    fall = buffer.transition_times(t, v, 0.2 * VDD, 0.8 * VDD, "fall")
+    assert rise == pytest.approx([6e-12] * 4, rel=1e-3)
+    assert fall == pytest.approx([12e-12] * 4, rel=1e-3)
+
+
+def test_edge_that_turns_back_is_skipped():
+    # a runt pulse to half swing, then one whole edge
+    t = numpy.arange(0.0, 100e-12, STEP)
+    v = numpy.interp(t, [0, 10e-12, 20e-12, 30e-12, 50e-12, 60e-12],
+                     [0, 0.5 * VDD, 0, 0, VDD, VDD])
+    rise = buffer.transition_times(t, v, 0.2 * VDD, 0.8 * VDD, "rise")
+    assert rise == pytest.approx([12e-12], rel=1e-3)
+
+
+def test_flat_signal_has_no_edge():
+    t = numpy.arange(0.0, 100e-12, STEP)
+    with pytest.raises(MeasureError):
+        buffer.transition_times(t, numpy.full(t.size, VDD), 0.2 * VDD, 0.8 * VDD, "rise")
+
+
+def test_levels_out_of_order():
+    t, v = clock(200e-12, 0.5, 2)
+    with pytest.raises(MeasureError):
+        buffer.transition_times(t, v, 0.8 * VDD, 0.2 * VDD, "rise")
+
+
+# clock_figures
+
+def test_clock_figures_known_duty_and_edges():
+    # 45 % at vdd/2 with a fast rise and slow fall: (0.45 * 200 + 10 - 5) / 200 = 47.5 %
+    t, v = clock(200e-12, 0.45, 14, rise=10e-12, fall=20e-12)
+    figures = buffer.clock_figures(t, v, VDD, 0.0, t[-1])
+    assert figures["duty_pct"] == pytest.approx(47.5, abs=0.01)
+    assert figures["rise_ps"] == pytest.approx(6.0, rel=1e-3)
+    assert figures["fall_ps"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_clock_figures_need_ten_periods():
+    t, v = clock(200e-12, 0.5, 9)
+    with pytest.raises(MeasureError):
+        buffer.clock_figures(t, v, VDD, 0.0, t[-1])
+
+
+def test_clock_figures_garbled_input():
+    t, v = clock(200e-12, 0.5, 14)
+    v[100] = math.nan
+    with pytest.raises(MeasureError):
+        buffer.clock_figures(t, v, VDD, 0.0, t[-1])
+
+
+# ring_periods
+
+def test_ring_periods_of_a_sine():
+    # ring-like swing from 0.29 V to vdd at 5.0 GHz, counted at mid-swing
+    t = numpy.arange(0.0, 2e-9, STEP)
+    v = 0.495 + 0.205 * numpy.sin(2 * math.pi * 5e9 * t)
+    middle, frequency = buffer.ring_periods(t, v, 0.1e-9, 1.9e-9)
+    assert frequency == pytest.approx(numpy.full(frequency.size, 5e9), rel=1e-4)
+    assert numpy.all(numpy.diff(middle) == pytest.approx(200e-12, rel=1e-4))
+
+
+def test_ring_periods_need_two_edges():
+    t = numpy.arange(0.0, 1e-9, STEP)
+    v = 0.495 + 0.205 * numpy.sin(2 * math.pi * 1e9 * t)
+    with pytest.raises(MeasureError):
+        buffer.ring_periods(t, v, 0.0, 0.5e-9)
+
+
+# band_for_target
+
+def test_band_between_table_points():
+    band, step = buffer.band_for_target([5, 10, 15], [4.0e9, 5.0e9, 5.5e9], 4.5e9)
+    assert band == pytest.approx(7.5)
+    assert step == pytest.approx(0.2e9)
+
+
+def test_band_above_the_table_extends_the_top_segment():
+    band, step = buffer.band_for_target([5, 10, 15], [4.0e9, 5.0e9, 5.5e9], 5.7e9)
+    assert band == pytest.approx(17.0)
+    assert step == pytest.approx(0.1e9)
+
+
+def test_band_table_that_falls():
+    with pytest.raises(MeasureError):
+        buffer.band_for_target([5, 10, 15], [5.5e9, 5.0e9, 4.0e9], 4.5e9)
+
+
+def test_band_table_lengths_differ():
+    with pytest.raises(MeasureError):
+        buffer.band_for_target([5, 10, 15], [4.0e9, 5.0e9], 4.5e9)
+
+
+# vi_for_target
+
+def test_vi_on_a_linear_curve():
+    vi = numpy.linspace(0.245, 0.455, 20)
+    frequency = 4.8e9 + 2.0e9 * (vi - 0.245)
+    found, gain = buffer.vi_for_target(vi, frequency, 5.1e9)
+    assert found == pytest.approx(0.395, abs=1e-6)
+    assert gain == pytest.approx(2.0e9, rel=1e-6)
+
+
+def test_vi_out_of_reach():
+    vi = numpy.linspace(0.245, 0.455, 20)
+    found, gain = buffer.vi_for_target(vi, 4.8e9 + 2.0e9 * (vi - 0.245), 5.5e9)
+    assert found is None
+    assert gain == pytest.approx(2.0e9, rel=1e-6)
+
+
+def test_vi_with_falling_gain():
+    vi = numpy.linspace(0.245, 0.455, 20)
+    with pytest.raises(MeasureError):
+        buffer.vi_for_target(vi, 5.2e9 - 2.0e9 * (vi - 0.245), 5.0e9)
+
+
+# worst_duty
+
+def test_worst_duty_above_and_below_in_both_orders():
+    assert buffer.worst_duty([49.0, 52.5, 48.0]) == 52.5
+    assert buffer.worst_duty([52.5, 47.0, 50.0]) == 47.0
+    assert buffer.worst_duty([47.0, 52.5, 50.0]) == 47.0
+
+
+def test_worst_duty_of_nothing():
+    with pytest.raises(MeasureError):
+        buffer.worst_duty([])
+
+
+def test_worst_duty_with_nan():
+    with pytest.raises(MeasureError):
+        buffer.worst_duty([50.0, math.nan])

@@ -1,0 +1,186 @@
+"""Logic bench and model run parsing tests."""
+
+import importlib.util
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import logic  # noqa: E402
+from logic import LogicBenchError  # noqa: E402
+
+# model/ stays off sys.path, where its modules could hide bench modules of the same name
+spec = importlib.util.spec_from_file_location("run_logic", ROOT / "model" / "run_logic.py")
+run_logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_logic)
+ModelRunError = run_logic.ModelRunError
+
+
+def results_xml(cases):
+    """A cocotb results file: cases as (name, outcome), outcome pass, failure, error or skipped."""
+    lines = ['<?xml version="1.0" encoding="UTF-8"?>',
+             '<testsuites name="results">',
+             '  <testsuite name="all" package="all">',
+             '    <property name="random_seed" value="1" />']
+    for name, outcome in cases:
+        lines.append(f'    <testcase name="{name}" classname="test_fagus" file="test_fagus.py" '
+                     f'lineno="1" time="0.5" sim_time_ns="100.0" ratio_time="200.0">')
+        if outcome == "failure":
+            lines.append('      <failure message="AssertionError: 3 != 4" />')
+        elif outcome == "error":
+            lines.append('      <error message="RuntimeError" />')
+        elif outcome == "skipped":
+            lines.append('      <skipped />')
+        lines.append('    </testcase>')
+    lines += ['  </testsuite>', '</testsuites>']
+    return "\n".join(lines) + "\n"
+
+
+def test_counts_failures_and_errors(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(results_xml([("test_a", "pass"), ("test_b", "failure"), ("test_c", "pass"),
+                                 ("test_d", "error"), ("test_e", "pass")]))
+    cases, failed = logic.parse_results(path)
+    assert cases == 5
+    assert failed == ["test_b", "test_d"]
+
+
+def test_skipped_case_is_not_run(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(results_xml([("test_a", "skipped"), ("test_b", "pass"), ("test_c", "failure")]))
+    assert logic.parse_results(path) == (2, ["test_c"])
+
+
+def test_all_passed(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(results_xml([(f"test_{k}", "pass") for k in range(17)]))
+    assert logic.parse_results(path) == (17, [])
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(LogicBenchError):
+        logic.parse_results(tmp_path / "results.xml")
+
+
+def test_garbled_results_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(results_xml([("test_a", "pass"), ("test_b", "failure")])[:150])
+    with pytest.raises(LogicBenchError):
+        logic.parse_results(path)
+
+
+def test_results_without_cases_fail(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(results_xml([]))
+    with pytest.raises(LogicBenchError):
+        logic.parse_results(path)
+
+
+def test_unnamed_case_fails(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(results_xml([("test_a", "pass")]).replace('name="test_a" ', ""))
+    with pytest.raises(LogicBenchError):
+        logic.parse_results(path)
+
+
+def test_figure_read(tmp_path):
+    path = tmp_path / "x_outputs.txt"
+    path.write_text("x_outputs = 3\n")
+    assert logic.parse_figure(path, "x_outputs") == 3
+    path.write_text("detect_cycles = 345\n")
+    assert logic.parse_figure(path, "detect_cycles") == 345
+
+
+@pytest.mark.parametrize("text", ["x_outputs = three\n", "x_outputs = 1.5\n", "outputs = 0\n", ""])
+def test_garbled_figure_fails(tmp_path, text):
+    path = tmp_path / "x_outputs.txt"
+    path.write_text(text)
+    with pytest.raises(LogicBenchError):
+        logic.parse_figure(path, "x_outputs")
+
+
+def test_missing_figure_fails(tmp_path):
+    with pytest.raises(LogicBenchError):
+        logic.parse_figure(tmp_path / "x_outputs.txt", "x_outputs")
+
+
+# model/run_logic.py: the model run's printed figures
+
+RUN_OUTPUT = """lock_cycles = 52809
+band = 11
+search_fmax_ghz = 5.1622
+search_fmin_ghz = 2.8400
+locked = 1
+false_flags = 0
+detect_cycles_up = 320
+detect_cycles_down = 352
+detect_cycles = 352
+/work/main/model/fagus_model_tb.sv:142: $finish called at 250942000000 (1fs)
+"""
+
+
+def test_run_figures_read():
+    values = run_logic.parse_output(RUN_OUTPUT)
+    assert values["detect_cycles"] == 352
+    assert values["false_flags"] == 0
+    assert values["search_fmax_ghz"] == pytest.approx(5.1622)
+    assert values["search_fmin_ghz"] == pytest.approx(2.84)
+    assert values["band"] == 11
+
+
+def test_run_without_lock_fails():
+    text = RUN_OUTPUT.replace("locked = 1", "locked = 0")
+    with pytest.raises(ModelRunError):
+        run_logic.parse_output(text)
+    with pytest.raises(ModelRunError):
+        run_logic.parse_output(text.replace("locked = 0\n", ""))
+
+
+@pytest.mark.parametrize("name", ["false_flags", "detect_cycles", "search_fmax_ghz",
+                                  "search_fmin_ghz"])
+def test_run_missing_figure_fails(name):
+    text = "\n".join(line for line in RUN_OUTPUT.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(ModelRunError):
+        run_logic.parse_output(text)
+
+
+def test_run_garbled_figure_fails():
+    with pytest.raises(ModelRunError):
+        run_logic.parse_output(RUN_OUTPUT.replace("false_flags = 0", "false_flags = x0"))
+
+
+def test_run_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ModelRunError):
+        run_logic.run(tmp_path / "none.txt", work=tmp_path)
+
+
+def test_parameters_converted_from_si_names():
+    text = ("# corner ss_hot\n"
+            "kvp_hz_per_v = 4.94e9\nkvi_hz_per_v = 1.41e+09\niu_a = 9.107e-07\n"
+            "rp_ohm = 4800\ncp_f = 6.6e-13\nci_f = 5.5e-12\npfd_reset_s = 3.3e-11\n"
+            "force_share = 0.26\nfref_hz = 2.5e8\nband3_hz = 4.5e9\nband15_hz = 5.13e9\n"
+            "trim = 16\nndiv = 18\nvcm_v = 0.36  # follower output\nii_ratio = 2.45\n")
+    values, ndiv = run_logic.model_parameters(text)
+    assert ndiv == 18
+    assert "trim" not in values
+    expected = {"kvp_ghz_per_v": 4.94, "kvi_ghz_per_v": 1.41, "iu_ua": 0.9107, "rp_kohm": 4.8,
+                "cp_pf": 0.66, "ci_pf": 5.5, "pfd_reset_ps": 33.0, "force_fraction": 0.26,
+                "fref_mhz": 250.0, "band3_ghz": 4.5, "band15_ghz": 5.13, "vcm_v": 0.36,
+                "ii_ratio": 2.45}
+    assert values == pytest.approx(expected)
+
+
+def test_model_names_pass_unchanged():
+    values, ndiv = run_logic.model_parameters("rp_kohm = 3.2\nband0_ghz=3.91\n")
+    assert values == pytest.approx({"rp_kohm": 3.2, "band0_ghz": 3.91})
+    assert ndiv is None
+
+
+@pytest.mark.parametrize("line", ["rp_kohm 4.0", "rp_kohm = four", "rp kohm = 4", "= 4.0",
+                                  "rp_kohm = nan", "rp_kohm = inf"])
+def test_garbled_parameter_line_fails(line):
+    with pytest.raises(ModelRunError):
+        run_logic.model_parameters(f"cp_pf = 0.6\n{line}\n")

@@ -1,0 +1,201 @@
+"""Oscillator bench measurement tests."""
+
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+
+import vco  # noqa: E402
+from vco import VcoError  # noqa: E402
+
+STEP = 1e-12
+
+
+def sine(t, f, amplitude, offset, phase=0.0):
+    return offset + amplitude * numpy.sin(2 * numpy.pi * f * t + phase)
+
+
+def chirp(t, f_before, f_after, change):
+    """A sine whose frequency jumps at change, with continuous phase."""
+    phase = numpy.where(t < change, f_before * t, f_before * change + f_after * (t - change))
+    return 0.45 + 0.25 * numpy.sin(2 * numpy.pi * phase)
+
+
+# ---------------------------------------------------------------- overlap_pct
+
+def test_overlap_known_answer():
+    bottoms = [4.0, 4.2, 4.4]
+    tops = [4.326, 4.6, 4.7]          # 3.0 % over band 1, 4.55 % over band 2
+    value, pair = vco.overlap_pct(bottoms, tops)
+    assert value == pytest.approx(3.0, abs=1e-9)
+    assert pair == 0
+
+
+def test_overlap_worst_pair_in_either_order():
+    value, pair = vco.overlap_pct([4.0, 4.2, 4.4], [4.5, 4.532, 4.8])
+    assert value == pytest.approx(3.0, abs=1e-9)
+    assert pair == 1
+    value, pair = vco.overlap_pct([4.0, 4.2, 4.4], [4.326, 4.6, 4.8])
+    assert pair == 0
+
+
+def test_overlap_gap_is_negative():
+    value, _ = vco.overlap_pct([4.0, 4.2], [4.116, 4.5])
+    assert value == pytest.approx(-2.0, abs=1e-9)
+
+
+def test_overlap_rejects_bad_input():
+    with pytest.raises(VcoError):
+        vco.overlap_pct([4.0], [4.2])
+    with pytest.raises(VcoError):
+        vco.overlap_pct([4.0, 4.2], [4.3])
+    with pytest.raises(VcoError):
+        vco.overlap_pct([4.0, float("nan")], [4.3, 4.5])
+    with pytest.raises(VcoError):
+        vco.overlap_pct([4.0, 4.2], [3.9, 4.5])       # top below bottom: swapped columns
+
+
+# ---------------------------------------------------------------- spans_pct, half_steps_pct
+
+def test_spans_known_answer_and_sign():
+    below, above = vco.spans_pct([3.8, 4.9], [4.0, 5.0], [4.3, 5.05])
+    assert below == pytest.approx([5.0, 2.0])
+    assert above == pytest.approx([7.5, 1.0])
+
+
+def test_spans_reject_bad_input():
+    with pytest.raises(VcoError):
+        vco.spans_pct([3.8], [4.0, 5.0], [4.3, 5.1])
+    with pytest.raises(VcoError):
+        vco.spans_pct([3.8], [0.0], [4.3])
+    with pytest.raises(VcoError):
+        vco.spans_pct([], [], [])
+
+
+def test_half_steps_take_the_larger_neighbour():
+    half = vco.half_steps_pct([4.0, 4.4, 4.5])
+    # band 0: step 0.4; band 1: max(0.4, 0.1); band 2: step 0.1
+    assert half == pytest.approx([5.0, 50 * 0.4 / 4.4, 50 * 0.1 / 4.5])
+    reverse = vco.half_steps_pct([4.0, 4.1, 4.5])
+    assert reverse == pytest.approx([50 * 0.1 / 4.0, 50 * 0.4 / 4.1, 50 * 0.4 / 4.5])
+
+
+def test_half_steps_reject_bad_input():
+    with pytest.raises(VcoError):
+        vco.half_steps_pct([4.0])
+    with pytest.raises(VcoError):
+        vco.half_steps_pct([4.0, float("inf")])
+
+
+# ---------------------------------------------------------------- start_time
+
+def growing(t, grow_at, f=4e9, final=0.3):
+    """A differential sine whose swing steps from 5 % to full at grow_at."""
+    envelope = numpy.where(t < grow_at, 0.05 * final, final)
+    diff = envelope * numpy.sin(2 * numpy.pi * f * t)
+    return 0.5 + diff / 2, 0.5 - diff / 2
+
+
+def test_start_time_known_answer():
+    t = numpy.arange(0, 6e-9, STEP)
+    outp, outn = growing(t, 2.1e-9)
+    # first full-swing cycle begins at the rising zero crossing at 2.25 ns (4 GHz)
+    assert vco.start_time(t, outp, outn, 6e-9) == pytest.approx(2.25e-9, abs=2e-12)
+
+
+def test_start_time_at_once():
+    t = numpy.arange(0, 6e-9, STEP)
+    outp, outn = growing(t, -1.0)
+    # full swing from the first cycle, which begins at the first rising crossing after t = 0
+    assert vco.start_time(t, outp, outn, 6e-9) == pytest.approx(0.25e-9, abs=2e-12)
+
+
+def test_start_time_in_phase_mode_fails():
+    t = numpy.arange(0, 6e-9, STEP)
+    common = sine(t, 4e9, 0.15, 0.5)
+    # a small differential ripple on a large in-phase swing
+    ripple = 0.01 * numpy.sin(2 * numpy.pi * 4e9 * t)
+    with pytest.raises(VcoError):
+        vco.start_time(t, common + ripple, common - ripple, 6e-9)
+
+
+def test_start_time_no_oscillation_fails():
+    t = numpy.arange(0, 6e-9, STEP)
+    with pytest.raises(VcoError):
+        vco.start_time(t, numpy.full_like(t, 0.5), numpy.full_like(t, 0.5), 6e-9)
+
+
+def test_start_time_still_growing_fails():
+    t = numpy.arange(0, 6e-9, STEP)
+    outp, outn = growing(t, 5.5e-9)
+    with pytest.raises(VcoError):
+        vco.start_time(t, outp, outn, 6e-9)
+
+
+# ---------------------------------------------------------------- settle_time
+
+def test_settle_time_of_a_clean_jump():
+    t = numpy.arange(0, 12e-9, STEP)
+    v = chirp(t, 4.0e9, 4.2e9, 2.0e-9)
+    seconds, final = vco.settle_time(t, v, 2.0e-9, 12e-9)
+    assert final == pytest.approx(4.2e9, rel=1e-4)
+    # settled from the first rising edge after the change: within one period of it
+    assert 0.0 <= seconds <= 1 / 4.2e9 + 2e-12
+
+
+def test_settle_time_of_an_exponential_approach():
+    t = numpy.arange(0, 14e-9, STEP)
+    change, tau = 2.0e-9, 1.0e-9
+    f = numpy.where(t < change, 4.0e9, 4.2e9 - 0.2e9 * numpy.exp(-(t - change) / tau))
+    phase = numpy.concatenate(([0.0], numpy.cumsum(f[1:] * numpy.diff(t))))
+    v = 0.45 + 0.25 * numpy.sin(2 * numpy.pi * phase)
+    seconds, _ = vco.settle_time(t, v, change, 14e-9)
+    # inside 0.1 % of 4.2 GHz when 0.2 exp(-x/tau) < 0.0042, x = tau ln(47.6) = 3.86 ns;
+    # four-period runs and edge times round it by about a run
+    assert 3.0e-9 < seconds < 4.9e-9
+
+
+def test_settle_time_not_settled_fails():
+    t = numpy.arange(0, 12e-9, STEP)
+    change = 2.0e-9
+    f = numpy.where(t < change, 4.0e9, 4.0e9 + 0.02e9 * (t - change) / 1e-9)   # keeps drifting
+    phase = numpy.concatenate(([0.0], numpy.cumsum(f[1:] * numpy.diff(t))))
+    v = 0.45 + 0.25 * numpy.sin(2 * numpy.pi * phase)
+    with pytest.raises(VcoError):
+        vco.settle_time(t, v, change, 12e-9)
+
+
+def test_settle_time_without_edges_fails():
+    t = numpy.arange(0, 12e-9, STEP)
+    with pytest.raises(Exception):
+        vco.settle_time(t, numpy.full_like(t, 0.4), 2e-9, 12e-9)
+
+
+# ---------------------------------------------------------------- schedule
+
+def test_schedule_holds_vi_over_every_band_change():
+    slots, stop = vco.schedule()
+    assert len(slots) == 3 * vco.BANDS
+    for before, after in zip(slots[:-1], slots[1:]):
+        assert after[2] == pytest.approx(before[2] + before[3] + before[4])
+        if after[0] != before[0]:
+            assert after[0] == before[0] + 1
+            assert after[1] == before[1]
+    assert stop == pytest.approx(slots[-1][2] + slots[-1][3] + slots[-1][4])
+
+
+def test_band_sources_follow_the_code():
+    slots, _ = vco.schedule()
+    points = vco.band_sources(slots, 0.7)
+    for band, level, start, settle, count in slots:
+        middle = start + settle + count / 2
+        code = 0
+        for k in range(4):
+            times, values = zip(*points[f"band{k}"])
+            code |= int(round(numpy.interp(middle, times, values))) << k
+        assert code == band
+        times, values = zip(*points["vi_select"])
+        assert numpy.interp(middle, times, values) == {"low": -1, "hold": 0, "high": 1}[level]

@@ -6,110 +6,187 @@ multiplied by N = 16 to 20. The loop is a dual-path charge-pump PLL: a proportio
 node (vp) and an integral pump drives a large capacitor (vi), and the two paths meet in the tail of a
 three-stage pseudo-differential current-starved ring with a 4-bit switched band bank. The feedback
 divider is a chain of four 2/3 cells whose first cell is CML with an AC-coupled, self-biased input.
-A CMOS buffer drives the serializer's 20 fF clock load.
+A CMOS buffer drives the serializer's 20 fF clock load. The control logic (fagus_ctrl) starts the loop,
+searches the band, calibrates the loop gain with the forced pump, and watches lock with a frequency
+monitor and a phase monitor.
 
 ```
  ref_in ─► PFD ─up/dn─► CP_P (trim, force at Ip/4) ─► vp: Rp to vcm ∥ Cp ───┐
  250 MHz    ▲   └─────► CP_I (same trim, Ii = Ip/2.5) ─► vi: Ci; hold: vcm ──┤──► VIWIN ─► vi_lo, vi_hi
             │ fb                                                           ▼
             └── DIV: CML 2/3 ─ c2s ─ 2/3 x3 (rst, p[3:0]) ◄── outp/outn ── RING (band[3:0], rst) ─► BUF ─► clk_out
- SAMPLER (ref samples fb) ─► early
+ SAMPLER (ref samples fb) ─► early ─► fagus_ctrl ─► band trim p pump_en frc_up frc_dn hold osc_rst div_rst bias_fast
  BIAS: beta multiplier ─► pump, CML and temperature-flat bank lines       VREF: vcm follower, window taps
 ```
 
 ## Results
 
-Every figure here comes from the schematic (transistor level, nothing drawn; ASAP7 draws no analog
-layout). Each names its run. The "corner runs" are `signoff sim signoff/fagus.toml loop --corner
-CORNER` at each of the five corners on the commit that carries this table. `bash .ci/run` on a clean
-clone of that code (23 minutes on 8 cores) gave the same lock, count, sign, power and bias figures at
-every corner, and ended SIGNOFF OPEN with lock_tt, power and bias_start met. The model, the logic and the block benches of the specification are not built yet, so
-their rows stand in signoff/pending with the rows not met.
+Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
+except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
+figures measured at the same corner, and the jitter, which is an estimate. The "corner runs" are
+`signoff sim signoff/fagus.toml BENCH --corner CORNER`, one bench at one corner, on the code of this
+commit; `bash .ci/run` on a clean clone then runs them all through `signoff run`. A cell left empty
+had no figure from its corner run; signoff/pending says why for every row that is not met.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench (run) |
 |---|---|---|---|---|---|---|---|
-| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 11.4 | 18.8 | 9.6 | 12.7 | 6.0 | loop bench, settling run |
-| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | no figure | 0 | 0 | 0 | loop bench, check run |
-| first correction shrinks the error | 1 | 1 | no figure | 1 | 1 | 1 | loop bench, check run |
-| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.55 | no figure | 1.31 | 2.00 | 2.19 | loop bench, check run |
-| settling time to +/-20 ps from the preset (ns) | | 126 | | 50 | 174 | 98 | loop bench, settling run |
-| mean phase error over the last 25 cycles (ps) | | -8.4 | | -7.6 | -8.8 | -4.2 | loop bench, settling run |
-| first error of the check run (ps) | | 255 | | 102 | 220 | 244 | loop bench, check run |
-| band for 5.0 GHz; its f at vi = vcm (GHz) | | 11; 4.960 | 15; 4.963 | 14; 5.015 | 10; 5.069 | 6; 4.991 | loop bench, ring runs |
-| band table at vi = vcm, band 0 to 15 (GHz) | | 2.84-5.59 | 2.00-4.96 | 2.92-5.13 | 2.91-6.00 | 3.91-6.29 | loop bench, ring runs |
-| Kvi, Kvp near 5.0 GHz (GHz/V) | | 2.16, 7.40 | 2.20, 7.53 | 1.41, 4.94 | 2.56, 9.27 | 2.03, 6.99 | loop bench, ring runs |
-| crossover the gain calibration would infer (MHz) | | 6.06 | | 5.21 | 6.02 | 8.07 | loop bench, force run with Kvp |
-| bias start, worst of three starts (ns) | <= 100 | 48.9 | 67.1 | 74.1 | 32.1 | 35.5 | bias bench |
+| lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.74 | 2.56 | 3.69 | vco (schematic) |
+| highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.88 | 5.35 | 5.29 | 6.45 | 6.47 | vco (schematic) |
+| least overlap of adjacent bands (%) | >= 3.0 | 4.37 | 4.63 | 3.13 | 5.46 | 3.70 | vco (schematic) |
+| hold-level range, band 0 to 15 (GHz) | | 2.85-5.68 | 2.00-5.13 | 2.97-5.16 | 2.91-6.19 | 3.97-6.30 | vco (schematic) |
+| least span below / above the hold level (%) | | 3.40 / 3.48 | 3.70 / 4.10 | 2.68 / 2.51 | 4.00 / 4.22 | 2.84 / 2.69 | vco (schematic) |
+| start from outp = outn (ns); band change settled (ns) | | 0.41; 0.23 | 0.26; 0.18 | 0.50; 0.24 | 0.36; 0.12 | 0.36; 0.11 | vco (schematic) |
+| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 7.1 | 10.2 | 10.1 | 6.1 | 6.5 | pump (schematic) |
+| reference spur (dBc) | <= -30 | -59.5 | -61.7 | -65.0 | -55.8 | -58.0 | pump (schematic, with the ring's Kvp and Kvi) |
+| vcm shift under the force at trim 31 (mV); PFD reset (ps) | | 1.31; 32.9 | 0.95; 33.3 | 1.39; 37.0 | 0.18; 29.3 | 0.50; 31.1 | pump (schematic) |
+| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | | | | | 49.8-52.1 | buffer (schematic) |
+| divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.5 / 2.0 | | 7.5 / 7.0 | divider (schematic) |
+| the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.5 / 2.0 | | 7.5 / 7.0 | divider (schematic) |
+| closed-loop bandwidth after trim, N = 16 / 20 (MHz) | 6-12 | 8.26 / 8.26 | 8.27 / 8.32 | 8.38 / 8.44 | FFC_BW | 8.26 / 8.53 | model |
+| peaking after trim, worse N (dB) | <= 1.5 | 0.80 | 0.67 | 0.64 | FFC_PK | 1.07 | model |
+| trim code chosen, N = 16 / 20 | | 12 / 18 | 19 / 27 | 15 / 22 | FFC_TR | 5 / 10 | model |
+| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.18 | 2.24 | 2.16 | FFC_J | 2.22 | model and noise budget |
+| reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 | FFC_M | 352; 0 | model (logic on the real-number models) |
+| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 13.6 | 19.3 | 10.5 | FFC_R | 6.9 | loop, settling run |
+| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 | FFC_C | 0 | loop, check run |
+| first correction shrinks the error | 1 | 1 | 1 | 1 | FFC_S | 1 | loop, check run |
+| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.79 | 1.34 | 1.46 | FFC_P | 2.72 | loop, check run |
+| model against transistors, phase-step response (%) | <= 20 | 16.7 | 6.2 | 2.8 | FFC_E | 2.4 | loop, check run against the model |
+| band for 5.0 GHz; Kvi, Kvp (GHz/V) | | 11; 2.09, 7.49 | 14; 2.21, 7.59 | 14; 1.44, 5.09 | FFC_K | 6; 2.09, 7.31 | loop, ring runs |
+| mean phase error, last 25 cycles (ps) | | -10.4 | -15.7 | -8.2 | FFC_SP | -4.3 | loop, settling run |
+| bias start, worst of three starts (ns) | <= 100 | 47.7 | 64.1 | 72.9 | 31.5 | 34.9 | bias |
 
-The lock rows hold at tt, ss_hot, ff_cold and ff_hot. At ss_cold the settling run locks, but the
-whole transistor core finds no DC operating point from any of the bench's starts, so the check run,
-and with it lock_corners, lock_count and lock_sign, stays pending (signoff/pending says why). At
-ss_cold band 15 runs 4.96 GHz at the hold level, so the lock sits 17 mV above vcm on vi; the range
-rows belong to the vco bench, which is not built yet. The figures left empty are printed only by a
-bench run that finishes.
+The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
+output after reset. The planted faults are caught: tests/faults/lf_integral_cap.patch (Ci written
+0.5 pF) moves the model's peaking to 4.27 dB at tt, and tests/faults/logic_relock_clear.patch fails two
+logic cases.
 
-doc/lock_tt.png, drawn by bench/plot_lock.py from the tt run's settling run, shows vp, vi and the
-phase error of each reference cycle: the error falls from 191 ps to within 20 ps, undershoots to about
--20 ps while vi settles, and ends near -8 ps.
+What is not met, in short (signoff/pending has each row and its reason): the duty cycle could not be
+measured at ss_cold, where one mismatch seed moves the ring about 12 % slow, beyond the bank's top at
+that corner; the divider races in its CML cell on slow edges at ff_hot (2 GHz divides by 7 for N = 17)
+and its bench's trials at ff_cold collapse their time step; the bands below the top ones fall short of
+DR-5's half step plus a 60 C drift; the logic's OpenROAD flow, the second circuit fault, the layout
+fault, the CML wire report, the crossings and the datasheet are not built yet.
 
-### The loop bench
+doc/lock_tt.png, drawn by bench/plot_lock.py from a tt settling run, shows vp, vi and the phase error
+of each reference cycle. doc/phase_noise_tt.png shows the estimated phase noise by source at tt.
 
-The whole transistor loop took 40 minutes at tt in ngspice (`make loop-full`, below), over the
-specification's 30 minutes a corner, so the loop bench uses the specification's two-run form. Each figure names its run:
+### The benches
 
-- ring runs: the transistor ring with its real loads (buffer into 20 fF, the CML cell, the reset
-  retiming), on the real bias in the loop's state (bias_fast = 0) and the real vcm. They sweep the
+Every bench is a command bench that `signoff` runs at each corner with the corner's header and the
+listed cells' netlist; each prints its figures and fails on any failed simulation.
+
+| bench | what it runs | figures the rows read |
+|---|---|---|
+| vco | the ring with its real loads (buffer into 20 fF, the CML cell, the reset retiming), real bias and vcm; one transient over the 16 bands, vi low, at the hold level and high in each; a start from outp = outn with rst low; a band change 7 to 8 | fmin_ghz, fmax_ghz, overlap_pct (also hold_low_ghz, hold_high_ghz, span_below_pct_min, span_above_pct_min, start_ns, band_settle_ns) |
+| pump | PFD, both pumps, filter, vref and bias at fixed fb offsets with vi held at its lock level, nominal and 10 mismatch seeds; Kvp and Kvi from its own ring runs | static_phase_ps, spur_dbc (also vcm_shift_mv, reset_width_ps) |
+| buffer | the ring tuned to 5.0 GHz into the buffer and 20 fF, nominal and 10 mismatch seeds, each retuned to 5.0 GHz | duty_pct (the farthest from 50 %) |
+| divider | the whole chain from a ring-like differential source through 300 ohm, N = 16 to 20, a ladder of frequencies; again with cmlwire = 2 | fmax_ghz, fmin_ghz |
+| model | the ring runs, the pumps' currents over the trim codes, the filter's impedances and the PFD's reset pulse at the corner; then the loop model after the calibration's trim at N = 16 and 20, the jitter estimate, and fagus_ctrl on the real-number models from reset | bw_mhz, peaking_db, jitter_ps, detect_cycles, false_flags |
+| loop | as model (without the jitter estimate and the logic), then the force run, the settling run, the ten-cycle transistor check run, and the model's phase-step response against the check run's | residual_ps, count_errors, sign_ok, power_mw, step_error_pct |
+| logic | fagus_ctrl in cocotb on Icarus around the real-number models, 18 cases and a reset test | failures, cases, x_outputs |
+| bias | the bias from a 10 ns ramp, a 1 ms ramp and a steady supply | start_ns |
+
+Mismatch is a threshold offset (delvtrand) of 20 mV / sqrt(nfin) sigma on every transistor simulated,
+over the fixed seeds 1 to 10 (bench/mismatch.py).
+
+The loop bench uses the specification's two-run form, because the whole transistor loop took 40
+minutes at tt (`make loop-full`), over the specification's 30 minutes a corner:
+
+- ring runs: the ring with its real loads on the real bias (bias_fast = 0) and vcm. They sweep the
   bands at vi = vcm, pick the band nearest 5.0 GHz, find the vi for 5.0 GHz and measure Kvi and Kvp.
-- force run: the calibration force at Ip/4, up then down, with the loop open and vi held, on the
-  transistor pumps and filter; with Kvp it gives the crossover the calibration would infer.
+- force run: the calibration force at Ip/4, up then down, with the loop open and vi held.
 - settling run: every block transistors except the ring and divider, which are a behavioural
   oscillator-divider fitted to the ring runs at that corner, from the preset band and vi with the first
   fb edge 200 ps late, for 80 reference cycles.
 - check run: the whole transistor core for ten reference cycles, started at the lock point that the
-  settling run found. The divider's release is retimed onto a ring edge, so the first error lies
-  within half a ring period of 200 ps.
+  settling run found, with the divider released so that the first fb edge comes about 200 ps late.
 
 No deck has a DC shunt. The settling and check runs put 0.1 fF on every node (`.option cshunt`),
-which moves no DC point and carries the time step through the PFD's edges; it moves the ring by
--0.20 % at tt (`cshunt_ring_pct`), and the check run starts from a vi corrected for it. Where a run's
-time step still collapses the bench retries it with a finer step, and where the operating point fails
-it tries the next of three starts (see bench/loop.py). In the tt run the ring runs took 256 s of CPU,
-the force run 27 s, the settling run 301 s and the check run 330 s; the bench prints each
-(`cpu_*_s`). The slowest corner, ff_cold, needed finer steps and took 24 minutes in all.
+which moves no DC point; its effect on the ring is printed (`cshunt_ring_pct`, -0.20 % at tt). Where a
+run's time step collapses the bench retries it with a finer step, and where the operating point fails
+it tries the next of five starts (bench/loop.py): the codes as they are, the operating point of the
+ring in reset as a nodeset, the ring's reset state and the bias as a nodeset, the band bits held at
+band 0 until the ring leaves reset, and the ring's reset operating point as initial conditions (uic).
+The benches that simulate the ring (vco, pump, buffer) use the same starts.
 
 `make loop-full` runs the whole transistor loop at tt for 80 reference cycles in place of the two runs
-(bench loop_full, which no row reads) and draws doc/lock_full_tt.png. Its run on this commit took
-40 minutes (35 minutes of CPU in the loop run itself). The first fb edge came 256 ps late; the error
-was inside 20 ps after 54 ns, every one of the 81 reference cycles counted exactly 20 ring periods, the
-first correction had the right sign, and over the last 25 cycles the largest error was 7.8 ps (mean
--4.0 ps), at 1.54 mW.
+(bench loop_full, which no row reads) and draws doc/lock_full_tt.png. Its last run (on the blocks
+before this release's ring, buffer, PFD and integral pump) took 40 minutes; every one of its 81
+reference cycles counted exactly 20 ring periods and over the last 25 the largest error was 7.8 ps.
+
+### Jitter and phase noise
+
+ngspice devices are silent in transient and ngspice has no periodic noise analysis, so the jitter
+figure is an estimate. model/noise.py takes the ring's impulse sensitivity from 48 charge kicks in one
+transient, the ring's device noise from .noise at 24 bias points along its cycle, and the pumps, Rp,
+the bias line (through the ring's measured df/dnbank) and the vcm buffer from .noise; the divider,
+buffer and PFD are a stated 0.5 ps and the reference a stated -150 dBc/Hz floor. Each source goes
+through the loop model after trim and is integrated from 100 kHz to 100 MHz. doc/phase_noise_tt.png
+(`make noise-plot`) shows the phase noise by source at tt.
+
+## Logic
+
+rtl/fagus_ctrl.sv (with five small blocks in rtl/) is synthesisable SystemVerilog clocked by the
+reference. After reset it holds osc_rst and bias_fast for BIAS_WAIT (25 us), searches the bands from
+0 upward with the loop open (32 cycles to settle, a 256-cycle count each), calibrates the loop gain by
+forcing the proportional pump at Ip/4 up and then down and counting fb (trim searched upward from code
+0 at W = 1024 against CAL_TARGET, then measured once at W = 4096 into CAL_MEAS), closes the loop on a
+retimed divider release, and declares lock when D = #fb - #ref has not changed over 1024 cycles and vi
+is inside its window. In LOCKED the frequency monitor (armed on entry, its history cleared) flags a
+change of D of FMON_THR or more over FMON_WIN cycles; a flag, or vi held at a window edge, drops lock and
+restarts the search, at most three times before FAIL, and the count of relocks clears once LOCKED has
+held for 2^16 cycles. The phase monitor integrates the sampler's early bit over PMON_WIN into PMON_ACC
+and is reported only. Writes out of range (ndiv outside 16-20, a window of 0) are refused and flagged
+in STATUS.
+
+| address | register | contents |
+|---|---|---|
+| 0 | CTRL | [0] enable, [1] restart (clears FAIL and the relock count), [12:8] ndiv (reset 20) |
+| 1 | STATUS | [3:0] state, [4] locked, [5] band_fail, [6] cal_fail, [7] fail, [9:8] relocks, [10] refused write (write 1 to clear), [13:11] cause of the last loss |
+| 2, 3 | BAND, TRIM | the band and trim in use (read only) |
+| 4 | CAL_TARGET | 84; 0 or 1024 and above refused |
+| 5 | CAL_MEAS | the count difference at W = 4096, signed |
+| 6, 7 | FMON_WIN, FMON_THR | 512 and 2; 0 refused, and a window that is not a multiple of 8 |
+| 8 | FMON_DELTA | the last change of D |
+| 9, 10 | PMON_WIN, PMON_ACC | 1024; the signed sum of the early bit |
+
+model/rnm/ holds a real-number model of each analog block, with assertions on the compliance windows,
+band changes with the loop closed, the up/dn overlap and the divider's input range; tb/ is the cocotb
+bench that closes the loop around them (`make logic`).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | netlists the divider's schematics, runs the closed-loop bench at the typical corner, and draws doc/lock_tt.png from its settling run |
-| `make loop-full` | runs the whole transistor loop at the typical corner for 80 reference cycles (about an hour) |
-| `make test` | runs the Python tests and the whole sign-off, `signoff run signoff/fagus.toml`, at every corner, then prints signoff/pending |
+| `make model` | the model bench at the typical corner |
+| `make logic` | the logic bench (cocotb on Icarus) |
+| `make noise-plot` | the jitter estimate at the typical corner and doc/phase_noise_tt.png |
+| `make loop-full` | the whole transistor loop at the typical corner for 80 reference cycles (about 40 minutes) |
+| `make test` | the Python tests and the whole sign-off, `signoff run signoff/fagus.toml`, at every corner, then signoff/pending |
 
 While designing, `signoff sim signoff/fagus.toml BENCH --corner CORNER` runs one bench at one corner
-(benches: loop, bias; loop_full only by `make loop-full`).
+(benches: vco, pump, buffer, divider, bias, model, loop, logic).
 
 ## Tools
 
-The project needs ngspice (with OSDI), xschem, Python 3 with numpy, pytest and matplotlib, the ASAP7
-kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run`
-judges every row of the specification at every corner and ends with one verdict line. Only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
-(signoff/pending), which `make test` prints. `.ci/run` installs the Python packages and calls
-`make test`.
+The project needs ngspice (with OSDI), xschem, Icarus Verilog, Python 3 with numpy, scipy, pytest,
+matplotlib and cocotb, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
+the machine. `signoff run` judges every row of the specification at every corner and ends with one
+verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list (signoff/pending), which `make test` prints. `.ci/run` installs the Python packages and
+calls `make test`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block; ip/xschem/ holds the divider's leaf cells |
-| bench/ | the closed-loop bench (loop.py), the bias bench, the measurement module, bench-only behavioural models |
+| rtl/ | fagus_ctrl and its blocks (SystemVerilog) |
+| model/ | the loop equations (loop.py), the jitter estimate (noise.py), the real-number models (rnm/) and their runner for the model bench |
+| bench/ | the command benches, the bias deck, the block measurements, the measurement module, bench-only behavioural models |
+| tb/ | the cocotb logic bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases of the measurement code |
+| tests/ | pytest cases of the measurement and model code; cases/ (model parameter files), faults/ (planted faults) |
 | doc/ | the review table (design_review.rst), the design failures (failures.md), plots |

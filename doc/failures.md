@@ -39,11 +39,68 @@ point failed at ss_cold although `.op` converged from the nodeset; more iteratio
 start from band 0 get through. The loop bench tries its decks from three starts in turn (codes as they
 are, with a nodeset of the reset state, from band 0 with the nodeset).
 
+**The bank missed the range at the hold level.** Band 15 ran 4.96 GHz at ss_cold and band 0 4.09 GHz
+at ff_hot with vi = vcm, and at ss_hot the top bands overlapped by only 2.98 %: near 5 GHz there the
+vi window reaches only about 2.6 % either way (Kvi 1.35 GHz/V) against a 2.3 % step. A larger unit or
+longer bank devices raised band 15 but cut the overlap to 2.2-2.7 %, and wider pull-downs slowed
+ss_cold by 10 %. The bank branch of fagus_bias is now CTAT alone, so the bank unit falls about 11 %
+from -40 to 125 C, against the vi and vp standing current, which rises with temperature: the bank is
+larger where the ring is slow and cold and its steps smaller where the window is narrow.
+
+**The new buffer slowed the ring 2.5 %.** Its comparators put 48 fins of 42n gate on each output and
+band 15 fell to 5.03 GHz at ss_hot. The MOS loads were trimmed (stages 1-2 from 192 to 184 fins,
+stage 3 from 176 to 160), which balances the margins of band 0 at ff_hot and band 15 at ss_hot.
+
+**Removing the base device lost the operating point.** Without the 2-fin base the loop bench's ring
+decks with the capacitive shunt found no operating point from any start at tt. It stays.
+
+**The vco bench's start test was too easy.** An .ic on the outputs alone started the ring at once,
+because the operating point had already pulled the inner stages apart. Every stage pair now starts
+equal (p1 = n1, p2 = n2, outp = outn). Band 0 at ss_cold (1.7 GHz) also needed longer count windows
+(2.6 ns).
+
+**MOS loads with no terminal current stopped the operating point.** Every load device of the ring was
+written with drain, source and bulk on one rail. Their internal nodes (the model's drain and thermal
+nodes) came out singular during gmin stepping, and the ring decks' operating point ended in NaN at
+scattered vi values (at tt, band 12, two of six trial decks converged). Each load now has drain and
+source on the stage node and its gate on the far rail, for the same capacitance (band 12 moves
+0.2 %). Six of six trial decks then converged at tt, and with the bias nodeset at ss_cold, ss_hot and
+ff_hot; at ff_cold none did (see the closed loop's entry). The same singular nodes appeared with
+gate-only dummies in the buffer and in a bench's loads.
+
+**The reset left outp and outn 30 mV apart.** rst pulled p1 and outn up, and outp was held down by the
+stage 3 keeper alone, against a pull-up driven by the tail voltage: at tt, band 12, outp sat at
+0.649 V and outn at 0.619 V, so the buffer and the CML cell started near their balance point. rst
+now also ties outp to the tail through a 64-fin slvt device.
+
+**The vco bench needs 1 ps steps at ff_cold.** From the symmetric start the time step collapses at
+2 ps, with the old ring and bias as with the new; the 1 ps retry passes at 548 s of CPU, over the
+bench's 6-minute aim. Not fixed.
+
 ## Output buffer (fagus_buf)
 
 **Slow edges and a skewed duty cycle.** The first cut gave 25 ps edges and a 1.7 % duty error, because
 the ring swings 0.28-0.7 V and the input inverters switched at mid-rail. The input PMOS is now four times
 the NMOS, the equalisers are stronger, and the driver is lvt (64/84 fins).
+
+**Duty moved with mismatch.** With single-ended input inverters and cross-coupled equalisers, seed 1
+at tt read 53.17 %, 1.7 points of it from the buffer's own devices, while the ring's differential
+crossing stayed within 49.8-50.1 %. The equalisers made a latch whose switching point follows device
+mismatch, and whose DC state under the ring's reset levels was not unique. The input is now two
+mirrored current comparators of outp against outn, with no positive feedback; the .dc sweep of
+outp - outn at ss_cold reads the same up and down.
+
+**Gate-only dummies left singular nodes.** A dummy with drain, source and bulk on one rail gave a
+singular matrix at its internal node, and the .dc sweep aborted near balance. The dummy is now a whole
+inverter with its own output net.
+
+**Latch-free combining did not converge.** Weak cross-coupled equalisers (a quarter of the inverter),
+and a second comparator of a against b, both made the ss_cold .dc sweep abort within 1-3 mV of
+balance. Both were dropped.
+
+**Systematic offset at ss_cold.** The restoring inverters tripped 50-100 mV above the comparators'
+balance level, which shortened the high time to 48.5 % at ss_cold. Their PMOS went from 16 to 13 fins,
+which centres the corners.
 
 ## Bias (fagus_bias)
 
@@ -189,6 +246,28 @@ drives a copy of its loads keeps it within 0.13 mV.
 **Up/down mismatch.** With 200-fin (cp_p) and 160-fin (cp_i) pairs, sigma(Iup - Idn)/I reached 7.4-8.3 % at
 ss_cold. 400-fin sink pairs in cp_p and 320-fin pairs in cp_i give 3.7-6.5 % over 30 fixed seeds.
 
+**The integral pump's dump buffer set the static phase.** Its 32-fin pair on single 8-fin loads sat
+10-13 mV off under mismatch; each millivolt puts about 7 aC a cycle on vi (0.75 ps at tt), and one tt
+seed read 11.6 ps. The pair is now 128 fins with loads of four 168n devices in series, 1-3.5 mV. A
+first try with four-long 8-fin loads raised their Vgs by 95 mV and left the pair 18 mV of drain-source
+voltage at ss_hot (8.6 mV of offset); 32 fins a device keeps the W/L of the single loads.
+
+**The PFD's reset pulse spread 1.75x over the corners (24.7-43 ps).** A chain of gates spreads 1.9x from
+ss_hot to ff_cold and an RC of ideal parts 1.8x through rscale and cscale. An ideal resistor into slvt
+gates spreads only 1.3x, because the gate takes more charge where it is fast: the reset now runs through
+Rdelay (5k) into the gates of a 32-fin slvt inverter, 29.0-36.9 ps over the corners.
+
+**A three-gate set pulse lost its race under mismatch.** A latch's NOR pull-up could finish after the
+set pulse ended and set the latch up to 30 ps late (-13 ps of static phase in one ss_hot seed). The set
+pulse now spans five gates, and every fin count of the PFD is doubled, which cut the spread of its own
+threshold mismatch.
+
+**The pump bench's net charge moved with the time step.** At the default reltol it shifted by about
+10 aC (1 ps) between 1 and 4 ps steps; the lock decks run at reltol = 1e-4. Its vp ripple, read on
+cycles that still carried the decay of the ones before, put the spur 12 dB off; the seeds take the pump
+current through Rp and Cp plus vcm's ripple, and only the periodic nominal run reads vp. One tt seed's
+beta multiplier solved to NaN; every pump deck now gives the bias a nodeset.
+
 ## Divider (fagus_div and its leaves)
 
 **CML latch did not latch.** With rvt pairs and 2.5 kohm loads the latch settled at outp = outn = 0.6 V,
@@ -222,6 +301,23 @@ controls it.
 **Divider step collapse at ff_cold.** With a 4 ps maximum step and no shunt the divider deck stopped at
 the c2s's first output edges at ff_cold; Gear failed at the same point. It runs with a 3 ps step or the
 capacitive shunt. Not explained.
+
+**The retiming pulse was too weak at slow edges.** At 2.5 GHz (tt) and 1 GHz (ff_hot) rst_sync never
+fell and no fb edge came: the pulse gate read the slow output of the input inverter and peaked at only
+0.55-0.62 V, which set the first latch but not the second. The pulse now comes from two sharp inner
+edges (late1, late4), and the reset path has two more inverters so that the release keeps its place
+against the pulse; the first fb edge still comes on the 16th ring edge at tt.
+
+**The CML cell races at slow edges (not mended).** At ff_hot and 2 GHz, N = 17 gave an fb edge every 8
+input periods at both wire loads. The input and hold tails are equal and driven on opposite clock
+phases; during a slow edge both sit near the bias, so the master and slave race. Doubling the hold
+tails mended ff_hot at 1 and 2 GHz, but the ring deck with that cell out of reset then had no
+operating point at tt, so it was taken back.
+
+**The divider bench's time step collapsed at slow edges.** With trap it collapsed at the slow edges,
+without the capacitive shunt at steps of 4 ps and more, and at ff_cold, 2 GHz, with the shunt, at a
+source corner. A trial is retried with Gear at 10 ps with the shunt, trap at 5 ps without and with
+it, then trap at 2 ps. The shunt delays the chain by about 16 ps at 7 GHz, so fmax reads low.
 
 ## Closed loop (fagus_core)
 
@@ -275,3 +371,52 @@ solution converges, so a solution exists but is reached only from near it. fagus
 equalisers make it a latch with no reset, and the ring's reset levels at ss_cold (outp 0.414 V, outn
 0.633 V) fall inside its hysteresis, so its DC state is not unique. Not fixed: the ss_cold check run
 stays pending.
+
+**The core's operating point after the ring's new reset.** With the new loads and reset, the whole
+core at tt found no operating point from the bench's three starts, and at ff_cold the ring decks at
+the higher bands found none either, although the ring with its loads in reset at band 0 converged at
+every corner where it was run (the band sweep's first point). The bench now takes that operating point first and tries
+it as a nodeset, and last as initial conditions with uic, which skips the operating point: from it
+the tt check run ran with a 2 ps step, the ring at 5.02 GHz and the first fb edge 4.0 ns after the
+release. Where only that start gets past the operating point, the finer steps start there at once.
+
+## Logic and real-number models (fagus_ctrl, model/rnm)
+
+**The model ran too slowly in Icarus.** Open loop, the models took about 85 us of CPU a reference
+cycle: every read of a real variable goes through a costly lookup in Icarus, and the ring raised an
+event every half feedback period. The ring now raises one event a feedback period and schedules fb's
+fall from its frequency, and vp tails under 1e-9 cycles are dropped. Open loop now costs about 34 us a
+cycle, and the whole logic bench about 140 s of CPU.
+
+**The parameter reader dropped a letter r.** Icarus reads the string escape "\r" as the letter r, so
+the reader took r for a blank, trimmed it from the ends of names and never matched `rp_kohm`; ss_hot
+then calibrated against the default 4 kohm and ended in cal_fail. Blanks are now compared by character
+code, and the case model_parameters_read reads back every name.
+
+**The second monitor step landed in SEARCH.** The model run stepped the ring before the controller had
+left LOCKED after the first flag, so the step fell into the next search and was never flagged. The run
+now waits for the state to leave LOCKED, and for the relock, before the second step.
+
+**Package time and a Gray decoder in Icarus.** `$realtime` called inside a package function returned
+the package's time unit, so each model now reads its own time. Icarus supports only part of a
+Gray-to-binary loop written in an `always_comb`; the decoder is now a `generate` of assigns.
+
+## Loop model and jitter estimate (model/loop.py, model/noise.py)
+
+**The ISF kicks covered only half the cycle.** Every kick had the same sign, and each tail kick
+delayed the ring by about 0.02 cycle, which cancelled most of the 1/48-cycle walk from kick to kick.
+Each node's kicks now alternate in sign.
+
+**A kick on an edge added a crossing.** A tail kick at mid-swing made outp cross twice within 2 ps
+and the edge fit failed. Crossings now need a hysteresis of 20 % of the swing.
+
+**The sensitivity fit was biased at ss_hot.** With kicks three periods apart the fit left a 64 fs
+residual: the common-mode disturbance of a kick takes over two periods to die out, and one edge met
+the next kick. Kicks are now four periods apart, with the two periods after a kick and 0.1 period
+before it left out of the fit; the residual is 3 fs.
+
+**The per-device .noise vectors were missing.** ngspice keeps them only when the noise analysis is
+given its summary argument, which is now set.
+
+**The pumps' white floor read low.** Read at 10 GHz, where internal node capacitance rolls the pump
+densities off, it was about 35 % low and the rest was counted as flicker. It is now read at 100 MHz.
