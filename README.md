@@ -24,9 +24,12 @@ monitor and a phase monitor.
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
 figures measured at the same corner, and the jitter, which is an estimate. The "corner runs" are
-`signoff sim signoff/fagus.toml BENCH --corner CORNER`, one bench at one corner, on the code of this
-commit; `bash .ci/run` on a clean clone then runs them all through `signoff run`. A cell left empty
-had no figure from its corner run; signoff/pending says why for every row that is not met.
+`signoff sim signoff/fagus.toml BENCH --corner CORNER`, one bench at one corner, on the circuits of
+this commit. Some of them ran while the benches' last fallback starts (the operating point in reset,
+below) and a noise-deck log check were still being added; a deck that now gets its operating point
+from an earlier start can give slightly different figures. `bash .ci/run` on a clean clone runs every
+bench on the commit itself. A cell
+left empty had no figure from its corner run; signoff/pending says why for every row that is not met.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench (run) |
 |---|---|---|---|---|---|---|---|
@@ -39,21 +42,21 @@ had no figure from its corner run; signoff/pending says why for every row that i
 | static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 7.1 | 10.2 | 10.1 | 6.1 | 6.5 | pump (schematic) |
 | reference spur (dBc) | <= -30 | -59.5 | -61.7 | -65.0 | -55.8 | -58.0 | pump (schematic, with the ring's Kvp and Kvi) |
 | vcm shift under the force at trim 31 (mV); PFD reset (ps) | | 1.31; 32.9 | 0.95; 33.3 | 1.39; 37.0 | 0.18; 29.3 | 0.50; 31.1 | pump (schematic) |
-| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | | | | | 49.8-52.1 | buffer (schematic) |
+| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.4-51.5 | | 49.5-51.7 | | 49.8-52.1 | buffer (schematic) |
 | divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.5 / 2.0 | | 7.5 / 7.0 | divider (schematic) |
 | the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.5 / 2.0 | | 7.5 / 7.0 | divider (schematic) |
-| closed-loop bandwidth after trim, N = 16 / 20 (MHz) | 6-12 | 8.26 / 8.26 | 8.27 / 8.32 | 8.38 / 8.44 | FFC_BW | 8.26 / 8.53 | model |
-| peaking after trim, worse N (dB) | <= 1.5 | 0.80 | 0.67 | 0.64 | FFC_PK | 1.07 | model |
-| trim code chosen, N = 16 / 20 | | 12 / 18 | 19 / 27 | 15 / 22 | FFC_TR | 5 / 10 | model |
-| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.18 | 2.24 | 2.16 | FFC_J | 2.22 | model and noise budget |
-| reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 | FFC_M | 352; 0 | model (logic on the real-number models) |
-| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 13.6 | 19.3 | 10.5 | FFC_R | 6.9 | loop, settling run |
-| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 | FFC_C | 0 | loop, check run |
-| first correction shrinks the error | 1 | 1 | 1 | 1 | FFC_S | 1 | loop, check run |
-| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.79 | 1.34 | 1.46 | FFC_P | 2.72 | loop, check run |
-| model against transistors, phase-step response (%) | <= 20 | 16.7 | 6.2 | 2.8 | FFC_E | 2.4 | loop, check run against the model |
-| band for 5.0 GHz; Kvi, Kvp (GHz/V) | | 11; 2.09, 7.49 | 14; 2.21, 7.59 | 14; 1.44, 5.09 | FFC_K | 6; 2.09, 7.31 | loop, ring runs |
-| mean phase error, last 25 cycles (ps) | | -10.4 | -15.7 | -8.2 | FFC_SP | -4.3 | loop, settling run |
+| closed-loop bandwidth after trim, N = 16 / 20 (MHz) | 6-12 | 8.26 / 8.26 | 8.27 / 8.32 | 8.38 / 8.44 |  | 8.26 / 8.53 | model |
+| peaking after trim, worse N (dB) | <= 1.5 | 0.80 | 0.67 | 0.64 |  | 1.07 | model |
+| trim code chosen, N = 16 / 20 | | 12 / 18 | 19 / 27 | 15 / 22 |  | 5 / 10 | model |
+| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.18 | 2.24 | 2.16 |  | 2.22 | model and noise budget |
+| reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 |  | 352; 0 | model (logic on the real-number models) |
+| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 13.6 | 19.3 | 10.5 |  | 6.9 | loop, settling run |
+| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 |  | 0 | loop, check run |
+| first correction shrinks the error | 1 | 1 | 1 | 1 |  | 1 | loop, check run |
+| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.79 | 1.34 | 1.46 |  | 2.72 | loop, check run |
+| model against transistors, phase-step response (%) | <= 20 | 16.7 | 6.2 | 2.8 |  | 2.4 | loop, check run against the model |
+| band for 5.0 GHz; Kvi, Kvp (GHz/V) | | 11; 2.09, 7.49 | 14; 2.21, 7.59 | 14; 1.44, 5.09 |  | 6; 2.09, 7.31 | loop, ring runs |
+| mean phase error, last 25 cycles (ps) | | -10.4 | -15.7 | -8.2 |  | -4.3 | loop, settling run |
 | bias start, worst of three starts (ns) | <= 100 | 47.7 | 64.1 | 72.9 | 31.5 | 34.9 | bias |
 
 The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
@@ -61,7 +64,10 @@ output after reset. The planted faults are caught: tests/faults/lf_integral_cap.
 0.5 pF) moves the model's peaking to 4.27 dB at tt, and tests/faults/logic_relock_clear.patch fails two
 logic cases.
 
-What is not met, in short (signoff/pending has each row and its reason): the duty cycle could not be
+What is not met, in short (signoff/pending has each row and its reason): at ff_cold the whole
+transistor core of the check run, and the ring deck of the jitter estimate, collapse their time step
+from the only start that finds their operating point, so the lock, agreement and model rows have no
+figure there; the duty cycle could not be
 measured at ss_cold, where one mismatch seed moves the ring about 12 % slow, beyond the bank's top at
 that corner; the divider races in its CML cell on slow edges at ff_hot (2 GHz divides by 7 for N = 17)
 and its bench's trials at ff_cold collapse their time step; the bands below the top ones fall short of
