@@ -59,6 +59,10 @@ left empty had no figure from its corner run; signoff/pending says why for every
 | mean phase error, last 25 cycles (ps) | | -10.4 | -15.7 | -8.2 |  | -4.3 | loop, settling run |
 | bias start, worst of three starts (ns) | <= 100 | 47.7 | 64.1 | 72.9 | 31.5 | 34.9 | bias |
 
+The divider bench bounds its search by CPU seconds, so how far it searches depends on the machine: in
+the clean-clone CI run ff_hot divided right down to 2.5 GHz, where its corner run stopped at 7.0 GHz
+(signoff/pending, divider_search_budget).
+
 The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
 output after reset. The planted faults are caught: tests/faults/lf_integral_cap.patch (Ci written
 0.5 pF) moves the model's peaking to 4.27 dB at tt, and tests/faults/logic_relock_clear.patch fails two
