@@ -113,10 +113,10 @@ class Simulator:
         self.cpu = {}
         self.snapshot = None
 
-    def preamble(self, title):
+    def preamble(self, title, netlist=None):
         return [f"* FAGUS loop bench: {title}",
                 f".include {self.header}",
-                f".include {self.netlist}",
+                f".include {netlist or self.netlist}",
                 "",
                 "* supply",
                 "Vdd vdd 0 {vdd}"]
@@ -210,12 +210,7 @@ class Simulator:
         path = self.workdir / f"{name}.sp"
         values_file = self.workdir / f"{name}.txt"
         body = ring_body(band_levels(0), "{0.5*vdd}", 0, self.vdd, "plain")
-        lines = [f"* FAGUS loop bench: operating point in reset, band 0",
-                 f".include {self.header}",
-                 f".include {netlist}",
-                 "",
-                 "* supply",
-                 "Vdd vdd 0 {vdd}"] + body + [
+        lines = self.preamble("operating point in reset, band 0", netlist) + body + [
             "", ".control", "op", f"print all > {values_file}", "quit", ".endc", ".end", ""]
         path.write_text("\n".join(lines))
         logfile = self.workdir / f"{name}.log"

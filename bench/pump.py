@@ -53,10 +53,7 @@ VP_STEP = 0.02
 # The bias's operating point, as shares of vdd (tt), given to every pump deck as a nodeset: from
 # nothing the operating point failed in about a third of the decks (one mismatch seed at tt left
 # the beta multiplier at NaN), and each failed try cost CPU.
-BIAS_NODESET = {"xbias.pcore": 0.493, "xbias.ncore": 0.535, "nb": 0.509, "pb": 0.514, "vcm": 0.497,
-                "xbias.pctat": 0.519, "xbias.ctatgate": 0.670, "xbias.vctat": 0.369,
-                "xbias.startup": 0.028, "xbias.pdrive": 0.501, "ncml": 0.573, "nbank": 0.637,
-                "xbias.bank": 0.637}
+BIAS_NODESET = dict(loop.BIAS_NODESET, vcm=0.497, nbank=0.637)
 
 
 def with_start(body, start, vdd):
