@@ -2,6 +2,7 @@
 """FAGUS feedback divider bench"""
 
 import argparse
+import math
 import os
 import pathlib
 import resource
@@ -14,15 +15,21 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
-CODES = (16, 17, 18, 19, 20)
-# codes in the order tried at each frequency: the first miscount ends the trial, and the swallowing
-# codes of the CML cell (p0) carry its longest path
+# N = 16..20 in the order tried at each frequency: the first miscount ends the trial, and the
+# swallowing codes of the CML cell (p0) carry its longest path
 CODE_ORDER = (17, 19, 20, 18, 16)
 
 # The ring's low level as a share of vdd near 5 GHz, from the loop bench's ring runs at each corner
 # (it swings from its tail voltage to vdd); its edges take about a quarter of the period.
 RING_LOW = {"tt": 0.42, "ss_cold": 0.36, "ss_hot": 0.39, "ff_cold": 0.44, "ff_hot": 0.50}
 EDGE_SHARE = 0.25
+# The source is a clipped sine, mid + half * clip(CLIP * sin), whose slope at mid-swing is that of a
+# linear edge over EDGE_SHARE of the period; it reaches its levels 29 % of the period apart. A PWL
+# trapezoid put a simulator breakpoint at each of its corners, and at ff_cold the step at one of
+# them (the start of a rising edge, 15.69 ns into the 2 GHz trial) failed at every size: the
+# failure moved with the corners when they were shifted by 0.3 ps, and came with the CML cell
+# alone or the reset retiming alone on the source. An expression of time has no breakpoints.
+CLIP = 1.0 / (math.pi * EDGE_SHARE)
 # ring output resistance and the wire to the divider
 SOURCE_OHM = 300
 SOURCE_WIRE = "1f"
@@ -33,27 +40,34 @@ LEAD = 2                # input periods before the release
 FB_PERIODS = 2          # whole fb periods counted after the first fb edge
 LATENCY = 4             # the first fb edge comes N - LATENCY input periods after the release
 
-# Frequencies tried, highest first. Both searches step along this ladder, outward while a trial
-# passes and inward while it fails: first one trial at each start, then the upper search and the
-# lower one (the lower first when its start failed), while the CPU budget lasts. Every trial runs
-# all five codes.
+# Frequencies tried, highest first. Each limit is searched from its start along this ladder by a
+# fixed count of trials, so the figures never depend on the machine's speed or load: one trial at
+# the start, then outward (away from the other limit) while a trial passes, at most the first count
+# of further steps, or inward while it fails, at most the second. The search stops at its first
+# change of result. Every trial runs all five codes and ends at the first miscount. Two trials a
+# corner when both starts pass, five at most; a 2 GHz trial costs about twice a 7 GHz one, and a
+# cmlwire value took 4.6-5 CPU minutes at ss_hot and ff_hot, 7.2 at tt and more at the cold
+# corners, where runs are retried from other starts (ss_cold) or at a finer step (ff_cold).
 LADDER = (10.0, 9.0, 8.0, 7.5, 7.0, 6.5, 6.0, 5.5, 5.0, 4.5, 4.0, 3.5, 3.0, 2.5, 2.0, 1.5, 1.0, 0.5)
 FMAX_START = 7.0
 FMIN_START = 2.0
-# CPU seconds: a trial is started only while this much of the corner's budget is left for it
-CPU_BUDGET = 470.0
+# (outward, inward) steps: no margin step beyond either start (7.5 GHz would add about 125 s, 1.5 GHz
+# about 300 s); inward, fmax down to 6.0 GHz (the doubled-wire limit) and fmin up to 2.5 GHz
+UPPER_STEPS = (0, 2)
+LOWER_STEPS = (0, 1)
 POWER_GHZ = 5.0
 
-# Twenty-five steps a period cap the step (a count needs no finer), and 10 ps at most. The divider's
-# time step collapsed with the trapezoidal rule at slow input edges (1-1.5 GHz, ss_cold and ff_hot)
-# and, without a capacitive shunt, at maximum steps of 4 ps and more; Gear with the shunt got
-# through with the fewest points. At ff_cold, 2 GHz, the shunt itself stopped every method at a
-# source corner after 15 ns, and trap without it got through. A run whose step collapses is tried
-# again with the next (method, largest maximum step, shunt). The shunt (0.1 fF on every node)
-# delays the chain by about 16 ps at tt, 7 GHz: pessimistic for fmax.
+# Twenty-five steps a period cap the step (a count needs no finer), and 10 ps at most. A run whose
+# step collapses is tried again with the next (method, largest maximum step, shunt). With the PWL
+# source the trapezoidal rule collapsed at its corners and Gear with the shunt went first. On the
+# clipped sine, with the CML cell's status inverter weakened (see the cell), trap at 5 ps gets
+# through at ff_hot and at 2 GHz; at ff_cold, 7 GHz, it collapses on the CMOS edges of the
+# converter and the reset retiming (so do 4 ps, trap with trtol = 1, and Gear at 5.7 ps with the
+# shunt) and trap at 2 ps gets through. The shunt (0.1 fF on every node) delays the chain by about
+# 16 ps at tt, 7 GHz: pessimistic for fmax.
 CSHUNT = 1e-16
-ATTEMPTS = (("gear", 10e-12, CSHUNT), ("trap", 5e-12, 0.0), ("trap", 5e-12, CSHUNT),
-            ("trap", 2e-12, 0.0))
+ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
+            ("trap", 5e-12, CSHUNT))
 
 
 class StepCollapse(Exception):
@@ -85,31 +99,38 @@ def ndiv_bits(ndiv):
     return [(code >> k) & 1 for k in (3, 2, 1, 0)]
 
 
-def ring_points(freq, low, high, start, tstop, split=False):
-    """Trapezoid corners: mid-swing until start (high with split), then a rising edge through
-    mid-swing at start and every period after; edges take EDGE_SHARE of the period."""
-    period = 1.0 / freq
-    edge = EDGE_SHARE * period
-    rest = high if split else 0.5 * (low + high)
-    points = [(0.0, rest), (start, rest), (start + 0.5 * edge, high)]
-    t = start
-    while t < tstop:
-        points += [(t + 0.5 * period - 0.5 * edge, high), (t + 0.5 * period + 0.5 * edge, low),
-                   (t + period - 0.5 * edge, low), (t + period + 0.5 * edge, high)]
-        t += period
-    return points
+def source_timing(freq, low, high, start, split=False):
+    """(mid-swing, half swing, end of the rest, level at rest): the source rests at mid-swing until
+    start (with split, at high until the sine first reaches high), then rises through mid-swing at
+    start and every period after."""
+    mid, half = 0.5 * (low + high), 0.5 * (high - low)
+    if split:
+        return mid, half, start + math.asin(1.0 / CLIP) / (2 * math.pi * freq), high
+    return mid, half, start, mid
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
+def ring_wave(t, freq, low, high, start, split=False):
+    """The source's voltage at times t, as the deck's expression gives it."""
+    mid, half, rest_end, rest = source_timing(freq, low, high, start, split)
+    t = numpy.asarray(t, dtype=float)
+    wave = mid + half * numpy.clip(CLIP * numpy.sin(2 * math.pi * freq * (t - start)), -1.0, 1.0)
+    return numpy.where(t < rest_end, rest, wave)
 
 
-def source_lines(freq, low, high, start, tstop, split=False):
-    points = ring_points(freq, low, high, start, tstop, split)
-    inverted = [(t, low + high - v) for t, v in points]
+def source_expression(freq, low, high, start, split=False, sign=1):
+    """ngspice B-source expression of ring_wave (sign -1: the complement, low + high - v)."""
+    mid, half, rest_end, rest = source_timing(freq, low, high, start, split)
+    if sign < 0:
+        rest = low + high - rest
+    plus = "+" if sign > 0 else "-"
+    return (f"time < {rest_end:.9e} ? {rest:.9g} : {mid:.9g} {plus} {half:.9g} * "
+            f"max(-1, min(1, {CLIP:.9g} * sin({2 * math.pi * freq:.9e} * (time - {start:.9e}))))")
+
+
+def source_lines(freq, low, high, start, split=False):
     return ["* ring-like clock through the ring's output resistance and the wire",
-            f"Vsrcp srcp 0 {pwl(points)}",
-            f"Vsrcn srcn 0 {pwl(inverted)}",
+            f"Bsrcp srcp 0 v = {source_expression(freq, low, high, start, split)}",
+            f"Bsrcn srcn 0 v = {source_expression(freq, low, high, start, split, -1)}",
             f"Rsrcp srcp outp {SOURCE_OHM}",
             f"Rsrcn srcn outn {SOURCE_OHM}",
             f"Cw_outp outp 0 {SOURCE_WIRE}",
@@ -145,7 +166,7 @@ def trial_deck(header, netlist, freq, ndiv, low, high, wrfile, method, max_step,
              "* supply",
              "Vdd vdd 0 {vdd}",
              "Vhigh high 0 {vdd}",
-             ""] + source_lines(freq, low, high, start, stop, start_from == "split") + [
+             ""] + source_lines(freq, low, high, start, start_from == "split") + [
              ""] + bias_lines() + [
              "",
              "* reset, released half a period after a rising edge",
@@ -175,7 +196,7 @@ def power_deck(header, netlist, freq, low, high, wrfile, method, max_step, cshun
              "* supplies",
              "Vdd vdd 0 {vdd}",
              "Vddcml vddcml 0 {vdd}",
-             ""] + source_lines(freq, low, high, start, stop) + [""] + bias_lines() + [
+             ""] + source_lines(freq, low, high, start) + [""] + bias_lines() + [
              "",
              "* reset",
              f"Vrst rst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0)",
@@ -267,49 +288,69 @@ def cml_power(t, current, vdd, start, stop):
     return -measure.average_power(t, current, vdd, start, stop)
 
 
-def search(trial, ladder, start, upward):
-    """Step along a ladder of frequencies (GHz, highest first) for the limit: outward from start
-    while the trials pass, inward while they fail, taking the passing range as one stretch.
-    trial(f) returns True (divides right), False, or None (no CPU budget left). upward: the limit
-    is the highest passing frequency, else the lowest.
-    Returns (limit or None, {f: passed}, note)."""
+def search(trial, ladder, start, upward, outward, inward):
+    """Step along a ladder of frequencies (GHz, highest first) for a limit, by a count of trials:
+    the start, then outward (toward the ladder's far end) while the trials pass, at most `outward`
+    steps, or inward while they fail, at most `inward` steps; the first change of result ends it.
+    trial(f) returns True (divides right) or False. upward: the limit is the highest passing
+    frequency, else the lowest. Returns (limit or None, {f: passed}, note)."""
     ladder = list(ladder)
     if sorted(ladder, reverse=True) != ladder or len(set(ladder)) != len(ladder):
         raise ValueError("ladder must be strictly falling")
     if start not in ladder:
         raise ValueError(f"start {start} not on the ladder")
+    if outward < 0 or inward < 0:
+        raise ValueError("step counts must not be negative")
     # order[0] is the far end of the range
     order = ladder if upward else ladder[::-1]
-    index, tried, passing, failing = order.index(start), {}, None, None
-    while 0 <= index < len(order):
-        result = trial(order[index])
-        if result is None:
+
+    def judged(ghz):
+        result = trial(ghz)
+        if not isinstance(result, (bool, numpy.bool_)):
+            raise BenchError(f"trial at {ghz:g} GHz returned {result!r}, not True or False")
+        return bool(result)
+
+    index = order.index(start)
+    tried = {start: judged(start)}
+    step, count = (-1, outward) if tried[start] else (1, inward)
+    while count > 0 and 0 <= index + step < len(order):
+        index += step
+        count -= 1
+        tried[order[index]] = judged(order[index])
+        if tried[order[index]] != tried[start]:
             break
-        tried[order[index]] = bool(result)
-        if result:
-            passing = index
-            if failing is not None:
-                break
-            index -= 1
-        else:
-            failing = index
-            if passing is not None:
-                break
-            index += 1
-    if passing is None:
+    passing = [order.index(f) for f, ok in tried.items() if ok]
+    if not passing:
         return None, tried, "no frequency tried divided right"
-    limit = order[passing]
-    if failing is not None and failing == passing - 1:
-        note = f"{order[failing]:g} GHz, the next frequency beyond it, failed"
-    elif passing == 0:
+    best = min(passing)
+    limit = order[best]
+    if best > 0 and order[best - 1] in tried:
+        note = f"{order[best - 1]:g} GHz, the next frequency beyond it, failed"
+    elif best == 0:
         note = f"edge of the searched range, {limit:g} GHz: the limit lies at or beyond it"
     else:
-        note = (f"search stopped by the CPU budget: {order[passing - 1]:g} GHz and beyond not "
-                f"tried, the limit lies at or beyond {limit:g} GHz")
+        note = (f"the search's count of {outward} outward step(s) reached: {order[best - 1]:g} GHz "
+                f"not tried, the limit lies at or beyond {limit:g} GHz")
     return limit, tried, note
 
 
 # ---------------------------------------------------------------- simulation
+
+def log_failure(report):
+    """The first sign of a failed run in an ngspice log, or None. A 'singular matrix' warning
+    counts only when no gmin or source stepping completed after it: ngspice warns so inside gmin
+    stepping that then finds the operating point (a bias device's internal node, at tt and
+    ss_cold); an operating point not found shows as 'op failed' or 'DC solution failed'."""
+    for pattern in ("imestep too small", "Transient op failed", "initial timepoint", "aborted",
+                    "DC solution failed", "Error", "error:"):
+        if pattern in report:
+            return pattern
+    last = report.rfind("singular")
+    if last >= 0 and "stepping completed" not in report[last:]:
+        return "singular"
+    return None
+
+
 
 class Bench:
     def __init__(self, workdir, header, netlist, vdd, low):
@@ -317,22 +358,12 @@ class Bench:
         self.header, self.netlist = header, netlist
         self.vdd, self.low = vdd, low
         self.cpu = 0.0
-        self.work = 0.0         # simulated input periods times steps a period, for the estimate
         self.results = {}
         self.nodeset = None     # a trial deck's operating point, the start for the others
 
     @staticmethod
     def max_step(freq, cap):
         return min(cap, 1.0 / freq / 25)
-
-    @staticmethod
-    def effort(freq, periods):
-        """Cost model of a run: steps a period (the first cap) plus about 20 at the edges."""
-        return periods * (1.0 / freq / Bench.max_step(freq, ATTEMPTS[0][1]) + 20)
-
-    def estimate(self, effort):
-        rate = self.cpu / self.work if self.work else 0.004
-        return rate * effort
 
     def simulate(self, name, build, stop, vectors, starts=("mid",)):
         """Run the deck build(method, max_step, start) writes with the first attempt that gets
@@ -373,10 +404,9 @@ class Bench:
             kept = logfile.with_name(f"{name}.collapsed.log")
             logfile.replace(kept)
             raise StepCollapse(f"{name}: 'timestep too small' in {kept}")
-        for pattern in ("imestep too small", "Transient op failed", "initial timepoint",
-                        "aborted", "singular", "DC solution failed", "Error", "error:"):
-            if pattern in report:
-                raise BenchError(f"{name}: '{pattern}' in {logfile}")
+        failure = log_failure(report)
+        if failure:
+            raise BenchError(f"{name}: '{failure}' in {logfile}")
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exit code {result.returncode}, see {logfile}")
         data = measure.read_wrdata(self.workdir / f"{name}.txt", ["time"] + vectors)
@@ -397,7 +427,6 @@ class Bench:
                                   starts)
         if self.nodeset is None:
             self.nodeset = operating_point((self.workdir / f"{name}.op").read_text())
-        self.work += self.effort(freq, stop * freq)
         latency, periods = fb_counts(data["time"], data["v(outp)"], data["v(outn)"],
                                      data["v(rst)"], data["v(fb)"], self.vdd)
         right = divides_right(ndiv, latency, periods)
@@ -405,25 +434,14 @@ class Bench:
             f"release, fb periods {periods}: {'right' if right else 'WRONG'} ({cpu:.0f} s)")
         return right
 
-    def trial_effort(self, freq):
-        return sum(self.effort(freq, trial_timing(freq, n)[2] * freq) for n in CODES)
+    def trial(self, ghz):
+        """All five codes at ghz, stopping at the first miscount. Each frequency is tried once."""
+        if ghz not in self.results:
+            self.results[ghz] = self.new_trial(ghz)
+        return self.results[ghz]
 
-    def trial(self, ghz, budget=CPU_BUDGET):
-        """All five codes at ghz, stopping at the first miscount; None when the estimate of the
-        whole trial does not fit in the budget left. Each frequency is tried once."""
-        if ghz in self.results:
-            return self.results[ghz]
-        result = self.new_trial(ghz, budget)
-        if result is not None:
-            self.results[ghz] = result
-        return result
-
-    def new_trial(self, ghz, budget):
+    def new_trial(self, ghz):
         freq = ghz * 1e9
-        need = self.estimate(self.trial_effort(freq))
-        if self.cpu + need > budget:
-            log(f"{ghz:g} GHz not tried: about {need:.0f} s of CPU, {budget - self.cpu:.0f} s left")
-            return None
         for ndiv in CODE_ORDER:
             if not self.run_code(freq, ndiv):
                 log(f"{ghz:g} GHz: divides WRONG (N = {ndiv})")
@@ -470,20 +488,18 @@ def main():
         spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                              "set numdgt=10\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n")
     low = RING_LOW[corner] * vdd
-    log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: source {low:.3f}-{vdd:.3f} V, edges "
-        f"{EDGE_SHARE:.0%} of the period, {SOURCE_OHM} ohm and {SOURCE_WIRE}F; fb load "
-        f"{FB_LOAD}F + wire; N = 16..20; {FB_PERIODS} fb periods after the first fb edge")
+    log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: clipped sine {low:.3f}-{vdd:.3f} V, "
+        f"mid-swing slope of an edge over {EDGE_SHARE:.0%} of the period, {SOURCE_OHM} ohm and "
+        f"{SOURCE_WIRE}F; fb load {FB_LOAD}F + wire; N = 16..20; {FB_PERIODS} fb periods after "
+        f"the first fb edge")
     bench = Bench(workdir, header, netlist, vdd, low)
     try:
         power = bench.power(POWER_GHZ * 1e9)
-        # one trial at each start whatever it costs, then the searches while the budget lasts
-        bench.trial(FMAX_START, budget=float("inf"))
-        bench.trial(FMIN_START, budget=float("inf"))
-        # a start that fails is searched first (inward, toward a frequency that divides right)
-        searches = {"upper": (FMAX_START, True), "lower": (FMIN_START, False)}
-        order = ["lower", "upper"] if bench.results.get(FMIN_START) is False else ["upper", "lower"]
-        found = {side: search(bench.trial, LADDER, searches[side][0], upward=searches[side][1])
-                 for side in order}
+        # one trial at each start, then each search's fixed count of steps
+        bench.trial(FMAX_START)
+        bench.trial(FMIN_START)
+        found = {"upper": search(bench.trial, LADDER, FMAX_START, True, *UPPER_STEPS),
+                 "lower": search(bench.trial, LADDER, FMIN_START, False, *LOWER_STEPS)}
         fmax, _, note_high = found["upper"]
         fmin, _, note_low = found["lower"]
     except (BenchError, measure.MeasureError) as error:

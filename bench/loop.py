@@ -32,7 +32,11 @@ TAIL_CYCLES = 25
 # release is placed 16 periods ahead, so the transistor runs start with a first error within half
 # a ring period of PHASE_ERROR (check_first_error_ps).
 FB_PERIODS = 16.0
-BAND_SLOT = 3e-9
+# band sweep: each band's slot, and the part of it left to settle after the code changes (a band
+# change settles within 0.25 ns at every corner in the vco bench); the rest, five to six cycles,
+# gives the band's frequency
+BAND_SLOT = 1.6e-9
+BAND_SETTLE = 0.6e-9
 TRIAL_TIME = 6e-9
 
 # (maximum step, capacitive shunt) tried in turn when ngspice's time step collapses. The ring and
@@ -44,6 +48,11 @@ CSHUNT = 1e-16
 RING_STEPS = [("2p", 0), ("1p", 0)]
 SETTLE_STEPS = [("5p", CSHUNT), ("3p", CSHUNT), ("2p", 0)]
 CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
+# Solver settings tried in turn for the operating point in reset. The ring's MOS loads leave ngspice's
+# gmin and source stepping singular at some corners and seeds (ff_cold with the CML cell's keep tails,
+# ss_cold under mismatch); another pivoting order or a smaller gmin then converges. None moves the
+# solution: the ff_cold point agreed to 1 nV on outn and vcm from the three that converged.
+RESET_OPTIONS = ("", ".option klu", ".option gmin=1e-14", ".option abstol=1e-10 vntol=1e-5")
 
 # The ring's reset state, as shares of vdd (the core's operating point at tt, band 12): with
 # osc_rst = 1 stage 1 is pulled apart, n1, p2 and outp sit at the tail, outn near vdd.
@@ -123,12 +132,13 @@ class Simulator:
 
     def run(self, name, title, build, tstop, attempts, vectors):
         """Run the deck that build(start) writes with the first (maximum step, shunt) and start that
-        get through: a failed operating point moves on to the next start, a collapsed step to the
-        next maximum step."""
+        get through. Every start is tried at a maximum step; where none found an operating point the
+        finer steps are not tried, and where one collapsed its step the next maximum step follows."""
         failures = []
         order = STARTS
         for max_step, cshunt in attempts:
             tried = []
+            stalled = []
             for start in order:
                 if start in ("snapshot", "uic"):
                     if self.snapshot is None and self.ring_prefix(build("plain")) is not None:
@@ -149,15 +159,16 @@ class Simulator:
                     log(f"{failure}; next start")
                 except SimulatorStall as stall:
                     failures.append(str(stall))
-                    log(f"{stall}; next maximum step")
-                    # where only the start from initial conditions got past the operating point,
-                    # the finer steps start there at once
-                    if start == "uic":
-                        order = ("uic",)
-                    break
-            else:
+                    stalled.append(start)
+                    log(f"{stall}; next start")
+            if not stalled:
                 # the step does not enter the operating point: no start got one
                 break
+            # where only the start from initial conditions got past the operating point, the finer
+            # steps start there at once
+            if stalled == ["uic"]:
+                order = ("uic",)
+            log(f"{name}: every start failed at maximum step {max_step}; next maximum step")
         raise BenchError(f"{name}: no attempt got through: " + "; ".join(failures))
 
     @staticmethod
@@ -206,33 +217,51 @@ class Simulator:
         log(f"operating point in reset kept for {len(values)} ring, buffer, bias and vref nodes")
 
     def reset_point(self, netlist, name):
-        """Node voltages of the ring deck in reset from ngspice's op, or None where it fails"""
-        path = self.workdir / f"{name}.sp"
-        values_file = self.workdir / f"{name}.txt"
+        """Node voltages of the ring deck in reset from ngspice's op, or None where it fails with
+        every solver setting in RESET_OPTIONS"""
         body = ring_body(band_levels(0), "{0.5*vdd}", 0, self.vdd, "plain")
-        lines = self.preamble("operating point in reset, band 0", netlist) + body + [
-            "", ".control", "op", f"print all > {values_file}", "quit", ".endc", ".end", ""]
-        path.write_text("\n".join(lines))
+        for k, option in enumerate(RESET_OPTIONS):
+            run = name if k == 0 else f"{name}_{k}"
+            values_file = self.workdir / f"{run}.txt"
+            values = self.reset_run(netlist, run, body + [
+                "", option, ".control", "op", f"print all > {values_file}", "quit", ".endc",
+                ".end", ""], values_file)
+            if values is not None:
+                return values
+        return None
+
+    def reset_run(self, netlist, name, lines, values_file):
+        path = self.workdir / f"{name}.sp"
+        path.write_text("\n".join(self.preamble("operating point in reset, band 0", netlist) + lines))
         logfile = self.workdir / f"{name}.log"
+        values_file.unlink(missing_ok=True)
         cpu_before = child_cpu_seconds()
         with open(logfile, "w") as stream:
             subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir, stdout=stream,
                            stderr=subprocess.STDOUT)
         self.cpu[name] = self.cpu.get(name, 0.0) + child_cpu_seconds() - cpu_before
+        text = logfile.read_text(errors="replace")
         values = {}
-        if values_file.exists():
-            for line in values_file.read_text(errors="replace").splitlines():
-                match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-                if not match or "#" in match.group(1) or "branch" in match.group(1):
-                    continue
-                node, value = match.group(1), float(match.group(2))
-                if (node.startswith(SNAPSHOT_PREFIXES + SNAPSHOT_LOADS) or node in SNAPSHOT_NETS) \
-                        and math.isfinite(value):
-                    values[node] = value
+        if values_file.exists() and "could not be simulated" not in text \
+                and "imestep too small" not in text:
+            values = {node: value for node, value in self.op_values(values_file).items()
+                      if (node.startswith(SNAPSHOT_PREFIXES + SNAPSHOT_LOADS)
+                          or node in SNAPSHOT_NETS) and math.isfinite(value)}
         if len(values) < len(SNAPSHOT_NETS):
             log(f"no operating point in reset from {netlist} (see {logfile})")
             return None
         return values
+
+    @staticmethod
+    def op_values(path):
+        """node = value lines of ngspice's print all after op"""
+        values = {}
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match and "#" not in match.group(1) and "branch" not in match.group(1):
+                values[match.group(1)] = float(match.group(2))
+        return values
+
 
     def attempt(self, name, title, body, tstop, max_step, cshunt, vectors, start):
         out = self.workdir / f"{name}.txt"
@@ -332,18 +361,23 @@ def ring_body(bands, vi_source, vp_offset, vdd, start):
              "xvref vcm vwlo vwhi vdd 0 fagus_vref",
              f"Vvp vp vcm {vp_offset:.6g}",
              f"Vvi vi 0 {vi_source}",
-             "",
-             "* ring and its loads: buffer into 20 fF, the CML cell and the divider's reset retiming",
-             "xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd 0 fagus_ring",
-             "xbuf outp outn clk_out vdd 0 fagus_buf",
-             "Cload clk_out 0 20f",
-             "xcml outp outn p0 low low ncml cml_p cml_n modout vdd 0 fagus_div_cml23",
-             "xsync outp low rst_sync rst_cells vdd 0 fagus_div_sync",
              ""]
+    return body + ring_and_loads("vdd") + ring_nodeset("", start, vdd)
+
+
+def ring_and_loads(ring_supply):
+    """The ring on ring_supply and its loads, the wire load on every net between them."""
+    body = ["* ring and its loads: buffer into 20 fF, the CML cell and the divider's reset retiming",
+            f"xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn {ring_supply} 0 fagus_ring",
+            "xbuf outp outn clk_out vdd 0 fagus_buf",
+            "Cload clk_out 0 20f",
+            "xcml outp outn p0 low low ncml cml_p cml_n modout vdd 0 fagus_div_cml23",
+            "xsync outp low rst_sync rst_cells vdd 0 fagus_div_sync",
+            ""]
     for net in ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "vp", "vi", "outp", "outn",
                 "clk_out", "cml_p", "cml_n", "modout", "rst_sync", "rst_cells"):
         body.append(f"Cw_{net} {net} 0 {{cwire}}")
-    return body + ring_nodeset("", start, vdd)
+    return body
 
 
 def mid_swing(t, v, start, stop):
@@ -379,7 +413,7 @@ def sweep_bands(sim, vdd):
                    ["v(outp)"])
     table = []
     for band in range(16):
-        start = t0 + band * BAND_SLOT + 1.5e-9
+        start = t0 + band * BAND_SLOT + BAND_SETTLE
         table.append(ring_frequency(data, start, t0 + (band + 1) * BAND_SLOT))
     return table
 

@@ -210,18 +210,9 @@ def deck_body(slots, vdd, start="plain"):
              "Bvi vi 0 v = v(vcm) + max(v(vi_select), 0) * (v(vwhi) - v(vcm))",
              "+ + max(-v(vi_select), 0) * (v(vwlo) - v(vcm))",
              "",
-             "* ring on its own supply, and its loads: buffer into 20 fF, the CML cell and the",
-             "* divider's reset retiming",
-             "Vring vdd_ring 0 {vdd}",
-             "xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd_ring 0 fagus_ring",
-             "xbuf outp outn clk_out vdd 0 fagus_buf",
-             "Cload clk_out 0 20f",
-             "xcml outp outn p0 low low ncml cml_p cml_n modout vdd 0 fagus_div_cml23",
-             "xsync outp low rst_sync rst_cells vdd 0 fagus_div_sync",
-             ""]
-    for net in ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "vp", "vi", "outp", "outn",
-                "clk_out", "cml_p", "cml_n", "modout", "rst_sync", "rst_cells"):
-        body.append(f"Cw_{net} {net} 0 {{cwire}}")
+             "* the ring on its own supply, for its current",
+             "Vring vdd_ring 0 {vdd}"]
+    body += loop.ring_and_loads("vdd_ring")
     # the start: each stage's outputs equal, rst low; the operating point holds them there
     share = START_HIGH if start == "band0" else START_SHARE
     body.append(".ic " + " ".join(f"v({node})={share * vdd:.6f}" for node in START_NODES))
@@ -231,8 +222,8 @@ def deck_body(slots, vdd, start="plain"):
 
 
 class OscillatorSimulator(loop.Simulator):
-    def preamble(self, title):
-        lines = super().preamble(title)
+    def preamble(self, title, netlist=None):
+        lines = super().preamble(title, netlist)
         lines[0] = f"* FAGUS oscillator bench: {title}"
         return lines
 

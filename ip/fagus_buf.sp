@@ -47,6 +47,11 @@ NPout clk_out drive vdd vdd pmos_lvt nfin=84 l=21n
 * A whole inverter: a gate-only dummy (drain on its source) left its internal nodes singular.
 Ndummy dummy shape_a vss vss nmos_lvt nfin=24 l=21n
 NPdummy dummy shape_a vdd vdd pmos_lvt nfin=32 l=21n
+* the dummy's load: the output stage's gate charge at tt (6.2 fC over 0.7 V), as a capacitor
+* Left with its own drains alone, the dummy's output switched in under a picosecond at ff_cold
+* and the transient's step collapsed at 2 ps in every deck that holds the buffer. MOS capacitors
+* (drain and source on the node) cured that but left the ring's reset operating point singular.
+Cdummy_load dummy vss 8.8f
 
 * wire loads
 Cw_sense_a sense_a vss {cwire}

@@ -49,7 +49,7 @@ SETTLE_PERIODS = 2.0            # edges this soon after a kick are left out of t
 BANK_STEP = 3e-3                # nbank step after the kicks, for df/dnbank
 BANK_SETTLE = 0.5e-9
 BANK_WINDOW = 1.5e-9
-ISF_STEP = "2p"
+ISF_STEPS = [("2p", 0), ("1p", 0)]   # maximum steps in turn; 1 ps where 2 ps collapses (ff_cold)
 PHASE_POINTS = 24               # bias points along the cycle for the device noise
 
 # pumps in lock: the PFD's up and dn pulses with coincident inputs
@@ -496,7 +496,7 @@ def isf_run(sim, vdd, ring, traced):
 
     vectors = ["v(outp)", "v(outn)"] + sorted(set(traced) - {"v(outp)", "v(outn)"})
     data = sim.run("isf", f"ISF: {KICKS} charge kicks, band {ring['band']}, vi {ring['vi']:.4f} V",
-                   build, tstop, [(ISF_STEP, 0)], vectors)
+                   build, tstop, ISF_STEPS, vectors)
     return data, kicks, bank_time
 
 

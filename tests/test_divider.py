@@ -1,5 +1,6 @@
 """Divider bench measurement tests."""
 
+import math
 import pathlib
 import sys
 
@@ -17,11 +18,9 @@ PERIOD = 200e-12
 
 
 def clock_pair(cycles, period=PERIOD, low=0.3, start=100e-12):
-    """The bench's own source corners, sampled: inp and its complement."""
-    points = divider.ring_points(1.0 / period, low, VDD, start, start + cycles * period)
-    times, values = zip(*points)
+    """The bench's own source, sampled: inp and its complement."""
     t = numpy.arange(0.0, start + cycles * period, STEP)
-    inp = numpy.interp(t, times, values)
+    inp = divider.ring_wave(t, 1.0 / period, low, VDD, start)
     return t, inp, low + VDD - inp
 
 
@@ -55,7 +54,7 @@ def test_ndiv_bits():
 
 # source
 
-def test_ring_points_period_edges_and_levels():
+def test_ring_wave_period_slope_and_levels():
     t, inp, inn = clock_pair(10)
     rises = divider.measure.crossings(t, inp - inn, 0.0, "rise")
     assert numpy.diff(rises) == pytest.approx(PERIOD, abs=2e-13)
@@ -63,10 +62,44 @@ def test_ring_points_period_edges_and_levels():
     assert rises[0] == pytest.approx(100e-12 + PERIOD, abs=1e-12)
     assert inp[t < 90e-12] == pytest.approx(0.5, abs=1e-9)
     assert inp.max() == pytest.approx(VDD) and inp.min() == pytest.approx(0.3)
-    # 0-100 % edge a quarter of the period
+    # slope at mid-swing: a linear edge over a quarter of the period (not a half, not an eighth)
+    slope = numpy.gradient(inp, t)[numpy.searchsorted(t, rises[3])]
+    assert slope == pytest.approx((VDD - 0.3) / (0.25 * PERIOD), rel=0.01)
+    # the levels: left at the top and reached at the bottom 29 % of the period apart
     high = t[(inp > VDD - 1e-6) & (t > 150e-12) & (t < 300e-12)]
     low = t[(inp < 0.3 + 1e-6) & (t > 200e-12) & (t < 350e-12)]
-    assert low[0] - high[-1] == pytest.approx(0.25 * PERIOD, abs=2e-12)
+    assert low[0] - high[-1] == pytest.approx(0.2875 * PERIOD, abs=2e-12)
+
+
+def test_ring_wave_split_start_holds_high_without_a_step():
+    t = numpy.arange(0.0, 600e-12, STEP)
+    inp = divider.ring_wave(t, 1.0 / PERIOD, 0.3, VDD, 100e-12, split=True)
+    assert inp[t < 100e-12] == pytest.approx(VDD)
+    assert numpy.abs(numpy.diff(inp)).max() < 0.02      # no jump where the rest ends
+    falls = divider.measure.crossings(t, inp, 0.5, "fall")
+    assert falls[0] == pytest.approx(100e-12 + 0.5 * PERIOD, abs=1e-12)
+
+
+def evaluate(expression, time):
+    """The deck's B-source expression (cond ? a : b, min, max, sin) evaluated in Python."""
+    condition, _, rest = expression.partition(" ? ")
+    first, _, second = rest.partition(" : ")
+    scope = {"time": time, "sin": math.sin, "min": min, "max": max}
+    return eval(first if eval(condition, scope) else second, scope)
+
+
+@pytest.mark.parametrize("split", [False, True])
+def test_source_expression_is_the_ring_wave(split):
+    freq, low, start = 2e9, 0.3234, 250e-12
+    times = numpy.linspace(0.0, 3e-9, 301)
+    wave = divider.ring_wave(times, freq, low, VDD, start, split)
+    plus = divider.source_expression(freq, low, VDD, start, split)
+    minus = divider.source_expression(freq, low, VDD, start, split, -1)
+    assert [evaluate(plus, t) for t in times] == pytest.approx(list(wave), abs=1e-7)
+    assert [evaluate(minus, t) for t in times] == pytest.approx(list(low + VDD - wave), abs=1e-7)
+    lines = divider.source_lines(freq, low, VDD, start, split)
+    assert lines[1] == "Bsrcp srcp 0 v = " + plus and lines[2] == "Bsrcn srcn 0 v = " + minus
+    assert "pwl" not in " ".join(lines)                 # no breakpoints
 
 
 def test_trial_timing_holds_latency_and_periods():
@@ -158,6 +191,19 @@ def test_counts_fail_on_missing_or_garbled_input():
     assert not divider.divides_right(16, latency, periods)
 
 
+# logs
+
+def test_log_failure_signs():
+    assert divider.log_failure("Doing analysis\nNo. of Data Rows : 900\n") is None
+    passed = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x#t\n"
+              "Note: Dynamic gmin stepping completed\n")
+    assert divider.log_failure(passed) is None
+    assert divider.log_failure(passed + "Warning: singular matrix:  check node y\n") == "singular"
+    assert divider.log_failure("run simulation(s) aborted\n") == "aborted"
+    assert divider.log_failure(passed + "Error: Transient op failed\n") == "Transient op failed"
+    assert divider.log_failure("doAnalyses: TRAN:  Timestep too small\n") == "imestep too small"
+
+
 # power
 
 def test_cml_power_sign_and_value():
@@ -187,52 +233,101 @@ def passing_above(limit, seen):
     return trial
 
 
-@pytest.mark.parametrize("limit, expected, tried", [
-    (8.0, 8.0, [7.0, 7.5, 8.0, 9.0]),
-    (6.5, 6.5, [7.0, 6.5]),
-    (12.0, 10.0, [7.0, 7.5, 8.0, 9.0, 10.0]),
+@pytest.mark.parametrize("limit, expected, tried, says", [
+    (8.0, 7.5, [7.0, 7.5], "count of 1 outward"),       # passes on: the count ends it
+    (7.0, 7.0, [7.0, 7.5], "7.5 GHz, the next"),
+    (6.5, 6.5, [7.0, 6.5], "7 GHz, the next"),
+    (6.0, 6.0, [7.0, 6.5, 6.0], "6.5 GHz, the next"),
+    (5.5, None, [7.0, 6.5, 6.0], "no frequency"),        # two inward steps, then it stops
 ])
-def test_upper_search(limit, expected, tried):
+def test_upper_search_by_count(limit, expected, tried, says):
     seen = []
-    found, results, note = divider.search(passing_below(limit, seen), LADDER, 7.0, upward=True)
+    found, results, note = divider.search(passing_below(limit, seen), LADDER, 7.0, True, 1, 2)
     assert found == expected
     assert seen == tried
-    if limit > 10.0:
-        assert "edge of the searched range" in note
-    else:
-        assert "failed" in note
+    assert results == {f: f <= limit for f in tried}
+    assert says in note
 
 
-@pytest.mark.parametrize("limit, expected, tried", [
-    (1.0, 1.0, [2.0, 1.5, 1.0, 0.5]),
-    (2.5, 2.5, [2.0, 2.5]),
-    (0.1, 0.5, [2.0, 1.5, 1.0, 0.5]),
+@pytest.mark.parametrize("limit, expected, tried, says", [
+    (8.0, 7.0, [7.0], "count of 0 outward"),
+    (6.0, 6.0, [7.0, 6.5, 6.0], "6.5 GHz, the next"),
 ])
-def test_lower_search(limit, expected, tried):
+def test_upper_search_with_the_bench_counts(limit, expected, tried, says):
     seen = []
-    found, results, note = divider.search(passing_above(limit, seen), LADDER, 2.0, upward=False)
+    found, _, note = divider.search(passing_below(limit, seen), LADDER, divider.FMAX_START, True,
+                                    *divider.UPPER_STEPS)
+    assert (found, seen) == (expected, tried)
+    assert says in note
+
+
+@pytest.mark.parametrize("limit, expected, tried, says", [
+    (1.0, 2.0, [2.0], "count of 0 outward"),
+    (2.0, 2.0, [2.0], "count of 0 outward"),
+    (2.5, 2.5, [2.0, 2.5], "2 GHz, the next"),
+    (3.0, None, [2.0, 2.5], "no frequency"),
+])
+def test_lower_search_by_count(limit, expected, tried, says):
+    seen = []
+    found, results, note = divider.search(passing_above(limit, seen), LADDER, 2.0, False, 0, 1)
     assert found == expected
     assert seen == tried
-    assert all(results[f] == (f >= limit) for f in tried)
+    assert results == {f: f >= limit for f in tried}
+    assert says in note
 
 
-def test_search_stopped_by_budget_says_so():
-    def trial(ghz):
-        return True if ghz >= 2.0 else None
-    found, results, note = divider.search(trial, LADDER, 2.0, upward=False)
-    assert found == 2.0
-    assert results == {2.0: True}
-    assert "CPU budget" in note and "1.5" in note
+def test_the_bench_counts_bound_the_trials():
+    # every trial passes (fails): each search makes its start and its outward (inward) count
+    for outcome, pick in ((True, 0), (False, 1)):
+        seen = []
+        divider.search(lambda ghz: seen.append(ghz) or outcome, LADDER, divider.FMAX_START, True,
+                       *divider.UPPER_STEPS)
+        assert len(seen) == 1 + divider.UPPER_STEPS[pick]
+        seen = []
+        divider.search(lambda ghz: seen.append(ghz) or outcome, LADDER, divider.FMIN_START,
+                       False, *divider.LOWER_STEPS)
+        assert len(seen) == 1 + divider.LOWER_STEPS[pick]
 
 
-def test_search_with_nothing_passing():
-    found, _, note = divider.search(lambda ghz: False, LADDER, 7.0, upward=True)
-    assert found is None
-    assert "no frequency" in note
+def test_search_takes_the_first_change_of_result():
+    # a pass, a fail and a pass again outward: the fail ends the search (both orders of the ladder)
+    seen = []
+    found, _, _ = divider.search(lambda ghz: seen.append(ghz) or ghz != 7.5, LADDER, 7.0, True,
+                                 3, 0)
+    assert (found, seen) == (7.0, [7.0, 7.5])
+    seen = []
+    found, _, _ = divider.search(lambda ghz: seen.append(ghz) or ghz != 1.5, LADDER, 2.0, False,
+                                 3, 0)
+    assert (found, seen) == (2.0, [2.0, 1.5])
+    # a fail, a fail, a pass inward: the pass ends it
+    seen = []
+    found, _, note = divider.search(lambda ghz: seen.append(ghz) or ghz <= 6.0, LADDER, 7.0, True,
+                                    0, 5)
+    assert (found, seen) == (6.0, [7.0, 6.5, 6.0])
+    assert "6.5 GHz, the next" in note
 
 
-def test_search_rejects_a_bad_ladder():
+def test_search_at_the_edge_of_the_ladder():
+    found, results, note = divider.search(lambda ghz: True, LADDER, 9.0, True, 3, 0)
+    assert found == 10.0 and sorted(results) == [9.0, 10.0]
+    assert "edge of the searched range" in note
+    found, _, note = divider.search(lambda ghz: True, LADDER, 0.5, False, 2, 0)
+    assert found == 0.5 and "edge of the searched range" in note
+
+
+def test_search_fails_on_a_garbled_trial():
+    with pytest.raises(divider.BenchError):
+        divider.search(lambda ghz: None, LADDER, 7.0, True, 1, 2)
+    with pytest.raises(divider.BenchError):
+        divider.search(lambda ghz: "right", LADDER, 7.0, True, 1, 2)
+    found, _, _ = divider.search(lambda ghz: numpy.bool_(True), LADDER, 7.0, True, 0, 0)
+    assert found == 7.0
+
+
+def test_search_rejects_a_bad_ladder_or_count():
     with pytest.raises(ValueError):
-        divider.search(lambda ghz: True, (1.0, 2.0), 1.0, upward=True)
+        divider.search(lambda ghz: True, (1.0, 2.0), 1.0, True, 1, 1)
     with pytest.raises(ValueError):
-        divider.search(lambda ghz: True, LADDER, 7.25, upward=True)
+        divider.search(lambda ghz: True, LADDER, 7.25, True, 1, 1)
+    with pytest.raises(ValueError):
+        divider.search(lambda ghz: True, LADDER, 7.0, True, -1, 1)

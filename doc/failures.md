@@ -102,6 +102,14 @@ balance. Both were dropped.
 balance level, which shortened the high time to 48.5 % at ss_cold. Their PMOS went from 16 to 13 fins,
 which centres the corners.
 
+**An unloaded dummy stopped every deck at ff_cold.** The dummy inverter's output carried only its own
+drains and the 0.14 fF wire load. At ff_cold it switched in under a picosecond, and the transient
+diverged at a maximum step of 2 ps: the dummy's output, restore_a and shape_a jumped to several volts
+and the step collapsed. This happened in the ring trials, the jitter estimate's ISF run and the
+transistor loop run. At 1 ps the same deck ran cleanly. A 1 fF capacitor on that node alone also
+cured it. The dummy now carries the output stage's gates as MOS capacitors (64 and 84 fins, drain and
+source on the node), so shape_a sees the load that shape_b does. The trial deck then runs at 4 ps.
+
 ## Bias (fagus_bias)
 
 **Temperature compensation inside the core would not start.** A resistor across the core's NMOS diode,
@@ -134,6 +142,19 @@ same voltage, through a 48-fin bypass: 74 ns at ss_hot.
 filtered nbank line, which then took some 20 us to recover, far longer than the band search allows.
 The bank gates now sit on nbank always and the switches are in the bank drains: at tt a band change
 settles the ring within 1 ns and moves nbank by 157 uV at most (ring designer's deck, outside sign-off).
+
+**The ring's frequency spreads 12 % under mismatch (not mended).** At ss_cold seeds 1-10 moved the
+ring by -11.7 to +8.4 % (std 5.9 %), so seed 3 cannot reach 5.0 GHz even in band 15. One sigma on one
+device at a time (ss_cold, band 14) moved it by 5.9 % for the bank diode (4 fins) and 5.5 % for
+Npctat (16 fins). Npbankc gave 3.0 %, Nvgs 1.4 % and the core 1.1 %; each of the ring's own devices
+gave under 0.1 %. The bank current is set by small mirrors in weak or moderate inversion, and the
+ring follows about half of its change.
+
+A candidate stacked and enlarged those mirrors: Npctat 4 x 512 fins, Npbankc 4 x 1280, the bank
+diode 6 x 48, the core and CTAT scaled 8 times, and the ring's bank units stacked to match. It
+took the spread to std 1.9 % (worst -4.0 %). But its new stack nodes left operating points
+singular in the divider bench at ss_cold and in the buffer bench's retune under mismatch. That is
+one recorded attempt, and the candidate is not on main.
 
 ## References and filter (fagus_vref, fagus_viwin, fagus_lf)
 
@@ -308,11 +329,36 @@ fell and no fb edge came: the pulse gate read the slow output of the input inver
 edges (late1, late4), and the reset path has two more inverters so that the release keeps its place
 against the pulse; the first fb edge still comes on the 16th ring edge at tt.
 
-**The CML cell races at slow edges (not mended).** At ff_hot and 2 GHz, N = 17 gave an fb edge every 8
-input periods at both wire loads. The input and hold tails are equal and driven on opposite clock
-phases; during a slow edge both sit near the bias, so the master and slave race. Doubling the hold
-tails mended ff_hot at 1 and 2 GHz, but the ring deck with that cell out of reset then had no
-operating point at tt, so it was taken back.
+**The CML cell raced at slow edges.** At ff_hot and 2 GHz, N = 17 gave an fb edge every 7 input
+periods at both wire loads. The input and hold tails are equal and driven on opposite clock phases.
+On a slow edge both latches were partly open while the clocks crossed, and the fast ff_hot latches
+let the state run through. Doubling the hold tails cured the race at 1 and 2 GHz. But it slowed the
+latch: N = 17 then miscounted at ss_cold, cmlwire = 2, 7 GHz. It had also left the ring deck with no
+operating point at tt. Each hold pair now has an always-on keep tail, half the input tail, on the
+filtered self-bias, so the hold side wins at the crossing. Every N counts right at 2 and 7 GHz at
+every corner and both wire loads (divider bench).
+
+**The ring's reset operating point failed at ff_cold with the keep tails.** The ring decks hold the
+CML cell as a load. With the keep tails in the cell, ngspice's gmin and source stepping went
+singular there on the ring's MOS loads. The bench now retries the op in reset with another pivoting
+order (KLU), a smaller gmin, and tighter tolerances. KLU converges, and the three settings that
+converge agree to 1 nV on outn and vcm.
+
+**The divider's PWL source stopped the step at ff_cold.** In the 2 GHz trial the step failed at every
+size at one corner of the trapezoid (15.69 ns), with trap and Gear and with and without the shunt.
+Shifting every corner by 0.3 ps moved the failure with it, and the CML cell alone or the reset
+retiming alone on the source failed the same way. The source is now a clipped sine written as an
+expression of time, which has no breakpoints. It keeps the slope at mid-swing of a linear edge over
+a quarter period, and the same 300 ohm source.
+
+**The CML cell's status inverter stopped the step at ff_cold.** On the new source, N = 19 still
+collapsed on a falling edge of modout. The 2-fin inverter drove the bare modout wire (0.14 fF) in
+2-3 ps. The inverter is now 1 fin at 42 nm; a 1 fF load or a 1 ps step also got through.
+
+**The divider search was bounded by CPU seconds.** How far it searched depended on the machine's
+load: at ff_hot one run stopped with fmin 7.0 GHz and another reached 2.5 GHz. Each limit is now
+found by a fixed count of trials: one at 7.0 and one at 2.0 GHz, then at most two steps down for
+fmax and one step up for fmin while they fail.
 
 **The divider bench's time step collapsed at slow edges.** With trap it collapsed at the slow edges,
 without the capacitive shunt at steps of 4 ps and more, and at ff_cold, 2 GHz, with the shunt, at a
