@@ -8,16 +8,12 @@ PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
 LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
 
-.PHONY: all schematics netlists loop loop-full model logic noise-plot plot test pytest signoff clean
+.PHONY: all netlists loop loop-full model logic noise-plot cml-wire crossings plot test pytest signoff clean
 
 all: loop plot
 
 # divider leaves from their schematics
 netlists: $(NETLISTS)
-
-# generated sources (committed): divider sheets
-schematics:
-	for cell in $(XSCHEM_CELLS); do $(PYTHON) ip/xschem/gen/sheet.py ip/xschem/gen/$$cell.spec ip/xschem; done
 
 # top_is_subckt makes the sheet's own .subckt line; without it xschem comments it out
 build/netlist/%.spice: ip/xschem/%.sch ip/xschem/%.sym
@@ -47,6 +43,16 @@ logic:
 # phase noise by source at typical, an estimate (doc/phase_noise_tt.png)
 noise-plot: netlists
 	signoff sim $(CONFIG) noise_plot --corner tt
+
+# the CML cell's margins at cmlwire = 1 and 2 at every corner (doc/cml_wire.md)
+cml-wire: netlists
+	signoff sim $(CONFIG) divider -j $(JOBS) --out build/cml_wire/divider
+	signoff sim $(CONFIG) cml_wire --at cmlwire=1,2 -j $(JOBS) --out build/cml_wire/cml_wire
+	$(PYTHON) bench/cml_wire_report.py build/cml_wire doc/cml_wire.md
+
+# each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md)
+crossings: netlists
+	$(PYTHON) bench/crossings.py -j $(JOBS)
 
 # continuous integration
 test: netlists pytest signoff

@@ -186,27 +186,44 @@ def trial_deck(header, netlist, freq, ndiv, low, high, wrfile, method, max_step,
 
 def power_deck(header, netlist, freq, low, high, wrfile, method, max_step, cshunt):
     """The CML cell alone on its own supply, reset at first, then dividing by 2."""
+    return cell_deck(header, netlist, freq, low, high, wrfile, method, max_step, cshunt,
+                     f"CML cell power at {freq * 1e-9:g} GHz")
+
+
+def cell_deck(header, netlist, freq, low, high, wrfile, method, max_step, cshunt, title, divide=2,
+              periods=12, source=None, converter=False):
+    """The CML cell alone on its own supply, reset for 2.5 input periods, then dividing by 2
+    (p and modin low) or 3 (both high) for `periods` periods. source: the source's lines in place
+    of the clipped sine from low to high; converter: the CML-to-CMOS converter as its load."""
     period = 1.0 / freq
     start, release = 0.5 * period, 2.5 * period
-    stop = release + 12 * period
-    lines = [f"* FAGUS divider bench: CML cell power at {freq * 1e-9:g} GHz",
+    stop = release + periods * period
+    pins = "low low" if divide == 2 else "high high"
+    lines = [f"* FAGUS divider bench: {title}",
              f".include {header}",
              f".include {netlist}",
              "",
              "* supplies",
              "Vdd vdd 0 {vdd}",
-             "Vddcml vddcml 0 {vdd}",
-             ""] + source_lines(freq, low, high, start) + [""] + bias_lines() + [
+             "Vddcml vddcml 0 {vdd}"]
+    if divide != 2:
+        lines.append("Vhigh high 0 {vdd}")
+    lines += [""] + (source or source_lines(freq, low, high, start)) + [""] + bias_lines() + [
              "",
              "* reset",
              f"Vrst rst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0)",
              "Cw_rst rst 0 {cwire}",
              "",
-             "* CML cell, p and modin low: divides by 2",
-             "xcml outp outn low low rst ncml cmlp cmln modout vddcml 0 fagus_div_cml23",
+             f"* CML cell, p and modin {'low: divides by 2' if divide == 2 else 'high: divides by 3'}",
+             f"xcml outp outn {pins} rst ncml cmlp cmln modout vddcml 0 fagus_div_cml23",
              "Cw_cmlp cmlp 0 {cwire}",
              "Cw_cmln cmln 0 {cwire}",
              "Cw_modout modout 0 {cwire}"]
+    if converter:
+        lines += ["", "* its load in the chain: the CML-to-CMOS converter",
+                  "xc2s cmlp cmln c2s c2sb vdd 0 fagus_c2s",
+                  "Cw_c2s c2s 0 {cwire}",
+                  "Cw_c2sb c2sb 0 {cwire}"]
     vectors = ["v(outp)", "v(outn)", "v(rst)", "v(cmlp)", "v(cmln)", "i(vddcml)"]
     return finish(lines, stop, method, max_step, cshunt, wrfile, vectors), release, stop
 

@@ -33,10 +33,10 @@ TAIL_CYCLES = 25
 # a ring period of PHASE_ERROR (check_first_error_ps).
 FB_PERIODS = 16.0
 # band sweep: each band's slot, and the part of it left to settle after the code changes (a band
-# change settles within 0.25 ns at every corner in the vco bench); the rest, five to six cycles,
-# gives the band's frequency
-BAND_SLOT = 1.6e-9
-BAND_SETTLE = 0.6e-9
+# change settles within 0.25 ns at every corner in the vco bench); the rest gives the band's
+# frequency, and holds three rising edges of the slowest band (1.7 GHz at ss_cold)
+BAND_SLOT = 3e-9
+BAND_SETTLE = 1.5e-9
 TRIAL_TIME = 6e-9
 
 # (maximum step, capacitive shunt) tried in turn when ngspice's time step collapses. The ring and
@@ -71,7 +71,12 @@ BIAS_NODESET = {"xbias.pcore": 0.493, "xbias.ncore": 0.535, "nb": 0.509, "pb": 0
 # vcm, which converges at every corner ("snapshot"): as a nodeset, tried second, and as initial
 # conditions that skip the operating point ("uic"), tried last. After the ring's new reset, the whole
 # core at tt and the ring decks at ff_cold found their operating point from no other start.
-STARTS = ("plain", "snapshot", "nodeset", "band0", "uic")
+STARTS = ("plain", "snapshot", "nodeset", "band0", "uic", "klu", "gmin")
+# The last two starts are the codes as they are with another solver setting: KLU's pivoting order,
+# or a smaller gmin. A mismatch seed's draws follow the order of the devices in the netlist, so a
+# device added to any cell gives every seed new offsets; the pump bench's lock deck at tt, seed 1,
+# then found no operating point from its only start (its decks hold no ring).
+SOLVER_STARTS = {"klu": ".option klu", "gmin": ".option gmin=1e-14"}
 SNAPSHOT_PREFIXES = ("xring.", "xbuf.", "xbias.", "xvref.")
 SNAPSHOT_NETS = ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "outp", "outn")
 # the ring's loads in the ring decks alone: in the core the divider holds them in another state
@@ -147,6 +152,9 @@ class Simulator:
                     if not lines:
                         continue
                     body = build("plain") + lines
+                elif start in SOLVER_STARTS:
+                    body = build("plain") + ["", "* another solver setting for the operating point",
+                                             SOLVER_STARTS[start]]
                 else:
                     body = build(start)
                 if body in tried:

@@ -174,10 +174,12 @@ bench that closes the loop around them (`make logic`).
 | `make logic` | the logic bench (cocotb on Icarus) |
 | `make noise-plot` | the jitter estimate at the typical corner and doc/phase_noise_tt.png |
 | `make loop-full` | the whole transistor loop at the typical corner for 80 reference cycles (about 40 minutes) |
+| `make cml-wire` | the divider and the CML cell's margin bench at every corner with cmlwire = 1 and 2, and doc/cml_wire.md |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature, process and passive ranges that no corner holds, and doc/crossings.md |
 | `make test` | the Python tests and the whole sign-off, `signoff run signoff/fagus.toml`, at every corner, then signoff/pending |
 
 While designing, `signoff sim signoff/fagus.toml BENCH --corner CORNER` runs one bench at one corner
-(benches: vco, pump, buffer, divider, bias, model, loop, logic).
+(benches: vco, pump, buffer, divider, bias, model, loop, logic, and cml_wire, which no row reads).
 
 ## Tools
 
@@ -192,7 +194,7 @@ calls `make test`.
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block; ip/xschem/ holds the divider's leaf cells |
+| ip/ | one SPICE subcircuit a block; ip/xschem/ holds the divider's leaf cells, drawn in xschem (the CML 2/3 cell, the CML-to-CMOS converter and the CMOS 2/3 cell), which the build netlists |
 | rtl/ | fagus_ctrl and its blocks (SystemVerilog) |
 | model/ | the loop equations (loop.py), the jitter estimate (noise.py), the real-number models (rnm/) and their runner for the model bench |
 | bench/ | the command benches, the bias deck, the block measurements, the measurement module, bench-only behavioural models |
