@@ -21,7 +21,7 @@ SWEEP_SLOT = 1.1e-9         # per band; the last SWEEP_TAIL of each slot is meas
 SWEEP_TAIL = 0.7e-9
 RAMP_TIME = 3.0e-9
 WINDOW = (0.35, 0.65)       # vi window, shares of vdd
-TUNE_RUNS = 3               # runs per sample to bring the ring within TOLERANCE
+TUNE_RUNS = 4               # runs per sample to bring the ring within TOLERANCE
 # The ring deck's operating point is found at some vi and not at a neighbour a fraction of a
 # millivolt away (Newton ends in NaN from every start). A run whose operating point fails from
 # every start is tried again with vi moved by these offsets, which move the ring by 1-2 MHz.
@@ -123,6 +123,18 @@ def worst_duty(duties):
 
 
 # ---------------------------------------------------------------- decks
+
+
+def retune_gain(previous, latest, searched):
+    """Hz/V to retune a sample by: the slope of its own last two runs where both were in one band
+    and their vi differ by at least 1 mV and the slope is positive, else the searched gain. Under
+    mismatch a sample's gain can be several times the nominal one (seed 2 at ff_cold, 7.4 against
+    2.6 GHz/V), and the searched gain overshot it each way."""
+    if previous is not None and previous[0] == latest[0] and abs(latest[1] - previous[1]) >= 1e-3:
+        slope = (latest[2] - previous[2]) / (latest[1] - previous[1])
+        if slope > 0:
+            return slope
+    return searched
 
 class Bench:
     def __init__(self, workdir, vdd, header, netlist):
@@ -258,6 +270,7 @@ class Bench:
         name = f"seed{seed}" if seed else "nominal"
         band, vi = ring["band"], ring["vi"]
         low, high = (share * self.vdd for share in WINDOW)
+        previous = None
         for attempt in range(TUNE_RUNS):
             result = self.run_clock(sim, f"{name}_{attempt}", band, vi)
             needed = FTARGET - result["frequency"]
@@ -269,11 +282,13 @@ class Bench:
                 return dict(result, band=band)
             log(f"{name}: band {band}, vi {vi:.4f} V, ring {result['frequency'] / 1e9:.4f} GHz; "
                 "retune")
-            moved = vi + needed / ring["kvi"]
+            gain = retune_gain(previous, (band, vi, result["frequency"]), ring["kvi"])
+            previous = (band, vi, result["frequency"])
+            moved = vi + needed / gain
             if not low <= moved <= high:
                 steps = int(round(needed / ring["band_step"])) or int(numpy.sign(needed))
                 steps = int(numpy.clip(band + steps, 0, 15)) - band
-                moved = vi + (needed - steps * ring["band_step"]) / ring["kvi"]
+                moved = vi + (needed - steps * ring["band_step"]) / gain
                 band += steps
             vi = float(numpy.clip(moved, low, high))
         raise loop.BenchError(f"{name}: the ring stayed {-100 * needed / FTARGET:+.2f} % from "

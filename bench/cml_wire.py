@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """FAGUS CML 2/3 cell margins, for the report with its wire loads doubled (doc/cml_wire.md)"""
 
-import os
 import pathlib
 import sys
 
@@ -155,20 +154,7 @@ class Cell:
 
 def main():
     start_cpu = divider.child_cpu_seconds()
-    try:
-        workdir = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-        cmlwire = os.environ.get("SIGNOFF_CMLWIRE", "1")
-    except KeyError as missing:
-        sys.exit(f"cml_wire: {missing} is not set (run through signoff)")
-    if corner not in divider.RING_LOW:
-        sys.exit(f"cml_wire: no ring low level for corner {corner}")
-    spiceinit = pathlib.Path(workdir) / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                             "set numdgt=10\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n")
-    low = divider.RING_LOW[corner] * vdd
+    workdir, header, netlist, corner, vdd, cmlwire, low = divider.environment("cml_wire")
     log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: the CML cell into the converter, "
         f"clipped sine {low:.3f}-{vdd:.3f} V through {divider.SOURCE_OHM} ohm")
     cell = Cell(divider.Bench(workdir, header, netlist, vdd, low))

@@ -53,7 +53,10 @@ def simulate(root, crossing, bench, corner, settings):
 def section(root, crossing, block, bench, code):
     table = root / f"{bench}.{crossing}" / "spec" / "table.md"
     log = root / f"{bench}.{crossing}.log"
-    lines = [f"#### {block}: bench {bench} (signoff sim exit {code})", ""]
+    exit_text = "exit code not kept" if code is None else f"signoff sim exit {code}"
+    lines = [f"#### {block}: bench {bench} ({exit_text})", ""]
+    if not log.exists():
+        return lines + ["Not run.", ""]
     if table.exists():
         lines += table.read_text().rstrip("\n").splitlines()
     else:
@@ -67,11 +70,17 @@ def main():
     parser.add_argument("--root", type=pathlib.Path, default=pathlib.Path("build/crossings"))
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/crossings.md"))
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report from the runs already in --root; a run that is "
+                             "not there is reported as not run")
     args = parser.parse_args()
     args.root.mkdir(parents=True, exist_ok=True)
     todo = list(runs())
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        codes = list(pool.map(lambda r: simulate(args.root, r[0], r[2], r[3], r[4]), todo))
+    if args.report_only:
+        codes = [None] * len(todo)
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            codes = list(pool.map(lambda r: simulate(args.root, r[0], r[2], r[3], r[4]), todo))
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],

@@ -487,24 +487,30 @@ class Bench:
         return cml_power(t, data["i(vddcml)"], self.vdd, first, last)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
-    start_cpu = child_cpu_seconds()
+def environment(bench):
+    """signoff's settings for a command bench (SIGNOFF_*), a .spiceinit in its folder, and the
+    ring's low level at the corner: (workdir, header, netlist, corner, vdd, cmlwire, low)."""
     try:
         workdir = os.environ["SIGNOFF_DIR"]
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
         cmlwire = os.environ.get("SIGNOFF_CMLWIRE", "1")
     except KeyError as missing:
-        sys.exit(f"divider: {missing} is not set (run through signoff)")
+        sys.exit(f"{bench}: {missing} is not set (run through signoff)")
     if corner not in RING_LOW:
-        sys.exit(f"divider: no ring low level for corner {corner}")
+        sys.exit(f"{bench}: no ring low level for corner {corner}")
     spiceinit = pathlib.Path(workdir) / ".spiceinit"
     if not spiceinit.exists():
         spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                              "set numdgt=10\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n")
-    low = RING_LOW[corner] * vdd
+    return workdir, header, netlist, corner, vdd, cmlwire, RING_LOW[corner] * vdd
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    start_cpu = child_cpu_seconds()
+    workdir, header, netlist, corner, vdd, cmlwire, low = environment("divider")
     log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: clipped sine {low:.3f}-{vdd:.3f} V, "
         f"mid-swing slope of an edge over {EDGE_SHARE:.0%} of the period, {SOURCE_OHM} ohm and "
         f"{SOURCE_WIRE}F; fb load {FB_LOAD}F + wire; N = 16..20; {FB_PERIODS} fb periods after "

@@ -26,8 +26,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - loop bench force run prints ``force_vp_up_v``, ``force_vp_down_v`` and ``fc_cal_mhz``; the
        model bench prints the extreme frequencies of SEARCH and CAL (``search_fmin_ghz``,
        ``search_fmax_ghz``) from the logic on the real-number models; divider rows
-     - force run and model bench at every corner (README); the divider rows as the pending list
-       gives them
+     - force run and model bench at every corner (README); the divider rows are met at every
+       corner (clean-clone CI run)
    * - DR-2
      - Bandwidth lands at the top of 6-12 MHz and only wc is trimmed
      - high
@@ -89,8 +89,12 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - high
      - Rows tightened to 2.5-6.5 GHz (6.0 GHz with cmlwire = 2)
      - divider bench rows div_fmax, div_fmin and their cmlwire = 2 forms; the model's divider
-       asserts its range
-     - see the README's table and the pending list (divider bench)
+       asserts its range; the planted fault tests/faults/cml_delay_load.patch (the CML cell's
+       delay-latch loads written 60k) moves div_fmin to 7.0 GHz at tt and ff_cold, and is a listed
+       miss where it is not caught (signoff/pending); ``make cml-wire`` gives each margin at both
+       wire loads (doc/cml_wire.md)
+     - met at every corner with both wire loads (clean-clone CI run); the CML cell's race on slow
+       edges at ff_hot is mended by keep tails (doc/failures.md)
    * - R2-1
      - A die with 12 ps of static phase error reads all early (or all late) at the sampler, so a
        lock rule that needs a balanced phase monitor never declares lock
@@ -149,7 +153,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - Two latches in fagus_div_sync; the first fb edge comes on the 16th ring edge after the release
        at every corner, and the loop bench places the release by that count
      - check run ``first_fb_periods`` and ``check_first_error_ps``
-     - met at four corners (first error 102-255 ps)
+     - met at every corner (first error 82-250 ps, clean-clone CI run)
    * - FL-5
      - The phase sampler's SR latch starts at its metastable point
      - medium

@@ -166,3 +166,20 @@ def test_worst_duty_of_nothing():
 def test_worst_duty_with_nan():
     with pytest.raises(MeasureError):
         buffer.worst_duty([50.0, math.nan])
+
+
+def test_retune_gain_takes_the_samples_own_slope():
+    # two runs of one band 65.5 mV apart, 0.48 GHz apart: 7.35 GHz/V, not the searched 2.6
+    gain = buffer.retune_gain((9, 0.3689, 5.1721e9), (9, 0.3034, 4.6904e9), 2.625e9)
+    assert gain == pytest.approx(7.354e9, rel=1e-3)
+    # the same pair in the other order gives the same slope
+    assert buffer.retune_gain((9, 0.3034, 4.6904e9), (9, 0.3689, 5.1721e9), 2.625e9) == \
+        pytest.approx(gain)
+
+
+def test_retune_gain_falls_back_to_the_searched_gain():
+    assert buffer.retune_gain(None, (9, 0.30, 4.69e9), 2.6e9) == 2.6e9
+    # another band, too small a vi step, or a slope that is not positive
+    assert buffer.retune_gain((8, 0.30, 4.9e9), (9, 0.31, 5.0e9), 2.6e9) == 2.6e9
+    assert buffer.retune_gain((9, 0.3000, 4.9e9), (9, 0.3005, 5.0e9), 2.6e9) == 2.6e9
+    assert buffer.retune_gain((9, 0.30, 5.1e9), (9, 0.31, 5.0e9), 2.6e9) == 2.6e9

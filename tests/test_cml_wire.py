@@ -97,6 +97,11 @@ def test_report_run_folder_names(tmp_path):
         (base / name / "command.log").write_text("x = 1\n")
     assert cml_wire_report.run_folder(tmp_path, "cml_wire", "tt", 1).name == "tt"
     assert cml_wire_report.run_folder(tmp_path, "cml_wire", "tt", 2).name == "tt_cmlwire_2"
+    for name in ("ss_cold_cmlwire_1.0", "ss_cold_cmlwire_2.0"):
+        (base / name).mkdir(parents=True)
+        (base / name / "command.log").write_text("x = 1\n")
+    assert cml_wire_report.run_folder(tmp_path, "cml_wire", "ss_cold", 1).name == "ss_cold_cmlwire_1.0"
+    assert cml_wire_report.run_folder(tmp_path, "cml_wire", "ss_cold", 2).name == "ss_cold_cmlwire_2.0"
     with pytest.raises(cml_wire_report.ReportError):
         cml_wire_report.run_folder(tmp_path, "cml_wire", "ff_hot", 2)
 

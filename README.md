@@ -23,60 +23,77 @@ monitor and a phase monitor.
 
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
-figures measured at the same corner, and the jitter, which is an estimate. The "corner runs" are
-`signoff sim signoff/fagus.toml BENCH --corner CORNER`, one bench at one corner, on the circuits of
-this commit. Some of them ran while the benches' last fallback starts (the operating point in reset,
-below) and a noise-deck log check were still being added; a deck that now gets its operating point
-from an earlier start can give slightly different figures. `bash .ci/run` on a clean clone runs every
-bench on the commit itself. A cell
-left empty had no figure from its corner run; signoff/pending says why for every row that is not met.
+figures measured at the same corner, and the jitter, which is an estimate. Each figure is from the
+clean-clone CI run of 21 December 2026 (`bash .ci/run` in a fresh clone with an empty HOME; every bench
+at every corner, commit fffb28a, whose circuits and benches this release keeps, but for the buffer
+bench's retune noted below). Its spec check was OPEN: every row not met is on the pending list
+(signoff/pending), with its reason. Its faults check failed on the CML cell's planted fault, which
+was not caught at every corner (below) and is now on the pending list as a listed miss; with that
+row, the same figures give SIGNOFF OPEN.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench (run) |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.74 | 2.56 | 3.69 | vco (schematic) |
-| highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.88 | 5.35 | 5.29 | 6.45 | 6.47 | vco (schematic) |
-| least overlap of adjacent bands (%) | >= 3.0 | 4.37 | 4.63 | 3.13 | 5.46 | 3.70 | vco (schematic) |
-| hold-level range, band 0 to 15 (GHz) | | 2.85-5.68 | 2.00-5.13 | 2.97-5.16 | 2.91-6.19 | 3.97-6.30 | vco (schematic) |
-| least span below / above the hold level (%) | | 3.40 / 3.48 | 3.70 / 4.10 | 2.68 / 2.51 | 4.00 / 4.22 | 2.84 / 2.69 | vco (schematic) |
-| start from outp = outn (ns); band change settled (ns) | | 0.41; 0.23 | 0.26; 0.18 | 0.50; 0.24 | 0.36; 0.12 | 0.36; 0.11 | vco (schematic) |
-| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 7.1 | 10.2 | 10.1 | 6.1 | 6.5 | pump (schematic) |
-| reference spur (dBc) | <= -30 | -59.5 | -61.7 | -65.0 | -55.8 | -58.0 | pump (schematic, with the ring's Kvp and Kvi) |
-| vcm shift under the force at trim 31 (mV); PFD reset (ps) | | 1.31; 32.9 | 0.95; 33.3 | 1.39; 37.0 | 0.18; 29.3 | 0.50; 31.1 | pump (schematic) |
-| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.4-51.5 | | 49.5-51.7 | | 49.8-52.1 | buffer (schematic) |
-| divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.5 / 2.0 | | 7.5 / 7.0 | divider (schematic) |
-| the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.5 / 2.0 | | 7.5 / 7.0 | divider (schematic) |
-| closed-loop bandwidth after trim, N = 16 / 20 (MHz) | 6-12 | 8.26 / 8.26 | 8.27 / 8.32 | 8.38 / 8.44 |  | 8.26 / 8.53 | model |
-| peaking after trim, worse N (dB) | <= 1.5 | 0.80 | 0.67 | 0.64 |  | 1.07 | model |
-| trim code chosen, N = 16 / 20 | | 12 / 18 | 19 / 27 | 15 / 22 |  | 5 / 10 | model |
-| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.18 | 2.24 | 2.16 |  | 2.22 | model and noise budget |
-| reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 |  | 352; 0 | model (logic on the real-number models) |
-| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 13.6 | 19.3 | 10.5 |  | 6.9 | loop, settling run |
-| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 |  | 0 | loop, check run |
-| first correction shrinks the error | 1 | 1 | 1 | 1 |  | 1 | loop, check run |
-| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.79 | 1.34 | 1.46 |  | 2.72 | loop, check run |
-| model against transistors, phase-step response (%) | <= 20 | 16.7 | 6.2 | 2.8 |  | 2.4 | loop, check run against the model |
-| band for 5.0 GHz; Kvi, Kvp (GHz/V) | | 11; 2.09, 7.49 | 14; 2.21, 7.59 | 14; 1.44, 5.09 |  | 6; 2.09, 7.31 | loop, ring runs |
-| mean phase error, last 25 cycles (ps) | | -10.4 | -15.7 | -8.2 |  | -4.3 | loop, settling run |
+| lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.74 | 2.56 | 3.69 | vco |
+| highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.88 | 5.34 | 5.29 | 6.45 | 6.47 | vco |
+| least overlap of adjacent bands (%) | >= 3.0 | 4.37 | 4.63 | 3.13 | 5.46 | 3.70 | vco |
+| hold-level range, band 0 to 15 (GHz) | | 2.85-5.68 | 2.00-5.13 | 2.97-5.16 | 2.91-6.19 | 3.97-6.30 | vco |
+| least span below / above the hold level (%) | | 3.40 / 3.48 | 3.70 / 4.09 | 2.68 / 2.51 | 4.00 / 4.22 | 2.83 / 2.69 | vco |
+| start from outp = outn (ns); band change settled (ns) | | 0.41; 0.23 | 0.26; 0.19 | 0.50; 0.24 | 0.36; 0.13 | 0.37; 0.12 | vco |
+| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 7.1 | 10.2 | 10.1 | 6.1 | 6.5 | pump |
+| reference spur (dBc) | <= -30 | -59.5 | -61.7 | -65.0 | -55.7 | -58.0 | pump, with the ring's Kvp and Kvi |
+| vcm shift under the force at trim 31 (mV); PFD reset (ps) | | 1.31; 32.9 | 0.95; 33.3 | 1.39; 37.0 | 0.18; 29.2 | 0.50; 31.1 | pump |
+| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.4-51.5 | | 49.5-51.7 | | 49.8-52.1 | buffer |
+| divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
+| the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
+| CML cell power at 5.0 GHz (mW) | | 0.50 | 0.38 | 0.39 | 0.67 | 0.72 | divider |
+| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.25 | 8.27-8.33 | 8.38-8.44 | 8.37 | 8.26-8.53 | model |
+| peaking after trim, worse N (dB) | <= 1.5 | 0.80 | 0.67 | 0.64 | 1.06 | 1.07 | model |
+| trim code chosen, N = 16 / 20 | | 12 / 18 | 19 / 27 | 15 / 22 | 12 / 18 | 5 / 10 | model |
+| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.18 | 2.24 | 2.16 | 2.03 | 2.21 | model and noise budget |
+| reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | model (logic on the real-number models) |
+| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 13.7 | 19.3 | 10.5 | 13.7 | 6.9 | loop, settling run |
+| mean phase error, last 25 cycles (ps) | | -10.4 | -15.7 | -8.2 | -9.4 | -4.3 | loop, settling run |
+| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 | 0 | 0 | loop, check run |
+| first correction shrinks the error | 1 | 1 | 1 | 1 | 1 | 1 | loop, check run |
+| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.84 | 1.38 | 1.50 | 2.46 | 2.79 | loop, check run |
+| model against transistors, phase-step response (%) | <= 20 | 18.7 | 5.7 | 4.2 | 2.4 | 4.5 | loop, check run against the model |
+| band for 5.0 GHz; Kvi, Kvp (GHz/V) | | 11; 2.09, 7.48 | 14; 2.22, 7.59 | 14; 1.42, 5.09 | 9; 2.70, 9.35 | 6; 2.08, 7.32 | loop, ring runs |
 | bias start, worst of three starts (ns) | <= 100 | 47.7 | 64.1 | 72.9 | 31.5 | 34.9 | bias |
 
-The divider bench bounds its search by CPU seconds, so how far it searches depends on the machine: in
-the clean-clone CI run ff_hot divided right down to 2.5 GHz, where its corner run stopped at 7.0 GHz
-(signoff/pending, divider_search_budget).
+The bias figures are from the corner runs of the previous release: the bias is unchanged, and its
+deck bench's figures appear only in signoff's own report of a run.
+
+The divider bench searches each limit by a fixed count of trials (one at 7.0 GHz and one at 2.0 GHz,
+then at most two steps down and one up while they fail), so 7.0 reads "7.0 GHz or more" and 2.0
+"2.0 GHz or less". The duty cycle has no figure at ss_cold, where one mismatch seed moves the ring
+about 12 % slow, beyond the bank's top, or at ff_cold, where one seed's frequency depends on the start
+its runs got through (signoff/pending). After that run the buffer bench retunes a sample by its own
+measured gain once it has two runs in one band; the tt, ss_hot and ff_hot runs on this release read
+the same worst duty cycles, and ss_cold and ff_cold still fail as above.
 
 The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
-output after reset. The planted faults are caught: tests/faults/lf_integral_cap.patch (Ci written
-0.5 pF) moves the model's peaking to 4.27 dB at tt, and tests/faults/logic_relock_clear.patch fails two
-logic cases.
+output after reset. Three faults are planted, each a patch applied to a copy. Two are caught in the
+CI run: tests/faults/lf_integral_cap.patch (Ci written 0.5 pF) moves the model's peaking to 4.27 dB at
+tt, and tests/faults/logic_relock_clear.patch fails two logic cases. tests/faults/cml_delay_load.patch
+(the CML cell's delay-latch loads written 60k) is a listed miss: at tt and ff_cold the divider then
+divides right at 7.0 GHz but not at 2.0 or 2.5 GHz, so div_fmin reads 7.0 GHz. But at ss_hot and ff_hot
+no frequency tried divides right and the bench ends without a figure, which signoff does not count as
+a catch, and at ss_cold 2.0 GHz still divides right.
 
-What is not met, in short (signoff/pending has each row and its reason): at ff_cold the whole
-transistor core of the check run, and the ring deck of the jitter estimate, collapse their time step
-from the only start that finds their operating point, so the lock, agreement and model rows have no
-figure there; the duty cycle could not be
-measured at ss_cold, where one mismatch seed moves the ring about 12 % slow, beyond the bank's top at
-that corner; the divider races in its CML cell on slow edges at ff_hot (2 GHz divides by 7 for N = 17)
-and its bench's trials at ff_cold collapse their time step; the bands below the top ones fall short of
-DR-5's half step plus a 60 C drift; the logic's OpenROAD flow, the second circuit fault, the layout
-fault, the CML wire report, the crossings and the datasheet are not built yet.
+What is not met, in short (signoff/pending has each row and its reason): the duty cycle at ss_cold
+and ff_cold (above); the bands below the top ones fall short of DR-5's half step plus a 60 C drift;
+the ring's frequency spreads about 12 % under mismatch at ss_cold, which a stacked bias candidate cut
+to 1.9 % sigma but which is not on main (doc/failures.md); the CML cell's planted fault is not caught
+at every corner (above); at the crossings of the ranges that no corner holds (`make crossings`,
+doc/crossings.md) the buffer and pump benches find no operating point for slow, cold devices at the
+high supply, the bank tops out at 4.84 GHz for fast devices with slow passives, and for slow devices
+with fast passives the least band overlap is 2.37 % and the divider misses 2.0 and 2.5 GHz; the
+logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
+
+doc/cml_wire.md (`make cml-wire`) gives each margin of the CML cell at both wire loads at every
+corner. Doubling the cell's wire loads moves no divider limit that the benches resolve. The cell alone
+divides by 2 and 3 from 0.5-1.5 GHz up to at least 20 GHz. Its self-oscillation moves by 1 % or less,
+its clock-to-output delay grows by about 2 % (14.5 to 14.8 ps at tt), and its power does not change.
 
 doc/lock_tt.png, drawn by bench/plot_lock.py from a tt settling run, shows vp, vi and the phase error
 of each reference cycle. doc/phase_noise_tt.png shows the estimated phase noise by source at tt.
@@ -114,11 +131,13 @@ minutes at tt (`make loop-full`), over the specification's 30 minutes a corner:
 
 No deck has a DC shunt. The settling and check runs put 0.1 fF on every node (`.option cshunt`),
 which moves no DC point; its effect on the ring is printed (`cshunt_ring_pct`, -0.20 % at tt). Where a
-run's time step collapses the bench retries it with a finer step, and where the operating point fails
-it tries the next of five starts (bench/loop.py): the codes as they are, the operating point of the
-ring in reset as a nodeset, the ring's reset state and the bias as a nodeset, the band bits held at
-band 0 until the ring leaves reset, and the ring's reset operating point as initial conditions (uic).
-The benches that simulate the ring (vco, pump, buffer) use the same starts.
+run's operating point fails or its time step collapses, the bench tries the next of seven starts
+(bench/loop.py): the codes as they are, the operating point of the ring in reset as a nodeset, the
+ring's reset state and the bias as a nodeset, the band bits held at band 0 until the ring leaves
+reset, the ring's reset operating point as initial conditions (uic), and the codes as they are with
+KLU's pivoting or a smaller gmin; where every start fails at a maximum step, a finer step follows.
+The operating point in reset is itself retried with those solver settings. The benches that simulate
+the ring (vco, pump, buffer) use the same starts.
 
 `make loop-full` runs the whole transistor loop at tt for 80 reference cycles in place of the two runs
 (bench loop_full, which no row reads) and draws doc/lock_full_tt.png. Its last run (on the blocks

@@ -426,6 +426,17 @@ it as a nodeset, and last as initial conditions with uic, which skips the operat
 the tt check run ran with a 2 ps step, the ring at 5.02 GHz and the first fb edge 4.0 ns after the
 release. Where only that start gets past the operating point, the finer steps start there at once.
 
+**A shorter band sweep read too few edges.** The loop bench's band sweep was cut from 3 ns a band
+to 1.6 ns (1.0 ns measured) to save CPU. At ss_cold, band 0 runs 1.7 GHz, and the window then held two
+rising edges where the frequency measure needs three; the model bench stopped there. The 3 ns slots
+are back.
+
+**Mismatch seeds changed with the netlist.** A seed's offsets are drawn device by device in netlist
+order, so the four keep tails added to the CML cell gave every seed new offsets in every bench. At tt,
+seed 1 of the pump bench then found no operating point from its only start (its decks hold no ring).
+Every bench deck now has two more starts with another solver setting (KLU, or a smaller gmin), and
+seed 1 gets through with KLU.
+
 ## Logic and real-number models (fagus_ctrl, model/rnm)
 
 **The model ran too slowly in Icarus.** Open loop, the models took about 85 us of CPU a reference
