@@ -48,11 +48,6 @@ CSHUNT = 1e-16
 RING_STEPS = [("2p", 0), ("1p", 0)]
 SETTLE_STEPS = [("5p", CSHUNT), ("3p", CSHUNT), ("2p", 0)]
 CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
-# Solver settings tried in turn for the operating point in reset. The ring's MOS loads leave ngspice's
-# gmin and source stepping singular at some corners and seeds (ff_cold with the CML cell's keep tails,
-# ss_cold under mismatch); another pivoting order or a smaller gmin then converges. None moves the
-# solution: the ff_cold point agreed to 1 nV on outn and vcm from the three that converged.
-RESET_OPTIONS = ("", ".option klu", ".option gmin=1e-14", ".option abstol=1e-10 vntol=1e-5")
 
 # The ring's reset state, as shares of vdd (the core's operating point at tt, band 12): with
 # osc_rst = 1 stage 1 is pulled apart, n1, p2 and outp sit at the tail, outn near vdd.
@@ -77,6 +72,12 @@ STARTS = ("plain", "snapshot", "nodeset", "band0", "uic", "klu", "gmin")
 # device added to any cell gives every seed new offsets; the pump bench's lock deck at tt, seed 1,
 # then found no operating point from its only start (its decks hold no ring).
 SOLVER_STARTS = {"klu": ".option klu", "gmin": ".option gmin=1e-14"}
+# Solver settings tried in turn for the operating point in reset: the same two, and tighter
+# tolerances. The ring's MOS loads leave ngspice's
+# gmin and source stepping singular at some corners and seeds (ff_cold with the CML cell's keep tails,
+# ss_cold under mismatch); another pivoting order or a smaller gmin then converges. None moves the
+# solution: the ff_cold point agreed to 1 nV on outn and vcm from the three that converged.
+RESET_OPTIONS = ("",) + tuple(SOLVER_STARTS.values()) + (".option abstol=1e-10 vntol=1e-5",)
 SNAPSHOT_PREFIXES = ("xring.", "xbuf.", "xbias.", "xvref.")
 SNAPSHOT_NETS = ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "outp", "outn")
 # the ring's loads in the ring decks alone: in the core the divider holds them in another state
@@ -269,7 +270,6 @@ class Simulator:
             if match and "#" not in match.group(1) and "branch" not in match.group(1):
                 values[match.group(1)] = float(match.group(2))
         return values
-
 
     def attempt(self, name, title, body, tstop, max_step, cshunt, vectors, start):
         out = self.workdir / f"{name}.txt"
