@@ -365,6 +365,23 @@ without the capacitive shunt at steps of 4 ps and more, and at ff_cold, 2 GHz, w
 source corner. A trial is retried with Gear at 10 ps with the shunt, trap at 5 ps without and with
 it, then trap at 2 ps. The shunt delays the chain by about 16 ps at 7 GHz, so fmax reads low.
 
+**The CML cell races again at ss_hot with fast passives (open).** At the crossing of slow
+transistors with fast passives and wire loads (`make crossings`) the divider miscounts at 2.0 and
+2.5 GHz: by 2 at 2.0 GHz the cell's output toggles every 0.5-0.9 input period, and by 3 it fails
+at 3.0 GHz too (scratch decks of the cell into its converter). The faster RC loads let the state
+run through both partly open latches while the clocks cross, as at ff_hot before the keep tails.
+Keep tails of 8 and 10 fins (4 and 5 in the quarter latches) in place of 6 (3) were tried in the
+same decks: both still fail at 2.0 and 2.5 GHz, and the 10-fin one divides right at 3.0 GHz. The
+tails stay at 6 (3), and the crossing stays on the pending list. A latch whose clock pair steers
+one tail current would leave no window in which both latches are open; it is not tried.
+
+**A first planted fault in the CML cell was not caught everywhere.** Delay-latch loads written
+60k (tests/faults/cml_delay_load.patch) change the latch's levels as well as its speed: at ss_hot
+and ff_hot no frequency tried then divides right, so the divider bench has no figure, and at
+ss_cold 2.0 GHz still divides right. It stays in as a listed miss. A second slip, the delay and
+swallow latches' load capacitors written 20f (tests/faults/cml_latch_caps.patch), slows only
+the divide-by-3 path and leaves 2.0 GHz dividing right, so div_fmax fails at every corner.
+
 ## Closed loop (fagus_core)
 
 **No DC operating point with the PFD and a pump together.** The whole core failed gmin and source
