@@ -365,15 +365,23 @@ without the capacitive shunt at steps of 4 ps and more, and at ff_cold, 2 GHz, w
 source corner. A trial is retried with Gear at 10 ps with the shunt, trap at 5 ps without and with
 it, then trap at 2 ps. The shunt delays the chain by about 16 ps at 7 GHz, so fmax reads low.
 
-**The CML cell races again at ss_hot with fast passives (open).** At the crossing of slow
-transistors with fast passives and wire loads (`make crossings`) the divider miscounts at 2.0 and
-2.5 GHz: by 2 at 2.0 GHz the cell's output toggles every 0.5-0.9 input period, and by 3 it fails
-at 3.0 GHz too (scratch decks of the cell into its converter). The faster RC loads let the state
-run through both partly open latches while the clocks cross, as at ff_hot before the keep tails.
-Keep tails of 8 and 10 fins (4 and 5 in the quarter latches) in place of 6 (3) were tried in the
-same decks: both still fail at 2.0 and 2.5 GHz, and the 10-fin one divides right at 3.0 GHz. The
-tails stay at 6 (3), and the crossing stays on the pending list. A latch whose clock pair steers
-one tail current would leave no window in which both latches are open; it is not tried.
+**The CML cell fails at low frequency at ss_hot with fast passives (open).** At the crossing of
+slow transistors with fast passives and wire loads (`make crossings`) the divider miscounts at 2.0
+and 2.5 GHz. In scratch decks of the cell into its converter there, by 2 at 2.0 GHz the output
+toggles every 0.5-0.9 input period, and by 3 the cell divides by 2 at 2.5 and 3.0 GHz. The state
+runs through both partly open latches while the clocks cross, as at ff_hot before the keep tails;
+the cell at ss_hot with its nominal passives divides right at 1.5 and 2.0 GHz in the same decks.
+Three changes were tried in those decks, each at 2.0, 2.5 and 3.0 GHz:
+- keep tails of 8 and 10 fins (4 and 5 in the half-current latches) in place of 6 (3): both fail
+  at 2.0 and 2.5 GHz; the 10-fin one divides right at 3.0 GHz;
+- hold tails of 18 and 24 fins (9 and 12) in place of 12 (6): both fail at 2.0 and 2.5 GHz, and
+  the 24-fin one divides by 1 at 2.0 GHz (its gates load the AC-coupled clock); both divide right
+  at 3.0 GHz;
+- load resistors 1.2 and 1.4 times larger: both fail by 3 at 2.0 and 2.5 GHz (the 1.4 one then
+  divides right by 2 at 2.0 GHz); both divide right at 3.0 GHz.
+None reaches 2.5 GHz, so the cell stays as it was and the crossing stays on the pending list. A
+latch whose clock pair steers one tail current would leave no window in which both latches are
+open; it is not tried.
 
 **A first planted fault in the CML cell was not caught everywhere.** Delay-latch loads written
 60k (tests/faults/cml_delay_load.patch) change the latch's levels as well as its speed: at ss_hot
