@@ -24,12 +24,12 @@ monitor and a phase monitor.
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
 figures measured at the same corner, and the jitter, which is an estimate. Each figure is from the
-clean-clone CI run of 21 December 2026 (`bash .ci/run` in a fresh clone with an empty HOME; every bench
-at every corner, commit fffb28a, whose circuits and benches this release keeps, but for the buffer
-bench's retune noted below). Its spec check was OPEN: every row not met is on the pending list
-(signoff/pending), with its reason. Its faults check failed on the CML cell's planted fault, which
-was not caught at every corner (below) and is now on the pending list as a listed miss; with that
-row, the same figures give SIGNOFF OPEN.
+clean-clone CI run of 21 December 2026 on commit 9c3df6b (`bash .ci/run` in a fresh clone with an
+empty HOME; every bench at every corner; 5246 s). Its verdict was SIGNOFF OPEN: the spec check was
+OPEN, with 24 of 29 rows met and every row not met on the pending list (signoff/pending) with its
+reason, and the faults check was OPEN, with three of the four planted faults caught and the fourth on
+the pending list as a listed miss (below). The same figures, digit for digit, came from the CI run of
+commit fffb28a, before the divider's netlists were committed and the second CML fault was planted.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -72,23 +72,27 @@ measured gain once it has two runs in one band; the tt, ss_hot and ff_hot runs o
 the same worst duty cycles, and ss_cold and ff_cold still fail as above.
 
 The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
-output after reset. Three faults are planted, each a patch applied to a copy. Two are caught in the
-CI run: tests/faults/lf_integral_cap.patch (Ci written 0.5 pF) moves the model's peaking to 4.27 dB at
-tt, and tests/faults/logic_relock_clear.patch fails two logic cases. tests/faults/cml_delay_load.patch
-(the CML cell's delay-latch loads written 60k) is a listed miss: at tt and ff_cold the divider then
-divides right at 7.0 GHz but not at 2.0 or 2.5 GHz, so div_fmin reads 7.0 GHz. But at ss_hot and ff_hot
-no frequency tried divides right and the bench ends without a figure, which signoff does not count as
-a catch, and at ss_cold 2.0 GHz still divides right.
+output after reset. Four faults are planted, each a patch applied to a copy. Three are caught in the
+CI run: tests/faults/lf_integral_cap.patch (Ci written 0.5 pF) moves the model's peaking to 4.30 dB at
+tt, tests/faults/logic_relock_clear.patch fails two logic cases, and tests/faults/cml_latch_caps.patch
+(the CML cell's delay and swallow latches' capacitors written 20f, copied from the bias filter) leaves
+the divider dividing right at 2.0 GHz but not at 6.5 GHz, so div_fmax fails at every corner (it reads
+2.0 GHz at tt, ss_cold, ss_hot and ff_hot and 6.0 GHz at ff_cold).
+tests/faults/cml_delay_load.patch (the CML cell's delay-latch loads written 60k) is a listed miss: at
+tt and ff_cold the divider then divides right at 7.0 GHz but not at 2.0 or 2.5 GHz, so div_fmin reads
+7.0 GHz. But at ss_hot and ff_hot no frequency tried divides right and the bench ends without a figure,
+which signoff does not count as a catch, and at ss_cold 2.0 GHz still divides right.
 
 What is not met, in short (signoff/pending has each row and its reason): the duty cycle at ss_cold
 and ff_cold (above); the bands below the top ones fall short of DR-5's half step plus a 60 C drift;
 the ring's frequency spreads about 12 % under mismatch at ss_cold, which a stacked bias candidate cut
-to 1.9 % sigma but which is not on main (doc/failures.md); the CML cell's planted fault is not caught
-at every corner (above); at the crossings of the ranges that no corner holds (`make crossings`,
+to 1.9 % sigma but which is not on main (doc/failures.md); the CML cell's first planted fault is not
+caught at every corner (above); at the crossings of the ranges that no corner holds (`make crossings`,
 doc/crossings.md) the buffer and pump benches find no operating point for slow, cold devices at the
 high supply, the bank tops out at 4.84 GHz for fast devices with slow passives, and for slow devices
-with fast passives the least band overlap is 2.37 % and the divider misses 2.0 and 2.5 GHz; the
-logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
+with fast passives the least band overlap is 2.37 % and the divider misses 2.0 and 2.5 GHz (the CML
+cell's latches run through on slow clock edges there; three recorded attempts reached 3.0 GHz, none
+2.5 GHz: doc/failures.md); the logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
 
 doc/cml_wire.md (`make cml-wire`) gives each margin of the CML cell at both wire loads at every
 corner. Doubling the cell's wire loads moves no divider limit that the benches resolve. The cell alone
@@ -189,6 +193,7 @@ bench that closes the loop around them (`make logic`).
 | command | what it does |
 |---|---|
 | `make` | netlists the divider's schematics, runs the closed-loop bench at the typical corner, and draws doc/lock_tt.png from its settling run |
+| `make commit-netlists` | netlists the divider's schematics and copies the netlists into ip/netlist/, to be committed with a change of a sheet |
 | `make model` | the model bench at the typical corner |
 | `make logic` | the logic bench (cocotb on Icarus) |
 | `make noise-plot` | the jitter estimate at the typical corner and doc/phase_noise_tt.png |
@@ -213,7 +218,7 @@ calls `make test`.
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block; ip/xschem/ holds the divider's leaf cells, drawn in xschem (the CML 2/3 cell, the CML-to-CMOS converter and the CMOS 2/3 cell), which the build netlists |
+| ip/ | one SPICE subcircuit a block; ip/xschem/ holds the divider's leaf cells, drawn in xschem (the CML 2/3 cell, the CML-to-CMOS converter and the CMOS 2/3 cell), which the build netlists; ip/netlist/ holds those netlists as xschem wrote them (`make commit-netlists`), which signoff's rebuilt check holds equal to the ones just built |
 | rtl/ | fagus_ctrl and its blocks (SystemVerilog) |
 | model/ | the loop equations (loop.py), the jitter estimate (noise.py), the real-number models (rnm/) and their runner for the model bench |
 | bench/ | the command benches, the bias deck, the block measurements, the measurement module, bench-only behavioural models |
