@@ -124,7 +124,6 @@ def worst_duty(duties):
 
 # ---------------------------------------------------------------- decks
 
-
 def retune_gain(previous, latest, searched):
     """Hz/V to retune a sample by: the slope of its own last two runs where both were in one band
     and their vi differ by at least 1 mV and the slope is positive, else the searched gain. Under
@@ -135,6 +134,7 @@ def retune_gain(previous, latest, searched):
         if slope > 0:
             return slope
     return searched
+
 
 class Bench:
     def __init__(self, workdir, vdd, header, netlist):

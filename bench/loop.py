@@ -73,10 +73,10 @@ STARTS = ("plain", "snapshot", "nodeset", "band0", "uic", "klu", "gmin")
 # then found no operating point from its only start (its decks hold no ring).
 SOLVER_STARTS = {"klu": ".option klu", "gmin": ".option gmin=1e-14"}
 # Solver settings tried in turn for the operating point in reset: the same two, and tighter
-# tolerances. The ring's MOS loads leave ngspice's
-# gmin and source stepping singular at some corners and seeds (ff_cold with the CML cell's keep tails,
-# ss_cold under mismatch); another pivoting order or a smaller gmin then converges. None moves the
-# solution: the ff_cold point agreed to 1 nV on outn and vcm from the three that converged.
+# tolerances. The ring's MOS loads leave ngspice's gmin and source stepping singular at some corners
+# and seeds (ff_cold with the CML cell's keep tails, ss_cold under mismatch); another pivoting order
+# or a smaller gmin then converges. None moves the solution: the ff_cold point agreed to 1 nV on
+# outn and vcm from the three that converged.
 RESET_OPTIONS = ("",) + tuple(SOLVER_STARTS.values()) + (".option abstol=1e-10 vntol=1e-5",)
 SNAPSHOT_PREFIXES = ("xring.", "xbuf.", "xbias.", "xvref.")
 SNAPSHOT_NETS = ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "outp", "outn")
