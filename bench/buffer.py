@@ -8,11 +8,11 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import spice  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 
-FTARGET = loop.FTARGET
+FTARGET = 5.0e9
 TOLERANCE = 0.01            # the ring within 1 % of 5.0 GHz
 START = 1.0e-9              # the ring leaves reset at 0.5 ns and is steady by 1 ns
 CYCLES = 10                 # whole clk_out periods in the duty window
@@ -78,7 +78,7 @@ def clock_figures(t, v, vdd, start, stop):
 
 def ring_periods(t, v, start, stop):
     """Middle time and frequency of each ring period between start and stop, counted at mid-swing."""
-    level = loop.mid_swing(t, v, start, stop)
+    level = spice.mid_swing(t, v, start, stop)
     rises = measure.crossings(t, v, level, "rise")
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < 2:
@@ -142,7 +142,7 @@ class Bench:
         self.vdd = vdd
         self.header = pathlib.Path(header).read_text()
         self.netlist = pathlib.Path(netlist).read_text()
-        self.sim = loop.Simulator(self.workdir, vdd, header, netlist)
+        self.sim = spice.Simulator(self.workdir, vdd, header, netlist)
 
     def sample(self, seed):
         """Simulator for the nominal circuit (seed 0) or one mismatch seed: delvtrand on every
@@ -156,15 +156,15 @@ class Bench:
             log(f"threshold mismatch on {count} transistors")
         header = self.workdir / f"header_seed{seed}.spice"
         header.write_text(mismatch.header_with_seed(self.header, seed))
-        sim = loop.Simulator(self.workdir, self.vdd, header, netlist)
+        sim = spice.Simulator(self.workdir, self.vdd, header, netlist)
         sim.cpu = self.sim.cpu
         return sim
 
     def body(self, bands, vi_source, start):
         """The loop bench's ring with its real loads, the buffer on a supply of its own."""
-        body = loop.ring_body(bands, vi_source, 0, self.vdd, start)
+        body = spice.ring_body(bands, vi_source, 0, self.vdd, start)
         if body.count(BUFFER_LINE) != 1:
-            raise loop.BenchError("the ring deck does not hold the buffer line this bench expects")
+            raise spice.BenchError("the ring deck does not hold the buffer line this bench expects")
         body[body.index(BUFFER_LINE)] = "xbuf outp outn clk_out vbuf 0 fagus_buf"
         return body + ["", "* buffer supply", "Vbuf vbuf 0 {vdd}"]
 
@@ -176,13 +176,13 @@ class Bench:
             label = name if offset == 0 else f"{name}_vi{offset * 1e3:+.1f}mV"
             try:
                 return sim.run(label, title, lambda start: build(start, offset), tstop,
-                               loop.RING_STEPS, vectors), offset
-            except loop.BenchError as error:
+                               spice.RING_STEPS, vectors), offset
+            except spice.BenchError as error:
                 if "no operating point" not in str(error):
                     raise
                 failures.append(str(error))
                 log(f"{label}: no operating point from any start")
-        raise loop.BenchError("; ".join(failures))
+        raise spice.BenchError("; ".join(failures))
 
     def sweep(self):
         """A few bands in turn, vi at vcm: the band table, coarse."""
@@ -216,7 +216,7 @@ class Bench:
         def build(start, offset):
             source = (f"pwl(0 {low + offset:.6f} {START:.6e} {low + offset:.6f} "
                       f"{stop:.6e} {high + offset:.6f})")
-            return self.body(loop.band_levels(band, start), source, start)
+            return self.body(spice.band_levels(band, start), source, start)
 
         data, offset = self.run(self.sim, f"ramp{band}",
                                 f"band {band}, vi ramped {low:.3f}-{high:.3f} V", build, stop,
@@ -243,18 +243,18 @@ class Bench:
             if (below and band == 15) or (not below and band == 0):
                 break
             band += 1 if below else -1
-        raise loop.BenchError("no band reaches 5.0 GHz inside the vi window")
+        raise spice.BenchError("no band reaches 5.0 GHz inside the vi window")
 
     def run_clock(self, sim, name, band, vi):
         """The ring's frequency; the clock's figures too when the ring is within TOLERANCE."""
         stop = START + (CYCLES + 1.5) / FTARGET
         data, offset = self.run(
             sim, name, f"band {band}, vi {vi:.4f} V",
-            lambda start, offset: self.body(loop.band_levels(band, start), f"{vi + offset:.6f}",
+            lambda start, offset: self.body(spice.band_levels(band, start), f"{vi + offset:.6f}",
                                             start),
             stop, ["v(outp)", "v(outn)", "v(clk_out)", "i(vbuf)"])
         t = data["time"]
-        result = dict(frequency=loop.ring_frequency(data, START, stop), vi=vi + offset)
+        result = dict(frequency=spice.ring_frequency(data, START, stop), vi=vi + offset)
         if abs(result["frequency"] / FTARGET - 1) > TOLERANCE:
             return result
         result.update(clock_figures(t, data["v(clk_out)"], self.vdd, START, stop))
@@ -291,7 +291,7 @@ class Bench:
                 moved = vi + (needed - steps * ring["band_step"]) / gain
                 band += steps
             vi = float(numpy.clip(moved, low, high))
-        raise loop.BenchError(f"{name}: the ring stayed {-100 * needed / FTARGET:+.2f} % from "
+        raise spice.BenchError(f"{name}: the ring stayed {-100 * needed / FTARGET:+.2f} % from "
                               f"5.0 GHz after {TUNE_RUNS} runs")
 
 
@@ -306,7 +306,7 @@ def main():
     try:
         ring = bench.search()
         results = [bench.tuned(seed, ring) for seed in (0,) + mismatch.SEEDS]
-    except (loop.BenchError, measure.MeasureError, mismatch.MismatchError) as error:
+    except (spice.BenchError, measure.MeasureError, mismatch.MismatchError) as error:
         print(f"buffer: FAILED: {error}", file=sys.stderr)
         return 1
 
@@ -317,7 +317,7 @@ def main():
                    rise_ps=max(result["rise_ps"] for result in results),
                    fall_ps=max(result["fall_ps"] for result in results),
                    power_mw=nominal["power_mw"], freq_ghz=nominal["frequency"] / 1e9,
-                   band=nominal["band"], vi_v=nominal["vi"], cpu_s=loop.child_cpu_seconds())
+                   band=nominal["band"], vi_v=nominal["vi"], cpu_s=spice.child_cpu_seconds())
     log("duty_pct: the farthest from 50 % of the nominal run and the mismatch seeds; rise_ps and "
         "fall_ps: the slowest over them; power_mw, freq_ghz, band, vi_v: the nominal run")
     for name, value in figures.items():

@@ -6,7 +6,6 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -15,6 +14,9 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
+from spice import (CSHUNT, RING_STEPS, BenchError, Simulator, band_levels, bits,  # noqa: E402
+                   child_cpu_seconds, logic_sources, mid_swing, node_values, ring_body, ring_frequency,
+                   ring_nodeset, step)
 
 ROOT = pathlib.Path.cwd()
 FREF = 250e6
@@ -39,293 +41,17 @@ BAND_SLOT = 3e-9
 BAND_SETTLE = 1.5e-9
 TRIAL_TIME = 6e-9
 
-# (maximum step, capacitive shunt) tried in turn when ngspice's time step collapses. The ring and
-# transistor runs keep 50 steps a ring cycle; the settling run's oscillator runs at the reference rate,
-# and only the PFD, pump and sampler edges need fine steps. A capacitive shunt (0.1 fF on every node,
-# device-internal ones too) moves no DC point; it carried the tt settling run through reference edges
-# at 5 ps, where without it the step collapsed. The bench prints its effect on the ring (cshunt_ring_pct).
-CSHUNT = 1e-16
-RING_STEPS = [("2p", 0), ("1p", 0)]
+# (maximum step, capacitive shunt) tried in turn when ngspice's time step collapses. The transistor
+# runs keep 50 steps a ring cycle; the settling run's oscillator runs at the reference rate, and only
+# the PFD, pump and sampler edges need fine steps.
 SETTLE_STEPS = [("5p", CSHUNT), ("3p", CSHUNT), ("2p", 0)]
 CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
-
-# The ring's reset state, as shares of vdd (the core's operating point at tt, band 12): with
-# osc_rst = 1 stage 1 is pulled apart, n1, p2 and outp sit at the tail, outn near vdd.
-RING_NODESET = {"xring.p1": 0.95, "xring.n1": 0.6, "xring.p2": 0.6, "xring.n2": 1.0,
-                "xring.tail": 0.6, "outp": 0.6, "outn": 0.95, "nbank": 0.63, "vcm": 0.5}
-# The beta multiplier's operating point (tt): without it one in three pump decks, and the ring
-# decks at ff_cold, ended their operating point in NaN.
-BIAS_NODESET = {"xbias.pcore": 0.493, "xbias.ncore": 0.535, "nb": 0.509, "pb": 0.514,
-                "xbias.pctat": 0.519, "xbias.ctatgate": 0.670, "xbias.vctat": 0.369,
-                "xbias.startup": 0.028, "xbias.pdrive": 0.501, "ncml": 0.573, "xbias.bank": 0.637}
-# The ring's keepers give the decks that hold it many DC solutions, and no one way of starting found
-# the operating point at every corner and band, so each deck is tried from these starts in turn:
-# the codes as they are; the same with the nodesets above; the band bits held at band 0 until the
-# ring leaves reset, with the nodesets.
-# Two more starts take the operating point of the ring with its loads in reset at band 0 and vi at
-# vcm, which converges at every corner ("snapshot"): as a nodeset, tried second, and as initial
-# conditions that skip the operating point ("uic"), tried last. After the ring's new reset, the whole
-# core at tt and the ring decks at ff_cold found their operating point from no other start.
-STARTS = ("plain", "snapshot", "nodeset", "band0", "uic", "klu", "gmin")
-# The last two starts are the codes as they are with another solver setting: KLU's pivoting order,
-# or a smaller gmin. A mismatch seed's draws follow the order of the devices in the netlist, so a
-# device added to any cell gives every seed new offsets; the pump bench's lock deck at tt, seed 1,
-# then found no operating point from its only start (its decks hold no ring).
-SOLVER_STARTS = {"klu": ".option klu", "gmin": ".option gmin=1e-14"}
-# Solver settings tried in turn for the operating point in reset: the same two, and tighter
-# tolerances. The ring's MOS loads leave ngspice's gmin and source stepping singular at some corners
-# and seeds (ff_cold with the CML cell's keep tails, ss_cold under mismatch); another pivoting order
-# or a smaller gmin then converges. None moves the solution: the ff_cold point agreed to 1 nV on
-# outn and vcm from the three that converged.
-RESET_OPTIONS = ("",) + tuple(SOLVER_STARTS.values()) + (".option abstol=1e-10 vntol=1e-5",)
-SNAPSHOT_PREFIXES = ("xring.", "xbuf.", "xbias.", "xvref.")
-SNAPSHOT_NETS = ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "outp", "outn")
-# the ring's loads in the ring decks alone: in the core the divider holds them in another state
-SNAPSHOT_LOADS = ("xcml.", "xsync.", "cml_p", "cml_n", "modout", "rst_sync", "rst_cells")
 # The sampler's SR latch is symmetric and starts at its metastable point: start it with q low.
 SAMPLER_IC = {"early": 0.0, "xcore.xsamp.qb": 1.0}
 
 
-class BenchError(Exception):
-    pass
-
-
-class SimulatorStall(Exception):
-    pass
-
-
-class OperatingPointFailure(Exception):
-    pass
-
-
 def log(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def pwl(points, vdd):
-    return "pwl(" + " ".join(f"{t:.6e} {v * vdd:.6g}" for t, v in points) + ")"
-
-
-def step(at, before, after):
-    return [(0, before), (at, before), (at + 20e-12, after)]
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-class Simulator:
-    def __init__(self, workdir, vdd, header, netlist):
-        self.workdir = pathlib.Path(workdir)
-        self.vdd = vdd
-        self.header = header
-        self.netlist = netlist
-        self.cpu = {}
-        self.snapshot = None
-
-    def preamble(self, title, netlist=None):
-        return [f"* FAGUS loop bench: {title}",
-                f".include {self.header}",
-                f".include {netlist or self.netlist}",
-                "",
-                "* supply",
-                "Vdd vdd 0 {vdd}"]
-
-    def run(self, name, title, build, tstop, attempts, vectors):
-        """Run the deck that build(start) writes with the first (maximum step, shunt) and start that
-        get through. Every start is tried at a maximum step; where none found an operating point the
-        finer steps are not tried, and where one collapsed its step the next maximum step follows."""
-        failures = []
-        order = STARTS
-        for max_step, cshunt in attempts:
-            tried = []
-            stalled = []
-            for start in order:
-                if start in ("snapshot", "uic"):
-                    if self.snapshot is None and self.ring_prefix(build("plain")) is not None:
-                        self.take_snapshot()
-                    lines = self.snapshot_lines(build("plain"), start)
-                    if not lines:
-                        continue
-                    body = build("plain") + lines
-                elif start in SOLVER_STARTS:
-                    body = build("plain") + ["", "* another solver setting for the operating point",
-                                             SOLVER_STARTS[start]]
-                else:
-                    body = build(start)
-                if body in tried:
-                    continue
-                tried.append(body)
-                try:
-                    return self.attempt(name, title, body, tstop, max_step, cshunt, vectors, start)
-                except OperatingPointFailure as failure:
-                    failures.append(str(failure))
-                    log(f"{failure}; next start")
-                except SimulatorStall as stall:
-                    failures.append(str(stall))
-                    stalled.append(start)
-                    log(f"{stall}; next start")
-            if not stalled:
-                # the step does not enter the operating point: no start got one
-                break
-            # where only the start from initial conditions got past the operating point, the finer
-            # steps start there at once
-            if stalled == ["uic"]:
-                order = ("uic",)
-            log(f"{name}: every start failed at maximum step {max_step}; next maximum step")
-        raise BenchError(f"{name}: no attempt got through: " + "; ".join(failures))
-
-    @staticmethod
-    def ring_prefix(body):
-        """'' for a deck that holds the ring at its top, 'xcore.' for one that holds the core"""
-        for line in body:
-            if line.startswith("xring "):
-                return ""
-            if line.startswith("xcore "):
-                return "xcore."
-        return None
-
-    def snapshot_lines(self, body, start):
-        """The operating point in reset, named for this deck: a nodeset for the snapshot start, or
-        initial conditions for the uic start (which then skips the operating point); empty where
-        there is none or the deck holds no ring."""
-        prefix = self.ring_prefix(body)
-        if not self.snapshot or prefix is None:
-            return []
-        values = {node: value for node, value in self.snapshot.items()
-                  if prefix == "" or not node.startswith(SNAPSHOT_LOADS)}
-        if start == "snapshot":
-            terms = " ".join(f"v({prefix}{node})={value:.6g}" for node, value in values.items())
-            return ["", "* operating point in reset, as a starting guess", ".nodeset " + terms]
-        if prefix == "xcore.":
-            # vp sits on Cp behind Rp (2.4 ns): start it at vcm with the rest
-            values["vp"] = self.snapshot["vcm"]
-        terms = " ".join(f"v({prefix}{node})={value:.6g}" for node, value in values.items())
-        return ["", "* operating point in reset, as initial conditions", ".ic " + terms]
-
-    def take_snapshot(self):
-        """The operating point of the ring with its loads in reset, band 0 and vi at vcm (the least
-        tail current), which converges at every corner: every ring, buffer, bias and vref node.
-        Where a mismatch seed's own point fails, the same netlist without its offsets serves."""
-        self.snapshot = {}
-        values = self.reset_point(self.netlist, "snapshot")
-        text = pathlib.Path(self.netlist).read_text(errors="replace")
-        if values is None and "delvtrand" in text:
-            nominal = self.workdir / "snapshot_nominal.spice"
-            nominal.write_text(re.sub(r"\s+delvtrand=\{[^}]*\}", "", text))
-            values = self.reset_point(nominal, "snapshot_nominal")
-        if values is None:
-            log("no operating point in reset to start from")
-            return
-        self.snapshot = values
-        log(f"operating point in reset kept for {len(values)} ring, buffer, bias and vref nodes")
-
-    def reset_point(self, netlist, name):
-        """Node voltages of the ring deck in reset from ngspice's op, or None where it fails with
-        every solver setting in RESET_OPTIONS"""
-        body = ring_body(band_levels(0), "{0.5*vdd}", 0, self.vdd, "plain")
-        for k, option in enumerate(RESET_OPTIONS):
-            run = name if k == 0 else f"{name}_{k}"
-            values_file = self.workdir / f"{run}.txt"
-            values = self.reset_run(netlist, run, body + [
-                "", option, ".control", "op", f"print all > {values_file}", "quit", ".endc",
-                ".end", ""], values_file)
-            if values is not None:
-                return values
-        return None
-
-    def reset_run(self, netlist, name, lines, values_file):
-        path = self.workdir / f"{name}.sp"
-        path.write_text("\n".join(self.preamble("operating point in reset, band 0", netlist) + lines))
-        logfile = self.workdir / f"{name}.log"
-        values_file.unlink(missing_ok=True)
-        cpu_before = child_cpu_seconds()
-        with open(logfile, "w") as stream:
-            subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir, stdout=stream,
-                           stderr=subprocess.STDOUT)
-        self.cpu[name] = self.cpu.get(name, 0.0) + child_cpu_seconds() - cpu_before
-        text = logfile.read_text(errors="replace")
-        values = {}
-        if values_file.exists() and "could not be simulated" not in text \
-                and "imestep too small" not in text:
-            values = {node: value for node, value in self.op_values(values_file).items()
-                      if (node.startswith(SNAPSHOT_PREFIXES + SNAPSHOT_LOADS)
-                          or node in SNAPSHOT_NETS) and math.isfinite(value)}
-        if len(values) < len(SNAPSHOT_NETS):
-            log(f"no operating point in reset from {netlist} (see {logfile})")
-            return None
-        return values
-
-    @staticmethod
-    def op_values(path):
-        """node = value lines of ngspice's print all after op"""
-        values = {}
-        for line in path.read_text(errors="replace").splitlines():
-            match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match and "#" not in match.group(1) and "branch" not in match.group(1):
-                values[match.group(1)] = float(match.group(2))
-        return values
-
-    def attempt(self, name, title, body, tstop, max_step, cshunt, vectors, start):
-        out = self.workdir / f"{name}.txt"
-        shunt = [f".option cshunt={cshunt:g}"] if cshunt else []
-        lines = self.preamble(title) + body + [""] + shunt + [
-            "* more iterations for the transient's operating point, which the ring needs at ss_cold",
-            ".option method=trap itl1=1000",
-            f".tran 1p {tstop:.6e} 0 {max_step}" + (" uic" if start == "uic" else ""),
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "run",
-            f"wrdata {out} {' '.join(vectors)}",
-            "quit",
-            ".endc",
-            ".end", ""]
-        path = self.workdir / f"{name}.sp"
-        path.write_text("\n".join(lines))
-        logfile = self.workdir / f"{name}.log"
-        log(f"run {name}: {title} ({tstop * 1e9:.0f} ns, maximum step {max_step}, "
-            f"capacitive shunt {cshunt:g} F)")
-        cpu_before = child_cpu_seconds()
-        with open(logfile, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-        cpu = child_cpu_seconds() - cpu_before
-        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        log(f"run {name}: {cpu:.0f} s of CPU")
-        text = logfile.read_text(errors="replace")
-        if "Transient op failed" in text or "initial timepoint" in text:
-            kept = logfile.with_name(f"{name}.{max_step}.{start}.op.log")
-            logfile.replace(kept)
-            raise OperatingPointFailure(f"{name}: no operating point, see {kept}")
-        if "imestep too small" in text:
-            kept = logfile.with_name(f"{name}.{max_step}.log")
-            logfile.replace(kept)
-            raise SimulatorStall(f"{name}: 'timestep too small' in {kept}")
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exit code {result.returncode}, see {logfile}")
-        for pattern in ("aborted", "op failed", "DC solution failed", "Error", "error:",
-                        "doAnalyses: TRAN"):
-            if pattern in text:
-                raise BenchError(f"{name}: '{pattern}' in {logfile}")
-        data = measure.read_wrdata(out, ["time"] + list(vectors))
-        end = data["time"][-1]
-        if end < tstop * (1 - 1e-6):
-            raise BenchError(f"{name}: the run ended at {end:.4e} s, before {tstop:.4e} s")
-        return data
-
-
-def logic_sources(levels, vdd):
-    lines = ["", "* logic levels"]
-    for pin, value in levels.items():
-        source = f"{value * vdd:.6g}" if isinstance(value, (int, float)) else pwl(value, vdd)
-        lines += [f"V{pin} {pin} 0 {source}", f"Cw_{pin} {pin} 0 {{cwire}}"]
-    return lines
 
 
 def code_levels(band, trim=TRIM, ndiv=NDIV):
@@ -337,68 +63,6 @@ def code_levels(band, trim=TRIM, ndiv=NDIV):
     for k, value in zip((3, 2, 1, 0), bits(ndiv - 16, 4)):
         levels[f"p{k}"] = value
     return levels
-
-
-def band_levels(band, start="plain"):
-    """Band bits; from the band0 start they switch while the ring is still in reset."""
-    if start == "band0":
-        return {f"band{k}": step(0.2e-9, 0, value) if value else 0
-                for k, value in zip((3, 2, 1, 0), bits(band, 4))}
-    return {f"band{k}": value for k, value in zip((3, 2, 1, 0), bits(band, 4))}
-
-
-def node_values(prefix, shares, vdd):
-    """.ic or .nodeset terms from shares of vdd"""
-    return " ".join(f"v({prefix}{node})={share * vdd:.6f}" for node, share in shares.items())
-
-
-def ring_nodeset(prefix, start, vdd):
-    if start == "plain":
-        return []
-    return [".nodeset " + node_values(prefix, dict(BIAS_NODESET, **RING_NODESET), vdd)]
-
-
-# ---------------------------------------------------------------- ring with its real loads
-
-def ring_body(bands, vi_source, vp_offset, vdd, start):
-    """Ring, buffer and the divider's input stages, on the real bias and vcm in the loop's state."""
-    body = logic_sources(dict(bands, osc_rst=step(0.5e-9, 1, 0), bias_fast=0, p0=0, low=0), vdd)
-    body += ["",
-             "* bias and vcm as in the core",
-             "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias",
-             "xvref vcm vwlo vwhi vdd 0 fagus_vref",
-             f"Vvp vp vcm {vp_offset:.6g}",
-             f"Vvi vi 0 {vi_source}",
-             ""]
-    return body + ring_and_loads("vdd") + ring_nodeset("", start, vdd)
-
-
-def ring_and_loads(ring_supply):
-    """The ring on ring_supply and its loads, the wire load on every net between them."""
-    body = ["* ring and its loads: buffer into 20 fF, the CML cell and the divider's reset retiming",
-            f"xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn {ring_supply} 0 fagus_ring",
-            "xbuf outp outn clk_out vdd 0 fagus_buf",
-            "Cload clk_out 0 20f",
-            "xcml outp outn p0 low low ncml cml_p cml_n modout vdd 0 fagus_div_cml23",
-            "xsync outp low rst_sync rst_cells vdd 0 fagus_div_sync",
-            ""]
-    for net in ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "vp", "vi", "outp", "outn",
-                "clk_out", "cml_p", "cml_n", "modout", "rst_sync", "rst_cells"):
-        body.append(f"Cw_{net} {net} 0 {{cwire}}")
-    return body
-
-
-def mid_swing(t, v, start, stop):
-    """The ring swings from its tail voltage to vdd, not rail to rail: count at mid-swing."""
-    window = v[(t >= start) & (t <= stop)]
-    if len(window) < 2:
-        raise BenchError(f"no samples between {start:.3e} s and {stop:.3e} s")
-    return 0.5 * (float(window.min()) + float(window.max()))
-
-
-def ring_frequency(data, start, stop):
-    t, v = data["time"], data["v(outp)"]
-    return measure.frequency(t, v, mid_swing(t, v, start, stop), start, stop)
 
 
 def sweep_bands(sim, vdd):

@@ -11,13 +11,13 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import spice  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 
-FREF = loop.FREF
-TREF = loop.TREF
-FTARGET = loop.FTARGET
+FREF = 250e6
+TREF = 1.0 / FREF
+FTARGET = 5.0e9
 TRIM = 16
 TRIM_TOP = 31
 TREF0 = 1e-9            # first reference edge starts rising here
@@ -38,7 +38,7 @@ FB_LEAD = 12e-12                    # fb source edge ahead of the fb pin, nomina
 # The net charge is the small difference of two 300 aC pulses: at the default reltol it moved by
 # 10 aC (1 ps) between maximum steps of 1 and 4 ps; at 1e-4 it holds within a few aC.
 RELTOL = 1e-4
-LOCK_STEPS = [("4p", 0), ("2p", 0), ("4p", loop.CSHUNT)]
+LOCK_STEPS = [("4p", 0), ("2p", 0), ("4p", spice.CSHUNT)]
 STATIC_STEPS = [("50p", 0), ("10p", 0)]
 STATE_TIME = 3e-9                   # static decks: time in each up/dn state
 # ring runs: a band search by halves at vi = vcm, then one run at the band found with vi and vp
@@ -53,12 +53,12 @@ VP_STEP = 0.02
 # The bias's operating point, as shares of vdd (tt), given to every pump deck as a nodeset: from
 # nothing the operating point failed in about a third of the decks (one mismatch seed at tt left
 # the beta multiplier at NaN), and each failed try cost CPU.
-BIAS_NODESET = dict(loop.BIAS_NODESET, vcm=0.497, nbank=0.637)
+BIAS_NODESET = dict(spice.BIAS_NODESET, vcm=0.497, nbank=0.637)
 
 
 def with_start(body, start, vdd):
     """The deck with the bias nodeset, whichever start Simulator.run asks for."""
-    return body + [".nodeset " + loop.node_values("", BIAS_NODESET, vdd)]
+    return body + [".nodeset " + spice.node_values("", BIAS_NODESET, vdd)]
 
 
 def log(message):
@@ -178,7 +178,7 @@ def ref_edge(k):
 def pump_body(levels, vdd, vp_net="vp", vi_net="vi"):
     """Bias, vcm, detector, both pumps, filter and hold switch as in fagus_core. The pumps' outputs
     reach vp and vi through zero-volt sources that read their currents."""
-    body = loop.logic_sources(levels, vdd)
+    body = spice.logic_sources(levels, vdd)
     body += ["",
              "* bias and references (the same instance order in every deck)",
              "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias",
@@ -237,7 +237,7 @@ def clock_inputs(offsets, vdd):
 
 
 def trim_levels(code):
-    return {f"trim{k}": bit for k, bit in zip((4, 3, 2, 1, 0), loop.bits(code, 5))}
+    return {f"trim{k}": bit for k, bit in zip((4, 3, 2, 1, 0), spice.bits(code, 5))}
 
 
 def lock_body(vi_lock, offsets, vdd):
@@ -293,14 +293,14 @@ def static_body(levels, states, vp_held, vdd):
 # At ss_cold the ring's MOS loads (drain, source and bulk on one rail) left singular internal
 # nodes and no operating point from any start; 0.1 fF on every node gets one and moves the ring
 # by about 0.2 % (the loop bench's cshunt_ring_pct). Once a ring run needs it, the rest use it.
-RING_SHUNTED = [("2p", loop.CSHUNT)]
+RING_SHUNTED = [("2p", spice.CSHUNT)]
 
 
 def ring_run(sim, name, title, build, tstop, vectors, state):
     if not state.get("shunt"):
         try:
-            return sim.run(name, title, build, tstop, loop.RING_STEPS, vectors)
-        except loop.BenchError as error:
+            return sim.run(name, title, build, tstop, spice.RING_STEPS, vectors)
+        except spice.BenchError as error:
             if "no operating point" not in str(error):
                 raise
             log(f"{name}: no operating point without a shunt; this and later ring runs take one")
@@ -310,10 +310,10 @@ def ring_run(sim, name, title, build, tstop, vectors, state):
 
 def ring_frequency_at(sim, vdd, band, name, state):
     data = ring_run(sim, name, f"band {band}, vi and vp at vcm",
-                    lambda start: loop.ring_body(loop.band_levels(band, start), "{0.5*vdd}", 0, vdd,
+                    lambda start: spice.ring_body(spice.band_levels(band, start), "{0.5*vdd}", 0, vdd,
                                                  start),
                     TRIAL_TIME, ["v(outp)", "v(vcm)"], state)
-    return loop.ring_frequency(data, RING_START, TRIAL_TIME)
+    return spice.ring_frequency(data, RING_START, TRIAL_TIME)
 
 
 def ring_gains(sim, vdd):
@@ -355,7 +355,7 @@ def ring_gains(sim, vdd):
     tstop = RING_START + (len(segments) - 1) * SEGMENT + SEGMENT
 
     def build(start):
-        body = loop.ring_body(loop.band_levels(band, start), f"pwl({vi_points})", 0, vdd, start)
+        body = spice.ring_body(spice.band_levels(band, start), f"pwl({vi_points})", 0, vdd, start)
         return [f"Vvp vp vcm pwl({vp_points})" if line.startswith("Vvp ") else line
                 for line in body]
 
@@ -367,8 +367,8 @@ def ring_gains(sim, vdd):
                         ["v(outp)", "v(vcm)", "v(vi)", "v(vp)"], state)
         for k in range(1, len(segments)):
             stop = RING_START + k * SEGMENT
-            freqs.append(loop.ring_frequency(data, stop - 0.7 * SEGMENT, stop))
-    except loop.BenchError as error:
+            freqs.append(spice.ring_frequency(data, stop - 0.7 * SEGMENT, stop))
+    except spice.BenchError as error:
         # The same ring at the same band and start found no operating point in this deck at
         # ss_cold while the band trial did: each step then gets a trial deck of its own.
         # The first time step from the operating point failed at ss_cold for one step level
@@ -380,17 +380,17 @@ def ring_gains(sim, vdd):
                 title = f"band {band}, vi vcm{vi_k:+.4f} V, vp vcm{vp_k:+.4f} V"
                 try:
                     data = ring_run(sim, f"ring_step{k}", title,
-                                    lambda start, vi=vi_k, vp=vp_k: loop.ring_body(
-                                        loop.band_levels(band, start), f"{0.5 * vdd + vi:.6f}",
+                                    lambda start, vi=vi_k, vp=vp_k: spice.ring_body(
+                                        spice.band_levels(band, start), f"{0.5 * vdd + vi:.6f}",
                                         vp, vdd, start),
                                     TRIAL_TIME, ["v(outp)", "v(vcm)"], state)
                     break
-                except loop.BenchError as failure:
+                except spice.BenchError as failure:
                     if scale == 1.1:
                         raise
                     log(f"ring_step{k}: {failure}; the level {scale - 1:+.0%} off next")
             levels[k] = (vi_k, vp_k)
-            freqs.append(loop.ring_frequency(data, RING_START, TRIAL_TIME))
+            freqs.append(spice.ring_frequency(data, RING_START, TRIAL_TIME))
     vcm = float(data["v(vcm)"][-1])
     vi_step = levels[1][0]
     kvi = (freqs[1] - freqs[0]) / vi_step
@@ -540,7 +540,7 @@ def seeded_simulator(sim, seed, netlist_path):
     header = pathlib.Path(sim.header).read_text()
     path = sim.workdir / f"header_seed{seed}.sp"
     path.write_text(mismatch.header_with_seed(header, seed))
-    return loop.Simulator(sim.workdir, sim.vdd, str(path), str(netlist_path))
+    return spice.Simulator(sim.workdir, sim.vdd, str(path), str(netlist_path))
 
 
 def main():
@@ -555,7 +555,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         rscale = float(os.environ["SIGNOFF_RSCALE"])
         cscale = float(os.environ["SIGNOFF_CSCALE"])
-        sim = loop.Simulator(workdir, vdd, os.environ["SIGNOFF_HEADER"],
+        sim = spice.Simulator(workdir, vdd, os.environ["SIGNOFF_HEADER"],
                              os.environ["SIGNOFF_NETLIST"])
     except KeyError as missing:
         print(f"pump: {missing} is not set; run this bench through signoff", file=sys.stderr)
@@ -641,7 +641,7 @@ def main():
                        if len(ratios) > 2 else 0.0,
                        ii_up_dn_seed_worst_pct=100 * max(abs(r["ii_up"] / r["ii_dn"] - 1)
                                                          for _, r in runs))
-    except (BenchError, loop.BenchError, measure.MeasureError, mismatch.MismatchError) as error:
+    except (BenchError, spice.BenchError, measure.MeasureError, mismatch.MismatchError) as error:
         print(f"pump: FAILED: {error}", file=sys.stderr)
         return 1
 

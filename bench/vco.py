@@ -8,7 +8,7 @@ import sys
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import spice  # noqa: E402
 import measure  # noqa: E402
 
 BANDS = 16
@@ -132,7 +132,7 @@ def settle_time(t, v, change, stop, tolerance=SETTLE_TOLERANCE, periods=SETTLE_P
     t, v = measure._series(t, v)
     if not change < stop - final:
         raise VcoError("settling window shorter than its final part")
-    level = loop.mid_swing(t, v, change, stop)
+    level = spice.mid_swing(t, v, change, stop)
     rises = measure.crossings(t, v, level, "rise")
     rises = rises[rises <= stop]
     before = numpy.flatnonzero(rises < change)
@@ -195,10 +195,10 @@ def band_sources(slots, vdd):
 
 
 def deck_body(slots, vdd, start="plain"):
-    """The sweep deck; start is one of loop.STARTS (see START_NODESET)."""
+    """The sweep deck; start is one of spice.STARTS (see START_NODESET)."""
     points = band_sources(slots, vdd)
     select = points.pop("vi_select")
-    body = loop.logic_sources(dict(points, osc_rst=0, bias_fast=0, p0=0, low=0), vdd)
+    body = spice.logic_sources(dict(points, osc_rst=0, bias_fast=0, p0=0, low=0), vdd)
     body += ["",
              "* bias and vcm as in the core",
              "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias",
@@ -212,16 +212,16 @@ def deck_body(slots, vdd, start="plain"):
              "",
              "* the ring on its own supply, for its current",
              "Vring vdd_ring 0 {vdd}"]
-    body += loop.ring_and_loads("vdd_ring")
+    body += spice.ring_and_loads("vdd_ring")
     # the start: each stage's outputs equal, rst low; the operating point holds them there
     share = START_HIGH if start == "band0" else START_SHARE
     body.append(".ic " + " ".join(f"v({node})={share * vdd:.6f}" for node in START_NODES))
     if start != "plain":
-        body.append(".nodeset " + loop.node_values("", START_NODESET, vdd))
+        body.append(".nodeset " + spice.node_values("", START_NODESET, vdd))
     return body
 
 
-class OscillatorSimulator(loop.Simulator):
+class OscillatorSimulator(spice.Simulator):
     def preamble(self, title, netlist=None):
         lines = super().preamble(title, netlist)
         lines[0] = f"* FAGUS oscillator bench: {title}"
@@ -235,7 +235,7 @@ def sweep_figures(data, slots, vdd):
     table = {}
     for band, level, start, settle, count in slots:
         begin, end = start + settle, start + settle + count
-        table[band, level] = loop.ring_frequency(data, begin, end)
+        table[band, level] = spice.ring_frequency(data, begin, end)
     lows = [table[b, "low"] for b in range(BANDS)]
     holds = [table[b, "hold"] for b in range(BANDS)]
     highs = [table[b, "high"] for b in range(BANDS)]
@@ -305,7 +305,7 @@ def main():
         log(f"start from each stage's outputs equal, band 0, vi low: full swing after "
             f"{figures['start_ns']:.3f} ns")
         figures.update(settle_figures(data, slots))
-    except (loop.BenchError, measure.MeasureError, VcoError) as error:
+    except (spice.BenchError, measure.MeasureError, VcoError) as error:
         print(f"vco: FAILED: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = sum(sim.cpu.values())
