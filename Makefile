@@ -8,7 +8,7 @@ PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
 LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
 
-.PHONY: all netlists commit-netlists loop loop-full model logic noise-plot cml-wire crossings plot test pytest signoff clean
+.PHONY: all netlists commit-netlists loop loop-n16 loop-full model logic noise-plot cml-wire crossings plot test pytest signoff clean
 
 all: loop plot
 
@@ -36,6 +36,10 @@ loop: netlists
 
 plot:
 	$(PYTHON) bench/plot_lock.py $(LOOP_TT) doc/lock_tt.png
+
+# the loop bench at N = 16 (4.0 GHz) at every corner; its figures are recorded in the README
+loop-n16: netlists
+	signoff sim $(CONFIG) loop_n16 -j $(JOBS) --out build/loop_n16
 
 # whole transistor loop at typical, 80 reference cycles (about 40 minutes); no row reads it
 loop-full: netlists

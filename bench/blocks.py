@@ -1,12 +1,11 @@
 """FAGUS block measurements for the model: pumps, filter, detector and sampler at the bench's corner"""
 
 import re
-import resource
-import subprocess
 
 import numpy
 
 import measure
+import spice
 
 TRIM_CODES = range(32)
 
@@ -22,17 +21,13 @@ def run_deck(sim, name, lines):
     logfile = sim.workdir / f"{name}.log"
     # ngspice's notes go to stderr, kept apart so that they never split a printed value
     errfile = sim.workdir / f"{name}.err"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(logfile, "w") as stream, open(errfile, "w") as errors:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=sim.workdir, stdout=stream,
-                                stderr=errors)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sim.cpu[name] = sim.cpu.get(name, 0.0) + (after.ru_utime + after.ru_stime
-                                              - before.ru_utime - before.ru_stime)
+        code, cpu = spice.run_process(["ngspice", "-b", str(path)], sim.workdir, stream, errors)
+    sim.cpu[name] = sim.cpu.get(name, 0.0) + cpu
     text = logfile.read_text(errors="replace")
     both = text + errfile.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BlockError(f"{name}: ngspice exit code {result.returncode}, see {logfile}")
+    if code != 0:
+        raise BlockError(f"{name}: ngspice exit code {code}, see {logfile}")
     for pattern in ("imestep too small", "aborted", "op failed", "DC solution failed",
                     "no convergence", "Error", "error:"):
         if pattern in both:
@@ -150,9 +145,12 @@ def filter_values(sim):
              ".endc"]
     # both current sources drive at once; the two ports share only vcm, which a source holds
     text = run_deck(sim, "filter", lines)
-    rp = printed(text, "mag(v(vp))")[0]
-    vi_1meg = printed(text, "mag(v(vi))")[1]
-    vp_high = printed(text, "mag(v(vp))")[1]
+    vp_values, vi_values = printed(text, "mag(v(vp))"), printed(text, "mag(v(vi))")
+    if len(vp_values) != 2 or len(vi_values) != 2:
+        raise BlockError(f"filter: {len(vp_values)} values of mag(v(vp)) and {len(vi_values)} of "
+                         "mag(v(vi)) printed, 2 of each expected")
+    rp, vp_high = vp_values
+    vi_1meg = vi_values[1]
     return dict(rp_ohm=rp, cp_f=1 / (2 * numpy.pi * 1e11 * vp_high),
                 ci_f=1 / (2 * numpy.pi * 1e6 * vi_1meg))
 

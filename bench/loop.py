@@ -2,6 +2,7 @@
 """FAGUS closed-loop bench"""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -14,9 +15,9 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
-from spice import (CSHUNT, RING_STEPS, BenchError, Simulator, band_levels, bits,  # noqa: E402
-                   child_cpu_seconds, logic_sources, mid_swing, node_values, ring_body, ring_frequency,
-                   ring_nodeset, step)
+from spice import (CSHUNT, RING_STEPS, SNAPSHOT_LOADS, STARTS, BenchError, Simulator,  # noqa: E402
+                   band_levels, bits, child_cpu_seconds, logic_sources, mid_swing, node_values,
+                   ring_body, ring_frequency, ring_nodeset, step)
 
 ROOT = pathlib.Path.cwd()
 FREF = 250e6
@@ -26,7 +27,7 @@ NDIV = 20
 TRIM = 16
 TREF0 = 1e-9            # first reference edge starts rising here
 PHASE_ERROR = 200e-12   # the first feedback edge comes this late
-SETTLE_CYCLES = 80      # settling runs, reference cycles after the pumps turn on
+SETTLE_CYCLES = 80      # whole transistor run (make loop-full), reference cycles after the pumps turn on
 CHECK_CYCLES = 10       # transistor check run, reference cycles after the pumps turn on
 TAIL_CYCLES = 25
 # The first fb edge comes on the 16th ring edge after div_rst falls for N = 20 (two edges in the
@@ -39,13 +40,38 @@ FB_PERIODS = 16.0
 # frequency, and holds three rising edges of the slowest band (1.7 GHz at ss_cold)
 BAND_SLOT = 3e-9
 BAND_SETTLE = 1.5e-9
-TRIAL_TIME = 6e-9
+# ring trials: vi and vp stepped in one run, each step held SEGMENT and counted over its last
+# MEASURED share, after the ring has started
+RING_START = 2.5e-9
+SEGMENT = 2e-9
+MEASURED = 0.7
+VI_STEP = 0.04
+VP_STEP = 0.03
 
 # (maximum step, capacitive shunt) tried in turn when ngspice's time step collapses. The transistor
 # runs keep 50 steps a ring cycle; the settling run's oscillator runs at the reference rate, and only
 # the PFD, pump and sampler edges need fine steps.
 SETTLE_STEPS = [("5p", CSHUNT), ("3p", CSHUNT), ("2p", 0)]
 CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
+# The settling run stops once the means of two successive TAIL_CYCLES windows of the phase error
+# agree within SETTLE_AGREE, checked every TAIL_CYCLES reference cycles, or at SETTLE_MAX cycles.
+SETTLE_AGREE = 0.5e-12
+SETTLE_MAX = 400
+# The check run starts from the core's own state in reset (reset_state): held in reset for
+# RESET_HOLD, every node must move less than RESET_SETTLED over the last RESET_TAIL. The state is
+# tried first as a nodeset, from which ngspice solves the core's operating point ("solved"), then as
+# initial conditions ("settled"). The whole core's operating point from the ring's starts found
+# none at tt: gmin and source stepping fail on the ring loads' internal nodes.
+RESET_HOLD = 40e-9
+RESET_TAIL = 5e-9
+RESET_STEP = "50p"
+RESET_SETTLED = 1e-3
+# The pumps' moves in the check run must match the block runs' Ip/Cp and Ii/Ci within MOVE_TOLERANCE,
+# judged on at least MOVE_PULSES of net up pulse in all.
+MOVE_TOLERANCE = 0.2
+MOVE_PULSES = 100e-12
+# independent ngspice runs of one bench that go on at once, each on one thread
+CONCURRENT_RUNS = 3
 # The sampler's SR latch is symmetric and starts at its metastable point: start it with q low.
 SAMPLER_IC = {"early": 0.0, "xcore.xsamp.qb": 1.0}
 
@@ -90,44 +116,98 @@ def sweep_bands(sim, vdd):
     return table
 
 
-def ring_trial(sim, vdd, band, vi, vp_offset, name, attempts=RING_STEPS):
-    data = sim.run(name, f"band {band}, vi {vi:.4f} V, vp = vcm + {vp_offset * 1e3:.0f} mV",
-                   lambda start: ring_body(band_levels(band, start), f"{vi:.6f}", vp_offset, vdd,
-                                           start),
-                   TRIAL_TIME, attempts, ["v(outp)", "v(vcm)"])
-    return ring_frequency(data, 2.5e-9, TRIAL_TIME), float(data["v(vcm)"][-1])
+def ring_steps(sim, vdd, band, steps, name, attempts=RING_STEPS):
+    """The ring in one band through (vi, vp offset) steps, each held SEGMENT after the start: the
+    frequency at each step, and vcm."""
+    vi_points, vp_points = [], []
+    for k, (vi, vp_offset) in enumerate(steps):
+        begin = RING_START + k * SEGMENT if k else 0
+        end = RING_START + (k + 1) * SEGMENT - 20e-12
+        for points, value in ((vi_points, vi), (vp_points, vp_offset)):
+            points += [(begin, value), (end, value)]
+    tstop = RING_START + len(steps) * SEGMENT
+
+    def source(points):
+        return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+
+    def build(start):
+        body = ring_body(band_levels(band, start), source(vi_points), 0, vdd, start)
+        return [line if not line.startswith("Vvp ") else f"Vvp vp vcm {source(vp_points)}"
+                for line in body]
+
+    title = f"band {band}, " + ", ".join(f"vi {vi:.4f} V vp {vp * 1e3:+.0f} mV" for vi, vp in steps)
+    data = sim.run(name, title, build, tstop, attempts, ["v(outp)", "v(vcm)"])
+    frequencies = [ring_frequency(data, RING_START + (k + 1 - MEASURED) * SEGMENT,
+                                  RING_START + (k + 1) * SEGMENT)
+                   for k in range(len(steps))]
+    return frequencies, float(data["v(vcm)"][-1])
 
 
-def characterise_ring(sim, vdd):
-    """Band for 5.0 GHz, the vi that gives it, and the ring's gains there."""
-    table = sweep_bands(sim, vdd)
-    log("band table GHz: " + " ".join(f"{f / 1e9:.3f}" for f in table))
-    band = min(range(16), key=lambda b: abs(table[b] - FTARGET))
+def nearest_band(f, target):
+    """The band whose frequency at vi = vcm is nearest the target, found by halves as f rises with
+    the band; f(band) measures one band."""
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if f(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    if low > 0 and abs(f(low - 1) - target) < abs(f(low) - target):
+        return low - 1
+    return low
+
+
+def characterise_ring(sim, vdd, ndiv=NDIV, table=True):
+    """Band for N times the reference, the vi that gives it, and the ring's gains there. With
+    table, every band's frequency at vi = vcm from one sweep; without, a search by halves."""
+    target = ndiv * FREF
     vcm = vdd / 2
-    vi1 = vcm + (0.04 if table[band] < FTARGET else -0.04)
-    f1, vcm = ring_trial(sim, vdd, band, vi1, 0, "trial1")
-    f0, _ = ring_trial(sim, vdd, band, vcm, 0, "trial0")
+    if table:
+        frequencies = sweep_bands(sim, vdd)
+        log("band table GHz: " + " ".join(f"{f / 1e9:.3f}" for f in frequencies))
+        band = min(range(16), key=lambda b: abs(frequencies[b] - target))
+        measured = dict(enumerate(frequencies))
+    else:
+        measured = {}
+
+        def at_vcm(b):
+            if b not in measured:
+                measured[b] = ring_steps(sim, vdd, b, [(vcm, 0)], f"band{b}")[0][0]
+                log(f"band {b}: {measured[b] / 1e9:.4f} GHz at vi = vcm")
+            return measured[b]
+
+        band = nearest_band(at_vcm, target)
+    vi1 = vcm + (VI_STEP if measured[band] < target else -VI_STEP)
+    (f0, f1), vcm = ring_steps(sim, vdd, band, [(vcm, 0), (vi1, 0)], "trial_vi")
     kvi = (f1 - f0) / (vi1 - vcm)
     if kvi <= 0:
         raise BenchError(f"the ring's gain to vi is not positive ({kvi:.3e} Hz/V) in band {band}")
-    vi2 = vi1 + (FTARGET - f1) / kvi
+    vi2 = vi1 + (target - f1) / kvi
     if not 0.35 * vdd < vi2 < 0.65 * vdd:
-        raise BenchError(f"band {band} needs vi = {vi2:.3f} V for 5.0 GHz, outside the vi window")
-    f2, _ = ring_trial(sim, vdd, band, vi2, 0, "trial2")
+        raise BenchError(f"band {band} needs vi = {vi2:.3f} V for {target / 1e9:.1f} GHz, "
+                         "outside the vi window")
+    (f2, f3), _ = ring_steps(sim, vdd, band, [(vi2, 0), (vi2, VP_STEP)], "trial_lock")
     kvi = (f2 - f1) / (vi2 - vi1) if abs(vi2 - vi1) > 2e-3 else kvi
-    vi_lock = vi2 + (FTARGET - f2) / kvi
-    f3, _ = ring_trial(sim, vdd, band, vi2, 0.03, "trial3")
-    kvp = (f3 - f2) / 0.03
-    shunted, _ = ring_trial(sim, vdd, band, vi2, 0, "trial_cshunt",
-                            [(max_step, CSHUNT) for max_step, _ in RING_STEPS])
+    vi_lock = vi2 + (target - f2) / kvi
+    kvp = (f3 - f2) / VP_STEP
+    (shunted,), _ = ring_steps(sim, vdd, band, [(vi2, 0)], "trial_cshunt",
+                               [(max_step, CSHUNT) for max_step, _ in RING_STEPS])
     log(f"band {band}: f(vcm) {f0 / 1e9:.4f} GHz, Kvi {kvi / 1e9:.3f} GHz/V, "
-        f"Kvp {kvp / 1e9:.3f} GHz/V, vi for 5.0 GHz {vi_lock:.4f} V, vcm {vcm:.4f} V, "
-        f"capacitive shunt moves the ring {100 * (shunted / f2 - 1):+.3f} %")
-    return dict(band=band, table=table, kvi=kvi, kvp=kvp, vi=vi_lock, vcm=vcm, f_trial=f2,
-                vi_trial=vi2, cshunt_shift=shunted - f2)
+        f"Kvp {kvp / 1e9:.3f} GHz/V, vi for {target / 1e9:.1f} GHz {vi_lock:.4f} V, "
+        f"vcm {vcm:.4f} V, capacitive shunt moves the ring {100 * (shunted / f2 - 1):+.3f} %")
+    return dict(band=band, table=[measured[b] for b in sorted(measured)], kvi=kvi, kvp=kvp,
+                vi=vi_lock, vcm=vcm, f_trial=f2, vi_trial=vi2, cshunt_shift=shunted - f2,
+                ndiv=ndiv, ftarget=target)
 
 
 # ---------------------------------------------------------------- core decks
+
+def fb_periods(ndiv):
+    """Ring periods from the divider's release to its first fb edge: two edges in the reset
+    retiming and N - 6 in the chain (16 at N = 20, 15.3-16.5 periods at every corner)."""
+    return ndiv - 4.0
+
 
 def core_text(behavioural, ring):
     """fagus_core, or its settling-run form with the behavioural oscillator and divider."""
@@ -135,13 +215,14 @@ def core_text(behavioural, ring):
     if not behavioural:
         return text
     text = re.sub(r"^(xring|xbuf|xdiv) .*\n", "", text, flags=re.M)
-    model = (f"xvco vp vi div_rst fb vdd vss fagus_vco_behav f0={FTARGET} vi0={ring['vi']:.6f} "
-             f"vp0={ring['vcm']:.6f} kvi={ring['kvi']:.6e} kvp={ring['kvp']:.6e} ndiv={NDIV}\n"
+    model = (f"xvco vp vi div_rst fb vdd vss fagus_vco_behav f0={ring['ftarget']} "
+             f"vi0={ring['vi']:.6f} vp0={ring['vcm']:.6f} kvi={ring['kvi']:.6e} "
+             f"kvp={ring['kvp']:.6e} ndiv={ring['ndiv']}\n"
              "Rout_p outp vss 1meg\nRout_n outn vss 1meg\nRclk clk_out vss 1meg\n")
     return text.replace(".ends fagus_core", model + ".ends fagus_core")
 
 
-def core_body(sim, name, levels, ics, behavioural, ring, start="plain"):
+def core_body(sim, name, levels, ics, behavioural, ring, start="plain", reference=True):
     path = sim.workdir / f"{name}_core.sp"
     path.write_text(core_text(behavioural, ring))
     body = []
@@ -149,10 +230,11 @@ def core_body(sim, name, levels, ics, behavioural, ring, start="plain"):
         body.append(f".include {ROOT}/bench/behav/fagus_vco_behav.sp")
     else:
         body.append(f".include {ROOT}/ip/fagus_div.sp")
+    source = (f"pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})" if reference else "0")
     body += [f".include {path}",
              "",
              "* reference through its source impedance and line",
-             f"Vref refsrc 0 pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})",
+             f"Vref refsrc 0 {source}",
              "Rref refsrc ref_in 200",
              "Cref ref_in 0 10f"]
     body += logic_sources(levels, sim.vdd)
@@ -172,41 +254,98 @@ def core_body(sim, name, levels, ics, behavioural, ring, start="plain"):
     return body
 
 
-def closed_loop(sim, ring, behavioural, vi, cycles, name):
+def reset_levels(ring):
+    """The core's codes in reset: ring and divider held, pumps off, loop open"""
+    return dict(code_levels(ring["band"], ndiv=ring["ndiv"]), frc_up=0, frc_dn=0, hold=0,
+                bias_fast=0, osc_rst=1, div_rst=1, pump_en=0)
+
+
+def reset_state(sim, ring, vi, name="reset"):
+    """The whole transistor core's own state in reset, with vi at its lock level: the core held in
+    reset with the reference low, run from the ring's reset point until every node has settled.
+    Node voltages at its last point, and the largest change of any node over its last RESET_TAIL."""
+    if sim.snapshot is None:
+        sim.take_snapshot()
+    body = core_body(sim, name, reset_levels(ring), {"xcore.vi": vi}, False, ring,
+                     reference=False)
+    if sim.snapshot:
+        body += ["", "* the ring's own point in reset, as initial conditions",
+                 ".ic " + " ".join(f"v(xcore.{node})={value:.6g}" for node, value in
+                                   sim.snapshot.items() if not node.startswith(SNAPSHOT_LOADS))]
+    raw = sim.workdir / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    path = sim.workdir / f"{name}.sp"
+    path.write_text("\n".join(sim.preamble("core held in reset until it settles") + body + [
+        "", ".option method=trap itl1=1000",
+        f".tran 1p {RESET_HOLD:.4e} {RESET_HOLD - RESET_TAIL:.4e} {RESET_STEP} uic",
+        ".control", "set filetype=ascii", "run", f"write {raw}", "quit", ".endc", ".end", ""]))
+    logfile, text, code, cpu = sim.ngspice(name, path)
+    log(f"run {name}: core held in reset for {RESET_HOLD * 1e9:.0f} ns, {cpu:.0f} s of CPU")
+    sim.classify(name, logfile, text, code, RESET_STEP, "uic")
+    vectors = read_raw(raw)
+    nodes = {name[2:-1]: values for name, values in vectors.items()
+             if name.startswith("v(") and "#" not in name}
+    if "xcore.vi" not in nodes:
+        raise BenchError(f"{name}: no core node voltages in {raw}")
+    drift = max(float(numpy.max(v) - numpy.min(v)) for v in nodes.values())
+    worst = max(nodes, key=lambda n: float(numpy.max(nodes[n]) - numpy.min(nodes[n])))
+    log(f"{name}: {len(nodes)} nodes; the largest change over the last "
+        f"{RESET_TAIL * 1e9:.0f} ns is {drift * 1e3:.3f} mV ({worst})")
+    if drift > RESET_SETTLED:
+        raise BenchError(f"{name}: {worst} still moves {drift * 1e3:.2f} mV over the last "
+                         f"{RESET_TAIL * 1e9:.0f} ns")
+    return {node: float(values[-1]) for node, values in nodes.items()}, drift
+
+
+def state_lines(state, start, skip):
+    """The core's reset state for a check-run start: a nodeset for the solved start, where ngspice
+    then finds the operating point, or initial conditions for the settled start."""
+    values = {node: value for node, value in state.items() if node not in skip}
+    terms = " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+    if start == "solved":
+        return ["", "* the core's own state in reset, as a starting guess", ".nodeset " + terms]
+    return ["", "* the core's own state in reset, as initial conditions", ".ic " + terms]
+
+
+def closed_loop(sim, ring, behavioural, vi, cycles, name, state=None, until=None, starts=STARTS):
     """Loop from preset codes and vi, the first feedback edge PHASE_ERROR after a reference edge."""
     first_edge = TREF0 + TREF + PHASE_ERROR
     if behavioural:
         # the model's first edge comes a quarter feedback period after the release
         release = first_edge - TREF / 4
     else:
-        release = first_edge - FB_PERIODS / FTARGET
+        release = first_edge - fb_periods(ring["ndiv"]) / ring["ftarget"]
         # start the transistor ring at the lock point of its own deck, capacitive shunt included
         vi -= ring["cshunt_shift"] / ring["kvi"]
     pumps_on = TREF0 + 1.5 * TREF
     tstop = pumps_on + (cycles + 0.6) * TREF
-    levels = dict(code_levels(ring["band"]), frc_up=0, frc_dn=0, hold=0, bias_fast=0,
-                  osc_rst=step(0.5e-9, 1, 0), div_rst=step(release, 1, 0),
+    levels = dict(reset_levels(ring), osc_rst=step(0.5e-9, 1, 0), div_rst=step(release, 1, 0),
                   pump_en=step(pumps_on, 0, 1))
+    ics = {"xcore.vi": vi}
+    skip = set(ics) | {"early", "xcore.xsamp.qb"}
 
     def build(start):
-        return core_body(sim, name, dict(levels, **band_levels(ring["band"], start)),
-                         {"xcore.vi": vi}, behavioural, ring, start)
+        if start in ("solved", "settled"):
+            return core_body(sim, name, levels, ics, behavioural, ring) + state_lines(state, start,
+                                                                                      skip)
+        return core_body(sim, name, dict(levels, **band_levels(ring["band"], start)), ics,
+                         behavioural, ring, start)
 
-    vectors = ["v(ref_in)", "v(fb)", "v(xcore.vp)", "v(xcore.vi)", "v(xcore.up)", "v(xcore.dn)",
-               "i(vdd)"]
+    vectors = ["v(ref_in)", "v(fb)", "v(xcore.vp)", "v(xcore.vi)", "v(xcore.vcm)", "v(xcore.up)",
+               "v(xcore.dn)", "i(vdd)"]
     if not behavioural:
         vectors.append("v(xcore.outp)")
     title = ("settling run, behavioural oscillator and divider" if behavioural
              else f"transistor run of {cycles} reference cycles")
-    data = sim.run(name, f"{title}, band {ring['band']}, N = {NDIV}", build, tstop,
-                   SETTLE_STEPS if behavioural else CHECK_STEPS, vectors)
+    data = sim.run(name, f"{title}, band {ring['band']}, N = {ring['ndiv']}", build, tstop,
+                   SETTLE_STEPS if behavioural else CHECK_STEPS, vectors, starts, until)
     return data, release, pumps_on
 
 
 def force_step(sim, ring):
     """vp under the calibration force at Ip/4, up then down, with the loop open and vi held."""
-    levels = dict(code_levels(ring["band"]), pump_en=0, hold=1, bias_fast=0, osc_rst=1, div_rst=1,
-                  frc_up=step(15e-9, 1, 0), frc_dn=step(15e-9, 0, 1))
+    levels = dict(code_levels(ring["band"], ndiv=ring["ndiv"]), pump_en=0, hold=1, bias_fast=0,
+                  osc_rst=1, div_rst=1, frc_up=step(15e-9, 1, 0), frc_dn=step(15e-9, 0, 1))
     data = sim.run("force", "calibration force up then down at Ip/4",
                    lambda start: core_body(sim, "force", levels, {}, True, ring), 30e-9,
                    SETTLE_STEPS, ["v(xcore.vp)"])
@@ -217,6 +356,34 @@ def force_step(sim, ring):
 
 
 # ---------------------------------------------------------------- measurements
+
+def read_raw(path):
+    """Vectors of an ngspice raw file written with filetype=ascii"""
+    try:
+        lines = pathlib.Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error.strerror or error})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path}: not an ascii raw file") from None
+    numbers = []
+    for line in lines[values:]:
+        fields = line.split()
+        if fields:
+            try:
+                numbers.append(float(fields[-1]))
+            except ValueError:
+                raise BenchError(f"{path}: value does not parse: {line.strip()!r}") from None
+    if points < 1 or len(numbers) != count * points:
+        raise BenchError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+    table = numpy.array(numbers).reshape(points, count)
+    return {name: table[:, k] for k, name in enumerate(names)}
+
 
 def phase_track(data, vdd, release, pumps_on):
     t = data["time"]
@@ -234,23 +401,36 @@ def first_correction(data, times, errors):
     if len(errors) < 2:
         raise BenchError("fewer than two reference cycles with a feedback edge")
     t, vp = data["time"], data["v(xcore.vp)"]
-    before = numpy.interp(times[0] - 0.1e-9, t, vp)
+    # before the first pulse, which starts at the earlier of the two edges
+    before = numpy.interp(min(times[0], times[0] + errors[0]) - 0.1e-9, t, vp)
     after = numpy.interp(times[0] + 1.5e-9, t, vp)
     moved_right = (after - before) * errors[0] > 0
     shrank = abs(errors[1]) < abs(errors[0])
     return int(bool(moved_right and shrank))
 
 
-def settle_figures(data, vdd, release, pumps_on, cycles):
+def settled(errors, window=TAIL_CYCLES, agree=SETTLE_AGREE):
+    """True once the means of the last two windows of phase errors differ by less than agree"""
+    errors = numpy.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not numpy.all(numpy.isfinite(errors)):
+        raise BenchError("phase errors must be a flat list of finite numbers")
+    if errors.size < 2 * window:
+        return False
+    return bool(abs(errors[-window:].mean() - errors[-2 * window:-window].mean()) < agree)
+
+
+def settle_figures(data, vdd, release, pumps_on):
     times, errors, _ = phase_track(data, vdd, release, pumps_on)
-    if len(errors) < cycles - 2:
+    if len(errors) < 2 * TAIL_CYCLES:
         raise BenchError(f"settling run: only {len(errors)} reference cycles with a feedback edge")
     tail = errors[-TAIL_CYCLES:]
     figures = dict(residual_ps=float(numpy.max(numpy.abs(tail))) * 1e12,
-                   static_phase_ps=float(numpy.mean(tail)) * 1e12,
+                   settled_offset_ps=float(numpy.mean(tail)) * 1e12,
+                   settle_window_change_ps=float(tail.mean() - errors[-2 * TAIL_CYCLES:-TAIL_CYCLES].mean()) * 1e12,
+                   settle_cycles=len(errors),
                    settle_first_error_ps=errors[0] * 1e12,
                    settle_sign_ok=first_correction(data, times, errors),
-                   vi_lock_v=float(numpy.mean(data["v(xcore.vi)"][-50:])))
+                   vi_lock_v=float(numpy.mean(data["v(xcore.vi)"][data["time"] > times[-1]])))
     try:
         figures["settle_ns"] = (measure.settling_time(times, errors, 20e-12) - pumps_on) * 1e9
     except measure.MeasureError:
@@ -258,7 +438,43 @@ def settle_figures(data, vdd, release, pumps_on, cycles):
     return figures
 
 
-def check_figures(data, vdd, release, pumps_on, cycles):
+def pump_moves(data, vdd, ref_edges, pumps, passives):
+    """How far vp and vi move per second of net up pulse in each reference cycle, against Ip/Cp
+    and Ii/Ci from the block runs: the ratios, fitted over the cycles through the origin. The
+    charge into vp counts what left through Rp: Cp dvp/dt = i - (vp - vcm)/Rp."""
+    t = data["time"]
+    net = (data["v(xcore.up)"] - data["v(xcore.dn)"]) / vdd
+    vp, vi, vcm = data["v(xcore.vp)"], data["v(xcore.vi)"], data["v(xcore.vcm)"]
+    leak = (vp - vcm) / passives["rp_ohm"]
+    pulses, into_vp, into_vi = [], [], []
+    for edge in ref_edges:
+        start, stop = edge - TREF / 2, edge + TREF / 2
+        if start < t[0] or stop > t[-1]:
+            continue
+        inside = (t >= start) & (t <= stop)
+        times = numpy.concatenate(([start], t[inside], [stop]))
+
+        def integral(v):
+            values = numpy.interp(times, t, v)
+            return float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(times)))
+
+        def move(v):
+            return float(numpy.interp(stop, t, v) - numpy.interp(start, t, v))
+
+        pulses.append(integral(net))
+        into_vp.append(passives["cp_f"] * move(vp) + integral(leak))
+        into_vi.append(passives["ci_f"] * move(vi))
+    pulses = numpy.array(pulses)
+    if pulses.size == 0 or numpy.sum(numpy.abs(pulses)) < MOVE_PULSES:
+        raise BenchError(f"check run: net up pulses of {numpy.sum(numpy.abs(pulses)) * 1e12:.0f} ps "
+                         "in all, too few to judge the pumps' moves")
+    weight = float(numpy.sum(pulses ** 2))
+    return dict(vp_move_ratio=float(numpy.dot(into_vp, pulses)) / (pumps["ip"] * weight),
+                vi_move_ratio=float(numpy.dot(into_vi, pulses)) / (pumps["ii"] * weight),
+                net_up_ps=float(numpy.sum(numpy.abs(pulses))) * 1e12)
+
+
+def check_figures(data, vdd, release, pumps_on, cycles, ndiv):
     times, errors, fb_edges = phase_track(data, vdd, release, pumps_on)
     if len(errors) < cycles - 1:
         raise BenchError(f"transistor run: only {len(errors)} reference cycles with a feedback edge")
@@ -267,10 +483,10 @@ def check_figures(data, vdd, release, pumps_on, cycles):
     ring_edges = measure.crossings(t, outp, mid_swing(t, outp, times[0], times[-1]), "rise")
     counts = measure.counts_per_cycle(ring_edges, fb_edges)
     power = measure.average_power(t, -data["i(vdd)"], vdd, times[2], times[-1])
-    return dict(count_errors=int(numpy.sum(counts != NDIV)), cycles_counted=len(counts),
+    return dict(count_errors=int(numpy.sum(counts != ndiv)), cycles_counted=len(counts),
                 sign_ok=first_correction(data, times, errors), power_mw=power * 1e3,
                 check_first_error_ps=errors[0] * 1e12, check_last_error_ps=errors[-1] * 1e12,
-                first_fb_periods=(fb_edges[0] - release) * FTARGET)
+                first_fb_periods=(fb_edges[0] - release) * ndiv * FREF)
 
 
 # ---------------------------------------------------------------- the model
@@ -289,23 +505,31 @@ def load_model():
     return modules
 
 
-def block_parameters(sim, ring):
-    """The model's parameters at this corner, each measured on the blocks' transistors here."""
+def measure_blocks(sim):
+    """The pumps' currents over the trim codes, the filter's values and the PFD's reset pulse,
+    each measured on the blocks' transistors at this corner"""
     pumps = blocks.pump_figures(blocks.pump_currents(sim))
     passives = blocks.filter_values(sim)
     reset = blocks.pfd_reset_width(sim)
+    log(f"pumps: Ip {pumps['ip_a'][TRIM] * 1e6:.2f} uA at trim {TRIM}, unit "
+        f"{pumps['iu_a'] * 1e9:.1f} nA a code, Ip/Ii {pumps['ratio']:.3f}, force share "
+        f"{pumps['force_share']:.4f}, up/down within {pumps['up_down_pct']:.2f} %; filter Rp "
+        f"{passives['rp_ohm']:.1f} ohm, Cp {passives['cp_f'] * 1e15:.1f} fF, Ci "
+        f"{passives['ci_f'] * 1e12:.3f} pF; PFD reset {reset * 1e12:.1f} ps")
+    return pumps, passives, reset
+
+
+def block_parameters(ring, measured):
+    """The model's parameters at this corner from the ring runs and the block runs"""
+    pumps, passives, reset = measured
     ip16 = float(pumps["ip_a"][TRIM])
-    log(f"pumps: Ip {ip16 * 1e6:.2f} uA at trim {TRIM}, unit {pumps['iu_a'] * 1e9:.1f} nA a code, "
-        f"Ip/Ii {pumps['ratio']:.3f}, force share {pumps['force_share']:.4f}, up/down within "
-        f"{pumps['up_down_pct']:.2f} %; filter Rp {passives['rp_ohm']:.1f} ohm, Cp "
-        f"{passives['cp_f'] * 1e15:.1f} fF, Ci {passives['ci_f'] * 1e12:.3f} pF; PFD reset "
-        f"{reset * 1e12:.1f} ps")
     # the model's pumps follow Ip = Iu (12 + trim); Iu is taken where the loop bench runs
     params = dict(kvp_hz_per_v=ring["kvp"], kvi_hz_per_v=ring["kvi"], iu_a=ip16 / (12 + TRIM),
                   trim=TRIM, ii_ratio=pumps["ratio"], rp_ohm=passives["rp_ohm"],
-                  cp_f=passives["cp_f"], ci_f=passives["ci_f"], ndiv=NDIV, fref_hz=FREF)
+                  cp_f=passives["cp_f"], ci_f=passives["ci_f"], ndiv=ring["ndiv"], fref_hz=FREF)
     extra = dict(pfd_reset_s=reset, force_share=pumps["force_share"],
-                 pump_up_down_pct=pumps["up_down_pct"], ip_offset_codes=pumps["ip_offset_codes"])
+                 pump_up_down_pct=pumps["up_down_pct"], ip_offset_codes=pumps["ip_offset_codes"],
+                 pumps=dict(ip=ip16, ii=float(pumps["ii_a"][TRIM])), passives=passives)
     return params, extra
 
 
@@ -316,31 +540,81 @@ def step_agreement(model, params, errors):
     return model["loop"].step_error_pct(predicted, errors), predicted
 
 
-def two_runs(sim, ring):
-    """The specification's two-run form: behavioural settling, then ten transistor cycles.
-    Returns the figures and the phase errors of both runs."""
+def settling_run(sim, ring):
+    """The behavioural settling run, from the preset band and vi, until settled"""
     vdd = sim.vdd
-    data, release, pumps_on = closed_loop(sim, ring, True, ring["vi"], SETTLE_CYCLES, "settle")
-    settled = settle_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
-    _, settle_errors, _ = phase_track(data, vdd, release, pumps_on)
-    log(f"settling run: residual {settled['residual_ps']:.2f} ps, vi {settled['vi_lock_v']:.4f} V")
+    first_edge = TREF0 + TREF + PHASE_ERROR
+    release = first_edge - TREF / 4
+    pumps_on = TREF0 + 1.5 * TREF
 
-    data, release, pumps_on = closed_loop(sim, ring, False, settled["vi_lock_v"], CHECK_CYCLES,
-                                          "check")
-    checked = check_figures(data, vdd, release, pumps_on, CHECK_CYCLES)
-    _, check_errors, _ = phase_track(data, vdd, release, pumps_on)
-    log("residual_ps, static_phase_ps, settle_*: settling run (behavioural oscillator and "
+    def done(data):
+        return settled(phase_track(data, vdd, release, pumps_on)[1])
+
+    data, release, pumps_on = closed_loop(sim, ring, True, ring["vi"], SETTLE_MAX, "settle",
+                                          until=(TAIL_CYCLES * TREF, done))
+    figures = settle_figures(data, vdd, release, pumps_on)
+    if not settled(phase_track(data, vdd, release, pumps_on)[1]):
+        raise BenchError(f"settling run: not settled after {SETTLE_MAX} reference cycles (the last "
+                         f"two windows' means differ by {figures['settle_window_change_ps']:.2f} ps)")
+    return data, release, pumps_on, figures
+
+
+def two_runs(sim, ring, extra, pool):
+    """The specification's two-run form: behavioural settling, then ten transistor cycles started
+    in lock from the core's own state. The force run and the core's state in reset at the preset
+    vi go on beside the settling run. Returns the figures and the phase errors of both runs."""
+    vdd = sim.vdd
+    shift = ring["cshunt_shift"] / ring["kvi"]
+    settling = pool.submit(settling_run, sim, ring)
+    forcing = pool.submit(force_step, sim, ring)
+    resetting = pool.submit(reset_state, sim, ring, ring["vi"] - shift)
+    data, release, pumps_on, settled_figures = settling.result()
+    _, settle_errors, _ = phase_track(data, vdd, release, pumps_on)
+    log(f"settling run: settled after {settled_figures['settle_cycles']} reference cycles, "
+        f"residual {settled_figures['residual_ps']:.2f} ps, offset "
+        f"{settled_figures['settled_offset_ps']:.2f} ps, vi {settled_figures['vi_lock_v']:.4f} V")
+    vp_up, vp_down = forcing.result()
+    log(f"force: vp {vp_up:.4f} V up, {vp_down:.4f} V down")
+    state, drift = resetting.result()
+
+    # the solved start takes the state at the preset vi as its guess and pins vi at the settled
+    # level; the settled start needs the state at that level itself
+    vi = settled_figures["vi_lock_v"]
+    try:
+        data, release, pumps_on = closed_loop(sim, ring, False, vi, CHECK_CYCLES, "check",
+                                              state=state, starts=("solved",))
+    except BenchError as error:
+        log(f"{error}; the core's state in reset again at the settled vi")
+        state, drift = reset_state(sim, ring, vi - shift, "reset_settled")
+        data, release, pumps_on = closed_loop(sim, ring, False, vi, CHECK_CYCLES, "check",
+                                              state=state, starts=("settled",))
+    checked = check_figures(data, vdd, release, pumps_on, CHECK_CYCLES, ring["ndiv"])
+    times, check_errors, _ = phase_track(data, vdd, release, pumps_on)
+    moves = pump_moves(data, vdd, times, extra["pumps"], extra["passives"])
+    start, max_step = sim.starts["check"]
+    log(f"check run: started from the core's own state in reset ({start} start, maximum step "
+        f"{max_step}); vp moved {moves['vp_move_ratio']:.3f} and vi {moves['vi_move_ratio']:.3f} "
+        f"times Ip/Cp and Ii/Ci over {moves['net_up_ps']:.0f} ps of net up pulse")
+    checked.update(moves, reset_drift_mv=drift * 1e3, check_start_solved=int(start == "solved"),
+                   fc_cal_mhz=ring["kvp"] * (vp_up - vp_down) / (math.pi * ring["ndiv"]) / 1e6,
+                   force_vp_up_v=vp_up, force_vp_down_v=vp_down)
+    for name in ("vp_move_ratio", "vi_move_ratio"):
+        if abs(moves[name] - 1) > MOVE_TOLERANCE:
+            raise BenchError(f"check run: {name} is {moves[name]:.3f}, more than "
+                             f"{100 * MOVE_TOLERANCE:.0f} % from the block runs' current")
+    log("residual_ps, settled_offset_ps, settle_*: settling run (behavioural oscillator and "
         "divider, every other block transistors)")
-    log("count_errors, sign_ok, power_mw, check_*: transistor run of ten reference cycles")
-    return dict(settled, **checked), settle_errors, check_errors
+    log("count_errors, sign_ok, power_mw, check_*, *_move_ratio: transistor run of ten reference "
+        "cycles")
+    return dict(settled_figures, **checked), settle_errors, check_errors
 
 
 def whole_transistor_run(sim, ring):
     """The whole transistor loop from the same presets, settling and holding lock."""
     vdd = sim.vdd
     data, release, pumps_on = closed_loop(sim, ring, False, ring["vi"], SETTLE_CYCLES, "full")
-    figures = settle_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
-    checked = check_figures(data, vdd, release, pumps_on, SETTLE_CYCLES)
+    figures = settle_figures(data, vdd, release, pumps_on)
+    checked = check_figures(data, vdd, release, pumps_on, SETTLE_CYCLES, ring["ndiv"])
     figures.update(checked)
     _, errors, _ = phase_track(data, vdd, release, pumps_on)
     log("every figure: whole transistor run")
@@ -389,6 +663,8 @@ def main():
                       help="settle the whole transistor loop in place of the two-run form")
     mode.add_argument("--model", action="store_true",
                       help="measure the blocks and run the model only (the model bench)")
+    parser.add_argument("--ndiv", type=int, default=NDIV, choices=range(16, 21),
+                        help="divide ratio of the loop runs (preset, release and count follow it)")
     options = parser.parse_args()
     try:
         sim = Simulator(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
@@ -401,37 +677,40 @@ def main():
     model = load_model()
     model_errors = (model["loop"].LoopError, model["noise"].NoiseError)
     try:
-        ring = characterise_ring(sim, vdd)
-        params, extra = block_parameters(sim, ring)
-        if options.model:
-            figures = model_figures(sim, ring, model, params, extra)
-        elif options.full:
-            figures, errors = whole_transistor_run(sim, ring)
-            figures["step_error_pct"], _ = step_agreement(model, params, errors)
-        else:
-            vp_up, vp_down = force_step(sim, ring)
-            log(f"force: vp {vp_up:.4f} V up, {vp_down:.4f} V down")
-            figures, settle_errors, errors = two_runs(sim, ring)
-            figures.update(fc_cal_mhz=ring["kvp"] * (vp_up - vp_down) / (math.pi * NDIV) / 1e6,
-                           force_vp_up_v=vp_up, force_vp_down_v=vp_down)
-            figures["step_error_pct"], predicted = step_agreement(model, params, errors)
-            figures["settle_step_error_pct"], _ = step_agreement(model, params, settle_errors)
-            log(f"step_error_pct: the model at this corner's measured blocks and trim {TRIM} "
-                f"against the transistor run's {len(errors)} reference cycles; "
-                "settle_step_error_pct: the same against the settling run")
-            log("transistor run errors ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
-            log("model errors ps:          " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
+        with concurrent.futures.ThreadPoolExecutor(CONCURRENT_RUNS) as pool:
+            ringing = pool.submit(characterise_ring, sim, vdd, options.ndiv, options.model)
+            measured = measure_blocks(sim)
+            ring = ringing.result()
+            params, extra = block_parameters(ring, measured)
+            if options.model:
+                figures = model_figures(sim, ring, model, params, extra)
+            elif options.full:
+                figures, errors = whole_transistor_run(sim, ring)
+                figures["step_error_pct"], _ = step_agreement(model, params, errors)
+            else:
+                figures, settle_errors, errors = two_runs(sim, ring, extra, pool)
+                figures["step_error_pct"], predicted = step_agreement(model, params, errors)
+                figures["settle_step_error_pct"], _ = step_agreement(model, params, settle_errors)
+                log(f"step_error_pct: the model at this corner's measured blocks and trim {TRIM} "
+                    f"against the transistor run's {len(errors)} reference cycles; "
+                    f"settle_step_error_pct: the same against the settling run's "
+                    f"{len(settle_errors)}")
+                log("transistor run errors ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+                log("model errors ps:          " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
     except (BenchError, measure.MeasureError, blocks.BlockError) + model_errors as error:
         print(f"loop: FAILED: {error}", file=sys.stderr)
         return 1
 
-    figures.update(preset_band=ring["band"], preset_vi_v=ring["vi"], kvi_ghz_per_v=ring["kvi"] / 1e9,
-                   kvp_ghz_per_v=ring["kvp"] / 1e9, cshunt_ring_pct=100 * ring["cshunt_shift"] / ring["f_trial"],
-                   band_low_ghz=min(ring["table"]) / 1e9, band_high_ghz=max(ring["table"]) / 1e9,
+    figures.update(ndiv=ring["ndiv"], preset_band=ring["band"], preset_vi_v=ring["vi"],
+                   kvi_ghz_per_v=ring["kvi"] / 1e9, kvp_ghz_per_v=ring["kvp"] / 1e9,
+                   cshunt_ring_pct=100 * ring["cshunt_shift"] / ring["f_trial"],
                    pfd_reset_ps=extra["pfd_reset_s"] * 1e12, iu_na=params["iu_a"] * 1e9,
-                   ip_ii_ratio=params["ii_ratio"], rp_ohm=params["rp_ohm"], cp_ff=params["cp_f"] * 1e15,
-                   ci_pf=params["ci_f"] * 1e12)
+                   ip_ii_ratio=params["ii_ratio"], rp_ohm=params["rp_ohm"],
+                   cp_ff=params["cp_f"] * 1e15, ci_pf=params["ci_f"] * 1e12)
+    if options.model:
+        figures.update(band_low_ghz=min(ring["table"]) / 1e9, band_high_ghz=max(ring["table"]) / 1e9)
     figures.update({f"cpu_{name}_s": seconds for name, seconds in sim.cpu.items()})
+    figures["cpu_s"] = sum(sim.cpu.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,11 +1,13 @@
 """FAGUS simulator runner and ring deck"""
 
 import math
+import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+import threading
 
 import measure
 
@@ -34,6 +36,8 @@ BIAS_NODESET = {"xbias.pcore": 0.493, "xbias.ncore": 0.535, "nb": 0.509, "pb": 0
 # from the sample's own operating point: a deck that holds the whole core would start its pumps,
 # PFD, divider and sampler at 0 V.
 STARTS = ("plain", "snapshot", "nodeset", "band0", "uic", "klu", "gmin")
+# starts whose deck gives every node's initial condition and skips the operating point
+UIC_STARTS = ("uic", "settled")
 # The last two starts are the codes as they are with another solver setting: KLU's pivoting order,
 # or a smaller gmin. A mismatch seed's draws follow the order of the devices in the netlist, so a
 # device added to any cell gives every seed new offsets.
@@ -85,6 +89,15 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def run_process(args, cwd, stdout, stderr=subprocess.STDOUT):
+    """Run one process to its end: its exit code and its own CPU seconds, which stay exact while
+    other runs go on at once"""
+    process = subprocess.Popen(args, cwd=cwd, stdout=stdout, stderr=stderr)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def op_values(path):
     """node = value lines of ngspice's print all after op"""
     values = {}
@@ -110,8 +123,10 @@ class Simulator:
         self.netlist = netlist
         self.cpu = {}
         self.starts = {}
+        self.last_start = None
         self.snapshot = None
         self.snapshot_own = False
+        self.snapshot_lock = threading.Lock()
 
     def preamble(self, title, netlist=None):
         return [f"* FAGUS bench: {title}",
@@ -124,20 +139,20 @@ class Simulator:
     def ngspice(self, name, path):
         """Run one deck in batch mode; its log text and exit code"""
         logfile = self.workdir / f"{name}.log"
-        before = child_cpu_seconds()
         with open(logfile, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.workdir, stdout=stream,
-                                    stderr=subprocess.STDOUT)
-        cpu = child_cpu_seconds() - before
+            code, cpu = run_process(["ngspice", "-b", str(path)], self.workdir, stream)
         self.cpu[name] = self.cpu.get(name, 0.0) + cpu
-        return logfile, logfile.read_text(errors="replace"), result.returncode, cpu
+        return logfile, logfile.read_text(errors="replace"), code, cpu
 
-    def run(self, name, title, build, tstop, attempts, vectors, starts=STARTS):
+    def run(self, name, title, build, tstop, attempts, vectors, starts=STARTS, until=None):
         """Run the deck that build(start) writes. Starts answer operating-point failures: each is
         tried at the first maximum step until one gets through the operating point. A run whose
-        step collapses after that goes on at the next maximum step from the same start."""
+        step collapses after that goes on at the next maximum step from the same start. With
+        until = (chunk, done), the run stops at the first multiple of chunk seconds at which
+        done(data) is true, or at tstop."""
         failures = []
-        order = starts
+        # the start that got the last run through is tried first
+        order = tuple(sorted(starts, key=lambda start: start != self.last_start))
         for max_step, cshunt in attempts:
             tried = []
             stalled = None
@@ -147,7 +162,8 @@ class Simulator:
                     continue
                 tried.append(body)
                 try:
-                    data = self.attempt(name, title, body, tstop, max_step, cshunt, vectors, start)
+                    data = self.attempt(name, title, body, tstop, max_step, cshunt, vectors, start,
+                                        until)
                 except OperatingPointFailure as failure:
                     failures.append(str(failure))
                     log(f"{failure}; next start")
@@ -158,6 +174,7 @@ class Simulator:
                     stalled = start
                     break
                 self.starts[name] = (start, max_step)
+                self.last_start = start
                 log(f"run {name}: the {start} start at maximum step {max_step} got through")
                 return data
             if stalled is None:
@@ -206,6 +223,12 @@ class Simulator:
         return ["", "* operating point in reset, as initial conditions", ".ic " + terms]
 
     def take_snapshot(self):
+        """take_snapshot_once under a lock, for runs that go on at once"""
+        with self.snapshot_lock:
+            if self.snapshot is None:
+                self.take_snapshot_once()
+
+    def take_snapshot_once(self):
         """The operating point of the ring with its loads in reset, band 0 and vi at vcm (the least
         tail current): every ring, buffer, bias and vref node. A mismatch seed whose own point is
         not found from the plain start is solved again from the same netlist without its offsets as
@@ -260,27 +283,36 @@ class Simulator:
                 return values
         return None
 
-    def attempt(self, name, title, body, tstop, max_step, cshunt, vectors, start):
+    def attempt(self, name, title, body, tstop, max_step, cshunt, vectors, start, until=None):
         out = self.workdir / f"{name}.txt"
         shunt = [f".option cshunt={cshunt:g}"] if cshunt else []
         lines = self.preamble(title) + body + [""] + shunt + [
             "* more iterations for the transient's operating point, which the ring needs at ss_cold",
             ".option method=trap itl1=1000",
-            f".tran 1p {tstop:.6e} 0 {max_step}" + (" uic" if start == "uic" else ""),
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "run",
-            f"wrdata {out} {' '.join(vectors)}",
-            "quit",
-            ".endc",
-            ".end", ""]
+            f".tran 1p {tstop:.6e} 0 {max_step}" + (" uic" if start in UIC_STARTS else "")]
+        write = f"wrdata {out} {' '.join(vectors)}"
+        if until is None:
+            lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", write, "quit",
+                      ".endc"]
         path = self.workdir / f"{name}.sp"
-        path.write_text("\n".join(lines))
+        path.write_text("\n".join(lines + [".end", ""]))
         log(f"run {name}: {title} ({tstop * 1e9:.0f} ns, maximum step {max_step}, "
             f"capacitive shunt {cshunt:g} F, {start} start)")
-        logfile, text, code, cpu = self.ngspice(name, path)
-        log(f"run {name}: {cpu:.0f} s of CPU")
+        if until is None:
+            logfile, text, code, cpu = self.ngspice(name, path)
+            log(f"run {name}: {cpu:.0f} s of CPU")
+            self.classify(name, logfile, text, code, max_step, start)
+            data = self.read(out, vectors)
+        else:
+            data, cpu = self.chunked(name, path, out, write, tstop, until, max_step, start)
+            log(f"run {name}: {cpu:.0f} s of CPU")
+        end = data["time"][-1]
+        if until is None and end < tstop * (1 - 1e-6):
+            raise BenchError(f"{name}: the run ended at {end:.4e} s, before {tstop:.4e} s")
+        return data
+
+    def classify(self, name, logfile, text, code, max_step, start):
+        """Raise the failure that a run's log shows, if any"""
         if "Transient op failed" in text or "initial timepoint" in text:
             kept = logfile.with_name(f"{name}.{max_step}.{start}.op.log")
             logfile.replace(kept)
@@ -294,11 +326,66 @@ class Simulator:
         for pattern in FAILED_RUN:
             if pattern in text:
                 raise BenchError(f"{name}: '{pattern}' in {logfile}")
-        data = measure.read_wrdata(out, ["time"] + list(vectors))
-        end = data["time"][-1]
-        if end < tstop * (1 - 1e-6):
-            raise BenchError(f"{name}: the run ended at {end:.4e} s, before {tstop:.4e} s")
-        return data
+
+    @staticmethod
+    def read(out, vectors):
+        return measure.read_wrdata(out, ["time"] + list(vectors))
+
+    def chunked(self, name, path, out, write, tstop, until, max_step, start):
+        """One ngspice run driven through its pipe: it stops at each multiple of the chunk, writes
+        its vectors, and resumes until done(data) or tstop. Returns the data and CPU seconds."""
+        chunk, done = until
+        logfile = self.workdir / f"{name}.log"
+        text = []
+        process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.workdir, text=True,
+                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT)
+
+        def send(commands, marker):
+            process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            process.stdin.flush()
+            while True:
+                line = process.stdout.readline()
+                if not line:
+                    return False
+                text.append(line)
+                if line.strip() == marker:
+                    return True
+
+        data = None
+        at = min(chunk, tstop)
+        commands = ["set wr_singlescale", "set wr_vecnames", f"stop when time > {at:.6e}", "run"]
+        try:
+            while True:
+                alive = send(commands + [write], f"@chunk{len(text)}")
+                logfile.write_text("".join(text))
+                if not alive:
+                    break
+                self.classify(name, logfile, "".join(text), 0, max_step, start)
+                data = self.read(out, [v for v in write.split()[2:]])
+                end = data["time"][-1]
+                if end < at * (1 - 1e-6):
+                    raise BenchError(f"{name}: the run stopped at {end:.4e} s, before {at:.4e} s")
+                if at >= tstop * (1 - 1e-9) or done(data):
+                    break
+                at = min(at + chunk, tstop)
+                commands = ["delete all", f"stop when time > {at:.6e}", "resume"]
+        finally:
+            try:
+                process.stdin.write("quit\n")
+                process.stdin.close()
+            except OSError:
+                pass
+            text.append(process.stdout.read())
+            _, _, usage = os.wait4(process.pid, 0)
+            process.returncode = 0
+            cpu = usage.ru_utime + usage.ru_stime
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+            logfile.write_text("".join(text))
+        self.classify(name, logfile, "".join(text), 0, max_step, start)
+        if data is None:
+            raise BenchError(f"{name}: ngspice ended before its first chunk, see {logfile}")
+        return data, cpu
 
 
 def logic_sources(levels, vdd):
