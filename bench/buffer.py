@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """FAGUS output buffer bench"""
 
+import concurrent.futures
 import os
 import pathlib
 import sys
+import threading
 
 import numpy
 
@@ -14,7 +16,9 @@ import mismatch  # noqa: E402
 
 FTARGET = 5.0e9
 TOLERANCE = 0.01            # the ring within 1 % of 5.0 GHz
-START = 1.0e-9              # the ring leaves reset at 0.5 ns and is steady by 1 ns
+# The ring leaves reset at 0.5 ns; in the tt runs its duty cycle read 50.29-50.34 % from the first
+# clk_out cycle on and its frequency over two periods stayed within 150 ppm from 0.8 ns on.
+START = 0.8e-9
 CYCLES = 10                 # whole clk_out periods in the duty window
 SWEEP_BANDS = (5, 10, 15)
 SWEEP_SLOT = 1.1e-9         # per band; the last SWEEP_TAIL of each slot is measured
@@ -27,6 +31,19 @@ TUNE_RUNS = 4               # runs per sample to bring the ring within TOLERANCE
 # every start is tried again with vi moved by these offsets, which move the ring by 1-2 MHz.
 VI_NUDGES = (0.0, 0.5e-3, -0.5e-3, 1.0e-3, -1.0e-3)
 BUFFER_LINE = "xbuf outp outn clk_out vdd 0 fagus_buf"
+# A sample's first run solves its operating point, the plain start first. The uic start would
+# first solve the reset point at band 0 and vi = vcm: at ss_cold that failed for seed 1 with every
+# solver setting, about 35 s an attempt, where the nodeset start of its first run got through.
+# The first run's solution at t = 0 (in reset) is kept as the sample's own reset point; every later
+# run starts from it as initial conditions (uic), which skips the operating point: that took about
+# 10 s of a 26 s run at tt (direct Newton fails, then gmin and source stepping). A uic run's
+# frequency at tt was within 0.05 % of the plain start's, as far as two converged operating points
+# of one deck differ (their slow bias nodes lie 0.3 mV apart).
+STARTS_FIRST = ("plain", "uic") + tuple(s for s in spice.STARTS if s not in ("plain", "uic"))
+STARTS_KEPT = ("uic",) + tuple(s for s in spice.STARTS if s != "uic")
+# ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit): the
+# samples are independent once the band is found (FAGUS_JOBS lowers the count on a shared machine)
+JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
 
 
 def log(message):
@@ -136,29 +153,100 @@ def retune_gain(previous, latest, searched):
     return searched
 
 
+def initial_solution(text):
+    """Node voltages of the last 'Initial Transient Solution' table in an ngspice log (branch
+    currents left out)."""
+    head = text.rfind("Initial Transient Solution")
+    if head < 0:
+        raise measure.MeasureError("no initial transient solution in the log")
+    values = {}
+    for line in text[head:].splitlines()[1:]:
+        fields = line.split()
+        if not fields:
+            if values:
+                break
+            continue
+        if set(line.strip()) <= set("- ") or fields[0] == "Node":
+            continue
+        if len(fields) != 2:
+            raise measure.MeasureError(f"not a node and its voltage: {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError as error:
+            raise measure.MeasureError(f"not a voltage: {line!r}") from error
+        if "#" in fields[0]:
+            continue
+        if not numpy.isfinite(value):
+            raise measure.MeasureError(f"non-finite voltage: {line!r}")
+        values[fields[0]] = value
+    if not values:
+        raise measure.MeasureError("an empty initial transient solution")
+    return values
+
+
+class Runner(spice.Simulator):
+    """The simulator runner with its ngspice runs held to a shared count of slots."""
+
+    def __init__(self, workdir, vdd, header, netlist, slots):
+        super().__init__(workdir, vdd, header, netlist)
+        self.slots = slots
+
+    def ngspice(self, name, path):
+        with self.slots:
+            return super().ngspice(name, path)
+
+    def keep_reset_point(self, name):
+        """After a run that solved its operating point (in reset: osc_rst is high at t = 0), keep
+        that solution as the sample's own reset point for the uic start, where it has none yet."""
+        start = self.starts[name][0]
+        if self.snapshot_own or start in spice.UIC_STARTS:
+            return
+        text = (self.workdir / f"{name}.log").read_text(errors="replace")
+        values = {node: value for node, value in initial_solution(text).items()
+                  if node.startswith(spice.SNAPSHOT_PREFIXES + spice.SNAPSHOT_LOADS)
+                  or node in spice.SNAPSHOT_NETS}
+        missing = [net for net in spice.SNAPSHOT_NETS if net not in values]
+        if missing:
+            log(f"{name}: no reset point kept, the solution lacks {', '.join(missing)}")
+            return
+        with self.snapshot_lock:
+            self.snapshot = values
+            self.snapshot_own = True
+        # spice.Simulator.run tries the start of the last run first
+        self.last_start = "uic"
+        log(f"{name}: its operating point in reset ({start} start) kept for {len(values)} nodes")
+
+
 class Bench:
-    def __init__(self, workdir, vdd, header, netlist):
+    def __init__(self, workdir, vdd, header, netlist, jobs=JOBS):
         self.workdir = pathlib.Path(workdir)
         self.vdd = vdd
         self.header = pathlib.Path(header).read_text()
         self.netlist = pathlib.Path(netlist).read_text()
-        self.sim = spice.Simulator(self.workdir, vdd, header, netlist)
+        self.slots = threading.BoundedSemaphore(jobs)
+        self.sim = Runner(self.workdir, vdd, header, netlist, self.slots)
+        self.mismatch_netlist = None
+
+    def mismatch_cells(self):
+        """The cells with delvtrand on every transistor, written once before the seeds start."""
+        if self.mismatch_netlist is None:
+            text, count = mismatch.with_mismatch(self.netlist)
+            self.mismatch_netlist = self.workdir / "cells_mismatch.spice"
+            self.mismatch_netlist.write_text(text)
+            log(f"threshold mismatch on {count} transistors")
+        return self.mismatch_netlist
 
     def sample(self, seed):
         """Simulator for the nominal circuit (seed 0) or one mismatch seed: delvtrand on every
-        transistor of every cell in the deck."""
+        transistor of every cell in the deck. Each seed works in a folder of its own, since its
+        reset point's decks have the same names as every other sample's."""
         if seed == 0:
             return self.sim
-        netlist = self.workdir / "cells_mismatch.spice"
-        if not netlist.exists():
-            text, count = mismatch.with_mismatch(self.netlist)
-            netlist.write_text(text)
-            log(f"threshold mismatch on {count} transistors")
-        header = self.workdir / f"header_seed{seed}.spice"
+        workdir = self.workdir / f"seed{seed}"
+        workdir.mkdir(exist_ok=True)
+        header = workdir / f"header_seed{seed}.spice"
         header.write_text(mismatch.header_with_seed(self.header, seed))
-        sim = spice.Simulator(self.workdir, self.vdd, header, netlist)
-        sim.cpu = self.sim.cpu
-        return sim
+        return Runner(workdir, self.vdd, header, self.mismatch_cells(), self.slots)
 
     def body(self, bands, vi_source, start):
         """The loop bench's ring with its real loads, the buffer on a supply of its own."""
@@ -174,9 +262,12 @@ class Bench:
         failures = []
         for offset in VI_NUDGES:
             label = name if offset == 0 else f"{name}_vi{offset * 1e3:+.1f}mV"
+            starts = STARTS_KEPT if sim.snapshot_own else STARTS_FIRST
             try:
-                return sim.run(label, title, lambda start: build(start, offset), tstop,
-                               spice.RING_STEPS, vectors), offset
+                data = sim.run(label, title, lambda start: build(start, offset), tstop,
+                               spice.RING_STEPS, vectors, starts=starts)
+                sim.keep_reset_point(label)
+                return data, offset
             except spice.BenchError as error:
                 if "no operating point" not in str(error):
                     raise
@@ -265,13 +356,16 @@ class Bench:
 
     def tuned(self, seed, ring):
         """One sample's clock with its ring brought within TOLERANCE of 5.0 GHz: vi moved by the
-        searched gain, and the band too where vi would leave its window."""
+        searched gain, and the band too where vi would leave its window. A retune that asks for a
+        band and vi already run (the end of the bank, vi at the end of its window) fails at once."""
         sim = self.sample(seed)
         name = f"seed{seed}" if seed else "nominal"
         band, vi = ring["band"], ring["vi"]
         low, high = (share * self.vdd for share in WINDOW)
         previous = None
+        runs = set()
         for attempt in range(TUNE_RUNS):
+            runs.add((band, round(vi, 6)))
             result = self.run_clock(sim, f"{name}_{attempt}", band, vi)
             needed = FTARGET - result["frequency"]
             if "duty_pct" in result:
@@ -291,8 +385,40 @@ class Bench:
                 moved = vi + (needed - steps * ring["band_step"]) / gain
                 band += steps
             vi = float(numpy.clip(moved, low, high))
+            # the same band and vi again would give the same deck and the same frequency
+            if (band, round(vi, 6)) in runs:
+                raise spice.BenchError(f"{name}: the ring stayed {-100 * needed / FTARGET:+.2f} % "
+                                      f"from 5.0 GHz and the retune asks for band {band}, vi "
+                                      f"{vi:.4f} V again")
         raise spice.BenchError(f"{name}: the ring stayed {-100 * needed / FTARGET:+.2f} % from "
                               f"5.0 GHz after {TUNE_RUNS} runs")
+
+
+def tune_all(bench, ring, seeds, jobs=JOBS):
+    """Every sample tuned, jobs at a time, in the order of seeds. After the first failure no other
+    sample starts, and that failure is raised."""
+    failed = threading.Event()
+
+    def tune(seed):
+        if failed.is_set():
+            return None
+        try:
+            return bench.tuned(seed, ring)
+        except Exception:
+            failed.set()
+            raise
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(tune, seed) for seed in seeds]
+    errors = [future.exception() for future in futures]
+    if any(errors):
+        dropped = [seed for seed, future, error in zip(seeds, futures, errors)
+                   if error is None and future.result() is None]
+        if dropped:
+            log("after a failed sample, not run: "
+                + ", ".join(f"seed {seed}" if seed else "nominal" for seed in dropped))
+        raise next(error for error in errors if error is not None)
+    return [future.result() for future in futures]
 
 
 def main():
@@ -305,7 +431,8 @@ def main():
 
     try:
         ring = bench.search()
-        results = [bench.tuned(seed, ring) for seed in (0,) + mismatch.SEEDS]
+        bench.mismatch_cells()
+        results = tune_all(bench, ring, (0,) + mismatch.SEEDS)
     except (spice.BenchError, measure.MeasureError, mismatch.MismatchError) as error:
         print(f"buffer: FAILED: {error}", file=sys.stderr)
         return 1

@@ -14,9 +14,12 @@ import measure  # noqa: E402
 BANDS = 16
 VI_LEVELS = ("low", "hold", "high")
 # one slot: the time after a step for the ring to settle, then the time it is counted; lower
-# bands run slower and are counted longer, so every window holds at least four periods
-SETTLE_BAND = 1.0e-9
-SETTLE_VI = 0.4e-9
+# bands run slower and are counted longer, so every window holds at least four periods. On the
+# tt and ss_cold sweeps with 1.0 and 0.4 ns, a count of the same whole pairs of periods (the
+# divider's load makes every other period 0.6-0.8 per mille longer) begun 0.4 ns after a band change
+# or 0.25 ns after a vi change read within 14 ppm of the one begun at 1.0 or 0.4 ns.
+SETTLE_BAND = 0.4e-9
+SETTLE_VI = 0.25e-9
 COUNT = {0: 2.6e-9, 2: 2.0e-9, 4: 1.4e-9, 8: 1.0e-9}
 # the start (DR-8): rst low throughout, every stage's two outputs set equal by .ic, band 0 at the
 # bottom of the vi window (the least current); only the loads' asymmetry (the retiming clock hangs
@@ -28,20 +31,30 @@ START_SHARE = 0.6          # every stage node at this share of vdd
 # some starts (ss_cold found none from the first): the starts are tried in turn, all with the
 # stage pairs equal; the second adds a nodeset of the tail and the bias, the third starts higher.
 START_NODESET = {"xring.tail": 0.35, "nbank": 0.63, "vcm": 0.5}
+# No start from initial conditions: those would replace the equal stage pairs and skip the
+# operating point that the start figure begins from.
+STARTS = tuple(start for start in spice.STARTS if start not in ("uic", "settled"))
 START_HIGH = 0.8
 START_NODES = ("xring.p1", "xring.n1", "xring.p2", "xring.n2", "outp", "outn")
 FULL_SWING = 0.9          # started once every cycle holds this share of the final swing
 # the band change counted for settling: 7 -> 8 with vi held (the slots run in a snake, so vi is the
 # same either side of every band change); counted against the mean of the slot's last FINAL seconds
+# (on the tt and ss_cold sweeps with an 8.0 ns slot, its first 4.0 or 4.5 ns read the same settling
+# time and the final frequency within 4 ppm; 3.5 ns left too little after the settling)
 SETTLE_FROM = 7
-SETTLE_SLOT = 8.0e-9
+SETTLE_SLOT = 4.5e-9
 SETTLE_FINAL = 2.5e-9
 SETTLE_TOLERANCE = 1e-3
 SETTLE_PERIODS = 4
 REFERENCE_PERIOD = 4e-9
 POWER_TARGET = 5.0e9
 EDGE = 20e-12
-ATTEMPTS = [("2p", 0), ("1p", 0)]
+# The time step sits at its maximum through the whole sweep, so the maximum step sets the CPU.
+# 3 ps gives 51 steps a cycle at 6.5 GHz (the top of the bank at ff_hot), over the 50 that a
+# frequency needs; against 2 ps it moved a 5.0 GHz ring by -106 ppm (tt, the buffer bench's deck).
+# A sweep whose top frequency has fewer than STEPS_PER_CYCLE steps is run again at a finer step.
+ATTEMPTS = [("3p", 0), ("2p", 0), ("1p", 0)]
+STEPS_PER_CYCLE = 50
 
 
 class VcoError(Exception):
@@ -153,6 +166,18 @@ def settle_time(t, v, change, stop, tolerance=SETTLE_TOLERANCE, periods=SETTLE_P
     return max(float(settled) - change, 0.0), f_final
 
 
+def step_seconds(text):
+    """A maximum step as the decks write it ("3p", "0.5n", "2e-12") in seconds."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    try:
+        value = float(text[:-1]) * scale[text[-1]] if text[-1:] in scale else float(text)
+    except (ValueError, TypeError) as error:
+        raise VcoError(f"not a time step: {text!r}") from error
+    if not 0 < value < 1e-9:
+        raise VcoError(f"time step {text!r} is not between 0 and 1 ns")
+    return value
+
+
 # ---------------------------------------------------------------- schedule and deck
 
 def count_time(band):
@@ -230,12 +255,18 @@ class OscillatorSimulator(spice.Simulator):
 
 # ---------------------------------------------------------------- figures
 
-def sweep_figures(data, slots, vdd):
-    t = data["time"]
+def sweep_table(data, slots):
+    """The ring's frequency in each slot's count window, by (band, vi level)."""
     table = {}
     for band, level, start, settle, count in slots:
         begin, end = start + settle, start + settle + count
         table[band, level] = spice.ring_frequency(data, begin, end)
+    return table
+
+
+def sweep_figures(data, slots, vdd):
+    t = data["time"]
+    table = sweep_table(data, slots)
     lows = [table[b, "low"] for b in range(BANDS)]
     holds = [table[b, "hold"] for b in range(BANDS)]
     highs = [table[b, "high"] for b in range(BANDS)]
@@ -297,8 +328,26 @@ def main():
     slots, tstop = schedule()
     vectors = ["v(outp)", "v(outn)", "v(nbank)", "v(vcm)", "v(vwlo)", "v(vwhi)", "i(vring)"]
     try:
-        data = sim.run("sweep", f"16 bands over the vi window, start from outp = outn",
-                       lambda start: deck_body(slots, vdd, start), tstop, ATTEMPTS, vectors)
+        attempts = ATTEMPTS
+        while True:
+            data = sim.run("sweep", "16 bands over the vi window, start from outp = outn",
+                           lambda start: deck_body(slots, vdd, start), tstop, attempts, vectors,
+                           starts=STARTS)
+            step = sim.starts["sweep"][1]
+            top = max(sweep_table(data, slots).values())
+            steps = 1 / (top * step_seconds(step))
+            finer = [attempt for attempt in attempts
+                     if step_seconds(attempt[0]) < step_seconds(step)]
+            if steps >= STEPS_PER_CYCLE or not finer:
+                break
+            log(f"{steps:.1f} steps a cycle at {top / 1e9:.3f} GHz at maximum step {step}: "
+                "again at a finer step")
+            attempts = finer
+        if steps < STEPS_PER_CYCLE:
+            raise VcoError(f"{steps:.1f} steps a cycle at {top / 1e9:.3f} GHz, fewer than "
+                           f"{STEPS_PER_CYCLE}")
+        log(f"maximum step {step}: {steps:.1f} steps a cycle at the top frequency, "
+            f"{top / 1e9:.4f} GHz")
         figures = sweep_figures(data, slots, vdd)
         figures["start_ns"] = start_time(data["time"], data["v(outp)"], data["v(outn)"],
                                          START_SLOT) * 1e9

@@ -1,6 +1,7 @@
 """Buffer bench measurement tests."""
 
 import math
+import time
 import pathlib
 import sys
 
@@ -183,3 +184,160 @@ def test_retune_gain_falls_back_to_the_searched_gain():
     assert buffer.retune_gain((8, 0.30, 4.9e9), (9, 0.31, 5.0e9), 2.6e9) == 2.6e9
     assert buffer.retune_gain((9, 0.3000, 4.9e9), (9, 0.3005, 5.0e9), 2.6e9) == 2.6e9
     assert buffer.retune_gain((9, 0.30, 5.1e9), (9, 0.31, 5.0e9), 2.6e9) == 2.6e9
+
+
+# tuned, tune_all
+
+class StubRing:
+    """A sample whose ring runs at f = base + kvi (vi - 0.35) + step (band - 11), capped at fmax."""
+
+    def __init__(self, base, kvi=2.0e9, step=0.18e9, fmax=math.inf):
+        self.base, self.kvi, self.step, self.fmax = base, kvi, step, fmax
+        self.runs = []
+
+    def run_clock(self, sim, name, band, vi):
+        self.runs.append((band, round(vi, 6)))
+        frequency = min(self.base + self.kvi * (vi - 0.35) + self.step * (band - 11), self.fmax)
+        result = dict(frequency=frequency, vi=vi)
+        if abs(frequency / buffer.FTARGET - 1) <= buffer.TOLERANCE:
+            result.update(duty_pct=50.0, ring_duty_pct=50.0, rise_ps=5.0, fall_ps=5.0,
+                          power_mw=0.4)
+        return result
+
+
+def stub_bench(ring):
+    bench = buffer.Bench.__new__(buffer.Bench)
+    bench.vdd = VDD
+    bench.sample = lambda seed: None
+    bench.run_clock = ring.run_clock
+    return bench
+
+
+RING = dict(band=11, vi=0.35, kvi=2.0e9, band_step=0.18e9)
+
+
+def test_tuned_moves_vi_by_the_gain():
+    # 4.9 GHz at the searched point: vi up by 0.1 GHz / 2 GHz/V = 50 mV, one retune
+    ring = StubRing(4.9e9)
+    result = buffer.Bench.tuned(stub_bench(ring), 3, RING)
+    assert ring.runs == [(11, 0.35), (11, 0.4)]
+    assert result["band"] == 11 and result["frequency"] == pytest.approx(5.0e9)
+
+
+def test_tuned_moves_the_band_down_when_vi_would_leave_the_window():
+    # 5.4 GHz: vi would fall 200 mV, below 0.245 V; two bands down (0.36 GHz), vi by -20 mV
+    ring = StubRing(5.4e9)
+    result = buffer.Bench.tuned(stub_bench(ring), 3, RING)
+    assert ring.runs == [(11, 0.35), (9, 0.33)]
+    assert result["band"] == 9
+
+
+def test_tuned_stops_when_the_retune_repeats_a_run():
+    # the ring tops out at 4.8 GHz: band 15 at the top of the window twice would be the same deck
+    ring = StubRing(4.0e9, fmax=4.8e9)
+    with pytest.raises(buffer.spice.BenchError, match="again"):
+        buffer.Bench.tuned(stub_bench(ring), 3, RING)
+    assert len(ring.runs) == len(set(ring.runs)) < buffer.TUNE_RUNS
+    assert ring.runs[-1] == (15, round(0.65 * VDD, 6))
+
+
+class StubBench:
+    def __init__(self, fail=()):
+        self.fail = fail
+        self.started = []
+
+    def tuned(self, seed, ring):
+        self.started.append(seed)
+        time.sleep(0.01 * (5 - seed))       # later seeds finish first
+        if seed in self.fail:
+            raise buffer.spice.BenchError(f"seed {seed} failed")
+        return dict(seed=seed, duty_pct=50.0 + seed)
+
+
+def test_tune_all_returns_the_samples_in_seed_order():
+    results = buffer.tune_all(StubBench(), RING, (0, 1, 2, 3, 4), jobs=3)
+    assert [r["seed"] for r in results] == [0, 1, 2, 3, 4]
+
+
+def test_tune_all_raises_the_failure_and_drops_samples_not_started():
+    bench = StubBench(fail=(1,))
+    with pytest.raises(buffer.spice.BenchError, match="seed 1 failed"):
+        buffer.tune_all(bench, RING, (0, 1, 2, 3, 4), jobs=1)
+    assert bench.started == [0, 1]
+
+
+# initial_solution
+
+LOG = """Note: Starting source stepping
+Note: Source stepping completed
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xring.tail                            0.399691
+outn                                  0.602973
+xbias.boost_n                      6.16161e-08
+vdd#branch                         -0.00168666
+
+No. of Data Rows : 16
+"""
+
+
+def test_initial_solution_known_answer():
+    values = buffer.initial_solution(LOG)
+    assert values == {"vdd": 0.7, "xring.tail": 0.399691, "outn": 0.602973,
+                      "xbias.boost_n": 6.16161e-08}
+
+
+def test_initial_solution_takes_the_last_table():
+    second = LOG.replace("0.399691", "0.412").replace("0.602973", "0.59")
+    values = buffer.initial_solution(LOG + second)
+    assert values["xring.tail"] == 0.412 and values["outn"] == 0.59
+
+
+def test_initial_solution_missing_or_garbled():
+    with pytest.raises(MeasureError):
+        buffer.initial_solution("Note: Starting source stepping\nop simulation(s) aborted\n")
+    with pytest.raises(MeasureError):
+        buffer.initial_solution(LOG.replace("0.602973", "0.60x"))
+    with pytest.raises(MeasureError):
+        buffer.initial_solution(LOG.replace("0.602973", "nan"))
+    with pytest.raises(MeasureError):
+        buffer.initial_solution(LOG.replace("outn                                  0.602973",
+                                            "outn  0.6  0.7"))
+    with pytest.raises(MeasureError):
+        buffer.initial_solution("Initial Transient Solution\n------\n\n")
+
+
+def reset_log(nets):
+    rows = "".join(f"{net:<30}{0.1 + 0.01 * k:>12.6g}\n" for k, net in enumerate(nets))
+    return ("Initial Transient Solution\n--------------------------\n\n"
+            "Node                                   Voltage\n"
+            "----                                   -------\n"
+            + rows + "vdd#branch                         -0.00168666\n\n")
+
+
+def test_keep_reset_point_after_a_solved_run(tmp_path):
+    sim = buffer.Runner(tmp_path, VDD, "header", "cells", buffer.threading.BoundedSemaphore(1))
+    nets = list(buffer.spice.SNAPSHOT_NETS) + ["xring.tail", "xbuf.a", "vdd", "band0"]
+    (tmp_path / "seed1_0.log").write_text(reset_log(nets))
+    sim.starts["seed1_0"] = ("plain", "2p")
+    sim.keep_reset_point("seed1_0")
+    assert sim.snapshot_own and sim.last_start == "uic"
+    # the ring's, buffer's, bias's and vref's nodes and the listed nets, not the supply or the codes
+    assert set(sim.snapshot) == set(buffer.spice.SNAPSHOT_NETS) | {"xring.tail", "xbuf.a"}
+    assert sim.snapshot["xring.tail"] == pytest.approx(0.1 + 0.01 * nets.index("xring.tail"))
+
+
+def test_keep_reset_point_not_from_initial_conditions_nor_incomplete(tmp_path):
+    sim = buffer.Runner(tmp_path, VDD, "header", "cells", buffer.threading.BoundedSemaphore(1))
+    (tmp_path / "a.log").write_text(reset_log(list(buffer.spice.SNAPSHOT_NETS)))
+    sim.starts["a"] = ("uic", "2p")
+    sim.keep_reset_point("a")
+    assert not sim.snapshot_own and sim.snapshot is None
+    (tmp_path / "b.log").write_text(reset_log(list(buffer.spice.SNAPSHOT_NETS)[1:]))
+    sim.starts["b"] = ("nodeset", "2p")
+    sim.keep_reset_point("b")
+    assert not sim.snapshot_own and sim.snapshot is None

@@ -199,3 +199,42 @@ def test_band_sources_follow_the_code():
         assert code == band
         times, values = zip(*points["vi_select"])
         assert numpy.interp(middle, times, values) == {"low": -1, "hold": 0, "high": 1}[level]
+
+
+def test_every_start_keeps_the_stage_pairs_equal():
+    # no start replaces the equal pairs by initial conditions of its own
+    assert "plain" in vco.STARTS
+    assert not set(vco.STARTS) & {"uic", "settled"}
+    slots, _ = vco.schedule()
+    for start in ("plain", "nodeset", "band0"):
+        body = vco.deck_body(slots, 0.7, start)
+        assert not any(" uic" in line for line in body)
+        (ic,) = [line for line in body if line.startswith(".ic ")]
+        terms = dict(term.split("=") for term in ic.split()[1:])
+        assert set(terms) == {f"v({node})" for node in vco.START_NODES}
+        assert len(set(terms.values())) == 1
+
+
+# ---------------------------------------------------------------- step_seconds
+
+def test_step_seconds_known_answers():
+    assert vco.step_seconds("3p") == pytest.approx(3e-12)
+    assert vco.step_seconds("0.5n") == pytest.approx(5e-10)
+    assert vco.step_seconds("2e-12") == pytest.approx(2e-12)
+    assert vco.step_seconds("200f") == pytest.approx(2e-13)
+    # the finer of two steps reads smaller
+    assert vco.step_seconds("1p") < vco.step_seconds("2p")
+
+
+def test_step_seconds_rejects_garbled_steps():
+    for text in ("", "p", "3x", "three", "-2p", "0p", "2", None):
+        with pytest.raises(VcoError):
+            vco.step_seconds(text)
+
+
+def test_attempts_keep_fifty_steps_a_cycle_at_the_top_of_the_bank():
+    # 6.47 GHz, the highest frequency of the bank at any corner (ff_hot)
+    first = vco.step_seconds(vco.ATTEMPTS[0][0])
+    assert 1 / (6.47e9 * first) >= vco.STEPS_PER_CYCLE
+    steps = [vco.step_seconds(step) for step, _ in vco.ATTEMPTS]
+    assert steps == sorted(steps, reverse=True)
