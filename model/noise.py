@@ -13,9 +13,10 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
+import threading
+from time import monotonic, sleep
 
 import numpy
 
@@ -52,12 +53,19 @@ BANK_WINDOW = 1.5e-9
 ISF_STEPS = [("2p", 0), ("1p", 0)]   # maximum steps in turn; 1 ps where 2 ps collapses (ff_cold)
 PHASE_POINTS = 24               # bias points along the cycle for the device noise
 
-# pumps in lock: the PFD's up and dn pulses with coincident inputs
-PFD_CYCLES = 4
+# pumps in lock: the PFD's up and dn pulses with coincident inputs, read on the second reference
+# edge; the run stops PFD_TAIL after it. At tt and ss_cold the widths of the first to fourth
+# pulses of a four-cycle run agreed within 0.1 fs.
+PFD_CYCLES = 2
+PFD_TAIL = 0.5e-9
 NOISE_SWEEP = "dec 10 1e3 1e10 1"
 # the white floor is read at 100 MHz, above the devices' flicker corners and below the roll-off
 # that internal node capacitance gives the pumps' and the tail's densities at GHz
 WHITE_FREQUENCY = 1e8
+
+# ngspice runs of one estimate at once, the ISF run's thread counted; each run is single-threaded
+PARALLEL_RUNS = 4
+POLL_SECONDS = 0.05
 
 SOURCES = ("ring", "rp", "cp_p", "cp_i", "bias", "vcm", "divider", "reference")
 LABELS = dict(ring="ring devices", rp="Rp", cp_p="proportional pump", cp_i="integral pump",
@@ -71,11 +79,6 @@ class NoiseError(Exception):
 
 def log(message):
     print(f"noise: {message}", file=sys.stderr, flush=True)
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ---------------------------------------------------------------- spectra
@@ -359,19 +362,14 @@ def ring_nodes(groups, ring, vdd):
     return fixed, traced
 
 
-def run_ngspice(workdir, name, text, cpu):
-    """Run a deck; fail on any sign of a failed analysis."""
-    path = pathlib.Path(workdir) / f"{name}.sp"
-    path.write_text(text)
-    logfile = path.with_suffix(".log")
-    before = child_cpu_seconds()
-    with open(logfile, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, stdout=stream,
-                                stderr=subprocess.STDOUT)
-    cpu[name] = cpu.get(name, 0.0) + child_cpu_seconds() - before
-    log_text = logfile.read_text(errors="replace")
-    if result.returncode != 0:
-        raise NoiseError(f"{name}: ngspice exit code {result.returncode}, see {logfile}")
+def check_run(name, logfile, code):
+    """The log of an ended run; fail on any sign of a failed analysis."""
+    try:
+        log_text = pathlib.Path(logfile).read_text(errors="replace")
+    except OSError as error:
+        raise NoiseError(f"{name}: no log ({error})") from error
+    if code != 0:
+        raise NoiseError(f"{name}: ngspice exit code {code}, see {logfile}")
     # a singular-matrix warning or a failed gmin step that the next method recovers from is no
     # failure; a failed operating point or transient is
     for pattern in ("Error", "error:", "aborted", "imestep too small", "op failed",
@@ -380,6 +378,123 @@ def run_ngspice(workdir, name, text, cpu):
         if pattern in log_text:
             raise NoiseError(f"{name}: '{pattern}' in {logfile}")
     return log_text
+
+
+class Runs:
+    """ngspice runs started at once, at most slots at a time, a live thread (the ISF run's) taking
+    one slot. Each run's CPU is its own process's, from wait4.
+
+    An ended run is reaped only once no thread is alive: the bench's simulator takes a run's CPU as
+    the change of every reaped child's CPU over it, and a run of ours reaped meanwhile would add
+    to it."""
+
+    def __init__(self, workdir, cpu, slots=None, command=("ngspice", "-b")):
+        slots = PARALLEL_RUNS if slots is None else slots
+        if slots < 1:
+            raise NoiseError(f"at least one run at a time, not {slots}")
+        self.workdir = pathlib.Path(workdir)
+        self.cpu = cpu
+        self.slots = slots
+        self.command = tuple(command)
+        self.queued, self.running, self.ended, self.threads = [], [], [], []
+        self.peak = 0
+
+    def submit(self, name, text):
+        """Queue a deck; it starts as soon as a slot is free. Returns its run."""
+        path = self.workdir / f"{name}.sp"
+        path.write_text(text)
+        run = dict(name=name, path=path, logfile=path.with_suffix(".log"), process=None,
+                   code=None, reaped=False)
+        self.queued.append(run)
+        self.poll()
+        return run
+
+    def call(self, name, function, *args):
+        """function(*args) in a thread that holds a slot while it runs. Returns its job."""
+        job = dict(name=name, result=None, error=None)
+
+        def body():
+            try:
+                job["result"] = function(*args)
+            except BaseException as error:  # raised again by result()
+                job["error"] = error
+
+        job["thread"] = threading.Thread(target=body, name=f"noise-{name}", daemon=True)
+        self.threads.append(job["thread"])
+        job["thread"].start()
+        return job
+
+    def threads_alive(self):
+        return any(thread.is_alive() for thread in self.threads)
+
+    def busy(self):
+        return len(self.running) + sum(thread.is_alive() for thread in self.threads)
+
+    def poll(self):
+        """Note the runs that ended, reap them where no thread is alive, start queued ones."""
+        for run in list(self.running):
+            info = os.waitid(os.P_PID, run["process"].pid, os.WEXITED | os.WNOHANG | os.WNOWAIT)
+            if info is not None:
+                run["code"] = info.si_status if info.si_code == os.CLD_EXITED else -info.si_status
+                self.running.remove(run)
+                self.ended.append(run)
+        if not self.threads_alive():
+            for run in self.ended:
+                self.reap(run)
+            self.ended = []
+        while self.queued and self.busy() < self.slots:
+            run = self.queued.pop(0)
+            with open(run["logfile"], "w") as stream:
+                run["process"] = subprocess.Popen(self.command + (str(run["path"]),),
+                                                  cwd=self.workdir, stdout=stream,
+                                                  stderr=subprocess.STDOUT)
+            self.running.append(run)
+            self.peak = max(self.peak, self.busy())
+
+    def reap(self, run):
+        _, status, usage = os.wait4(run["process"].pid, 0)
+        run["process"].returncode = os.waitstatus_to_exitcode(status)
+        run["reaped"] = True
+        seconds = usage.ru_utime + usage.ru_stime
+        self.cpu[run["name"]] = self.cpu.get(run["name"], 0.0) + seconds
+        log(f"run {run['name']}: {seconds:.1f} s of CPU")
+
+    def wait(self, *runs):
+        """Log texts of these runs once they have ended, checked; the others go on meanwhile."""
+        while any(run["code"] is None for run in runs):
+            sleep(POLL_SECONDS)
+            self.poll()
+        return [check_run(run["name"], run["logfile"], run["code"]) for run in runs]
+
+    def result(self, job):
+        """The thread's return value once it has ended; its exception raised here."""
+        while job["thread"].is_alive():
+            sleep(POLL_SECONDS)
+            self.poll()
+        job["thread"].join()
+        self.poll()
+        if job["error"] is not None:
+            raise job["error"]
+        return job["result"]
+
+    def finish(self):
+        """Wait for every run and thread, and reap every run."""
+        while self.queued or self.running or self.threads_alive():
+            sleep(POLL_SECONDS)
+            self.poll()
+        self.poll()
+
+    def stop(self):
+        """After a failure: end our runs still going, by their own ids, and wait for the threads."""
+        self.queued = []
+        for run in self.running:
+            run["process"].kill()
+        for thread in self.threads:
+            thread.join()
+        for run in self.running + self.ended:
+            if not run["reaped"]:
+                self.reap(run)
+        self.running, self.ended = [], []
 
 
 def read_table(path, names):
@@ -586,24 +701,31 @@ def ring_noise_deck(groups, phases, voltages, fixed, header, netlist, vdd):
     return lines, f"v({previous})", names, vectors
 
 
-def ring_device_noise(workdir, header, netlist, vdd, groups, fixed, traced, data, isf, cpu):
+def submit_ring_noise(runs, header, netlist, vdd, groups, fixed, traced, data, isf):
+    """The noise sweep of the ring's groups at the bias points; returns what read_ring_noise needs."""
     phases, voltages = bias_points(data, isf, traced)
     lines, output, names, vectors = ring_noise_deck(groups, phases, voltages, fixed, header,
                                                     netlist, vdd)
-    out = pathlib.Path(workdir) / "ring_noise.txt"
+    out = runs.workdir / "ring_noise.txt"
     # wrdata takes a few hundred vectors at once; split to keep lines short
     files = []
     for k in range(0, len(vectors), 60):
         files.append((out.with_name(f"ring_noise_{k // 60}.txt"), vectors[k:k + 60]))
-    run_ngspice(workdir, "ring_noise", "\n".join(lines + noise_control(output, files)), cpu)
+    run = runs.submit("ring_noise", "\n".join(lines + noise_control(output, files)))
+    return dict(run=run, phases=phases, names=names, files=files)
+
+
+def read_ring_noise(runs, pending):
+    """Phases, frequencies and each group's summed density at each bias point"""
+    runs.wait(pending["run"])
     columns = {}
-    for path, chunk in files:
+    for path, chunk in pending["files"]:
         columns.update(read_table(path, ["frequency"] + chunk))
     f = columns["frequency"]
     density = {}
-    for (k, group), members in names.items():
+    for (k, group), members in pending["names"].items():
         density[(k, group)] = sum(columns[f"onoise_{n}"] ** 2 for n in members)
-    return phases, f, density
+    return pending["phases"], f, density
 
 
 def ring_phase_noise(f, isf, phases, f_data, density, stage_nodes=6):
@@ -652,41 +774,64 @@ def pump_deck(title, header, netlist, vdd, ring, trim, up, dn, analysis):
     return lines + NOISE_INPUT + analysis
 
 
-def pump_currents(workdir, header, netlist, vdd, ring, trim, cpu):
-    """Currents into vp and vi with up alone and dn alone (positive into the node)."""
-    currents = {}
+def submit_pump_currents(runs, header, netlist, vdd, ring, trim):
+    """Operating points with up alone and dn alone, at this trim"""
+    submitted = []
     for state, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
         analysis = [".control", "op", "print v(out_p) v(out_i)", "quit", ".endc", ".end", ""]
         text = "\n".join(pump_deck(f"pump currents, {state}, trim {trim}", header, netlist, vdd,
                                    ring, trim, up, dn, analysis))
-        printed = printed_values(run_ngspice(workdir, f"pump_{state}_{trim}", text, cpu),
-                                 ["v(out_p)", "v(out_i)"])
-        currents[state] = (printed["v(out_p)"], printed["v(out_i)"])
-    ip = 0.5 * (currents["up"][0] - currents["dn"][0])
-    ii = 0.5 * (currents["up"][1] - currents["dn"][1])
+        submitted.append(runs.submit(f"pump_{state}_{trim}", text))
+    return submitted
+
+
+def pump_currents_from(up_log, dn_log):
+    """Ip and Ii from the printed currents into vp and vi (positive into the node)"""
+    names = ["v(out_p)", "v(out_i)"]
+    up, dn = printed_values(up_log, names), printed_values(dn_log, names)
+    ip = 0.5 * (up["v(out_p)"] - dn["v(out_p)"])
+    ii = 0.5 * (up["v(out_i)"] - dn["v(out_i)"])
     if not (ip > 0 and ii > 0):
         raise NoiseError(f"pump currents have the wrong sign: Ip {ip:.3e} A, Ii {ii:.3e} A")
     return ip, ii
 
 
-def pump_noise(workdir, header, netlist, vdd, ring, trim, cpu):
-    """Output current densities of both pumps with both switches on and with both off."""
-    densities = {}
+def submit_pump_noise(runs, header, netlist, vdd, ring, trim):
+    """Output current densities of both pumps with both switches on and with both off"""
+    submitted = {}
     for state, on in (("on", 1), ("off", 0)):
         for pump in ("p", "i"):
             name = f"pump_noise_{pump}_{state}"
-            path = pathlib.Path(workdir) / f"{name}.txt"
+            path = runs.workdir / f"{name}.txt"
             analysis = noise_control(f"v(out_{pump})", [(path, ["onoise_spectrum"])])
             text = "\n".join(pump_deck(f"pump noise, {state}, trim {trim}", header, netlist, vdd,
                                        ring, trim, on, on, analysis))
-            run_ngspice(workdir, name, text, cpu)
-            columns = read_table(path, ["frequency", "onoise_spectrum"])
-            densities[(pump, state)] = (columns["frequency"], columns["onoise_spectrum"] ** 2)
+            submitted[(pump, state)] = (runs.submit(name, text), path)
+    return submitted
+
+
+def read_pump_noise(runs, submitted):
+    runs.wait(*(run for run, _ in submitted.values()))
+    densities = {}
+    for key, (_, path) in submitted.items():
+        columns = read_table(path, ["frequency", "onoise_spectrum"])
+        densities[key] = (columns["frequency"], columns["onoise_spectrum"] ** 2)
     return densities
 
 
-def pfd_pulses(workdir, header, netlist, vdd, ring, trim, cpu):
-    """Widths of up and dn with coincident inputs, driving both pumps."""
+def measure_module():
+    """bench/measure.py, which the bench's path puts on sys.path"""
+    load_bench()
+    import measure
+    return measure
+
+
+def pfd_stop():
+    return 1e-9 + (PFD_CYCLES - 1) / FREF + PFD_TAIL
+
+
+def submit_pfd(runs, header, netlist, vdd, ring, trim):
+    """Up and dn with coincident inputs, driving both pumps"""
     period = 1 / FREF
     values = dict(en=1, frc_up=0, frc_dn=0, bias_fast=0)
     for k in range(5):
@@ -706,22 +851,25 @@ def pfd_pulses(workdir, header, netlist, vdd, ring, trim, cpu):
               "xcpi up upb dn dnb en trim4 trim3 trim2 trim1 trim0 nb pb vi vdd 0 fagus_cp_i"]
     lines += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("nb", "pb", "ncml", "nbank", "vcm", "vp", "vi",
                                                   "up", "upb", "dn", "dnb", "ref", "fb")]
-    out = pathlib.Path(workdir) / "pfd.txt"
-    tstop = 1e-9 + PFD_CYCLES * period
-    lines += ["", ".option method=trap", f".tran 1p {tstop:.6e} 0 2p", ".control",
+    out = runs.workdir / "pfd.txt"
+    lines += ["", ".option method=trap", f".tran 1p {pfd_stop():.6e} 0 2p", ".control",
               "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {out} v(up) v(dn)", "quit", ".endc", ".end", ""]
-    run_ngspice(workdir, "pfd", "\n".join(lines), cpu)
-    import measure
-    data = measure.read_wrdata(out, ["time", "v(up)", "v(dn)"])
-    if data["time"][-1] < tstop * (1 - 1e-6):
+    return runs.submit("pfd", "\n".join(lines)), out
+
+
+def pfd_widths(data, vdd):
+    """Widths of the up and dn pulses on the last reference edge of the PFD run"""
+    if data["time"][-1] < pfd_stop() * (1 - 1e-6):
         raise NoiseError("pfd: the run ended early")
+    edge = 1e-9 + (PFD_CYCLES - 1) / FREF
+    measure = measure_module()
     widths = {}
     for name in ("up", "dn"):
         t, v = data["time"], data[f"v({name})"]
         rises = measure.crossings(t, v, vdd / 2, "rise")
         falls = measure.crossings(t, v, vdd / 2, "fall")
-        last = rises[rises > 1e-9 + (PFD_CYCLES - 1) * period - 0.5e-9]
+        last = rises[rises > edge - 0.5e-9]
         if last.size == 0:
             raise NoiseError(f"pfd: no {name} pulse in the last cycle")
         after = falls[falls > last[0]]
@@ -731,30 +879,46 @@ def pfd_pulses(workdir, header, netlist, vdd, ring, trim, cpu):
     return widths
 
 
-def node_noise(workdir, name, title, header, netlist, vdd, body, output, cpu):
-    path = pathlib.Path(workdir) / f"{name}.txt"
+def read_pfd(runs, submitted, vdd):
+    run, out = submitted
+    runs.wait(run)
+    measure = measure_module()
+    try:
+        data = measure.read_wrdata(out, ["time", "v(up)", "v(dn)"])
+    except measure.MeasureError as error:
+        raise NoiseError(f"pfd: {error}") from error
+    return pfd_widths(data, vdd)
+
+
+def submit_node_noise(runs, name, title, header, netlist, vdd, body, output):
+    path = runs.workdir / f"{name}.txt"
     lines = preamble(title, header, netlist, vdd) + body + NOISE_INPUT
     lines += noise_control(output, [(path, ["onoise_spectrum"])])
-    run_ngspice(workdir, name, "\n".join(lines), cpu)
+    return runs.submit(name, "\n".join(lines)), path
+
+
+def read_node_noise(runs, submitted):
+    run, path = submitted
+    runs.wait(run)
     columns = read_table(path, ["frequency", "onoise_spectrum"])
     return columns["frequency"], columns["onoise_spectrum"] ** 2
 
 
-def bias_noise(workdir, header, netlist, vdd, cpu):
+def submit_bias_noise(runs, header, netlist, vdd):
     """Voltage noise of nbank, the bank's gate line, with the ring's filter in place"""
     body = levels(dict(bias_fast=0), vdd) + [
         "", "* bias alone; the ring's bank gates add little to its 5.4 pF",
         "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias"]
     body += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("nb", "pb", "ncml", "nbank")]
-    return node_noise(workdir, "bias_noise", "nbank noise", header, netlist, vdd, body,
-                      "v(nbank)", cpu)
+    return submit_node_noise(runs, "bias_noise", "nbank noise", header, netlist, vdd, body,
+                             "v(nbank)")
 
 
-def vcm_noise(workdir, header, netlist, vdd, cpu):
+def submit_vcm_noise(runs, header, netlist, vdd):
     """Voltage noise of vcm, the return of Rp"""
     body = ["", "* vcm buffer", "xvref vcm vwlo vwhi vdd 0 fagus_vref"]
     body += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("vcm", "vwlo", "vwhi")]
-    return node_noise(workdir, "vcm_noise", "vcm noise", header, netlist, vdd, body, "v(vcm)", cpu)
+    return submit_node_noise(runs, "vcm_noise", "vcm noise", header, netlist, vdd, body, "v(vcm)")
 
 
 # ---------------------------------------------------------------- loop transfers
@@ -797,20 +961,24 @@ def divider_floor(f, params, jitter_s=DIVIDER_FLOOR_PS * 1e-12):
 
 # ---------------------------------------------------------------- budget
 
-def measured_loop(header, netlist, vdd, workdir, ring, cpu=None):
+LOOP_KEYS = ("kvp_hz_per_v", "kvi_hz_per_v", "iu_a", "ii_ratio", "rp_ohm", "cp_f", "ci_f", "ndiv",
+             "fref_hz")
+
+
+def measured_loop(header, ring, ip16, ii16):
     """Loop parameters at this corner: the ring's gains, the pumps' unit current and Ip/Ii from
     their operating point at trim 16, and the filter's passives with the corner's spread."""
     corner = read_corner(header)
-    ip, ii = pump_currents(workdir, header, netlist, vdd, ring, 16, {} if cpu is None else cpu)
     return dict(kvp_hz_per_v=ring["kvp"], kvi_hz_per_v=ring["kvi"],
-                iu_a=ip / (loop.TRIM_BASE + 16), ii_ratio=ip / ii,
+                iu_a=ip16 / (loop.TRIM_BASE + 16), ii_ratio=ip16 / ii16,
                 rp_ohm=4e3 * corner["rscale"], cp_f=0.6e-12 * corner["cscale"],
                 ci_f=5e-12 * corner["cscale"], ndiv=NDIV, fref_hz=FREF)
 
 
 def estimate(header, netlist, vdd, workdir, ring, params=None, sim=None):
     """Jitter estimate at one corner. ring: band, vi, kvp, kvi, vcm from the ring's own runs;
-    params: loop parameters that replace the ones measured here. Returns (figures, spectra)."""
+    params: loop parameters that replace the ones measured here (where they hold every one of
+    LOOP_KEYS, the pumps are not measured at trim 16). Returns (figures, spectra)."""
     for key in ("band", "vi", "kvp", "kvi", "vcm"):
         if key not in ring:
             raise NoiseError(f"ring characterisation has no {key}")
@@ -823,19 +991,60 @@ def estimate(header, netlist, vdd, workdir, ring, params=None, sim=None):
     for folder in (pathlib.Path(sim.workdir), workdir.parent):
         if not init.exists() and (folder / ".spiceinit").is_file():
             init.write_text((folder / ".spiceinit").read_text())
-    corner = read_corner(header)
     cpu = {}
+    runs = Runs(workdir, cpu)
+    started = monotonic()
+    try:
+        figures, spectra = estimate_runs(runs, header, netlist, vdd, ring, params, sim)
+        runs.finish()
+    except BaseException:
+        runs.stop()
+        raise
+    figures["cpu_noise_s"] = sum(cpu.values())
+    log(f"{len(cpu)} runs, at most {runs.peak} at once: {figures['cpu_noise_s']:.0f} s of CPU "
+        f"in {monotonic() - started:.0f} s")
+    spectra["cpu"] = cpu
+    return figures, spectra
+
+
+def estimate_runs(runs, header, netlist, vdd, ring, params, sim):
+    """The estimate's runs in the order their inputs allow, and the budget from them"""
+    corner = read_corner(header)
     figures = {}
+    groups = ring_groups(pathlib.Path(netlist).read_text())
+    fixed, traced = ring_nodes(groups, ring, vdd)
+
+    # ISF transient through the bench's simulator, in a thread, the other runs meanwhile
+    def kicked():
+        before = sum(sim.cpu.values())
+        result = isf_run(sim, vdd, ring, traced.values())
+        return result, sum(sim.cpu.values()) - before
+
+    isf_job = runs.call("isf", kicked)
 
     # pump gain at trim 16, then the loop after trim at N = 20
-    loop_params = measured_loop(header, netlist, vdd, workdir, ring, cpu)
-    ip16 = loop_params["iu_a"] * (loop.TRIM_BASE + 16)
-    ii16 = ip16 / loop_params["ii_ratio"]
-    loop_params.update(params or {})
+    at16 = None
+    if not (params and all(key in params for key in LOOP_KEYS)):
+        at16 = submit_pump_currents(runs, header, netlist, vdd, ring, 16)
+    bias_noise = submit_bias_noise(runs, header, netlist, vdd)
+    vcm_noise = submit_vcm_noise(runs, header, netlist, vdd)
+    if at16 is None:
+        loop_params = dict(params)
+        ip16 = params["iu_a"] * (loop.TRIM_BASE + 16)
+        ii16 = ip16 / params["ii_ratio"]
+    else:
+        ip16, ii16 = pump_currents_from(*runs.wait(*at16))
+        loop_params = measured_loop(header, ring, ip16, ii16)
+        loop_params.update(params or {})
     trimmed, trim, reached, _ = loop.trimmed(loop_params, NDIV)
     if not reached:
         log(f"the calibration reaches no target count; trim {trim} kept")
-    ip, ii = pump_currents(workdir, header, netlist, vdd, ring, trim, cpu)
+    at_trim = None
+    if not (at16 is not None and trim == 16):
+        at_trim = submit_pump_currents(runs, header, netlist, vdd, ring, trim)
+    pfd = submit_pfd(runs, header, netlist, vdd, ring, trim)
+    pump_noise = submit_pump_noise(runs, header, netlist, vdd, ring, trim)
+    ip, ii = (ip16, ii16) if at_trim is None else pump_currents_from(*runs.wait(*at_trim))
     log(f"pumps: Ip {ip16 * 1e6:.2f} uA and Ii {ii16 * 1e6:.2f} uA at trim 16; trim {trim} "
         f"gives Ip {ip * 1e6:.2f} uA, Ii {ii * 1e6:.2f} uA")
     figures.update(noise_trim=trim, noise_bw_mhz=loop.bandwidth_hz(trimmed) / 1e6,
@@ -844,11 +1053,7 @@ def estimate(header, netlist, vdd, workdir, ring, params=None, sim=None):
                    noise_ip_ii_ratio=ip16 / ii16)
 
     # ring: ISF from the kicks, device noise at bias points along the cycle
-    groups = ring_groups(pathlib.Path(netlist).read_text())
-    fixed, traced = ring_nodes(groups, ring, vdd)
-    before = sum(sim.cpu.values())
-    data, kicks, bank_time = isf_run(sim, vdd, ring, traced.values())
-    cpu["isf"] = sum(sim.cpu.values()) - before
+    (data, kicks, bank_time), runs.cpu["isf"] = runs.result(isf_job)
     isf = ring_isf(data, kicks, bank_time)
     node_rms, node_dc = isf_summary(isf["phases"][isf["node"]], isf["h"][isf["node"]])
     tail_rms, tail_dc = isf_summary(isf["phases"][~isf["node"]], isf["h"][~isf["node"]])
@@ -859,17 +1064,17 @@ def estimate(header, netlist, vdd, workdir, ring, params=None, sim=None):
                    isf_tail_rms_rad_per_fc=tail_rms * 1e-15, isf_tail_dc_rad_per_fc=tail_dc * 1e-15,
                    isf_fit_residual_fs=isf["residual"] * 1e15, ring_ghz=1 / isf["period"] / 1e9,
                    kbank_ghz_per_v=isf["kbank"] / 1e9)
-    phases, f_ring, density = ring_device_noise(workdir, header, netlist, vdd, groups, fixed,
-                                                traced, data, isf, cpu)
+    ring_noise = submit_ring_noise(runs, header, netlist, vdd, groups, fixed, traced, data, isf)
 
     # loop blocks
-    widths = pfd_pulses(workdir, header, netlist, vdd, ring, trim, cpu)
+    widths = read_pfd(runs, pfd, vdd)
     duty = {name: width * FREF for name, width in widths.items()}
     both = min(duty.values())
-    pumps = pump_noise(workdir, header, netlist, vdd, ring, trim, cpu)
-    f_bias, s_bias = bias_noise(workdir, header, netlist, vdd, cpu)
-    f_vcm, s_vcm = vcm_noise(workdir, header, netlist, vdd, cpu)
+    pumps = read_pump_noise(runs, pump_noise)
+    f_bias, s_bias = read_node_noise(runs, bias_noise)
+    f_vcm, s_vcm = read_node_noise(runs, vcm_noise)
     figures.update(noise_pfd_up_ps=widths["up"] * 1e12, noise_pfd_dn_ps=widths["dn"] * 1e12)
+    phases, f_ring, density = read_ring_noise(runs, ring_noise)
 
     # densities on one grid
     f = numpy.geomspace(1e4, 1e9, 501)
@@ -906,11 +1111,10 @@ def estimate(header, netlist, vdd, workdir, ring, params=None, sim=None):
     figures["ring_pn_1mhz_dbc"] = float(dbc(numpy.interp(1e6, f, inputs["ring"])))
     figures["pn_1mhz_dbc"] = float(dbc(numpy.interp(1e6, f, sum(out.values()))))
     figures["noise_pump_duty_pct"] = 100 * both
-    figures["cpu_noise_s"] = sum(cpu.values())
     log("every jitter figure is an estimate: simulated sensitivities and device noise, not a "
         "noisy transient")
     spectra = dict(f=f, output=out, free_ring=inputs["ring"], ring_parts=ring_parts,
-                   params=trimmed, isf=isf, cpu=cpu)
+                   params=trimmed, isf=isf)
     return figures, spectra
 
 

@@ -1,8 +1,11 @@
 """Jitter estimate tests."""
 
 import math
+import os
 import pathlib
+import resource
 import sys
+import time
 
 import numpy
 import pytest
@@ -263,3 +266,175 @@ def test_kicks_alternate_in_sign_and_walk_the_cycle():
         times = numpy.array([k[0] for k in kicks if k[1] == node])
         phases = numpy.mod((times - times[0]) / PERIOD, 1)
         assert numpy.sort(phases) == pytest.approx(numpy.arange(phases.size) / phases.size)
+
+
+# ---------------------------------------------------------------- runs at once
+
+FAKE_NGSPICE = '''
+import os, sys
+deck = open(sys.argv[-1]).read().split()
+events = os.environ["FAKE_EVENTS"]
+name = os.path.basename(sys.argv[-1])
+with open(events, "a") as stream:
+    stream.write(f"+{name}\\n")
+total = 0
+for k in range(int(deck[deck.index("work") + 1])):
+    total += k
+print(" ".join(deck[deck.index("print") + 1:deck.index("exit")]))
+with open(events, "a") as stream:
+    stream.write(f"-{name}\\n")
+sys.exit(int(deck[deck.index("exit") + 1]))
+'''
+
+
+def fake_runs(tmp_path, monkeypatch, slots):
+    """Runs whose 'ngspice' is a stand-in: it counts to the deck's work figure, prints the deck's
+    text and exits with the deck's code, and notes its start and end in an events file."""
+    fake = tmp_path / "fake_ngspice.py"
+    fake.write_text(FAKE_NGSPICE)
+    events = tmp_path / "events"
+    events.write_text("")
+    monkeypatch.setenv("FAKE_EVENTS", str(events))
+    cpu = {}
+    return noise.Runs(tmp_path, cpu, slots, (sys.executable, str(fake), "-b")), cpu, events
+
+
+def deck(text, work=200000, code=0):
+    return f"work {work} print {text} exit {code}"
+
+
+def most_at_once(events):
+    running, most = 0, 0
+    for line in events.read_text().split():
+        running += 1 if line.startswith("+") else -1
+        most = max(most, running)
+    assert running == 0
+    return most
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def test_runs_go_at_most_slots_at_once_and_each_returns_its_own_log(tmp_path, monkeypatch):
+    runs, cpu, events = fake_runs(tmp_path, monkeypatch, 2)
+    submitted = [runs.submit(f"r{k}", deck(f"value{k} = {k}")) for k in range(6)]
+    texts = runs.wait(*submitted)
+    runs.finish()
+    for k, text in enumerate(texts):
+        assert noise.printed_values(text, [f"value{k}"]) == {f"value{k}": k}
+    assert most_at_once(events) <= 2
+    assert runs.peak <= 2
+    assert sorted(cpu) == [f"r{k}" for k in range(6)]
+    assert all(seconds >= 0 for seconds in cpu.values())
+
+
+def test_a_failed_or_garbled_run_fails_when_waited_for(tmp_path, monkeypatch):
+    runs, _, _ = fake_runs(tmp_path, monkeypatch, 4)
+    good = runs.submit("good", deck("v(out_p) = 1e-6"))
+    code = runs.submit("code", deck("v(out_p) = 1e-6", code=1))
+    error = runs.submit("error", deck("Error: no such vector onoise_spectrum"))
+    assert "v(out_p)" in runs.wait(good)[0]
+    with pytest.raises(NoiseError, match="exit code 1"):
+        runs.wait(code)
+    with pytest.raises(NoiseError, match="Error"):
+        runs.wait(error)
+    runs.finish()
+    with pytest.raises(NoiseError, match="no log"):
+        noise.check_run("absent", tmp_path / "absent.log", 0)
+
+
+def test_a_thread_holds_a_slot_and_no_run_is_reaped_while_it_lives(tmp_path, monkeypatch):
+    # the bench's simulator takes a run's CPU as the change of the reaped children's CPU: a run
+    # of ours that ends while the thread lives must not add to it before the thread returns
+    runs, cpu, events = fake_runs(tmp_path, monkeypatch, 2)
+    submitted = {}
+
+    def watch():
+        before = children_cpu()
+        while "first" not in submitted or submitted["first"]["process"] is None:
+            time.sleep(0.01)
+        os.waitid(os.P_PID, submitted["first"]["process"].pid, os.WEXITED | os.WNOWAIT)
+        return before, children_cpu()
+
+    start = children_cpu()
+    job = runs.call("watch", watch)
+    first = submitted["first"] = runs.submit("first", deck("first", work=2000000))
+    second = runs.submit("second", deck("second", work=2000000))
+    before, after = runs.result(job)
+    assert after == before
+    runs.wait(first, second)
+    runs.finish()
+    # with the thread alive, the two runs went one at a time
+    assert events.read_text().split()[:2] == ["+first.sp", "-first.sp"]
+    assert first["reaped"] and second["reaped"]
+    assert cpu["first"] > 0
+    assert children_cpu() - start == pytest.approx(cpu["first"] + cpu["second"], abs=1e-3)
+
+
+def test_a_thread_error_is_raised_by_result(tmp_path, monkeypatch):
+    runs, _, _ = fake_runs(tmp_path, monkeypatch, 2)
+
+    def fails():
+        raise NoiseError("ISF fit residual too large")
+
+    with pytest.raises(NoiseError, match="residual"):
+        runs.result(runs.call("isf", fails))
+    with pytest.raises(NoiseError):
+        noise.Runs(tmp_path, {}, 0)
+
+
+def test_stop_ends_our_runs_and_reaps_them(tmp_path, monkeypatch):
+    runs, cpu, _ = fake_runs(tmp_path, monkeypatch, 2)
+    long = runs.submit("long", deck("never printed", work=10 ** 11))
+    queued = [runs.submit(f"q{k}", deck("q")) for k in range(3)]
+    runs.stop()
+    assert long["reaped"] and long["process"].returncode < 0
+    assert all(run["process"] is None or run["reaped"] for run in queued)
+    assert "long" in cpu
+
+
+# ---------------------------------------------------------------- pumps and PFD
+
+def test_pump_currents_from_printed_values():
+    up = "v(out_p) = 2.7108e-05\nv(out_i) = 1.0809e-05\n"
+    dn = "v(out_p) = -2.7460e-05\nv(out_i) = -1.0979e-05\n"
+    ip, ii = noise.pump_currents_from(up, dn)
+    assert ip == pytest.approx(27.284e-6)
+    assert ii == pytest.approx(10.894e-6)
+    with pytest.raises(NoiseError, match="wrong sign"):
+        noise.pump_currents_from(dn, up)
+    with pytest.raises(NoiseError):
+        noise.pump_currents_from(up, "v(out_p) = -2.7e-05\n")
+
+
+def pulses(t, edges, width, vdd=0.7, ramp=5e-12):
+    """0 to vdd pulses of the given width at mid-swing, linear ramps"""
+    v = numpy.zeros_like(t)
+    for edge in edges:
+        rise = numpy.clip((t - edge) / ramp + 0.5, 0, 1)
+        fall = numpy.clip((t - edge - width) / ramp + 0.5, 0, 1)
+        v = numpy.maximum(v, vdd * (rise - fall))
+    return v
+
+
+def test_pfd_widths_read_the_pulse_on_the_last_edge():
+    t = numpy.arange(0, noise.pfd_stop() + 0.05e-12, 0.1e-12)
+    edges = [1e-9 + k / noise.FREF + 70e-12 for k in range(noise.PFD_CYCLES)]
+    # the first pulse differs: only the last counts
+    up = numpy.maximum(pulses(t, edges[:1], 50e-12), pulses(t, edges[1:], 34.6e-12))
+    dn = numpy.maximum(pulses(t, edges[:1], 50e-12), pulses(t, edges[1:], 31.7e-12))
+    widths = noise.pfd_widths({"time": t, "v(up)": up, "v(dn)": dn}, 0.7)
+    assert widths["up"] == pytest.approx(34.6e-12, abs=0.01e-12)
+    assert widths["dn"] == pytest.approx(31.7e-12, abs=0.01e-12)
+    with pytest.raises(NoiseError, match="no dn pulse"):
+        noise.pfd_widths({"time": t, "v(up)": up, "v(dn)": pulses(t, edges[:1], 50e-12)}, 0.7)
+    short = t < noise.pfd_stop() - 0.2e-9
+    with pytest.raises(NoiseError, match="ended early"):
+        noise.pfd_widths({"time": t[short], "v(up)": up[short], "v(dn)": dn[short]}, 0.7)
+
+
+def test_pfd_run_stops_after_the_second_edge():
+    assert noise.PFD_CYCLES == 2
+    assert noise.pfd_stop() == pytest.approx(1e-9 + 4e-9 + noise.PFD_TAIL)
