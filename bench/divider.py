@@ -2,12 +2,14 @@
 """FAGUS feedback divider bench"""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
 import resource
 import subprocess
 import sys
+import threading
 
 import numpy
 
@@ -69,6 +71,11 @@ CSHUNT = 1e-16
 ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
             ("trap", 5e-12, CSHUNT))
 
+# ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit): the two
+# searches, their codes and the power run are independent (FAGUS_JOBS lowers the count on a shared
+# machine)
+JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
+
 
 class StepCollapse(Exception):
     pass
@@ -80,6 +87,10 @@ class NoOperatingPoint(Exception):
 
 class BenchError(Exception):
     pass
+
+
+class Cancelled(Exception):
+    """A run stopped because a code before it in its trial divided wrong."""
 
 
 def log(message):
@@ -153,9 +164,10 @@ def trial_timing(freq, ndiv):
 
 
 def trial_deck(header, netlist, freq, ndiv, low, high, wrfile, method, max_step, cshunt,
-               start_from="mid", nodeset=None):
+               start_from="mid", nodeset=None, analyses=("op", "run")):
     """start_from: the source at mid-swing before its first edge ("mid"), the same with a
-    nodeset of another code's operating point ("nodeset"), or split at its levels ("split")."""
+    nodeset of another code's operating point ("nodeset"), or split at its levels ("split").
+    nodeset: node voltages given as the starting guess, with any start. analyses: as finish."""
     start, release, stop = trial_timing(freq, ndiv)
     pins = " ".join("high" if bit else "low" for bit in ndiv_bits(ndiv))
     lines = [f"* FAGUS divider bench: N = {ndiv} at {freq * 1e-9:g} GHz",
@@ -177,11 +189,11 @@ def trial_deck(header, netlist, freq, ndiv, low, high, wrfile, method, max_step,
              f"xdiv outp outn {pins} rst ncml fb vdd 0 fagus_div",
              f"Cfb fb 0 {FB_LOAD}",
              "Cw_fb fb 0 {cwire}"]
-    if start_from == "nodeset":
-        lines += ["", "* operating point of another code as the start"]
+    if nodeset:
+        lines += ["", "* an operating point as the starting guess"]
         lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
     return finish(lines, stop, method, max_step, cshunt, wrfile,
-                  ["v(outp)", "v(outn)", "v(rst)", "v(fb)"])
+                  ["v(outp)", "v(outn)", "v(rst)", "v(fb)"], analyses)
 
 
 def power_deck(header, netlist, freq, low, high, wrfile, method, max_step, cshunt):
@@ -228,19 +240,20 @@ def cell_deck(header, netlist, freq, low, high, wrfile, method, max_step, cshunt
     return finish(lines, stop, method, max_step, cshunt, wrfile, vectors), release, stop
 
 
-def finish(lines, stop, method, max_step, cshunt, wrfile, vectors):
+def finish(lines, stop, method, max_step, cshunt, wrfile, vectors, analyses=("op", "run")):
+    """The deck's options, transient and control: analyses "op" (the operating point printed to
+    the .op file beside wrfile) and "run" (the transient, written to wrfile)."""
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    if "op" in analyses:
+        control += ["op", f"print all > {pathlib.Path(wrfile).stem}.op"]
+    if "run" in analyses:
+        control += ["run", f"wrdata {wrfile} {' '.join(vectors)}"]
     lines += ["",
               "* a capacitive shunt carries the time step through the latches' edges",
               f".option cshunt={cshunt:g}" if cshunt else "* (no shunt)",
               f".option method={method} itl1=1000",
               f".tran 1p {stop:.6e} 0 {max_step:.3g}",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "op",
-              f"print all > {pathlib.Path(wrfile).stem}.op",
-              "run",
-              f"wrdata {wrfile} {' '.join(vectors)}",
+              ".control"] + control + [
               "quit",
               ".endc",
               ".end", ""]
@@ -369,29 +382,70 @@ def log_failure(report):
 
 
 
+class Stop:
+    """A code's stop within its trial: once set, it kills the code's run in flight and starts no
+    other."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.set = False
+        self.pid = None
+
+    def start(self, argv, **options):
+        with self.lock:
+            if self.set:
+                raise Cancelled("stopped before its run started")
+            process = subprocess.Popen(argv, **options)
+            self.pid = process.pid
+            return process
+
+    def finished(self):
+        with self.lock:
+            self.pid = None
+
+    def stop(self):
+        with self.lock:
+            self.set = True
+            if self.pid is not None:
+                try:
+                    os.kill(self.pid, 9)
+                except ProcessLookupError:
+                    pass
+
+
 class Bench:
-    def __init__(self, workdir, header, netlist, vdd, low):
+    def __init__(self, workdir, header, netlist, vdd, low, jobs=JOBS):
         self.workdir = pathlib.Path(workdir)
         self.header, self.netlist = header, netlist
         self.vdd, self.low = vdd, low
         self.cpu = 0.0
         self.results = {}
-        self.nodeset = None     # a trial deck's operating point, the start for the others
+        self.lock = threading.Lock()
+        self.slots = threading.BoundedSemaphore(jobs)
+        self.trials = {}        # GHz: Future of the trial's result
+        self.points = {}        # (N, start): a trial deck's operating point, or None
+        self.point_locks = {}
 
     @staticmethod
     def max_step(freq, cap):
         return min(cap, 1.0 / freq / 25)
 
-    def simulate(self, name, build, stop, vectors, starts=("mid",)):
+    def simulate(self, name, build, stop, vectors, starts=("mid",), halt=None):
         """Run the deck build(method, max_step, start) writes with the first attempt that gets
         through: a failed operating point moves on to the next start, a collapsed step to the
-        next (method, step)."""
+        next (method, step). A start whose operating point failed is not tried again at another
+        step: the method, the step and the capacitive shunt leave the operating point as it is."""
         failures = []
+        no_point = set()
         for method, cap, cshunt in ATTEMPTS:
             for start in starts:
+                if start in no_point:
+                    continue
                 try:
-                    return self.attempt(name, build(method, cap, cshunt, start), stop, vectors)
+                    return self.attempt(name, build(method, cap, cshunt, start), stop, vectors,
+                                        halt)
                 except NoOperatingPoint as failure:
+                    no_point.add(start)
                     failures.append(str(failure))
                     log(f"{failure}; next start")
                 except StepCollapse as collapse:
@@ -402,17 +456,29 @@ class Bench:
                 break
         raise BenchError(f"{name}: no attempt got through: " + "; ".join(failures))
 
-    def attempt(self, name, text, stop, vectors):
+    def ngspice(self, name, text, halt=None):
+        """Run a deck in its own ngspice, holding one of the bench's slots: the log's text, the
+        exit code and the CPU of that process alone."""
         path = self.workdir / f"{name}.sp"
         logfile = self.workdir / f"{name}.log"
         path.write_text(text)
-        before = child_cpu_seconds()
-        with open(logfile, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.workdir,
-                                    stdout=stream, stderr=subprocess.STDOUT)
-        cpu = child_cpu_seconds() - before
-        self.cpu += cpu
-        report = logfile.read_text(errors="replace")
+        halt = halt or Stop()
+        with self.slots, open(logfile, "w") as stream:
+            process = halt.start(["ngspice", "-b", path.name], cwd=self.workdir, stdout=stream,
+                                 stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            halt.finished()
+            process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu += cpu
+        if halt.set:
+            raise Cancelled(f"{name}: stopped, an earlier code of its trial divided wrong")
+        return logfile.read_text(errors="replace"), process.returncode, cpu
+
+    def attempt(self, name, text, stop, vectors, halt=None):
+        logfile = self.workdir / f"{name}.log"
+        report, code, cpu = self.ngspice(name, text, halt)
         if "op failed" in report or "initial timepoint" in report or "DC solution failed" in report:
             kept = logfile.with_name(f"{name}.op_failed.log")
             logfile.replace(kept)
@@ -424,26 +490,91 @@ class Bench:
         failure = log_failure(report)
         if failure:
             raise BenchError(f"{name}: '{failure}' in {logfile}")
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exit code {result.returncode}, see {logfile}")
+        if code != 0:
+            raise BenchError(f"{name}: ngspice exit code {code}, see {logfile}")
         data = measure.read_wrdata(self.workdir / f"{name}.txt", ["time"] + vectors)
         if data["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name}: the run ended at {data['time'][-1]:.4e} s, "
                              f"before {stop:.4e} s")
         return data, cpu
 
-    def run_code(self, freq, ndiv):
+    # A trial deck's operating point is the same at every frequency (the source rests at its
+    # start level, rst is high, and the step, method and shunt do not enter it), so each code's is
+    # solved once, in an op-only run, and its trials start from the first start that has one.
+
+    def point(self, ndiv, start):
+        """Node voltages of code ndiv's trial deck from start, or None where it has no operating
+        point; solved once for each (code, start)."""
+        key = (ndiv, start)
+        with self.lock:
+            lock = self.point_locks.setdefault(key, threading.Lock())
+        with lock:
+            if key not in self.points:
+                self.points[key] = self.solve_point(ndiv, start)
+            return self.points[key]
+
+    def nodeset(self):
+        """The nodeset start's guess: the operating point of the first code from mid-swing."""
+        return self.point(CODE_ORDER[0], "mid")
+
+    def solve_point(self, ndiv, start):
+        nodeset = None
+        if start == "nodeset":
+            nodeset = self.nodeset()
+            if nodeset is None:
+                return None
+        name = f"op_n{ndiv}_{start}"
+        method, cap, cshunt = ATTEMPTS[0]
+        freq = FMAX_START * 1e9
+        text = trial_deck(self.header, self.netlist, freq, ndiv, self.low, self.vdd, f"{name}.txt",
+                          method, self.max_step(freq, cap), cshunt, start, nodeset, ("op",))
+        report, _, cpu = self.ngspice(name, text)
+        values_file = self.workdir / f"{name}.op"
+        if ("op failed" in report or "DC solution failed" in report
+                or "could not be simulated" in report or not values_file.exists()):
+            log(f"N = {ndiv}: no operating point from the {start} start ({cpu:.0f} s)")
+            return None
+        values = operating_point(values_file.read_text())
+        if not all(math.isfinite(v) for v in values.values()):
+            log(f"N = {ndiv}: the operating point from the {start} start is not finite")
+            return None
+        log(f"N = {ndiv}: operating point from the {start} start ({cpu:.1f} s)")
+        return values
+
+    def trial_starts(self, ndiv):
+        """The starts for code ndiv's trial decks, from the first whose operating point
+        converges: a collapsed step goes back to that one, so no later start is needed then.
+        The codes after the first start from its operating point as a nodeset: from mid-swing
+        alone N = 18's operating point failed at ss_cold at every frequency, at about 140 s of CPU
+        each time."""
+        order = ("mid", "nodeset", "split")
+        if ndiv != CODE_ORDER[0]:
+            order = ("nodeset", "mid", "split")
+        for k, start in enumerate(order):
+            if self.point(ndiv, start) is not None:
+                return order[k:]
+        return order
+
+    def run_code(self, freq, ndiv, halt=None):
         name = f"n{ndiv}_{freq * 1e-9:g}ghz".replace(".", "p")
+        starts = self.trial_starts(ndiv)
+        # The start that found the code's operating point takes that point as its nodeset, so
+        # the transient's own converges at once to the same solution. N = 17 at 7 GHz, tt: 19.6 s
+        # of CPU, against 22.5 s through gmin stepping again and 29.1 s with the operating point
+        # solved twice (an op before the run, as the decks did), with the same 1488 points.
+        own = self.point(ndiv, starts[0])
+
         def build(method, cap, cshunt, start):
+            if start == starts[0] and own:
+                guess = own
+            else:
+                guess = self.nodeset() if start == "nodeset" else None
             return trial_deck(self.header, self.netlist, freq, ndiv, self.low, self.vdd,
                               f"{name}.txt", method, self.max_step(freq, cap), cshunt, start,
-                              self.nodeset)
+                              guess, ("run",))
         _, _, stop = trial_timing(freq, ndiv)
-        starts = ("mid", "nodeset", "split") if self.nodeset else ("mid", "split")
         data, cpu = self.simulate(name, build, stop, ["v(outp)", "v(outn)", "v(rst)", "v(fb)"],
-                                  starts)
-        if self.nodeset is None:
-            self.nodeset = operating_point((self.workdir / f"{name}.op").read_text())
+                                  starts, halt)
         latency, periods = fb_counts(data["time"], data["v(outp)"], data["v(outn)"],
                                      data["v(rst)"], data["v(fb)"], self.vdd)
         right = divides_right(ndiv, latency, periods)
@@ -453,16 +584,47 @@ class Bench:
 
     def trial(self, ghz):
         """All five codes at ghz, stopping at the first miscount. Each frequency is tried once."""
-        if ghz not in self.results:
-            self.results[ghz] = self.new_trial(ghz)
-        return self.results[ghz]
+        with self.lock:
+            job = self.trials.get(ghz)
+            owner = job is None
+            if owner:
+                job = self.trials[ghz] = concurrent.futures.Future()
+        if owner:
+            try:
+                job.set_result(self.new_trial(ghz))
+            except BaseException as error:
+                job.set_exception(error)
+                raise
+            self.results[ghz] = job.result()
+        return job.result()
 
     def new_trial(self, ghz):
+        """The first code alone (CODE_ORDER puts the one most likely to miscount first), then the
+        other four at once. A code's miscount or failure stops the codes after it in CODE_ORDER;
+        the result is read in that order, so it is the one a run of the codes in turn gives."""
         freq = ghz * 1e9
-        for ndiv in CODE_ORDER:
-            if not self.run_code(freq, ndiv):
-                log(f"{ghz:g} GHz: divides WRONG (N = {ndiv})")
-                return False
+        first, rest = CODE_ORDER[0], CODE_ORDER[1:]
+        if not self.run_code(freq, first):
+            log(f"{ghz:g} GHz: divides WRONG (N = {first})")
+            return False
+        halts = [Stop() for _ in rest]
+
+        def stop_after(k):
+            def done(job):
+                if job.exception() is not None or not job.result():
+                    for halt in halts[k + 1:]:
+                        halt.stop()
+            return done
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(rest)) as pool:
+            jobs = []
+            for k, ndiv in enumerate(rest):
+                jobs.append(pool.submit(self.run_code, freq, ndiv, halts[k]))
+                jobs[-1].add_done_callback(stop_after(k))
+            for ndiv, job in zip(rest, jobs):
+                if not job.result():
+                    log(f"{ghz:g} GHz: divides WRONG (N = {ndiv})")
+                    return False
         log(f"{ghz:g} GHz: every N divides right")
         return True
 
@@ -516,18 +678,18 @@ def main():
         f"{SOURCE_WIRE}F; fb load {FB_LOAD}F + wire; N = 16..20; {FB_PERIODS} fb periods after "
         f"the first fb edge")
     bench = Bench(workdir, header, netlist, vdd, low)
-    try:
-        power = bench.power(POWER_GHZ * 1e9)
-        # one trial at each start, then each search's fixed count of steps
-        bench.trial(FMAX_START)
-        bench.trial(FMIN_START)
-        found = {"upper": search(bench.trial, LADDER, FMAX_START, True, *UPPER_STEPS),
-                 "lower": search(bench.trial, LADDER, FMIN_START, False, *LOWER_STEPS)}
-        fmax, _, note_high = found["upper"]
-        fmin, _, note_low = found["lower"]
-    except (BenchError, measure.MeasureError) as error:
-        log(f"FAILED: {error}")
-        return 1
+    # the power run and both searches at once, each search from its start by its count of steps
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        power_job = pool.submit(bench.power, POWER_GHZ * 1e9)
+        upper_job = pool.submit(search, bench.trial, LADDER, FMAX_START, True, *UPPER_STEPS)
+        lower_job = pool.submit(search, bench.trial, LADDER, FMIN_START, False, *LOWER_STEPS)
+        try:
+            power = power_job.result()
+            fmax, _, note_high = upper_job.result()
+            fmin, _, note_low = lower_job.result()
+        except (BenchError, measure.MeasureError) as error:
+            log(f"FAILED: {error}")
+            return 1
     passed = sorted(f for f, ok in bench.results.items() if ok)
     text = ", ".join(f"{f:g} {'right' if ok else 'WRONG'}"
                      for f, ok in sorted(bench.results.items()))

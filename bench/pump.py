@@ -2,11 +2,14 @@
 """FAGUS detector and pump bench"""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
 import resource
+import subprocess
 import sys
+import threading
 
 import numpy
 
@@ -41,8 +44,12 @@ RELTOL = 1e-4
 LOCK_STEPS = [("4p", 0), ("2p", 0), ("4p", spice.CSHUNT)]
 STATIC_STEPS = [("50p", 0), ("10p", 0)]
 STATE_TIME = 3e-9                   # static decks: time in each up/dn state
-# ring runs: a band search by halves at vi = vcm, then one run at the band found with vi and vp
-# stepped for the gains
+# ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit); the lock
+# runs of the nominal die and the seeds are independent, and so are the static runs and the ring's
+# (FAGUS_JOBS lowers the count on a shared machine)
+JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
+# ring runs: a band search (band_search) at vi = vcm, then one run at the band found with vi and
+# vp stepped for the gains
 TRIAL_TIME = 4e-9
 RING_START = 2e-9
 SEGMENT = 2e-9
@@ -56,8 +63,12 @@ VP_STEP = 0.02
 BIAS_NODESET = dict(spice.BIAS_NODESET, vcm=0.497, nbank=0.637)
 
 
-def with_start(body, start, vdd):
-    """The deck with the bias nodeset, whichever start Simulator.run asks for."""
+def with_start(body, start, vdd, guess=None):
+    """The deck with the bias nodeset, whichever start Simulator.run asks for, or with the nominal
+    die's operating point in the lock deck (guess) as its nodeset instead."""
+    if guess:
+        return body + ["", "* the nominal die's operating point, as a starting guess",
+                       spice.nodeset_line(guess)]
     return body + [".nodeset " + spice.node_values("", BIAS_NODESET, vdd)]
 
 
@@ -296,16 +307,23 @@ def static_body(levels, states, vp_held, vdd):
 RING_SHUNTED = [("2p", spice.CSHUNT)]
 
 
-def ring_run(sim, name, title, build, tstop, vectors, state):
+def ring_run(sim, name, title, build, tstop, vectors, state, starts=spice.STARTS):
     if not state.get("shunt"):
         try:
-            return sim.run(name, title, build, tstop, spice.RING_STEPS, vectors)
+            return sim.run(name, title, build, tstop, spice.RING_STEPS, vectors, starts)
         except spice.BenchError as error:
             if "no operating point" not in str(error):
                 raise
             log(f"{name}: no operating point without a shunt; this and later ring runs take one")
             state["shunt"] = True
-    return sim.run(name, title, build, tstop, RING_SHUNTED, vectors)
+    return sim.run(name, title, build, tstop, RING_SHUNTED, vectors, starts)
+
+
+def starts_from(sim, name):
+    """The starts from the one that got run name through: every start before it found no
+    operating point, and a deck with the same operating point finds none from them either."""
+    start, _ = sim.starts[name]
+    return spice.STARTS[spice.STARTS.index(start):]
 
 
 def ring_frequency_at(sim, vdd, band, name, state):
@@ -316,9 +334,47 @@ def ring_frequency_at(sim, vdd, band, name, state):
     return spice.ring_frequency(data, RING_START, TRIAL_TIME)
 
 
+def band_search(f, target, low, high):
+    """The band nearest target among the adjacent pair (b, b + 1) with f(b) < target <= f(b + 1),
+    or the nearer of the two end bands where target lies outside, for f rising with the band.
+    This is the pair a search by halves finds; the band tried next comes from the straight line
+    through the frequencies measured nearest the pair (the middle while fewer than two are),
+    which saved one 4 ns ring run of the four (tt) and of the five (ss_cold) that halving took."""
+    if high - low < 1:
+        raise ValueError("need at least two bands")
+    first, last = low, high
+    measured = {}
+
+    def measure_band(band):
+        if band not in measured:
+            measured[band] = f(band)
+            if not math.isfinite(measured[band]):
+                raise measure.MeasureError(f"band {band}: frequency {measured[band]}")
+        return measured[band]
+
+    while high - low > 1:
+        guess = (low + high) // 2
+        known = sorted(measured)
+        if len(known) >= 2:
+            # the two measured bands nearest the pair's ends
+            a = low if low in measured else min(known, key=lambda k: (abs(k - low), k))
+            b = high if high in measured else min((k for k in known if k != a),
+                                                   key=lambda k: (abs(k - high), k))
+            if measured[a] != measured[b]:
+                guess = round(a + (target - measured[a]) * (b - a) / (measured[b] - measured[a]))
+        guess = min(max(guess, low + 1), high - 1)
+        if measure_band(guess) < target:
+            low = guess
+        else:
+            high = guess
+    if not first <= low < high <= last:
+        raise ValueError("the search left its range")
+    return min((low, high), key=lambda band: abs(measure_band(band) - target))
+
+
 def ring_gains(sim, vdd):
-    """Band nearest 5.0 GHz at vi = vcm (search by halves, as f rises with the band), then vi and
-    vp stepped in one run at that band: Kvi, Kvp and the vi for 5.0 GHz."""
+    """Band nearest 5.0 GHz at vi = vcm (band_search), then vi and vp stepped in one run at that
+    band: Kvi, Kvp and the vi for 5.0 GHz."""
     measured, state = {}, {}
 
     def f(band):
@@ -327,14 +383,7 @@ def ring_gains(sim, vdd):
             log(f"band {band}: {measured[band] / 1e9:.4f} GHz at vi = vcm")
         return measured[band]
 
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if f(middle) < FTARGET:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(f(b) - FTARGET))
+    band = band_search(f, FTARGET, 0, 15)
 
     sign = 1 if f(band) < FTARGET else -1
     vi_step = sign * VI_STEP
@@ -363,8 +412,10 @@ def ring_gains(sim, vdd):
     freqs = [f(band)]
     levels = list(segments)
     try:
+        # at t = 0 this deck is the band's trial deck (vi at vcm, vp offset 0): the same starts fail
         data = ring_run(sim, "ring_gains", f"band {band}, vi and vp stepped", build, tstop,
-                        ["v(outp)", "v(vcm)", "v(vi)", "v(vp)"], state)
+                        ["v(outp)", "v(vcm)", "v(vi)", "v(vp)"], state,
+                        starts_from(sim, f"ring_band{band}"))
         for k in range(1, len(segments)):
             stop = RING_START + k * SEGMENT
             freqs.append(spice.ring_frequency(data, stop - 0.7 * SEGMENT, stop))
@@ -425,11 +476,12 @@ def pin_offsets(data, vdd, cycles):
     return offsets
 
 
-def lock_run(sim, name, vi_lock, vdd, cscale, rscale):
+def lock_run(sim, name, vi_lock, vdd, cscale, rscale, guess=None):
     offsets = LOCK_OFFSETS
     tstop = ref_edge(len(offsets) - 1) + 0.4e-9
     data = sim.run(name, "detector and pumps at fixed fb offsets, vi held",
-                   lambda start: with_start(lock_body(vi_lock, offsets, vdd), start, vdd), tstop,
+                   lambda start: with_start(lock_body(vi_lock, offsets, vdd), start, vdd, guess),
+                   tstop,
                    LOCK_STEPS, ["v(ref_in)", "v(fb)", "v(vp)", "v(vcm)", "i(vvi)", "i(vsense_p)",
                                "v(up)", "v(dn)"])
     t = data["time"]
@@ -472,13 +524,14 @@ def lock_run(sim, name, vi_lock, vdd, cscale, rscale):
                 vp1=vp1, vi1=vi1, delay=delay, reset_width=min(widths), **currents)
 
 
-def spur_run(sim, vi_lock, source_offset, vdd, cscale):
+def spur_run(sim, vi_lock, source_offset, vdd, cscale, guess=None):
     """Cycles at the lock offset; vp's ripple read over the last, vi's from the charge into it."""
     offsets = (source_offset,) * SPUR_CYCLES
     last = SPUR_CYCLES - 1
     tstop = ref_edge(last) + 3.3e-9
     data = sim.run("spur", "detector and pumps in lock, vi held",
-                   lambda start: with_start(lock_body(vi_lock, offsets, vdd), start, vdd), tstop,
+                   lambda start: with_start(lock_body(vi_lock, offsets, vdd), start, vdd, guess),
+                   tstop,
                    LOCK_STEPS, ["v(ref_in)", "v(fb)", "v(vp)", "v(vcm)", "i(vvi)"])
     t = data["time"]
     start = ref_edge(last) - 0.8e-9
@@ -536,11 +589,50 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+class Runner(spice.Simulator):
+    """The simulator runner with its ngspice runs held to a shared count of slots. Each run's CPU
+    is read from its own process, so runs in other threads do not count in it."""
+
+    def __init__(self, workdir, vdd, header, netlist, slots):
+        super().__init__(workdir, vdd, header, netlist)
+        self.slots = slots
+
+    def ngspice(self, name, path):
+        logfile = self.workdir / f"{name}.log"
+        with self.slots, open(logfile, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.workdir,
+                                       stdout=stream, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu
+        return logfile, logfile.read_text(errors="replace"), process.returncode, cpu
+
+
 def seeded_simulator(sim, seed, netlist_path):
     header = pathlib.Path(sim.header).read_text()
     path = sim.workdir / f"header_seed{seed}.sp"
     path.write_text(mismatch.header_with_seed(header, seed))
-    return spice.Simulator(sim.workdir, sim.vdd, str(path), str(netlist_path))
+    return Runner(sim.workdir, sim.vdd, str(path), str(netlist_path), sim.slots)
+
+
+def seed_run(sim, seed, netlist_path, vi_lock, vdd, cscale, rscale, guess):
+    """One mismatch seed's lock run, and the CPU of its runs."""
+    seeded = seeded_simulator(sim, seed, netlist_path)
+    result = lock_run(seeded, f"lock_seed{seed}", vi_lock, vdd, cscale, rscale, guess)
+    return result, sum(seeded.cpu.values())
+
+
+def lock_guess(sim, vi_lock, vdd):
+    """The nominal die's operating point in the lock deck (the same at t = 0 in the spur deck):
+    their starting guess, and the seeds'. From the bias nodeset alone seed 1 at tt found no
+    operating point (17 s of CPU lost before its klu start, 67 s as an op alone); from the
+    nominal point it converged at once (0.2 s) to the klu start's point within 0.2 uV."""
+    body = with_start(lock_body(vi_lock, LOCK_OFFSETS, vdd), "plain", vdd)
+    values = sim.solve("lock_op", body)
+    if values is None:
+        log("no operating point of the nominal lock deck: the seeds start from the bias nodeset")
+    return values
 
 
 def main():
@@ -555,14 +647,23 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
         rscale = float(os.environ["SIGNOFF_RSCALE"])
         cscale = float(os.environ["SIGNOFF_CSCALE"])
-        sim = spice.Simulator(workdir, vdd, os.environ["SIGNOFF_HEADER"],
-                             os.environ["SIGNOFF_NETLIST"])
+        slots = threading.BoundedSemaphore(JOBS)
+        sim = Runner(workdir, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     slots)
+        # a runner of their own for the static runs and for the lock runs: a runner tries first
+        # the start that got its last run through, so the ring's starts do not hang on theirs
+        static = Runner(workdir, vdd, sim.header, sim.netlist, slots)
+        locks = Runner(workdir, vdd, sim.header, sim.netlist, slots)
     except KeyError as missing:
         print(f"pump: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
 
     figures = {}
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(mismatch.SEEDS) + 4)
     try:
+        # the ring's runs, the pump currents and the force at once
+        currents_job = pool.submit(currents_run, static, vdd)
+        force_job = pool.submit(force_run, static, vdd)
         if options.ring:
             band, kvi, kvp, vi = options.ring
             ring = dict(band=int(band), kvi=kvi, kvp=kvp, vi=vi, shunt=0)
@@ -573,14 +674,33 @@ def main():
                        kvi_ghz_per_v=ring["kvi"] / 1e9,
                        kvp_ghz_per_v=ring["kvp"] / 1e9, vi_lock_v=ring["vi"])
 
-        currents = currents_run(sim, vdd)
+        # the nominal lock run, then its spur run; the seeds' lock runs beside them, all from the
+        # nominal lock deck's operating point
+        guess = lock_guess(locks, ring["vi"], vdd)
+        nominal_job = pool.submit(lock_run, locks, "lock", ring["vi"], vdd, cscale, rscale, guess)
+        text = pathlib.Path(sim.netlist).read_text()
+        netlist_mm, count = mismatch.with_mismatch(text)
+        netlist_path = workdir / "netlist_mismatch.sp"
+        netlist_path.write_text(netlist_mm)
+        log(f"mismatch: threshold offsets on {count} transistor lines of the netlist")
+        seed_jobs = [(seed, pool.submit(seed_run, sim, seed, netlist_path, ring["vi"], vdd, cscale,
+                                        rscale, guess))
+                     for seed in mismatch.SEEDS[:options.seeds]]
+        nominal = nominal_job.result()
+        log(f"nominal: lock offset {nominal['offset'] * 1e12:.2f} ps, charges (aC) "
+            + " ".join(f"{q * 1e18:.1f}" for q in nominal["charges"]) + " at pin offsets (ps) "
+            + " ".join(f"{d * 1e12:.1f}" for d in nominal["pins"]))
+        spur_job = pool.submit(spur_run, locks, ring["vi"], nominal["offset"] - nominal["delay"],
+                               vdd, cscale, guess)
+
+        currents = currents_job.result()
         ip = 0.5 * (currents["ip_up"] + currents["ip_dn"])
         ii = 0.5 * (currents["ii_up"] + currents["ii_dn"])
         figures.update(ip_ua=ip * 1e6, ii_ua=ii * 1e6, ip_over_ii=ip / ii,
                        ip_up_dn_pct=100 * (currents["ip_up"] / currents["ip_dn"] - 1),
                        ii_up_dn_pct=100 * (currents["ii_up"] / currents["ii_dn"] - 1))
 
-        levels = force_run(sim, vdd)
+        levels = force_job.result()
         vcm_idle = levels["idle"][0]
         shifts = [levels[s][0] - vcm_idle for s in ("up", "down")]
         figures.update(vcm_shift_mv=1e3 * max(abs(s) for s in shifts),
@@ -588,11 +708,7 @@ def main():
                        force_vp_up_mv=1e3 * (levels["up"][1] - levels["up"][0]),
                        force_vp_down_mv=1e3 * (levels["down"][1] - levels["down"][0]))
 
-        nominal = lock_run(sim, "lock", ring["vi"], vdd, cscale, rscale)
-        log(f"nominal: lock offset {nominal['offset'] * 1e12:.2f} ps, charges (aC) "
-            + " ".join(f"{q * 1e18:.1f}" for q in nominal["charges"]) + " at pin offsets (ps) "
-            + " ".join(f"{d * 1e12:.1f}" for d in nominal["pins"]))
-        spur = spur_run(sim, ring["vi"], nominal["offset"] - nominal["delay"], vdd, cscale)
+        spur = spur_job.result()
         figures.update(
             spur_nominal_dbc=spur_dbc(ring["kvp"], spur["vp1"], ring["kvi"], spur["vi1"], FREF),
             spur_vp_ripple_uv=1e6 * abs(spur["vp1"]), spur_vi_ripple_uv=1e6 * abs(spur["vi1"]),
@@ -604,15 +720,9 @@ def main():
             spur_run_vp_offset_mv=1e3 * spur["vp_offset"])
 
         runs = [("nominal", nominal)]
-        text = pathlib.Path(sim.netlist).read_text()
-        netlist_mm, count = mismatch.with_mismatch(text)
-        netlist_path = workdir / "netlist_mismatch.sp"
-        netlist_path.write_text(netlist_mm)
-        log(f"mismatch: threshold offsets on {count} transistor lines of the netlist")
-        for seed in mismatch.SEEDS[:options.seeds]:
-            seeded = seeded_simulator(sim, seed, netlist_path)
-            result = lock_run(seeded, f"lock_seed{seed}", ring["vi"], vdd, cscale, rscale)
-            sim.cpu.update({f"seed{seed}": sum(seeded.cpu.values())})
+        for seed, job in seed_jobs:
+            result, cpu = job.result()
+            locks.cpu[f"seed{seed}"] = cpu
             log(f"seed {seed}: lock offset {result['offset'] * 1e12:.2f} ps, "
                 f"Ip {0.5e6 * (result['ip_up'] + result['ip_dn']):.2f} uA, "
                 f"Ii {0.5e6 * (result['ii_up'] + result['ii_dn']):.2f} uA")
@@ -643,9 +753,12 @@ def main():
                                                          for _, r in runs))
     except (BenchError, spice.BenchError, measure.MeasureError, mismatch.MismatchError) as error:
         print(f"pump: FAILED: {error}", file=sys.stderr)
+        pool.shutdown(cancel_futures=True)
         return 1
+    pool.shutdown()
 
-    figures.update({f"cpu_{name}_s": seconds for name, seconds in sim.cpu.items()})
+    for runner in (sim, static, locks):
+        figures.update({f"cpu_{name}_s": seconds for name, seconds in runner.cpu.items()})
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -331,3 +331,88 @@ def test_search_rejects_a_bad_ladder_or_count():
         divider.search(lambda ghz: True, LADDER, 7.25, True, 1, 1)
     with pytest.raises(ValueError):
         divider.search(lambda ghz: True, LADDER, 7.0, True, -1, 1)
+
+
+# decks
+
+def test_trial_deck_analyses():
+    both = divider.trial_deck("h.sp", "n.sp", 7e9, 17, 0.3, VDD, "n17.txt", "trap", 5e-12, 0)
+    run = divider.trial_deck("h.sp", "n.sp", 7e9, 17, 0.3, VDD, "n17.txt", "trap", 5e-12, 0,
+                             analyses=("run",))
+    point = divider.trial_deck("h.sp", "n.sp", 7e9, 17, 0.3, VDD, "n17.txt", "trap", 5e-12, 0,
+                               analyses=("op",))
+    control = [line for line in run.splitlines() if line in ("op", "run")]
+    assert [line for line in both.splitlines() if line in ("op", "run")] == ["op", "run"]
+    assert control == ["run"] and "wrdata n17.txt" in run and "n17.op" not in run
+    assert [line for line in point.splitlines() if line in ("op", "run")] == ["op"]
+    assert "print all > n17.op" in point and "wrdata" not in point
+    # the rest of the deck is the same
+    strip = lambda text: [line for line in text.splitlines()
+                          if line not in ("op", "run") and not line.startswith(("print", "wrdata"))]
+    assert strip(both) == strip(run) == strip(point)
+
+
+# trials: codes at once, read in CODE_ORDER
+
+def bench_with(outcomes, tmp_path):
+    """A Bench whose codes give outcomes[ndiv] (True, False or an exception) without ngspice."""
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, 0.3, jobs=4)
+    ran = []
+
+    def run_code(freq, ndiv, halt=None):
+        ran.append(ndiv)
+        outcome = outcomes.get(ndiv, True)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    bench.run_code = run_code
+    return bench, ran
+
+
+def test_trial_passes_when_every_code_divides(tmp_path):
+    bench, ran = bench_with({}, tmp_path)
+    assert bench.trial(7.0) is True
+    assert ran[0] == divider.CODE_ORDER[0] and sorted(ran) == [16, 17, 18, 19, 20]
+    assert bench.trial(7.0) is True and len(ran) == 5          # tried once
+    assert bench.results == {7.0: True}
+
+
+def test_trial_stops_at_a_first_code_miscount(tmp_path):
+    bench, ran = bench_with({divider.CODE_ORDER[0]: False}, tmp_path)
+    assert bench.trial(2.0) is False
+    assert ran == [divider.CODE_ORDER[0]]
+
+
+@pytest.mark.parametrize("order", [(19, 18), (18, 19)])
+def test_trial_reads_codes_in_order(tmp_path, order):
+    # an error at one code and a miscount at another: the one earlier in CODE_ORDER decides
+    first, second = order
+    bench, _ = bench_with({first: False, second: divider.BenchError("no attempt")}, tmp_path)
+    if divider.CODE_ORDER.index(first) < divider.CODE_ORDER.index(second):
+        assert bench.trial(7.0) is False
+    else:
+        with pytest.raises(divider.BenchError):
+            bench.trial(7.0)
+
+
+def test_stop_kills_the_run_in_flight_and_refuses_the_next(tmp_path):
+    halt = divider.Stop()
+    process = halt.start(["sleep", "30"])
+    halt.stop()
+    assert process.wait(timeout=5) == -9
+    with pytest.raises(divider.Cancelled):
+        halt.start(["true"])
+
+
+def test_trial_deck_takes_a_nodeset_with_any_start():
+    guess = {"outp": 0.5, "xdiv.q": 0.7}
+    for start in ("mid", "nodeset", "split"):
+        deck = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                                  start, guess, ("run",))
+        assert ".nodeset v(outp)=0.5" in deck and ".nodeset v(xdiv.q)=0.7" in deck
+    plain = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0)
+    assert ".nodeset" not in plain
+    split = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                               "split")
+    assert split != plain and "time < " in split

@@ -220,3 +220,116 @@ def test_pulse_width_without_pulse_fails():
     t, i = pulse_current(0.7, 9.5e-9, 1e-9)
     with pytest.raises(MeasureError):
         pump.pulse_width(t, i, 0.35, 9e-9)
+
+
+# runs at once
+
+class Starts:
+    def __init__(self, starts):
+        self.starts = starts
+
+
+def test_starts_from_the_one_that_got_through():
+    sim = Starts({"ring_band11": ("snapshot", "2p"), "ring_band7": ("plain", "2p"),
+                  "ring_band3": ("klu", "1p")})
+    assert pump.starts_from(sim, "ring_band11") == pump.spice.STARTS[1:]
+    assert pump.starts_from(sim, "ring_band7") == pump.spice.STARTS
+    assert pump.starts_from(sim, "ring_band3") == ("klu", "gmin")
+    with pytest.raises(KeyError):
+        pump.starts_from(sim, "ring_band9")
+
+
+def test_a_seed_takes_the_nominal_point_as_its_nodeset():
+    body = ["Vvi vi 0 0.35"]
+    plain = pump.with_start(body, "plain", 0.7)
+    assert plain[:1] == body and plain[-1].startswith(".nodeset ")
+    assert "v(xbias.pcore)=" in plain[-1]
+    seeded = pump.with_start(body, "klu", 0.7, {"vcm": 0.351, "xcpi.bias": 0.42})
+    assert seeded[-1] == ".nodeset v(vcm)=0.351 v(xcpi.bias)=0.42"
+    assert not any("xbias.pcore" in line for line in seeded)
+
+
+def test_runner_counts_each_run_alone_within_its_slots(tmp_path):
+    import threading
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* a divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n"
+                    "quit\n.endc\n.end\n")
+    slots = threading.BoundedSemaphore(1)
+    runner = pump.Runner(tmp_path, 0.7, "h.sp", "n.sp", slots)
+    logfile, text, code, cpu = runner.ngspice("divider", deck)
+    assert code == 0 and "v(b) = 7.5" in text.replace("\t", " ").replace("  ", " ")
+    assert 0 <= cpu < 5 and runner.cpu == {"divider": cpu}
+    runner.ngspice("divider", deck)
+    assert runner.cpu["divider"] >= cpu
+    assert slots.acquire(blocking=False)            # the slot was given back
+
+
+# band_search
+
+def halving(f, target, low, high):
+    """The search by halves that band_search stands in for."""
+    while high - low > 1:
+        middle = (low + high) // 2
+        if f(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda band: abs(f(band) - target))
+
+
+def counted(curve):
+    seen = []
+
+    def f(band):
+        seen.append(band)
+        return curve[band]
+    return f, seen
+
+
+# the tt band trials of the bench before band_search (GHz at vi = vcm)
+TT = {7: 4.3139, 9: 4.6806, 10: 4.8566, 11: 5.0287}
+
+
+def test_band_search_at_tt_takes_three_runs():
+    f, seen = counted(TT)
+    assert pump.band_search(f, 5.0, 0, 15) == 11
+    assert seen == [7, 11, 10]
+
+
+def test_band_search_takes_the_nearer_of_the_pair():
+    # pair (10, 11) both ways round: 4.98 is nearer than 5.03, 4.96 is not nearer than 5.03
+    curve = [4.0 + 0.1 * k for k in range(10)] + [4.98, 5.03] + [5.2 + 0.1 * k for k in range(4)]
+    assert pump.band_search(counted(curve)[0], 5.0, 0, 15) == 10
+    curve[10] = 4.96
+    assert pump.band_search(counted(curve)[0], 5.0, 0, 15) == 11
+
+
+def test_band_search_at_the_ends():
+    curve = [3.0 + 0.1 * k for k in range(16)]           # tops out at 4.5
+    assert pump.band_search(counted(curve)[0], 5.0, 0, 15) == 15
+    curve = [5.5 + 0.1 * k for k in range(16)]           # starts above
+    assert pump.band_search(counted(curve)[0], 5.0, 0, 15) == 0
+
+
+def test_band_search_finds_the_pair_halving_finds():
+    rng = numpy.random.default_rng(7)
+    runs, halved = 0, 0
+    for _ in range(2000):
+        steps = rng.uniform(0.01, 0.4, 15) * rng.choice([1, 1, 1, 3], 15)
+        curve = list(numpy.concatenate(([0.0], numpy.cumsum(steps))) + rng.uniform(1, 5))
+        target = rng.uniform(curve[0] - 1, curve[-1] + 1)
+        f, seen = counted(curve)
+        h, seen_h = counted(curve)
+        assert pump.band_search(f, target, 0, 15) == halving(h, target, 0, 15)
+        runs += len(set(seen))
+        halved += len(set(seen_h))
+    assert runs < halved
+
+
+def test_band_search_fails_on_a_garbled_frequency():
+    curve = dict(TT)
+    curve[11] = float("nan")
+    with pytest.raises(MeasureError):
+        pump.band_search(counted(curve)[0], 5.0, 0, 15)
+    with pytest.raises(ValueError):
+        pump.band_search(counted(TT)[0], 5.0, 7, 7)
