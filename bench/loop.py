@@ -7,7 +7,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
@@ -15,8 +14,9 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
-from spice import (CSHUNT, RING_STEPS, SNAPSHOT_LOADS, STARTS, BenchError, Simulator,  # noqa: E402
-                   band_levels, bits, child_cpu_seconds, logic_sources, mid_swing, node_values,
+from spice import (CSHUNT, RING_STEPS, SNAPSHOT_LOADS, STARTS, BenchError,  # noqa: E402
+                   OperatingPointFailure, Simulator, SimulatorStall,
+                   band_levels, bits, logic_sources, mid_swing, node_values, run_process,
                    ring_body, ring_frequency, ring_nodeset, step)
 
 ROOT = pathlib.Path.cwd()
@@ -57,15 +57,22 @@ CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
 # agree within SETTLE_AGREE, checked every TAIL_CYCLES reference cycles, or at SETTLE_MAX cycles.
 SETTLE_AGREE = 0.5e-12
 SETTLE_MAX = 400
-# The check run starts from the core's own state in reset (reset_state): held in reset for
-# RESET_HOLD, every node must move less than RESET_SETTLED over the last RESET_TAIL. The state is
-# tried first as a nodeset, from which ngspice solves the core's operating point ("solved"), then as
-# initial conditions ("settled"). The whole core's operating point from the ring's starts found
-# none at tt: gmin and source stepping fail on the ring loads' internal nodes.
-RESET_HOLD = 40e-9
-RESET_TAIL = 5e-9
-RESET_STEP = "50p"
-RESET_SETTLED = 1e-3
+# The check run starts from the core's own settled state in reset (reset_state), as initial
+# conditions. The whole core's operating point found none at tt from any start, solver setting or
+# nodeset (the core without the low vi window comparator, or without fagus_cp_i, converges). A run
+# from initial conditions starts ngspice's device-internal nodes at 0 V, which no .ic can name: from
+# a partial state that kick upset the bias for tens of ns, so the state is built in three runs, each
+# from the last point of the one before. 2 ns at a 4 ps step from the ring's and pumps' own points
+# brings every node to its level, 20 ns at 10 ps and 300 ns at 50 ps let it settle (a 50 ps run
+# straight from the first collapsed at 30 ps). Every node must then move less than RESET_SETTLED
+# over the last RESET_TAIL; the slowest are the divider's stack nodes between two off devices, which
+# settle by leakage alone (0.97 mV over the last 10 ns of 200 at tt). From that settled state the
+# kick in the check run is over within 2 ns: at tt the pump mirrors' gates were back within 1 mV and
+# the bias within 3 mV long before the pumps turn on (7 ns).
+RESET_STAGES = ((2e-9, "4p"), (20e-9, "10p"), (300e-9, "50p"))
+RESET_TAIL = 10e-9
+RESET_SETTLED = 2e-3
+RESET_VI = 2e-3
 # The pumps' moves in the check run must match the block runs' Ip/Cp and Ii/Ci within MOVE_TOLERANCE,
 # judged on at least MOVE_PULSES of net up pulse in all.
 MOVE_TOLERANCE = 0.2
@@ -260,51 +267,93 @@ def reset_levels(ring):
                 bias_fast=0, osc_rst=1, div_rst=1, pump_en=0)
 
 
+def pump_point(sim, ring, vi):
+    """The operating point of the bias, vcm and both pumps as they sit in the core in reset: pumps
+    disabled, up and dn idle, vi held at its lock level and vp on Rp to vcm"""
+    levels = dict(code_levels(ring["band"], ndiv=ring["ndiv"]), up=0, upb=1, dn=0, dnb=1,
+                  pump_en=0, frc_up=0, frc_dn=0, hold=0, holdb=1, bias_fast=0)
+    body = logic_sources(levels, sim.vdd) + [
+        "",
+        "* bias, vcm, pumps and filter as in the core, vi held",
+        "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias",
+        "xvref vcm vwlo vwhi vdd 0 fagus_vref",
+        "xcpp up upb dn dnb pump_en frc_up frc_dn trim4 trim3 trim2 trim1 trim0 nb pb vcm vp vdd 0 "
+        "fagus_cp_p",
+        "xcpi up upb dn dnb pump_en trim4 trim3 trim2 trim1 trim0 nb pb vi vdd 0 fagus_cp_i",
+        "xlf vp vi vcm hold holdb vdd 0 fagus_lf",
+        f"Vvi vi 0 {vi:.6f}"]
+    body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("nb", "pb", "vcm", "vp", "vi")]
+    values = sim.solve("pump_point", body, prefixes=("xcpp.", "xcpi.", "xbias.", "xvref."),
+                       nets=("nb", "pb", "vcm", "vp", "vwlo", "vwhi"))
+    if values is None:
+        raise BenchError("pump_point: no operating point of the pumps in reset")
+    return {f"xcore.{node}": value for node, value in values.items()}
+
+
 def reset_state(sim, ring, vi, name="reset"):
-    """The whole transistor core's own state in reset, with vi at its lock level: the core held in
-    reset with the reference low, run from the ring's reset point until every node has settled.
-    Node voltages at its last point, and the largest change of any node over its last RESET_TAIL."""
+    """The whole transistor core's own settled state in reset, with vi at its lock level: the core
+    held in reset with the reference low, from the ring's and the pumps' own operating points in
+    reset. A short run at a fine step brings every other node to its level, and a long one from
+    its last point lets every node settle. Node voltages at the last point, and the largest change
+    of any node over the last RESET_TAIL."""
     if sim.snapshot is None:
         sim.take_snapshot()
+    if not sim.snapshot:
+        raise BenchError(f"{name}: no operating point of the ring in reset to start from")
+    start = {f"xcore.{node}": value for node, value in sim.snapshot.items()
+             if not node.startswith(SNAPSHOT_LOADS)}
+    start.update(pump_point(sim, ring, vi))
     body = core_body(sim, name, reset_levels(ring), {"xcore.vi": vi}, False, ring,
                      reference=False)
-    if sim.snapshot:
-        body += ["", "* the ring's own point in reset, as initial conditions",
-                 ".ic " + " ".join(f"v(xcore.{node})={value:.6g}" for node, value in
-                                   sim.snapshot.items() if not node.startswith(SNAPSHOT_LOADS))]
+    skip = {"xcore.vi", "early", "xcore.xsamp.qb"}
+    for k, (hold, max_step) in enumerate(RESET_STAGES):
+        last = hold_run(sim, f"{name}{k}", body, start, skip, hold, max_step)
+        start = {node: values[-1] for node, values in last.items()}
+    drift = {node: float(numpy.max(v) - numpy.min(v)) for node, v in last.items()}
+    worst = max(drift, key=drift.get)
+    log(f"{name}: {len(last)} nodes; the largest change over the last {RESET_TAIL * 1e9:.0f} ns "
+        f"is {drift[worst] * 1e3:.3f} mV ({worst})")
+    if drift[worst] > RESET_SETTLED:
+        raise BenchError(f"{name}: {worst} still moves {drift[worst] * 1e3:.2f} mV over the last "
+                         f"{RESET_TAIL * 1e9:.0f} ns")
+    return {node: float(values[-1]) for node, values in last.items()}, drift[worst]
+
+
+def hold_run(sim, name, body, start, skip, hold, max_step):
+    """The core held in reset for hold seconds from initial conditions start (uic), with the
+    capacitive shunt: every node's voltage over the last RESET_TAIL (device-internal nodes, which
+    ngspice cannot preset, left out)"""
     raw = sim.workdir / f"{name}.raw"
     raw.unlink(missing_ok=True)
     path = sim.workdir / f"{name}.sp"
-    path.write_text("\n".join(sim.preamble("core held in reset until it settles") + body + [
-        "", ".option method=trap itl1=1000",
-        f".tran 1p {RESET_HOLD:.4e} {RESET_HOLD - RESET_TAIL:.4e} {RESET_STEP} uic",
+    tail = min(RESET_TAIL, hold / 2)
+    path.write_text("\n".join(sim.preamble("core held in reset") + body + [
+        "", "* initial conditions",
+        ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()
+                          if node not in skip),
+        f".option cshunt={CSHUNT:g}", ".option method=trap itl1=1000",
+        f".tran 1p {hold:.4e} {hold - tail:.4e} {max_step} uic",
         ".control", "set filetype=ascii", "run", f"write {raw}", "quit", ".endc", ".end", ""]))
     logfile, text, code, cpu = sim.ngspice(name, path)
-    log(f"run {name}: core held in reset for {RESET_HOLD * 1e9:.0f} ns, {cpu:.0f} s of CPU")
-    sim.classify(name, logfile, text, code, RESET_STEP, "uic")
-    vectors = read_raw(raw)
-    nodes = {name[2:-1]: values for name, values in vectors.items()
-             if name.startswith("v(") and "#" not in name}
+    log(f"run {name}: core held in reset for {hold * 1e9:.0f} ns at maximum step {max_step}, "
+        f"{cpu:.0f} s of CPU")
+    try:
+        sim.classify(name, logfile, text, code, max_step, "uic")
+    except (SimulatorStall, OperatingPointFailure) as failure:
+        raise BenchError(str(failure)) from None
+    nodes = {vector[2:-1]: values for vector, values in read_raw(raw).items()
+             if vector.startswith("v(") and "#" not in vector}
     if "xcore.vi" not in nodes:
         raise BenchError(f"{name}: no core node voltages in {raw}")
-    drift = max(float(numpy.max(v) - numpy.min(v)) for v in nodes.values())
-    worst = max(nodes, key=lambda n: float(numpy.max(nodes[n]) - numpy.min(nodes[n])))
-    log(f"{name}: {len(nodes)} nodes; the largest change over the last "
-        f"{RESET_TAIL * 1e9:.0f} ns is {drift * 1e3:.3f} mV ({worst})")
-    if drift > RESET_SETTLED:
-        raise BenchError(f"{name}: {worst} still moves {drift * 1e3:.2f} mV over the last "
-                         f"{RESET_TAIL * 1e9:.0f} ns")
-    return {node: float(values[-1]) for node, values in nodes.items()}, drift
+    return nodes
 
 
-def state_lines(state, start, skip):
-    """The core's reset state for a check-run start: a nodeset for the solved start, where ngspice
-    then finds the operating point, or initial conditions for the settled start."""
-    values = {node: value for node, value in state.items() if node not in skip}
-    terms = " ".join(f"v({node})={value:.6g}" for node, value in values.items())
-    if start == "solved":
-        return ["", "* the core's own state in reset, as a starting guess", ".nodeset " + terms]
-    return ["", "* the core's own state in reset, as initial conditions", ".ic " + terms]
+def state_lines(state, skip):
+    """The core's settled state in reset as the check run's initial conditions. Device-internal
+    nodes (drain and source behind their series resistance) cannot be named in .ic: they start at
+    0 V and follow their terminals within picoseconds, long before the ring is released."""
+    terms = " ".join(f"v({node})={value:.6g}" for node, value in state.items() if node not in skip)
+    return ["", "* the core's own settled state in reset, as initial conditions", ".ic " + terms]
 
 
 def closed_loop(sim, ring, behavioural, vi, cycles, name, state=None, until=None, starts=STARTS):
@@ -325,9 +374,8 @@ def closed_loop(sim, ring, behavioural, vi, cycles, name, state=None, until=None
     skip = set(ics) | {"early", "xcore.xsamp.qb"}
 
     def build(start):
-        if start in ("solved", "settled"):
-            return core_body(sim, name, levels, ics, behavioural, ring) + state_lines(state, start,
-                                                                                      skip)
+        if start == "settled":
+            return core_body(sim, name, levels, ics, behavioural, ring) + state_lines(state, skip)
         return core_body(sim, name, dict(levels, **band_levels(ring["band"], start)), ics,
                          behavioural, ring, start)
 
@@ -577,17 +625,13 @@ def two_runs(sim, ring, extra, pool):
     log(f"force: vp {vp_up:.4f} V up, {vp_down:.4f} V down")
     state, drift = resetting.result()
 
-    # the solved start takes the state at the preset vi as its guess and pins vi at the settled
-    # level; the settled start needs the state at that level itself
+    # the state in reset was solved at the preset vi; where the settled vi differs by more than
+    # RESET_VI, it is solved again there
     vi = settled_figures["vi_lock_v"]
-    try:
-        data, release, pumps_on = closed_loop(sim, ring, False, vi, CHECK_CYCLES, "check",
-                                              state=state, starts=("solved",))
-    except BenchError as error:
-        log(f"{error}; the core's state in reset again at the settled vi")
+    if abs(vi - ring["vi"]) > RESET_VI:
         state, drift = reset_state(sim, ring, vi - shift, "reset_settled")
-        data, release, pumps_on = closed_loop(sim, ring, False, vi, CHECK_CYCLES, "check",
-                                              state=state, starts=("settled",))
+    data, release, pumps_on = closed_loop(sim, ring, False, vi, CHECK_CYCLES, "check",
+                                          state=state, starts=("settled",))
     checked = check_figures(data, vdd, release, pumps_on, CHECK_CYCLES, ring["ndiv"])
     times, check_errors, _ = phase_track(data, vdd, release, pumps_on)
     moves = pump_moves(data, vdd, times, extra["pumps"], extra["passives"])
@@ -621,14 +665,14 @@ def whole_transistor_run(sim, ring):
     return figures, errors
 
 
-def model_figures(sim, ring, model, params, extra):
+def model_figures(sim, ring, model, params, extra, pool):
     """The model at this corner: loop after trim, jitter estimate, and the logic on the
-    real-number models (cold start, monitor)."""
+    real-number models (cold start, monitor); the logic runs beside the jitter estimate."""
     figures = model["loop"].figures(params)
-    noise = model["noise"].budget(sim.header, sim.netlist, sim.vdd, sim.workdir / "noise", ring,
-                                  params, sim)
-    figures.update(noise)
-    figures.update(run_logic(sim, ring, params, extra))
+    logic = pool.submit(run_logic, sim, ring, params, extra)
+    figures.update(model["noise"].budget(sim.header, sim.netlist, sim.vdd, sim.workdir / "noise",
+                                         ring, params, sim))
+    figures.update(logic.result())
     return figures
 
 
@@ -641,15 +685,14 @@ def run_logic(sim, ring, params, extra):
     path = sim.workdir / "model_params.txt"
     path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
     logfile = sim.workdir / "logic_model.log"
+    output = sim.workdir / "logic_model.txt"
     log(f"logic on the model: {path}")
-    before = child_cpu_seconds()
-    with open(logfile, "w") as stream:
-        result = subprocess.run([sys.executable, str(ROOT / "model/run_logic.py"), str(path)],
-                                cwd=sim.workdir, stdout=subprocess.PIPE, stderr=stream, text=True)
-    sim.cpu["logic"] = child_cpu_seconds() - before
-    if result.returncode != 0:
-        raise BenchError(f"the logic on the model failed (exit {result.returncode}), see {logfile}")
-    figures = measure.parse_figures(result.stdout)
+    with open(logfile, "w") as stream, open(output, "w") as printed:
+        code, sim.cpu["logic"] = run_process([sys.executable, str(ROOT / "model/run_logic.py"),
+                                              str(path)], sim.workdir, printed, stream)
+    if code != 0:
+        raise BenchError(f"the logic on the model failed (exit {code}), see {logfile}")
+    figures = measure.parse_figures(output.read_text())
     for name in ("detect_cycles", "false_flags"):
         if name not in figures:
             raise BenchError(f"the logic on the model printed no {name}, see {logfile}")
@@ -683,7 +726,7 @@ def main():
             ring = ringing.result()
             params, extra = block_parameters(ring, measured)
             if options.model:
-                figures = model_figures(sim, ring, model, params, extra)
+                figures = model_figures(sim, ring, model, params, extra, pool)
             elif options.full:
                 figures, errors = whole_transistor_run(sim, ring)
                 figures["step_error_pct"], _ = step_agreement(model, params, errors)

@@ -462,6 +462,37 @@ seed 1 of the pump bench then found no operating point from its only start (its 
 Every bench deck now has two more starts with another solver setting (KLU, or a smaller gmin), and
 seed 1 gets through with KLU.
 
+**The check run started half-built.** Its only start that got through at tt was initial conditions
+(uic) on the ring, buffer, bias, vref, vi and vp nodes; every pump, PFD, divider and sampler node
+started at 0 V. The integral pump then delivered about 15 % of Ii for the whole ten cycles, and the
+count, sign, power and agreement figures were read from that run. The check run now starts from the
+core's own settled state in reset (below), and fails where vp or vi moves by more than 20 % off
+Ip/Cp or Ii/Ci per second of net up pulse.
+
+**No operating point of the whole core at tt.** With the ring's reset point, the pumps' own
+operating point, or a complete nodeset of a converged neighbouring circuit, the core's operating point
+fails gmin stepping, source stepping and the transient operating point, with the default solver, KLU,
+gmin 1e-14, tight tolerances, pivrel 1e-5 and 0.1, 100 gmin and source steps, and optran at 4-10 ps,
+each after about 3 CPU minutes; holding vi with a source or enabling the pumps does not help. The same
+core converges in 12-33 s without the vi window's low comparator, without the whole window, or
+without fagus_cp_i, and fails without the PFD, divider, sampler, filter or fagus_cp_p. Not mended: the
+check run starts from a settled transient state instead, and the fault stays pending
+(core_operating_point).
+
+**Initial conditions cannot reach device-internal nodes.** ngspice refuses an `.ic` on the OSDI
+devices' internal nodes (`n.xcore.xbias.nm1#di`: "IC on non-existent node"), so every uic run starts
+them at 0 V. From a partial state (the ring's and pumps' points) that kick upset the bias for tens of
+ns (pcore at 0.85 V 4 ns in); from a complete settled state the pump mirrors' gates jump up to 0.5 V
+and are back within 1 mV after 2 ns, the bias within 1-3 mV. The core's state in reset is therefore
+built in two runs (2 ns at a 4 ps step from the ring's and pumps' own points, then 300 ns at 50 ps
+from that), and the check run turns the pumps on at 7 ns. A 50 ps warm-up straight from the partial
+state collapsed at 28 ps.
+
+**Larger steps collapse the settling run.** 97.5 % of the settling run's steps sit at its 5 ps
+maximum, about 1 CPU second a nanosecond at tt. With 10, 20 or 50 ps the step collapsed at the first
+reference or feedback edge, with trap or gear, trtol 1, xmu 0.1, itl4 100, and a reference without
+breakpoints. The run keeps 5 ps; the settling run goes on by 25-cycle chunks only until settled.
+
 ## Logic and real-number models (fagus_ctrl, model/rnm)
 
 **The model ran too slowly in Icarus.** Open loop, the models took about 85 us of CPU a reference
