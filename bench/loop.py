@@ -40,6 +40,7 @@ FB_PERIODS = 16.0
 # frequency, and holds three rising edges of the slowest band (1.7 GHz at ss_cold)
 BAND_SLOT = 3e-9
 BAND_SETTLE = 1.5e-9
+SWEEP_GROUPS = 4
 # ring trials: vi and vp stepped in one run, each step held SEGMENT and counted over its last
 # MEASURED share, after the ring has started
 RING_START = 2.5e-9
@@ -50,9 +51,10 @@ VP_STEP = 0.03
 
 # (maximum step, capacitive shunt) tried in turn when ngspice's time step collapses. The transistor
 # runs keep 50 steps a ring cycle; the settling run's oscillator runs at the reference rate, and only
-# the PFD, pump and sampler edges need fine steps.
+# the PFD, pump and sampler edges need fine steps. At ss_cold the check run's step collapses at 4 ps
+# at 33 ns; at 3 ps it ran through, its errors within 3 ps of the 2 ps run's.
 SETTLE_STEPS = [("5p", CSHUNT), ("3p", CSHUNT), ("2p", 0)]
-CHECK_STEPS = [("4p", CSHUNT), ("2p", CSHUNT)]
+CHECK_STEPS = [("4p", CSHUNT), ("3p", CSHUNT), ("2p", CSHUNT)]
 # The settling run stops once the means of two successive TAIL_CYCLES windows of the phase error
 # agree within SETTLE_AGREE, checked every TAIL_CYCLES reference cycles, or at SETTLE_MAX cycles.
 SETTLE_AGREE = 0.5e-12
@@ -64,12 +66,13 @@ SETTLE_MAX = 400
 # a partial state that kick upset the bias for tens of ns, so the state is built in three runs, each
 # from the last point of the one before. 2 ns at a 4 ps step from the ring's and pumps' own points
 # brings every node to its level, 20 ns at 10 ps and 300 ns at 50 ps let it settle (a 50 ps run
-# straight from the first collapsed at 30 ps). Every node must then move less than RESET_SETTLED
+# straight from the first collapsed at 30 ps); a run whose step collapses is made again at the next
+# finer step. Every node must then move less than RESET_SETTLED
 # over the last RESET_TAIL; the slowest are the divider's stack nodes between two off devices, which
 # settle by leakage alone (0.97 mV over the last 10 ns of 200 at tt). From that settled state the
 # kick in the check run is over within 2 ns: at tt the pump mirrors' gates were back within 1 mV and
 # the bias within 3 mV long before the pumps turn on (7 ns).
-RESET_STAGES = ((2e-9, "4p"), (20e-9, "10p"), (300e-9, "50p"))
+RESET_STAGES = ((2e-9, ("4p", "2p")), (20e-9, ("10p", "4p")), (300e-9, ("50p", "20p", "10p")))
 RESET_TAIL = 10e-9
 RESET_SETTLED = 2e-3
 RESET_VI = 2e-3
@@ -99,28 +102,28 @@ def code_levels(band, trim=TRIM, ndiv=NDIV):
 
 
 def sweep_bands(sim, vdd):
-    """Step the band code 0..15 with vi and vp at vcm; return f per band."""
+    """Step the band code through every band with vi and vp at vcm, in SWEEP_GROUPS runs at once;
+    return f per band."""
     t0 = 2e-9
-    levels = code_levels(0)
-    for k in range(4):
-        width = BAND_SLOT * 2 ** k
-        points = [(0, 0)]
-        t, state = t0, 0
-        while t < t0 + 16 * BAND_SLOT:
-            t += width
-            points += [(t, state), (t + 10e-12, 1 - state)]
-            state = 1 - state
-        levels[f"band{k}"] = points
-    bands = {name: value for name, value in levels.items() if name.startswith("band")}
-    tstop = t0 + 16 * BAND_SLOT
-    data = sim.run("bands", "band sweep, vi and vp at vcm",
-                   lambda start: ring_body(bands, "{0.5*vdd}", 0, vdd, start), tstop, RING_STEPS,
-                   ["v(outp)"])
-    table = []
-    for band in range(16):
-        start = t0 + band * BAND_SLOT + BAND_SETTLE
-        table.append(ring_frequency(data, start, t0 + (band + 1) * BAND_SLOT))
-    return table
+
+    def sweep(bands, name):
+        levels = {}
+        for k in range(4):
+            points = [(0, (bands[0] >> k) & 1)]
+            for slot in range(1, len(bands)):
+                at = t0 + slot * BAND_SLOT
+                points += [(at, (bands[slot - 1] >> k) & 1), (at + 10e-12, (bands[slot] >> k) & 1)]
+            levels[f"band{k}"] = points
+        data = sim.run(name, f"bands {bands[0]}-{bands[-1]}, vi and vp at vcm",
+                       lambda start: ring_body(levels, "{0.5*vdd}", 0, vdd, start),
+                       t0 + len(bands) * BAND_SLOT, RING_STEPS, ["v(outp)"])
+        return [ring_frequency(data, t0 + slot * BAND_SLOT + BAND_SETTLE, t0 + (slot + 1) * BAND_SLOT)
+                for slot in range(len(bands))]
+
+    groups = [list(range(first, first + 16 // SWEEP_GROUPS)) for first in range(0, 16, 16 // SWEEP_GROUPS)]
+    with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+        parts = [pool.submit(sweep, bands, f"bands{bands[0]}") for bands in groups]
+        return [f for part in parts for f in part.result()]
 
 
 def ring_steps(sim, vdd, band, steps, name, attempts=RING_STEPS):
@@ -306,8 +309,15 @@ def reset_state(sim, ring, vi, name="reset"):
     body = core_body(sim, name, reset_levels(ring), {"xcore.vi": vi}, False, ring,
                      reference=False)
     skip = {"xcore.vi", "early", "xcore.xsamp.qb"}
-    for k, (hold, max_step) in enumerate(RESET_STAGES):
-        last = hold_run(sim, f"{name}{k}", body, start, skip, hold, max_step)
+    for k, (hold, steps) in enumerate(RESET_STAGES):
+        for max_step in steps:
+            try:
+                last = hold_run(sim, f"{name}{k}", body, start, skip, hold, max_step)
+                break
+            except SimulatorStall as stall:
+                log(f"{stall}; the same run at a finer step")
+        else:
+            raise BenchError(f"{name}{k}: the step collapsed at every maximum step of {steps}")
         start = {node: values[-1] for node, values in last.items()}
     drift = {node: float(numpy.max(v) - numpy.min(v)) for node, v in last.items()}
     worst = max(drift, key=drift.get)
@@ -339,7 +349,7 @@ def hold_run(sim, name, body, start, skip, hold, max_step):
         f"{cpu:.0f} s of CPU")
     try:
         sim.classify(name, logfile, text, code, max_step, "uic")
-    except (SimulatorStall, OperatingPointFailure) as failure:
+    except OperatingPointFailure as failure:
         raise BenchError(str(failure)) from None
     nodes = {vector[2:-1]: values for vector, values in read_raw(raw).items()
              if vector.startswith("v(") and "#" not in vector}
@@ -599,7 +609,7 @@ def settling_run(sim, ring):
         return settled(phase_track(data, vdd, release, pumps_on)[1])
 
     data, release, pumps_on = closed_loop(sim, ring, True, ring["vi"], SETTLE_MAX, "settle",
-                                          until=(TAIL_CYCLES * TREF, done))
+                                          until=(TAIL_CYCLES * TREF, done, ["v(ref_in)", "v(fb)"]))
     figures = settle_figures(data, vdd, release, pumps_on)
     if not settled(phase_track(data, vdd, release, pumps_on)[1]):
         raise BenchError(f"settling run: not settled after {SETTLE_MAX} reference cycles (the last "
@@ -639,7 +649,9 @@ def two_runs(sim, ring, extra, pool):
     log(f"check run: started from the core's own state in reset ({start} start, maximum step "
         f"{max_step}); vp moved {moves['vp_move_ratio']:.3f} and vi {moves['vi_move_ratio']:.3f} "
         f"times Ip/Cp and Ii/Ci over {moves['net_up_ps']:.0f} ps of net up pulse")
-    checked.update(moves, reset_drift_mv=drift * 1e3, check_start_solved=int(start == "solved"),
+    # vi as the pumps turn on, against its initial condition: the kick of the internal nodes
+    kick = float(numpy.interp(pumps_on, data["time"], data["v(xcore.vi)"]) - data["v(xcore.vi)"][0])
+    checked.update(moves, reset_drift_mv=drift * 1e3, check_vi_kick_mv=kick * 1e3,
                    fc_cal_mhz=ring["kvp"] * (vp_up - vp_down) / (math.pi * ring["ndiv"]) / 1e6,
                    force_vp_up_v=vp_up, force_vp_down_v=vp_down)
     for name in ("vp_move_ratio", "vi_move_ratio"):

@@ -14,14 +14,15 @@ import measure  # noqa: E402
 
 TREF = 4e-9
 TITLES = {
-    "settle": "settling run of the loop bench (schematic pumps, PFD,\nfilter and bias; behavioural oscillator and divider)",
+    "settle": "settling run of the loop bench until settled (schematic pumps, PFD,\nfilter and bias; behavioural oscillator and divider)",
+    "check": "check run of the loop bench (whole transistor core, ten cycles\nfrom its settled state in reset)",
     "full": "whole transistor loop (make loop-full), schematic",
 }
 
 
 def main():
     if len(sys.argv) not in (3, 4) or sys.argv[3:] and sys.argv[3] not in TITLES:
-        print("usage: plot_lock.py RUN_FOLDER OUTPUT.png [settle|full]", file=sys.stderr)
+        print("usage: plot_lock.py RUN_FOLDER OUTPUT.png [settle|check|full]", file=sys.stderr)
         return 2
     run = pathlib.Path(sys.argv[1])
     which = sys.argv[3] if len(sys.argv) == 4 else "settle"
@@ -49,7 +50,7 @@ def main():
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    figure.suptitle(f"FAGUS at tt, N = 20: {TITLES[which]}\n{run}", fontsize=8)
+    figure.suptitle(f"FAGUS at {run.name}: {TITLES[which]}", fontsize=8)
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=80)
     print(f"plot_lock: wrote {sys.argv[2]}")

@@ -148,8 +148,8 @@ class Simulator:
         """Run the deck that build(start) writes. Starts answer operating-point failures: each is
         tried at the first maximum step until one gets through the operating point. A run whose
         step collapses after that goes on at the next maximum step from the same start. With
-        until = (chunk, done), the run stops at the first multiple of chunk seconds at which
-        done(data) is true, or at tstop."""
+        until = (chunk, done, watched), the run stops at the first multiple of chunk seconds at
+        which done(data) is true for the vectors watched, or at tstop."""
         failures = []
         # the start that got the last run through is tried first
         order = tuple(sorted(starts, key=lambda start: start != self.last_start))
@@ -334,7 +334,9 @@ class Simulator:
     def chunked(self, name, path, out, write, tstop, until, max_step, start):
         """One ngspice run driven through its pipe: it stops at each multiple of the chunk, writes
         its vectors, and resumes until done(data) or tstop. Returns the data and CPU seconds."""
-        chunk, done = until
+        chunk, done, watched = until
+        quick = self.workdir / f"{name}_chunk.txt"
+        watch = f"wrdata {quick} {' '.join(watched)}"
         logfile = self.workdir / f"{name}.log"
         text = []
         process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.workdir, text=True,
@@ -357,16 +359,18 @@ class Simulator:
         commands = ["set wr_singlescale", "set wr_vecnames", f"stop when time > {at:.6e}", "run"]
         try:
             while True:
-                alive = send(commands + [write], f"@chunk{len(text)}")
+                alive = send(commands + [watch], f"@chunk{len(text)}")
                 logfile.write_text("".join(text))
                 if not alive:
                     break
                 self.classify(name, logfile, "".join(text), 0, max_step, start)
-                data = self.read(out, [v for v in write.split()[2:]])
+                data = self.read(quick, watched)
                 end = data["time"][-1]
                 if end < at * (1 - 1e-6):
                     raise BenchError(f"{name}: the run stopped at {end:.4e} s, before {at:.4e} s")
                 if at >= tstop * (1 - 1e-9) or done(data):
+                    send([write], f"@last{len(text)}")
+                    data = self.read(out, write.split()[2:])
                     break
                 at = min(at + chunk, tstop)
                 commands = ["delete all", f"stop when time > {at:.6e}", "resume"]
@@ -383,8 +387,8 @@ class Simulator:
             self.cpu[name] = self.cpu.get(name, 0.0) + cpu
             logfile.write_text("".join(text))
         self.classify(name, logfile, "".join(text), 0, max_step, start)
-        if data is None:
-            raise BenchError(f"{name}: ngspice ended before its first chunk, see {logfile}")
+        if data is None or any(vector not in data for vector in write.split()[2:]):
+            raise BenchError(f"{name}: ngspice ended before the run was done, see {logfile}")
         return data, cpu
 
 

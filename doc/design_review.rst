@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit work (cases DR-1 to DR-10), read again for four more cases
-(R2-1 to R2-4), and the netlists of the first loop were reviewed once more before it locked (cases
-FL-1 to FL-10). Each row gives the failing case, its severity, the fix, the test or run that covers
+(R2-1 to R2-4), the netlists of the first loop were reviewed once more before it locked (cases
+FL-1 to FL-10), and the release that locked at every corner was reviewed again (cases CR-1 to
+CR-13). Each row gives the failing case, its severity, the fix, the test or run that covers
 it and where it stands. A pending row is also in ``signoff/pending`` with its reason.
 
 The loop bench is ``bench/loop.py``; its runs are named in the README.
@@ -195,3 +196,99 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - This file
      - none needed
      - met
+   * - CR-1
+     - The tt check run started from initial conditions on the ring, buffer, bias, vref, vi and vp
+       only; the pumps, PFD, divider and sampler started at 0 V and the integral pump worked at
+       about 15 %
+     - critical
+     - The check run starts from the core's own settled state in reset (three runs held in reset
+       from the ring's and pumps' own operating points, every node settled within 2 mV over its
+       last 10 ns); it fails where vp or vi moves more than 20 % off Ip/Cp or Ii/Ci per second of
+       net up pulse. The whole core's own operating point fails at tt (doc/failures.md)
+     - loop bench ``vp_move_ratio``, ``vi_move_ratio``, ``reset_drift_mv``; the start of each run
+       in its log; tests/test_loop_bench.py (pump_moves)
+     - see the README (loop bench); the core's operating point is pending (core_operating_point)
+   * - CR-2
+     - The settling run ended inside the integral path's slow tail, so residual_ps read the tail
+     - high
+     - The settling run goes on by 25-cycle chunks until the means of two successive 25-cycle
+       windows agree within 0.5 ps, at most 400 cycles; residual_ps from the last window, its mean
+       printed as ``settled_offset_ps``
+     - loop bench ``settle_cycles``, ``settle_window_change_ps``, ``settled_offset_ps``;
+       tests/test_loop_bench.py (settled, settle_figures)
+     - see the README (loop bench)
+   * - CR-3
+     - Bias mirrors of 4-16 fins spread the ring about 9 % sigma at ss_cold
+     - high
+     - Not yet repaired
+     - vco and buffer benches under mismatch
+     - open (ring_mismatch_range, duty_low, duty_high)
+   * - CR-4
+     - CML latch tails gated by the clock itself
+     - high
+     - Not yet repaired
+     - divider bench at the crossings
+     - open (crossing_divider_ss_hot_fast_rc)
+   * - CR-5
+     - The pumps' pairs share one gate line, not cascodes
+     - medium
+     - Not yet repaired
+     - pump bench
+     - open
+   * - CR-6
+     - The loop bench's release and preset were fixed for N = 20
+     - high
+     - The preset band and vi, the release (N - 4 ring periods ahead of the first fb edge) and the
+       expected count follow ``--ndiv``
+     - ``make loop-n16`` (bench loop_n16 at every corner); tests/test_loop_bench.py (fb_periods,
+       check_figures at N = 16 and 20)
+     - see the README (loop at N = 16)
+   * - CR-7
+     - A mismatch seed whose reset point failed ran on the nominal die's state as initial conditions
+     - medium
+     - A seed's reset point is solved again with the nominal die's as a nodeset; initial conditions
+       only from the sample's own solved point; a seed with no start fails its bench
+     - bench/spice.py (take_snapshot, snapshot_lines); buffer and pump benches' seeds
+     - met in the code; the buffer bench's seeds in the README
+   * - CR-8
+     - The functions behind five loop rows had no test
+     - high
+     - Known-answer tests with both signs, N - 1 and 2N cycles, tails from the end, unequal values
+       in both orders, and garbled inputs; each planted mutation fails them
+     - tests/test_loop_bench.py
+     - met (pytest)
+   * - CR-9
+     - The divider's source swing from a hand table; the pump spur from nominal passives
+     - medium
+     - Not yet repaired
+     - divider and pump benches
+     - open
+   * - CR-10
+     - Model assertions only logged; model parameters not the corner's; drift of the wrong sign;
+       stale corner files
+     - high
+     - Not yet repaired
+     - model bench, logic bench
+     - open
+   * - CR-11
+     - Enable low keeps FAIL and the relock count; PMON_WIN overflows its accumulator
+     - high
+     - Not yet repaired
+     - logic bench
+     - open
+   * - CR-12
+     - CI took 87-94 of its 120 minutes
+     - high
+     - The simulator runner in bench/spice.py; a step collapse goes straight to the finer step;
+       ring trials stepped in one run and the lock band found by halves; every bench's independent
+       runs at once with each run's own CPU; shorter oscillator and buffer slots read from their
+       waveforms; each divider code's operating point solved once; the locked rows run longest
+       first. The jitter estimate stays in the model bench, whose row (model.jitter_ps) is locked
+     - the clean-clone CI run's time and each bench's CPU (README)
+     - see the README
+   * - CR-13
+     - PFD ref input tuned to the bench's line; a capacitor without cscale; a leakage comment
+     - low
+     - Not yet repaired
+     - pump bench
+     - open

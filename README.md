@@ -124,24 +124,45 @@ over the fixed seeds 1 to 10 (bench/mismatch.py).
 The loop bench uses the specification's two-run form, because the whole transistor loop took 40
 minutes at tt (`make loop-full`), over the specification's 30 minutes a corner:
 
-- ring runs: the ring with its real loads on the real bias (bias_fast = 0) and vcm. They sweep the
-  bands at vi = vcm, pick the band nearest 5.0 GHz, find the vi for 5.0 GHz and measure Kvi and Kvp.
+- ring runs: the ring with its real loads on the real bias (bias_fast = 0) and vcm. They find the
+  band nearest N times 250 MHz at vi = vcm by halves (the model bench sweeps all 16 bands, in four
+  runs at once), then step vi and vp in two runs to find the vi for lock and measure Kvi and Kvp.
 - force run: the calibration force at Ip/4, up then down, with the loop open and vi held.
 - settling run: every block transistors except the ring and divider, which are a behavioural
   oscillator-divider fitted to the ring runs at that corner, from the preset band and vi with the first
-  fb edge 200 ps late, for 80 reference cycles.
-- check run: the whole transistor core for ten reference cycles, started at the lock point that the
-  settling run found, with the divider released so that the first fb edge comes about 200 ps late.
+  fb edge 200 ps late. It goes on by 25-cycle chunks until the means of the last two 25-cycle windows
+  of the phase error agree within 0.5 ps (at most 400 cycles, where the bench fails). residual_ps is
+  the largest error of the last window and settled_offset_ps its mean, the loop's settled phase
+  offset (the pump bench's static_phase_ps is the detector and pumps' own offset).
+- core state in reset: the whole transistor core held in reset with vi at its lock level, from the
+  ring's and the pumps' own operating points, in three runs until every node has settled (within
+  2 mV over the last 10 ns; `reset_drift_mv`).
+- check run: the whole transistor core for ten reference cycles from that settled state, with vi at
+  the settling run's lock level and the divider released so that the first fb edge comes about 200
+  ps late. The bench fails when vp's or vi's move per second of net up pulse differs by more than
+  20 % from Ip/Cp or Ii/Ci measured by its own block runs (`vp_move_ratio`, `vi_move_ratio`).
+
+The whole core's own DC operating point is not found at tt from any start or solver setting (the
+core without the vi window's low comparator, or without the integral pump, converges), so the check
+run starts from the settled state with initial conditions (uic). ngspice cannot preset the devices'
+internal drain and source nodes: they start at 0 V and kick the pump mirrors for about 2 ns, long
+before the pumps turn on at 7 ns (doc/failures.md; pending row core_operating_point).
+
+The release and preset follow the divide ratio, `--ndiv` (16 to 20): the release is N - 4 ring periods
+ahead of the first fb edge, and the count is held against N. CI runs N = 20; `make loop-n16` runs the
+same bench at N = 16 (4.0 GHz) at every corner.
 
 No deck has a DC shunt. The settling and check runs put 0.1 fF on every node (`.option cshunt`),
-which moves no DC point; its effect on the ring is printed (`cshunt_ring_pct`, -0.20 % at tt). Where a
-run's operating point fails or its time step collapses, the bench tries the next of seven starts
-(bench/loop.py): the codes as they are, the operating point of the ring in reset as a nodeset, the
-ring's reset state and the bias as a nodeset, the band bits held at band 0 until the ring leaves
-reset, the ring's reset operating point as initial conditions (uic), and the codes as they are with
-KLU's pivoting or a smaller gmin; where every start fails at a maximum step, a finer step follows.
-The operating point in reset is itself retried with those solver settings. The benches that simulate
-the ring (vco, pump, buffer) use the same starts.
+which moves no DC point; its effect on the ring is printed (`cshunt_ring_pct`). Where a run's
+operating point fails, the bench tries the next start (bench/spice.py): the codes as they are, the
+operating point of the ring in reset as a nodeset, the ring's reset state and the bias as a nodeset,
+the band bits held at band 0 until the ring leaves reset, the ring's own reset operating point as
+initial conditions (ring decks only), and the codes as they are with KLU's pivoting or a smaller gmin.
+Where a run's step collapses after its operating point, it goes on at the next finer maximum step
+from the same start. A mismatch seed's reset point is solved from the seed's own netlist, with the
+nominal die's as a nodeset at most. The benches that simulate the ring (vco, pump, buffer) share the
+runner, and every bench runs its independent ngspice runs at once, each on one thread, and prints
+each run's own CPU time.
 
 `make loop-full` runs the whole transistor loop at tt for 80 reference cycles in place of the two runs
 (bench loop_full, which no row reads) and draws doc/lock_full_tt.png. Its last run (on the blocks
