@@ -77,6 +77,14 @@ now also ties outp to the tail through a 64-fin slvt device.
 2 ps, with the old ring and bias as with the new; the 1 ps retry passes at 548 s of CPU, over the
 bench's 6-minute aim. Not fixed.
 
+**The band-0 reset point fails for some seeds at ss_cold.** For seeds 1 and 2 every solver setting
+failed at 35-40 s an attempt, where a run's own operating point at its band got through. The buffer
+bench tries the plain start first and solves the band-0 reset point only when that fails.
+
+**The oscillator bench's step sets its CPU.** The step sat at its 2 ps maximum 99 % of the time. It is
+now 3 ps, 51.7 steps a cycle at the top of the bank (6.45 GHz at ff_cold); the bench checks the top
+frequency against 50 steps a cycle and reruns at 2 ps, then 1 ps, where it falls short. band_settle_ns
+resolves only one ring period, so it moved with the shorter slots (0.23 to 0.11 ns at tt).
 ## Output buffer (fagus_buf)
 
 **Slow edges and a skewed duty cycle.** The first cut gave 25 ps edges and a 1.7 % duty error, because
@@ -110,6 +118,18 @@ transistor loop run. At 1 ps the same deck ran cleanly. A 1 fF capacitor on that
 cured it. The dummy now carries the output stage's gates as MOS capacitors (64 and 84 fins, drain and
 source on the node), so shape_a sees the load that shape_b does. The trial deck then runs at 4 ps.
 
+**The buffer bench spent half of every run on its operating point.** At tt a 3 ns run took 26 s,
+about 10 s of it in the operating point (direct Newton fails, then gmin stepping, then source
+stepping), and the plain start failed on 4 of 11 samples' first runs. A sample's first run now keeps
+its own solved reset point and later runs start from it as initial conditions (tt 709 to 329 CPU s).
+
+**The buffer retune ran the same deck again.** At ss_cold seed 3 tops out at 4.71 GHz in band 15 with
+vi at the top of its window, and the retune asked for that band and vi three times. A retune that
+repeats a band and vi already run now fails at once.
+
+**The buffer bench at ff_cold ran out of time one sample at a time.** Most samples' plain start fails
+there (8-16 s each) and each then solved its band-0 reset point; at 849 CPU s, five samples in, it hit
+the 15-minute limit. The samples now run four at once.
 ## Bias (fagus_bias)
 
 **Temperature compensation inside the core would not start.** A resistor across the core's NMOS diode,
@@ -289,6 +309,12 @@ cycles that still carried the decay of the ones before, put the spur 12 dB off; 
 current through Rp and Cp plus vcm's ripple, and only the periodic nominal run reads vp. One tt seed's
 beta multiplier solved to NaN; every pump deck now gives the bias a nodeset.
 
+**Pump seed 1 at tt lost its operating point from the bias nodeset.** gmin and source stepping failed
+(singular at fagus_cp_i's diode node), 17 s lost. The lock decks now take the nominal die's solved
+lock point as their nodeset (0.2 s, the same point within 0.2 uV).
+
+**The pump bench's lock runs depend on the maximum step by about 0.7 ps.** Seed 3 at ss_cold reads
+6.46 ps at a 4 ps step against 7.12 ps at 2 ps; which step a seed gets through at depends on its start.
 ## Divider (fagus_div and its leaves)
 
 **CML latch did not latch.** With rvt pairs and 2.5 kohm loads the latch settled at outp = outn = 0.6 V,
@@ -390,6 +416,13 @@ ss_cold 2.0 GHz still divides right. It stays in as a listed miss. A second slip
 swallow latches' load capacitors written 20f (tests/faults/cml_latch_caps.patch), slows only
 the divide-by-3 path and leaves 2.0 GHz dividing right, so div_fmax fails at every corner.
 
+**Divider decks solved the operating point twice, and N = 18 found none at ss_cold.** Each trial deck
+ran `op` before `run` (29.1 s against 19.6 s for N = 17 at 7 GHz, tt), and at ss_cold N = 18's deck had
+no operating point from mid-swing at either frequency or wire load, 137 CPU s each time. Each code's
+operating point is now solved once in an op-only deck, the codes after the first start from its
+point as a nodeset, and a start whose operating point failed is not tried again at a finer step
+(ss_cold 835 to 459 CPU s). At ff_cold that nodeset still takes gmin stepping and costs about 6 s more
+a run (not mended).
 ## Closed loop (fagus_core)
 
 **No DC operating point with the PFD and a pump together.** The whole core failed gmin and source
@@ -533,3 +566,8 @@ given its summary argument, which is now set.
 
 **The pumps' white floor read low.** Read at 10 GHz, where internal node capacitance rolls the pump
 densities off, it was about 35 % low and the rest was counted as flicker. It is now read at 100 MHz.
+
+**The jitter estimate's decks waited on one another.** The pump, bias, vcm and PFD decks ran one
+after the other behind the ISF transient; they now run beside it, at most four at once. Decks of the
+pumps merged into one run with `alter` saved nothing, because every analysis solves its operating
+point again. The ISF transient is now about 90 % of the estimate's CPU.
