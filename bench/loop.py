@@ -72,7 +72,7 @@ SETTLE_MAX = 400
 # settle by leakage alone (0.97 mV over the last 10 ns of 200 at tt). From that settled state the
 # kick in the check run is over within 2 ns: at tt the pump mirrors' gates were back within 1 mV and
 # the bias within 3 mV long before the pumps turn on (7 ns).
-RESET_STAGES = ((2e-9, ("4p", "2p")), (20e-9, ("10p", "4p")), (300e-9, ("50p", "20p", "10p")))
+RESET_STAGES = ((2e-9, ("4p", "2p")), (20e-9, ("10p", "4p")), (300e-9, ("50p", "20p", "10p", "4p")))
 RESET_TAIL = 10e-9
 RESET_SETTLED = 2e-3
 RESET_VI = 2e-3
