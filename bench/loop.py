@@ -107,9 +107,11 @@ def sweep_bands(sim, vdd):
     t0 = 2e-9
 
     def sweep(bands, name):
+        # each run holds band 0 until the ring is nearly out of reset: the ring decks at the higher
+        # bands find no operating point at ff_cold, and the band change settles within 0.25 ns
         levels = {}
         for k in range(4):
-            points = [(0, (bands[0] >> k) & 1)]
+            points = [(0, 0), (0.2e-9, 0), (0.2e-9 + 10e-12, (bands[0] >> k) & 1)]
             for slot in range(1, len(bands)):
                 at = t0 + slot * BAND_SLOT
                 points += [(at, (bands[slot - 1] >> k) & 1), (at + 10e-12, (bands[slot] >> k) & 1)]

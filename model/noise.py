@@ -830,7 +830,12 @@ def pfd_stop():
     return 1e-9 + (PFD_CYCLES - 1) / FREF + PFD_TAIL
 
 
-def submit_pfd(runs, header, netlist, vdd, ring, trim):
+# solver settings tried in turn where the PFD deck finds no operating point (ss_cold, after the
+# ring's lock vi moved by 0.1 mV)
+PFD_OPTIONS = ("", "bias nodeset", ".option klu", ".option gmin=1e-14")
+
+
+def submit_pfd(runs, header, netlist, vdd, ring, trim, attempt=0):
     """Up and dn with coincident inputs, driving both pumps"""
     period = 1 / FREF
     values = dict(en=1, frc_up=0, frc_dn=0, bias_fast=0)
@@ -851,11 +856,18 @@ def submit_pfd(runs, header, netlist, vdd, ring, trim):
               "xcpi up upb dn dnb en trim4 trim3 trim2 trim1 trim0 nb pb vi vdd 0 fagus_cp_i"]
     lines += [f"Cw_{n} {n} 0 {{cwire}}" for n in ("nb", "pb", "ncml", "nbank", "vcm", "vp", "vi",
                                                   "up", "upb", "dn", "dnb", "ref", "fb")]
-    out = runs.workdir / "pfd.txt"
-    lines += ["", ".option method=trap", f".tran 1p {pfd_stop():.6e} 0 2p", ".control",
-              "set wr_singlescale", "set wr_vecnames", "run",
+    name = "pfd" if attempt == 0 else f"pfd_{attempt}"
+    out = runs.workdir / f"{name}.txt"
+    if PFD_OPTIONS[attempt] == "bias nodeset":
+        load_bench()
+        import spice
+        lines.append(".nodeset " + spice.node_values("", spice.BIAS_NODESET, vdd))
+    else:
+        lines.append(PFD_OPTIONS[attempt])
+    lines += ["", ".option method=trap", f".tran 1p {pfd_stop():.6e} 0 2p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {out} v(up) v(dn)", "quit", ".endc", ".end", ""]
-    return runs.submit("pfd", "\n".join(lines)), out
+    return runs.submit(name, "\n".join(lines)), out, (header, netlist, vdd, ring, trim, attempt)
 
 
 def pfd_widths(data, vdd):
@@ -880,8 +892,16 @@ def pfd_widths(data, vdd):
 
 
 def read_pfd(runs, submitted, vdd):
-    run, out = submitted
-    runs.wait(run)
+    run, out, args = submitted
+    try:
+        runs.wait(run)
+    except NoiseError:
+        text = pathlib.Path(run["logfile"]).read_text(errors="replace")
+        attempt = args[-1] + 1
+        if "op failed" not in text or attempt >= len(PFD_OPTIONS):
+            raise
+        log(f"pfd: no operating point; again with '{PFD_OPTIONS[attempt]}'")
+        return read_pfd(runs, submit_pfd(runs, *args[:-1], attempt), vdd)
     measure = measure_module()
     try:
         data = measure.read_wrdata(out, ["time", "v(up)", "v(dn)"])
