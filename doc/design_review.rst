@@ -242,7 +242,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        expected count follow ``--ndiv``
      - ``make loop-n16`` (bench loop_n16 at every corner); tests/test_loop_bench.py (fb_periods,
        check_figures at N = 16 and 20)
-     - see the README (loop at N = 16)
+     - every loop row's figure met at N = 16 at tt, ss_cold and ff_hot; ss_hot settled and ff_cold
+       did not finish within the bench's former 50-minute time-out (README, loop at N = 16)
    * - CR-7
      - A mismatch seed whose reset point failed ran on the nominal die's state as initial conditions
      - medium

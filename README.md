@@ -83,16 +83,42 @@ tt and ff_cold the divider then divides right at 7.0 GHz but not at 2.0 or 2.5 G
 7.0 GHz. But at ss_hot and ff_hot no frequency tried divides right and the bench ends without a figure,
 which signoff does not count as a catch, and at ss_cold 2.0 GHz still divides right.
 
-What is not met, in short (signoff/pending has each row and its reason): the duty cycle at ss_cold
-and ff_cold (above); the bands below the top ones fall short of DR-5's half step plus a 60 C drift;
-the ring's frequency spreads about 12 % under mismatch at ss_cold, which a stacked bias candidate cut
-to 1.9 % sigma but which is not on main (doc/failures.md); the CML cell's first planted fault is not
-caught at every corner (above); at the crossings of the ranges that no corner holds (`make crossings`,
-doc/crossings.md) the buffer and pump benches find no operating point for slow, cold devices at the
-high supply, the bank tops out at 4.84 GHz for fast devices with slow passives, and for slow devices
-with fast passives the least band overlap is 2.37 % and the divider misses 2.0 and 2.5 GHz (the CML
-cell's latches run through on slow clock edges there; three recorded attempts reached 3.0 GHz, none
-2.5 GHz: doc/failures.md); the logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
+What is not met, in short (signoff/pending has each row and its reason): the duty cycle at ss_cold,
+where one mismatch seed moves the ring beyond the bank's top; the bands below the top ones fall short
+of DR-5's half step plus a 60 C drift; the ring's frequency spreads about 12 % under mismatch at
+ss_cold; the whole transistor core has no DC operating point of its own at tt (the check run starts
+from its settled state in reset instead); the CML cell's first planted fault is not caught at every
+corner; at the crossings of the ranges that no corner holds (`make crossings`, doc/crossings.md) the
+buffer and pump benches find no operating point for slow, cold devices at the high supply, the bank
+tops out at 4.84 GHz for fast devices with slow passives, and for slow devices with fast passives
+the least band overlap is 2.37 % and the divider misses 2.0 and 2.5 GHz; the logic's OpenROAD flow,
+the layout fault and the datasheet are not built yet. CI took longer than its 45-minute aim (below).
+
+### The loop at N = 16
+
+`make loop-n16` runs the loop bench at N = 16 (4.0 GHz) at every corner; no row reads it. The
+figures below come from runs of that bench one corner at a time (`signoff sim signoff/fagus.toml
+loop_n16 --corner C`), made on 21 December 2026 on the loop bench of commit 80814b4 (whose check run
+tried 4 ps, then 2 ps) while other benches shared the machine; each is schematic.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.51, 8.63 | 9; 2.33, 8.50 | | | 0; 2.61, 8.86 |
+| reference cycles run until settled | 198 | 198 | 173 | | 148 |
+| largest phase error, last 25 cycles (ps) | 0.17 | 3.06 | 1.65 | | 0.83 |
+| settled phase offset (ps) | -0.12 | -2.91 | 1.49 | | -0.68 |
+| ring periods from the release to the first fb edge | 11.96 | 12.09 | | | 11.83 |
+| cycles whose count is not 16 (of 11); first correction right | 0; 1 | 0; 1 | | | 0; 1 |
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.93 / 1.03 | 0.94 / 1.05 | | | 0.91 / 0.99 |
+| power (mW) | 1.66 | 1.21 | | | 2.64 |
+| model against the check run; against the settling run (%) | 8.4; 2.0 | 11.2; 3.6 | | | 10.2; 2.8 |
+| CPU (minutes) | 35.5 | 37.6 | | | 30.2 |
+
+At ss_hot the settling run settled (the figures above) and the check run was then stopped by the
+bench's 50-minute time-out of that commit; at ff_cold the last stage of the state in reset collapsed
+at 50, 20 and 10 ps, which commit c39dbe1 answers with a 4 ps step, and that rerun was stopped by the
+same time-out while its settling run went on. Both ran while four other loop benches and the CI run
+shared the machine. Neither corner has been run since the time-out was raised to 90 minutes.
 
 doc/cml_wire.md (`make cml-wire`) gives each margin of the CML cell at both wire loads at every
 corner. Doubling the cell's wire loads moves no divider limit that the benches resolve. The cell alone
