@@ -212,8 +212,6 @@ class Runner(spice.Simulator):
         with self.snapshot_lock:
             self.snapshot = values
             self.snapshot_own = True
-        # spice.Simulator.run tries the start of the last run first
-        self.last_start = "uic"
         log(f"{name}: its operating point in reset ({start} start) kept for {len(values)} nodes")
 
 

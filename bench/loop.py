@@ -22,7 +22,6 @@ from spice import (CSHUNT, RING_STEPS, SNAPSHOT_LOADS, STARTS, BenchError,  # no
 ROOT = pathlib.Path.cwd()
 FREF = 250e6
 TREF = 1.0 / FREF
-FTARGET = 5.0e9
 NDIV = 20
 TRIM = 16
 TREF0 = 1e-9            # first reference edge starts rising here

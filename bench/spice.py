@@ -123,7 +123,6 @@ class Simulator:
         self.netlist = netlist
         self.cpu = {}
         self.starts = {}
-        self.last_start = None
         self.snapshot = None
         self.snapshot_own = False
         self.snapshot_lock = threading.Lock()
@@ -151,8 +150,7 @@ class Simulator:
         until = (chunk, done, watched), the run stops at the first multiple of chunk seconds at
         which done(data) is true for the vectors watched, or at tstop."""
         failures = []
-        # the start that got the last run through is tried first
-        order = tuple(sorted(starts, key=lambda start: start != self.last_start))
+        order = starts
         for max_step, cshunt in attempts:
             tried = []
             stalled = None
@@ -174,7 +172,6 @@ class Simulator:
                     stalled = start
                     break
                 self.starts[name] = (start, max_step)
-                self.last_start = start
                 log(f"run {name}: the {start} start at maximum step {max_step} got through")
                 return data
             if stalled is None:

@@ -610,8 +610,11 @@ def isf_run(sim, vdd, ring, traced):
         return body
 
     vectors = ["v(outp)", "v(outn)"] + sorted(set(traced) - {"v(outp)", "v(outn)"})
+    # The uic start would set nbank but not the bias output behind the step source, which then
+    # starts at 0 V behind the 5.4 us nbank filter: at ff_cold the ring ran at 2.85 GHz.
+    starts = tuple(start for start in bench.STARTS if start != "uic")
     data = sim.run("isf", f"ISF: {KICKS} charge kicks, band {ring['band']}, vi {ring['vi']:.4f} V",
-                   build, tstop, ISF_STEPS, vectors)
+                   build, tstop, ISF_STEPS, vectors, starts)
     return data, kicks, bank_time
 
 
