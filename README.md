@@ -23,13 +23,14 @@ monitor and a phase monitor.
 
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
-figures measured at the same corner, and the jitter, which is an estimate. Each figure is from the
-clean-clone CI run of 21 December 2026 on commit 9c3df6b (`bash .ci/run` in a fresh clone with an
-empty HOME; every bench at every corner; 5246 s). Its verdict was SIGNOFF OPEN: the spec check was
-OPEN, with 24 of 29 rows met and every row not met on the pending list (signoff/pending) with its
-reason, and the faults check was OPEN, with three of the four planted faults caught and the fourth on
-the pending list as a listed miss (below). The same figures, digit for digit, came from the CI run of
-commit fffb28a, before the divider's netlists were committed and the second CML fault was planted.
+figures measured at the same corner, and the jitter, which is an estimate. The table below is from
+the clean-clone CI run of 21 December 2026 on commit 9c3df6b (`bash .ci/run` in a fresh clone with an
+empty HOME; every bench at every corner; 5246 s), whose verdict was SIGNOFF OPEN (24 of 29 rows met,
+every row not met on the pending list, three of the four planted faults caught). Its loop rows rest
+on a check run that started half-built (CR-1) and a settling run read inside its tail (CR-2); they
+are struck from the table and replaced by the loop bench's figures below ("The loop at N = 20"). The
+CPU work of this release moved no other figure beyond run-to-run noise in the runs that made it
+(vco, buffer, pump and divider at tt and ss_cold or ff_cold; the model at tt and ss_cold).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -51,13 +52,6 @@ commit fffb28a, before the divider's netlists were committed and the second CML 
 | trim code chosen, N = 16 / 20 | | 12 / 18 | 19 / 27 | 15 / 22 | 12 / 18 | 5 / 10 | model |
 | random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.18 | 2.24 | 2.16 | 2.03 | 2.21 | model and noise budget |
 | reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | model (logic on the real-number models) |
-| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 13.7 | 19.3 | 10.5 | 13.7 | 6.9 | loop, settling run |
-| mean phase error, last 25 cycles (ps) | | -10.4 | -15.7 | -8.2 | -9.4 | -4.3 | loop, settling run |
-| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 | 0 | 0 | loop, check run |
-| first correction shrinks the error | 1 | 1 | 1 | 1 | 1 | 1 | loop, check run |
-| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 1.84 | 1.38 | 1.50 | 2.46 | 2.79 | loop, check run |
-| model against transistors, phase-step response (%) | <= 20 | 18.7 | 5.7 | 4.2 | 2.4 | 4.5 | loop, check run against the model |
-| band for 5.0 GHz; Kvi, Kvp (GHz/V) | | 11; 2.09, 7.48 | 14; 2.22, 7.59 | 14; 1.42, 5.09 | 9; 2.70, 9.35 | 6; 2.08, 7.32 | loop, ring runs |
 | bias start, worst of three starts (ns) | <= 100 | 47.7 | 64.1 | 72.9 | 31.5 | 34.9 | bias |
 
 The bias figures are from the corner runs of the previous release: the bias is unchanged, and its
@@ -93,6 +87,16 @@ buffer and pump benches find no operating point for slow, cold devices at the hi
 tops out at 4.84 GHz for fast devices with slow passives, and for slow devices with fast passives
 the least band overlap is 2.37 % and the divider misses 2.0 and 2.5 GHz; the logic's OpenROAD flow,
 the layout fault and the datasheet are not built yet. CI took longer than its 45-minute aim (below).
+
+### The loop at N = 20
+
+The loop bench at N = 20, as CI runs it. The figures come from the clean-clone CI run of 21 December
+2026 on commit 3735e04 (`bash .ci/run` in a fresh clone, alone on the machine), which had not
+finished when this was written; a corner marked "not finished" had not reached that figure. Each
+figure is schematic: the lock and offset figures from the settling run, the rest from the check
+run.
+
+@@LOOP20@@
 
 ### The loop at N = 16
 
