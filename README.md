@@ -96,7 +96,32 @@ finished when this was written; a corner marked "not finished" had not reached t
 figure is schematic: the lock and offset figures from the settling run, the rest from the check
 run.
 
-@@LOOP20@@
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| band; Kvi, Kvp (GHz/V) | 11; 2.15, 7.49 | 14; 2.21, 7.58 | 14; 1.44, 5.08 | 9; 2.57, 9.19 | 6; 2.09, 7.30 |
+| reference cycles run until settled | 223 | 223 | 198 | 148 | 148 |
+| lock: largest phase error, last 25 cycles (ps), limit 20 | 1.05 | 2.51 | 1.14 | 3.29 | 1.46 |
+| settled phase offset (ps) | -0.92 | -2.36 | 0.98 | -3.16 | -1.31 |
+| cycles whose count is not N (of 11), limit 0; first correction right, limit 1 | not finished; not finished | not finished; not finished | not finished; not finished | not finished; not finished | 0; 1 |
+| vp / vi moves against Ip/Cp / Ii/Ci, within 0.8-1.2 | not finished / not finished | not finished / not finished | not finished / not finished | not finished / not finished | 0.92 / 0.94 |
+| vi's kick as the check run starts (mV) | not finished | not finished | not finished | not finished | 0.63 |
+| power (mW), limit 16 at tt | not finished | not finished | not finished | not finished | 2.79 |
+| model against the check run (%), limit 20; against the settling run (%) | not finished; not finished | not finished; not finished | not finished; not finished | not finished; not finished | 4.6; 2.4 |
+| CPU (minutes) | not finished | not finished | not finished | not finished | 26.9 |
+
+The earlier corner runs of the same bench (21 December 2026, commit 01c5d46's loop bench, its check
+run at 4 ps then 2 ps), whose settling figures equal the table's digit for digit, gave these check-run
+figures: at tt 0 miscounts, sign right, vp/vi moves 0.93/1.00, 1.85 mW, the model within 6.2 % of
+the check run and 2.3 % of the settling run; at ss_cold 0, right, 0.94/1.10, 1.37 mW, 17.1 % and
+2.8 %; at ff_hot the table's figures.
+
+CI took longer than its 45-minute aim. A loop bench takes 27-40 CPU minutes a corner: the settling
+run needs 600-900 ns at a 5 ps step (every larger step collapsed at the first reference edge;
+doc/failures.md), and the whole-core check run 6-15 CPU minutes. Signoff starts the five loop
+benches first, with the model benches, and the rest as cores free up; the faults follow. In the CI
+run on 3735e04 the model benches took 10-13 CPU minutes (tt 12.9, ss_cold 11.7, ss_hot 10.3, ff_hot
+9.8) and the pump benches 8-9 (tt 8.1, ss_cold 9.2, ss_hot 7.9); the loop bench at ff_hot took 26.9.
+The bench time-outs allow for a machine that holds more ngspice runs than cores.
 
 ### The loop at N = 16
 
