@@ -607,18 +607,12 @@ def isf_run(sim, vdd, ring, traced):
                  kick_source(KICK_NODE, kicks), kick_source(KICK_TAIL, kicks),
                  f"Vbank_step nbank nbank_bias pwl(0 0 {bank_time:.6e} 0 "
                  f"{bank_time + 20e-12:.6e} {BANK_STEP:.6g})"]
-        if held is not None:
-            body += [f".ic v(nbank_bias)={held:.6g}"]
         return body
 
     vectors = ["v(outp)", "v(outn)"] + sorted(set(traced) - {"v(outp)", "v(outn)"})
-    # The uic start sets nbank but not the bias output behind the step source, which started at
-    # 0 V behind the 5.4 us nbank filter (at ff_cold the ring ran at 2.85 GHz): that output gets the
-    # ring's own reset point too, and the uic start is tried last.
-    if sim.snapshot is None:
-        sim.take_snapshot()
-    held = sim.snapshot.get("nbank") if sim.snapshot_own else None
-    starts = tuple(start for start in bench.STARTS if start != "uic") + ("uic",)
+    # The uic start would set nbank but not the bias output behind the step source, which then
+    # starts at 0 V behind the 5.4 us nbank filter: at ff_cold the ring ran at 2.85 GHz.
+    starts = tuple(start for start in bench.STARTS if start != "uic")
     data = sim.run("isf", f"ISF: {KICKS} charge kicks, band {ring['band']}, vi {ring['vi']:.4f} V",
                    build, tstop, ISF_STEPS, vectors, starts)
     return data, kicks, bank_time
