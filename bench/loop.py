@@ -309,7 +309,7 @@ def reset_state(sim, ring, vi, name="reset"):
     start.update(pump_point(sim, ring, vi))
     body = core_body(sim, name, reset_levels(ring), {"xcore.vi": vi}, False, ring,
                      reference=False)
-    skip = {"xcore.vi", "early", "xcore.xsamp.qb"}
+    skip = {"xcore.vi"} | set(SAMPLER_IC)
     for k, (hold, steps) in enumerate(RESET_STAGES):
         for max_step in steps:
             try:
@@ -339,9 +339,7 @@ def hold_run(sim, name, body, start, skip, hold, max_step):
     path = sim.workdir / f"{name}.sp"
     tail = min(RESET_TAIL, hold / 2)
     path.write_text("\n".join(sim.preamble("core held in reset") + body + [
-        "", "* initial conditions",
-        ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()
-                          if node not in skip),
+        ] + state_lines(start, skip) + [
         f".option cshunt={CSHUNT:g}", ".option method=trap itl1=1000",
         f".tran 1p {hold:.4e} {hold - tail:.4e} {max_step} uic",
         ".control", "set filetype=ascii", "run", f"write {raw}", "quit", ".endc", ".end", ""]))
@@ -360,11 +358,11 @@ def hold_run(sim, name, body, start, skip, hold, max_step):
 
 
 def state_lines(state, skip):
-    """The core's settled state in reset as the check run's initial conditions. Device-internal
-    nodes (drain and source behind their series resistance) cannot be named in .ic: they start at
-    0 V and follow their terminals within picoseconds, long before the ring is released."""
+    """Node voltages as initial conditions, but for the nodes in skip. Device-internal nodes cannot
+    be named in .ic: they start at 0 V, and from a settled state their kick was over within about
+    2 ns at tt, before the pumps turn on."""
     terms = " ".join(f"v({node})={value:.6g}" for node, value in state.items() if node not in skip)
-    return ["", "* the core's own settled state in reset, as initial conditions", ".ic " + terms]
+    return ["", "* the core's own state in reset, as initial conditions", ".ic " + terms]
 
 
 def closed_loop(sim, ring, behavioural, vi, cycles, name, state=None, until=None, starts=STARTS):
@@ -382,7 +380,7 @@ def closed_loop(sim, ring, behavioural, vi, cycles, name, state=None, until=None
     levels = dict(reset_levels(ring), osc_rst=step(0.5e-9, 1, 0), div_rst=step(release, 1, 0),
                   pump_en=step(pumps_on, 0, 1))
     ics = {"xcore.vi": vi}
-    skip = set(ics) | {"early", "xcore.xsamp.qb"}
+    skip = set(ics) | set(SAMPLER_IC)
 
     def build(start):
         if start == "settled":
