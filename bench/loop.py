@@ -616,15 +616,25 @@ def settling_run(sim, ring):
     return data, release, pumps_on, figures
 
 
+def check_at(sim, ring, vi, suffix=""):
+    """The core's settled state in reset at vi, then the ten-cycle transistor check run from it"""
+    shift = ring["cshunt_shift"] / ring["kvi"]
+    state, drift = reset_state(sim, ring, vi - shift, "reset" + suffix)
+    data, release, pumps_on = closed_loop(sim, ring, False, vi, CHECK_CYCLES, "check" + suffix,
+                                          state=state, starts=("settled",))
+    return data, release, pumps_on, drift, "check" + suffix
+
+
 def two_runs(sim, ring, extra, pool):
     """The specification's two-run form: behavioural settling, then ten transistor cycles started
-    in lock from the core's own state. The force run and the core's state in reset at the preset
-    vi go on beside the settling run. Returns the figures and the phase errors of both runs."""
+    in lock from the core's own state. The check run starts at the lock vi of the ring runs and
+    goes on beside the settling run and the force run; where the settling run's vi differs from
+    it by more than RESET_VI, the check run is made again at the settled vi. Returns the figures
+    and the phase errors of both runs."""
     vdd = sim.vdd
-    shift = ring["cshunt_shift"] / ring["kvi"]
     settling = pool.submit(settling_run, sim, ring)
     forcing = pool.submit(force_step, sim, ring)
-    resetting = pool.submit(reset_state, sim, ring, ring["vi"] - shift)
+    checking = pool.submit(check_at, sim, ring, ring["vi"])
     data, release, pumps_on, settled_figures = settling.result()
     _, settle_errors, _ = phase_track(data, vdd, release, pumps_on)
     log(f"settling run: settled after {settled_figures['settle_cycles']} reference cycles, "
@@ -632,25 +642,28 @@ def two_runs(sim, ring, extra, pool):
         f"{settled_figures['settled_offset_ps']:.2f} ps, vi {settled_figures['vi_lock_v']:.4f} V")
     vp_up, vp_down = forcing.result()
     log(f"force: vp {vp_up:.4f} V up, {vp_down:.4f} V down")
-    state, drift = resetting.result()
+    data, release, pumps_on, drift, name = checking.result()
 
-    # the state in reset was solved at the preset vi; where the settled vi differs by more than
-    # RESET_VI, it is solved again there
+    # the check run started at the ring runs' lock vi; where the settled vi differs by more than
+    # RESET_VI, the state in reset and the check run are made again there
     vi = settled_figures["vi_lock_v"]
+    log(f"check run: vi {ring['vi']:.4f} V from the ring runs, {vi:.4f} V settled "
+        f"({(vi - ring['vi']) * 1e3:+.2f} mV)")
     if abs(vi - ring["vi"]) > RESET_VI:
-        state, drift = reset_state(sim, ring, vi - shift, "reset_settled")
-    data, release, pumps_on = closed_loop(sim, ring, False, vi, CHECK_CYCLES, "check",
-                                          state=state, starts=("settled",))
+        log(f"check run: more than {RESET_VI * 1e3:.0f} mV from the settled vi; made again there")
+        data, release, pumps_on, drift, name = check_at(sim, ring, vi, "_settled")
+    else:
+        vi = ring["vi"]
     checked = check_figures(data, vdd, release, pumps_on, CHECK_CYCLES, ring["ndiv"])
     times, check_errors, _ = phase_track(data, vdd, release, pumps_on)
     moves = pump_moves(data, vdd, times, extra["pumps"], extra["passives"])
-    start, max_step = sim.starts["check"]
+    start, max_step = sim.starts[name]
     log(f"check run: started from the core's own state in reset ({start} start, maximum step "
         f"{max_step}); vp moved {moves['vp_move_ratio']:.3f} and vi {moves['vi_move_ratio']:.3f} "
         f"times Ip/Cp and Ii/Ci over {moves['net_up_ps']:.0f} ps of net up pulse")
     # vi as the pumps turn on, against its initial condition: the kick of the internal nodes
     kick = float(numpy.interp(pumps_on, data["time"], data["v(xcore.vi)"]) - data["v(xcore.vi)"][0])
-    checked.update(moves, reset_drift_mv=drift * 1e3, check_vi_kick_mv=kick * 1e3,
+    checked.update(moves, reset_drift_mv=drift * 1e3, check_vi_kick_mv=kick * 1e3, check_vi_v=vi,
                    fc_cal_mhz=ring["kvp"] * (vp_up - vp_down) / (math.pi * ring["ndiv"]) / 1e6,
                    force_vp_up_v=vp_up, force_vp_down_v=vp_down)
     for name in ("vp_move_ratio", "vi_move_ratio"):
