@@ -571,3 +571,26 @@ densities off, it was about 35 % low and the rest was counted as flicker. It is 
 after the other behind the ISF transient; they now run beside it, at most four at once. Decks of the
 pumps merged into one run with `alter` saved nothing, because every analysis solves its operating
 point again. The ISF transient is now about 90 % of the estimate's CPU.
+## CI time
+
+**CI takes about 100 minutes, against the 45 asked and the specification's 30.** The system's CI run
+of 09cb7b6 passed in 5980 s. Summed from the bench logs of the clean-clone run on 3735e04, the spec
+benches take about 450 CPU minutes (loop 27-40 a corner, divider about 9 a corner and wire load,
+model 10-13, buffer 6-8 and 31 at ff_cold, pump 8-12) and the four faults about 150 more, since a
+fault reruns every corner of the bench behind its row. Three attempts at cutting it without easing a
+check, each recorded:
+1. Larger steps for the settling run (10, 20 and 50 ps, trap and gear, several options): each
+   collapsed at the first reference or feedback edge (the note under Closed loop).
+2. Larger steps for the divider's 2.0 GHz runs, which take 66-81 CPU seconds each at 5 ps, against
+   26-32 s at 7.0 GHz (scratch copies of the tt deck for N = 20, 21 December): 6, 7, 8, 10, 15 and
+   20 ps all collapsed ("trouble with node outp") between 0.5 and 7.8 ns, with the clipped sine, with
+   a smooth tanh-shaped sine of the same mid-swing slope, with that sine from a SIN source through a
+   B source, with Gear, and with a 0.01 fF capacitive shunt. The 5 ps run takes 67 s, a 10 ps run
+   would take about 7 s.
+3. The loop bench's check run went after the settling run because it started at the settled vi.
+   It now starts at the ring runs' lock vi, beside the settling run (0.10 mV apart at tt, at most
+   0.4 mV at any corner in the CI run on 3735e04), and is made again only where the two differ by more
+   than 2 mV. This cuts the bench's wall time by the check run's (6-13 CPU minutes), not its CPU.
+A shorter settling run would need a smaller first phase error than the check run's 200 ps, which
+would leave the model's comparison with the settling run (issue 13, item 4) reading little of the
+integral path; it was not done.
