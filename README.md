@@ -127,27 +127,26 @@ The bench time-outs allow for a machine that holds more ngspice runs than cores.
 
 `make loop-n16` runs the loop bench at N = 16 (4.0 GHz) at every corner; no row reads it. The
 figures below come from runs of that bench one corner at a time (`signoff sim signoff/fagus.toml
-loop_n16 --corner C`), made on 21 December 2026 on the loop bench of commit 80814b4 (whose check run
-tried 4 ps, then 2 ps) while other benches shared the machine; each is schematic.
+loop_n16 --corner C`), each schematic: tt, ss_cold and ff_hot on 21 December 2026 on the loop bench
+of commit 80814b4 (whose check run tried 4 ps, then 2 ps), ss_hot and ff_cold on the same day on
+commit 09cb7b6 (check run at 4 ps, then 3 ps), while other benches shared the machine.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.51, 8.63 | 9; 2.33, 8.50 | | | 0; 2.61, 8.86 |
-| reference cycles run until settled | 198 | 198 | 173 | | 148 |
-| largest phase error, last 25 cycles (ps) | 0.17 | 3.06 | 1.65 | | 0.83 |
-| settled phase offset (ps) | -0.12 | -2.91 | 1.49 | | -0.68 |
-| ring periods from the release to the first fb edge | 11.96 | 12.09 | | | 11.83 |
-| cycles whose count is not 16 (of 11); first correction right | 0; 1 | 0; 1 | | | 0; 1 |
-| vp / vi moves against Ip/Cp / Ii/Ci | 0.93 / 1.03 | 0.94 / 1.05 | | | 0.91 / 0.99 |
-| power (mW) | 1.66 | 1.21 | | | 2.64 |
-| model against the check run; against the settling run (%) | 8.4; 2.0 | 11.2; 3.6 | | | 10.2; 2.8 |
-| CPU (minutes) | 35.5 | 37.6 | | | 30.2 |
+| band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.51, 8.63 | 9; 2.33, 8.50 | 6; 1.91, 6.50 | 4; 3.00, 10.27 | 0; 2.61, 8.86 |
+| reference cycles run until settled | 198 | 198 | 173 | 173 | 148 |
+| largest phase error, last 25 cycles (ps) | 0.17 | 3.06 | 1.65 | 2.23 | 0.83 |
+| settled phase offset (ps) | -0.12 | -2.91 | 1.49 | -2.18 | -0.68 |
+| ring periods from the release to the first fb edge | 11.96 | 12.09 | 12.14 | 11.81 | 11.83 |
+| cycles whose count is not 16 (of 11); first correction right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | 0; 1 |
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.93 / 1.03 | 0.94 / 1.05 | 0.92 / 0.98 | 0.92 / 1.11 | 0.91 / 0.99 |
+| power (mW) | 1.66 | 1.21 | 1.33 | 2.25 | 2.64 |
+| model against the check run; against the settling run (%) | 8.4; 2.0 | 11.2; 3.6 | 5.2; 2.3 | 2.0; 2.9 | 10.2; 2.8 |
+| CPU (minutes) | 35.5 | 37.6 | 35.7 | 53.6 | 30.2 |
 
-At ss_hot the settling run settled (the figures above) and the check run was then stopped by the
-bench's 50-minute time-out of that commit; at ff_cold the last stage of the state in reset collapsed
-at 50, 20 and 10 ps, which commit c39dbe1 answers with a 4 ps step, and that rerun was stopped by the
-same time-out while its settling run went on. Both ran while four other loop benches and the CI run
-shared the machine. Neither corner has been run since the time-out was raised to 90 minutes.
+Every loop row's figure is met at N = 16 at every corner. At ff_cold the last stage of the state in
+reset collapsed at 50 and 20 ps and ran at 10 ps (481 s of CPU), and the check run collapsed at 4 ps
+and ran at 3 ps.
 
 doc/cml_wire.md (`make cml-wire`) gives each margin of the CML cell at both wire loads at every
 corner. Doubling the cell's wire loads moves no divider limit that the benches resolve. The cell alone
