@@ -73,9 +73,6 @@ N 130 270 230 270 {}
 N 230 270 290 270 {}
 N 290 250 290 270 {}
 N 130 270 130 290 {}
-N 290 270 290 290 {}
-N -170 350 -170 380 {}
-N 130 350 130 380 {}
 N 290 350 290 380 {}
 N -670 0 -670 190 {}
 N -450 130 -450 190 {}
@@ -86,7 +83,6 @@ N -560 270 -470 270 {}
 N -470 270 -450 270 {}
 N -450 250 -450 270 {}
 N -560 270 -560 290 {}
-N -560 350 -560 380 {}
 N 970 0 970 20 {}
 N 1090 0 1090 20 {}
 N 970 80 970 100 {}
@@ -120,9 +116,6 @@ N 1330 270 1430 270 {}
 N 1430 270 1490 270 {}
 N 1490 250 1490 270 {}
 N 1330 270 1330 290 {}
-N 1490 270 1490 290 {}
-N 1030 350 1030 380 {}
-N 1330 350 1330 380 {}
 N 1490 350 1490 380 {}
 N 1550 100 1760 100 {}
 N -1300 600 -980 600 {}
@@ -201,9 +194,6 @@ N 130 870 230 870 {}
 N 230 870 290 870 {}
 N 290 850 290 870 {}
 N 130 870 130 890 {}
-N 290 870 290 890 {}
-N -170 950 -170 980 {}
-N 130 950 130 980 {}
 N 290 950 290 980 {}
 N 970 600 970 620 {}
 N 1090 600 1090 620 {}
@@ -238,9 +228,6 @@ N 1330 870 1430 870 {}
 N 1430 870 1490 870 {}
 N 1490 850 1490 870 {}
 N 1330 870 1330 890 {}
-N 1490 870 1490 890 {}
-N 1030 950 1030 980 {}
-N 1330 950 1330 980 {}
 N 1490 950 1490 980 {}
 N 1660 600 1660 630 {}
 N 1660 690 1660 700 {}
@@ -355,10 +342,11 @@ N -340 2130 -120 2130 {}
 N -120 2130 100 2130 {}
 N 100 2130 320 2130 {}
 N -1220 2250 -1220 2270 {}
-N -1300 2270 -1220 2270 {}
 T {FAGUS divider CML 2/3 cell} -1280 -220 0 0 0.6 0.6 {}
 T {output latch A (master, slave) and delay latch (A one period late), clocked from the ring through Cc;
-swallow = delayed A, and modin, and p: the master then takes one clock more} -1280 -150 0 0 0.25 0.25 {}
+swallow = delayed A, and modin, and p: the master then takes one clock more. Each latch draws one tail
+current from ncml, which its clock pair steers between the sampling and the hold pairs: two levels
+(pair over clock pair) over the tail, so the tail nodes sit at 0.16-0.31 V at 0.665 V and 0.7 V} -1280 -150 0 0 0.25 0.25 {}
 T {clock AC coupling and self-bias} -1280 -40 0 0 0.3 0.3 {}
 C {capa.sym} -1180 110 3 0 {name=Cc_p value="\{10f*cscale\}" m=1}
 C {capa.sym} -1180 310 3 0 {name=Cc_n value="\{10f*cscale\}" m=1}
@@ -370,30 +358,31 @@ C {res.sym} -1180 210 3 0 {name=Rf value="\{20k*rscale\}" m=1}
 C {capa.sym} -920 240 0 0 {name=Cf value="\{20f*cscale\}" m=1}
 C {lab_pin.sym} -920 270 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -920 210 0 1 {name=l13 sig_type=std_logic lab=bias}
-T {10 fF: about 6x the tail gates, so
-85 % of the ring swing reaches them} -1240 40 0 0 0.16 0.16 {}
+T {10 fF: 73-85 % of the ring
+swing reaches the clock pairs} -1240 40 0 0 0.16 0.16 {}
 T {Cc_n as Cc_p} -1220 345 0 0 0.16 0.16 {}
 T {50 k with 10 fF: high-pass
 near 0.3 GHz, far below
 2.5 GHz; Rb_n as Rb_p} -1045 160 0 0 0.16 0.16 {}
 T {isolates the shared ncml line
 from clock feedthrough} -1255 240 0 0 0.16 0.16 {}
-T {20 fF: filter
-corner 0.4 GHz} -900 280 0 0 0.16 0.16 {}
+T {20 fF: filter corner 0.4 GHz;
+bias: the tails' gate, and the
+clock pairs' level through Rb} -900 280 0 0 0.16 0.16 {}
 T {output latch, master (open while inp is low)} -640 -40 0 0 0.3 0.3 {}
-C {res.sym} -110 50 0 0 {name=Rmaster_p value="\{3k*rscale\}" m=1}
-C {res.sym} -230 50 0 0 {name=Rmaster_n value="\{3k*rscale\}" m=1}
-C {capa.sym} 0 160 0 0 {name=Cmaster_p value="\{3f*cscale\}" m=1}
-C {capa.sym} 350 130 0 0 {name=Cmaster_n value="\{3f*cscale\}" m=1}
+C {res.sym} -110 50 0 0 {name=Rmaster_p value="\{1.6k*rscale\}" m=1}
+C {res.sym} -230 50 0 0 {name=Rmaster_n value="\{1.6k*rscale\}" m=1}
+C {capa.sym} 0 160 0 0 {name=Cmaster_p value="\{2f*cscale\}" m=1}
+C {capa.sym} 350 130 0 0 {name=Cmaster_n value="\{2f*cscale\}" m=1}
 C {lab_pin.sym} 350 160 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 190 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {nmos4.sym} -250 220 0 0 {w=8fin name=Nmaster_in_p model=nmos_slvt nfin=8 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} -90 220 0 1 {w=8fin name=Nmaster_in_n model=nmos_slvt nfin=8 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} -190 320 0 0 {w=12fin name=Nmaster_in_tail model=nmos_rvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} -470 220 0 0 {w=16fin name=Nmaster_swallow_p model=nmos_slvt nfin=16 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} -690 220 0 0 {w=16fin name=Nmaster_swallow_n model=nmos_slvt nfin=16 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} -580 320 0 0 {w=24fin name=Nmaster_swallow_tail model=nmos_rvt nfin=24 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 270 220 0 0 {w=12fin name=Nmaster_hold_p model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -250 220 0 0 {w=16fin name=Nmaster_in_p model=nmos_slvt nfin=16 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -90 220 0 1 {w=16fin name=Nmaster_in_n model=nmos_slvt nfin=16 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -190 320 0 0 {w=8fin name=Nmaster_in_clock model=nmos_slvt nfin=8 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -470 220 0 0 {w=32fin name=Nmaster_swallow_p model=nmos_slvt nfin=32 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -690 220 0 0 {w=32fin name=Nmaster_swallow_n model=nmos_slvt nfin=32 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -580 320 0 0 {w=16fin name=Nmaster_swallow_clock model=nmos_slvt nfin=16 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 270 220 0 0 {w=36fin name=Nmaster_hold_p model=nmos_slvt nfin=36 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {lab_pin.sym} 350 100 0 1 {name=l33 sig_type=std_logic lab=master_n}
 C {lab_wire.sym} 80 130 0 0 {name=l34 sig_type=std_logic lab=master_p}
 C {lab_wire.sym} -140 270 0 0 {name=l35 sig_type=std_logic lab=master_in_tail}
@@ -410,9 +399,9 @@ C {lab_pin.sym} 130 320 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 290 320 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -110 220 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 110 220 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {nmos4.sym} 130 220 0 1 {w=12fin name=Nmaster_hold_n model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 110 320 0 0 {w=12fin name=Nmaster_hold_tail model=nmos_rvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 270 320 0 0 {w=6fin name=Nmaster_keep_tail model=nmos_rvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 130 220 0 1 {w=36fin name=Nmaster_hold_n model=nmos_slvt nfin=36 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 110 320 0 0 {w=48fin name=Nmaster_hold_clock model=nmos_slvt nfin=48 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 270 320 0 0 {w=36fin name=Nmaster_tail model=nmos_rvt nfin=36 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {lab_wire.sym} -470 270 0 0 {name=l52 sig_type=std_logic lab=master_swallow_tail}
 C {lab_pin.sym} -710 220 0 0 {name=l53 sig_type=std_logic lab=swallow_n}
 C {lab_pin.sym} -490 220 0 0 {name=l54 sig_type=std_logic lab=swallow_p}
@@ -420,40 +409,43 @@ C {lab_pin.sym} -600 320 0 0 {name=l55 sig_type=std_logic lab=clock_b}
 C {lab_pin.sym} -670 220 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -450 220 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -560 320 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {Rmaster_p, _n: 3 k: 0.4-0.5 V
-swing on the clocked 3x tails} -410 30 0 0 0.16 0.16 {}
-T {3 fF: slows the latch loop,
-whose self-oscillation
-outran a 5 GHz input at ff} 390 172 0 0 0.16 0.16 {}
+T {Rmaster_p, _n: 1.6 k: 0.23-0.36 V swing
+on the whole tail in hold, a third of
+it while sampling, for headroom at 0.665 V} -410 30 0 0 0.16 0.16 {}
+T {2 fF: with the clock stopped
+at its crossing the cell holds
+its state (tt, ff_cold, ff_hot)} 390 172 0 0 0.16 0.16 {}
 T {slvt: gain at the low
 common mode; input pair
 takes D = not A} -360 245 0 0 0.16 0.16 {}
-T {3x ncml at the bias point, clocked through Cc;
-1x left the latch gain below 1 at ff_hot} -150 350 0 0 0.16 0.16 {}
-T {cross-coupled hold pair, 1.5x
-the input pair for regeneration} 350 250 0 0 0.16 0.16 {}
-T {always on, half the input tail: the hold pair
-outweighs the input pair while the clocks cross,
-so master and slave are never open together} 320 345 0 0 0.16 0.16 {}
-T {swallow pair: twice the
-input pair, overrides it;
-swallow_n dumps the current
-while swallow is 0} -655 140 0 0 0.16 0.16 {}
-T {2x the input tail} -535 350 0 0 0.16 0.16 {}
+T {clock pair: 8 + 16 sampling fins against a 48-fin hold switch,
+so the hold pair takes two thirds of the tail at the crossing and
+master and slave are never open together; equal switches let the
+state run through both at 2 GHz, ss_hot with fast passives} -150 350 0 0 0.16 0.16 {}
+T {cross-coupled hold pair on the
+whole tail: regenerates the sample} 350 250 0 0 0.16 0.16 {}
+T {the one tail: 9x the ncml diode, about 180 uA
+at tt; rvt like the diode, gate on the filtered
+bias, so its current ignores the clock amplitude} 320 345 0 0 0.16 0.16 {}
+T {swallow pair on twice the
+input pair's share of the tail,
+overrides it; swallow_n dumps
+the current while swallow is 0} -655 140 0 0 0.16 0.16 {}
+T {2x the input switch} -535 350 0 0 0.16 0.16 {}
 T {output latch, slave (open while inp is high)} 640 -40 0 0 0.3 0.3 {}
-C {res.sym} 1090 50 0 0 {name=Rslave_p value="\{3k*rscale\}" m=1}
-C {res.sym} 970 50 0 0 {name=Rslave_n value="\{3k*rscale\}" m=1}
-C {capa.sym} 1200 160 0 0 {name=Cslave_p value="\{3f*cscale\}" m=1}
-C {capa.sym} 1550 130 0 0 {name=Cslave_n value="\{3f*cscale\}" m=1}
+C {res.sym} 1090 50 0 0 {name=Rslave_p value="\{2.4k*rscale\}" m=1}
+C {res.sym} 970 50 0 0 {name=Rslave_n value="\{2.4k*rscale\}" m=1}
+C {capa.sym} 1200 160 0 0 {name=Cslave_p value="\{2f*cscale\}" m=1}
+C {capa.sym} 1550 130 0 0 {name=Cslave_n value="\{2f*cscale\}" m=1}
 C {lab_pin.sym} 1550 160 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 190 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {nmos4.sym} 950 220 0 0 {w=8fin name=Nslave_in_p model=nmos_slvt nfin=8 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1110 220 0 1 {w=8fin name=Nslave_in_n model=nmos_slvt nfin=8 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1010 320 0 0 {w=12fin name=Nslave_in_tail model=nmos_rvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1470 220 0 0 {w=12fin name=Nslave_hold_p model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1330 220 0 1 {w=12fin name=Nslave_hold_n model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1310 320 0 0 {w=12fin name=Nslave_hold_tail model=nmos_rvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1470 320 0 0 {w=6fin name=Nslave_keep_tail model=nmos_rvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 950 220 0 0 {w=24fin name=Nslave_in_p model=nmos_slvt nfin=24 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1110 220 0 1 {w=24fin name=Nslave_in_n model=nmos_slvt nfin=24 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1010 320 0 0 {w=16fin name=Nslave_in_clock model=nmos_slvt nfin=16 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1470 220 0 0 {w=24fin name=Nslave_hold_p model=nmos_slvt nfin=24 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1330 220 0 1 {w=24fin name=Nslave_hold_n model=nmos_slvt nfin=24 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1310 320 0 0 {w=32fin name=Nslave_hold_clock model=nmos_slvt nfin=32 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1470 320 0 0 {w=24fin name=Nslave_tail model=nmos_rvt nfin=24 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {lab_pin.sym} 1550 100 0 1 {name=l81 sig_type=std_logic lab=outn}
 C {lab_wire.sym} 1280 130 0 0 {name=l82 sig_type=std_logic lab=outp}
 C {lab_wire.sym} 1060 270 0 0 {name=l83 sig_type=std_logic lab=slave_in_tail}
@@ -470,15 +462,17 @@ C {lab_pin.sym} 1330 320 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1490 320 0 1 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1090 220 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1310 220 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {sizes as the master} 1200 40 0 0 0.16 0.16 {}
+T {2.4 k on a 24-fin tail (120 uA at tt): the master's swing;
+switches 16 and 32 fins, the hold side larger as in the master;
+pairs of 24 fins near 5 uA a fin for headroom at 0.665 V} 1200 40 0 0 0.16 0.16 {}
 C {lab_pin.sym} 1760 150 0 0 {name=l98 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -1300 600 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1300 980 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {enable = modin and p} -1080 560 0 0 0.3 0.3 {}
-C {res.sym} -110 650 0 0 {name=Rdelay_p value="\{6k*rscale\}" m=1}
-C {res.sym} -230 650 0 0 {name=Rdelay_n value="\{6k*rscale\}" m=1}
-C {capa.sym} 0 760 0 0 {name=Cdelay_p value="\{1.5f*cscale\}" m=1}
-C {capa.sym} 350 730 0 0 {name=Cdelay_n value="\{1.5f*cscale\}" m=1}
+C {res.sym} -110 650 0 0 {name=Rdelay_p value="\{4.7k*rscale\}" m=1}
+C {res.sym} -230 650 0 0 {name=Rdelay_n value="\{4.7k*rscale\}" m=1}
+C {capa.sym} 0 760 0 0 {name=Cdelay_p value="\{1f*cscale\}" m=1}
+C {capa.sym} 350 730 0 0 {name=Cdelay_n value="\{1f*cscale\}" m=1}
 C {lab_pin.sym} -980 660 0 1 {name=l106 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -860 660 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -980 790 0 1 {name=l108 sig_type=std_logic lab=vss}
@@ -487,26 +481,26 @@ C {lab_pin.sym} -980 835 0 0 {name=l110 sig_type=std_logic lab=enable_stack}
 C {lab_pin.sym} -900 660 0 0 {name=l111 sig_type=std_logic lab=p}
 T {small CMOS gates:
 static control} -880 890 0 0 0.16 0.16 {}
-C {nmos4.sym} -250 820 0 0 {w=4fin name=Ndelay_in_p model=nmos_slvt nfin=4 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} -90 820 0 1 {w=4fin name=Ndelay_in_n model=nmos_slvt nfin=4 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -250 820 0 0 {w=12fin name=Ndelay_in_p model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -90 820 0 1 {w=12fin name=Ndelay_in_n model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {lab_pin.sym} -680 660 0 1 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -680 920 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {lab_wire.sym} -800 730 0 0 {name=l117 sig_type=std_logic lab=enable_b}
 C {lab_pin.sym} -620 790 0 1 {name=l118 sig_type=std_logic lab=enable}
 T {delay latch, master (samples A)} -640 560 0 0 0.3 0.3 {}
-C {nmos4.sym} -190 920 0 0 {w=6fin name=Ndelay_in_tail model=nmos_rvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 270 820 0 0 {w=6fin name=Ndelay_hold_p model=nmos_slvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 130 820 0 1 {w=6fin name=Ndelay_hold_n model=nmos_slvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 110 920 0 0 {w=6fin name=Ndelay_hold_tail model=nmos_rvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} -190 920 0 0 {w=8fin name=Ndelay_in_clock model=nmos_slvt nfin=8 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 270 820 0 0 {w=12fin name=Ndelay_hold_p model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 130 820 0 1 {w=12fin name=Ndelay_hold_n model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 110 920 0 0 {w=16fin name=Ndelay_hold_clock model=nmos_slvt nfin=16 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {lab_pin.sym} 350 760 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 790 0 1 {name=l125 sig_type=std_logic lab=vss}
-C {nmos4.sym} 270 920 0 0 {w=3fin name=Ndelay_keep_tail model=nmos_rvt nfin=3 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {res.sym} 1090 650 0 0 {name=Rswallow_p value="\{6k*rscale\}" m=1}
-C {res.sym} 970 650 0 0 {name=Rswallow_n value="\{6k*rscale\}" m=1}
-C {capa.sym} 1200 760 0 0 {name=Cswallow_p value="\{1.5f*cscale\}" m=1}
-C {capa.sym} 1550 730 0 0 {name=Cswallow_n value="\{1.5f*cscale\}" m=1}
-C {nmos4.sym} 950 820 0 0 {w=4fin name=Nswallow_in_p model=nmos_slvt nfin=4 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1110 820 0 1 {w=4fin name=Nswallow_in_n model=nmos_slvt nfin=4 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 270 920 0 0 {w=12fin name=Ndelay_tail model=nmos_rvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {res.sym} 1090 650 0 0 {name=Rswallow_p value="\{4.7k*rscale\}" m=1}
+C {res.sym} 970 650 0 0 {name=Rswallow_n value="\{4.7k*rscale\}" m=1}
+C {capa.sym} 1200 760 0 0 {name=Cswallow_p value="\{1f*cscale\}" m=1}
+C {capa.sym} 1550 730 0 0 {name=Cswallow_n value="\{1f*cscale\}" m=1}
+C {nmos4.sym} 950 820 0 0 {w=12fin name=Nswallow_in_p model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1110 820 0 1 {w=12fin name=Nswallow_in_n model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {lab_pin.sym} 350 700 0 1 {name=l133 sig_type=std_logic lab=delay_n}
 C {lab_wire.sym} 80 730 0 0 {name=l134 sig_type=std_logic lab=delay_p}
 C {lab_wire.sym} -140 870 0 0 {name=l135 sig_type=std_logic lab=delay_in_tail}
@@ -523,24 +517,23 @@ C {lab_pin.sym} 130 920 0 1 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 290 920 0 1 {name=l146 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -110 820 0 0 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 110 820 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {6 k: half the current,
-twice the load: same swing} -400 630 0 0 0.16 0.16 {}
-T {half the output latch load,
-at twice the resistance} 390 772 0 0 0.16 0.16 {}
+T {4.7 k: half the slave's
+current, twice its load} -400 630 0 0 0.16 0.16 {}
+T {half the output latch load} 390 772 0 0 0.16 0.16 {}
 T {half size: off
 the critical loop} -350 840 0 0 0.16 0.16 {}
-T {half the output latch tail} -150 950 0 0 0.16 0.16 {}
-T {cross-coupled hold pair, 1.5x
-the input pair for regeneration} 350 850 0 0 0.16 0.16 {}
-T {as the output latch, at half size} 320 950 0 0 0.16 0.16 {}
+T {clock pair 8 and 16 fins, as the slave's at half size} -150 950 0 0 0.16 0.16 {}
+T {cross-coupled hold pair,
+as large as the input pair} 350 850 0 0 0.16 0.16 {}
+T {one tail, 12 fins: half the slave's} 320 950 0 0 0.16 0.16 {}
 T {delay latch, slave: swallow = A one period late, and modin, and p} 500 560 0 0 0.3 0.3 {}
-C {nmos4.sym} 1010 920 0 0 {w=6fin name=Nswallow_in_tail model=nmos_rvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1470 820 0 0 {w=6fin name=Nswallow_hold_p model=nmos_slvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1330 820 0 1 {w=6fin name=Nswallow_hold_n model=nmos_slvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
-C {nmos4.sym} 1310 920 0 0 {w=6fin name=Nswallow_hold_tail model=nmos_rvt nfin=6 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1010 920 0 0 {w=8fin name=Nswallow_in_clock model=nmos_slvt nfin=8 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1470 820 0 0 {w=12fin name=Nswallow_hold_p model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1330 820 0 1 {w=12fin name=Nswallow_hold_n model=nmos_slvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1310 920 0 0 {w=16fin name=Nswallow_hold_clock model=nmos_slvt nfin=16 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {lab_pin.sym} 1550 760 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 790 0 1 {name=l161 sig_type=std_logic lab=vss}
-C {nmos4.sym} 1470 920 0 0 {w=3fin name=Nswallow_keep_tail model=nmos_rvt nfin=3 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
+C {nmos4.sym} 1470 920 0 0 {w=12fin name=Nswallow_tail model=nmos_rvt nfin=12 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {nmos4.sym} 1640 900 0 0 {w=4fin name=Nswallow_clear model=nmos_rvt nfin=4 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {pmos4.sym} 1640 660 0 0 {w=4fin name=Nswallow_clear_b model=pmos_rvt nfin=4 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
 C {pmos4.sym} -1000 660 0 0 {w=2fin name=Nenable_nand_p model=pmos_rvt nfin=2 l=21n spiceprefix="" format="@spiceprefix@name @pinlist @model nfin=@nfin l=@l"}
@@ -572,8 +565,8 @@ C {lab_pin.sym} 1660 870 0 1 {name=l190 sig_type=std_logic lab=swallow_p}
 C {lab_pin.sym} 1620 900 0 0 {name=l191 sig_type=std_logic lab=enable_b}
 C {lab_pin.sym} 1660 900 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {modin and p low: swallow 0;
-full gate drive beats the 6-fin
-tail (swallow_p under 0.2 V)} 1690 930 0 0 0.16 0.16 {}
+full gate drive beats the 12-fin
+tail (swallow_p under 0.35 V)} 1690 930 0 0 0.16 0.16 {}
 T {pulls the other
 side up} 1690 680 0 0 0.16 0.16 {}
 C {lab_pin.sym} -1300 1200 0 0 {name=l195 sig_type=std_logic lab=vdd}
@@ -712,3 +705,33 @@ C {lab_pin.sym} -1300 2130 0 0 {name=l323 sig_type=std_logic lab=vss}
 C {capa.sym} -1220 2220 0 0 {name=Cw_modout_amp value="\{cwire*cmlwire\}" m=1}
 C {lab_pin.sym} -1220 2190 0 1 {name=l325 sig_type=std_logic lab=modout_amp}
 C {lab_pin.sym} -1300 2270 0 0 {name=l326 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -170 350 0 1 {name=l400 sig_type=std_logic lab=master_tail}
+C {lab_pin.sym} -560 350 0 1 {name=l401 sig_type=std_logic lab=master_tail}
+C {lab_pin.sym} 130 350 0 1 {name=l402 sig_type=std_logic lab=master_tail}
+C {lab_pin.sym} 290 290 0 1 {name=l403 sig_type=std_logic lab=master_tail}
+C {lab_pin.sym} 1030 350 0 1 {name=l404 sig_type=std_logic lab=slave_tail}
+C {lab_pin.sym} 1330 350 0 1 {name=l405 sig_type=std_logic lab=slave_tail}
+C {lab_pin.sym} 1490 290 0 1 {name=l406 sig_type=std_logic lab=slave_tail}
+C {lab_pin.sym} -170 950 0 1 {name=l407 sig_type=std_logic lab=delay_tail}
+C {lab_pin.sym} 130 950 0 1 {name=l408 sig_type=std_logic lab=delay_tail}
+C {lab_pin.sym} 290 890 0 1 {name=l409 sig_type=std_logic lab=delay_tail}
+C {lab_pin.sym} 1030 950 0 1 {name=l410 sig_type=std_logic lab=swallow_tail}
+C {lab_pin.sym} 1330 950 0 1 {name=l411 sig_type=std_logic lab=swallow_tail}
+C {lab_pin.sym} 1490 890 0 1 {name=l412 sig_type=std_logic lab=swallow_tail}
+C {capa.sym} -1000 2220 0 0 {name=Cw_master_tail value="\{cwire*cmlwire\}" m=1}
+C {lab_pin.sym} -1000 2190 0 1 {name=l414 sig_type=std_logic lab=master_tail}
+N -1000 2250 -1000 2270 {}
+C {capa.sym} -780 2220 0 0 {name=Cw_slave_tail value="\{cwire*cmlwire\}" m=1}
+C {lab_pin.sym} -780 2190 0 1 {name=l417 sig_type=std_logic lab=slave_tail}
+N -780 2250 -780 2270 {}
+C {capa.sym} -560 2220 0 0 {name=Cw_delay_tail value="\{cwire*cmlwire\}" m=1}
+C {lab_pin.sym} -560 2190 0 1 {name=l420 sig_type=std_logic lab=delay_tail}
+N -560 2250 -560 2270 {}
+C {capa.sym} -340 2220 0 0 {name=Cw_swallow_tail value="\{cwire*cmlwire\}" m=1}
+C {lab_pin.sym} -340 2190 0 1 {name=l423 sig_type=std_logic lab=swallow_tail}
+N -340 2250 -340 2270 {}
+N -1300 2270 -1220 2270 {}
+N -1220 2270 -1000 2270 {}
+N -1000 2270 -780 2270 {}
+N -780 2270 -560 2270 {}
+N -560 2270 -340 2270 {}
