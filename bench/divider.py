@@ -364,6 +364,23 @@ def search(trial, ladder, start, upward, outward, inward):
     return limit, tried, note
 
 
+def no_division_figures(results, ladder=LADDER):
+    """(fmax, fmin) for a divider that divided right at no frequency tried ({GHz: passed}): the
+    ladder's rung below the lowest frequency tried (0 below the ladder's end) and its rung above
+    the highest (one top step beyond its end), so that both limits fail."""
+    if not results:
+        raise BenchError("no frequency was tried")
+    if any(results.values()):
+        raise BenchError("a frequency tried divided right")
+    ladder = sorted(ladder)
+    lowest, highest = min(results), max(results)
+    below = [f for f in ladder if f < lowest]
+    above = [f for f in ladder if f > highest]
+    fmax = below[-1] if below else 0.0
+    fmin = above[0] if above else highest + (ladder[-1] - ladder[-2])
+    return fmax, fmin
+
+
 # ---------------------------------------------------------------- simulation
 
 def log_failure(report):
@@ -642,10 +659,12 @@ class Bench:
         last = first + numpy.floor((stop - first) * freq) / freq
         halves = measure.crossings(t, data["v(cmlp)"] - data["v(cmln)"], 0.0, "rise")
         halves = halves[halves > first]
+        # a cell that stops dividing still draws its current: the searches judge the division
         if halves.size < 2:
-            raise BenchError("power: the CML cell does not divide")
-        ratio = float(numpy.mean(numpy.diff(halves))) * freq
-        log(f"power: CML cell output period {ratio:.3f} input periods ({cpu:.0f} s)")
+            log(f"power: the CML cell gives no output period ({cpu:.0f} s)")
+        else:
+            ratio = float(numpy.mean(numpy.diff(halves))) * freq
+            log(f"power: CML cell output period {ratio:.3f} input periods ({cpu:.0f} s)")
         return cml_power(t, data["i(vddcml)"], self.vdd, first, last)
 
 
@@ -705,10 +724,9 @@ def main():
     log(f"fmax {fmax} GHz: {note_high}")
     log(f"fmin {fmin} GHz: {note_low}")
     if fmax is None or fmin is None:
-        log("FAILED: no frequency tried divides right")
-        print(f"power_mw = {power * 1e3:.4g}")
-        print(f"cpu_s = {child_cpu_seconds() - start_cpu:.1f}")
-        return 1
+        fmax, fmin = no_division_figures(bench.results)
+        log(f"no frequency tried divides right: fmax {fmax:g} GHz, below every frequency tried, "
+            f"and fmin {fmin:g} GHz, above every one")
     print(f"fmax_ghz = {fmax:g}")
     print(f"fmin_ghz = {fmin:g}")
     print(f"power_mw = {power * 1e3:.4g}")

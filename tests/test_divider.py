@@ -416,3 +416,38 @@ def test_trial_deck_takes_a_nodeset_with_any_start():
     split = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
                                "split")
     assert split != plain and "time < " in split
+
+
+# a divider that divides right nowhere
+
+def test_no_division_figures_fail_both_limits():
+    # the bench's own searches, every trial wrong: 7.0, 6.5, 6.0 down and 2.0, 2.5 up
+    results = {}
+    for start, upward, steps in ((divider.FMAX_START, True, divider.UPPER_STEPS),
+                                 (divider.FMIN_START, False, divider.LOWER_STEPS)):
+        found, tried, _ = divider.search(lambda ghz: False, LADDER, start, upward, *steps)
+        assert found is None
+        results.update(tried)
+    assert sorted(results) == [2.0, 2.5, 6.0, 6.5, 7.0]
+    fmax, fmin = divider.no_division_figures(results)
+    assert (fmax, fmin) == (1.5, 7.5)
+    assert fmax < min(results) and fmin > max(results)
+    assert fmax < 6.0 and fmin > 2.5          # both rows fail, at either wire load
+
+
+def test_no_division_figures_in_either_order_and_at_the_ladder_ends():
+    forward = {2.0: False, 7.0: False}
+    backward = {7.0: False, 2.0: False}
+    assert divider.no_division_figures(forward) == divider.no_division_figures(backward) == (1.5, 7.5)
+    assert divider.no_division_figures({0.5: False, 4.0: False}) == (0.0, 4.5)
+    assert divider.no_division_figures({10.0: False, 3.0: False}) == (2.5, 11.0)
+    assert divider.no_division_figures({5.0: False}) == (4.5, 5.5)
+
+
+def test_no_division_figures_refuse_a_pass_or_no_trial():
+    with pytest.raises(divider.BenchError):
+        divider.no_division_figures({})
+    with pytest.raises(divider.BenchError):
+        divider.no_division_figures({2.0: False, 7.0: True})
+    with pytest.raises(divider.BenchError):
+        divider.no_division_figures({2.0: True, 7.0: False})
