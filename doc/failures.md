@@ -391,7 +391,7 @@ without the capacitive shunt at steps of 4 ps and more, and at ff_cold, 2 GHz, w
 source corner. A trial is retried with Gear at 10 ps with the shunt, trap at 5 ps without and with
 it, then trap at 2 ps. The shunt delays the chain by about 16 ps at 7 GHz, so fmax reads low.
 
-**The CML cell fails at low frequency at ss_hot with fast passives (open).** At the crossing of
+**The CML cell failed at low frequency at ss_hot with fast passives.** At the crossing of
 slow transistors with fast passives and wire loads (`make crossings`) the divider miscounts at 2.0
 and 2.5 GHz. In scratch decks of the cell into its converter there, by 2 at 2.0 GHz the output
 toggles every 0.5-0.9 input period, and by 3 the cell divides by 2 at 2.5 and 3.0 GHz. The state
@@ -405,9 +405,25 @@ Three changes were tried in those decks, each at 2.0, 2.5 and 3.0 GHz:
   at 3.0 GHz;
 - load resistors 1.2 and 1.4 times larger: both fail by 3 at 2.0 and 2.5 GHz (the 1.4 one then
   divides right by 2 at 2.0 GHz); both divide right at 3.0 GHz.
-None reaches 2.5 GHz, so the cell stays as it was and the crossing stays on the pending list. A
-latch whose clock pair steers one tail current would leave no window in which both latches are
-open; it is not tried.
+None reached 2.5 GHz. The cell now has steered latches (the two notes below).
+
+**The steered latch's tails were starved at first.** In the first cell with one tail a latch, the
+clock switches and the pairs had a third to a half of the tail's fins, so they ran at about 13 uA a
+fin against the tail's 5. At ss_hot with fast passives the tail nodes sat at 0.09-0.12 V, the tails
+in triode, the outputs swung about 0.1 V, and the cell divided by 1. At ss_hot a one-fin slvt device
+needs about 0.3 V of gate drive for 5 uA at 0.2 V across it (DC sweep), so the switches and pairs
+are now as wide as the tail or wider and the loads give a 0.23-0.36 V swing. The tail nodes sit at
+0.16-0.31 V at every corner and at 0.19-0.21 V at that crossing.
+
+**Equal clock switches let the state run through both latches.** With each tail steered by a switch
+pair of equal halves, the cell at ss_hot with fast passives divided by 1 at 2.0 GHz and by 2 at
+2.5 GHz when set to 3. At the slow crossing of the clocks each latch's input and hold sides shared
+the tail for about 50 ps, the slave took the master's new sample, and the master, still partly
+open, took the slave's. The hold switch is now twice the sampling side in every latch (48 fins
+against 8 + 16 in the master), so the hold pairs carry two thirds of each tail at the crossing. In
+the same scratch decks the cell then divided right by 2 and by 3 at 2.0, 2.5 and 3.0 GHz there,
+with tail currents of 259-269 uA in the master and 165-178 uA in the slave over the cycle, and
+by 2 when set to 3 at 1.5 GHz.
 
 **A first planted fault in the CML cell was not caught everywhere.** Delay-latch loads written
 60k (tests/faults/cml_delay_load.patch) change the latch's levels as well as its speed: at ss_hot
