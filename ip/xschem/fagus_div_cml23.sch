@@ -421,7 +421,7 @@ takes D = not A} -360 245 0 0 0.16 0.16 {}
 T {clock pair: 8 + 16 sampling fins against a 48-fin hold switch,
 so the hold pair takes two thirds of the tail at the crossing and
 master and slave are never open together; equal switches let the
-state run through both at 2 GHz, ss_hot with fast passives} -150 350 0 0 0.16 0.16 {}
+state run through both at 2 GHz, ss_hot with fast passives} -150 392 0 0 0.16 0.16 {}
 T {cross-coupled hold pair on the
 whole tail: regenerates the sample} 350 250 0 0 0.16 0.16 {}
 T {the one tail: 9x the ncml diode, about 180 uA
