@@ -424,13 +424,22 @@ against 8 + 16 in the master), so the hold pairs carry two thirds of each tail a
 the same scratch decks the cell then divided right by 2 and by 3 at 2.0, 2.5 and 3.0 GHz there,
 with tail currents of 259-269 uA in the master and 165-178 uA in the slave over the cycle, and
 by 2 when set to 3 at 1.5 GHz.
+The divider bench at that crossing (ss_hot with rscale 0.8, cscale 0.9 and cwire 0.135 fF) then
+read fmax 7.0 GHz and fmin 2.0 GHz at both wire loads, as it did at the five corners.
 
-**A first planted fault in the CML cell was not caught everywhere.** Delay-latch loads written
+**A first planted fault in the CML cell was not caught everywhere (before the steered latch).** Delay-latch loads written
 60k (tests/faults/cml_delay_load.patch) change the latch's levels as well as its speed: at ss_hot
 and ff_hot no frequency tried then divides right, so the divider bench has no figure, and at
 ss_cold 2.0 GHz still divides right. It stays in as a listed miss. A second slip, the delay and
 swallow latches' load capacitors written 20f (tests/faults/cml_latch_caps.patch), slows only
 the divide-by-3 path and leaves 2.0 GHz dividing right, so div_fmax fails at every corner.
+
+**The planted faults on the steered latch.** Both patches were rewritten for the new sheet (47k for
+4.7k, 20f for 1f). With the delay loads ten times too large, both delay-latch outputs sit at
+0.07-0.18 V, swallow stays 0, and N = 17 counted 16 at every frequency tried at tt and ss_hot. The
+divider bench had no figure where no frequency divides right, so it now prints fmax one ladder rung
+below and fmin one rung above every frequency tried (1.5 and 7.5 GHz here), and div_fmin fails
+there. With the capacitors copied from Cf, the bench read fmax 6.0 GHz at tt, so div_fmax fails.
 
 **Divider decks solved the operating point twice, and N = 18 found none at ss_cold.** Each trial deck
 ran `op` before `run` (29.1 s against 19.6 s for N = 17 at 7 GHz, tt), and at ss_cold N = 18's deck had
