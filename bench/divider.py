@@ -47,9 +47,9 @@ LATENCY = 4             # the first fb edge comes N - LATENCY input periods afte
 # the start, then outward (away from the other limit) while a trial passes, at most the first count
 # of further steps, or inward while it fails, at most the second. The search stops at its first
 # change of result. Every trial runs all five codes and ends at the first miscount. Two trials a
-# corner when both starts pass, five at most; a 2 GHz trial costs about twice a 7 GHz one, and a
-# cmlwire value took 4.6-5 CPU minutes at ss_hot and ff_hot, 7.2 at tt and more at the cold
-# corners, where runs are retried from other starts (ss_cold) or at a finer step (ff_cold).
+# corner when both starts pass, five at most; a 2 GHz trial costs about twice a 7 GHz one. With the
+# steered CML cell a cmlwire value took 7.4-8.0 CPU minutes at tt, ss_cold, ss_hot and ff_hot and 22
+# at ff_cold, where every run is retried at a finer step.
 LADDER = (10.0, 9.0, 8.0, 7.5, 7.0, 6.5, 6.0, 5.5, 5.0, 4.5, 4.0, 3.5, 3.0, 2.5, 2.0, 1.5, 1.0, 0.5)
 FMAX_START = 7.0
 FMIN_START = 2.0
@@ -65,7 +65,9 @@ POWER_GHZ = 5.0
 # clipped sine, with the CML cell's status inverter weakened (see the cell), trap at 5 ps gets
 # through at ff_hot and at 2 GHz; at ff_cold, 7 GHz, it collapses on the CMOS edges of the
 # converter and the reset retiming (so do 4 ps, trap with trtol = 1, and Gear at 5.7 ps with the
-# shunt) and trap at 2 ps gets through. The shunt (0.1 fF on every node) delays the chain by about
+# shunt) and trap at 2 ps gets through. With the steered CML cell it collapses at ff_cold at 2 GHz
+# too. In a scratch deck at 2 GHz the cell alone on the same source got through at 5 ps, and the
+# cell into its converter did not. The shunt (0.1 fF on every node) delays the chain by about
 # 16 ps at tt, 7 GHz: pessimistic for fmax.
 CSHUNT = 1e-16
 ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
