@@ -439,8 +439,9 @@ the divide-by-3 path and leaves 2.0 GHz dividing right, so div_fmax fails at eve
 0.07-0.18 V, swallow stays 0, and N = 17 counted 16 at every frequency tried at tt and ss_hot. The
 divider bench had no figure where no frequency divides right, so it now prints fmax one ladder rung
 below and fmin one rung above every frequency tried (1.5 and 7.5 GHz here), and div_fmin fails
-there. With the capacitors copied from Cf, the bench read fmax 6.0 GHz at tt, so div_fmax fails,
-but at ff_cold every N still divided right at 7.0 GHz, so that corner does not catch it.
+there. With the capacitors copied from Cf, the bench read fmax 6.0 GHz at tt and 2.0 GHz at
+ss_cold, so div_fmax fails there, but at ff_cold and ff_hot every N still divided right at 7.0 GHz,
+so the fast corners do not catch it.
 
 **Divider decks solved the operating point twice, and N = 18 found none at ss_cold.** Each trial deck
 ran `op` before `run` (29.1 s against 19.6 s for N = 17 at 7 GHz, tt), and at ss_cold N = 18's deck had
