@@ -47,9 +47,9 @@ LATENCY = 4             # the first fb edge comes N - LATENCY input periods afte
 # the start, then outward (away from the other limit) while a trial passes, at most the first count
 # of further steps, or inward while it fails, at most the second. The search stops at its first
 # change of result. Every trial runs all five codes and ends at the first miscount. Two trials a
-# corner when both starts pass, five at most; a 2 GHz trial costs about twice a 7 GHz one, and a
-# cmlwire value took 4.6-5 CPU minutes at ss_hot and ff_hot, 7.2 at tt and more at the cold
-# corners, where runs are retried from other starts (ss_cold) or at a finer step (ff_cold).
+# corner when both starts pass, five at most; a 2 GHz trial costs about twice a 7 GHz one. With the
+# steered CML cell a cmlwire value took 7.4-8.0 CPU minutes at tt, ss_cold, ss_hot and ff_hot and 22
+# at ff_cold, where every run is retried at a finer step.
 LADDER = (10.0, 9.0, 8.0, 7.5, 7.0, 6.5, 6.0, 5.5, 5.0, 4.5, 4.0, 3.5, 3.0, 2.5, 2.0, 1.5, 1.0, 0.5)
 FMAX_START = 7.0
 FMIN_START = 2.0
@@ -65,7 +65,9 @@ POWER_GHZ = 5.0
 # clipped sine, with the CML cell's status inverter weakened (see the cell), trap at 5 ps gets
 # through at ff_hot and at 2 GHz; at ff_cold, 7 GHz, it collapses on the CMOS edges of the
 # converter and the reset retiming (so do 4 ps, trap with trtol = 1, and Gear at 5.7 ps with the
-# shunt) and trap at 2 ps gets through. The shunt (0.1 fF on every node) delays the chain by about
+# shunt) and trap at 2 ps gets through. With the steered CML cell it collapses at ff_cold at 2 GHz
+# too. In a scratch deck at 2 GHz the cell alone on the same source got through at 5 ps, and the
+# cell into its converter did not. The shunt (0.1 fF on every node) delays the chain by about
 # 16 ps at tt, 7 GHz: pessimistic for fmax.
 CSHUNT = 1e-16
 ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
@@ -364,6 +366,23 @@ def search(trial, ladder, start, upward, outward, inward):
     return limit, tried, note
 
 
+def no_division_figures(results, ladder=LADDER):
+    """(fmax, fmin) for a divider that divided right at no frequency tried ({GHz: passed}): the
+    ladder's rung below the lowest frequency tried (0 below the ladder's end) and its rung above
+    the highest (one top step beyond its end), so that both limits fail."""
+    if not results:
+        raise BenchError("no frequency was tried")
+    if any(results.values()):
+        raise BenchError("a frequency tried divided right")
+    ladder = sorted(ladder)
+    lowest, highest = min(results), max(results)
+    below = [f for f in ladder if f < lowest]
+    above = [f for f in ladder if f > highest]
+    fmax = below[-1] if below else 0.0
+    fmin = above[0] if above else highest + (ladder[-1] - ladder[-2])
+    return fmax, fmin
+
+
 # ---------------------------------------------------------------- simulation
 
 def log_failure(report):
@@ -642,10 +661,12 @@ class Bench:
         last = first + numpy.floor((stop - first) * freq) / freq
         halves = measure.crossings(t, data["v(cmlp)"] - data["v(cmln)"], 0.0, "rise")
         halves = halves[halves > first]
+        # a cell that stops dividing still draws its current: the searches judge the division
         if halves.size < 2:
-            raise BenchError("power: the CML cell does not divide")
-        ratio = float(numpy.mean(numpy.diff(halves))) * freq
-        log(f"power: CML cell output period {ratio:.3f} input periods ({cpu:.0f} s)")
+            log(f"power: the CML cell gives no output period ({cpu:.0f} s)")
+        else:
+            ratio = float(numpy.mean(numpy.diff(halves))) * freq
+            log(f"power: CML cell output period {ratio:.3f} input periods ({cpu:.0f} s)")
         return cml_power(t, data["i(vddcml)"], self.vdd, first, last)
 
 
@@ -705,10 +726,9 @@ def main():
     log(f"fmax {fmax} GHz: {note_high}")
     log(f"fmin {fmin} GHz: {note_low}")
     if fmax is None or fmin is None:
-        log("FAILED: no frequency tried divides right")
-        print(f"power_mw = {power * 1e3:.4g}")
-        print(f"cpu_s = {child_cpu_seconds() - start_cpu:.1f}")
-        return 1
+        fmax, fmin = no_division_figures(bench.results)
+        log(f"no frequency tried divides right: fmax {fmax:g} GHz, below every frequency tried, "
+            f"and fmin {fmin:g} GHz, above every one")
     print(f"fmax_ghz = {fmax:g}")
     print(f"fmin_ghz = {fmin:g}")
     print(f"power_mw = {power * 1e3:.4g}")
