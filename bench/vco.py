@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """FAGUS oscillator bench"""
 
+import concurrent.futures
 import os
 import pathlib
 import sys
+import threading
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spice  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 
 BANDS = 16
 VI_LEVELS = ("low", "hold", "high")
@@ -55,6 +58,15 @@ EDGE = 20e-12
 # A sweep whose top frequency has fewer than STEPS_PER_CYCLE steps is run again at a finer step.
 ATTEMPTS = [("3p", 0), ("2p", 0), ("1p", 0)]
 STEPS_PER_CYCLE = 50
+# Each mismatch seed gets one short run on its own operating point, from the same start as the
+# sweep: the 5.0 GHz band at the hold level, then the two ends of the bank (band 15 with vi high,
+# band 0 with vi low), with the sweep's settling and count times.
+SEED_START = 1.0e-9
+SEED_SETTLE_LOW = 0.4e-9
+BANK_LOW = 4.0e9
+BANK_HIGH = 5.0e9
+# ngspice runs at once for the seeds (FAGUS_JOBS lowers the count on a shared machine)
+JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
 
 
 class VcoError(Exception):
@@ -178,6 +190,34 @@ def step_seconds(text):
     return value
 
 
+def spread_pct(frequencies):
+    """Sample standard deviation of the frequencies over their mean, in %."""
+    values = numpy.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise VcoError("a spread needs at least two frequencies")
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise VcoError("a frequency that is not finite and positive")
+    return float(100 * numpy.std(values, ddof=1) / numpy.mean(values))
+
+
+def seed_margins_pct(lows, highs, low_limit=BANK_LOW, high_limit=BANK_HIGH):
+    """Each seed's margin beyond the range: how far its lowest frequency lies below low_limit and
+    its highest above high_limit, in % of the limit. Returns the least of each and the index of
+    the seed that sets it: (low margin, seed, high margin, seed)."""
+    lows = numpy.asarray(lows, dtype=float)
+    highs = numpy.asarray(highs, dtype=float)
+    if lows.ndim != 1 or lows.shape != highs.shape or lows.size == 0:
+        raise VcoError("margins need two equal lists of seeds")
+    if not (numpy.all(numpy.isfinite(lows)) and numpy.all(numpy.isfinite(highs))):
+        raise VcoError("non-finite frequency among the seeds")
+    if numpy.any(lows <= 0) or numpy.any(highs <= lows):
+        raise VcoError("a seed whose highest frequency is not above its lowest")
+    below = 100 * (low_limit - lows) / low_limit
+    above = 100 * (highs - high_limit) / high_limit
+    low_seed, high_seed = int(numpy.argmin(below)), int(numpy.argmin(above))
+    return float(below[low_seed]), low_seed, float(above[high_seed]), high_seed
+
+
 # ---------------------------------------------------------------- schedule and deck
 
 def count_time(band):
@@ -200,6 +240,19 @@ def schedule():
                 count = count_time(band)
             slots.append((band, level, t, settle, count))
             t += settle + count
+    return slots, t
+
+
+def seed_schedule(band):
+    """The short run of a mismatch seed: band at the hold level, band 15 with vi high, band 0 with
+    vi low, as slots like schedule()'s."""
+    slots, t = [], 0.0
+    for index, (slot_band, level, settle) in enumerate(
+            ((band, "hold", SEED_START), (BANDS - 1, "high", SETTLE_BAND),
+             (0, "low", SEED_SETTLE_LOW))):
+        count = count_time(slot_band)
+        slots.append((slot_band, level, t, settle, count))
+        t += settle + count
     return slots, t
 
 
@@ -317,6 +370,90 @@ def settle_figures(data, slots):
     return dict(band_settle_ns=seconds * 1e9, band_settle_cycles=seconds / REFERENCE_PERIOD)
 
 
+def run_sweep(sim, name, title, slots, tstop, vectors):
+    """One deck over slots at the first maximum step whose top frequency gets STEPS_PER_CYCLE
+    steps a cycle; the data and the step."""
+    attempts = ATTEMPTS
+    while True:
+        data = sim.run(name, title, lambda start: deck_body(slots, sim.vdd, start), tstop,
+                       attempts, vectors, starts=STARTS)
+        step = sim.starts[name][1]
+        top = max(sweep_table(data, slots).values())
+        steps = 1 / (top * step_seconds(step))
+        finer = [attempt for attempt in attempts if step_seconds(attempt[0]) < step_seconds(step)]
+        if steps >= STEPS_PER_CYCLE or not finer:
+            break
+        log(f"{name}: {steps:.1f} steps a cycle at {top / 1e9:.3f} GHz at maximum step {step}: "
+            "again at a finer step")
+        attempts = finer
+    if steps < STEPS_PER_CYCLE:
+        raise VcoError(f"{name}: {steps:.1f} steps a cycle at {top / 1e9:.3f} GHz, fewer than "
+                       f"{STEPS_PER_CYCLE}")
+    return data, step, steps, top
+
+
+class SlotSimulator(OscillatorSimulator):
+    """The oscillator bench's runner with its ngspice runs held to a shared count of slots."""
+
+    def __init__(self, workdir, vdd, header, netlist, slots):
+        super().__init__(workdir, vdd, header, netlist)
+        self.slots = slots
+
+    def ngspice(self, name, path):
+        with self.slots:
+            return super().ngspice(name, path)
+
+
+def seed_figures(sim, band, nominal_hold):
+    """The short run of every mismatch seed, each from its own operating point, jobs at a time:
+    the spread of the hold level in band over the seeds and the worst seed's margins."""
+    netlist = sim.workdir / "cells_mismatch.spice"
+    text, count = mismatch.with_mismatch(pathlib.Path(sim.netlist).read_text())
+    netlist.write_text(text)
+    header = pathlib.Path(sim.header).read_text()
+    log(f"threshold mismatch on {count} transistors; seeds {mismatch.SEEDS[0]}-"
+        f"{mismatch.SEEDS[-1]} in band {band}, then band 15 with vi high and band 0 with vi low")
+    slots, tstop = seed_schedule(band)
+    gate = threading.BoundedSemaphore(JOBS)
+
+    def run(seed):
+        workdir = sim.workdir / f"seed{seed}"
+        workdir.mkdir(exist_ok=True)
+        seed_header = workdir / f"header_seed{seed}.spice"
+        seed_header.write_text(mismatch.header_with_seed(header, seed))
+        runner = SlotSimulator(workdir, sim.vdd, seed_header, netlist, gate)
+        data, step, _, _ = run_sweep(runner, "seed", f"seed {seed}: band {band} at the hold "
+                                     "level, band 15 vi high, band 0 vi low", slots, tstop,
+                                     ["v(outp)", "v(outn)"])
+        table = sweep_table(data, slots)
+        cpu = sum(runner.cpu.values())
+        log(f"seed {seed}: band {band} hold {table[band, 'hold'] / 1e9:.4f} GHz "
+            f"({100 * (table[band, 'hold'] / nominal_hold - 1):+.2f} % from the nominal sweep), "
+            f"band 15 high {table[BANDS - 1, 'high'] / 1e9:.4f} GHz, band 0 low "
+            f"{table[0, 'low'] / 1e9:.4f} GHz; {runner.starts['seed'][0]} start, step {step}, "
+            f"{cpu:.0f} s of CPU")
+        return table, cpu
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(run, mismatch.SEEDS))
+    holds = [table[band, "hold"] for table, _ in results]
+    lows = [table[0, "low"] for table, _ in results]
+    highs = [table[BANDS - 1, "high"] for table, _ in results]
+    low_margin, low_seed, high_margin, high_seed = seed_margins_pct(lows, highs)
+    shifts = [100 * (hold / nominal_hold - 1) for hold in holds]
+    worst = measure.worst(shifts)
+    log(f"ring_spread_pct: standard deviation of band {band}'s hold level over seeds "
+        f"{mismatch.SEEDS[0]}-{mismatch.SEEDS[-1]}; farthest from the nominal sweep "
+        f"{worst:+.2f} % (seed {mismatch.SEEDS[shifts.index(worst)]})")
+    log(f"worst seed margins: band 0 low {low_margin:.2f} % below {BANK_LOW / 1e9:.1f} GHz "
+        f"(seed {mismatch.SEEDS[low_seed]}), band 15 high {high_margin:.2f} % above "
+        f"{BANK_HIGH / 1e9:.1f} GHz (seed {mismatch.SEEDS[high_seed]})")
+    for seed, (_, cpu) in zip(mismatch.SEEDS, results):
+        sim.cpu[f"seed{seed}"] = cpu
+    return dict(ring_spread_pct=spread_pct(holds), ring_seed_worst_pct=worst,
+                worst_seed_margin_low_pct=low_margin, worst_seed_margin_high_pct=high_margin)
+
+
 def main():
     try:
         sim = OscillatorSimulator(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]),
@@ -328,24 +465,8 @@ def main():
     slots, tstop = schedule()
     vectors = ["v(outp)", "v(outn)", "v(nbank)", "v(vcm)", "v(vwlo)", "v(vwhi)", "i(vring)"]
     try:
-        attempts = ATTEMPTS
-        while True:
-            data = sim.run("sweep", "16 bands over the vi window, start from outp = outn",
-                           lambda start: deck_body(slots, vdd, start), tstop, attempts, vectors,
-                           starts=STARTS)
-            step = sim.starts["sweep"][1]
-            top = max(sweep_table(data, slots).values())
-            steps = 1 / (top * step_seconds(step))
-            finer = [attempt for attempt in attempts
-                     if step_seconds(attempt[0]) < step_seconds(step)]
-            if steps >= STEPS_PER_CYCLE or not finer:
-                break
-            log(f"{steps:.1f} steps a cycle at {top / 1e9:.3f} GHz at maximum step {step}: "
-                "again at a finer step")
-            attempts = finer
-        if steps < STEPS_PER_CYCLE:
-            raise VcoError(f"{steps:.1f} steps a cycle at {top / 1e9:.3f} GHz, fewer than "
-                           f"{STEPS_PER_CYCLE}")
+        data, step, steps, top = run_sweep(sim, "sweep", "16 bands over the vi window, start "
+                                           "from outp = outn", slots, tstop, vectors)
         log(f"maximum step {step}: {steps:.1f} steps a cycle at the top frequency, "
             f"{top / 1e9:.4f} GHz")
         figures = sweep_figures(data, slots, vdd)
@@ -354,7 +475,9 @@ def main():
         log(f"start from each stage's outputs equal, band 0, vi low: full swing after "
             f"{figures['start_ns']:.3f} ns")
         figures.update(settle_figures(data, slots))
-    except (spice.BenchError, measure.MeasureError, VcoError) as error:
+        band = figures["power_band"]
+        figures.update(seed_figures(sim, band, sweep_table(data, slots)[band, "hold"]))
+    except (spice.BenchError, measure.MeasureError, mismatch.MismatchError, VcoError) as error:
         print(f"vco: FAILED: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = sum(sim.cpu.values())

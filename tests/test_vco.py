@@ -238,3 +238,71 @@ def test_attempts_keep_fifty_steps_a_cycle_at_the_top_of_the_bank():
     assert 1 / (6.47e9 * first) >= vco.STEPS_PER_CYCLE
     steps = [vco.step_seconds(step) for step, _ in vco.ATTEMPTS]
     assert steps == sorted(steps, reverse=True)
+
+
+# ---------------------------------------------------------------- spread_pct, seed_margins_pct
+
+def test_spread_known_answer():
+    # mean 5.0, sample standard deviation 0.1
+    assert vco.spread_pct([4.9, 5.0, 5.1]) == pytest.approx(2.0, rel=1e-9)
+    assert vco.spread_pct([5.0e9, 5.0e9]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_spread_uses_the_sample_deviation():
+    # two values 2 % apart: a population deviation would read half of this
+    assert vco.spread_pct([4.95, 5.05]) == pytest.approx(100 * 0.1 / 2 ** 0.5 / 5.0, rel=1e-9)
+
+
+def test_spread_rejects_bad_input():
+    with pytest.raises(VcoError):
+        vco.spread_pct([5.0])
+    with pytest.raises(VcoError):
+        vco.spread_pct([])
+    with pytest.raises(VcoError):
+        vco.spread_pct([5.0, float("nan")])
+    with pytest.raises(VcoError):
+        vco.spread_pct([5.0, -5.0])
+    with pytest.raises(VcoError):
+        vco.spread_pct([[5.0, 5.1], [5.0, 5.1]])
+
+
+def test_seed_margins_known_answer():
+    low, low_seed, high, high_seed = vco.seed_margins_pct([3.6e9, 3.8e9], [5.3e9, 5.5e9])
+    assert low == pytest.approx(5.0)
+    assert low_seed == 1
+    assert high == pytest.approx(6.0)
+    assert high_seed == 0
+
+
+def test_seed_margins_worst_in_either_order():
+    low, low_seed, high, high_seed = vco.seed_margins_pct([3.8e9, 3.6e9], [5.5e9, 5.3e9])
+    assert (low, low_seed) == (pytest.approx(5.0), 0)
+    assert (high, high_seed) == (pytest.approx(6.0), 1)
+
+
+def test_seed_margins_missed_range_is_negative():
+    low, _, high, _ = vco.seed_margins_pct([4.1e9], [4.9e9])
+    assert low == pytest.approx(-2.5)
+    assert high == pytest.approx(-2.0)
+
+
+def test_seed_margins_reject_bad_input():
+    with pytest.raises(VcoError):
+        vco.seed_margins_pct([3.6e9], [5.3e9, 5.5e9])
+    with pytest.raises(VcoError):
+        vco.seed_margins_pct([], [])
+    with pytest.raises(VcoError):
+        vco.seed_margins_pct([3.6e9, float("nan")], [5.3e9, 5.5e9])
+    with pytest.raises(VcoError):
+        vco.seed_margins_pct([5.3e9], [3.6e9])       # swapped columns
+
+
+# ---------------------------------------------------------------- seed_schedule
+
+def test_seed_schedule_slots_follow_one_another():
+    slots, tstop = vco.seed_schedule(14)
+    assert [(band, level) for band, level, *_ in slots] == [(14, "hold"), (15, "high"), (0, "low")]
+    for (_, _, start, settle, count), following in zip(slots, slots[1:] + [(0, 0, tstop, 0, 0)]):
+        assert start + settle + count == pytest.approx(following[2])
+    assert slots[0][3] == vco.SEED_START
+    assert slots[2][4] == vco.count_time(0)
