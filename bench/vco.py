@@ -63,6 +63,10 @@ STEPS_PER_CYCLE = 50
 # band 0 with vi low), with the sweep's settling and count times.
 SEED_START = 1.0e-9
 SEED_SETTLE_LOW = 0.4e-9
+# A seed's starts: the higher start comes second. At ss_cold three seeds of ten found no operating
+# point from the plain start; one of them (seed 1) found none from the nodeset start nor from its
+# own reset point with any solver setting (about 470 s of CPU) and got through from the higher one.
+SEED_STARTS = ("plain", "band0", "nodeset", "klu", "gmin", "snapshot")
 BANK_LOW = 4.0e9
 BANK_HIGH = 5.0e9
 # ngspice runs at once for the seeds (FAGUS_JOBS lowers the count on a shared machine)
@@ -370,13 +374,13 @@ def settle_figures(data, slots):
     return dict(band_settle_ns=seconds * 1e9, band_settle_cycles=seconds / REFERENCE_PERIOD)
 
 
-def run_sweep(sim, name, title, slots, tstop, vectors):
+def run_sweep(sim, name, title, slots, tstop, vectors, starts=STARTS):
     """One deck over slots at the first maximum step whose top frequency gets STEPS_PER_CYCLE
     steps a cycle; the data and the step."""
     attempts = ATTEMPTS
     while True:
         data = sim.run(name, title, lambda start: deck_body(slots, sim.vdd, start), tstop,
-                       attempts, vectors, starts=STARTS)
+                       attempts, vectors, starts=starts)
         step = sim.starts[name][1]
         top = max(sweep_table(data, slots).values())
         steps = 1 / (top * step_seconds(step))
@@ -424,7 +428,7 @@ def seed_figures(sim, band, nominal_hold):
         runner = SlotSimulator(workdir, sim.vdd, seed_header, netlist, gate)
         data, step, _, _ = run_sweep(runner, "seed", f"seed {seed}: band {band} at the hold "
                                      "level, band 15 vi high, band 0 vi low", slots, tstop,
-                                     ["v(outp)", "v(outn)"])
+                                     ["v(outp)", "v(outn)"], SEED_STARTS)
         table = sweep_table(data, slots)
         cpu = sum(runner.cpu.values())
         log(f"seed {seed}: band {band} hold {table[band, 'hold'] / 1e9:.4f} GHz "

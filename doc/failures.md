@@ -156,25 +156,55 @@ core at ss_cold the filtered line sat 25 mV below its source, because the ring's
 1 nA, and the ring ran at 3.3 GHz in the band meant for 5 GHz. Rf is now 1 Mohm with 5.4 pF (29.5 kHz
 at tt). The larger capacitor would have slowed the start to 133 ns at ss_hot, so while bias_fast = 1
 three more copies of the bank branch (sources and diode) charge it at four times the current and the
-same voltage, through a 48-fin bypass: 74 ns at ss_hot.
+same voltage, through a 48-fin bypass: 74 ns at ss_hot. The matched bank branch (see below)
+carries some 24 times that current, so the copies were dropped: 52 ns at ss_hot, 28 ns at ff_cold.
 
 **Band switching disturbs nbank.** Each band switch charged the newly enabled bank gates from the
 filtered nbank line, which then took some 20 us to recover, far longer than the band search allows.
 The bank gates now sit on nbank always and the switches are in the bank drains: at tt a band change
 settles the ring within 1 ns and moves nbank by 157 uV at most (ring designer's deck, outside sign-off).
 
-**The ring's frequency spreads 12 % under mismatch (not mended).** At ss_cold seeds 1-10 moved the
-ring by -11.7 to +8.4 % (std 5.9 %), so seed 3 cannot reach 5.0 GHz even in band 15. One sigma on one
-device at a time (ss_cold, band 14) moved it by 5.9 % for the bank diode (4 fins) and 5.5 % for
-Npctat (16 fins). Npbankc gave 3.0 %, Nvgs 1.4 % and the core 1.1 %; each of the ring's own devices
-gave under 0.1 %. The bank current is set by small mirrors in weak or moderate inversion, and the
-ring follows about half of its change.
+**The ring's frequency spread 12 % under mismatch.** At ss_cold seeds 1-10 moved the ring by
+-11.7 to +8.4 % (std 5.9 %), so seed 3 could not reach 5.0 GHz even in band 15. One sigma on one
+device at a time moved the bank current by -11.9 % for the bank diode (4 fins), -11.1 % for Npctat
+(16 fins), +6.2 % for Npbankc (60 fins), -2.9 % for Nvgs and 1.6-2.3 % for the core devices; each of
+the ring's own devices moved the ring under 0.1 %. The bank current was set by small mirrors in weak
+or moderate inversion, and the ring follows about half of its change.
 
 A candidate stacked and enlarged those mirrors: Npctat 4 x 512 fins, Npbankc 4 x 1280, the bank
 diode 6 x 48, the core and CTAT scaled 8 times, and the ring's bank units stacked to match. It
 took the spread to std 1.9 % (worst -4.0 %). But its new stack nodes left operating points
-singular in the divider bench at ss_cold and in the buffer bench's retune under mismatch. That is
-one recorded attempt, and the candidate is not on main.
+singular in the divider bench at ss_cold and in the buffer bench's retune under mismatch. It was
+not kept.
+
+The bias now matches by sizing, with no stacks. The bank diode is 96 fins at the ring's bank
+density (2.3 % of bank current for one sigma). Npctat and Npbankc are 160 and 960 fins with 0.1 V of
+source degeneration each in a 1:6 ratio (0.9 % and 0.35 %). Nvgs is 64 fins (0.6-1.2 %), half
+biased from its own CTAT current, and the core is four times wider at the same density. Over 100
+seeds of the bias alone into a 137-fin bank replica the bank current spreads 2.4-3.0 % (std) at
+the five corners, against 18-21 % before. The bias draws about 0.72 mA at tt (0.5 mW), most of it
+in the bank diode, against 0.1 mA before.
+
+**A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
+and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
+(0.28 V), and Nfollow would have no drain voltage; the old 16-fin diode already left it 17 mV. The
+gate line is now driven by a source follower (Nlevel) from Npctat's drain, with a 10 uA sink.
+
+**An lvt level shifter left Npctat in triode.** With an 8-fin lvt Nlevel, Npctat's drain sat
+60-80 mV from its source, so Npbankc (0.15 V) and Npctat saw different Vsd: the 1:6 ratio moved
+with temperature (bank +6 % at ss_hot against the old bias) and the core's mismatch reached the
+bank through the level shifter's sink (2.4 % for Nm1 at tt). A 16-fin slvt Nlevel puts both drains
+within 5 mV of each other at every corner.
+
+**Self-biasing Nvgs steepened the bank's fall.** With Nvgs biased mostly from its own CTAT current
+(a quarter from the core) the bank fell 1.18:1 (ss) and 1.21:1 (ff) from -40 to 125 C, against
+1.13:1 before, and ss_hot lost 6-7 % of bank current. Half from the core gives 1.16:1 and 1.18:1,
+with the core's share of the spread at 0.3-0.6 % a device.
+
+**The bias alone finds no operating point for a few seeds from the plain start.** Over 100 seeds at
+ss_cold and ff_cold, 3 % of the bias decks' plain operating points failed (gmin and source stepping
+end in NaN), the same share as the old bias (2-3 %). KLU found each of them at the expected point.
+The benches' other starts cover it.
 
 ## References and filter (fagus_vref, fagus_viwin, fagus_lf)
 
