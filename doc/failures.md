@@ -183,7 +183,12 @@ source degeneration each in a 1:6 ratio (0.9 % and 0.35 %). Nvgs is 64 fins (0.6
 biased from its own CTAT current, and the core is four times wider at the same density. Over 100
 seeds of the bias alone into a 137-fin bank replica the bank current spreads 2.4-3.0 % (std) at
 the five corners, against 18-21 % before. The bias draws about 0.72 mA at tt (0.5 mW), most of it
-in the bank diode, against 0.1 mA before.
+in the bank diode, against 0.1 mA before. In the oscillator bench's ten seeds the ring's hold level
+in the 5.0 GHz band now spreads 1.53 % (tt), 1.64 % (ss_cold), 1.05 % (ss_hot), 1.68 % (ff_cold)
+and 1.47 % (ff_hot) std, worst seed -4.2 % (ff_cold, seed 6); at ss_cold seed 3 reads -2.9 % and
+every seed reaches 5.2 GHz in band 15. The ring's own bank units are now a large share of what is
+left: at band 14 their three units (126 fins) carry about 2.1 % of bank current for one sigma each
+way, as much as the 96-fin diode, and the bias cannot take that out.
 
 **A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
 and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
