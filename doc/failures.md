@@ -187,8 +187,9 @@ in the bank diode, against 0.1 mA before. In the oscillator bench's ten seeds th
 in the 5.0 GHz band now spreads 1.53 % (tt), 1.64 % (ss_cold), 1.05 % (ss_hot), 1.68 % (ff_cold)
 and 1.47 % (ff_hot) std, worst seed -4.2 % (ff_cold, seed 6); at ss_cold seed 3 reads -2.9 % and
 every seed reaches 5.2 GHz in band 15. The ring's own bank units are now a large share of what is
-left: at band 14 their three units (126 fins) carry about 2.1 % of bank current for one sigma each
-way, as much as the 96-fin diode, and the bias cannot take that out.
+left: at the bank's gm/I measured on the old 4-fin diode (11.8 per volt at ss_cold), the three units
+of band 14 (72, 36 and 18 fins) come to about 2.1 % of bank current for one sigma (computed, not
+simulated), as much as the 96-fin diode, and the bias cannot take that out.
 
 **A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
 and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
