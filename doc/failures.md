@@ -191,6 +191,14 @@ left: at the bank's gm/I measured on the old 4-fin diode (11.8 per volt at ss_co
 of band 14 (72, 36 and 18 fins) come to about 2.1 % of bank current for one sigma (computed, not
 simulated), as much as the 96-fin diode, and the bias cannot take that out.
 
+**Seed 1 has no operating point in the buffer bench at ss_cold (not mended).** With the matched
+bias every sample at ss_cold reaches 5.0 GHz in band 14 (seed 3 at vi 0.409 V), and the nominal run
+and seeds 2-10 read duty cycles of 47.95-49.57 %. Seed 1's ring deck in reset finds no operating
+point from any start, solver setting or vi nudge: gmin stepping ends with singular matrices at the
+ring's MOS loads' internal nodes, then NaN everywhere. The same deck converges with the bias's
+offsets set to zero and fails with half of them, so the seed's bias state tips it. The
+oscillator bench's deck of the same seed got through from its higher start (stage pairs at 0.8 vdd).
+
 **A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
 and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
 (0.28 V), and Nfollow would have no drain voltage; the old 16-fin diode already left it 17 mV. The
