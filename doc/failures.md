@@ -195,9 +195,10 @@ simulated), as much as the 96-fin diode, and the bias cannot take that out.
 bias every sample at ss_cold reaches 5.0 GHz in band 14 (seed 3 at vi 0.409 V), and the nominal run
 and seeds 2-10 read duty cycles of 47.95-49.57 %. Seed 1's ring deck in reset finds no operating
 point from any start, solver setting or vi nudge: gmin stepping ends with singular matrices at the
-ring's MOS loads' internal nodes, then NaN everywhere. The same deck converges with the bias's
-offsets set to zero and fails with half of them, so the seed's bias state tips it. The
-oscillator bench's deck of the same seed got through from its higher start (stage pairs at 0.8 vdd).
+ring's MOS loads' internal nodes, then NaN everywhere. The same deck with the sigma of every bias
+device's offset set to zero converges, and with half the sigma it fails, so the seed's bias state
+tips it. The oscillator bench's deck of the same seed got through from its higher start (stage
+pairs at 0.8 vdd), which the buffer bench does not try.
 
 **A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
 and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
