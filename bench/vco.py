@@ -60,7 +60,8 @@ ATTEMPTS = [("3p", 0), ("2p", 0), ("1p", 0)]
 STEPS_PER_CYCLE = 50
 # Each mismatch seed gets one short run on its own operating point, from the same start as the
 # sweep: the 5.0 GHz band at the hold level, then the two ends of the bank (band 15 with vi high,
-# band 0 with vi low), with the sweep's settling and count times.
+# band 0 with vi low), with the sweep's settling and count times. The nominal die through the same
+# run at tt read band 11's hold level, band 15 high and band 0 low within 0.05 % of the sweep.
 SEED_START = 1.0e-9
 SEED_SETTLE_LOW = 0.4e-9
 # A seed's starts: the higher start comes second. At ss_cold three seeds of ten found no operating
@@ -251,9 +252,8 @@ def seed_schedule(band):
     """The short run of a mismatch seed: band at the hold level, band 15 with vi high, band 0 with
     vi low, as slots like schedule()'s."""
     slots, t = [], 0.0
-    for index, (slot_band, level, settle) in enumerate(
-            ((band, "hold", SEED_START), (BANDS - 1, "high", SETTLE_BAND),
-             (0, "low", SEED_SETTLE_LOW))):
+    for slot_band, level, settle in ((band, "hold", SEED_START), (BANDS - 1, "high", SETTLE_BAND),
+                                     (0, "low", SEED_SETTLE_LOW)):
         count = count_time(slot_band)
         slots.append((slot_band, level, t, settle, count))
         t += settle + count
