@@ -191,14 +191,17 @@ left: at the bank's gm/I measured on the old 4-fin diode (11.8 per volt at ss_co
 of band 14 (72, 36 and 18 fins) come to about 2.1 % of bank current for one sigma (computed, not
 simulated), as much as the 96-fin diode, and the bias cannot take that out.
 
-**Seed 1 has no operating point in the buffer bench at ss_cold (not mended).** With the matched
+**Seeds with no operating point in the buffer bench at ss_cold and ff_cold (not mended).** With the matched
 bias every sample at ss_cold reaches 5.0 GHz in band 14 (seed 3 at vi 0.409 V), and the nominal run
 and seeds 2-10 read duty cycles of 47.95-49.57 %. Seed 1's ring deck in reset finds no operating
 point from any start, solver setting or vi nudge: gmin stepping ends with singular matrices at the
 ring's MOS loads' internal nodes, then NaN everywhere. The same deck with the sigma of every bias
 device's offset set to zero converges, and with half the sigma it fails, so the seed's bias state
 tips it. The oscillator bench's deck of the same seed got through from its higher start (stage
-pairs at 0.8 vdd), which the buffer bench does not try.
+pairs at 0.8 vdd), which the buffer bench does not try. At ff_cold the nominal run and seeds 1-3
+and 5-9 read 49.02-50.93 %, and seed 4 finds no operating point in the same way; its deck fails with
+the bias's sigma set to zero as well, so there the ring deck alone is at fault. A device more or
+less in any cell gives every seed new offsets, so which seeds fail moves with each netlist change.
 
 **A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
 and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
