@@ -157,7 +157,8 @@ core at ss_cold the filtered line sat 25 mV below its source, because the ring's
 at tt). The larger capacitor would have slowed the start to 133 ns at ss_hot, so while bias_fast = 1
 three more copies of the bank branch (sources and diode) charge it at four times the current and the
 same voltage, through a 48-fin bypass: 74 ns at ss_hot. The matched bank branch (see below)
-carries some 24 times that current, so the copies were dropped: 52 ns at ss_hot, 28 ns at ff_cold.
+carries some 24 times that current, so the copies were dropped: the bias bench starts in 38 ns (tt),
+57 ns (ss_cold), 52 ns (ss_hot), 28 ns (ff_cold) and 26 ns (ff_hot).
 
 **Band switching disturbs nbank.** Each band switch charged the newly enabled bank gates from the
 filtered nbank line, which then took some 20 us to recover, far longer than the band search allows.
