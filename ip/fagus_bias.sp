@@ -34,10 +34,10 @@ Rc vctat vss {3056*rscale}
 * CTAT mirror, degenerated
 * Npctat and Npbankc are 1:6 in fins and 6:1 in source resistance (about 0.1 V across each), so
 * the ratio holds over rscale and temperature. The resistor takes the place of gm/I: one sigma
-* on 160 fins moves the bank by 0.9 %, where the 16-fin diode in weak inversion moved it 11 %.
+* on 160 fins moves the bank by 0.9-1.0 %, where the 16-fin diode in weak inversion moved it 11 %.
 * pctat cannot be Npctat's own drain: with 0.1 V of degeneration and Vsg near 0.39 V at
 * ss_cold, it would sit below vctat and starve Nfollow. Nlevel lifts ctatref about 0.2 V
-* above pctat instead, which also puts Npctat's drain near Npbankc's, so they see the same Vsd.
+* above pctat instead, which keeps Npctat's drain within 0.1 V of Npbankc's at every corner.
 Npctat ctatref pctat sref vdd pmos_rvt nfin=160 l=84n
 Rsref vdd sref {1270*rscale}
 Nlevel vdd ctatref pctat vss nmos_slvt nfin=16 l=42n

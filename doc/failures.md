@@ -212,8 +212,9 @@ gate line is now driven by a source follower (Nlevel) from Npctat's drain, with 
 **An lvt level shifter left Npctat in triode.** With an 8-fin lvt Nlevel, Npctat's drain sat
 60-80 mV from its source, so Npbankc (0.15 V) and Npctat saw different Vsd: the 1:6 ratio moved
 with temperature (bank +6 % at ss_hot against the old bias) and the core's mismatch reached the
-bank through the level shifter's sink (2.4 % for Nm1 at tt). A 16-fin slvt Nlevel puts both drains
-within 5 mV of each other at every corner.
+bank through the level shifter's sink (2.4 % for Nm1 at tt). With a 16-fin slvt Nlevel, Npctat's
+drain sits 0.17-0.22 V above its gate and the two sources, whose voltages follow the 1:6 currents,
+agree within 5 mV at every corner.
 
 **Self-biasing Nvgs steepened the bank's fall.** With Nvgs biased mostly from its own CTAT current
 (a quarter from the core) the bank fell 1.18:1 (ss) and 1.21:1 (ff) from -40 to 125 C, against
