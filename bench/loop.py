@@ -79,6 +79,9 @@ RESET_VI = 2e-3
 # judged on at least MOVE_PULSES of net up pulse in all.
 MOVE_TOLERANCE = 0.2
 MOVE_PULSES = 100e-12
+# the pumps' enable step puts about 1 fC on vi within 0.5 ns (steered CML cell's core, tt); it is
+# not a pulse, so the moves are counted from this long after the pumps turn on
+ENABLE_SETTLE = 1e-9
 # independent ngspice runs of one bench that go on at once, each on one thread
 CONCURRENT_RUNS = 3
 # The sampler's SR latch is symmetric and starts at its metastable point: start it with q low.
@@ -215,9 +218,10 @@ def characterise_ring(sim, vdd, ndiv=NDIV, table=True):
 # ---------------------------------------------------------------- core decks
 
 def fb_periods(ndiv):
-    """Ring periods from the divider's release to its first fb edge: two edges in the reset
-    retiming and N - 6 in the chain (16 at N = 20, 15.3-16.5 periods at every corner)."""
-    return ndiv - 4.0
+    """Ring periods from the divider's release to its first fb edge: one edge in the reset
+    retiming and N - 6 in the chain. With the steered CML cell the first fb edge came 15.46
+    ring periods after the release at tt and N = 20 (15.5-16.4 with the cell before it)."""
+    return ndiv - 5.0
 
 
 def core_text(behavioural, ring):
@@ -495,10 +499,11 @@ def settle_figures(data, vdd, release, pumps_on):
     return figures
 
 
-def pump_moves(data, vdd, ref_edges, pumps, passives):
+def pump_moves(data, vdd, ref_edges, pumps, passives, pumps_on=None):
     """How far vp and vi move per second of net up pulse in each reference cycle, against Ip/Cp
     and Ii/Ci from the block runs: the ratios, fitted over the cycles through the origin. The
-    charge into vp counts what left through Rp: Cp dvp/dt = i - (vp - vcm)/Rp."""
+    charge into vp counts what left through Rp: Cp dvp/dt = i - (vp - vcm)/Rp. With pumps_on,
+    no cycle starts before ENABLE_SETTLE after it, so the enable step is not counted as pulse."""
     t = data["time"]
     net = (data["v(xcore.up)"] - data["v(xcore.dn)"]) / vdd
     vp, vi, vcm = data["v(xcore.vp)"], data["v(xcore.vi)"], data["v(xcore.vcm)"]
@@ -506,7 +511,9 @@ def pump_moves(data, vdd, ref_edges, pumps, passives):
     pulses, into_vp, into_vi = [], [], []
     for edge in ref_edges:
         start, stop = edge - TREF / 2, edge + TREF / 2
-        if start < t[0] or stop > t[-1]:
+        if pumps_on is not None:
+            start = max(start, pumps_on + ENABLE_SETTLE)
+        if start < t[0] or stop > t[-1] or start >= edge:
             continue
         inside = (t >= start) & (t <= stop)
         times = numpy.concatenate(([start], t[inside], [stop]))
@@ -656,7 +663,7 @@ def two_runs(sim, ring, extra, pool):
         vi = ring["vi"]
     checked = check_figures(data, vdd, release, pumps_on, CHECK_CYCLES, ring["ndiv"])
     times, check_errors, _ = phase_track(data, vdd, release, pumps_on)
-    moves = pump_moves(data, vdd, times, extra["pumps"], extra["passives"])
+    moves = pump_moves(data, vdd, times, extra["pumps"], extra["passives"], pumps_on)
     start, max_step = sim.starts[name]
     log(f"check run: started from the core's own state in reset ({start} start, maximum step "
         f"{max_step}); vp moved {moves['vp_move_ratio']:.3f} and vi {moves['vi_move_ratio']:.3f} "

@@ -380,6 +380,26 @@ def test_pump_moves_swapped_up_dn_is_negative():
     assert moves["vi_move_ratio"] == pytest.approx(-1.0, rel=0.02)
 
 
+def test_pump_moves_leave_out_the_enable_step():
+    # a 0.5 mV step on vi 0.2 ns after the pumps turn on, 1.5 ns before the first ring edge:
+    # counted as the first cycle's charge without pumps_on, left out with it
+    data, refs = pulse_data(MOVE_ERRORS)
+    pumps_on = refs[0] - TREF / 2
+    step = 0.5e-3 * (data["time"] > pumps_on + 0.2e-9)
+    data["v(xcore.vi)"] = data["v(xcore.vi)"] + step
+    moves = loop.pump_moves(data, VDD, refs, dict(ip=IP, ii=II), PASSIVES, pumps_on)
+    assert moves["vi_move_ratio"] == pytest.approx(1.0, rel=0.02)
+    counted = loop.pump_moves(data, VDD, refs, dict(ip=IP, ii=II), PASSIVES)
+    assert abs(counted["vi_move_ratio"] - 1.0) > 0.1
+
+
+def test_pump_moves_a_cycle_that_starts_after_its_edge_is_left_out():
+    # pumps turned on after the first edge: that cycle is not counted, the others still are
+    data, refs = pulse_data(MOVE_ERRORS)
+    moves = loop.pump_moves(data, VDD, refs, dict(ip=IP, ii=II), PASSIVES, refs[0] + 0.5e-9)
+    assert moves["net_up_ps"] == pytest.approx(sum(abs(e) for e in MOVE_ERRORS[1:]), rel=0.02)
+
+
 def test_pump_moves_no_pulses_fail():
     data, refs = pulse_data(MOVE_ERRORS)
     data["v(xcore.up)"] = numpy.zeros_like(data["time"])
@@ -499,8 +519,8 @@ def test_nearest_band_measures_at_most_six_bands():
 # fb_periods
 
 def test_fb_periods():
-    assert loop.fb_periods(20) == 16
-    assert loop.fb_periods(16) == 12
+    assert loop.fb_periods(20) == 15
+    assert loop.fb_periods(16) == 11
 
 
 # ---------------------------------------------------------------- spice.mid_swing
