@@ -21,11 +21,13 @@ RING_STEPS = [("2p", 0), ("1p", 0)]
 # osc_rst = 1 stage 1 is pulled apart, n1, p2 and outp sit at the tail, outn near vdd.
 RING_NODESET = {"xring.p1": 0.95, "xring.n1": 0.6, "xring.p2": 0.6, "xring.n2": 1.0,
                 "xring.tail": 0.6, "outp": 0.6, "outn": 0.95, "nbank": 0.63, "vcm": 0.5}
-# The beta multiplier's operating point (tt): without it one in three pump decks, and the ring
-# decks at ff_cold, ended their operating point in NaN.
-BIAS_NODESET = {"xbias.pcore": 0.493, "xbias.ncore": 0.535, "nb": 0.509, "pb": 0.514,
-                "xbias.pctat": 0.519, "xbias.ctatgate": 0.670, "xbias.vctat": 0.369,
-                "xbias.startup": 0.028, "xbias.pdrive": 0.501, "ncml": 0.573, "xbias.bank": 0.637}
+# The bias's operating point at tt, as shares of vdd (the matched bias: ctatref is the CTAT
+# mirror's drain, pctat its gate line one level shift below): without it one in three pump decks,
+# and the ring decks at ff_cold, ended their operating point in NaN.
+BIAS_NODESET = {"xbias.pcore": 0.476, "xbias.ncore": 0.555, "nb": 0.515, "pb": 0.470,
+                "xbias.pctat": 0.330, "xbias.ctatref": 0.613, "xbias.ctatgate": 0.705,
+                "xbias.vctat": 0.371, "xbias.startup": 0.029, "xbias.pdrive": 0.515, "ncml": 0.583,
+                "xbias.bank": 0.638}
 # The ring's keepers give the decks that hold it many DC solutions, and no one way of starting found
 # the operating point at every corner and band, so each deck is tried from these starts in turn:
 # the codes as they are; the same with the nodesets above; the band bits held at band 0 until the
