@@ -1,5 +1,6 @@
 """FAGUS block measurements for the model: pumps, filter, detector and sampler at the bench's corner"""
 
+import concurrent.futures
 import re
 
 import numpy
@@ -50,9 +51,18 @@ def bit_levels(prefix, value, width, vdd):
 
 # ---------------------------------------------------------------- pumps
 
+# Each pump mode's code sweep is one deck of operating points, each solved from the one before.
+# At ff_cold one operating point of the 128 ended in NaN, a different one with each solver
+# setting (the cascoded pumps on the matched bias, 21 December), so a deck that fails is run again
+# with the bias nodeset, then a smaller gmin, then KLU.
+SWEEP_SETTINGS = (("plain", False, []), ("nodeset", True, []),
+                  ("gmin", True, [".option gmin=1e-14"]), ("klu", True, [".option klu"]))
+PUMP_MODES = ("up", "dn", "frc_up", "frc_dn")
+
+
 def pump_currents(sim):
     """Ip and Ii for every trim code, up and down, and the quarter force of CP_P up and down, with
-    vp and vi held at vcm. Currents are positive into vp and vi."""
+    vp and vi held at vcm. Currents are positive into vp and vi. One deck a mode, all at once."""
     vdd = sim.vdd
     lines = ["",
              "* bias and vcm",
@@ -72,9 +82,8 @@ def pump_currents(sim):
         lines.append(f"V{pin} {pin} 0 0")
     for net in ("nb", "pb", "ncml", "nbank", "vcm", "vp", "vi"):
         lines.append(f"Cw_{net} {net} 0 {{cwire}}")
-    control = [".control"]
-    states = []
-    for mode in ("up", "dn", "frc_up", "frc_dn"):
+
+    def sweep(mode):
         pins = dict(up=0, upb=vdd, dn=0, dnb=vdd, en=vdd, frc_up=0, frc_dn=0)
         if mode == "up":
             pins.update(up=vdd, upb=0)
@@ -82,22 +91,34 @@ def pump_currents(sim):
             pins.update(dn=vdd, dnb=0)
         else:
             pins.update(en=0, **{mode: vdd})
+        control = [".control"]
         for code in TRIM_CODES:
             levels = dict(pins, **bit_levels("trim", code, 5, vdd))
             control += [f"alter V{pin} dc={value:.6g}" for pin, value in levels.items()]
             control += ["op", "print i(Vvp) i(Vvi)"]
-            states.append((mode, code))
-    control += ["quit", ".endc"]
-    text = run_deck(sim, "pumps", lines + control)
-    # current through Vvp flows from vcm into vp: positive when the pump sinks from vp
-    into_vp = -numpy.array(printed(text, "i(vvp)"))
-    into_vi = -numpy.array(printed(text, "i(vvi)"))
-    if len(into_vp) != len(states) or len(into_vi) != len(states):
-        raise BlockError(f"pumps: {len(into_vp)} operating points read of {len(states)}")
-    table = {}
-    for (mode, code), ip, ii in zip(states, into_vp, into_vi):
-        table.setdefault(mode, {})[code] = (float(ip), float(ii))
-    return table
+        control += ["quit", ".endc"]
+        failures = []
+        for setting, nodeset, options in SWEEP_SETTINGS:
+            extra = ([".nodeset " + spice.node_values("", spice.BIAS_NODESET, vdd)] if nodeset
+                     else []) + options
+            name = f"pumps_{mode}" + ("" if setting == "plain" else f"_{setting}")
+            try:
+                text = run_deck(sim, name, lines + extra + control)
+            except BlockError as error:
+                failures.append(str(error))
+                continue
+            # current through Vvp flows from vcm into vp: positive when the pump sinks from vp
+            into_vp = -numpy.array(printed(text, "i(vvp)"))
+            into_vi = -numpy.array(printed(text, "i(vvi)"))
+            if len(into_vp) != len(TRIM_CODES) or len(into_vi) != len(TRIM_CODES):
+                raise BlockError(f"{name}: {len(into_vp)} operating points read of "
+                                 f"{len(TRIM_CODES)}")
+            return {code: (float(ip), float(ii)) for code, ip, ii in zip(TRIM_CODES, into_vp, into_vi)}
+        raise BlockError(f"pumps, {mode}: every solver setting failed: " + "; ".join(failures))
+
+    with concurrent.futures.ThreadPoolExecutor(len(PUMP_MODES)) as pool:
+        results = dict(zip(PUMP_MODES, pool.map(sweep, PUMP_MODES)))
+    return results
 
 
 def pump_figures(table):
