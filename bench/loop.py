@@ -79,8 +79,9 @@ RESET_VI = 2e-3
 # judged on at least MOVE_PULSES of net up pulse in all.
 MOVE_TOLERANCE = 0.2
 MOVE_PULSES = 100e-12
-# the pumps' enable step puts about 1 fC on vi within 0.5 ns (steered CML cell's core, tt); it is
-# not a pulse, so the moves are counted from this long after the pumps turn on
+# the pumps' enable step puts charge on vi within 0.5 ns (about 1 fC with the cascoded integral
+# pump tried at tt, doc/failures.md); it is not a pulse, so the moves are counted from this long
+# after the pumps turn on
 ENABLE_SETTLE = 1e-9
 # independent ngspice runs of one bench that go on at once, each on one thread
 CONCURRENT_RUNS = 3
