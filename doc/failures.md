@@ -365,6 +365,21 @@ lock point as their nodeset (0.2 s, the same point within 0.2 uV).
 
 **The pump bench's lock runs depend on the maximum step by about 0.7 ps.** Seed 3 at ss_cold reads
 6.46 ps at a 4 ps step against 7.12 ps at 2 ps; which step a seed gets through at depends on its start.
+**The first cascoded pumps put extra charge on vi and vp in the loop (not on main).** Both pumps
+were given true cascodes on local gate lines (a 2-fin diode each, fed by one or two fins from nb or
+pb, with no decoupling capacitor: with 100 fF on each line the 128 operating points of the model
+bench's code sweep ended in NaN at ff_cold), single 800- and 640-fin sources and cascodes as wide
+as the sources. The pump bench met static phase (worst 9.7 ps) and the spur at every corner, the
+currents changed by under 0.5 % over each window at ss_cold and the up/down match at the centre
+was within 0.4 %; but under mismatch the integral pump's up/down spread rose to 7.8-9.9 % sigma
+(4.2-5.3 % before, DR-9 asks 7 %). In the whole loop at tt with the matched bias and the steered
+CML cell (signoff sim loop, 21 December) the check run's second reference cycle put 3.1 fC more on
+vi than Ii times its 268 ps up pulse (1.11 mV against 0.50), every other cycle within 0.1 fC, and
+vp and vi moved 1.21 and 1.34 times Ip/Cp and Ii/Ci, so the bench failed. The likely cause, not
+yet shown, is the undecoupled cascode gate lines: the switched node below each cascode couples into
+its gate line, whose only path is one fin's current. The cascoded pumps stay off main until their
+gate lines are held, with the seeds' up/down spread back under 7 %.
+
 ## Divider (fagus_div and its leaves)
 
 **CML latch did not latch.** With rvt pairs and 2.5 kohm loads the latch settled at outp = outn = 0.6 V,
