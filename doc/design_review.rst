@@ -220,21 +220,32 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
    * - CR-3
      - Bias mirrors of 4-16 fins spread the ring about 9 % sigma at ss_cold
      - high
-     - Not yet repaired
-     - vco and buffer benches under mismatch
-     - open (ring_mismatch_range, duty_low, duty_high)
+     - The bank diode is 96 fins at the ring's bank devices' density, the CTAT mirror a degenerated
+       1:6 pair (160 and 960 fins) lifted by a level shifter, Nvgs 64 fins, the core four times
+       wider; the vco bench runs the ten seeds at the 5.0 GHz band's hold level and at the bank's
+       ends (``ring_spread_pct``, ``worst_seed_margin_low_pct``, ``worst_seed_margin_high_pct``).
+       The bias now draws about 0.5 mW at tt against the plan's 0.1 mW
+     - vco bench at every corner (ring spread 1.05-1.68 % sigma, worst seed -4.2 %); buffer bench
+       under mismatch (duty rows); tests/test_vco.py (spread_pct, seed_margins_pct)
+     - met in the corner runs of 21 December (README); the duty rows as the README's last CI run
    * - CR-4
      - CML latch tails gated by the clock itself
      - high
-     - Not yet repaired
-     - divider bench at the crossings
-     - open (crossing_divider_ss_hot_fast_rc)
+     - Each latch of fagus_div_cml23 draws one tail current from ncml, steered by a clock pair
+       between its sampling and hold pairs (hold side twice the sampling side); AC coupling and
+       self-bias kept. The divider bench prints figures that fail both rows where nothing divides
+       right; both CML fault patches rewritten for the new sheet
+     - divider bench at every corner and both wire loads; the crossing of slow devices with fast
+       passives at ss_hot; tests/test_divider.py (no_division_figures); the two CML faults
+     - met (7.0 / 2.0 GHz everywhere, the crossing too, in the corner runs of 21 December)
    * - CR-5
      - The pumps' pairs share one gate line, not cascodes
      - medium
-     - Not yet repaired
-     - pump bench
-     - open
+     - Cascodes on local gate lines were built and met the pump bench at every corner, but put
+       extra charge on vi and vp in the loop's check run at tt and widened the integral pump's
+       up/down spread under mismatch to 7.8-9.9 % sigma; they are not on main (doc/failures.md)
+     - pump bench; loop bench ``vp_move_ratio``, ``vi_move_ratio``
+     - open (pump_cascodes)
    * - CR-6
      - The loop bench's release and preset were fixed for N = 20
      - high
@@ -284,9 +295,11 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        ring trials stepped in one run and the lock band found by halves; every bench's independent
        runs at once with each run's own CPU; shorter oscillator and buffer slots read from their
        waveforms; each divider code's operating point solved once; the locked rows run longest
-       first. The jitter estimate stays in the model bench, whose row (model.jitter_ps) is locked
+       first; the loop bench's check run goes on beside its settling run. The jitter estimate stays
+       in the model bench, whose row (model.jitter_ps) is locked. Larger steps for the settling run
+       and for the divider's 2 GHz runs collapsed (doc/failures.md, CI time)
      - the clean-clone CI run's time and each bench's CPU (README)
-     - see the README
+     - not met: CI takes about 100 minutes against 45 (pending ci_time)
    * - CR-13
      - PFD ref input tuned to the bench's line; a capacitor without cscale; a leakage comment
      - low
