@@ -23,105 +23,115 @@ monitor and a phase monitor.
 
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
-figures measured at the same corner, and the jitter, which is an estimate. The table below is from
-the clean-clone CI run of 21 December 2026 on commit 9c3df6b (`bash .ci/run` in a fresh clone with an
-empty HOME; every bench at every corner; 5246 s), whose verdict was SIGNOFF OPEN (24 of 29 rows met,
-every row not met on the pending list, three of the four planted faults caught). Its loop rows rest
-on a check run that started half-built (CR-1) and a settling run read inside its tail (CR-2); they
-are struck from the table and replaced by the loop bench's figures below ("The loop at N = 20"). The
-CPU work of this release moved no other figure beyond run-to-run noise in the runs that made it
-(vco, buffer, pump and divider at tt and ss_cold or ff_cold; the model at tt and ss_cold).
+figures measured at the same corner, and the jitter, which is an estimate. The table is from the
+clean-clone CI run of 21-22 December 2026 on commit 4732ad8 (`bash .ci/run` in a fresh clone with an
+empty HOME and ../shared beside it; every bench at every corner; 4574 s), whose verdict was SIGNOFF
+OPEN: 24 of 29 rows met, every row not met on the pending list, and all four planted faults caught.
+Every row of the specification that has a bench is met at every corner where it was measured; the
+duty cycle has no figure at ff_cold, and the logic's flow is not built (both on the pending list).
+The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from the
+settling run, the rest from the ten-cycle transistor check run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.74 | 2.56 | 3.69 | vco |
-| highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.88 | 5.34 | 5.29 | 6.45 | 6.47 | vco |
-| least overlap of adjacent bands (%) | >= 3.0 | 4.37 | 4.63 | 3.13 | 5.46 | 3.70 | vco |
-| hold-level range, band 0 to 15 (GHz) | | 2.85-5.68 | 2.00-5.13 | 2.97-5.16 | 2.91-6.19 | 3.97-6.30 | vco |
-| least span below / above the hold level (%) | | 3.40 / 3.48 | 3.70 / 4.09 | 2.68 / 2.51 | 4.00 / 4.22 | 2.83 / 2.69 | vco |
-| start from outp = outn (ns); band change settled (ns) | | 0.41; 0.23 | 0.26; 0.19 | 0.50; 0.24 | 0.36; 0.13 | 0.37; 0.12 | vco |
-| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 7.1 | 10.2 | 10.1 | 6.1 | 6.5 | pump |
-| reference spur (dBc) | <= -30 | -59.5 | -61.7 | -65.0 | -55.7 | -58.0 | pump, with the ring's Kvp and Kvi |
-| vcm shift under the force at trim 31 (mV); PFD reset (ps) | | 1.31; 32.9 | 0.95; 33.3 | 1.39; 37.0 | 0.18; 29.2 | 0.50; 31.1 | pump |
-| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.4-51.5 | | 49.5-51.7 | | 49.8-52.1 | buffer |
+| lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.72 | 2.56 | 3.68 | vco |
+| highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.87 | 5.34 | 5.23 | 6.49 | 6.41 | vco |
+| least overlap of adjacent bands (%) | >= 3.0 | 4.36 | 4.62 | 3.25 | 5.32 | 3.81 | vco |
+| hold-level range, band 0 to 15 (GHz) |  | 2.84-5.67 | 1.99-5.13 | 2.95-5.10 | 2.90-6.23 | 3.96-6.24 | vco |
+| least span below / above the hold level (%) |  | 3.41 / 3.47 | 3.70 / 4.09 | 2.73 / 2.57 | 3.94 / 4.15 | 2.87 / 2.75 | vco |
+| start from outp = outn (ns); band change settled (ns) |  | 0.20; 0.08 | 0.47; 0.21 | 0.27; 0.26 | 0.21; 0.02 | 0.20; 0.07 | vco |
+| ring's spread over ten mismatch seeds, 5.0 GHz band at the hold level (% sigma) |  | 1.53 | 1.64 | 1.05 | 1.69 | 1.48 | vco |
+| worst seed's ring against the nominal (%); its bank margin below 4.0 / above 5.0 GHz (%) |  | -3.06; 33.7 / 14.8 | -2.98; 54.2 / 3.8 | -2.05; 29.9 / 2.7 | -4.19; 33.0 / 26.3 | -2.73; 5.9 / 26.0 | vco |
+| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 8.2 | 10.4 | 10.8 | 6.4 | 6.7 | pump |
+| reference spur (dBc) | <= -30 | -60.0 | -61.3 | -64.2 | -56.7 | -57.4 | pump, with the ring's Kvp and Kvi |
+| vcm shift under the force at trim 31 (mV); PFD reset (ps) |  | 1.31; 32.9 | 0.95; 33.3 | 1.39; 36.9 | 0.18; 29.0 | 0.50; 31.1 | pump |
+| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.0-50.9 | 48.0-49.6 | 49.2-51.1 | not measured | 49.2-51.4 | buffer |
 | divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
-| CML cell power at 5.0 GHz (mW) | | 0.50 | 0.38 | 0.39 | 0.67 | 0.72 | divider |
-| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.25 | 8.27-8.33 | 8.38-8.44 | 8.37 | 8.26-8.53 | model |
-| peaking after trim, worse N (dB) | <= 1.5 | 0.80 | 0.67 | 0.64 | 1.06 | 1.07 | model |
-| trim code chosen, N = 16 / 20 | | 12 / 18 | 19 / 27 | 15 / 22 | 12 / 18 | 5 / 10 | model |
-| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.18 | 2.24 | 2.16 | 2.03 | 2.21 | model and noise budget |
+| CML cell power at 5.0 GHz (mW) |  | 0.36 | 0.24 | 0.32 | 0.43 | 0.58 | divider |
+| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.21-8.21 | 8.23-8.28 | 8.28-8.34 | 8.31-8.31 | 8.23-8.50 | model |
+| peaking after trim, worse N (dB) | <= 1.5 | 0.81 | 0.67 | 0.66 | 1.04 | 1.09 | model |
+| trim code chosen, N = 16 / 20 |  | 12 / 18 | 19 / 27 | 15 / 22 | 12 / 18 | 5 / 10 | model |
+| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.17 | 2.23 | 2.15 | 2.02 | 2.21 | model and noise budget |
 | reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | model (logic on the real-number models) |
-| bias start, worst of three starts (ns) | <= 100 | 47.7 | 64.1 | 72.9 | 31.5 | 34.9 | bias |
+| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 0.93 | 2.45 | 1.70 | 3.45 | 1.15 | loop, settling run |
+| settled phase offset, mean of the last 25 cycles (ps) |  | -0.80 | -2.30 | 1.54 | -3.35 | -0.96 | loop, settling run |
+| reference cycles run until settled |  | 223 | 223 | 198 | 148 | 148 | loop, settling run |
+| reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 | 0 | 0 | loop, check run |
+| first correction shrinks the error | 1 | 1 | 1 | 1 | 1 | 1 | loop, check run |
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.8-1.2 | 0.94 / 0.97 | 0.95 / 0.98 | 0.94 / 0.96 | 0.94 / 0.95 | 0.93 / 0.93 | loop, check run |
+| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 2.17 | 1.61 | 1.77 | 2.86 | 3.21 | loop, check run |
+| model against transistors, phase-step response (%) | <= 20 | 10.4 | 13.0 | 9.6 | 8.6 | 5.3 | loop, check run against the model |
+| the same against the settling run (%) |  | 2.4 | 2.3 | 1.5 | 3.2 | 2.3 | loop, settling run against the model |
+| band for 5.0 GHz; Kvi, Kvp (GHz/V) |  | 11; 2.10, 7.44 | 14; 2.21, 7.55 | 14; 1.45, 5.02 | 9; 2.62, 9.32 | 6; 2.11, 7.26 | loop, ring runs |
 
-The bias figures are from the corner runs of the previous release: the bias is unchanged, and its
-deck bench's figures appear only in signoff's own report of a run.
+| bias start from a dead supply, worst of three starts (ns) | <= 100 | 37.7 | 57.3 | 52.5 | 27.6 | 25.9 | bias |
+
+The bias row's figures per corner come from the bias bench's runs of 21 December on the same bias
+(`signoff sim signoff/fagus.toml bias --corner C`); the CI run's report gives the worst, 57.27 ns at
+ss_cold, and the range over the corners, 25.87-57.27 ns, which agree with them.
+
+The bias draws about 0.5 mW at tt, five times the plan's 0.1 mW: its bank diode is as dense as the
+ring's bank devices (96 fins, about 0.5 mA), so that the ring's frequency spreads 1.05-1.69 % sigma over
+the ten seeds at every corner (5.9 % at ss_cold before). The loop's supply power at tt rose from 1.85
+to 2.17 mW with it. The CML 2/3 cell now steers one tail current in each latch between its sampling
+and hold pairs; at 5.0 GHz it draws 0.36 mW at tt (0.50 before).
 
 The divider bench searches each limit by a fixed count of trials (one at 7.0 GHz and one at 2.0 GHz,
 then at most two steps down and one up while they fail), so 7.0 reads "7.0 GHz or more" and 2.0
-"2.0 GHz or less". The duty cycle has no figure at ss_cold, where one mismatch seed moves the ring
-about 12 % slow, beyond the bank's top, or at ff_cold, where one seed's frequency depends on the start
-its runs got through (signoff/pending). After that run the buffer bench retunes a sample by its own
-measured gain once it has two runs in one band; the tt, ss_hot and ff_hot runs on this release read
-the same worst duty cycles, and ss_cold and ff_cold still fail as above.
+"2.0 GHz or less". Where no frequency tried divides right it prints fmax one step below and fmin one
+step above every frequency tried, so both rows fail. The duty cycle has no figure at ff_cold: mismatch
+seed 4's buffer deck finds no operating point from any start, and the bench reached its time-out while
+trying (signoff/pending).
+
+Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
+tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci
+written 0.5 pF) moves the model's peaking to 3.80-5.28 dB at every corner; tests/faults/cml_delay_load.patch
+(the CML cell's delay-latch loads written 47k for 4.7k) leaves no odd N dividing right at any
+frequency tried, so the divider bench prints fmin 7.5 and fmax 1.5 GHz at every corner and div_fmin
+fails; tests/faults/cml_latch_caps.patch (the delay and swallow latches' load capacitors written 20f
+for 1f) leaves the divider dividing right at 2.0 GHz, and div_fmax reads 6.0 GHz at tt and 2.0 GHz at
+ss_cold and ss_hot (7.0 GHz at ff_cold and ff_hot, where it is not caught). Both CML patches were
+rewritten for the steered-latch sheet, where the earlier ones no longer applied.
 
 The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
-output after reset. Four faults are planted, each a patch applied to a copy. Three are caught in the
-CI run: tests/faults/lf_integral_cap.patch (Ci written 0.5 pF) moves the model's peaking to 4.30 dB at
-tt, tests/faults/logic_relock_clear.patch fails two logic cases, and tests/faults/cml_latch_caps.patch
-(the CML cell's delay and swallow latches' capacitors written 20f, copied from the bias filter) leaves
-the divider dividing right at 2.0 GHz but not at 6.5 GHz, so div_fmax fails at every corner (it reads
-2.0 GHz at tt, ss_cold, ss_hot and ff_hot and 6.0 GHz at ff_cold).
-tests/faults/cml_delay_load.patch (the CML cell's delay-latch loads written 60k) is a listed miss: at
-tt and ff_cold the divider then divides right at 7.0 GHz but not at 2.0 or 2.5 GHz, so div_fmin reads
-7.0 GHz. But at ss_hot and ff_hot no frequency tried divides right and the bench ends without a figure,
-which signoff does not count as a catch, and at ss_cold 2.0 GHz still divides right.
+output after reset.
 
-What is not met, in short (signoff/pending has each row and its reason): the duty cycle at ss_cold,
-where one mismatch seed moves the ring beyond the bank's top; the bands below the top ones fall short
-of DR-5's half step plus a 60 C drift; the ring's frequency spreads about 12 % under mismatch at
-ss_cold; the whole transistor core has no DC operating point of its own at tt (the check run starts
-from its settled state in reset instead); the CML cell's first planted fault is not caught at every
-corner; at the crossings of the ranges that no corner holds (`make crossings`, doc/crossings.md) the
-buffer and pump benches find no operating point for slow, cold devices at the high supply, the bank
-tops out at 4.84 GHz for fast devices with slow passives, and for slow devices with fast passives
-the least band overlap is 2.37 % and the divider misses 2.0 and 2.5 GHz; the logic's OpenROAD flow,
-the layout fault and the datasheet are not built yet. CI took longer than its 45-minute aim (below).
+What is not met, in short (signoff/pending has each row and its reason): the duty cycle at ff_cold,
+where one seed's buffer deck has no operating point; the specification's cascoded pumps (a first
+cascoded pair of pumps put extra charge on vi in the loop and is kept off main); the bands below the
+top ones fall short of DR-5's half step plus a 60 C drift; the whole transistor core has no DC
+operating point of its own at tt (the check run starts from its settled state in reset instead); the
+crossings of the ranges that no corner holds (`make crossings`, doc/crossings.md), found before the
+matched bias and the steered CML cell and not run since; the logic's OpenROAD flow, the layout fault
+and the datasheet are not built yet; and CI takes longer than its 45-minute aim (below).
 
 ### The loop at N = 20
 
-The loop bench at N = 20, as CI runs it. The figures come from the clean-clone CI run of 21 December
-2026 on commit 3735e04 (`bash .ci/run` in a fresh clone, alone on the machine), which had not
-finished when this was written; a corner marked "not finished" had not reached that figure. Each
-figure is schematic: the lock and offset figures from the settling run, the rest from the check
-run.
+The loop bench runs the ring runs, the block runs, the settling run and the check run at each
+corner (see The benches). In the CI run above the check run started at the ring runs' lock vi beside
+the settling run; the first fb edge came 15.44-16.33 ring periods after the release (N - 5 = 15 is
+the bench's aim), so the first error was 273-444 ps. In that run's check waveforms (check.txt at tt and
+ff_hot) vi moves once per reference edge: at tt each cycle's move is 2-7 % short of Ii times that
+cycle's net up pulse over Ci, at ff_hot 6-27 % short (the larger shares on the last, small pulses) and
+7 % over the run; the error shrinks every cycle (tt: 273, 245, 213 ... 58 ps).
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+CI took 76 minutes (4574 s) in that run, against its 45-minute aim: 61 minutes of spec benches, then
+15 minutes of faults. Each bench's CPU minutes a corner (the divider's for cmlwire 1 + 2; the buffer
+bench at ff_cold reached its time-out):
+
+| bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| band; Kvi, Kvp (GHz/V) | 11; 2.15, 7.49 | 14; 2.21, 7.58 | 14; 1.44, 5.08 | 9; 2.57, 9.19 | 6; 2.09, 7.30 |
-| reference cycles run until settled | 223 | 223 | 198 | 148 | 148 |
-| lock: largest phase error, last 25 cycles (ps), limit 20 | 1.05 | 2.51 | 1.14 | 3.29 | 1.46 |
-| settled phase offset (ps) | -0.92 | -2.36 | 0.98 | -3.16 | -1.31 |
-| cycles whose count is not N (of 11), limit 0; first correction right, limit 1 | not finished; not finished | not finished; not finished | not finished; not finished | not finished; not finished | 0; 1 |
-| vp / vi moves against Ip/Cp / Ii/Ci, within 0.8-1.2 | not finished / not finished | not finished / not finished | not finished / not finished | not finished / not finished | 0.92 / 0.94 |
-| vi's kick as the check run starts (mV) | not finished | not finished | not finished | not finished | 0.63 |
-| power (mW), limit 16 at tt | not finished | not finished | not finished | not finished | 2.79 |
-| model against the check run (%), limit 20; against the settling run (%) | not finished; not finished | not finished; not finished | not finished; not finished | not finished; not finished | 4.6; 2.4 |
-| CPU (minutes) | not finished | not finished | not finished | not finished | 26.9 |
+| loop | 30.7 | 30.7 | 33.7 | 42.2 | 18.2 |
+| model | 7.1 | 7.0 | 7.1 | 9.5 | 7.0 |
+| vco | 7.1 | 8.5 | 6.5 | 8.0 | 6.2 |
+| pump | 5.3 | 6.2 | 6.2 | 15.3 | 7.4 |
+| buffer | 6.2 | 13.5 | 5.3 |  | 5.2 |
+| divider | 8.8 + 8.5 | 9.1 + 9.0 | 8.3 + 8.4 | 23.5 + 21.1 | 8.5 + 8.6 |
 
-The earlier corner runs of the same bench (21 December 2026, commit 01c5d46's loop bench, its check
-run at 4 ps then 2 ps), whose settling figures equal the table's digit for digit, gave these check-run
-figures: at tt 0 miscounts, sign right, vp/vi moves 0.93/1.00, 1.85 mW, the model within 6.2 % of
-the check run and 2.3 % of the settling run; at ss_cold 0, right, 0.94/1.10, 1.37 mW, 17.1 % and
-2.8 %; at ff_hot the table's figures.
-
-CI took longer than its 45-minute aim. A loop bench takes 27-40 CPU minutes a corner: the settling
-run needs 600-900 ns at a 5 ps step (every larger step collapsed at the first reference edge;
-doc/failures.md), and the whole-core check run 6-15 CPU minutes. Signoff starts the five loop
-benches first, with the model benches, and the rest as cores free up; the faults follow. In the CI
-run on 3735e04 the model benches took 10-13 CPU minutes (tt 12.9, ss_cold 11.7, ss_hot 10.3, ff_hot
-9.8) and the pump benches 8-9 (tt 8.1, ss_cold 9.2, ss_hot 7.9); the loop bench at ff_hot took 26.9.
-The bench time-outs allow for a machine that holds more ngspice runs than cores.
+The loop bench's settling run needs 600-900 ns at a 5 ps step (every larger step collapsed; doc/failures.md,
+CI time), and the divider's 2 GHz runs and the ff_cold runs collapse above their steps. The check run
+now goes on beside the settling run, which shortened the loop benches' wall time.
 
 ### The loop at N = 16
 
@@ -129,7 +139,9 @@ The bench time-outs allow for a machine that holds more ngspice runs than cores.
 figures below come from runs of that bench one corner at a time (`signoff sim signoff/fagus.toml
 loop_n16 --corner C`), each schematic: tt, ss_cold and ff_hot on 21 December 2026 on the loop bench
 of commit 80814b4 (whose check run tried 4 ps, then 2 ps), ss_hot and ff_cold on the same day on
-commit 09cb7b6 (check run at 4 ps, then 3 ps), while other benches shared the machine.
+commit 09cb7b6 (check run at 4 ps, then 3 ps), while other benches shared the machine. All five ran
+on the blocks before the matched bias and the steered CML cell, and the bench's release was then N - 4
+ring periods ahead; `make loop-n16` has not been run on this release.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -163,9 +175,9 @@ listed cells' netlist; each prints its figures and fails on any failed simulatio
 
 | bench | what it runs | figures the rows read |
 |---|---|---|
-| vco | the ring with its real loads (buffer into 20 fF, the CML cell, the reset retiming), real bias and vcm; one transient over the 16 bands, vi low, at the hold level and high in each; a start from outp = outn with rst low; a band change 7 to 8 | fmin_ghz, fmax_ghz, overlap_pct (also hold_low_ghz, hold_high_ghz, span_below_pct_min, span_above_pct_min, start_ns, band_settle_ns) |
+| vco | the ring with its real loads (buffer into 20 fF, the CML cell, the reset retiming), real bias and vcm; one transient over the 16 bands, vi low, at the hold level and high in each; a start from outp = outn with rst low; a band change 7 to 8; ten mismatch seeds, each from its own operating point, in the 5.0 GHz band at the hold level, band 15 with vi high and band 0 with vi low | fmin_ghz, fmax_ghz, overlap_pct (also hold_low_ghz, hold_high_ghz, span_below_pct_min, span_above_pct_min, start_ns, band_settle_ns, ring_spread_pct, ring_seed_worst_pct, worst_seed_margin_low_pct, worst_seed_margin_high_pct) |
 | pump | PFD, both pumps, filter, vref and bias at fixed fb offsets with vi held at its lock level, nominal and 10 mismatch seeds; Kvp and Kvi from its own ring runs | static_phase_ps, spur_dbc (also vcm_shift_mv, reset_width_ps) |
-| buffer | the ring tuned to 5.0 GHz into the buffer and 20 fF, nominal and 10 mismatch seeds, each retuned to 5.0 GHz | duty_pct (the farthest from 50 %) |
+| buffer | the ring tuned to 5.0 GHz into the buffer and 20 fF, nominal and 10 mismatch seeds, each on its own operating point and retuned to 5.0 GHz | duty_pct (the farthest from 50 %) |
 | divider | the whole chain from a ring-like differential source through 300 ohm, N = 16 to 20, a ladder of frequencies; again with cmlwire = 2 | fmax_ghz, fmin_ghz |
 | model | the ring runs, the pumps' currents over the trim codes, the filter's impedances and the PFD's reset pulse at the corner; then the loop model after the calibration's trim at N = 16 and 20, the jitter estimate, and fagus_ctrl on the real-number models from reset | bw_mhz, peaking_db, jitter_ps, detect_cycles, false_flags |
 | loop | as model (without the jitter estimate and the logic), then the force run, the settling run, the ten-cycle transistor check run, and the model's phase-step response against the check run's | residual_ps, count_errors, sign_ok, power_mw, step_error_pct |
@@ -192,9 +204,11 @@ minutes at tt (`make loop-full`), over the specification's 30 minutes a corner:
   ring's and the pumps' own operating points, in three runs until every node has settled (within
   2 mV over the last 10 ns; `reset_drift_mv`).
 - check run: the whole transistor core for ten reference cycles from that settled state, with vi at
-  the settling run's lock level and the divider released so that the first fb edge comes about 200
-  ps late. The bench fails when vp's or vi's move per second of net up pulse differs by more than
-  20 % from Ip/Cp or Ii/Ci measured by its own block runs (`vp_move_ratio`, `vi_move_ratio`).
+  the ring runs' lock level (`check_vi_v`; made again at the settling run's lock level where the two
+  differ by more than 2 mV) and the divider released so that the first fb edge comes about 200 ps
+  late or more. It runs beside the settling run. The bench fails when vp's or vi's move per second of
+  net up pulse differs by more than 20 % from Ip/Cp or Ii/Ci measured by its own block runs
+  (`vp_move_ratio`, `vi_move_ratio`), counted from 1 ns after the pumps turn on.
 
 The whole core's own DC operating point is not found at tt from any start or solver setting (the
 core without the vi window's low comparator, or without the integral pump, converges), so the check
@@ -202,8 +216,9 @@ run starts from the settled state with initial conditions (uic). ngspice cannot 
 internal drain and source nodes: they start at 0 V and kick the pump mirrors for about 2 ns, long
 before the pumps turn on at 7 ns (doc/failures.md; pending row core_operating_point).
 
-The release and preset follow the divide ratio, `--ndiv` (16 to 20): the release is N - 4 ring periods
-ahead of the first fb edge, and the count is held against N. CI runs N = 20; `make loop-n16` runs the
+The release and preset follow the divide ratio, `--ndiv` (16 to 20): the release is N - 5 ring periods
+ahead of the first fb edge (with the steered CML cell the first fb edge came 15.4-16.3 ring periods
+after the release at N = 20 in the CI run), and the count is held against N. CI runs N = 20; `make loop-n16` runs the
 same bench at N = 16 (4.0 GHz) at every corner.
 
 No deck has a DC shunt. The settling and check runs put 0.1 fF on every node (`.option cshunt`),

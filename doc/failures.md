@@ -665,8 +665,9 @@ pumps merged into one run with `alter` saved nothing, because every analysis sol
 point again. The ISF transient is now about 90 % of the estimate's CPU.
 ## CI time
 
-**CI takes about 100 minutes, against the 45 asked and the specification's 30.** The system's CI run
-of 09cb7b6 passed in 5980 s. Summed from the bench logs of the clean-clone run on 3735e04, the spec
+**CI takes over an hour, against the 45 minutes asked and the specification's 30.** The system's CI
+run of 09cb7b6 passed in 5980 s; the clean-clone run on 4732ad8 (matched bias, steered CML cell, the
+check run beside the settling run) took 4574 s and 558 CPU minutes. Summed from the bench logs of the clean-clone run on 3735e04, the spec
 benches take about 450 CPU minutes (loop 27-40 a corner, divider about 9 a corner and wire load,
 model 10-13, buffer 6-8 and 31 at ff_cold, pump 8-12) and the four faults about 150 more, since a
 fault reruns every corner of the bench behind its row. Three attempts at cutting it without easing a
