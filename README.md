@@ -161,12 +161,11 @@ reset collapsed at 50 and 20 ps and ran at 10 ps (481 s of CPU), and the check r
 and ran at 3 ps.
 
 doc/cml_wire.md (`make cml-wire`) gives each margin of the CML cell at both wire loads at every
-corner. Doubling the cell's wire loads moves no divider limit that the benches resolve. The cell alone
-divides by 2 and 3 from 0.5-1.5 GHz up to at least 20 GHz. Its self-oscillation moves by 1 % or less,
-its clock-to-output delay grows by about 2 % (14.5 to 14.8 ps at tt), and its power does not change.
+corner, for the cell before the steered latches; it has not been run on the steered cell. In the CI
+run above the divider divides right at 7.0 and 2.0 GHz at both wire loads at every corner.
 
-doc/lock_tt.png, drawn by bench/plot_lock.py from a tt settling run, shows vp, vi and the phase error
-of each reference cycle. doc/phase_noise_tt.png shows the estimated phase noise by source at tt.
+doc/lock_tt.png, drawn by bench/plot_lock.py from the tt settling run of the CI run above (224
+reference cycles), shows vp, vi and the phase error of each reference cycle. doc/phase_noise_tt.png shows the estimated phase noise by source at tt.
 
 ### The benches
 
