@@ -192,7 +192,7 @@ left: at the bank's gm/I measured on the old 4-fin diode (11.8 per volt at ss_co
 of band 14 (72, 36 and 18 fins) come to about 2.1 % of bank current for one sigma (computed, not
 simulated), as much as the 96-fin diode, and the bias cannot take that out.
 
-**Seeds with no operating point in the buffer bench at ss_cold and ff_cold (not mended).** With the matched
+**Seeds with no operating point in the buffer bench at ss_cold and ff_cold (ss_cold mended).** With the matched
 bias every sample at ss_cold reaches 5.0 GHz in band 14 (seed 3 at vi 0.409 V), and the nominal run
 and seeds 2-10 read duty cycles of 47.95-49.57 %. Seed 1's ring deck in reset finds no operating
 point from any start, solver setting or vi nudge: gmin stepping ends with singular matrices at the
@@ -202,7 +202,11 @@ tips it. The oscillator bench's deck of the same seed got through from its highe
 pairs at 0.8 vdd), which the buffer bench does not try. At ff_cold the nominal run and seeds 1-3
 and 5-9 read 49.02-50.93 %, and seed 4 finds no operating point in the same way; its deck fails with
 the bias's sigma set to zero as well, so there the ring deck alone is at fault. A device more or
-less in any cell gives every seed new offsets, so which seeds fail moves with each netlist change.
+less in any cell gives every seed new offsets, so which seeds fail moves with each netlist change. The
+benches' shared bias nodeset still held the old bias's levels (pctat at 0.52 vdd against 0.33 now);
+taken afresh from the matched bias's tt operating point, it got ss_cold seed 1 through, and in the
+clean-clone CI run on 4732ad8 every sample at ss_cold was measured. ff_cold seed 4 still fails, and
+the bench reached its 30-minute time-out there while trying its starts.
 
 **A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
 and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
