@@ -141,7 +141,13 @@ loop_n16 --corner C`), each schematic: tt, ss_cold and ff_hot on 21 December 202
 of commit 80814b4 (whose check run tried 4 ps, then 2 ps), ss_hot and ff_cold on the same day on
 commit 09cb7b6 (check run at 4 ps, then 3 ps), while other benches shared the machine. All five ran
 on the blocks before the matched bias and the steered CML cell, and the bench's release was then N - 4
-ring periods ahead; `make loop-n16` has not been run on this release.
+ring periods ahead. On this release (commit b5da202, release N - 5 ring periods ahead) the same bench
+ran at tt and ff_hot on 22 December (`signoff sim signoff/fagus.toml loop_n16 --corner C`), and every
+loop row's figure is met: at tt band 5, 198 cycles to settle, residual 0.13 ps, offset -0.09 ps, first
+fb edge 12.00 ring periods after the release (first error 429 ps), 0 miscounts, sign right, vp/vi
+0.94/0.97, 1.99 mW, model 5.2 % (check) and 2.7 % (settling), 26.4 CPU minutes; at ff_hot band 0,
+148 cycles, 0.73 ps, -0.58 ps, 11.85 periods (381 ps), 0, right, 0.93/0.93, 3.06 mW, 3.0 % and 2.7 %,
+21.7 CPU minutes. The other three corners have not been run on this release.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
