@@ -184,16 +184,8 @@ def initial_solution(text):
     return values
 
 
-class Runner(spice.Simulator):
+class Runner(spice.SlottedSimulator):
     """The simulator runner with its ngspice runs held to a shared count of slots."""
-
-    def __init__(self, workdir, vdd, header, netlist, slots):
-        super().__init__(workdir, vdd, header, netlist)
-        self.slots = slots
-
-    def ngspice(self, name, path):
-        with self.slots:
-            return super().ngspice(name, path)
 
     def keep_reset_point(self, name):
         """After a run that solved its operating point (in reset: osc_rst is high at t = 0), keep

@@ -391,6 +391,18 @@ class Simulator:
         return data, cpu
 
 
+class SlottedSimulator(Simulator):
+    """The simulator runner with its ngspice runs held to a shared count of slots."""
+
+    def __init__(self, workdir, vdd, header, netlist, slots):
+        super().__init__(workdir, vdd, header, netlist)
+        self.slots = slots
+
+    def ngspice(self, name, path):
+        with self.slots:
+            return super().ngspice(name, path)
+
+
 def logic_sources(levels, vdd):
     lines = ["", "* logic levels"]
     for pin, value in levels.items():

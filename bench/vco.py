@@ -397,16 +397,8 @@ def run_sweep(sim, name, title, slots, tstop, vectors, starts=STARTS):
     return data, step, steps, top
 
 
-class SlotSimulator(OscillatorSimulator):
+class SlotSimulator(OscillatorSimulator, spice.SlottedSimulator):
     """The oscillator bench's runner with its ngspice runs held to a shared count of slots."""
-
-    def __init__(self, workdir, vdd, header, netlist, slots):
-        super().__init__(workdir, vdd, header, netlist)
-        self.slots = slots
-
-    def ngspice(self, name, path):
-        with self.slots:
-            return super().ngspice(name, path)
 
 
 def seed_figures(sim, band, nominal_hold):
