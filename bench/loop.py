@@ -219,9 +219,10 @@ def characterise_ring(sim, vdd, ndiv=NDIV, table=True):
 # ---------------------------------------------------------------- core decks
 
 def fb_periods(ndiv):
-    """Ring periods from the divider's release to its first fb edge: one edge in the reset
-    retiming and N - 6 in the chain. With the steered CML cell the first fb edge came 15.46
-    ring periods after the release at tt and N = 20 (15.5-16.4 with the cell before it)."""
+    """Ring periods the release is placed ahead of the first fb edge. With the steered CML cell
+    the first fb edge came 15.44-16.33 ring periods after the release at N = 20 (clean-clone CI
+    run on 4732ad8) and 11.85-12.00 at N = 16 (tt, ff_hot), against 15.5-16.4 at N = 20 with the
+    cell before it, so N - 5 leaves the first error 200 ps late or more at every corner run."""
     return ndiv - 5.0
 
 
