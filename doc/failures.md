@@ -302,6 +302,14 @@ identical inputs. Two mirrored pass gates give 0.00 ps.
 against fb. The first ref inverter trips low (3-fin lvt against 1 fin), which brings the aligned offset
 within +/-2 ps at every corner.
 
+**A symmetric ref input put static phase over its limit.** The ref input stage sized as the fb side's
+(4-fin rvt both ways, so that the detector carries no sizing for one ref source) read 10.8 ps of
+static phase on the nominal die at ss_hot and 16.5 ps on the worst of the ten seeds, against 15
+(`signoff sim signoff/fagus.toml pump --corner ss_hot`, 22 December, /tmp/runs/pfd/pump_ss_hot; the
+skewed stage reads 10.8 ps worst there). The skewed first stage stays; the ref edge it is sized for
+(30 ps edges through 200 ohm and 10 fF) is the input's stated condition, and a faster or slower ref
+edge moves the static phase by its share of that 7 ps.
+
 **Retiming clock input too close to the ring's low level.** The first clock inverter of fagus_div_sync
 (1-fin rvt against 4-fin lvt) tripped at 0.385 V at ss_cold, where the ring swings down to about 0.35 V,
 and never toggled. An slvt PMOS puts the trip at 0.42-0.50 V over the corners.
