@@ -49,6 +49,11 @@ SOLVER_STARTS = {"klu": ".option klu", "gmin": ".option gmin=1e-14"}
 # and seeds; another pivoting order or a smaller gmin then converges. None moves the solution: the
 # ff_cold point agreed to 1 nV on outn and vcm from the three that converged.
 RESET_OPTIONS = ("",) + tuple(SOLVER_STARTS.values()) + (".option abstol=1e-10 vntol=1e-5",)
+# The held start: every stage's two outputs held equal by .ic while the operating point is solved,
+# then released at t = 0 (no uic). At 0.8 vdd it found the operating points of seeds that no other
+# start found (the oscillator bench's ss_cold seed 1, the buffer bench's ff_cold seed 4).
+STAGE_NODES = ("xring.p1", "xring.n1", "xring.p2", "xring.n2", "outp", "outn")
+EQUAL_SHARE = 0.8
 SNAPSHOT_PREFIXES = ("xring.", "xbuf.", "xbias.", "xvref.")
 SNAPSHOT_NETS = ("nb", "pb", "ncml", "nbank", "vcm", "vwlo", "vwhi", "outp", "outn")
 # the ring's loads in the ring decks alone: in the core the divider holds them in another state
@@ -68,6 +73,10 @@ class SimulatorStall(Exception):
 
 class OperatingPointFailure(Exception):
     pass
+
+
+class RetryLimit(BenchError):
+    """A sample whose runs found no operating point more often than its runner allows"""
 
 
 def log(message):
@@ -118,6 +127,9 @@ class Simulator:
     """One sample at one corner: the header (models, corner, seed), the cells' netlist, and the
     CPU seconds and start of every run."""
 
+    # runs of one sample that may find no operating point before the sample fails; None for no limit
+    retry_limit = None
+
     def __init__(self, workdir, vdd, header, netlist):
         self.workdir = pathlib.Path(workdir)
         self.vdd = vdd
@@ -128,6 +140,16 @@ class Simulator:
         self.snapshot = None
         self.snapshot_own = False
         self.snapshot_lock = threading.Lock()
+        self.failed_points = 0
+        self.count_lock = threading.Lock()
+
+    def count_failure(self, what):
+        """Count one run that found no operating point; past retry_limit the sample fails."""
+        with self.count_lock:
+            self.failed_points += 1
+            if self.retry_limit is not None and self.failed_points > self.retry_limit:
+                raise RetryLimit(f"{what}: {self.failed_points} runs of this sample found no "
+                                 f"operating point, over its limit of {self.retry_limit}")
 
     def preamble(self, title, netlist=None):
         return [f"* FAGUS bench: {title}",
@@ -166,6 +188,7 @@ class Simulator:
                                         until)
                 except OperatingPointFailure as failure:
                     failures.append(str(failure))
+                    self.count_failure(str(failure))
                     log(f"{failure}; next start")
                     continue
                 except SimulatorStall as stall:
@@ -274,12 +297,14 @@ class Simulator:
             logfile, text, _, _ = self.ngspice(run, path)
             if not values_file.exists() or "could not be simulated" in text \
                     or "imestep too small" in text:
+                self.count_failure(f"{run}: no operating point, see {logfile}")
                 continue
             values = {node: value for node, value in op_values(values_file).items()
                       if math.isfinite(value)
                       and (prefixes is None or node.startswith(prefixes) or node in nets)}
             if len(values) >= max(len(nets), 1):
                 return values
+            self.count_failure(f"{run}: {len(values)} finite node voltages, see {logfile}")
         return None
 
     def attempt(self, name, title, body, tstop, max_step, cshunt, vectors, start, until=None):
@@ -424,9 +449,17 @@ def node_values(prefix, shares, vdd):
     return " ".join(f"v({prefix}{node})={share * vdd:.6f}" for node, share in shares.items())
 
 
+def equal_outputs(share, vdd, prefix=""):
+    """The .ic line that holds every stage's two outputs at share of vdd"""
+    return ".ic " + node_values(prefix, dict.fromkeys(STAGE_NODES, share), vdd)
+
+
 def ring_nodeset(prefix, start, vdd):
     if start == "plain":
         return []
+    if start == "equal":
+        return ["", "* stage outputs held equal for the operating point, released at t = 0",
+                equal_outputs(EQUAL_SHARE, vdd, prefix)]
     return [".nodeset " + node_values(prefix, dict(BIAS_NODESET, **RING_NODESET), vdd)]
 
 

@@ -37,8 +37,7 @@ START_NODESET = {"xring.tail": 0.35, "nbank": 0.63, "vcm": 0.5}
 # No start from initial conditions: those would replace the equal stage pairs and skip the
 # operating point that the start figure begins from.
 STARTS = tuple(start for start in spice.STARTS if start not in ("uic", "settled"))
-START_HIGH = 0.8
-START_NODES = ("xring.p1", "xring.n1", "xring.p2", "xring.n2", "outp", "outn")
+START_HIGH = spice.EQUAL_SHARE
 FULL_SWING = 0.9          # started once every cycle holds this share of the final swing
 # the band change counted for settling: 7 -> 8 with vi held (the slots run in a snake, so vi is the
 # same either side of every band change); counted against the mean of the slot's last FINAL seconds
@@ -298,7 +297,7 @@ def deck_body(slots, vdd, start="plain"):
     body += spice.ring_and_loads("vdd_ring")
     # the start: each stage's outputs equal, rst low; the operating point holds them there
     share = START_HIGH if start == "band0" else START_SHARE
-    body.append(".ic " + " ".join(f"v({node})={share * vdd:.6f}" for node in START_NODES))
+    body.append(spice.equal_outputs(share, vdd))
     if start != "plain":
         body.append(".nodeset " + spice.node_values("", START_NODESET, vdd))
     return body

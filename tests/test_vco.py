@@ -211,7 +211,7 @@ def test_every_start_keeps_the_stage_pairs_equal():
         assert not any(" uic" in line for line in body)
         (ic,) = [line for line in body if line.startswith(".ic ")]
         terms = dict(term.split("=") for term in ic.split()[1:])
-        assert set(terms) == {f"v({node})" for node in vco.START_NODES}
+        assert set(terms) == {f"v({node})" for node in vco.spice.STAGE_NODES}
         assert len(set(terms.values())) == 1
 
 
