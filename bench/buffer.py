@@ -31,16 +31,24 @@ TUNE_RUNS = 4               # runs per sample to bring the ring within TOLERANCE
 # every start is tried again with vi moved by these offsets, which move the ring by 1-2 MHz.
 VI_NUDGES = (0.0, 0.5e-3, -0.5e-3, 1.0e-3, -1.0e-3)
 BUFFER_LINE = "xbuf outp outn clk_out vdd 0 fagus_buf"
-# A sample's first run solves its operating point, the plain start first. The uic start would
-# first solve the reset point at band 0 and vi = vcm: at ss_cold that failed for seed 1 with every
-# solver setting, about 35 s an attempt, where the nodeset start of its first run got through.
-# The first run's solution at t = 0 (in reset) is kept as the sample's own reset point; every later
-# run starts from it as initial conditions (uic), which skips the operating point: that took about
-# 10 s of a 26 s run at tt (direct Newton fails, then gmin and source stepping). A uic run's
-# frequency at tt was within 0.05 % of the plain start's, as far as two converged operating points
-# of one deck differ (their slow bias nodes lie 0.3 mV apart).
-STARTS_FIRST = ("plain", "uic") + tuple(s for s in spice.STARTS if s not in ("plain", "uic"))
-STARTS_KEPT = ("uic",) + tuple(s for s in spice.STARTS if s != "uic")
+# A sample's runs try the held start first: the stage outputs held equal at 0.8 vdd for the
+# operating point, then released while the ring is still in reset. On band 9 decks at ff_cold the
+# plain start failed for the nominal die and all ten seeds at 13-19 s of CPU each, and the held
+# start's operating point converged for all eleven in 4-10 s, seed 4 among them, whose ring deck no
+# other start or vi nudge got through.
+# Where the held start fails, the plain start follows. A run that gets through from it keeps its
+# solution at t = 0 (in reset) as the sample's own reset point, and the sample's later runs start
+# from that as initial conditions (uic), which skips the operating point. The uic start without a
+# kept point first solves the reset point at band 0 and vi = vcm: at ss_cold that failed for seed 1
+# with every solver setting, about 35 s an attempt. A uic run's frequency at tt was within 0.05 % of
+# the plain start's, as far as two converged operating points of one deck differ.
+STARTS_FIRST = ("equal", "plain", "uic") + tuple(s for s in spice.STARTS
+                                                if s not in ("plain", "uic"))
+STARTS_KEPT = ("uic", "equal") + tuple(s for s in spice.STARTS if s != "uic")
+# Runs of one sample that may find no operating point, over all its starts, reset point solves and
+# vi nudges; the next such run fails the sample, and so the bench. A failed attempt costs 10-40 s
+# of CPU (ss_cold is the slowest), so a sample that finds no state stops within a few CPU minutes.
+RETRIES = 10
 # ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit): the
 # samples are independent once the band is found (FAGUS_JOBS lowers the count on a shared machine)
 JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
@@ -134,6 +142,11 @@ def vi_for_target(vi, frequencies, target):
     return float(numpy.interp(target, frequencies[order], vi[order])), gain
 
 
+def nudged_name(name, offset):
+    """A run's name with its vi nudge in millivolts, where it has one"""
+    return name if offset == 0 else f"{name}_vi{offset * 1e3:+.1f}mV"
+
+
 def worst_duty(duties):
     """The duty cycle farthest from 50 %."""
     return measure.worst(duties, key=lambda duty: abs(duty - 50.0))
@@ -187,11 +200,14 @@ def initial_solution(text):
 class Runner(spice.SlottedSimulator):
     """The simulator runner with its ngspice runs held to a shared count of slots."""
 
+    retry_limit = RETRIES
+
     def keep_reset_point(self, name):
         """After a run that solved its operating point (in reset: osc_rst is high at t = 0), keep
-        that solution as the sample's own reset point for the uic start, where it has none yet."""
+        that solution as the sample's own reset point for the uic start, where it has none yet.
+        The held start's solution has the stage outputs pinned, so it is not a reset point."""
         start = self.starts[name][0]
-        if self.snapshot_own or start in spice.UIC_STARTS:
+        if self.snapshot_own or start in spice.UIC_STARTS or start == "equal":
             return
         text = (self.workdir / f"{name}.log").read_text(errors="replace")
         values = {node: value for node, value in initial_solution(text).items()
@@ -251,7 +267,7 @@ class Bench:
         operating point is found; returns the data and the offset used."""
         failures = []
         for offset in VI_NUDGES:
-            label = name if offset == 0 else f"{name}_vi{offset * 1e3:+.1f}mV"
+            label = nudged_name(name, offset)
             starts = STARTS_KEPT if sim.snapshot_own else STARTS_FIRST
             try:
                 data = sim.run(label, title, lambda start: build(start, offset), tstop,
@@ -259,7 +275,7 @@ class Bench:
                 sim.keep_reset_point(label)
                 return data, offset
             except spice.BenchError as error:
-                if "no operating point" not in str(error):
+                if isinstance(error, spice.RetryLimit) or "no operating point" not in str(error):
                     raise
                 failures.append(str(error))
                 log(f"{label}: no operating point from any start")
@@ -335,7 +351,9 @@ class Bench:
                                             start),
             stop, ["v(outp)", "v(outn)", "v(clk_out)", "i(vbuf)"])
         t = data["time"]
-        result = dict(frequency=spice.ring_frequency(data, START, stop), vi=vi + offset)
+        result = dict(frequency=spice.ring_frequency(data, START, stop), vi=vi + offset,
+                      start=sim.starts[nudged_name(name, offset)][0],
+                      failed_points=sim.failed_points)
         if abs(result["frequency"] / FTARGET - 1) > TOLERANCE:
             return result
         result.update(clock_figures(t, data["v(clk_out)"], self.vdd, START, stop))
@@ -362,7 +380,8 @@ class Bench:
                 log(f"{name}: band {band}, vi {vi:.4f} V, ring {result['frequency'] / 1e9:.4f} GHz, "
                     f"duty {result['duty_pct']:.2f} % (ring crossing "
                     f"{result['ring_duty_pct']:.2f} %), edges {result['rise_ps']:.1f}/"
-                    f"{result['fall_ps']:.1f} ps, buffer {result['power_mw']:.3f} mW")
+                    f"{result['fall_ps']:.1f} ps, buffer {result['power_mw']:.3f} mW; {result['start']} "
+                    f"start, {result['failed_points']} failed operating points")
                 return dict(result, band=band)
             log(f"{name}: band {band}, vi {vi:.4f} V, ring {result['frequency'] / 1e9:.4f} GHz; "
                 "retune")
@@ -428,6 +447,8 @@ def main():
         return 1
 
     nominal = results[0]
+    log("starts: " + ", ".join(f"{'seed ' + str(seed) if seed else 'nominal'} {result['start']}"
+                               for seed, result in zip((0,) + mismatch.SEEDS, results)))
     duties = [result["duty_pct"] for result in results]
     figures = dict(duty_pct=worst_duty(duties), duty_min_pct=min(duties), duty_max_pct=max(duties),
                    duty_nominal_pct=nominal["duty_pct"],

@@ -198,7 +198,7 @@ class StubRing:
     def run_clock(self, sim, name, band, vi):
         self.runs.append((band, round(vi, 6)))
         frequency = min(self.base + self.kvi * (vi - 0.35) + self.step * (band - 11), self.fmax)
-        result = dict(frequency=frequency, vi=vi)
+        result = dict(frequency=frequency, vi=vi, start="equal", failed_points=0)
         if abs(frequency / buffer.FTARGET - 1) <= buffer.TOLERANCE:
             result.update(duty_pct=50.0, ring_duty_pct=50.0, rise_ps=5.0, fall_ps=5.0,
                           power_mw=0.4)
@@ -341,3 +341,90 @@ def test_keep_reset_point_not_from_initial_conditions_nor_incomplete(tmp_path):
     sim.starts["b"] = ("nodeset", "2p")
     sim.keep_reset_point("b")
     assert not sim.snapshot_own and sim.snapshot is None
+
+
+def test_keep_reset_point_not_from_the_held_start(tmp_path):
+    # the held start's solution at t = 0 has the stage outputs pinned at 0.8 vdd
+    sim = buffer.Runner(tmp_path, VDD, "header", "cells", buffer.threading.BoundedSemaphore(1))
+    (tmp_path / "c.log").write_text(reset_log(list(buffer.spice.SNAPSHOT_NETS)))
+    sim.starts["c"] = ("equal", "2p")
+    sim.keep_reset_point("c")
+    assert not sim.snapshot_own and sim.snapshot is None
+
+
+# starts and retries
+
+def test_held_start_comes_first():
+    assert buffer.STARTS_FIRST[0] == "equal"
+    assert buffer.STARTS_KEPT[:2] == ("uic", "equal")
+    for starts in (buffer.STARTS_FIRST, buffer.STARTS_KEPT):
+        assert len(set(starts)) == len(starts)
+        assert set(starts) == set(buffer.spice.STARTS) | {"equal"}
+
+
+def test_equal_outputs_known_answer():
+    line = buffer.spice.equal_outputs(0.8, 0.7)
+    assert line == (".ic v(xring.p1)=0.560000 v(xring.n1)=0.560000 v(xring.p2)=0.560000 "
+                    "v(xring.n2)=0.560000 v(outp)=0.560000 v(outn)=0.560000")
+    assert buffer.spice.equal_outputs(0.6, 0.735, "xcore.").split()[1] == "v(xcore.xring.p1)=0.441000"
+
+
+def test_held_start_deck_holds_every_stage_pair_at_0p8_vdd():
+    body = buffer.spice.ring_body(buffer.spice.band_levels(9), "0.35", 0, 0.735, "equal")
+    (ic,) = [line for line in body if line.startswith(".ic ")]
+    terms = dict(term.split("=") for term in ic.split()[1:])
+    assert set(terms) == {f"v({node})" for node in buffer.spice.STAGE_NODES}
+    assert [float(value) for value in terms.values()] == pytest.approx([0.588] * 6)
+    assert not any(line.startswith(".nodeset") for line in body)
+    # released at t = 0: the transient solves its operating point (no uic)
+    assert "equal" not in buffer.spice.UIC_STARTS
+    plain = buffer.spice.ring_body(buffer.spice.band_levels(9), "0.35", 0, 0.735, "plain")
+    assert not any(line.startswith((".ic", ".nodeset")) for line in plain)
+
+
+def test_nudged_name_known_answers():
+    assert buffer.nudged_name("seed4_0", 0.0) == "seed4_0"
+    assert buffer.nudged_name("seed4_0", 0.5e-3) == "seed4_0_vi+0.5mV"
+    assert buffer.nudged_name("seed4_0", -1.0e-3) == "seed4_0_vi-1.0mV"
+
+
+def test_retry_limit_counts_failed_operating_points(tmp_path):
+    sim = buffer.Runner(tmp_path, VDD, "header", "cells", buffer.threading.BoundedSemaphore(1))
+    assert sim.retry_limit == buffer.RETRIES
+    for k in range(buffer.RETRIES):
+        sim.count_failure(f"run {k}")
+    assert sim.failed_points == buffer.RETRIES
+    with pytest.raises(buffer.spice.RetryLimit, match="seed4_0"):
+        sim.count_failure("seed4_0")
+    # the shared runner has no limit unless a bench sets one
+    plain = buffer.spice.Simulator(tmp_path, VDD, "header", "cells")
+    for k in range(3 * buffer.RETRIES):
+        plain.count_failure(f"run {k}")
+
+
+class FailingSim:
+    """A sample whose every start finds no operating point, counted as the runner counts them."""
+
+    def __init__(self, tmp_path):
+        self.runner = buffer.Runner(tmp_path, VDD, "header", "cells",
+                                    buffer.threading.BoundedSemaphore(1))
+        self.snapshot_own = False
+        self.failed_points = 0
+        self.labels = []
+
+    def run(self, label, title, build, tstop, attempts, vectors, starts):
+        for start in starts:
+            self.labels.append((label, start))
+            self.runner.count_failure(f"{label}: no operating point ({start} start)")
+        raise buffer.spice.BenchError(f"{label}: no attempt got through: no operating point")
+
+
+def test_run_stops_at_the_retry_limit_and_fails(tmp_path):
+    bench = buffer.Bench.__new__(buffer.Bench)
+    sim = FailingSim(tmp_path)
+    with pytest.raises(buffer.spice.RetryLimit):
+        bench.run(sim, "seed4_0", "band 9", lambda start, offset: [], 3e-9, ["v(outp)"])
+    # every start of the first vi, then the nudges until the count runs out; never past it
+    assert len(sim.labels) == buffer.RETRIES + 1
+    assert sim.labels[0] == ("seed4_0", "equal")
+    assert sim.labels[len(buffer.STARTS_FIRST)][0] == "seed4_0_vi+0.5mV"
