@@ -51,7 +51,8 @@ NPdummy dummy shape_a vdd vdd pmos_lvt nfin=32 l=21n
 * Left with its own drains alone, the dummy's output switched in under a picosecond at ff_cold
 * and the transient's step collapsed at 2 ps in every deck that holds the buffer. MOS capacitors
 * (drain and source on the node) cured that but left the ring's reset operating point singular.
-Cdummy_load dummy vss 8.8f
+* It is an ideal capacitor, so it takes the corners' capacitor spread (cscale) like the others.
+Cdummy_load dummy vss {8.8f*cscale}
 
 * wire loads
 Cw_sense_a sense_a vss {cwire}
