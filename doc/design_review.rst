@@ -303,6 +303,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
    * - CR-13
      - PFD ref input tuned to the bench's line; a capacitor without cscale; a leakage comment
      - low
-     - Not yet repaired
-     - pump bench
-     - open
+     - The buffer's dummy load capacitor (Cdummy_load) now scales with cscale. The PFD input and
+       the leakage comment are not yet repaired
+     - pump bench; buffer bench at every corner
+     - open (the capacitor repaired)

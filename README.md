@@ -27,8 +27,9 @@ figures measured at the same corner, and the jitter, which is an estimate. The t
 clean-clone CI run of 21-22 December 2026 on commit 4732ad8 (`bash .ci/run` in a fresh clone with an
 empty HOME and ../shared beside it; every bench at every corner; 4574 s), whose verdict was SIGNOFF
 OPEN: 24 of 29 rows met, every row not met on the pending list, and all four planted faults caught.
-Every row of the specification that has a bench is met at every corner where it was measured; the
-duty cycle has no figure at ff_cold, and the logic's flow is not built (both on the pending list).
+Every row of the specification that has a bench is met at every corner where it was measured. In
+that run the duty cycle had no figure at ff_cold (measured since, see below), and the logic's flow is
+not built (on the pending list).
 The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from the
 settling run, the rest from the ten-cycle transistor check run.
 
@@ -45,7 +46,7 @@ settling run, the rest from the ten-cycle transistor check run.
 | static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 8.2 | 10.4 | 10.8 | 6.4 | 6.7 | pump |
 | reference spur (dBc) | <= -30 | -60.0 | -61.3 | -64.2 | -56.7 | -57.4 | pump, with the ring's Kvp and Kvi |
 | vcm shift under the force at trim 31 (mV); PFD reset (ps) |  | 1.31; 32.9 | 0.95; 33.3 | 1.39; 36.9 | 0.18; 29.0 | 0.50; 31.1 | pump |
-| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.0-50.9 | 48.0-49.6 | 49.2-51.1 | not measured | 49.2-51.4 | buffer |
+| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.0-50.9 | 48.0-49.6 | 49.2-51.1 | not measured (49.0-50.9 since) | 49.2-51.4 | buffer |
 | divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | CML cell power at 5.0 GHz (mW) |  | 0.36 | 0.24 | 0.32 | 0.43 | 0.58 | divider |
@@ -80,9 +81,14 @@ and hold pairs; at 5.0 GHz it draws 0.36 mW at tt (0.50 before).
 The divider bench searches each limit by a fixed count of trials (one at 7.0 GHz and one at 2.0 GHz,
 then at most two steps down and one up while they fail), so 7.0 reads "7.0 GHz or more" and 2.0
 "2.0 GHz or less". Where no frequency tried divides right it prints fmax one step below and fmin one
-step above every frequency tried, so both rows fail. The duty cycle has no figure at ff_cold: mismatch
-seed 4's buffer deck finds no operating point from any start, and the bench reached its time-out while
-trying (signoff/pending).
+step above every frequency tried, so both rows fail. In that run the duty cycle had no figure at
+ff_cold: mismatch seed 4's buffer deck found no operating point from any start, and the bench reached
+its time-out while trying. The buffer bench now tries the oscillator bench's higher start first (every
+stage's outputs held equal at 0.8 vdd for the operating point, then released in reset), and a sample
+fails the bench at its eleventh run with no operating point. The buffer runs of 22 December on
+e3a5238 (`signoff sim signoff/fagus.toml buffer --corner ...` with FAGUS_JOBS=2) measured every sample
+at every corner: 49.0-50.9 % at ff_cold (seed 4 50.2 %), and at the other corners the ranges in the
+table within 0.03 points. They took 4.4-6.7 CPU minutes a corner (4.8 at ff_cold).
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
 tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci
@@ -97,14 +103,13 @@ rewritten for the steered-latch sheet, where the earlier ones no longer applied.
 The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
 output after reset.
 
-What is not met, in short (signoff/pending has each row and its reason): the duty cycle at ff_cold,
-where one seed's buffer deck has no operating point; the specification's cascoded pumps (a first
-cascoded pair of pumps put extra charge on vi in the loop and is kept off main); the bands below the
-top ones fall short of DR-5's half step plus a 60 C drift; the whole transistor core has no DC
-operating point of its own at tt (the check run starts from its settled state in reset instead); the
-crossings of the ranges that no corner holds (`make crossings`, doc/crossings.md), found before the
-matched bias and the steered CML cell and not run since; the logic's OpenROAD flow, the layout fault
-and the datasheet are not built yet; and CI takes longer than its 45-minute aim (below).
+What is not met, in short (signoff/pending has each row and its reason): the specification's cascoded
+pumps (a first cascoded pair of pumps put extra charge on vi in the loop and is kept off main); the
+bands below the top ones fall short of DR-5's half step plus a 60 C drift; the whole transistor core has
+no DC operating point of its own at tt (the check run starts from its settled state in reset instead);
+the crossings of the ranges that no corner holds (`make crossings`, doc/crossings.md), found before the
+matched bias and the steered CML cell and not run since; the logic's OpenROAD flow, the layout fault and
+the datasheet are not built yet; and CI takes longer than its 45-minute aim (below).
 
 ### The loop at N = 20
 

@@ -130,6 +130,23 @@ repeats a band and vi already run now fails at once.
 **The buffer bench at ff_cold ran out of time one sample at a time.** Most samples' plain start fails
 there (8-16 s each) and each then solved its band-0 reset point; at 849 CPU s, five samples in, it hit
 the 15-minute limit. The samples now run four at once.
+
+**ff_cold seed 4 found no operating point, and the bench timed out trying.** The seed's ring deck
+failed from every start, solver setting and vi nudge, and each sample's retries were bounded only by
+the list of starts, the band-0 reset point's solves and the nudges (for seed 4 alone, 25 failed runs
+of 3-21 s of CPU and 8 failed reset point solves). In the clean-clone CI run the bench reached its
+30-minute time-out. The bench now tries the held start first: every stage's two outputs are held
+equal at 0.8 vdd by .ic while the operating point is solved, then released at t = 0 with the ring
+still in reset, as the oscillator bench starts its seeds. On the earlier run's band 9 decks at
+ff_cold (vi 0.358 V) the held start's operating point took 4-10 s for the nominal die and all ten
+seeds, against 13-19 s for the plain start, which failed on every one of them.
+The held start does not find every point either. In the bench it failed for seed 1 at ff_cold (vi
+0.359 V; the plain start failed too, so the seed ran from its own band-0 reset point) and for the
+nominal sweep at ss_cold (where the plain start got through). A sample now fails, and with it the
+bench, at its eleventh run that finds no operating point. With this start the bench measured every
+sample at ff_cold (48.99-50.88 %, seed 4 50.24 %) in 291-353 s of CPU over two runs, and read the
+same duty cycles as before, within 0.03 points, at the other four corners.
+
 ## Bias (fagus_bias)
 
 **Temperature compensation inside the core would not start.** A resistor across the core's NMOS diode,
@@ -192,7 +209,7 @@ left: at the bank's gm/I measured on the old 4-fin diode (11.8 per volt at ss_co
 of band 14 (72, 36 and 18 fins) come to about 2.1 % of bank current for one sigma (computed, not
 simulated), as much as the 96-fin diode, and the bias cannot take that out.
 
-**Seeds with no operating point in the buffer bench at ss_cold and ff_cold (ss_cold mended).** With the matched
+**Seeds with no operating point in the buffer bench at ss_cold and ff_cold (both mended).** With the matched
 bias every sample at ss_cold reaches 5.0 GHz in band 14 (seed 3 at vi 0.409 V), and the nominal run
 and seeds 2-10 read duty cycles of 47.95-49.57 %. Seed 1's ring deck in reset finds no operating
 point from any start, solver setting or vi nudge: gmin stepping ends with singular matrices at the
@@ -205,8 +222,9 @@ the bias's sigma set to zero as well, so there the ring deck alone is at fault. 
 less in any cell gives every seed new offsets, so which seeds fail moves with each netlist change. The
 benches' shared bias nodeset still held the old bias's levels (pctat at 0.52 vdd against 0.33 now);
 taken afresh from the matched bias's tt operating point, it got ss_cold seed 1 through, and in the
-clean-clone CI run on 4732ad8 every sample at ss_cold was measured. ff_cold seed 4 still fails, and
-the bench reached its 30-minute time-out there while trying its starts.
+clean-clone CI run on 4732ad8 every sample at ss_cold was measured. ff_cold seed 4 still failed, and
+the bench reached its 30-minute time-out there while trying its starts. The buffer bench now tries
+the oscillator bench's higher start first (see the output buffer's notes), and seed 4 gets through.
 
 **A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
 and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
