@@ -303,7 +303,11 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
    * - CR-13
      - PFD ref input tuned to the bench's line; a capacitor without cscale; a leakage comment
      - low
-     - The buffer's dummy load capacitor (Cdummy_load) now scales with cscale. The PFD input and
-       the leakage comment are not yet repaired
-     - pump bench; buffer bench at every corner
-     - open (the capacitor repaired)
+     - The ref input's skewed first stage stays: sized as the fb side's, static phase read 16.5 ps
+       at ss_hot against 15 (doc/failures.md); its comment now names the ref edge it is sized for
+       (30 ps through 200 ohm and 10 fF), the input's stated condition. The hold switch's comment
+       gives its measured leakage (0.5-5.9 pA at ff_hot). The buffer's dummy load capacitor
+       (Cdummy_load) scales with cscale
+     - pump bench at ss_hot (22 December, symmetric stage); a leakage deck at ff_hot and tt; buffer
+       bench at every corner
+     - closed
