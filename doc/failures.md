@@ -717,3 +717,25 @@ check, each recorded:
 A shorter settling run would need a smaller first phase error than the check run's 200 ps, which
 would leave the model's comparison with the settling run (issue 13, item 4) reading little of the
 integral path; it was not done.
+
+## Crossings (bench/crossings.py, doc/crossings.md)
+
+**No operating point at ss_cold with the high supply.** At ss_cold with vdd = 0.735 V three benches
+stop on a deck whose operating point fails at xbias.pcore from every start: the pump bench's ring
+run in band 7 (nominal die), mismatch seed 5 of the buffer bench (after ten more runs) and seed 1 of
+the oscillator bench (runs of 22 December in /tmp/runs/xr). In copies of the pump bench's deck
+(/tmp/runs/xr_pc), the bias with vcm's reference converges at once (pcore 0.351 V), and so do the
+ring alone and the ring with the buffer; the ring with the CML cell, or with the reset retiming, fails
+from the plain start, with a 0.1 fF shunt, with gmin 1e-14 or 1e-10, with KLU and with a nodeset of
+the bias's own solution. A supply ramp from zero (uic) of the oscillator bench's seed deck stops at
+4.1-4.4 ns (vdd about 0.63 V), the step collapsing at xbias.pcore, for seeds 1 and 2 alike, with trap
+and with Gear. The cause is not found.
+
+**The bank's reach with fast devices and slow passives, and its overlap with the reverse.** The bank
+current comes from resistors (the CTAT current is a Vgs across Rc, the core's nVT ln 8 across Rdegen),
+so it moves about as 1/rscale, while the corners pair fast devices with fast passives. At ff_cold with
+rscale 1.2, cscale 1.1 and 0.165 fF wires the bank tops out at 4.87 GHz over the vi window, under
+5.0 (the pump bench then needs vi 0.544 V in band 15, and the buffer bench finds no band for 5.0 GHz);
+at ss_hot with rscale 0.8, cscale 0.9 and 0.135 fF wires the least overlap is 2.71 %, under 3
+(runs of 22 December in /tmp/runs/xr). Before the matched bias the same crossings read 4.84 GHz and
+2.37 %.
