@@ -428,3 +428,43 @@ def test_run_stops_at_the_retry_limit_and_fails(tmp_path):
     assert len(sim.labels) == buffer.RETRIES + 1
     assert sim.labels[0] == ("seed4_0", "equal")
     assert sim.labels[len(buffer.STARTS_FIRST)][0] == "seed4_0_vi+0.5mV"
+
+
+def test_supply_start_comes_third_when_no_point_is_kept():
+    assert buffer.STARTS_FIRST[:4] == ("equal", "plain", "supply", "uic")
+    assert sorted(buffer.STARTS_FIRST) == sorted(set(buffer.STARTS_FIRST))
+
+
+def test_scaled_values_take_the_lower_supply_point_to_vdd():
+    values = buffer.spice.scaled_values({"xbias.pcore": 0.3325, "outp": 0.665}, 0.95)
+    assert values["xbias.pcore"] == pytest.approx(0.35)
+    assert values["outp"] == pytest.approx(0.70)
+    for share in (0.0, -0.5, 1.2):
+        with pytest.raises(buffer.spice.BenchError):
+            buffer.spice.scaled_values({"outp": 0.6}, share)
+
+
+def test_supply_start_solves_at_the_lower_supply_and_sets_a_nodeset(tmp_path):
+    sim = buffer.spice.Simulator(tmp_path, VDD, "header", "cells")
+    asked = []
+
+    def solve(name, body, netlist=None, prefixes=None, nets=()):
+        asked.append((name, body[-1]))
+        return {"outp": 0.95 * 0.6, "xbias.pcore": 0.95 * 0.3}
+
+    sim.solve = solve
+    plain = ["xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd 0 fagus_ring"]
+    body = sim.start_body(lambda start: list(plain), "supply")
+    assert asked == [("supply1", f".param vdd={0.95 * VDD:.6g}")]
+    assert body[:1] == plain
+    assert body[-1] == ".nodeset v(outp)=0.6 v(xbias.pcore)=0.3"
+
+
+def test_supply_start_leaves_out_the_core_and_a_failed_lower_point(tmp_path):
+    sim = buffer.spice.Simulator(tmp_path, VDD, "header", "cells")
+    sim.solve = lambda *args, **kwargs: None
+    ring = ["xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd 0 fagus_ring"]
+    assert sim.start_body(lambda start: list(ring), "supply") is None
+    core = ["xcore ref_in band3 band2"]
+    sim.solve = lambda *args, **kwargs: pytest.fail("the core is never solved at a lower supply")
+    assert sim.start_body(lambda start: list(core), "supply") is None
