@@ -98,10 +98,15 @@ def main():
     parser.add_argument("--bench", action="append", choices=sorted(set(BENCHES.values())),
                         help="run only this bench's crossings (repeatable); the report takes the "
                              "others from the runs already in --root")
+    parser.add_argument("--crossing", action="append", choices=sorted(CROSSINGS),
+                        help="run only this crossing (repeatable); the report takes the others "
+                             "from the runs already in --root")
     args = parser.parse_args()
     args.root.mkdir(parents=True, exist_ok=True)
     todo = list(runs())
-    chosen = [] if args.report_only else [r for r in todo if not args.bench or r[2] in args.bench]
+    chosen = [] if args.report_only else [
+        r for r in todo
+        if (not args.bench or r[2] in args.bench) and (not args.crossing or r[0] in args.crossing)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         list(pool.map(lambda r: simulate(args.root, r[0], r[2], r[3], r[4]), chosen))
     codes = [kept_code(args.root, r[0], r[2]) for r in todo]
