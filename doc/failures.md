@@ -85,6 +85,46 @@ bench tries the plain start first and solves the band-0 reset point only when th
 now 3 ps, 51.7 steps a cycle at the top of the bank (6.45 GHz at ff_cold); the bench checks the top
 frequency against 50 steps a cycle and reruns at 2 ps, then 1 ps, where it falls short. band_settle_ns
 resolves only one ring period, so it moved with the shorter slots (0.23 to 0.11 ns at tt).
+**The bank missed the range where the passives cross the transistors.** `make crossings` runs the
+oscillator bench at points that no corner holds. With fast transistors and slow passives (ff_cold,
+rscale 1.2, cscale 1.1, cwire 0.165 fF) the bank topped out at 4.87 GHz, and with slow transistors and
+fast passives (ss_hot, rscale 0.8, cscale 0.9, cwire 0.135 fF) bands 14 and 15 overlapped by 2.71 %
+(commit c95b076). The bank current is set by resistors in fagus_bias, so it moves about as 1/rscale,
+1.46 times from rscale 1.2 to 0.8 at ss_hot in the bias alone. The degenerated vi device's swing moves
+only about 1.36 times, because part of its gain is 1/gm. The corners pair fast transistors with fast
+passives, so the crossings put the bank about 20 % low against fast devices and 25 % high against slow
+ones, where the top bands' overlap, set by twice the vi swing less one bank step, runs out.
+The first attempt made the vi and vp pair 1.115 times wider with resistors 1.115 times smaller
+(58:203 fins, 1059.7:302.8 ohm). The current density, and with it the shape of Kvi over the window,
+stays the same, and so does Kvp/Kvi (3.5). Each band then spans 11.5 % more, which adds overlap and
+top-band reach. With 60:210 fins band 0 at ff_hot read 4.02 GHz with vi low, above 4.0 (scratch
+deck), so the pair's standing current sets how far this can go.
+The oscillator bench with the wider pair (`signoff sim signoff/fagus.toml vco`, 22 December, runs in
+/tmp/runs/ring/a1_*) read:
+
+| Where | fmin GHz | fmax GHz | Overlap % | Spread % | Power mW | Worst seed margin |
+|---|---|---|---|---|---|---|
+| ss_hot, fast passives | 3.43 | 6.23 | 3.04 | 1.49 | 0.54 | |
+| ff_cold, slow passives | 2.17 | 5.06 | 6.96 | 1.93 | 0.76 | 2.2 % under 5.0 GHz (5 of 10 seeds) |
+| tt | 2.76 | 6.05 | 4.93 | 1.55 | 0.64 | |
+| ss_cold | | | | | | no operating point from any of six starts |
+| ss_hot | 2.91 | 5.36 | 3.66 | 1.05 | 0.54 | |
+| ff_cold | 2.80 | 6.71 | 6.02 | 1.72 | 0.80 | |
+| ff_hot | 3.93 | 6.60 | 4.19 | 1.43 | 0.74 | 0.7 % over 4.0 GHz (2 of 10 seeds) |
+
+The ring keeps the 52:182 pair. With the wider pair the nominal sweep at ss_cold found no operating
+point from any start (gmin and source stepping fail, then the transient operating point ends in NaN). The deck on
+c95b076 fails the plain start there as well and gets through from the reset snapshot
+(/tmp/runs/ring/main_ss_cold, 5.34 GHz at the top, 4.62 % overlap), so the operating point was fragile before and the wider pair tipped
+it over. Band 0 at ff_hot moved from 3.69 to 3.93 GHz, and two seeds there no longer reach 4.0 GHz.
+The crossing at ff_cold improved from a 5.9 % to a 2.2 % shortfall under mismatch. The top of the
+bank at ff_cold rose to 6.71 GHz, past 50 steps a cycle at 3 ps, so that corner ran at 2 ps and took
+1155 s of CPU against 537 s. A ring-only change cannot close both crossings with margin. Band 0
+at ff_hot (the pair's standing current) and the top bands' overlap at ss_hot with fast passives (the
+pair's swing against a resistor-set bank step) pull the pair's size in opposite directions. The
+bank current in fagus_bias has to follow the vi swing more closely over rscale, or to fall more
+steeply with temperature. That is the next change to try.
+
 ## Output buffer (fagus_buf)
 
 **Slow edges and a skewed duty cycle.** The first cut gave 25 ps edges and a 1.7 % duty error, because
