@@ -42,10 +42,8 @@ BUFFER_LINE = "xbuf outp outn clk_out vdd 0 fagus_buf"
 # kept point first solves the reset point at band 0 and vi = vcm: at ss_cold that failed for seed 1
 # with every solver setting, about 35 s an attempt. A uic run's frequency at tt was within 0.05 % of
 # the plain start's, as far as two converged operating points of one deck differ.
-# The supply start comes third: it costs one operating point at the lower supply, and at ss_cold
-# with the high supply it is the start that a deck with the CML cell on the ring got through from.
-STARTS_FIRST = ("equal", "plain", "supply", "uic") + tuple(
-    s for s in spice.STARTS if s not in ("plain", "supply", "uic"))
+STARTS_FIRST = ("equal", "plain", "uic") + tuple(s for s in spice.STARTS
+                                                if s not in ("plain", "uic"))
 STARTS_KEPT = ("uic", "equal") + tuple(s for s in spice.STARTS if s != "uic")
 # Runs of one sample that may find no operating point, over all its starts, reset point solves and
 # vi nudges; the next such run fails the sample, and so the bench. A failed attempt costs 10-40 s

@@ -37,12 +37,7 @@ BIAS_NODESET = {"xbias.pcore": 0.476, "xbias.ncore": 0.555, "nb": 0.515, "pb": 0
 # point ("uic"). The uic start serves only a ring deck, whose every node that snapshot holds, and only
 # from the sample's own operating point: a deck that holds the whole core would start its pumps,
 # PFD, divider and sampler at 0 V.
-# The last start ("supply") solves the same deck at a lower supply and takes that point, scaled to
-# vdd, as a nodeset: at ss_cold with vdd = 0.735 V the ring with the CML cell or the reset retiming
-# on its outputs found no operating point from any other start (the step collapsing at xbias.pcore),
-# while the deck solved at 0.70 V and, from that point, at 0.735 V.
-STARTS = ("plain", "snapshot", "nodeset", "band0", "uic", "klu", "gmin", "supply")
-SUPPLY_SHARE = 0.95
+STARTS = ("plain", "snapshot", "nodeset", "band0", "uic", "klu", "gmin")
 # starts whose deck gives every node's initial condition and skips the operating point
 UIC_STARTS = ("uic", "settled")
 # The last two starts are the codes as they are with another solver setting: KLU's pivoting order,
@@ -128,13 +123,6 @@ def nodeset_line(values, prefix=""):
     return ".nodeset " + " ".join(f"v({prefix}{node})={value:.6g}" for node, value in values.items())
 
 
-def scaled_values(values, share):
-    """Node voltages of a point solved at share of vdd, scaled to vdd"""
-    if not 0 < share <= 1:
-        raise BenchError(f"supply share {share} outside (0, 1]")
-    return {node: value / share for node, value in values.items()}
-
-
 class Simulator:
     """One sample at one corner: the header (models, corner, seed), the cells' netlist, and the
     CPU seconds and start of every run."""
@@ -153,7 +141,6 @@ class Simulator:
         self.snapshot_own = False
         self.snapshot_lock = threading.Lock()
         self.failed_points = 0
-        self.supply_runs = 0
         self.count_lock = threading.Lock()
 
     def count_failure(self, what):
@@ -229,27 +216,7 @@ class Simulator:
         if start in SOLVER_STARTS:
             return build("plain") + ["", "* another solver setting for the operating point",
                                      SOLVER_STARTS[start]]
-        if start == "supply":
-            return self.supply_body(build("plain"))
         return build(start)
-
-    def supply_body(self, plain):
-        """The plain deck with a nodeset from its own operating point at SUPPLY_SHARE of vdd, scaled
-        to vdd; None for a deck that holds the whole core, whose operating point is not found at
-        any supply, or where the lower supply's point fails too."""
-        if self.ring_prefix(plain) == "xcore.":
-            return None
-        with self.count_lock:
-            self.supply_runs += 1
-            name = f"supply{self.supply_runs}"
-        low = SUPPLY_SHARE * self.vdd
-        values = self.solve(name, plain + ["", "* the same deck at a lower supply",
-                                           f".param vdd={low:.6g}"])
-        if values is None:
-            log(f"{name}: no operating point at {low:.4g} V either")
-            return None
-        return plain + ["", f"* its own operating point at {low:.4g} V, scaled to vdd",
-                        nodeset_line(scaled_values(values, SUPPLY_SHARE))]
 
     @staticmethod
     def ring_prefix(body):

@@ -67,7 +67,7 @@ SEED_SETTLE_LOW = 0.4e-9
 # point from the plain start; one of them (seed 1) found none from the nodeset start nor from its
 # own reset point with any solver setting (about 470 s of CPU) and got through from the higher one.
 # In this order the ten seeds took 289 s of CPU at ss_cold, against 1353 s, and read the same.
-SEED_STARTS = ("plain", "band0", "nodeset", "klu", "gmin", "snapshot", "supply")
+SEED_STARTS = ("plain", "band0", "nodeset", "klu", "gmin", "snapshot")
 BANK_LOW = 4.0e9
 BANK_HIGH = 5.0e9
 # ngspice runs at once for the seeds (FAGUS_JOBS lowers the count on a shared machine)

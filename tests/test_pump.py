@@ -234,7 +234,7 @@ def test_starts_from_the_one_that_got_through():
                   "ring_band3": ("klu", "1p")})
     assert pump.starts_from(sim, "ring_band11") == pump.spice.STARTS[1:]
     assert pump.starts_from(sim, "ring_band7") == pump.spice.STARTS
-    assert pump.starts_from(sim, "ring_band3") == ("klu", "gmin", "supply")
+    assert pump.starts_from(sim, "ring_band3") == ("klu", "gmin")
     with pytest.raises(KeyError):
         pump.starts_from(sim, "ring_band9")
 
