@@ -769,7 +769,12 @@ ring alone and the ring with the buffer; the ring with the CML cell, or with the
 from the plain start, with a 0.1 fF shunt, with gmin 1e-14 or 1e-10, with KLU and with a nodeset of
 the bias's own solution. A supply ramp from zero (uic) of the oscillator bench's seed deck stops at
 4.1-4.4 ns (vdd about 0.63 V), the step collapsing at xbias.pcore, for seeds 1 and 2 alike, with trap
-and with Gear. The cause is not found.
+and with Gear. The cause is not found. A start that solved the deck at 0.95 vdd and took that point,
+scaled, as the nodeset got the ring with the CML cell through at 0.735 V from its 0.70 V point, but
+in the benches the lower supply's point failed too (the pump bench's band-7 deck fails at 0.665,
+0.68 and 0.70 V as well, where at the ss_cold corner it gets through only from the reset snapshot);
+the start was taken out again, because in the buffer bench its failed solves count against each
+sample's ten.
 
 **The bank's reach with fast devices and slow passives, and its overlap with the reverse.** The bank
 current comes from resistors (the CTAT current is a Vgs across Rc, the core's nVT ln 8 across Rdegen),
