@@ -90,15 +90,13 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - high
      - Rows tightened to 2.5-6.5 GHz (6.0 GHz with cmlwire = 2)
      - divider bench rows div_fmax, div_fmin and their cmlwire = 2 forms; the model's divider
-       asserts its range; the planted fault tests/faults/cml_latch_caps.patch (the delay and
-       swallow latches' capacitors written 20f) moves div_fmax at every corner, and
-       tests/faults/cml_delay_load.patch (the delay latch's loads written 60k) moves div_fmin to
-       7.0 GHz at tt and ff_cold and is a listed miss where it is not caught (signoff/pending);
-       the committed netlists of the three divider leaves are held equal to the ones built from
-       their sheets (signoff's rebuilt check); ``make cml-wire`` gives each margin at both wire
-       loads (doc/cml_wire.md); ``make crossings`` runs the divider at the crossings of the ranges
-       (doc/crossings.md), where slow devices with fast passives miss 2.0 and 2.5 GHz
-       (signoff/pending)
+       asserts its range; the planted faults tests/faults/cml_latch_caps.patch (fmax 6.0 GHz at tt,
+       2.0 GHz at ss_cold and ss_hot) and tests/faults/cml_delay_load.patch (fmin 7.5 GHz at every
+       corner), both rewritten for the steered-latch sheet; the committed netlists of the three
+       divider leaves are held equal to the ones built from their sheets (signoff's rebuilt check);
+       ``make cml-wire`` gives each margin at both wire loads (doc/cml_wire.md); ``make crossings``
+       runs the divider at the four crossings of the ranges (doc/crossings.md), where it divides
+       right at 7.0 and 2.0 GHz at both loads (runs of 22 December)
      - met at every corner with both wire loads (clean-clone CI run); the CML cell's race on slow
        edges at ff_hot is mended by keep tails (doc/failures.md)
    * - R2-1
