@@ -55,6 +55,9 @@ RING_START = 2e-9
 SEGMENT = 2e-9
 VI_STEP = 0.04
 VP_STEP = 0.02
+# the windows the pumps must serve: vp within vcm +/- 0.15 V, vi between fagus_vref's taps
+VP_WINDOW = 0.15
+VI_WINDOW = (0.35, 0.65)            # shares of vdd
 
 
 # The bias's operating point, as shares of vdd (tt), given to every pump deck as a nodeset: from
@@ -176,6 +179,31 @@ def filter_impedance(rp, cp, frequency):
     return rp / (1 + 2j * math.pi * frequency * rp * cp)
 
 
+def _magnitudes(*currents):
+    values = numpy.asarray(currents, dtype=float)
+    if not numpy.all(numpy.isfinite(values)):
+        raise measure.MeasureError("non-finite pump current")
+    if numpy.any(values <= 0):
+        raise measure.MeasureError("a pump current is not positive: a pump or its sign is wrong")
+    return values
+
+
+def up_down_pct(up, down):
+    """Up/down match of one pump, 100 (Iup/Idn - 1), from the two magnitudes."""
+    up, down = _magnitudes(up, down)
+    return float(100 * (up / down - 1))
+
+
+def window_change_pct(centre, ends):
+    """Worst change of a current over its window, in percent of its value at the centre, with its
+    sign: centre is the magnitude mid-window, ends those at the window's ends."""
+    centre = float(_magnitudes(centre)[0])
+    ends = _magnitudes(*ends)
+    if ends.size == 0:
+        raise measure.MeasureError("no current at the window's ends")
+    return measure.worst(100 * (ends / centre - 1))
+
+
 # ---------------------------------------------------------------- decks
 
 def pwl(points):
@@ -260,9 +288,10 @@ def lock_body(vi_lock, offsets, vdd):
     return body + clock_inputs(offsets, vdd)
 
 
-def static_body(levels, states, vp_held, vdd):
-    """Pumps driven by sources through a list of (up, dn) states, the detector idle; vp and vi held
-    at vcm when vp_held, else vp on its filter and vi on its hold switch."""
+def static_body(levels, states, vp_held, vdd, vp_offset=0.0, vi_level=None):
+    """Pumps driven by sources through a list of (up, dn) states, the detector idle; when vp_held,
+    vp held at vcm + vp_offset and vi at vi_level (vcm if None), else vp on its filter and vi on
+    its hold switch."""
     def steps(index):
         points = [(0.0, states[0][index] * vdd)]
         for k in range(1, len(states)):
@@ -286,8 +315,9 @@ def static_body(levels, states, vp_held, vdd):
             .replace("xcpi up upb dn dnb", "xcpi up_drive upb_drive dn_drive dnb_drive")
             for line in body]
     if vp_held:
-        body += ["Vvp vp_drive vcm 0", "Rvp vp_drive vp 1",
-                 "Vvi vi_drive vcm 0", "Rvi vi_drive vi 1"]
+        vi_source = "Vvi vi_drive vcm 0" if vi_level is None else f"Vvi vi_drive 0 {vi_level:.6f}"
+        body += [f"Vvp vp_drive vcm {vp_offset:.6f}", "Rvp vp_drive vp 1",
+                 vi_source, "Rvi vi_drive vi 1"]
     else:
         body += ["Rvp vp_drive vp 1", "Rvi vi_drive vi 1"]
     body += ["",
@@ -543,12 +573,15 @@ def spur_run(sim, vi_lock, source_offset, vdd, cscale, guess=None):
     return dict(vp1=vp1, vi1=vi1, charge=charge, pin=pins[last], vp_offset=vp_mean)
 
 
-def currents_run(sim, vdd):
-    """Ip and Ii at trim 16 into vp and vi held at vcm: idle, up, dn."""
+def currents_run(sim, vdd, name="currents", vp_offset=0.0, vi_level=None):
+    """Ip and Ii at trim 16 into vp and vi held at vcm (or at vcm + vp_offset and vi_level): idle,
+    up, dn."""
     levels = dict(trim_levels(TRIM), pump_en=1, hold=0, frc_up=0, frc_dn=0, bias_fast=0)
     states = [(0, 0), (1, 0), (0, 1)]
-    data = sim.run("currents", "pump currents into vp and vi held at vcm",
-                   lambda start: with_start(static_body(levels, states, True, vdd), start, vdd),
+    where = "vcm" if vi_level is None else f"vcm{vp_offset:+.3f} V and {vi_level:.4f} V"
+    data = sim.run(name, f"pump currents into vp and vi held at {where}",
+                   lambda start: with_start(static_body(levels, states, True, vdd, vp_offset,
+                                                        vi_level), start, vdd),
                    len(states) * STATE_TIME,
                    STATIC_STEPS, ["i(vsense_p)", "i(vsense_i)"])
     t = data["time"]
@@ -663,6 +696,11 @@ def main():
     try:
         # the ring's runs, the pump currents and the force at once
         currents_job = pool.submit(currents_run, static, vdd)
+        # the window's low and high ends: vp and vi at once, as the two pumps are apart
+        window_jobs = [pool.submit(currents_run, static, vdd, f"currents_{end}", sign * VP_WINDOW,
+                                   share * vdd)
+                       for end, sign, share in (("low", -1, VI_WINDOW[0]),
+                                                ("high", 1, VI_WINDOW[1]))]
         force_job = pool.submit(force_run, static, vdd)
         if options.ring:
             band, kvi, kvp, vi = options.ring
@@ -697,8 +735,24 @@ def main():
         ip = 0.5 * (currents["ip_up"] + currents["ip_dn"])
         ii = 0.5 * (currents["ii_up"] + currents["ii_dn"])
         figures.update(ip_ua=ip * 1e6, ii_ua=ii * 1e6, ip_over_ii=ip / ii,
-                       ip_up_dn_pct=100 * (currents["ip_up"] / currents["ip_dn"] - 1),
-                       ii_up_dn_pct=100 * (currents["ii_up"] / currents["ii_dn"] - 1))
+                       ip_up_dn_pct=up_down_pct(currents["ip_up"], currents["ip_dn"]),
+                       ii_up_dn_pct=up_down_pct(currents["ii_up"], currents["ii_dn"]))
+
+        # each current over its window, and the up/down match at the centre and both ends
+        ends = [job.result() for job in window_jobs]
+        for pump_name in ("ip", "ii"):
+            for side in ("up", "dn"):
+                change = window_change_pct(currents[f"{pump_name}_{side}"],
+                                           [end[f"{pump_name}_{side}"] for end in ends])
+                figures[f"{pump_name}_{side}_window_change_pct"] = change
+            figures[f"{pump_name}_window_change_pct"] = measure.worst(
+                [figures[f"{pump_name}_{side}_window_change_pct"] for side in ("up", "dn")])
+            figures[f"{pump_name}_updown_pct"] = measure.worst(
+                [up_down_pct(point[f"{pump_name}_up"], point[f"{pump_name}_dn"])
+                 for point in [currents] + ends])
+        for end, point in zip(("low", "high"), ends):
+            log(f"window {end}: Ip up {point['ip_up'] * 1e6:.3f} dn {point['ip_dn'] * 1e6:.3f} uA, "
+                f"Ii up {point['ii_up'] * 1e6:.3f} dn {point['ii_dn'] * 1e6:.3f} uA")
 
         levels = force_job.result()
         vcm_idle = levels["idle"][0]

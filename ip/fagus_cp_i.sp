@@ -16,23 +16,30 @@ Nswitch2 pg trim2 trimd2 vss nmos_slvt nfin=2 l=21n
 Nswitch1 pg trim1 trimd1 vss nmos_slvt nfin=1 l=21n
 Nswitch0 pg trim0 trimd0 vss nmos_slvt nfin=1 l=21n
 
-* source reference diode: 1152 fins against 320 of source, Ii = Iref*320/1152
-* against Ip = Iref*400/568 in fagus_cp_p: 2.5 at every code and corner once
-* the 1.4 % of the sources' different drain voltages is taken out
-Nrefp_top pg pg refpm vdd pmos_rvt nfin=1152 l=84n
-Nrefp_bottom refpm pg vdd vdd pmos_rvt nfin=1152 l=84n
+* cascode gate lines as in fagus_cp_p, at the same density
+* At ss_cold and vi = 0.65 vdd the source keeps 89 mV and its cascode 127 mV.
+Nbias_p vcp vcp vdd vdd pmos_rvt nfin=4 l=84n
+Nbias_pull vcp nb vss vss nmos_rvt nfin=2 l=42n
+Nbias_n vcn vcn vss vss nmos_rvt nfin=4 l=84n
+Nbias_push vcn pb vdd vdd pmos_rvt nfin=2 l=42n
 
-* sink reference, 1:1 copies; pairs of 320 fins keep the up/down mismatch near 5 % sigma
-Nmirror_top ng pg mirrorm vdd pmos_rvt nfin=320 l=84n
-Nmirror_bottom mirrorm pg vdd vdd pmos_rvt nfin=320 l=84n
-Nrefn_top ng ng refnm vss nmos_rvt nfin=320 l=84n
-Nrefn_bottom refnm ng vss vss nmos_rvt nfin=320 l=84n
+* source reference diode, cascoded like the sources
+* 2304 fins against 640 of source, Ii = Iref*640/2304 against Ip = Iref*800/1136
+* in fagus_cp_p
+Nrefp refpm pg vdd vdd pmos_rvt nfin=2280 l=84n
+Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=1140 l=84n
 
-* source and sink pairs
-Nsource_bottom sourcem pg vdd vdd pmos_rvt nfin=320 l=84n
-Nsource_top sources pg sourcem vdd pmos_rvt nfin=320 l=84n
-Nsink_bottom sinkm ng vss vss nmos_rvt nfin=320 l=84n
-Nsink_top sinks ng sinkm vss nmos_rvt nfin=320 l=84n
+* sink reference, 1:1 copies; 640 fins a device keep the up/down mismatch near 5 % sigma
+Nmirror mirrorm pg vdd vdd pmos_rvt nfin=640 l=84n
+Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=320 l=84n
+Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=320 l=84n
+Nrefn refnm ng vss vss nmos_rvt nfin=640 l=84n
+
+* source and sink with their cascodes
+Nsource sourcem pg vdd vdd pmos_rvt nfin=640 l=84n
+Nsource_cascode sources vcp sourcem vdd pmos_rvt nfin=320 l=84n
+Nsink sinkm ng vss vss nmos_rvt nfin=640 l=84n
+Nsink_cascode sinks vcn sinkm vss nmos_rvt nfin=320 l=84n
 
 * steering to vi or to the dump node held at vi
 * 6 fins: fagus_cp_p's 16 scaled to the current, within the PFD's budget
@@ -81,6 +88,8 @@ Cdump dump vss {100f*cscale}
 
 * wire loads
 Cw_pg pg vss {cwire}
+Cw_vcp vcp vss {cwire}
+Cw_vcn vcn vss {cwire}
 Cw_ng ng vss {cwire}
 Cw_trimd4 trimd4 vss {cwire}
 Cw_trimd3 trimd3 vss {cwire}

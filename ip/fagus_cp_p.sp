@@ -1,6 +1,5 @@
 * FAGUS proportional charge pump
 .subckt fagus_cp_p up upb dn dnb en frc_up frc_dn trim4 trim3 trim2 trim1 trim0 nb pb vcm vp vdd vss
-* pb is not used here: the source line is made from the trimmed current
 
 * trimmed reference, Iref = (12 + trim) fins of the 8-fin nb diode
 * 42n like that diode, so Iref tracks the bias at every corner
@@ -18,29 +17,39 @@ Nswitch2 pg trim2 trimd2 vss nmos_slvt nfin=2 l=21n
 Nswitch1 pg trim1 trimd1 vss nmos_slvt nfin=1 l=21n
 Nswitch0 pg trim0 trimd0 vss nmos_slvt nfin=1 l=21n
 
-* source reference diode, a pair of 84n like the sources
-* 568 fins against 400 of source: Ip = 0.7 Iref, 25 uA at trim 16
-Nrefp_top pg pg refpm vdd pmos_rvt nfin=568 l=84n
-Nrefp_bottom refpm pg vdd vdd pmos_rvt nfin=568 l=84n
+* cascode gate lines: a local diode each, fed by one fin on nb or pb
+* The 2-fin diodes run at ten times the cascodes' current density, so the sources and mirrors
+* keep 60-110 mV of drain voltage over the corners and the cascodes the rest (at ss_cold and
+* vp = vcm + 0.15 V, 72 mV for the source and 98 mV for its cascode). Lines from the untrimmed
+* bias cannot lock at zero current, as lines from pg or ng would.
+* No decoupling capacitor: with 100 fF on each line the operating point failed at ff_cold.
+Nbias_p vcp vcp vdd vdd pmos_rvt nfin=2 l=84n
+Nbias_pull vcp nb vss vss nmos_rvt nfin=1 l=42n
+Nbias_n vcn vcn vss vss nmos_rvt nfin=2 l=84n
+Nbias_push vcn pb vdd vdd pmos_rvt nfin=1 l=42n
+
+* source reference diode, cascoded like the sources
+* 1136 fins against 800 of source: Ip = 0.7 Iref, 25 uA at trim 16
+Nrefp refpm pg vdd vdd pmos_rvt nfin=1136 l=84n
+Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=568 l=84n
 
 * sink reference: a copy of the source current into the ng diode
-* pairs of 400 fins: the up/down mismatch is 4-6.5 % sigma (DR-9)
-Nmirror_top ng pg mirrorm vdd pmos_rvt nfin=400 l=84n
-Nmirror_bottom mirrorm pg vdd vdd pmos_rvt nfin=400 l=84n
-Nrefn_top ng ng refnm vss nmos_rvt nfin=400 l=84n
-Nrefn_bottom refnm ng vss vss nmos_rvt nfin=400 l=84n
+* 800 fins a device: the up/down mismatch stays within 7 % sigma (DR-9)
+Nmirror mirrorm pg vdd vdd pmos_rvt nfin=800 l=84n
+Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=400 l=84n
+Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=400 l=84n
+Nrefn refnm ng vss vss nmos_rvt nfin=800 l=84n
 
-* source, a pair with its top split 3:1 for the force
-* 400 fins, weak inversion: at ss_hot with vp = vcm + 0.15 V it keeps its
-* current within 5 % on the 0.14 V left across it
-Nsource_bottom sourcem pg vdd vdd pmos_rvt nfin=400 l=84n
-Nsource_three sourcet pg sourcem vdd pmos_rvt nfin=300 l=84n
-Nsource_quarter sourceq pg sourcem vdd pmos_rvt nfin=100 l=84n
+* source and its cascode, split 3:1 for the force
+* The cascodes hold the sources' drains at the reference's, so Ip stays put over the vp window.
+Nsource sourcem pg vdd vdd pmos_rvt nfin=800 l=84n
+Nsource_three sourcet vcp sourcem vdd pmos_rvt nfin=300 l=84n
+Nsource_quarter sourceq vcp sourcem vdd pmos_rvt nfin=100 l=84n
 
 * sink, as the source
-Nsink_bottom sinkm ng vss vss nmos_rvt nfin=400 l=84n
-Nsink_three sinkt ng sinkm vss nmos_rvt nfin=300 l=84n
-Nsink_quarter sinkq ng sinkm vss nmos_rvt nfin=100 l=84n
+Nsink sinkm ng vss vss nmos_rvt nfin=800 l=84n
+Nsink_three sinkt vcn sinkm vss nmos_rvt nfin=300 l=84n
+Nsink_quarter sinkq vcn sinkm vss nmos_rvt nfin=100 l=84n
 
 * quarter link and force
 * with a force the quarter leaves the shared steering node for vp alone;
@@ -73,6 +82,8 @@ Nfrc_dnb_p frc_dnb frc_dn vdd vdd pmos_rvt nfin=1 l=21n
 
 * wire loads
 Cw_pg pg vss {cwire}
+Cw_vcp vcp vss {cwire}
+Cw_vcn vcn vss {cwire}
 Cw_ng ng vss {cwire}
 Cw_trimd4 trimd4 vss {cwire}
 Cw_trimd3 trimd3 vss {cwire}

@@ -333,3 +333,48 @@ def test_band_search_fails_on_a_garbled_frequency():
         pump.band_search(counted(curve)[0], 5.0, 0, 15)
     with pytest.raises(ValueError):
         pump.band_search(counted(TT)[0], 5.0, 7, 7)
+
+
+# up_down_pct and window_change_pct
+
+def test_up_down_match_of_unequal_currents():
+    # 25.5 uA up against 25.0 uA down is 2 % high; swapped it reads low
+    assert pump.up_down_pct(25.5e-6, 25.0e-6) == pytest.approx(2.0, rel=1e-9)
+    assert pump.up_down_pct(25.0e-6, 25.5e-6) == pytest.approx(-1.9607843, rel=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [
+    (25e-6, 0.0),
+    (-25e-6, 25e-6),
+    (25e-6, float("nan")),
+    (float("inf"), 25e-6),
+])
+def test_up_down_match_bad_input_fails(up, down):
+    with pytest.raises(MeasureError):
+        pump.up_down_pct(up, down)
+
+
+def test_window_change_takes_the_worst_end_with_its_sign():
+    # 10 uA mid-window, 9.7 uA at one end and 10.1 uA at the other: -3 %
+    assert pump.window_change_pct(10e-6, [9.7e-6, 10.1e-6]) == pytest.approx(-3.0, rel=1e-9)
+    assert pump.window_change_pct(10e-6, [10.1e-6, 9.7e-6]) == pytest.approx(-3.0, rel=1e-9)
+    assert pump.window_change_pct(10e-6, [10.4e-6, 9.8e-6]) == pytest.approx(4.0, rel=1e-9)
+    assert pump.window_change_pct(10e-6, [9.8e-6, 10.4e-6]) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_window_change_is_relative_to_the_centre():
+    # a factor of 2 between centre and ends reads 100 %, not 50 %
+    assert pump.window_change_pct(5e-6, [10e-6]) == pytest.approx(100.0, rel=1e-9)
+    assert pump.window_change_pct(10e-6, [5e-6]) == pytest.approx(-50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("centre, ends", [
+    (10e-6, []),
+    (0.0, [10e-6]),
+    (10e-6, [-9.9e-6, 10e-6]),
+    (10e-6, [float("nan"), 10e-6]),
+    (float("nan"), [10e-6]),
+])
+def test_window_change_bad_input_fails(centre, ends):
+    with pytest.raises(MeasureError):
+        pump.window_change_pct(centre, ends)
