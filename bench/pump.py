@@ -43,7 +43,10 @@ FB_LEAD = 12e-12                    # fb source edge ahead of the fb pin, nomina
 RELTOL = 1e-4
 LOCK_STEPS = [("4p", 0), ("2p", 0), ("4p", spice.CSHUNT)]
 STATIC_STEPS = [("50p", 0), ("10p", 0)]
-STATE_TIME = 3e-9                   # static decks: time in each up/dn state
+# static decks: time in each up/dn state, read over its last nanosecond. The integral pump's
+# current creeps for about 3 ns after a step (its dump buffer and uncoupled cascode lines): at
+# 3 ns its window change read 1.3 % at tt where the DC sweep gives 0.2 %.
+STATE_TIME = 6e-9
 # ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit); the lock
 # runs of the nominal die and the seeds are independent, and so are the static runs and the ring's
 # (FAGUS_JOBS lowers the count on a shared machine)

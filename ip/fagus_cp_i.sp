@@ -16,30 +16,33 @@ Nswitch2 pg trim2 trimd2 vss nmos_slvt nfin=2 l=21n
 Nswitch1 pg trim1 trimd1 vss nmos_slvt nfin=1 l=21n
 Nswitch0 pg trim0 trimd0 vss nmos_slvt nfin=1 l=21n
 
-* cascode gate lines as in fagus_cp_p, at the same density
-* At ss_cold and vi = 0.65 vdd the source keeps 89 mV and its cascode 127 mV.
+* cascode gate lines as in fagus_cp_p
+* At ss_cold and vi = 0.65 vdd the source keeps 105 mV and its cascode 112 mV; at
+* vi = 0.35 vdd the sink keeps 88 mV and its cascode 136 mV.
 Nbias_p vcp vcp vdd vdd pmos_rvt nfin=4 l=84n
 Nbias_pull vcp nb vss vss nmos_rvt nfin=2 l=42n
 Nbias_n vcn vcn vss vss nmos_rvt nfin=4 l=84n
 Nbias_push vcn pb vdd vdd pmos_rvt nfin=2 l=42n
 
 * source reference diode, cascoded like the sources
-* 2304 fins against 640 of source, Ii = Iref*640/2304 against Ip = Iref*800/1136
-* in fagus_cp_p
+* 2280 fins against 640 of source, Ii = Iref*640/2280 against Ip = Iref*800/1136 in
+* fagus_cp_p: Ip/Ii = 2.51 by fins, 2.50 measured (the two pg lines sit apart)
 Nrefp refpm pg vdd vdd pmos_rvt nfin=2280 l=84n
-Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=1140 l=84n
+Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=2280 l=84n
 
 * sink reference, 1:1 copies; 640 fins a device keep the up/down mismatch near 5 % sigma
 Nmirror mirrorm pg vdd vdd pmos_rvt nfin=640 l=84n
-Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=320 l=84n
-Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=320 l=84n
+Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=640 l=84n
+Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=640 l=84n
 Nrefn refnm ng vss vss nmos_rvt nfin=640 l=84n
 
 * source and sink with their cascodes
+* Cascodes as wide as the sources: at half the width the model bench's operating points
+* failed at ff_cold (NaN at a trim step).
 Nsource sourcem pg vdd vdd pmos_rvt nfin=640 l=84n
-Nsource_cascode sources vcp sourcem vdd pmos_rvt nfin=320 l=84n
+Nsource_cascode sources vcp sourcem vdd pmos_rvt nfin=640 l=84n
 Nsink sinkm ng vss vss nmos_rvt nfin=640 l=84n
-Nsink_cascode sinks vcn sinkm vss nmos_rvt nfin=320 l=84n
+Nsink_cascode sinks vcn sinkm vss nmos_rvt nfin=640 l=84n
 
 * steering to vi or to the dump node held at vi
 * 6 fins: fagus_cp_p's 16 scaled to the current, within the PFD's budget

@@ -369,6 +369,25 @@ lock point as their nodeset (0.2 s, the same point within 0.2 uV).
 
 **The pump bench's lock runs depend on the maximum step by about 0.7 ps.** Seed 3 at ss_cold reads
 6.46 ps at a 4 ps step against 7.12 ps at 2 ps; which step a seed gets through at depends on its start.
+
+**Pump pairs on one gate line were no cascodes.** Each source and sink was two l=84n devices in
+series on one gate, which is one longer device. Its current fell with its drain voltage, so the
+reference diode and the outputs ran at different drain voltages and the current moved over the vp
+and vi windows. Each pump now has a cascode on its own gate line (vcp, vcn) from a local diode fed by
+nb or pb, and the reference diodes are cascoded in the same way. The sources are single devices with
+the fins of the former pairs (800 in fagus_cp_p, 640 in fagus_cp_i), so the mismatch stays as it
+was. At ss_cold the current changes by at most 0.5 % over either window (pump bench).
+
+**Cascode lines with 100 fF each lost the operating point at ff_cold.** Without a nodeset, the
+operating point of the bias and both pumps failed at ff_cold for trim 31 (gmin and source stepping,
+then the transient operating point). Without the capacitors it converged there, but the model
+bench's code sweep (128 operating points in one run, each from the last) still failed: at ff_cold
+the Newton step from trim 3 to trim 4 turned every node to NaN. A copy of that deck with only the
+new fagus_cp_p passed every point; with only the new fagus_cp_i, whose cascodes had half the fins of
+their sources, it failed at trim 23. With cascodes as wide as the sources it passes every point. The
+cause inside the iteration was not found. The cascode lines carry no capacitor, so the integral
+pump's current creeps for about 3 ns after a step; the pump bench reads its static currents after 5 ns.
+
 **The first cascoded pumps put extra charge on vi and vp in the loop (not on main).** Both pumps
 were given true cascodes on local gate lines (a 2-fin diode each, fed by one or two fins from nb or
 pb, with no decoupling capacitor: with 100 fF on each line the 128 operating points of the model
