@@ -30,7 +30,7 @@ Nbias_push vcn pb vdd vdd pmos_rvt nfin=2 l=42n
 Nrefp refpm pg vdd vdd pmos_rvt nfin=2280 l=84n
 Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=2280 l=84n
 
-* sink reference, 1:1 copies; 640 fins a device keep the up/down mismatch near 5 % sigma
+* sink reference, 1:1 copies of 640 fins, the area of the former 320-fin pairs
 Nmirror mirrorm pg vdd vdd pmos_rvt nfin=640 l=84n
 Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=640 l=84n
 Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=640 l=84n

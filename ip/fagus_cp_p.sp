@@ -19,9 +19,9 @@ Nswitch0 pg trim0 trimd0 vss nmos_slvt nfin=1 l=21n
 
 * cascode gate lines: a local diode each, fed by one fin on nb or pb
 * The 2-fin diodes run at ten times the cascodes' current density, so the sources and mirrors
-* keep 60-110 mV of drain voltage over the corners and the cascodes the rest (at ss_cold and
-* vp = vcm + 0.15 V, 72 mV for the source and 98 mV for its cascode). Lines from the untrimmed
-* bias cannot lock at zero current, as lines from pg or ng would.
+* keep about 70 mV of drain voltage at ss_cold (110-130 mV at ss_hot) and the cascodes the rest:
+* at ss_cold and vp = vcm + 0.15 V the cascode keeps 98 mV, at vp = vcm - 0.15 V the sink's
+* 117 mV. Lines from the untrimmed bias cannot lock at zero current, as lines from pg or ng would.
 * No decoupling capacitor: with 100 fF on each line the operating point failed at ff_cold.
 Nbias_p vcp vcp vdd vdd pmos_rvt nfin=2 l=84n
 Nbias_pull vcp nb vss vss nmos_rvt nfin=1 l=42n
@@ -34,7 +34,7 @@ Nrefp refpm pg vdd vdd pmos_rvt nfin=1136 l=84n
 Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=568 l=84n
 
 * sink reference: a copy of the source current into the ng diode
-* 800 fins a device: the up/down mismatch stays within 7 % sigma (DR-9)
+* 800 fins a device, the area of the former 400-fin pairs (DR-9)
 Nmirror mirrorm pg vdd vdd pmos_rvt nfin=800 l=84n
 Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=400 l=84n
 Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=400 l=84n

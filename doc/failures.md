@@ -388,6 +388,14 @@ their sources, it failed at trim 23. With cascodes as wide as the sources it pas
 cause inside the iteration was not found. The cascode lines carry no capacitor, so the integral
 pump's current creeps for about 3 ns after a step; the pump bench reads its static currents after 5 ns.
 
+**Single source devices matched worse under mismatch.** The cascoded pumps first took single
+l=84n sources and mirrors with the fins of the former two-device pairs. Their threshold offsets
+are the pairs', but at four times the W/L they run deeper in weak inversion, where gm/I is
+higher. Over the pump bench's ten seeds at ss_cold, the up/down mismatch of fagus_cp_i reads
+9.6 % sigma (15.2 % worst) against 5.3 % for the pairs, and fagus_cp_p 6.3 % against 5.0 %;
+static phase still holds within 9.7 ps. The cure not yet tried is a pair of the former size
+under each cascode, which needs the cascode lines resized for its higher Vgs.
+
 **The first cascoded pumps put extra charge on vi and vp in the loop (not on main).** Both pumps
 were given true cascodes on local gate lines (a 2-fin diode each, fed by one or two fins from nb or
 pb, with no decoupling capacitor: with 100 fF on each line the 128 operating points of the model
