@@ -197,6 +197,15 @@ def up_down_pct(up, down):
     return float(100 * (up / down - 1))
 
 
+def seed_spread_pct(pairs):
+    """Sigma and worst of the up/down match over mismatch seeds, in percent (DR-9 asks a sigma of
+    at most 7 %): pairs holds each seed's (up, down) magnitudes."""
+    matches = numpy.array([up_down_pct(up, down) for up, down in pairs])
+    if matches.size < 2:
+        raise measure.MeasureError("fewer than two seeds to spread the up/down match over")
+    return float(numpy.std(matches, ddof=1)), float(matches[numpy.argmax(numpy.abs(matches))])
+
+
 def window_change_pct(centre, ends):
     """Worst change of a current over its window, in percent of its value at the centre, with its
     sign: centre is the magnitude mid-window, ends those at the window's ends."""
@@ -808,6 +817,13 @@ def main():
                        if len(ratios) > 2 else 0.0,
                        ii_up_dn_seed_worst_pct=100 * max(abs(r["ii_up"] / r["ii_dn"] - 1)
                                                          for _, r in runs))
+        # each pump's up/down spread over the seeds alone, the nominal die left out (DR-9)
+        if len(runs) > 2:
+            for pump_name in ("ip", "ii"):
+                sigma, worst_seed = seed_spread_pct([(r[f"{pump_name}_up"], r[f"{pump_name}_dn"])
+                                                     for _, r in runs[1:]])
+                figures[f"{pump_name}_up_dn_seed_sigma_pct"] = sigma
+                figures[f"{pump_name}_up_dn_seed_signed_worst_pct"] = worst_seed
     except (BenchError, spice.BenchError, measure.MeasureError, mismatch.MismatchError) as error:
         print(f"pump: FAILED: {error}", file=sys.stderr)
         pool.shutdown(cancel_futures=True)

@@ -19,29 +19,39 @@ Nswitch0 pg trim0 trimd0 vss nmos_slvt nfin=1 l=21n
 * cascode gate lines as in fagus_cp_p
 * At ss_cold and vi = 0.65 vdd the source keeps 105 mV and its cascode 112 mV; at
 * vi = 0.35 vdd the sink keeps 88 mV and its cascode 136 mV.
-Nbias_p vcp vcp vdd vdd pmos_rvt nfin=4 l=84n
-Nbias_pull vcp nb vss vss nmos_rvt nfin=2 l=42n
-Nbias_n vcn vcn vss vss nmos_rvt nfin=4 l=84n
-Nbias_push vcn pb vdd vdd pmos_rvt nfin=2 l=42n
+* 16 fins of feed (20 uA at tt) into 32-fin diodes, the density ratio of the first 2-fin feed:
+* the lines sit at 2.7 kohm (vcp) and 2.1 kohm (vcn) at tt against 22 and 17, so a switching
+* kick through a cascode's drain leaves an eighth of the charge error; no capacitor, as in
+* fagus_cp_p.
+Nbias_p vcp vcp vdd vdd pmos_rvt nfin=32 l=84n
+Nbias_pull vcp nb vss vss nmos_rvt nfin=16 l=42n
+Nbias_n vcn vcn vss vss nmos_rvt nfin=32 l=84n
+Nbias_push vcn pb vdd vdd pmos_rvt nfin=16 l=42n
 
 * source reference diode, cascoded like the sources
-* 2280 fins against 640 of source, Ii = Iref*640/2280 against Ip = Iref*800/1136 in
-* fagus_cp_p: Ip/Ii = 2.51 by fins, 2.50 measured (the two pg lines sit apart)
-Nrefp refpm pg vdd vdd pmos_rvt nfin=2280 l=84n
+* 3420 fins against 960 of source, Ii = Iref*960/3420 against Ip = Iref*1200/1704 in
+* fagus_cp_p: Ip/Ii = 2.51 by fins, as before. With 4560 against 1280 the operating point
+* of the code sweep failed at ff_cold, at 84n and at 168n alike.
+Nrefp refpm pg vdd vdd pmos_rvt nfin=3420 l=168n
 Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=2280 l=84n
 
-* sink reference, 1:1 copies of 640 fins, the area of the former 320-fin pairs
-Nmirror mirrorm pg vdd vdd pmos_rvt nfin=640 l=84n
-Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=640 l=84n
-Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=640 l=84n
-Nrefn refnm ng vss vss nmos_rvt nfin=640 l=84n
+* sink reference at twice the sink's current, 1920 fins each, into a 2:1 ng mirror
+* Up/down match (DR-9): source, mirror, ng diode and sink set it, and at 10 uA all four sit
+* deep in weak inversion, where gm/I is at its ceiling (about 43 /V at ss_cold) at any length,
+* so only fins cut it. 960-fin source and sink with 1920-fin mirror and diode sum to 5.1 %
+* sigma at ss_cold (7.3 % with all four 640 fins at 84n, 5.9 % with all 960 at 168n; 20 mV /
+* sqrt(nfin) on each device, one at a time). The mirror branch costs 10 uA more.
+Nmirror mirrorm pg vdd vdd pmos_rvt nfin=1920 l=168n
+Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=1280 l=84n
+Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=1280 l=84n
+Nrefn refnm ng vss vss nmos_rvt nfin=1920 l=168n
 
 * source and sink with their cascodes
-* Cascodes as wide as the sources: at half the width the model bench's operating points
-* failed at ff_cold (NaN at a trim step).
-Nsource sourcem pg vdd vdd pmos_rvt nfin=640 l=84n
+* Cascodes at the current density of the first ones, which were as wide as their sources: at
+* twice that density the model bench's operating points failed at ff_cold (NaN at a trim step).
+Nsource sourcem pg vdd vdd pmos_rvt nfin=960 l=168n
 Nsource_cascode sources vcp sourcem vdd pmos_rvt nfin=640 l=84n
-Nsink sinkm ng vss vss nmos_rvt nfin=640 l=84n
+Nsink sinkm ng vss vss nmos_rvt nfin=960 l=168n
 Nsink_cascode sinks vcn sinkm vss nmos_rvt nfin=640 l=84n
 
 * steering to vi or to the dump node held at vi

@@ -17,37 +17,43 @@ Nswitch2 pg trim2 trimd2 vss nmos_slvt nfin=2 l=21n
 Nswitch1 pg trim1 trimd1 vss nmos_slvt nfin=1 l=21n
 Nswitch0 pg trim0 trimd0 vss nmos_slvt nfin=1 l=21n
 
-* cascode gate lines: a local diode each, fed by one fin on nb or pb
-* The 2-fin diodes run at ten times the cascodes' current density, so the sources and mirrors
+* cascode gate lines: a local diode each, fed by eight fins on nb or pb (10 uA at tt)
+* The 16-fin diodes run at ten times the cascodes' current density, so the sources and mirrors
 * keep about 70 mV of drain voltage at ss_cold (110-130 mV at ss_hot) and the cascodes the rest:
 * at ss_cold and vp = vcm + 0.15 V the cascode keeps 98 mV, at vp = vcm - 0.15 V the sink's
 * 117 mV. Lines from the untrimmed bias cannot lock at zero current, as lines from pg or ng would.
+* Eight times the current of the first one-fin feed holds the lines at 5.4 kohm (vcp) and
+* 4.2 kohm (vcn) at tt against 43 and 33: a switching kick through a cascode's drain leaves
+* a charge error of about the kick over the line's gm, which a capacitor would only spread.
 * No decoupling capacitor: with 100 fF on each line the operating point failed at ff_cold.
-Nbias_p vcp vcp vdd vdd pmos_rvt nfin=2 l=84n
-Nbias_pull vcp nb vss vss nmos_rvt nfin=1 l=42n
-Nbias_n vcn vcn vss vss nmos_rvt nfin=2 l=84n
-Nbias_push vcn pb vdd vdd pmos_rvt nfin=1 l=42n
+Nbias_p vcp vcp vdd vdd pmos_rvt nfin=16 l=84n
+Nbias_pull vcp nb vss vss nmos_rvt nfin=8 l=42n
+Nbias_n vcn vcn vss vss nmos_rvt nfin=16 l=84n
+Nbias_push vcn pb vdd vdd pmos_rvt nfin=8 l=42n
 
 * source reference diode, cascoded like the sources
-* 1136 fins against 800 of source: Ip = 0.7 Iref, 25 uA at trim 16
-Nrefp refpm pg vdd vdd pmos_rvt nfin=1136 l=84n
+* 1704 fins against 1200 of source: Ip = 0.7 Iref, 25 uA at trim 16; 168n like the source
+Nrefp refpm pg vdd vdd pmos_rvt nfin=1704 l=168n
 Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=568 l=84n
 
 * sink reference: a copy of the source current into the ng diode
-* 800 fins a device, the area of the former 400-fin pairs (DR-9)
-Nmirror mirrorm pg vdd vdd pmos_rvt nfin=800 l=84n
+* Up/down match (DR-9): the source, mirror, ng diode and sink set it. At 25 uA they sit deep in
+* weak inversion, where gm/I is at its ceiling (about 40 /V at ss_cold) whatever the length, so
+* only fins cut it: 1200 fins a device sum to 4.9 % sigma at ss_cold (6.0 % with 800 fins at
+* 84n, 5.7 % with 800 at 168n; 20 mV / sqrt(nfin) threshold on each device, one at a time).
+Nmirror mirrorm pg vdd vdd pmos_rvt nfin=1200 l=168n
 Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=400 l=84n
 Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=400 l=84n
-Nrefn refnm ng vss vss nmos_rvt nfin=800 l=84n
+Nrefn refnm ng vss vss nmos_rvt nfin=1200 l=168n
 
 * source and its cascode, split 3:1 for the force
 * The cascodes hold the sources' drains at the reference's, so Ip stays put over the vp window.
-Nsource sourcem pg vdd vdd pmos_rvt nfin=800 l=84n
+Nsource sourcem pg vdd vdd pmos_rvt nfin=1200 l=168n
 Nsource_three sourcet vcp sourcem vdd pmos_rvt nfin=300 l=84n
 Nsource_quarter sourceq vcp sourcem vdd pmos_rvt nfin=100 l=84n
 
 * sink, as the source
-Nsink sinkm ng vss vss nmos_rvt nfin=800 l=84n
+Nsink sinkm ng vss vss nmos_rvt nfin=1200 l=168n
 Nsink_three sinkt vcn sinkm vss nmos_rvt nfin=300 l=84n
 Nsink_quarter sinkq vcn sinkm vss nmos_rvt nfin=100 l=84n
 

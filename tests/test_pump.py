@@ -378,3 +378,24 @@ def test_window_change_is_relative_to_the_centre():
 def test_window_change_bad_input_fails(centre, ends):
     with pytest.raises(MeasureError):
         pump.window_change_pct(centre, ends)
+
+
+# seed_spread_pct
+
+def test_seed_spread_of_known_matches():
+    # matches of +2, -2, +4 and -5 % (mean -0.25) have a sample sigma of sqrt(48.75 / 3) and a
+    # worst of -5 %
+    pairs = [(1.02, 1.0), (0.98, 1.0), (1.04, 1.0), (0.95, 1.0)]
+    sigma, worst = pump.seed_spread_pct(pairs)
+    assert sigma == pytest.approx(math.sqrt(48.75 / 3), rel=1e-6)
+    assert worst == pytest.approx(-5.0, rel=1e-6)
+
+
+def test_seed_spread_needs_two_seeds():
+    with pytest.raises(MeasureError):
+        pump.seed_spread_pct([(1.0, 1.0)])
+
+
+def test_seed_spread_refuses_a_wrong_sign():
+    with pytest.raises(MeasureError):
+        pump.seed_spread_pct([(1.0, 1.0), (-1.0, 1.0)])

@@ -410,6 +410,34 @@ vp and vi moved 1.21 and 1.34 times Ip/Cp and Ii/Ci, so the bench failed. The li
 yet shown, is the undecoupled cascode gate lines: the switched node below each cascode couples into
 its gate line, whose only path is one fin's current. The cascoded pumps stay off main until their
 gate lines are held, with the seeds' up/down spread back under 7 %.
+In that check run both pumps gave about 2.1 times their charge in the same cycle (vp 12.9 fC
+against 6.2, vi 5.6 against 2.5) and vcm, which had wandered by 3 mV before the pumps turned on,
+dipped twice as far as on main. Measured small-signal, those lines were 17-43 kohm with only
+9-40 fF (the cascodes' gates are bootstrapped by their sources), under 0.9 ns, so a slow line
+alone does not explain one doubled cycle. Fix: eight times the feed current (10 uA a line in
+fagus_cp_p, 20 uA in fagus_cp_i; 2.1-5.4 kohm) and the larger sources below. The same check run at
+tt then moved vp and vi 0.950 and 0.982 times Ip/Cp and Ii/Ci, every cycle within 6 %, with vcm
+still before the pumps turned on. Which of the two changes removed the doubled cycle was not
+isolated.
+
+**Longer sources did not restore the up/down match.** Four times the length at the same fins
+(fagus_cp_i's source, mirror, ng diode and sink at 640 fins and l=336n) moved the up/down sigma at
+ss_cold only from 7.3 % to 6.6 %, summed from each device's sensitivity to a one-sigma threshold
+step, one device at a time. At 10 and 25 uA these devices sit deep in weak inversion, where gm/I
+is at its ceiling (about 43 /V at ss_cold) at any W/L, and the mismatch model (20 mV / sqrt(nfin))
+gives length no credit; a pair of the former size under each cascode would have done no better.
+Only fins cut it. Ten seeds only sample that sigma: one set read 9.4 % where the sum gave 6.6 %.
+
+**A 4560-fin reference diode in fagus_cp_i lost the operating point at ff_cold.** 1280-fin sources,
+mirror, ng diode and sink need a 4560-fin reference diode for Ii = Iref*1280/4560. At ff_cold the
+operating point at trim 16 went to NaN on every node (gmin and source stepping and the transient
+operating point all failed), at l=84n and at l=168n, with the bias nodeset and with the diode split
+in two; with 960 fins against 3420 at 168n it converged. The cause inside the iteration was not
+found. The integral pump now has 960-fin source and sink and, where only fins on the reference
+side help, a 1920-fin mirror and ng diode at twice the sink's current (a 2:1 ng mirror, 10 uA
+more): 5.1 % summed sigma at ss_cold against 5.9 % with all four at 960, and the model bench's
+128-point code sweep converges at ff_cold in its plain form. fagus_cp_p has 1200 fins at 168n on
+all four (4.9 % against 6.0 %).
 
 ## Divider (fagus_div and its leaves)
 
