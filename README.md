@@ -98,8 +98,8 @@ The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no fa
 output after reset.
 
 What is not met, in short (signoff/pending has each row and its reason): the duty cycle at ff_cold,
-where one seed's buffer deck has no operating point; the specification's cascoded pumps (a first
-cascoded pair of pumps put extra charge on vi in the loop and is kept off main); the bands below the
+where one seed's buffer deck has no operating point; the loop with the cascoded pumps at
+the four corners other than tt (not run on them yet); the bands below the
 top ones fall short of DR-5's half step plus a 60 C drift; the whole transistor core has no DC
 operating point of its own at tt (the check run starts from its settled state in reset instead); the
 crossings of the ranges that no corner holds (`make crossings`, doc/crossings.md), found before the
