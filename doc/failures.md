@@ -85,6 +85,46 @@ bench tries the plain start first and solves the band-0 reset point only when th
 now 3 ps, 51.7 steps a cycle at the top of the bank (6.45 GHz at ff_cold); the bench checks the top
 frequency against 50 steps a cycle and reruns at 2 ps, then 1 ps, where it falls short. band_settle_ns
 resolves only one ring period, so it moved with the shorter slots (0.23 to 0.11 ns at tt).
+**The bank missed the range where the passives cross the transistors.** `make crossings` runs the
+oscillator bench at points that no corner holds. With fast transistors and slow passives (ff_cold,
+rscale 1.2, cscale 1.1, cwire 0.165 fF) the bank topped out at 4.87 GHz, and with slow transistors and
+fast passives (ss_hot, rscale 0.8, cscale 0.9, cwire 0.135 fF) bands 14 and 15 overlapped by 2.71 %
+(commit c95b076). The bank current is set by resistors in fagus_bias, so it moves about as 1/rscale,
+1.46 times from rscale 1.2 to 0.8 at ss_hot in the bias alone. The degenerated vi device's swing moves
+only about 1.36 times, because part of its gain is 1/gm. The corners pair fast transistors with fast
+passives, so the crossings put the bank about 20 % low against fast devices and 25 % high against slow
+ones, where the top bands' overlap, set by twice the vi swing less one bank step, runs out.
+The first attempt made the vi and vp pair 1.115 times wider with resistors 1.115 times smaller
+(58:203 fins, 1059.7:302.8 ohm). The current density, and with it the shape of Kvi over the window,
+stays the same, and so does Kvp/Kvi (3.5). Each band then spans 11.5 % more, which adds overlap and
+top-band reach. With 60:210 fins band 0 at ff_hot read 4.02 GHz with vi low, above 4.0 (scratch
+deck), so the pair's standing current sets how far this can go.
+The oscillator bench with the wider pair (`signoff sim signoff/fagus.toml vco`, 22 December, runs in
+/tmp/runs/ring/a1_*) read:
+
+| Where | fmin GHz | fmax GHz | Overlap % | Spread % | Power mW | Worst seed margin |
+|---|---|---|---|---|---|---|
+| ss_hot, fast passives | 3.43 | 6.23 | 3.04 | 1.49 | 0.54 | |
+| ff_cold, slow passives | 2.17 | 5.06 | 6.96 | 1.93 | 0.76 | 2.2 % under 5.0 GHz (5 of 10 seeds) |
+| tt | 2.76 | 6.05 | 4.93 | 1.55 | 0.64 | |
+| ss_cold | | | | | | no operating point from any of six starts |
+| ss_hot | 2.91 | 5.36 | 3.66 | 1.05 | 0.54 | |
+| ff_cold | 2.80 | 6.71 | 6.02 | 1.72 | 0.80 | |
+| ff_hot | 3.93 | 6.60 | 4.19 | 1.43 | 0.74 | 0.7 % over 4.0 GHz (2 of 10 seeds) |
+
+The ring keeps the 52:182 pair. With the wider pair the nominal sweep at ss_cold found no operating
+point from any start (gmin and source stepping fail, then the transient operating point ends in NaN). The deck on
+c95b076 fails the plain start there as well and gets through from the reset snapshot
+(/tmp/runs/ring/main_ss_cold, 5.34 GHz at the top, 4.62 % overlap), so the operating point was fragile before and the wider pair tipped
+it over. Band 0 at ff_hot moved from 3.69 to 3.93 GHz, and two seeds there no longer reach 4.0 GHz.
+The crossing at ff_cold improved from a 5.9 % to a 2.2 % shortfall under mismatch. The top of the
+bank at ff_cold rose to 6.71 GHz, past 50 steps a cycle at 3 ps, so that corner ran at 2 ps and took
+1155 s of CPU against 537 s. A ring-only change cannot close both crossings with margin. Band 0
+at ff_hot (the pair's standing current) and the top bands' overlap at ss_hot with fast passives (the
+pair's swing against a resistor-set bank step) pull the pair's size in opposite directions. The
+bank current in fagus_bias has to follow the vi swing more closely over rscale, or to fall more
+steeply with temperature. That is the next change to try.
+
 ## Output buffer (fagus_buf)
 
 **Slow edges and a skewed duty cycle.** The first cut gave 25 ps edges and a 1.7 % duty error, because
@@ -130,6 +170,23 @@ repeats a band and vi already run now fails at once.
 **The buffer bench at ff_cold ran out of time one sample at a time.** Most samples' plain start fails
 there (8-16 s each) and each then solved its band-0 reset point; at 849 CPU s, five samples in, it hit
 the 15-minute limit. The samples now run four at once.
+
+**ff_cold seed 4 found no operating point, and the bench timed out trying.** The seed's ring deck
+failed from every start, solver setting and vi nudge, and each sample's retries were bounded only by
+the list of starts, the band-0 reset point's solves and the nudges (for seed 4 alone, 25 failed runs
+of 3-21 s of CPU and 8 failed reset point solves). In the clean-clone CI run the bench reached its
+30-minute time-out. The bench now tries the held start first: every stage's two outputs are held
+equal at 0.8 vdd by .ic while the operating point is solved, then released at t = 0 with the ring
+still in reset, as the oscillator bench starts its seeds. On the earlier run's band 9 decks at
+ff_cold (vi 0.358 V) the held start's operating point took 4-10 s for the nominal die and all ten
+seeds, against 13-19 s for the plain start, which failed on every one of them.
+The held start does not find every point either. In the bench it failed for seed 1 at ff_cold (vi
+0.359 V; the plain start failed too, so the seed ran from its own band-0 reset point) and for the
+nominal sweep at ss_cold (where the plain start got through). A sample now fails, and with it the
+bench, at its eleventh run that finds no operating point. With this start the bench measured every
+sample at ff_cold (48.99-50.88 %, seed 4 50.24 %) in 291-353 s of CPU over two runs, and read the
+same duty cycles as before, within 0.03 points, at the other four corners.
+
 ## Bias (fagus_bias)
 
 **Temperature compensation inside the core would not start.** A resistor across the core's NMOS diode,
@@ -192,7 +249,7 @@ left: at the bank's gm/I measured on the old 4-fin diode (11.8 per volt at ss_co
 of band 14 (72, 36 and 18 fins) come to about 2.1 % of bank current for one sigma (computed, not
 simulated), as much as the 96-fin diode, and the bias cannot take that out.
 
-**Seeds with no operating point in the buffer bench at ss_cold and ff_cold (ss_cold mended).** With the matched
+**Seeds with no operating point in the buffer bench at ss_cold and ff_cold (both mended).** With the matched
 bias every sample at ss_cold reaches 5.0 GHz in band 14 (seed 3 at vi 0.409 V), and the nominal run
 and seeds 2-10 read duty cycles of 47.95-49.57 %. Seed 1's ring deck in reset finds no operating
 point from any start, solver setting or vi nudge: gmin stepping ends with singular matrices at the
@@ -205,8 +262,9 @@ the bias's sigma set to zero as well, so there the ring deck alone is at fault. 
 less in any cell gives every seed new offsets, so which seeds fail moves with each netlist change. The
 benches' shared bias nodeset still held the old bias's levels (pctat at 0.52 vdd against 0.33 now);
 taken afresh from the matched bias's tt operating point, it got ss_cold seed 1 through, and in the
-clean-clone CI run on 4732ad8 every sample at ss_cold was measured. ff_cold seed 4 still fails, and
-the bench reached its 30-minute time-out there while trying its starts.
+clean-clone CI run on 4732ad8 every sample at ss_cold was measured. ff_cold seed 4 still failed, and
+the bench reached its 30-minute time-out there while trying its starts. The buffer bench now tries
+the oscillator bench's higher start first (see the output buffer's notes), and seed 4 gets through.
 
 **A diode-connected CTAT mirror had no headroom for degeneration.** With Npctat as its own diode
 and 0.1 V across its source resistor, its gate at ss_cold would sit near 0.18 V, under vctat
@@ -301,6 +359,14 @@ identical inputs. Two mirrored pass gates give 0.00 ps.
 **Slow reference edge.** The 30 ps reference edge through 200 ohm delayed the ref path about 7 ps
 against fb. The first ref inverter trips low (3-fin lvt against 1 fin), which brings the aligned offset
 within +/-2 ps at every corner.
+
+**A symmetric ref input put static phase over its limit.** The ref input stage sized as the fb side's
+(4-fin rvt both ways, so that the detector carries no sizing for one ref source) read 10.8 ps of
+static phase on the nominal die at ss_hot and 16.5 ps on the worst of the ten seeds, against 15
+(`signoff sim signoff/fagus.toml pump --corner ss_hot`, 22 December, /tmp/runs/pfd/pump_ss_hot; the
+skewed stage reads 10.8 ps worst there). The skewed first stage stays; the ref edge it is sized for
+(30 ps edges through 200 ohm and 10 fF) is the input's stated condition, and a faster or slower ref
+edge moves the static phase by its share of that 7 ps.
 
 **Retiming clock input too close to the ring's low level.** The first clock inverter of fagus_div_sync
 (1-fin rvt against 4-fin lvt) tripped at 0.385 V at ss_cold, where the ring swings down to about 0.35 V,
@@ -746,3 +812,25 @@ check, each recorded:
 A shorter settling run would need a smaller first phase error than the check run's 200 ps, which
 would leave the model's comparison with the settling run (issue 13, item 4) reading little of the
 integral path; it was not done.
+
+## Crossings (bench/crossings.py, doc/crossings.md)
+
+**No operating point at ss_cold with the high supply.** At ss_cold with vdd = 0.735 V three benches
+stop on a deck whose operating point fails at xbias.pcore from every start: the pump bench's ring
+run in band 7 (nominal die), mismatch seed 5 of the buffer bench (after ten more runs) and seed 1 of
+the oscillator bench (runs of 22 December in /tmp/runs/xr). In copies of the pump bench's deck
+(/tmp/runs/xr_pc), the bias with vcm's reference converges at once (pcore 0.351 V), and so do the
+ring alone and the ring with the buffer; the ring with the CML cell, or with the reset retiming, fails
+from the plain start, with a 0.1 fF shunt, with gmin 1e-14 or 1e-10, with KLU and with a nodeset of
+the bias's own solution. A supply ramp from zero (uic) of the oscillator bench's seed deck stops at
+4.1-4.4 ns (vdd about 0.63 V), the step collapsing at xbias.pcore, for seeds 1 and 2 alike, with trap
+and with Gear. The cause is not found.
+
+**The bank's reach with fast devices and slow passives, and its overlap with the reverse.** The bank
+current comes from resistors (the CTAT current is a Vgs across Rc, the core's nVT ln 8 across Rdegen),
+so it moves about as 1/rscale, while the corners pair fast devices with fast passives. At ff_cold with
+rscale 1.2, cscale 1.1 and 0.165 fF wires the bank tops out at 4.87 GHz over the vi window, under
+5.0 (the pump bench then needs vi 0.544 V in band 15, and the buffer bench finds no band for 5.0 GHz);
+at ss_hot with rscale 0.8, cscale 0.9 and 0.135 fF wires the least overlap is 2.71 %, under 3
+(runs of 22 December in /tmp/runs/xr). Before the matched bias the same crossings read 4.84 GHz and
+2.37 %.
