@@ -16,23 +16,43 @@ Nswitch2 pg trim2 trimd2 vss nmos_slvt nfin=2 l=21n
 Nswitch1 pg trim1 trimd1 vss nmos_slvt nfin=1 l=21n
 Nswitch0 pg trim0 trimd0 vss nmos_slvt nfin=1 l=21n
 
-* source reference diode: 1152 fins against 320 of source, Ii = Iref*320/1152
-* against Ip = Iref*400/568 in fagus_cp_p: 2.5 at every code and corner once
-* the 1.4 % of the sources' different drain voltages is taken out
-Nrefp_top pg pg refpm vdd pmos_rvt nfin=1152 l=84n
-Nrefp_bottom refpm pg vdd vdd pmos_rvt nfin=1152 l=84n
+* cascode gate lines as in fagus_cp_p
+* At ss_cold and vi = 0.65 vdd the source keeps 105 mV and its cascode 112 mV; at
+* vi = 0.35 vdd the sink keeps 88 mV and its cascode 136 mV.
+* 16 fins of feed (20 uA at tt) into 32-fin diodes, the density ratio of the first 2-fin feed:
+* the lines sit at 2.7 kohm (vcp) and 2.1 kohm (vcn) at tt against 22 and 17, so a switching
+* kick through a cascode's drain leaves an eighth of the charge error; no capacitor, as in
+* fagus_cp_p.
+Nbias_p vcp vcp vdd vdd pmos_rvt nfin=32 l=84n
+Nbias_pull vcp nb vss vss nmos_rvt nfin=16 l=42n
+Nbias_n vcn vcn vss vss nmos_rvt nfin=32 l=84n
+Nbias_push vcn pb vdd vdd pmos_rvt nfin=16 l=42n
 
-* sink reference, 1:1 copies; pairs of 320 fins keep the up/down mismatch near 5 % sigma
-Nmirror_top ng pg mirrorm vdd pmos_rvt nfin=320 l=84n
-Nmirror_bottom mirrorm pg vdd vdd pmos_rvt nfin=320 l=84n
-Nrefn_top ng ng refnm vss nmos_rvt nfin=320 l=84n
-Nrefn_bottom refnm ng vss vss nmos_rvt nfin=320 l=84n
+* source reference diode, cascoded like the sources
+* 3420 fins against 960 of source, Ii = Iref*960/3420 against Ip = Iref*1200/1704 in
+* fagus_cp_p: Ip/Ii = 2.51 by fins, as before. With 4560 against 1280 the operating point
+* of the code sweep failed at ff_cold, at 84n and at 168n alike.
+Nrefp refpm pg vdd vdd pmos_rvt nfin=3420 l=168n
+Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=2280 l=84n
 
-* source and sink pairs
-Nsource_bottom sourcem pg vdd vdd pmos_rvt nfin=320 l=84n
-Nsource_top sources pg sourcem vdd pmos_rvt nfin=320 l=84n
-Nsink_bottom sinkm ng vss vss nmos_rvt nfin=320 l=84n
-Nsink_top sinks ng sinkm vss nmos_rvt nfin=320 l=84n
+* sink reference at twice the sink's current, 1920 fins each, into a 2:1 ng mirror
+* Up/down match (DR-9): source, mirror, ng diode and sink set it, and at 10 uA all four sit
+* deep in weak inversion, where gm/I is at its ceiling (about 43 /V at ss_cold) at any length,
+* so only fins cut it. 960-fin source and sink with 1920-fin mirror and diode sum to 5.1 %
+* sigma at ss_cold (7.3 % with all four 640 fins at 84n, 5.9 % with all 960 at 168n; 20 mV /
+* sqrt(nfin) on each device, one at a time). The mirror branch costs 10 uA more.
+Nmirror mirrorm pg vdd vdd pmos_rvt nfin=1920 l=168n
+Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=1280 l=84n
+Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=1280 l=84n
+Nrefn refnm ng vss vss nmos_rvt nfin=1920 l=168n
+
+* source and sink with their cascodes
+* Cascodes at the current density of the first ones, which were as wide as their sources: at
+* twice that density the model bench's operating points failed at ff_cold (NaN at a trim step).
+Nsource sourcem pg vdd vdd pmos_rvt nfin=960 l=168n
+Nsource_cascode sources vcp sourcem vdd pmos_rvt nfin=640 l=84n
+Nsink sinkm ng vss vss nmos_rvt nfin=960 l=168n
+Nsink_cascode sinks vcn sinkm vss nmos_rvt nfin=640 l=84n
 
 * steering to vi or to the dump node held at vi
 * 6 fins: fagus_cp_p's 16 scaled to the current, within the PFD's budget
@@ -81,6 +101,8 @@ Cdump dump vss {100f*cscale}
 
 * wire loads
 Cw_pg pg vss {cwire}
+Cw_vcp vcp vss {cwire}
+Cw_vcn vcn vss {cwire}
 Cw_ng ng vss {cwire}
 Cw_trimd4 trimd4 vss {cwire}
 Cw_trimd3 trimd3 vss {cwire}

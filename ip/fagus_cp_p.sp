@@ -1,6 +1,5 @@
 * FAGUS proportional charge pump
 .subckt fagus_cp_p up upb dn dnb en frc_up frc_dn trim4 trim3 trim2 trim1 trim0 nb pb vcm vp vdd vss
-* pb is not used here: the source line is made from the trimmed current
 
 * trimmed reference, Iref = (12 + trim) fins of the 8-fin nb diode
 * 42n like that diode, so Iref tracks the bias at every corner
@@ -18,29 +17,45 @@ Nswitch2 pg trim2 trimd2 vss nmos_slvt nfin=2 l=21n
 Nswitch1 pg trim1 trimd1 vss nmos_slvt nfin=1 l=21n
 Nswitch0 pg trim0 trimd0 vss nmos_slvt nfin=1 l=21n
 
-* source reference diode, a pair of 84n like the sources
-* 568 fins against 400 of source: Ip = 0.7 Iref, 25 uA at trim 16
-Nrefp_top pg pg refpm vdd pmos_rvt nfin=568 l=84n
-Nrefp_bottom refpm pg vdd vdd pmos_rvt nfin=568 l=84n
+* cascode gate lines: a local diode each, fed by eight fins on nb or pb (10 uA at tt)
+* The 16-fin diodes run at ten times the cascodes' current density, so the sources and mirrors
+* keep about 70 mV of drain voltage at ss_cold (110-130 mV at ss_hot) and the cascodes the rest:
+* at ss_cold and vp = vcm + 0.15 V the cascode keeps 98 mV, at vp = vcm - 0.15 V the sink's
+* 117 mV. Lines from the untrimmed bias cannot lock at zero current, as lines from pg or ng would.
+* Eight times the current of the first one-fin feed holds the lines at 5.4 kohm (vcp) and
+* 4.2 kohm (vcn) at tt against 43 and 33: a switching kick through a cascode's drain leaves
+* a charge error of about the kick over the line's gm, which a capacitor would only spread.
+* No decoupling capacitor: with 100 fF on each line the operating point failed at ff_cold.
+Nbias_p vcp vcp vdd vdd pmos_rvt nfin=16 l=84n
+Nbias_pull vcp nb vss vss nmos_rvt nfin=8 l=42n
+Nbias_n vcn vcn vss vss nmos_rvt nfin=16 l=84n
+Nbias_push vcn pb vdd vdd pmos_rvt nfin=8 l=42n
+
+* source reference diode, cascoded like the sources
+* 1704 fins against 1200 of source: Ip = 0.7 Iref, 25 uA at trim 16; 168n like the source
+Nrefp refpm pg vdd vdd pmos_rvt nfin=1704 l=168n
+Nrefp_cascode pg vcp refpm vdd pmos_rvt nfin=568 l=84n
 
 * sink reference: a copy of the source current into the ng diode
-* pairs of 400 fins: the up/down mismatch is 4-6.5 % sigma (DR-9)
-Nmirror_top ng pg mirrorm vdd pmos_rvt nfin=400 l=84n
-Nmirror_bottom mirrorm pg vdd vdd pmos_rvt nfin=400 l=84n
-Nrefn_top ng ng refnm vss nmos_rvt nfin=400 l=84n
-Nrefn_bottom refnm ng vss vss nmos_rvt nfin=400 l=84n
+* Up/down match (DR-9): the source, mirror, ng diode and sink set it. At 25 uA they sit deep in
+* weak inversion, where gm/I is at its ceiling (about 40 /V at ss_cold) whatever the length, so
+* only fins cut it: 1200 fins a device sum to 4.9 % sigma at ss_cold (6.0 % with 800 fins at
+* 84n, 5.7 % with 800 at 168n; 20 mV / sqrt(nfin) threshold on each device, one at a time).
+Nmirror mirrorm pg vdd vdd pmos_rvt nfin=1200 l=168n
+Nmirror_cascode ng vcp mirrorm vdd pmos_rvt nfin=400 l=84n
+Nrefn_cascode ng vcn refnm vss nmos_rvt nfin=400 l=84n
+Nrefn refnm ng vss vss nmos_rvt nfin=1200 l=168n
 
-* source, a pair with its top split 3:1 for the force
-* 400 fins, weak inversion: at ss_hot with vp = vcm + 0.15 V it keeps its
-* current within 5 % on the 0.14 V left across it
-Nsource_bottom sourcem pg vdd vdd pmos_rvt nfin=400 l=84n
-Nsource_three sourcet pg sourcem vdd pmos_rvt nfin=300 l=84n
-Nsource_quarter sourceq pg sourcem vdd pmos_rvt nfin=100 l=84n
+* source and its cascode, split 3:1 for the force
+* The cascodes hold the sources' drains at the reference's, so Ip stays put over the vp window.
+Nsource sourcem pg vdd vdd pmos_rvt nfin=1200 l=168n
+Nsource_three sourcet vcp sourcem vdd pmos_rvt nfin=300 l=84n
+Nsource_quarter sourceq vcp sourcem vdd pmos_rvt nfin=100 l=84n
 
 * sink, as the source
-Nsink_bottom sinkm ng vss vss nmos_rvt nfin=400 l=84n
-Nsink_three sinkt ng sinkm vss nmos_rvt nfin=300 l=84n
-Nsink_quarter sinkq ng sinkm vss nmos_rvt nfin=100 l=84n
+Nsink sinkm ng vss vss nmos_rvt nfin=1200 l=168n
+Nsink_three sinkt vcn sinkm vss nmos_rvt nfin=300 l=84n
+Nsink_quarter sinkq vcn sinkm vss nmos_rvt nfin=100 l=84n
 
 * quarter link and force
 * with a force the quarter leaves the shared steering node for vp alone;
@@ -73,6 +88,8 @@ Nfrc_dnb_p frc_dnb frc_dn vdd vdd pmos_rvt nfin=1 l=21n
 
 * wire loads
 Cw_pg pg vss {cwire}
+Cw_vcp vcp vss {cwire}
+Cw_vcn vcn vss {cwire}
 Cw_ng ng vss {cwire}
 Cw_trimd4 trimd4 vss {cwire}
 Cw_trimd3 trimd3 vss {cwire}

@@ -103,13 +103,11 @@ rewritten for the steered-latch sheet, where the earlier ones no longer applied.
 The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
 output after reset.
 
-What is not met, in short (signoff/pending has each row and its reason): the specification's cascoded
-pumps (a first cascoded pair of pumps put extra charge on vi in the loop and is kept off main); the
-bands below the top ones fall short of DR-5's half step plus a 60 C drift; the whole transistor core has
-no DC operating point of its own at tt (the check run starts from its settled state in reset instead);
-the crossings of the ranges that no corner holds (`make crossings`, doc/crossings.md), found before the
-matched bias and the steered CML cell and not run since; the logic's OpenROAD flow, the layout fault and
-the datasheet are not built yet; and CI takes longer than its 45-minute aim (below).
+What is not met, in short (signoff/pending has each row and its reason): the bands below the top
+ones fall short of DR-5's half step plus a 60 C drift; the whole transistor core has no DC operating
+point of its own at tt (the check run starts from its settled state in reset instead); the crossings of
+the ranges that no corner holds (`make crossings`, doc/crossings.md); the logic's OpenROAD flow, the
+layout fault and the datasheet are not built yet; and CI takes longer than its 45-minute aim (below).
 
 ### The loop at N = 20
 

@@ -435,6 +435,33 @@ lock point as their nodeset (0.2 s, the same point within 0.2 uV).
 
 **The pump bench's lock runs depend on the maximum step by about 0.7 ps.** Seed 3 at ss_cold reads
 6.46 ps at a 4 ps step against 7.12 ps at 2 ps; which step a seed gets through at depends on its start.
+
+**Pump pairs on one gate line were no cascodes.** Each source and sink was two l=84n devices in
+series on one gate, which is one longer device. Its current fell with its drain voltage, so the
+reference diode and the outputs ran at different drain voltages and the current moved over the vp
+and vi windows. Each pump now has a cascode on its own gate line (vcp, vcn) from a local diode fed by
+nb or pb, and the reference diodes are cascoded in the same way. The sources are single devices with
+the fins of the former pairs (800 in fagus_cp_p, 640 in fagus_cp_i), so the mismatch stays as it
+was. At ss_cold the current changes by at most 0.5 % over either window (pump bench).
+
+**Cascode lines with 100 fF each lost the operating point at ff_cold.** Without a nodeset, the
+operating point of the bias and both pumps failed at ff_cold for trim 31 (gmin and source stepping,
+then the transient operating point). Without the capacitors it converged there, but the model
+bench's code sweep (128 operating points in one run, each from the last) still failed: at ff_cold
+the Newton step from trim 3 to trim 4 turned every node to NaN. A copy of that deck with only the
+new fagus_cp_p passed every point; with only the new fagus_cp_i, whose cascodes had half the fins of
+their sources, it failed at trim 23. With cascodes as wide as the sources it passes every point. The
+cause inside the iteration was not found. The cascode lines carry no capacitor, so the integral
+pump's current creeps for about 3 ns after a step; the pump bench reads its static currents after 5 ns.
+
+**Single source devices matched worse under mismatch.** The cascoded pumps first took single
+l=84n sources and mirrors with the fins of the former two-device pairs. Their threshold offsets
+are the pairs', but at four times the W/L they run deeper in weak inversion, where gm/I is
+higher. Over the pump bench's ten seeds at ss_cold, the up/down mismatch of fagus_cp_i reads
+9.6 % sigma (15.2 % worst) against 5.3 % for the pairs, and fagus_cp_p 6.3 % against 5.0 %;
+static phase still holds within 9.7 ps. The cure not yet tried is a pair of the former size
+under each cascode, which needs the cascode lines resized for its higher Vgs.
+
 **The first cascoded pumps put extra charge on vi and vp in the loop (not on main).** Both pumps
 were given true cascodes on local gate lines (a 2-fin diode each, fed by one or two fins from nb or
 pb, with no decoupling capacitor: with 100 fF on each line the 128 operating points of the model
@@ -449,6 +476,34 @@ vp and vi moved 1.21 and 1.34 times Ip/Cp and Ii/Ci, so the bench failed. The li
 yet shown, is the undecoupled cascode gate lines: the switched node below each cascode couples into
 its gate line, whose only path is one fin's current. The cascoded pumps stay off main until their
 gate lines are held, with the seeds' up/down spread back under 7 %.
+In that check run both pumps gave about 2.1 times their charge in the same cycle (vp 12.9 fC
+against 6.2, vi 5.6 against 2.5) and vcm, which had wandered by 3 mV before the pumps turned on,
+dipped twice as far as on main. Measured small-signal, those lines were 17-43 kohm with only
+9-40 fF (the cascodes' gates are bootstrapped by their sources), under 0.9 ns, so a slow line
+alone does not explain one doubled cycle. Fix: eight times the feed current (10 uA a line in
+fagus_cp_p, 20 uA in fagus_cp_i; 2.1-5.4 kohm) and the larger sources below. The same check run at
+tt then moved vp and vi 0.950 and 0.982 times Ip/Cp and Ii/Ci, every cycle within 6 %, with vcm
+still before the pumps turned on. Which of the two changes removed the doubled cycle was not
+isolated.
+
+**Longer sources did not restore the up/down match.** Four times the length at the same fins
+(fagus_cp_i's source, mirror, ng diode and sink at 640 fins and l=336n) moved the up/down sigma at
+ss_cold only from 7.3 % to 6.6 %, summed from each device's sensitivity to a one-sigma threshold
+step, one device at a time. At 10 and 25 uA these devices sit deep in weak inversion, where gm/I
+is at its ceiling (about 43 /V at ss_cold) at any W/L, and the mismatch model (20 mV / sqrt(nfin))
+gives length no credit; a pair of the former size under each cascode would have done no better.
+Only fins cut it. Ten seeds only sample that sigma: one set read 9.4 % where the sum gave 6.6 %.
+
+**A 4560-fin reference diode in fagus_cp_i lost the operating point at ff_cold.** 1280-fin sources,
+mirror, ng diode and sink need a 4560-fin reference diode for Ii = Iref*1280/4560. At ff_cold the
+operating point at trim 16 went to NaN on every node (gmin and source stepping and the transient
+operating point all failed), at l=84n and at l=168n, with the bias nodeset and with the diode split
+in two; with 960 fins against 3420 at 168n it converged. The cause inside the iteration was not
+found. The integral pump now has 960-fin source and sink and, where only fins on the reference
+side help, a 1920-fin mirror and ng diode at twice the sink's current (a 2:1 ng mirror, 10 uA
+more): 5.1 % summed sigma at ss_cold against 5.9 % with all four at 960, and the model bench's
+128-point code sweep converges at ff_cold in its plain form. fagus_cp_p has 1200 fins at 168n on
+all four (4.9 % against 6.0 %).
 
 ## Divider (fagus_div and its leaves)
 
