@@ -239,11 +239,16 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
    * - CR-5
      - The pumps' pairs share one gate line, not cascodes
      - medium
-     - Cascodes on local gate lines were built and met the pump bench at every corner, but put
-       extra charge on vi and vp in the loop's check run at tt and widened the integral pump's
-       up/down spread under mismatch to 7.8-9.9 % sigma; they are not on main (doc/failures.md)
-     - pump bench; loop bench ``vp_move_ratio``, ``vi_move_ratio``
-     - open (pump_cascodes)
+     - Each pump's sources and sinks sit under true cascodes on their own gate lines, each from a
+       local diode fed by 10 uA (fagus_cp_p) or 20 uA (fagus_cp_i) from nb and pb; the sources,
+       mirrors and reference diodes are sized in fins for the up/down match (1200 fins at 168 nm
+       in fagus_cp_p; 960-fin source and sink and a 1920-fin mirror in fagus_cp_i). A first
+       version on one-fin lines put extra charge on vi in the loop and widened the up/down spread
+       (doc/failures.md)
+     - pump bench at every corner (up/down sigma over ten seeds 3.1-5.7 %, current change over each
+       window within 2.4 %, static phase 4.9-8.5 ps); loop bench at every corner (vp and vi moves
+       0.91-0.98 times Ip/Cp and Ii/Ci); model bench at ff_cold
+     - met in the runs of 22 December on the cascoded pumps (README)
    * - CR-6
      - The loop bench's release and preset were fixed for N = 20
      - high
