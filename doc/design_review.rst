@@ -302,7 +302,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        in the model bench, whose row (model.jitter_ps) is locked. Larger steps for the settling run
        and for the divider's 2 GHz runs collapsed (doc/failures.md, CI time)
      - the clean-clone CI run's time and each bench's CPU (README)
-     - not met: 76 minutes in the clean-clone CI run on 4732ad8, against 45 (pending ci_time)
+     - not met: 73 minutes in the clean-clone CI run on 7680617 (the system's CI of a55eef9 took
+       104), against 45 (pending ci_time)
    * - CR-13
      - PFD ref input tuned to the bench's line; a capacitor without cscale; a leakage comment
      - low

@@ -2,10 +2,11 @@
 
 FAGUS is a 4.0-5.0 GHz integer-N transmit clock PLL for the serializer of a short-reach serial link,
 on the ASAP7 FinFET predictive models at 0.7 V +/- 5 % from -40 to 125 C. A 250 MHz reference is
-multiplied by N = 16 to 20. The loop is a dual-path charge-pump PLL: a proportional pump drives an RC
-node (vp) and an integral pump drives a large capacitor (vi), and the two paths meet in the tail of a
-three-stage pseudo-differential current-starved ring with a 4-bit switched band bank. The feedback
-divider is a chain of four 2/3 cells whose first cell is CML with an AC-coupled, self-biased input.
+multiplied by N = 16 to 20. The loop is a dual-path charge-pump PLL: a cascoded proportional pump
+drives an RC node (vp) and a cascoded integral pump drives a large capacitor (vi), and the two paths
+meet in the tail of a three-stage pseudo-differential current-starved ring with a 4-bit switched band
+bank. The feedback divider is a chain of four 2/3 cells whose first cell is CML with an AC-coupled,
+self-biased input.
 A CMOS buffer drives the serializer's 20 fF clock load. The control logic (fagus_ctrl) starts the loop,
 searches the band, calibrates the loop gain with the forced pump, and watches lock with a frequency
 monitor and a phase monitor.
@@ -24,12 +25,11 @@ monitor and a phase monitor.
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
 figures measured at the same corner, and the jitter, which is an estimate. The table is from the
-clean-clone CI run of 21-22 December 2026 on commit 4732ad8 (`bash .ci/run` in a fresh clone with an
-empty HOME and ../shared beside it; every bench at every corner; 4574 s), whose verdict was SIGNOFF
-OPEN: 24 of 29 rows met, every row not met on the pending list, and all four planted faults caught.
-Every row of the specification that has a bench is met at every corner where it was measured. In
-that run the duty cycle had no figure at ff_cold (measured since, see below), and the logic's flow is
-not built (on the pending list).
+clean-clone CI run of 22 December 2026 on commit 7680617 (`bash .ci/run` in a fresh clone with an
+empty HOME and ../shared beside it; every bench at every corner; 4363 s), whose verdict was SIGNOFF
+OPEN: 26 of 29 rows met, the three rows of the logic's OpenROAD flow (not built) on the pending list,
+and all four planted faults caught. Every row of the specification that has a bench is met at every
+corner.
 The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from the
 settling run, the rest from the ten-cycle transistor check run.
 
@@ -43,27 +43,27 @@ settling run, the rest from the ten-cycle transistor check run.
 | start from outp = outn (ns); band change settled (ns) |  | 0.20; 0.08 | 0.47; 0.21 | 0.27; 0.26 | 0.21; 0.02 | 0.20; 0.07 | vco |
 | ring's spread over ten mismatch seeds, 5.0 GHz band at the hold level (% sigma) |  | 1.53 | 1.64 | 1.05 | 1.69 | 1.48 | vco |
 | worst seed's ring against the nominal (%); its bank margin below 4.0 / above 5.0 GHz (%) |  | -3.06; 33.7 / 14.8 | -2.98; 54.2 / 3.8 | -2.05; 29.9 / 2.7 | -4.19; 33.0 / 26.3 | -2.73; 5.9 / 26.0 | vco |
-| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 8.2 | 10.4 | 10.8 | 6.4 | 6.7 | pump |
-| reference spur (dBc) | <= -30 | -60.0 | -61.3 | -64.2 | -56.7 | -57.4 | pump, with the ring's Kvp and Kvi |
-| vcm shift under the force at trim 31 (mV); PFD reset (ps) |  | 1.31; 32.9 | 0.95; 33.3 | 1.39; 36.9 | 0.18; 29.0 | 0.50; 31.1 | pump |
-| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.0-50.9 | 48.0-49.6 | 49.2-51.1 | not measured (49.0-50.9 since) | 49.2-51.4 | buffer |
+| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 6.9 | 8.4 | 7.4 | 7.1 | 4.9 | pump |
+| reference spur (dBc) | <= -30 | -61.0 | -60.3 | -64.4 | -57.8 | -60.5 | pump, with the ring's Kvp and Kvi |
+| vcm shift under the force at trim 31 (mV); PFD reset (ps) |  | 1.32; 32.9 | 0.97; 33.3 | 1.42; 36.9 | 0.18; 29.0 | 0.50; 31.1 | pump |
+| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.0-50.9 | 48.0-49.6 | 49.2-51.1 | 49.0-50.9 | 49.2-51.4 | buffer |
 | divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | CML cell power at 5.0 GHz (mW) |  | 0.36 | 0.24 | 0.32 | 0.43 | 0.58 | divider |
-| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.21-8.21 | 8.23-8.28 | 8.28-8.34 | 8.31-8.31 | 8.23-8.50 | model |
-| peaking after trim, worse N (dB) | <= 1.5 | 0.81 | 0.67 | 0.66 | 1.04 | 1.09 | model |
-| trim code chosen, N = 16 / 20 |  | 12 / 18 | 19 / 27 | 15 / 22 | 12 / 18 | 5 / 10 | model |
-| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.17 | 2.23 | 2.15 | 2.02 | 2.21 | model and noise budget |
+| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.21-8.21 | 8.31-8.37 | 8.32-8.38 | 8.30-8.30 | 8.47-8.64 | model |
+| peaking after trim, worse N (dB) | <= 1.5 | 0.81 | 0.67 | 0.67 | 1.05 | 1.07 | model |
+| trim code chosen, N = 16 / 20 |  | 12 / 18 | 19 / 27 | 15 / 22 | 12 / 18 | 6 / 10 | model |
+| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.17 | 2.22 | 2.15 | 2.03 | 2.22 | model and noise budget |
 | reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | model (logic on the real-number models) |
-| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 0.93 | 2.45 | 1.70 | 3.45 | 1.15 | loop, settling run |
-| settled phase offset, mean of the last 25 cycles (ps) |  | -0.80 | -2.30 | 1.54 | -3.35 | -0.96 | loop, settling run |
-| reference cycles run until settled |  | 223 | 223 | 198 | 148 | 148 | loop, settling run |
+| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 0.42 | 2.64 | 1.36 | 2.59 | 1.28 | loop, settling run |
+| settled phase offset, mean of the last 25 cycles (ps) |  | -0.40 | -2.46 | 1.27 | -2.34 | -1.09 | loop, settling run |
+| reference cycles run until settled |  | 223 | 223 | 223 | 173 | 148 | loop, settling run |
 | reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 | 0 | 0 | loop, check run |
 | first correction shrinks the error | 1 | 1 | 1 | 1 | 1 | 1 | loop, check run |
-| vp / vi moves against Ip/Cp / Ii/Ci | 0.8-1.2 | 0.94 / 0.97 | 0.95 / 0.98 | 0.94 / 0.96 | 0.94 / 0.95 | 0.93 / 0.93 | loop, check run |
-| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 2.17 | 1.61 | 1.77 | 2.86 | 3.21 | loop, check run |
-| model against transistors, phase-step response (%) | <= 20 | 10.4 | 13.0 | 9.6 | 8.6 | 5.3 | loop, check run against the model |
-| the same against the settling run (%) |  | 2.4 | 2.3 | 1.5 | 3.2 | 2.3 | loop, settling run against the model |
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.8-1.2 | 0.95 / 0.98 | 0.96 / 0.98 | 0.95 / 0.98 | 0.95 / 0.97 | 0.94 / 0.91 | loop, check run |
+| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 2.22 | 1.64 | 1.83 | 2.91 | 3.30 | loop, check run |
+| model against transistors, phase-step response (%) | <= 20 | 10.1 | 13.2 | 9.0 | 8.3 | 4.9 | loop, check run against the model |
+| the same against the settling run (%) |  | 2.6 | 2.6 | 1.2 | 3.2 | 1.7 | loop, settling run against the model |
 | band for 5.0 GHz; Kvi, Kvp (GHz/V) |  | 11; 2.10, 7.44 | 14; 2.21, 7.55 | 14; 1.45, 5.02 | 9; 2.62, 9.32 | 6; 2.11, 7.26 | loop, ring runs |
 
 | bias start from a dead supply, worst of three starts (ns) | <= 100 | 37.7 | 57.3 | 52.5 | 27.6 | 25.9 | bias |
@@ -81,18 +81,33 @@ and hold pairs; at 5.0 GHz it draws 0.36 mW at tt (0.50 before).
 The divider bench searches each limit by a fixed count of trials (one at 7.0 GHz and one at 2.0 GHz,
 then at most two steps down and one up while they fail), so 7.0 reads "7.0 GHz or more" and 2.0
 "2.0 GHz or less". Where no frequency tried divides right it prints fmax one step below and fmin one
-step above every frequency tried, so both rows fail. In that run the duty cycle had no figure at
-ff_cold: mismatch seed 4's buffer deck found no operating point from any start, and the bench reached
-its time-out while trying. The buffer bench now tries the oscillator bench's higher start first (every
-stage's outputs held equal at 0.8 vdd for the operating point, then released in reset), and a sample
-fails the bench at its eleventh run with no operating point. The buffer runs of 22 December on
-e3a5238 (`signoff sim signoff/fagus.toml buffer --corner ...` with FAGUS_JOBS=2) measured every sample
-at every corner: 49.0-50.9 % at ff_cold (seed 4 50.2 %), and at the other corners the ranges in the
-table within 0.03 points. They took 4.4-6.7 CPU minutes a corner (4.8 at ff_cold).
+step above every frequency tried, so both rows fail.
+
+The buffer bench tries the oscillator bench's higher start first (every stage's outputs held equal at
+0.8 vdd for the operating point, then released in reset), and a sample fails the bench at its
+eleventh run with no operating point; with it every sample at ff_cold has its own state (before, seed
+4 found none and the bench ran into its time-out).
+
+Both pumps are cascoded: each source and sink sits under a cascode on its own gate line, held by a
+local diode fed with 10 uA (fagus_cp_p) or 20 uA (fagus_cp_i) from nb and pb, and the sources,
+mirrors and reference diodes are sized in fins for the up/down match. In the pump runs of 22 December
+(`signoff sim signoff/fagus.toml pump --corner C`, one corner at a time) the up/down spread over the
+ten seeds was 3.1-5.7 % sigma per pump, each pump's current changed by at most 2.4 % over its window
+(ss_hot, fagus_cp_p) and under 1.1 % elsewhere, and static phase read 4.9-8.5 ps. A first version on
+one-fin gate lines put extra charge on vi in the loop's check run (doc/failures.md).
+
+`make crossings` ran each block's shortest bench at the four crossings of the ranges that no corner
+holds (doc/crossings.md, runs of 22 December). The bias and the divider meet every crossing, and every
+bench meets the crossing of fast hot devices at the low supply. Three things fail. With fast devices
+and slow passives the bank tops out at 4.87 GHz (the bank current follows 1/rscale, the vi device's
+swing does not), so the buffer and pump benches find no lock point at 5.0 GHz. With slow devices and
+fast passives the least band overlap is 2.71 %. At ss_cold with the high supply some decks find no
+operating point from any start (the pump bench's band-7 ring run, one seed each of the buffer and
+oscillator benches). The pump runs there were made on the pumps before their cascodes.
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
 tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci
-written 0.5 pF) moves the model's peaking to 3.80-5.28 dB at every corner; tests/faults/cml_delay_load.patch
+written 0.5 pF) moves the model's peaking to 3.82-5.24 dB at every corner; tests/faults/cml_delay_load.patch
 (the CML cell's delay-latch loads written 47k for 4.7k) leaves no odd N dividing right at any
 frequency tried, so the divider bench prints fmin 7.5 and fmax 1.5 GHz at every corner and div_fmin
 fails; tests/faults/cml_latch_caps.patch (the delay and swallow latches' load capacitors written 20f
@@ -113,24 +128,24 @@ layout fault and the datasheet are not built yet; and CI takes longer than its 4
 
 The loop bench runs the ring runs, the block runs, the settling run and the check run at each
 corner (see The benches). In the CI run above the check run started at the ring runs' lock vi beside
-the settling run; the first fb edge came 15.44-16.33 ring periods after the release (N - 5 = 15 is
-the bench's aim), so the first error was 273-444 ps. In that run's check waveforms (check.txt at tt and
-ff_hot) vi moves once per reference edge: at tt each cycle's move is 2-7 % short of Ii times that
-cycle's net up pulse over Ci, at ff_hot 6-27 % short (the larger shares on the last, small pulses) and
-7 % over the run; the error shrinks every cycle (tt: 273, 245, 213 ... 58 ps).
+the settling run; the first fb edge came 15.43-16.32 ring periods after the release (N - 5 = 15 is
+the bench's aim), so the first error was 269-443 ps. vp and vi moved 0.91-0.98 times Ip/Cp and Ii/Ci
+over the ten cycles with the cascoded pumps; in the same bench's run at tt on the pumps' branch
+(/tmp/runs/pumps/loop_tt, 22 December, the same figures as the CI run) each cycle's move was within
+6 % of its pump's current times that cycle's net pulse.
 
-CI took 76 minutes (4574 s) in that run, against its 45-minute aim: 61 minutes of spec benches, then
-15 minutes of faults. Each bench's CPU minutes a corner (the divider's for cmlwire 1 + 2; the buffer
-bench at ff_cold reached its time-out):
+CI took 73 minutes (4363 s, 524 CPU minutes) in that run, against its 45-minute aim: 53 minutes of
+spec benches, then 19 minutes of faults. Each bench's CPU minutes a corner (the divider's for
+cmlwire 1 + 2):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| loop | 30.7 | 30.7 | 33.7 | 42.2 | 18.2 |
-| model | 7.1 | 7.0 | 7.1 | 9.5 | 7.0 |
-| vco | 7.1 | 8.5 | 6.5 | 8.0 | 6.2 |
-| pump | 5.3 | 6.2 | 6.2 | 15.3 | 7.4 |
-| buffer | 6.2 | 13.5 | 5.3 |  | 5.2 |
-| divider | 8.8 + 8.5 | 9.1 + 9.0 | 8.3 + 8.4 | 23.5 + 21.1 | 8.5 + 8.6 |
+| loop | 28.6 | 34.1 | 37.2 | 39.8 | 22.8 |
+| model | 10.1 | 10.3 | 9.8 | 11.6 | 8.3 |
+| vco | 6.3 | 8.5 | 6.6 | 8.7 | 7.3 |
+| pump | 6.1 | 7.9 | 6.0 | 10.9 | 5.7 |
+| buffer | 4.3 | 4.5 | 3.7 | 4.4 | 3.6 |
+| divider | 5.6 + 6.3 | 5.8 + 6.7 | 5.4 + 6.3 | 18.0 + 17.9 | 5.9 + 6.1 |
 
 The loop bench's settling run needs 600-900 ns at a 5 ps step (every larger step collapsed; doc/failures.md,
 CI time), and the divider's 2 GHz runs and the ff_cold runs collapse above their steps. The check run
@@ -150,17 +165,18 @@ loop row's figure is met: at tt band 5, 198 cycles to settle, residual 0.13 ps, 
 fb edge 12.00 ring periods after the release (first error 429 ps), 0 miscounts, sign right, vp/vi
 0.94/0.97, 1.99 mW, model 5.2 % (check) and 2.7 % (settling), 26.4 CPU minutes; at ff_hot band 0,
 148 cycles, 0.73 ps, -0.58 ps, 11.85 periods (381 ps), 0, right, 0.93/0.93, 3.06 mW, 3.0 % and 2.7 %,
-21.7 CPU minutes. The other three corners have not been run on this release.
+21.7 CPU minutes. Both ran on the pumps before their cascodes; the loop at N = 16 has not been run on
+the cascoded pumps, nor at the other three corners on this bias and CML cell.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.51, 8.63 | 9; 2.33, 8.50 | 6; 1.91, 6.50 | 4; 3.00, 10.27 | 0; 2.61, 8.86 |
-| reference cycles run until settled | 198 | 198 | 173 | 173 | 148 |
+| reference cycles run until settled |  | 223 | 223 | 223 | 173 | 148 | loop, settling run |
 | largest phase error, last 25 cycles (ps) | 0.17 | 3.06 | 1.65 | 2.23 | 0.83 |
 | settled phase offset (ps) | -0.12 | -2.91 | 1.49 | -2.18 | -0.68 |
 | ring periods from the release to the first fb edge | 11.96 | 12.09 | 12.14 | 11.81 | 11.83 |
 | cycles whose count is not 16 (of 11); first correction right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | 0; 1 |
-| vp / vi moves against Ip/Cp / Ii/Ci | 0.93 / 1.03 | 0.94 / 1.05 | 0.92 / 0.98 | 0.92 / 1.11 | 0.91 / 0.99 |
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.8-1.2 | 0.95 / 0.98 | 0.96 / 0.98 | 0.95 / 0.98 | 0.95 / 0.97 | 0.94 / 0.91 | loop, check run |
 | power (mW) | 1.66 | 1.21 | 1.33 | 2.25 | 2.64 |
 | model against the check run; against the settling run (%) | 8.4; 2.0 | 11.2; 3.6 | 5.2; 2.3 | 2.0; 2.9 | 10.2; 2.8 |
 | CPU (minutes) | 35.5 | 37.6 | 35.7 | 53.6 | 30.2 |
