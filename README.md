@@ -103,7 +103,8 @@ and slow passives the bank tops out at 4.87 GHz (the bank current follows 1/rsca
 swing does not), so the buffer and pump benches find no lock point at 5.0 GHz. With slow devices and
 fast passives the least band overlap is 2.71 %. At ss_cold with the high supply some decks find no
 operating point from any start (the pump bench's band-7 ring run, one seed each of the buffer and
-oscillator benches). The pump runs there were made on the pumps before their cascodes.
+oscillator benches). The pump runs at every crossing were made again on the cascoded pumps
+(439842f), with the same outcome.
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
 tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci
