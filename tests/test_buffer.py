@@ -331,25 +331,16 @@ def test_keep_reset_point_after_a_solved_run(tmp_path):
     assert sim.snapshot["xring.tail"] == pytest.approx(0.1 + 0.01 * nets.index("xring.tail"))
 
 
-def test_keep_reset_point_not_from_initial_conditions_nor_incomplete(tmp_path):
+def test_keep_reset_point_not_from_initial_conditions_held_outputs_nor_incomplete(tmp_path):
+    # uic skips the operating point; the held start's solution at t = 0 has the stage outputs
+    # pinned at 0.8 vdd; the last run's log lacks a net
     sim = buffer.Runner(tmp_path, VDD, "header", "cells", buffer.threading.BoundedSemaphore(1))
-    (tmp_path / "a.log").write_text(reset_log(list(buffer.spice.SNAPSHOT_NETS)))
-    sim.starts["a"] = ("uic", "2p")
-    sim.keep_reset_point("a")
-    assert not sim.snapshot_own and sim.snapshot is None
-    (tmp_path / "b.log").write_text(reset_log(list(buffer.spice.SNAPSHOT_NETS)[1:]))
-    sim.starts["b"] = ("nodeset", "2p")
-    sim.keep_reset_point("b")
-    assert not sim.snapshot_own and sim.snapshot is None
-
-
-def test_keep_reset_point_not_from_the_held_start(tmp_path):
-    # the held start's solution at t = 0 has the stage outputs pinned at 0.8 vdd
-    sim = buffer.Runner(tmp_path, VDD, "header", "cells", buffer.threading.BoundedSemaphore(1))
-    (tmp_path / "c.log").write_text(reset_log(list(buffer.spice.SNAPSHOT_NETS)))
-    sim.starts["c"] = ("equal", "2p")
-    sim.keep_reset_point("c")
-    assert not sim.snapshot_own and sim.snapshot is None
+    nets = list(buffer.spice.SNAPSHOT_NETS)
+    for name, start, logged in (("a", "uic", nets), ("c", "equal", nets), ("b", "nodeset", nets[1:])):
+        (tmp_path / f"{name}.log").write_text(reset_log(logged))
+        sim.starts[name] = (start, "2p")
+        sim.keep_reset_point(name)
+        assert not sim.snapshot_own and sim.snapshot is None
 
 
 # starts and retries
