@@ -17,7 +17,7 @@ import measure  # noqa: E402
 from spice import (CSHUNT, RING_STEPS, SNAPSHOT_LOADS, STARTS, BenchError,  # noqa: E402
                    OperatingPointFailure, Simulator, SimulatorStall,
                    band_levels, bits, logic_sources, mid_swing, node_values, run_process,
-                   ring_body, ring_frequency, ring_nodeset, step)
+                   ring_body, ring_frequency, ring_nodeset, starts_from, step)
 
 ROOT = pathlib.Path.cwd()
 FREF = 250e6
@@ -131,7 +131,7 @@ def sweep_bands(sim, vdd):
         return [f for part in parts for f in part.result()]
 
 
-def ring_steps(sim, vdd, band, steps, name, attempts=RING_STEPS):
+def ring_steps(sim, vdd, band, steps, name, attempts=RING_STEPS, starts=STARTS):
     """The ring in one band through (vi, vp offset) steps, each held SEGMENT after the start: the
     frequency at each step, and vcm."""
     vi_points, vp_points = [], []
@@ -151,7 +151,7 @@ def ring_steps(sim, vdd, band, steps, name, attempts=RING_STEPS):
                 for line in body]
 
     title = f"band {band}, " + ", ".join(f"vi {vi:.4f} V vp {vp * 1e3:+.0f} mV" for vi, vp in steps)
-    data = sim.run(name, title, build, tstop, attempts, ["v(outp)", "v(vcm)"])
+    data = sim.run(name, title, build, tstop, attempts, ["v(outp)", "v(vcm)"], starts)
     frequencies = [ring_frequency(data, RING_START + (k + 1 - MEASURED) * SEGMENT,
                                   RING_START + (k + 1) * SEGMENT)
                    for k in range(len(steps))]
@@ -173,9 +173,11 @@ def nearest_band(f, target):
     return low
 
 
-def characterise_ring(sim, vdd, ndiv=NDIV, table=True):
+def characterise_ring(sim, vdd, ndiv=NDIV, table=True, shunt=True):
     """Band for N times the reference, the vi that gives it, and the ring's gains there. With
-    table, every band's frequency at vi = vcm from one sweep; without, a search by halves."""
+    table, every band's frequency at vi = vcm from one sweep; without, a search by halves. With
+    shunt, the capacitive shunt's effect on the ring at the lock point as well, which the
+    transistor check run takes out of its starting vi."""
     target = ndiv * FREF
     vcm = vdd / 2
     if table:
@@ -183,18 +185,23 @@ def characterise_ring(sim, vdd, ndiv=NDIV, table=True):
         log("band table GHz: " + " ".join(f"{f / 1e9:.3f}" for f in frequencies))
         band = min(range(16), key=lambda b: abs(frequencies[b] - target))
         measured = dict(enumerate(frequencies))
+        starts = STARTS
     else:
         measured = {}
 
         def at_vcm(b):
             if b not in measured:
-                measured[b] = ring_steps(sim, vdd, b, [(vcm, 0)], f"band{b}")[0][0]
+                # every band after the first from the start that got the first through
+                order = starts_from(sim, f"band{next(iter(measured))}") if measured else STARTS
+                measured[b] = ring_steps(sim, vdd, b, [(vcm, 0)], f"band{b}", starts=order)[0][0]
                 log(f"band {b}: {measured[b] / 1e9:.4f} GHz at vi = vcm")
             return measured[b]
 
         band = nearest_band(at_vcm, target)
+        starts = starts_from(sim, f"band{next(iter(measured))}")
     vi1 = vcm + (VI_STEP if measured[band] < target else -VI_STEP)
-    (f0, f1), vcm = ring_steps(sim, vdd, band, [(vcm, 0), (vi1, 0)], "trial_vi")
+    (f0, f1), vcm = ring_steps(sim, vdd, band, [(vcm, 0), (vi1, 0)], "trial_vi", starts=starts)
+    starts = starts_from(sim, "trial_vi")
     kvi = (f1 - f0) / (vi1 - vcm)
     if kvi <= 0:
         raise BenchError(f"the ring's gain to vi is not positive ({kvi:.3e} Hz/V) in band {band}")
@@ -202,17 +209,26 @@ def characterise_ring(sim, vdd, ndiv=NDIV, table=True):
     if not 0.35 * vdd < vi2 < 0.65 * vdd:
         raise BenchError(f"band {band} needs vi = {vi2:.3f} V for {target / 1e9:.1f} GHz, "
                          "outside the vi window")
-    (f2, f3), _ = ring_steps(sim, vdd, band, [(vi2, 0), (vi2, VP_STEP)], "trial_lock")
+
+    # the lock trial and the shunt's trial at once: both need only vi2
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        locking = pool.submit(ring_steps, sim, vdd, band, [(vi2, 0), (vi2, VP_STEP)],
+                              "trial_lock", starts=starts)
+        shunting = pool.submit(ring_steps, sim, vdd, band, [(vi2, 0)], "trial_cshunt",
+                               [(max_step, CSHUNT) for max_step, _ in RING_STEPS],
+                               starts) if shunt else None
+        (f2, f3), _ = locking.result()
+        shunted = shunting.result()[0][0] if shunting else None
     kvi = (f2 - f1) / (vi2 - vi1) if abs(vi2 - vi1) > 2e-3 else kvi
     vi_lock = vi2 + (target - f2) / kvi
     kvp = (f3 - f2) / VP_STEP
-    (shunted,), _ = ring_steps(sim, vdd, band, [(vi2, 0)], "trial_cshunt",
-                               [(max_step, CSHUNT) for max_step, _ in RING_STEPS])
+    shift = None if shunted is None else shunted - f2
     log(f"band {band}: f(vcm) {f0 / 1e9:.4f} GHz, Kvi {kvi / 1e9:.3f} GHz/V, "
-        f"Kvp {kvp / 1e9:.3f} GHz/V, vi for {target / 1e9:.1f} GHz {vi_lock:.4f} V, "
-        f"vcm {vcm:.4f} V, capacitive shunt moves the ring {100 * (shunted / f2 - 1):+.3f} %")
+        f"Kvp {kvp / 1e9:.3f} GHz/V, vi for {target / 1e9:.1f} GHz {vi_lock:.4f} V, vcm {vcm:.4f} V"
+        + ("" if shift is None else
+           f", capacitive shunt moves the ring {100 * shift / f2:+.3f} %"))
     return dict(band=band, table=[measured[b] for b in sorted(measured)], kvi=kvi, kvp=kvp,
-                vi=vi_lock, vcm=vcm, f_trial=f2, vi_trial=vi2, cshunt_shift=shunted - f2,
+                vi=vi_lock, vcm=vcm, f_trial=f2, vi_trial=vi2, cshunt_shift=shift,
                 ndiv=ndiv, ftarget=target)
 
 
@@ -754,7 +770,8 @@ def main():
     model_errors = (model["loop"].LoopError, model["noise"].NoiseError)
     try:
         with concurrent.futures.ThreadPoolExecutor(CONCURRENT_RUNS) as pool:
-            ringing = pool.submit(characterise_ring, sim, vdd, options.ndiv, options.model)
+            ringing = pool.submit(characterise_ring, sim, vdd, options.ndiv, options.model,
+                                  not options.model)
             measured = measure_blocks(sim)
             ring = ringing.result()
             params, extra = block_parameters(ring, measured)
@@ -779,10 +796,11 @@ def main():
 
     figures.update(ndiv=ring["ndiv"], preset_band=ring["band"], preset_vi_v=ring["vi"],
                    kvi_ghz_per_v=ring["kvi"] / 1e9, kvp_ghz_per_v=ring["kvp"] / 1e9,
-                   cshunt_ring_pct=100 * ring["cshunt_shift"] / ring["f_trial"],
                    pfd_reset_ps=extra["pfd_reset_s"] * 1e12, iu_na=params["iu_a"] * 1e9,
                    ip_ii_ratio=params["ii_ratio"], rp_ohm=params["rp_ohm"],
                    cp_ff=params["cp_f"] * 1e15, ci_pf=params["ci_f"] * 1e12)
+    if ring["cshunt_shift"] is not None:
+        figures["cshunt_ring_pct"] = 100 * ring["cshunt_shift"] / ring["f_trial"]
     if options.model:
         figures.update(band_low_ghz=min(ring["table"]) / 1e9, band_high_ghz=max(ring["table"]) / 1e9)
     figures.update({f"cpu_{name}_s": seconds for name, seconds in sim.cpu.items()})

@@ -361,18 +361,11 @@ def ring_run(sim, name, title, build, tstop, vectors, state, starts=spice.STARTS
     return sim.run(name, title, build, tstop, RING_SHUNTED, vectors, starts)
 
 
-def starts_from(sim, name):
-    """The starts from the one that got run name through: every start before it found no
-    operating point, and a deck with the same operating point finds none from them either."""
-    start, _ = sim.starts[name]
-    return spice.STARTS[spice.STARTS.index(start):]
-
-
-def ring_frequency_at(sim, vdd, band, name, state):
+def ring_frequency_at(sim, vdd, band, name, state, starts=spice.STARTS):
     data = ring_run(sim, name, f"band {band}, vi and vp at vcm",
                     lambda start: spice.ring_body(spice.band_levels(band, start), "{0.5*vdd}", 0, vdd,
                                                  start),
-                    TRIAL_TIME, ["v(outp)", "v(vcm)"], state)
+                    TRIAL_TIME, ["v(outp)", "v(vcm)"], state, starts)
     return spice.ring_frequency(data, RING_START, TRIAL_TIME)
 
 
@@ -421,7 +414,10 @@ def ring_gains(sim, vdd):
 
     def f(band):
         if band not in measured:
-            measured[band] = ring_frequency_at(sim, vdd, band, f"ring_band{band}", state)
+            # every band after the first from the start that got the first through
+            starts = spice.starts_from(sim, f"ring_band{next(iter(measured))}") if measured \
+                else spice.STARTS
+            measured[band] = ring_frequency_at(sim, vdd, band, f"ring_band{band}", state, starts)
             log(f"band {band}: {measured[band] / 1e9:.4f} GHz at vi = vcm")
         return measured[band]
 
@@ -457,7 +453,7 @@ def ring_gains(sim, vdd):
         # at t = 0 this deck is the band's trial deck (vi at vcm, vp offset 0): the same starts fail
         data = ring_run(sim, "ring_gains", f"band {band}, vi and vp stepped", build, tstop,
                         ["v(outp)", "v(vcm)", "v(vi)", "v(vp)"], state,
-                        starts_from(sim, f"ring_band{band}"))
+                        spice.starts_from(sim, f"ring_band{band}"))
         for k in range(1, len(segments)):
             stop = RING_START + k * SEGMENT
             freqs.append(spice.ring_frequency(data, stop - 0.7 * SEGMENT, stop))

@@ -428,6 +428,15 @@ class SlottedSimulator(Simulator):
             return super().ngspice(name, path)
 
 
+def starts_from(sim, name):
+    """The starts from the one that got run name through: every start before it found no
+    operating point, and a deck with the same operating point finds none from them either. At
+    ff_cold the plain, snapshot and nodeset starts failed every ring deck that the band0 start
+    then got through, about 16 s of CPU a deck."""
+    start, _ = sim.starts[name]
+    return STARTS[STARTS.index(start):]
+
+
 def logic_sources(levels, vdd):
     lines = ["", "* logic levels"]
     for pin, value in levels.items():

@@ -1190,7 +1190,7 @@ def main():
     bench = load_bench()
     try:
         sim = bench.Simulator(workdir, vdd, header, netlist)
-        ring = bench.characterise_ring(sim, vdd)
+        ring = bench.characterise_ring(sim, vdd, shunt=False)
         figures, spectra = estimate(header, netlist, vdd, workdir, ring, sim=sim)
     except (NoiseError, loop.LoopError, bench.BenchError) as error:
         print(f"noise: FAILED: {error}", file=sys.stderr)

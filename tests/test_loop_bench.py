@@ -676,3 +676,49 @@ def test_filter_impedance_closed_form():
     assert math.degrees(math.atan2(at_corner.imag, at_corner.real)) == pytest.approx(-45, abs=1e-9)
     high = pump.filter_impedance(rp, cp, 1e12)
     assert high == pytest.approx(1 / (2j * math.pi * 1e12 * cp), rel=1e-4)
+
+
+# ---------------------------------------------------------------- ring characterisation
+
+class RingRuns:
+    """ring_steps as a ring of f = 3.9 GHz + band * 0.1 GHz + 2.5 GHz/V (vi - vcm) + 8 GHz/V vp,
+    recording each run's name and starts; the first band run got through from band0"""
+
+    def __init__(self):
+        self.runs = {}
+        self.starts = {}
+
+    def __call__(self, sim, vdd, band, steps, name, attempts=spice.RING_STEPS,
+                 starts=spice.STARTS):
+        self.runs[name] = (tuple(starts), attempts)
+        self.starts[name] = ("band0" if not self.starts else starts[0], attempts[0][0])
+        shunt = 0.99 if attempts[0][1] else 1.0
+        return [shunt * (3.9e9 + band * 0.1e9 + 2.5e9 * (vi - vdd / 2) + 8e9 * vp)
+                for vi, vp in steps], vdd / 2
+
+
+def test_ring_characterisation_keeps_the_start_that_got_through(monkeypatch):
+    runs = RingRuns()
+    monkeypatch.setattr(loop, "ring_steps", runs)
+    sim = types.SimpleNamespace(starts=runs.starts)
+    ring = loop.characterise_ring(sim, VDD, 20, table=False)
+    assert ring["band"] == 11
+    assert ring["kvi"] == pytest.approx(2.5e9) and ring["kvp"] == pytest.approx(8e9)
+    assert ring["vi"] == pytest.approx(VDD / 2)
+    assert ring["cshunt_shift"] == pytest.approx(-0.01 * 5e9)
+    bands = [name for name in runs.runs if name.startswith("band")]
+    assert runs.runs[bands[0]][0] == spice.STARTS
+    from_band0 = spice.STARTS[spice.STARTS.index("band0"):]
+    for name in bands[1:] + ["trial_vi", "trial_lock", "trial_cshunt"]:
+        assert runs.runs[name][0] == from_band0, name
+    assert runs.runs["trial_cshunt"][1][0][1] == spice.CSHUNT
+
+
+def test_ring_characterisation_without_the_shunt_runs_no_shunt_trial(monkeypatch):
+    runs = RingRuns()
+    monkeypatch.setattr(loop, "ring_steps", runs)
+    sim = types.SimpleNamespace(starts=runs.starts)
+    ring = loop.characterise_ring(sim, VDD, 16, table=False, shunt=False)
+    assert "trial_cshunt" not in runs.runs
+    assert ring["cshunt_shift"] is None
+    assert ring["band"] == 1 and ring["ftarget"] == 4e9

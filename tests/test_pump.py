@@ -232,11 +232,11 @@ class Starts:
 def test_starts_from_the_one_that_got_through():
     sim = Starts({"ring_band11": ("snapshot", "2p"), "ring_band7": ("plain", "2p"),
                   "ring_band3": ("klu", "1p")})
-    assert pump.starts_from(sim, "ring_band11") == pump.spice.STARTS[1:]
-    assert pump.starts_from(sim, "ring_band7") == pump.spice.STARTS
-    assert pump.starts_from(sim, "ring_band3") == ("klu", "gmin")
+    assert pump.spice.starts_from(sim, "ring_band11") == pump.spice.STARTS[1:]
+    assert pump.spice.starts_from(sim, "ring_band7") == pump.spice.STARTS
+    assert pump.spice.starts_from(sim, "ring_band3") == ("klu", "gmin")
     with pytest.raises(KeyError):
-        pump.starts_from(sim, "ring_band9")
+        pump.spice.starts_from(sim, "ring_band9")
 
 
 def test_a_seed_takes_the_nominal_point_as_its_nodeset():
