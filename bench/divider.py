@@ -63,17 +63,15 @@ POWER_GHZ = 5.0
 # step collapses is tried again with the next (method, largest maximum step, shunt). With the PWL
 # source the trapezoidal rule collapsed at its corners and Gear with the shunt went first. On the
 # clipped sine, with the CML cell's status inverter weakened (see the cell), trap at 5 ps gets
-# through at ff_hot and at 2 GHz. At ff_cold it collapses on the CMOS edges of the converter and
-# the reset retiming (so do trap with trtol = 1 and Gear at 5 and 5.7 ps with the shunt), within
-# the first 4 ns of every run, and trap at 2 ps gets through. Trap at 3 ps got through every
-# ff_cold run as well, in about 70 % of the CPU (divider bench at ff_cold, 22 December); trap at
-# 4 ps got the 2 GHz runs through but collapsed in the 7 GHz runs at 1.8-7.0 ns, which cost more
-# than it saved, so it is not tried. In a scratch deck at 2 GHz the cell alone on the same source
-# got through at 5 ps, and the cell into its converter did not. The shunt (0.1 fF on every node)
-# delays the chain by about 16 ps at tt, 7 GHz: pessimistic for fmax.
+# through at ff_hot and at 2 GHz; at ff_cold, 7 GHz, it collapses on the CMOS edges of the
+# converter and the reset retiming (so do 4 ps, trap with trtol = 1, and Gear at 5.7 ps with the
+# shunt) and trap at 2 ps gets through. With the steered CML cell it collapses at ff_cold at 2 GHz
+# too. In a scratch deck at 2 GHz the cell alone on the same source got through at 5 ps, and the
+# cell into its converter did not. The shunt (0.1 fF on every node) delays the chain by about
+# 16 ps at tt, 7 GHz: pessimistic for fmax.
 CSHUNT = 1e-16
-ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 3e-12, 0.0), ("trap", 2e-12, 0.0),
-            ("gear", 10e-12, CSHUNT), ("trap", 5e-12, CSHUNT))
+ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
+            ("trap", 5e-12, CSHUNT))
 
 # ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit): the two
 # searches, their codes and the power run are independent (FAGUS_JOBS lowers the count on a shared
