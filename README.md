@@ -155,36 +155,22 @@ now goes on beside the settling run, which shortened the loop benches' wall time
 ### The loop at N = 16
 
 `make loop-n16` runs the loop bench at N = 16 (4.0 GHz) at every corner; no row reads it. The
-figures below come from runs of that bench one corner at a time (`signoff sim signoff/fagus.toml
-loop_n16 --corner C`), each schematic: tt, ss_cold and ff_hot on 21 December 2026 on the loop bench
-of commit 80814b4 (whose check run tried 4 ps, then 2 ps), ss_hot and ff_cold on the same day on
-commit 09cb7b6 (check run at 4 ps, then 3 ps), while other benches shared the machine. All five ran
-on the blocks before the matched bias and the steered CML cell, and the bench's release was then N - 4
-ring periods ahead. On this release (commit b5da202, release N - 5 ring periods ahead) the same bench
-ran at tt and ff_hot on 22 December (`signoff sim signoff/fagus.toml loop_n16 --corner C`), and every
-loop row's figure is met: at tt band 5, 198 cycles to settle, residual 0.13 ps, offset -0.09 ps, first
-fb edge 12.00 ring periods after the release (first error 429 ps), 0 miscounts, sign right, vp/vi
-0.94/0.97, 1.99 mW, model 5.2 % (check) and 2.7 % (settling), 26.4 CPU minutes; at ff_hot band 0,
-148 cycles, 0.73 ps, -0.58 ps, 11.85 periods (381 ps), 0, right, 0.93/0.93, 3.06 mW, 3.0 % and 2.7 %,
-21.7 CPU minutes. Both ran on the pumps before their cascodes; the loop at N = 16 has not been run on
-the cascoded pumps, nor at the other three corners on this bias and CML cell.
+figures below come from that target's run of 22 December 2026 on commit eea21f3 (the pumps
+cascoded, the matched bias, the steered CML cell; all five corners at once, 16.5 minutes of wall
+and 89 CPU minutes), each schematic. Every loop row's figure is met at every corner.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.51, 8.63 | 9; 2.33, 8.50 | 6; 1.91, 6.50 | 4; 3.00, 10.27 | 0; 2.61, 8.86 |
-| reference cycles run until settled |  | 223 | 223 | 223 | 173 | 148 | loop, settling run |
-| largest phase error, last 25 cycles (ps) | 0.17 | 3.06 | 1.65 | 2.23 | 0.83 |
-| settled phase offset (ps) | -0.12 | -2.91 | 1.49 | -2.18 | -0.68 |
-| ring periods from the release to the first fb edge | 11.96 | 12.09 | 12.14 | 11.81 | 11.83 |
+| band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.52, 8.60 | 9; 2.45, 8.47 | 6; 1.87, 6.45 | 4; 3.00, 10.26 | 0; 2.58, 8.82 |
+| reference cycles run until settled | 198 | 198 | 198 | 173 | 148 |
+| largest phase error, last 25 cycles (ps) | 0.52 | 2.52 | 1.13 | 2.18 | 1.07 |
+| settled phase offset (ps) | -0.48 | -2.35 | 1.03 | -2.13 | -0.92 |
+| ring periods from the release to the first fb edge; first error (ps) | 12.00; 428 | 12.16; 479 | 12.16; 473 | 11.85; 391 | 11.85; 380 |
 | cycles whose count is not 16 (of 11); first correction right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | 0; 1 |
-| vp / vi moves against Ip/Cp / Ii/Ci | 0.8-1.2 | 0.95 / 0.98 | 0.96 / 0.98 | 0.95 / 0.98 | 0.95 / 0.97 | 0.94 / 0.91 | loop, check run |
-| power (mW) | 1.66 | 1.21 | 1.33 | 2.25 | 2.64 |
-| model against the check run; against the settling run (%) | 8.4; 2.0 | 11.2; 3.6 | 5.2; 2.3 | 2.0; 2.9 | 10.2; 2.8 |
-| CPU (minutes) | 35.5 | 37.6 | 35.7 | 53.6 | 30.2 |
-
-Every loop row's figure is met at N = 16 at every corner. At ff_cold the last stage of the state in
-reset collapsed at 50 and 20 ps and ran at 10 ps (481 s of CPU), and the check run collapsed at 4 ps
-and ran at 3 ps.
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.95 / 0.99 | 0.96 / 0.98 | 0.95 / 0.98 | 0.95 / 0.99 | 0.94 / 0.90 |
+| power (mW) | 2.04 | 1.49 | 1.66 | 2.71 | 3.15 |
+| model against the check run; against the settling run (%) | 4.8; 3.0 | 9.7; 4.1 | 4.4; 1.9 | 4.6; 3.2 | 3.1; 2.0 |
+| CPU (minutes) | 16.2 | 18.6 | 18.0 | 23.5 | 12.6 |
 
 doc/cml_wire.md (`make cml-wire`) gives each margin of the CML cell at both wire loads at every
 corner, for the cell before the steered latches; it has not been run on the steered cell. In the CI

@@ -810,8 +810,37 @@ check, each recorded:
    0.4 mV at any corner in the CI run on 3735e04), and is made again only where the two differ by more
    than 2 mV. This cuts the bench's wall time by the check run's (6-13 CPU minutes), not its CPU.
 A shorter settling run would need a smaller first phase error than the check run's 200 ps, which
-would leave the model's comparison with the settling run (issue 13, item 4) reading little of the
-integral path; it was not done.
+would leave the model's comparison with the settling run reading little of the integral path; it
+was not done.
+
+**The bench CPU of the 73-minute run was the machine's.** On the machine of 22 December that ran the clean-clone CI of 8898094,
+one ngspice deck (the divider's ff_cold 7 GHz deck) took 22.8 CPU seconds alone, 22.3-23.0 s with
+eight copies at once and 23.5 s on average with 24, and a whole-core deck 32.9 s alone and 33.3 s
+with eight, so the load of a CI run does not inflate a run's CPU there. The same benches took about
+half the CPU that the 73-minute run on 7680617 printed (the loop bench at ff_cold 18.1 CPU minutes
+alone and 20.4 in a clean-clone run, against 39.8; the model bench at tt 4.4 and 4.5, against
+10.1), and the clean-clone CI of 8898094 took 2284 s (38 minutes: 1611 s of spec benches, 665 s of
+faults). A machine half as fast would take that run over 45 minutes again.
+
+**More attempts at the steps (22 December).**
+4. Finer steps tried before the last one: in the divider at ff_cold, trap at 4 ps and then 3 ps
+   before 2 ps left its CPU where it was (465-498 s a wire load with 4 ps, 515 s with 3 ps, against
+   498 s), because the runs' steps are set at the edges, not by the maximum; the check run at ss_cold
+   at 3.9 ps took 195 s against 199 s at 3 ps; the state in reset at ss_hot collapsed at 41 ps with a
+   30 ps step and took 156 s at 15 ps against 180 s at 10 ps. None was kept.
+5. Breakpoints for the settling run: a PWL source with a corner every 3 or 4 ps from 100 ps before to
+   350 ps after each reference edge, and a 20 or 40 ps maximum step between, holds the step fine
+   only where the detector, pumps and sampler switch. At tt it had used more CPU after 176 s than the
+   uniform 5 ps run over the whole first 200 ns (116 s), since every corner restarts the step at
+   first order; it was stopped. At ff_cold the settling deck collapsed at 4, 4.5 and 4.9 ps (33, 63
+   and 71 ns), at 10 ps with trtol = 1 or reltol = 1e-4, at 20 ps with both, and at 5 ps with reltol
+   = 1e-4 (43 ns). The last accepted step before a collapse at 5.1 ps took the PFD's ref input
+   inverter through its whole swing (ref_b from 0.52 to 0.08 V in one step).
+What was kept: a ring deck after the first of a sample tries the start that got the first through
+before the others (at ff_cold the plain, snapshot and nodeset starts failed every ring deck that the
+band0 start got through, 16 s of CPU a deck), the lock and shunt trials of the ring runs go on at
+once, and the model bench no longer runs the shunt trial, which only the loop bench's check run
+reads.
 
 ## Crossings (bench/crossings.py, doc/crossings.md)
 
