@@ -252,12 +252,12 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
    * - CR-6
      - The loop bench's release and preset were fixed for N = 20
      - high
-     - The preset band and vi, the release (N - 4 ring periods ahead of the first fb edge) and the
+     - The preset band and vi, the release (N - 5 ring periods ahead of the first fb edge) and the
        expected count follow ``--ndiv``
      - ``make loop-n16`` (bench loop_n16 at every corner); tests/test_loop_bench.py (fb_periods,
        check_figures at N = 16 and 20)
-     - every loop row's figure met at N = 16 at tt, ss_cold and ff_hot; ss_hot settled and ff_cold
-       did not finish within the bench's former 50-minute time-out (README, loop at N = 16)
+     - met: every loop row's figure at N = 16 at every corner, on the cascoded pumps, in the
+       ``make loop-n16`` run of 22 December on eea21f3 (README, loop at N = 16)
    * - CR-7
      - A mismatch seed whose reset point failed ran on the nominal die's state as initial conditions
      - medium

@@ -23,3 +23,12 @@ def test_section_names_a_run_with_no_log_as_not_run(tmp_path):
     lines = crossings.section(tmp_path, "slow_cold_high_supply", "ring", "vco", None)
     assert "Not run." in lines
     assert "no exit code kept" in lines[0]
+
+
+def test_run_folder_names_no_path_outside_the_clone(monkeypatch, tmp_path):
+    clone = tmp_path / "clone"
+    (clone / "build").mkdir(parents=True)
+    monkeypatch.chdir(clone)
+    assert crossings.run_folder(pathlib.Path("build/crossings")) == "build/crossings"
+    assert crossings.run_folder(clone / "build" / "xr") == "build/xr"
+    assert crossings.run_folder(tmp_path / "runs" / "xr") == "a run folder outside the clone"

@@ -132,7 +132,7 @@ corner (see The benches). In the CI run above the check run started at the ring 
 the settling run; the first fb edge came 15.43-16.32 ring periods after the release (N - 5 = 15 is
 the bench's aim), so the first error was 269-443 ps. vp and vi moved 0.91-0.98 times Ip/Cp and Ii/Ci
 over the ten cycles with the cascoded pumps; in the same bench's run at tt on the pumps' branch
-(/tmp/runs/pumps/loop_tt, 22 December, the same figures as the CI run) each cycle's move was within
+(22 December, the same figures as the CI run) each cycle's move was within
 6 % of its pump's current times that cycle's net pulse.
 
 CI took 73 minutes (4363 s, 524 CPU minutes) in that run, against its 45-minute aim: 53 minutes of

@@ -99,8 +99,8 @@ The first attempt made the vi and vp pair 1.115 times wider with resistors 1.115
 stays the same, and so does Kvp/Kvi (3.5). Each band then spans 11.5 % more, which adds overlap and
 top-band reach. With 60:210 fins band 0 at ff_hot read 4.02 GHz with vi low, above 4.0 (scratch
 deck), so the pair's standing current sets how far this can go.
-The oscillator bench with the wider pair (`signoff sim signoff/fagus.toml vco`, 22 December, runs in
-/tmp/runs/ring/a1_*) read:
+The oscillator bench with the wider pair (`signoff sim signoff/fagus.toml vco`, 22 December, one run a corner)
+read:
 
 | Where | fmin GHz | fmax GHz | Overlap % | Spread % | Power mW | Worst seed margin |
 |---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The oscillator bench with the wider pair (`signoff sim signoff/fagus.toml vco`, 
 The ring keeps the 52:182 pair. With the wider pair the nominal sweep at ss_cold found no operating
 point from any start (gmin and source stepping fail, then the transient operating point ends in NaN). The deck on
 c95b076 fails the plain start there as well and gets through from the reset snapshot
-(/tmp/runs/ring/main_ss_cold, 5.34 GHz at the top, 4.62 % overlap), so the operating point was fragile before and the wider pair tipped
+(oscillator bench at ss_cold, 22 December: 5.34 GHz at the top, 4.62 % overlap), so the operating point was fragile before and the wider pair tipped
 it over. Band 0 at ff_hot moved from 3.69 to 3.93 GHz, and two seeds there no longer reach 4.0 GHz.
 The crossing at ff_cold improved from a 5.9 % to a 2.2 % shortfall under mismatch. The top of the
 bank at ff_cold rose to 6.71 GHz, past 50 steps a cycle at 3 ps, so that corner ran at 2 ps and took
@@ -363,7 +363,7 @@ within +/-2 ps at every corner.
 **A symmetric ref input put static phase over its limit.** The ref input stage sized as the fb side's
 (4-fin rvt both ways, so that the detector carries no sizing for one ref source) read 10.8 ps of
 static phase on the nominal die at ss_hot and 16.5 ps on the worst of the ten seeds, against 15
-(`signoff sim signoff/fagus.toml pump --corner ss_hot`, 22 December, /tmp/runs/pfd/pump_ss_hot; the
+(`signoff sim signoff/fagus.toml pump --corner ss_hot`, 22 December; the
 skewed stage reads 10.8 ps worst there). The skewed first stage stays; the ref edge it is sized for
 (30 ps edges through 200 ohm and 10 fF) is the input's stated condition, and a faster or slower ref
 edge moves the static phase by its share of that 7 ps.
@@ -847,8 +847,7 @@ reads.
 **No operating point at ss_cold with the high supply.** At ss_cold with vdd = 0.735 V three benches
 stop on a deck whose operating point fails at xbias.pcore from every start: the pump bench's ring
 run in band 7 (nominal die), mismatch seed 5 of the buffer bench (after ten more runs) and seed 1 of
-the oscillator bench (runs of 22 December in /tmp/runs/xr). In copies of the pump bench's deck
-(/tmp/runs/xr_pc), the bias with vcm's reference converges at once (pcore 0.351 V), and so do the
+the oscillator bench (crossing runs of 22 December). In copies of the pump bench's deck, the bias with vcm's reference converges at once (pcore 0.351 V), and so do the
 ring alone and the ring with the buffer; the ring with the CML cell, or with the reset retiming, fails
 from the plain start, with a 0.1 fF shunt, with gmin 1e-14 or 1e-10, with KLU and with a nodeset of
 the bias's own solution. A supply ramp from zero (uic) of the oscillator bench's seed deck stops at
@@ -866,5 +865,5 @@ so it moves about as 1/rscale, while the corners pair fast devices with fast pas
 rscale 1.2, cscale 1.1 and 0.165 fF wires the bank tops out at 4.87 GHz over the vi window, under
 5.0 (the pump bench then needs vi 0.544 V in band 15, and the buffer bench finds no band for 5.0 GHz);
 at ss_hot with rscale 0.8, cscale 0.9 and 0.135 fF wires the least overlap is 2.71 %, under 3
-(runs of 22 December in /tmp/runs/xr). Before the matched bias the same crossings read 4.84 GHz and
+(crossing runs of 22 December). Before the matched bias the same crossings read 4.84 GHz and
 2.37 %.
