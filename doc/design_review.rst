@@ -298,12 +298,16 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        ring trials stepped in one run and the lock band found by halves; every bench's independent
        runs at once with each run's own CPU; shorter oscillator and buffer slots read from their
        waveforms; each divider code's operating point solved once; the locked rows run longest
-       first; the loop bench's check run goes on beside its settling run. The jitter estimate stays
-       in the model bench, whose row (model.jitter_ps) is locked. Larger steps for the settling run
-       and for the divider's 2 GHz runs collapsed (doc/failures.md, CI time)
-     - the clean-clone CI run's time and each bench's CPU (README)
-     - not met: 73 minutes in the clean-clone CI run on 7680617 (the system's CI of a55eef9 took
-       104), against 45 (pending ci_time)
+       first; the loop bench's check run goes on beside its settling run; a ring deck after a
+       sample's first tries the start that got the first through (no failed operating points
+       before it at ff_cold); the lock and shunt trials at once, and no shunt trial in the model
+       bench. The jitter estimate stays in the model bench, whose row (model.jitter_ps) is locked.
+       Larger, finer-laddered and breakpoint-held steps for the settling run, the check run and the
+       divider collapsed or saved nothing (doc/failures.md, CI time)
+     - the clean-clone CI run's time and each bench's CPU (README); tests/test_loop_bench.py
+       (ring characterisation's starts and shunt trial)
+     - met: 2512 s (42 minutes) in the clean-clone CI run on 74a1a29, 2284 s on 8898094 the same
+       day; the margin rests on the machine's speed, which moved by 15 % between the two runs
    * - CR-13
      - PFD ref input tuned to the bench's line; a capacitor without cscale; a leakage comment
      - low

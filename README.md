@@ -25,10 +25,11 @@ monitor and a phase monitor.
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
 figures measured at the same corner, and the jitter, which is an estimate. The table is from the
-clean-clone CI run of 22 December 2026 on commit 7680617 (`bash .ci/run` in a fresh clone with an
-empty HOME and ../shared beside it; every bench at every corner; 4363 s), whose verdict was SIGNOFF
+clean-clone CI run of 22 December 2026 on commit 74a1a29 (`bash .ci/run` in a fresh clone with an
+empty HOME and ../shared beside it; every bench at every corner; 2512 s), whose verdict was SIGNOFF
 OPEN: 26 of 29 rows met, the three rows of the logic's OpenROAD flow (not built) on the pending list,
-and all four planted faults caught. Every row of the specification that has a bench is met at every
+and all four planted faults caught. Every figure that it printed equals that of the clean-clone run
+on 7680617 earlier that day, which the table gave before. Every row of the specification that has a bench is met at every
 corner.
 The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from the
 settling run, the rest from the ten-cycle transistor check run.
@@ -123,7 +124,7 @@ What is not met, in short (signoff/pending has each row and its reason): the ban
 ones fall short of DR-5's half step plus a 60 C drift; the whole transistor core has no DC operating
 point of its own at tt (the check run starts from its settled state in reset instead); the crossings of
 the ranges that no corner holds (`make crossings`, doc/crossings.md); the logic's OpenROAD flow, the
-layout fault and the datasheet are not built yet; and CI takes longer than its 45-minute aim (below).
+layout fault and the datasheet are not built yet.
 
 ### The loop at N = 20
 
@@ -135,22 +136,27 @@ over the ten cycles with the cascoded pumps; in the same bench's run at tt on th
 (22 December, the same figures as the CI run) each cycle's move was within
 6 % of its pump's current times that cycle's net pulse.
 
-CI took 73 minutes (4363 s, 524 CPU minutes) in that run, against its 45-minute aim: 53 minutes of
-spec benches, then 19 minutes of faults. Each bench's CPU minutes a corner (the divider's for
-cmlwire 1 + 2):
+CI took 42 minutes (2512 s) in that run: 32 minutes of spec benches (1905 s), then 10 minutes of
+faults (596 s), with 304 CPU minutes of bench runs. Each bench's CPU minutes a corner (the
+divider's for cmlwire 1 + 2):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| loop | 28.6 | 34.1 | 37.2 | 39.8 | 22.8 |
-| model | 10.1 | 10.3 | 9.8 | 11.6 | 8.3 |
-| vco | 6.3 | 8.5 | 6.6 | 8.7 | 7.3 |
-| pump | 6.1 | 7.9 | 6.0 | 10.9 | 5.7 |
-| buffer | 4.3 | 4.5 | 3.7 | 4.4 | 3.6 |
-| divider | 5.6 + 6.3 | 5.8 + 6.7 | 5.4 + 6.3 | 18.0 + 17.9 | 5.9 + 6.1 |
+| loop | 18.0 | 21.7 | 24.5 | 23.8 | 14.1 |
+| model | 5.4 | 5.2 | 5.5 | 6.7 | 5.3 |
+| vco | 3.9 | 4.7 | 3.6 | 4.6 | 3.9 |
+| pump | 4.3 | 5.7 | 4.6 | 6.6 | 4.2 |
+| buffer | 2.9 | 3.3 | 2.5 | 3.0 | 2.4 |
+| divider | 3.9 + 3.9 | 3.9 + 3.8 | 3.7 + 3.6 | 11.2 + 10.9 | 3.8 + 3.4 |
 
-The loop bench's settling run needs 600-900 ns at a 5 ps step (every larger step collapsed; doc/failures.md,
-CI time), and the divider's 2 GHz runs and the ff_cold runs collapse above their steps. The check run
-now goes on beside the settling run, which shortened the loop benches' wall time.
+The logic bench took 1.9 CPU minutes, and the four faults 9.2 (cml_delay_load), 23.7
+(cml_latch_caps), 25.2 (lf_integral_cap) and 1.5 (logic_relock_clear). The margin under 45 minutes
+is small and rests on the machine: a reference deck took 22.8 CPU seconds alone on the machine of
+this run before it and 26.1 s after it, and the clean-clone run on 8898094 the same day took 2284 s
+with the same figures. The 73-minute run on 7680617 printed 1.5 to 1.9 times these CPU times for the
+same benches. The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest
+single chain (the loop bench at ff_cold ran 29 minutes of wall in this run); every larger or mixed
+step tried collapsed (doc/failures.md, CI time), and the divider's ff_cold runs collapse above 2 ps.
 
 ### The loop at N = 16
 
@@ -204,6 +210,10 @@ minutes at tt (`make loop-full`), over the specification's 30 minutes a corner:
 - ring runs: the ring with its real loads on the real bias (bias_fast = 0) and vcm. They find the
   band nearest N times 250 MHz at vi = vcm by halves (the model bench sweeps all 16 bands, in four
   runs at once), then step vi and vp in two runs to find the vi for lock and measure Kvi and Kvp.
+  Beside the second, the loop bench runs the ring at the same point with the capacitive shunt of
+  its core runs, whose effect it prints (`cshunt_ring_pct`) and takes out of the check run's vi.
+  Every ring deck after a sample's first tries the start that got the first through before the
+  others, since the starts before it found no operating point there either.
 - force run: the calibration force at Ip/4, up then down, with the loop open and vi held.
 - settling run: every block transistors except the ring and divider, which are a behavioural
   oscillator-divider fitted to the ring runs at that corner, from the preset band and vi with the first

@@ -820,7 +820,11 @@ with eight, so the load of a CI run does not inflate a run's CPU there. The same
 half the CPU that the 73-minute run on 7680617 printed (the loop bench at ff_cold 18.1 CPU minutes
 alone and 20.4 in a clean-clone run, against 39.8; the model bench at tt 4.4 and 4.5, against
 10.1), and the clean-clone CI of 8898094 took 2284 s (38 minutes: 1611 s of spec benches, 665 s of
-faults). A machine half as fast would take that run over 45 minutes again.
+faults). A machine half as fast would take that run over 45 minutes again. The machine itself
+moved: the same deck alone took 26.1 s two hours later, and the clean-clone CI of 74a1a29 (with the
+changes kept below, every figure the same) took 2512 s, 1905 s of spec benches and 596 s of faults,
+with each bench's CPU 8-28 % above the run on 8898094 (the loop bench's most, though its
+ring runs at ff_cold no longer lose 21 operating points).
 
 **More attempts at the steps (22 December).**
 4. Finer steps tried before the last one: in the divider at ff_cold, trap at 4 ps and then 3 ps
