@@ -155,8 +155,10 @@ is small and rests on the machine: a reference deck took 22.8 CPU seconds alone 
 this run before it and 26.1 s after it, and the clean-clone run on 8898094 the same day took 2284 s
 with the same figures. The 73-minute run on 7680617 printed 1.5 to 1.9 times these CPU times for the
 same benches. The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest
-single chain (the loop bench at ff_cold ran 29 minutes of wall in this run); every larger or mixed
-step tried collapsed (doc/failures.md, CI time), and the divider's ff_cold runs collapse above 2 ps.
+single chain (the loop bench at ff_cold ran 29 minutes of wall in this run). Every larger step
+tried collapsed, and a step held fine only near the reference edges by breakpoints cost more
+(doc/failures.md, CI time). At ff_cold the divider's runs collapse at 5 ps and go on at 2 ps, since
+3 ps saved no CPU there.
 
 ### The loop at N = 16
 
