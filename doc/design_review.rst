@@ -306,8 +306,9 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        divider collapsed or saved nothing (doc/failures.md, CI time)
      - the clean-clone CI run's time and each bench's CPU (README); tests/test_loop_bench.py
        (ring characterisation's starts and shunt trial)
-     - met: 2512 s (42 minutes) in the clean-clone CI run on 74a1a29, 2284 s on 8898094 the same
-       day; the margin rests on the machine's speed, which moved by 15 % between the two runs
+     - met: 2512 s (42 minutes) in the clean-clone CI run on 74a1a29, 2483 s on 667c607 and 2284 s
+       on 8898094 the same day; the margin rests on the machine's speed, which moved by up to 26 %
+       between the runs
    * - CR-13
      - PFD ref input tuned to the bench's line; a capacitor without cscale; a leakage comment
      - low

@@ -153,7 +153,9 @@ The logic bench took 1.9 CPU minutes, and the four faults 9.2 (cml_delay_load), 
 (cml_latch_caps), 25.2 (lf_integral_cap) and 1.5 (logic_relock_clear). The margin under 45 minutes
 is small and rests on the machine: a reference deck took 22.8 CPU seconds alone on the machine of
 this run before it and 26.1 s after it, and the clean-clone run on 8898094 the same day took 2284 s
-with the same figures. The 73-minute run on 7680617 printed 1.5 to 1.9 times these CPU times for the
+with the same figures. The clean-clone run on 667c607, whose changes since 74a1a29 are documents, a
+comment and the crossings report's header, took 2483 s (1879 s of spec, 596 s of faults) with the
+same figures, the reference deck then taking 28.6 s. The 73-minute run on 7680617 printed 1.5 to 1.9 times these CPU times for the
 same benches. The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest
 single chain (the loop bench at ff_cold ran 29 minutes of wall in this run). Every larger step
 tried collapsed, and a step held fine only near the reference edges by breakpoints cost more
