@@ -37,7 +37,11 @@ BIAS_NODESET = {"xbias.pcore": 0.476, "xbias.ncore": 0.555, "nb": 0.515, "pb": 0
 # point ("uic"). The uic start serves only a ring deck, whose every node that snapshot holds, and only
 # from the sample's own operating point: a deck that holds the whole core would start its pumps,
 # PFD, divider and sampler at 0 V.
-STARTS = ("plain", "snapshot", "nodeset", "band0", "uic", "klu", "gmin")
+# The split start solves the bias alone, then the deck with the bias's four outputs held by sources
+# at those levels, and gives the union of the two points as a nodeset. At ss_cold with vdd = 0.735 V
+# each half converged from its plain start where the whole deck failed from every other start, and
+# the union converged at once (see the crossings notes in doc/failures.md).
+STARTS = ("plain", "split", "snapshot", "nodeset", "band0", "uic", "klu", "gmin")
 # starts whose deck gives every node's initial condition and skips the operating point
 UIC_STARTS = ("uic", "settled")
 # The last two starts are the codes as they are with another solver setting: KLU's pivoting order,
@@ -116,6 +120,30 @@ def op_values(path):
         match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match and "#" not in match.group(1) and "branch" not in match.group(1):
             values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def raw_first_point(path):
+    """Node voltages at the first point of an ASCII raw file, by node name"""
+    lines = pathlib.Path(path).read_text(errors="replace").splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith("Variables:"))
+    names = []
+    for line in lines[start + 1:]:
+        if line.startswith("Values:"):
+            break
+        names.append(line.split()[1])
+    numbers = []
+    for line in lines[start + len(names) + 2:]:
+        words = line.split()
+        if words:
+            numbers.append(float(words[-1]))
+        if len(numbers) == len(names):
+            break
+    values = {}
+    for name, value in zip(names, numbers):
+        match = re.fullmatch(r"v\(([^)#]+)\)", name)
+        if match:
+            values[match.group(1)] = value
     return values
 
 
@@ -216,7 +244,61 @@ class Simulator:
         if start in SOLVER_STARTS:
             return build("plain") + ["", "* another solver setting for the operating point",
                                      SOLVER_STARTS[start]]
+        if start == "split":
+            plain = build("plain")
+            lines = self.split_lines(plain)
+            return plain + lines if lines else None
         return build(start)
+
+    def split_lines(self, body):
+        """The split start's nodeset for a deck that holds the bias at its top: the bias's own
+        operating point, then the deck's with the bias's outputs held at those levels (its .ic
+        holds included); empty where the deck holds no bias or either half finds no point."""
+        index = next((k for k, line in enumerate(body) if line.startswith("xbias ")), None)
+        if index is None:
+            return []
+        pins = body[index].split()
+        fast, outputs = pins[1], pins[2:6]
+        drive = [line for line in body if re.match(rf"^[VB]\S*\s+{re.escape(fast)}\s", line)]
+        with self.count_lock:
+            self.split_count = getattr(self, "split_count", 0) + 1
+            name = f"split{self.split_count}"
+        bias = self.solve(f"{name}_bias", drive + [body[index]], prefixes=("xbias.",), nets=outputs)
+        if bias is None:
+            return []
+        held = [f"Vsplit_{net} {net} 0 {bias[net]:.9g}" for net in outputs]
+        rest = body[:index] + ["* the bias's outputs held at its own point"] + held + body[index + 1:]
+        values = self.held_point(f"{name}_rest", rest)
+        if values is None:
+            return []
+        fixed = set()
+        for line in body:
+            words = line.split()
+            if line.startswith((".ic ", ".IC ")):
+                fixed |= set(re.findall(r"v\(([^)]+)\)", line, re.I))
+            elif words and words[0][:1] in "VBE" and len(words) > 2:
+                fixed.add(words[1])
+        union = {node: value for node, value in dict(values, **bias).items()
+                 if node not in fixed and node not in ("vdd", "0")}
+        return ["", "* the bias's point and the rest's, solved apart, as a starting guess",
+                nodeset_line(union)]
+
+    def held_point(self, name, body):
+        """Every node voltage at t = 0 of a transient, which holds the deck's .ic nodes through the
+        operating point as the runs do; None where it fails."""
+        raw = self.workdir / f"{name}.raw"
+        raw.unlink(missing_ok=True)
+        path = self.workdir / f"{name}.sp"
+        path.write_text("\n".join(self.preamble(f"operating point: {name}") + body + [
+            "", ".option method=trap itl1=1000", ".tran 1p 1p", ".control", "run",
+            "set filetype=ascii", f"write {raw}", "quit", ".endc", ".end", ""]))
+        logfile, text, _, _ = self.ngspice(name, path)
+        if not raw.exists() or "could not be simulated" in text or "imestep too small" in text:
+            self.count_failure(f"{name}: no operating point, see {logfile}")
+            return None
+        values = {node: value for node, value in raw_first_point(raw).items()
+                  if math.isfinite(value)}
+        return values or None
 
     @staticmethod
     def ring_prefix(body):

@@ -63,11 +63,12 @@ STEPS_PER_CYCLE = 50
 # run at tt read band 11's hold level, band 15 high and band 0 low within 0.05 % of the sweep.
 SEED_START = 1.0e-9
 SEED_SETTLE_LOW = 0.4e-9
-# A seed's starts: the higher start comes second. At ss_cold three seeds of ten found no operating
+# A seed's starts: the split start comes second, the higher start third. At ss_cold three seeds of ten found no operating
 # point from the plain start; one of them (seed 1) found none from the nodeset start nor from its
 # own reset point with any solver setting (about 470 s of CPU) and got through from the higher one.
 # In this order the ten seeds took 289 s of CPU at ss_cold, against 1353 s, and read the same.
-SEED_STARTS = ("plain", "band0", "nodeset", "klu", "gmin", "snapshot")
+# With vdd = 0.735 V at ss_cold seed 1 found no point from any start but the split one.
+SEED_STARTS = ("plain", "split", "band0", "nodeset", "klu", "gmin", "snapshot")
 BANK_LOW = 4.0e9
 BANK_HIGH = 5.0e9
 # ngspice runs at once for the seeds (FAGUS_JOBS lowers the count on a shared machine)
