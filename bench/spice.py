@@ -126,19 +126,26 @@ def op_values(path):
 def raw_first_point(path):
     """Node voltages at the first point of an ASCII raw file, by node name"""
     lines = pathlib.Path(path).read_text(errors="replace").splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith("Variables:"))
+    start = next((k for k, line in enumerate(lines) if line.startswith("Variables:")), None)
+    if start is None or not any(line.startswith("Values:") for line in lines[start:]):
+        raise BenchError(f"{path}: not an ASCII raw file")
     names = []
     for line in lines[start + 1:]:
         if line.startswith("Values:"):
             break
         names.append(line.split()[1])
     numbers = []
-    for line in lines[start + len(names) + 2:]:
-        words = line.split()
-        if words:
-            numbers.append(float(words[-1]))
-        if len(numbers) == len(names):
-            break
+    try:
+        for line in lines[start + len(names) + 2:]:
+            words = line.split()
+            if words:
+                numbers.append(float(words[-1]))
+            if len(numbers) == len(names):
+                break
+    except ValueError as error:
+        raise BenchError(f"{path}: a garbled value in the first point") from error
+    if not names or len(numbers) < len(names):
+        raise BenchError(f"{path}: the first point holds {len(numbers)} of {len(names)} values")
     values = {}
     for name, value in zip(names, numbers):
         match = re.fullmatch(r"v\(([^)#]+)\)", name)
@@ -264,7 +271,7 @@ class Simulator:
             self.split_count = getattr(self, "split_count", 0) + 1
             name = f"split{self.split_count}"
         bias = self.solve(f"{name}_bias", drive + [body[index]], prefixes=("xbias.",), nets=outputs)
-        if bias is None:
+        if bias is None or any(net not in bias for net in outputs):
             return []
         held = [f"Vsplit_{net} {net} 0 {bias[net]:.9g}" for net in outputs]
         rest = body[:index] + ["* the bias's outputs held at its own point"] + held + body[index + 1:]

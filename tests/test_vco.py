@@ -306,3 +306,93 @@ def test_seed_schedule_slots_follow_one_another():
         assert start + settle + count == pytest.approx(following[2])
     assert slots[0][3] == vco.SEED_START
     assert slots[2][4] == vco.count_time(0)
+
+
+# ---------------------------------------------------------------- split start
+
+RAW = """Title: split test
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(outp)\tvoltage
+\t2\tv(xbias.pcore)\tvoltage
+\t3\tv(xbias.nm1#dint)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t4.410000e-01
+\t3.463000e-01
+\t1.000000e-01
+\t-2.000000e-03
+
+ 1\t1.000000e-12
+\t4.500000e-01
+\t3.500000e-01
+\t1.100000e-01
+\t-2.100000e-03
+"""
+
+
+def test_raw_first_point_known_answer(tmp_path):
+    path = tmp_path / "point.raw"
+    path.write_text(RAW)
+    values = vco.spice.raw_first_point(path)
+    # the first point only, node voltages only, no device-internal node
+    assert values == {"outp": pytest.approx(0.441), "xbias.pcore": pytest.approx(0.3463)}
+
+
+def test_raw_first_point_rejects_garbled_files(tmp_path):
+    path = tmp_path / "point.raw"
+    for text in ("", "Title: x\nValues:\n 0\t0\n", RAW.replace("\t3.463000e-01", "\tgarbled"),
+                 RAW.split("\t4.410000e-01")[0]):
+        path.write_text(text)
+        with pytest.raises(vco.spice.BenchError):
+            vco.spice.raw_first_point(path)
+
+
+class SplitSimulator(vco.spice.Simulator):
+    """Answers the split start's two solves from fixed points and keeps the decks"""
+
+    def __init__(self, bias, rest):
+        super().__init__(".", 0.7, "header.spice", "cells.spice")
+        self.bias, self.rest, self.decks = bias, rest, {}
+
+    def solve(self, name, body, netlist=None, prefixes=None, nets=()):
+        self.decks["bias"] = body
+        return self.bias
+
+    def held_point(self, name, body):
+        self.decks["rest"] = body
+        return self.rest
+
+
+def test_split_start_nodeset_is_the_union_of_both_points():
+    body = ["Vbias_fast bias_fast 0 0", "Vband0 band0 0 0.7",
+            "xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias",
+            "xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd 0 fagus_ring",
+            ".ic v(outp)=0.42 v(outn)=0.42"]
+    bias = {"xbias.pcore": 0.35, "nb": 0.37, "pb": 0.345, "ncml": 0.41, "nbank": 0.465}
+    rest = {"nbank": 0.465, "outp": 0.42, "outn": 0.42, "xring.tail": 0.21, "band0": 0.7}
+    sim = SplitSimulator(bias, rest)
+    lines = sim.start_body(lambda start: list(body), "split")
+    assert lines[:len(body)] == body
+    (nodeset,) = [line for line in lines if line.startswith(".nodeset ")]
+    terms = dict(term.split("=") for term in nodeset.split()[1:])
+    # held .ic nodes and source-driven nets stay out; the bias's own and the ring's nodes are in
+    assert set(terms) == {"v(xbias.pcore)", "v(nb)", "v(pb)", "v(ncml)", "v(nbank)", "v(xring.tail)"}
+    assert float(terms["v(xring.tail)"]) == pytest.approx(0.21)
+    # the bias alone is solved with its fast input, and the rest with its outputs held at its point
+    assert sim.decks["bias"] == ["Vbias_fast bias_fast 0 0", body[2]]
+    assert not any(line.startswith("xbias ") for line in sim.decks["rest"])
+    assert "Vsplit_ncml ncml 0 0.41" in sim.decks["rest"]
+
+
+def test_split_start_serves_only_decks_with_the_bias_and_both_points():
+    body = ["xring vp vi band3 band2 band1 band0 nbank osc_rst outp outn vdd 0 fagus_ring"]
+    assert SplitSimulator({}, {}).start_body(lambda start: list(body), "split") is None
+    body.append("xbias bias_fast nb pb ncml nbank vdd 0 fagus_bias")
+    assert SplitSimulator(None, {"outp": 0.4}).start_body(lambda start: list(body), "split") is None
+    assert SplitSimulator({"nb": 0.4}, None).start_body(lambda start: list(body), "split") is None
