@@ -292,20 +292,27 @@ class Simulator:
 
     def held_point(self, name, body):
         """Every node voltage at t = 0 of a transient, which holds the deck's .ic nodes through the
-        operating point as the runs do; None where it fails."""
-        raw = self.workdir / f"{name}.raw"
-        raw.unlink(missing_ok=True)
-        path = self.workdir / f"{name}.sp"
-        path.write_text("\n".join(self.preamble(f"operating point: {name}") + body + [
-            "", ".option method=trap itl1=1000", ".tran 1p 1p", ".control", "run",
-            "set filetype=ascii", f"write {raw}", "quit", ".endc", ".end", ""]))
-        logfile, text, _, _ = self.ngspice(name, path)
-        if not raw.exists() or "could not be simulated" in text or "imestep too small" in text:
-            self.count_failure(f"{name}: no operating point, see {logfile}")
-            return None
-        values = {node: value for node, value in raw_first_point(raw).items()
-                  if math.isfinite(value)}
-        return values or None
+        operating point as the runs do, tried with each solver setting of RESET_OPTIONS in turn;
+        None where none converges. The pump bench's band-7 ring deck at ss_cold with vdd = 0.735 V,
+        its bias held, converged with KLU alone."""
+        for k, option in enumerate(RESET_OPTIONS):
+            run = name if k == 0 else f"{name}_{k}"
+            raw = self.workdir / f"{run}.raw"
+            raw.unlink(missing_ok=True)
+            path = self.workdir / f"{run}.sp"
+            path.write_text("\n".join(self.preamble(f"operating point: {name}") + body + [
+                "", option, ".option method=trap itl1=1000", ".tran 1p 1p", ".control", "run",
+                "set filetype=ascii", f"write {raw}", "quit", ".endc", ".end", ""]))
+            logfile, text, _, _ = self.ngspice(run, path)
+            if not raw.exists() or "could not be simulated" in text or "imestep too small" in text:
+                self.count_failure(f"{run}: no operating point, see {logfile}")
+                continue
+            values = {node: value for node, value in raw_first_point(raw).items()
+                      if math.isfinite(value)}
+            if values:
+                return values
+            self.count_failure(f"{run}: no finite node voltage, see {logfile}")
+        return None
 
     @staticmethod
     def ring_prefix(body):

@@ -232,7 +232,8 @@ class Starts:
 def test_starts_from_the_one_that_got_through():
     sim = Starts({"ring_band11": ("snapshot", "2p"), "ring_band7": ("plain", "2p"),
                   "ring_band3": ("klu", "1p")})
-    assert pump.spice.starts_from(sim, "ring_band11") == pump.spice.STARTS[1:]
+    starts = pump.spice.STARTS
+    assert pump.spice.starts_from(sim, "ring_band11") == starts[starts.index("snapshot"):]
     assert pump.spice.starts_from(sim, "ring_band7") == pump.spice.STARTS
     assert pump.spice.starts_from(sim, "ring_band3") == ("klu", "gmin")
     with pytest.raises(KeyError):
