@@ -102,9 +102,10 @@ holds (doc/crossings.md, runs of 22 December). The bias and the divider meet eve
 bench meets the crossing of fast hot devices at the low supply. Three things fail. With fast devices
 and slow passives the bank tops out at 4.87 GHz (the bank current follows 1/rscale, the vi device's
 swing does not), so the buffer and pump benches find no lock point at 5.0 GHz. With slow devices and
-fast passives the least band overlap is 2.71 %. At ss_cold with the high supply some decks find no
+fast passives the least band overlap is 2.71 %. At ss_cold with the high supply some decks found no
 operating point from any start (the pump bench's band-7 ring run, one seed each of the buffer and
-oscillator benches). The pump runs at every crossing were made again on the cascoded pumps
+oscillator benches). Those decks do have one, and a split start (the bias and the rest solved apart)
+now reaches it: on c427a29 the three benches measure every row there (doc/failures.md). The pump runs at every crossing were made again on the cascoded pumps
 (439842f), with the same outcome.
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:

@@ -863,6 +863,41 @@ in the benches the lower supply's point failed too (the pump bench's band-7 deck
 the start was taken out again, because in the buffer bench its failed solves count against each
 sample's ten.
 
+Copies of the oscillator bench's seed-1 deck (band 12 at the hold level, stage pairs held at 0.6
+vdd) then showed that the deck has an operating point and that only the solver's path to it fails
+(runs of 22 December). The bias alone converges from the plain start at every supply from 0.60 to
+0.80 V, and a DC sweep of it from 0 to 0.735 V and back reads the same point at every step, so its
+start-up has no hysteresis. The rest of the deck, with the bias's four outputs held by sources at
+the bias's own levels, converges too, and with both points given together as a nodeset the whole
+deck converges at once, with no gmin or source stepping. Which decks fail does not follow the
+wiring. With the bias left in the deck but its outputs cut off (only the ideal supply joins it to
+the rest), the whole deck still fails, and so does the ring with the buffer, which converges with
+the bias connected. The ring with the reset retiming fails with the bias connected and converges
+with it cut off. Holding the divider's reset through the operating point did not help the ring's
+reset deck, and a supply ramp from zero to 0.735 V over 10 ns of the whole seed-1 deck ran through
+with trap and with Gear at a 3 ps step. In the point found the CML cell's latches sit near balance
+(cml_p 0.640 V, cml_n 0.631 V). Its input is AC-coupled, so at DC both clock pairs share one gate
+voltage and the cell has more than one DC state, as any divider does. It starts there and divides
+from the first ring edges. No node without a DC path, latch fight or bistable bias was found, so no
+circuit was changed. A change to any cell would only move which seeds fail.
+
+The benches now have a split start, second after the plain one. It solves the bias alone, then the
+deck with the bias's outputs held at those levels (with each solver setting in turn, as for the
+reset point), and gives the union of both points as the nodeset. In the pump bench's band-7 deck the
+held half converged only with KLU. With vdd = 0.735 V at ss_cold on c427a29 the oscillator bench
+measures every row, and seeds 1 and 4 get through from the split start (fmin 2.108 GHz, fmax 5.694
+GHz, overlap 4.98 %, ring spread 1.48 % over the ten seeds). It does not serve every deck: for seed
+8 the held half found no point with any setting, and the higher start got it through. The pump bench
+there reads a static phase error of 8.77 ps and a spur of -61.0 dBc, with its ring runs in bands 7
+and 11-13 through the split start. The buffer bench there reads duty cycles of 48.86-50.59 % over
+the nominal die and ten seeds. Seed 5 gets through from the split start, but after 10 failed
+operating points, the most that its sample allows. At the five corners the oscillator bench on
+c427a29 reads the range, overlap and hold levels of the results table to the last digit given. Seeds
+that now take the split start (seed 6 at tt, seeds 1 and 3 at ss_cold, seeds 1, 2, 4 and 10 at
+ff_cold) move the spread by up to 0.02 points and the worst seed by up to 0.07 points (tt: 1.54 %
+and -3.13 %). The split start does not serve the core's decks, where the bias sits inside
+fagus_core, so the core's own operating point at tt (core_operating_point) stays pending.
+
 **The bank's reach with fast devices and slow passives, and its overlap with the reverse.** The bank
 current comes from resistors (the CTAT current is a Vgs across Rc, the core's nVT ln 8 across Rdegen),
 so it moves about as 1/rscale, while the corners pair fast devices with fast passives. At ff_cold with
