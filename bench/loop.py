@@ -16,8 +16,8 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 from spice import (CSHUNT, RING_STEPS, SNAPSHOT_LOADS, STARTS, BenchError,  # noqa: E402
                    OperatingPointFailure, Simulator, SimulatorStall,
-                   band_levels, bits, logic_sources, mid_swing, node_values, run_process,
-                   ring_body, ring_frequency, ring_nodeset, starts_from, step)
+                   band_levels, bits, logic_sources, mid_swing, node_values, reference_driver,
+                   run_process, ring_body, ring_frequency, ring_nodeset, starts_from, step)
 
 ROOT = pathlib.Path.cwd()
 FREF = 250e6
@@ -264,12 +264,8 @@ def core_body(sim, name, levels, ics, behavioural, ring, start="plain", referenc
     else:
         body.append(f".include {ROOT}/ip/fagus_div.sp")
     source = (f"pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})" if reference else "0")
-    body += [f".include {path}",
-             "",
-             "* reference through its source impedance and line",
-             f"Vref refsrc 0 {source}",
-             "Rref refsrc ref_in 200",
-             "Cref ref_in 0 10f"]
+    body += [f".include {path}"]
+    body += reference_driver(source)
     body += logic_sources(levels, sim.vdd)
     body += ["",
              "* core and its loads",

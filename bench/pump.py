@@ -37,7 +37,8 @@ CHARGE_CYCLES = (1, 2, 3)
 UP_CYCLE, DN_CYCLE = 4, 5
 PLATEAU = (150e-12, 280e-12)        # after the leading edge of a long pulse
 SPUR_CYCLES = 4                     # spur run: cycles at the lock offset, the last one measured
-FB_LEAD = 12e-12                    # fb source edge ahead of the fb pin, nominal buffer delay
+# fb source edge ahead of the ref source edge: none, because ref and fb pass through alike buffers
+FB_LEAD = 0.0
 # The net charge is the small difference of two 300 aC pulses: at the default reltol it moved by
 # 10 aC (1 ps) between maximum steps of 1 and 4 ps; at 1e-4 it holds within a few aC.
 RELTOL = 1e-4
@@ -256,18 +257,16 @@ def pump_body(levels, vdd, vp_net="vp", vi_net="vi"):
 
 
 def clock_inputs(offsets, vdd):
-    """ref through its source impedance, as the loop bench feeds it; fb from a 30 ps pulse through
+    """ref through its driver, as the loop bench feeds it; fb from a 30 ps pulse through
     a copy of the divider's fb buffer, each cycle at its own offset; the sampler's input gates."""
     points = [(0.0, 0.0)]
     for k, offset in enumerate(offsets):
         rise = ref_edge(k) + offset - FB_LEAD
         points += [(rise, 0.0), (rise + 30e-12, vdd), (rise + TREF / 2, vdd),
                    (rise + TREF / 2 + 30e-12, 0.0)]
-    return ["",
-            "* reference: 30 ps edges through 200 ohm and 10 fF",
-            f"Vref refsrc 0 pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})",
-            "Rref refsrc ref_in 200",
-            "Cref ref_in 0 10f",
+    lines = spice.reference_driver(
+        f"pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})")
+    return lines + [
             "",
             "* feedback: 30 ps edges into the divider's fb buffer",
             f"Vfb fbsrc 0 {pwl(points)}",

@@ -437,6 +437,21 @@ def starts_from(sim, name):
     return STARTS[STARTS.index(start):]
 
 
+def reference_driver(source, pin="ref_in"):
+    """The reference's source: a 30 ps edge (or a level) through a CMOS buffer of the size of the
+    divider's fb buffer, so that the detector's two inputs see the same kind of edge and its
+    offset is its own and the pumps'."""
+    return ["",
+            "* reference: 30 ps source edges through a buffer the size of the divider's fb buffer",
+            f"Vref refsrc 0 {source}",
+            f"Nref1_n ref_drive refsrc 0 0 nmos_rvt nfin=2 l=21n",
+            f"Nref1_p ref_drive refsrc vdd vdd pmos_rvt nfin=3 l=21n",
+            f"Nref2_n {pin} ref_drive 0 0 nmos_rvt nfin=4 l=21n",
+            f"Nref2_p {pin} ref_drive vdd vdd pmos_rvt nfin=6 l=21n",
+            "Cw_ref_drive ref_drive 0 {cwire}",
+            f"Cw_{pin} {pin} 0 {{cwire}}"]
+
+
 def logic_sources(levels, vdd):
     lines = ["", "* logic levels"]
     for pin, value in levels.items():

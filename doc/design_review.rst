@@ -310,13 +310,14 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        on 8898094 the same day; the margin rests on the machine's speed, which moved by up to 26 %
        between the runs
    * - CR-13
-     - PFD ref input tuned to the bench's line; a capacitor without cscale; a leakage comment
+     - PFD ref input tuned to the bench's ref line; a capacitor without cscale; a leakage comment
      - low
-     - The ref input's skewed first stage stays: sized as the fb side's, static phase read 16.5 ps
-       at ss_hot against 15 (doc/failures.md); its comment now names the ref edge it is sized for
-       (30 ps through 200 ohm and 10 fF), the input's stated condition. The hold switch's comment
-       gives its measured leakage (0.5-5.9 pA at ff_hot). The buffer's dummy load capacitor
-       (Cdummy_load) scales with cscale
-     - pump bench at ss_hot (22 December, symmetric stage); a leakage deck at ff_hot and tt; buffer
-       bench at every corner
-     - closed
+     - The ref input is sized as the fb side's, so both detector inputs are alike. The pump and loop
+       benches drive ref_in through a CMOS buffer of the divider's fb buffer's size from a 30 ps
+       source edge (bench/spice.py, reference_driver), in place of the 200 ohm and 10 fF line. The
+       hold switch's comment gives its measured leakage (0.5-5.9 pA at ff_hot). The buffer's dummy
+       load capacitor (Cdummy_load) scales with cscale
+     - pump bench at every corner (static phase 6.1-10.3 ps, runs of 22 December on the alike
+       inputs); loop bench at tt (settled offset 0.21 ps, 22 December); tests/test_pump.py
+       (drivers alike); a leakage deck at ff_hot and tt; buffer bench at every corner
+     - met

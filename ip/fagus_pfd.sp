@@ -9,12 +9,10 @@
 * The set pulse spans five gates: with three, a latch under mismatch could lose the race
 * between its NOR pull-up and the end of the pulse and set up to 30 ps late.
 
-* ref input buffer; the first stage trips low (6-fin lvt pull-down against 2 fins) to gain back
-* what the ref input's stated edge (30 ps through 200 ohm and 10 fF) loses against the sharp fb
-* edge (about 7 ps); a stage sized as the fb side's left 16.5 ps static phase at ss_hot;
-* ref_d1-ref_d5 delay the inverted clock five gates for the set pulse
-Nri_n ref_b ref vss vss nmos_lvt nfin=6 l=21n
-Nri_p ref_b ref vdd vdd pmos_rvt nfin=2 l=21n
+* ref input buffer, sized as the fb side's: both inputs are alike, so the detector carries no
+* sizing for one reference source; ref_d1-ref_d5 delay the inverted clock five gates for the set pulse
+Nri_n ref_b ref vss vss nmos_rvt nfin=4 l=21n
+Nri_p ref_b ref vdd vdd pmos_rvt nfin=4 l=21n
 Nrc_n ref_c ref_b vss vss nmos_rvt nfin=4 l=21n
 Nrc_p ref_c ref_b vdd vdd pmos_rvt nfin=4 l=21n
 Nrd1_n ref_d1 ref_c vss vss nmos_rvt nfin=2 l=21n

@@ -399,3 +399,16 @@ def test_seed_spread_needs_two_seeds():
 def test_seed_spread_refuses_a_wrong_sign():
     with pytest.raises(MeasureError):
         pump.seed_spread_pct([(1.0, 1.0), (-1.0, 1.0)])
+
+
+def test_reference_and_feedback_drivers_alike():
+    """ref_in and fb each come from a 30 ps source edge through buffers of the same sizes, so
+    that the detector's two inputs see the same kind of edge."""
+    lines = pump.clock_inputs([0.0], 0.7)
+
+    def sizes(prefix):
+        return [" ".join(line.split()[4:]) for line in lines if line.startswith(prefix)]
+
+    assert sizes("Nref") == sizes("Nfb") and len(sizes("Nref")) == 4
+    assert not any(line.startswith(("Rref", "Cref")) for line in lines)
+    assert pump.FB_LEAD == 0.0

@@ -368,6 +368,18 @@ skewed stage reads 10.8 ps worst there). The skewed first stage stays; the ref e
 (30 ps edges through 200 ohm and 10 fF) is the input's stated condition, and a faster or slower ref
 edge moves the static phase by its share of that 7 ps.
 
+**A ref input sized for one reference source.** The skewed first ref stage above gained back what
+the bench's ref line (30 ps edges through 200 ohm and 10 fF) lost against the sharp fb edge, so the
+detector's offset held only for that line. The ref input is now sized as the fb side's. The pump and
+loop benches drive ref_in through a CMOS buffer of the divider's fb buffer's size from a 30 ps source
+edge (bench/spice.py, reference_driver), so that both inputs see the same kind of edge; the reset
+width and noise decks drive both inputs through equal RC lines. Static phase then read 8.4 ps (tt),
+8.6 ps (ss_cold), 10.3 ps (ss_hot), 6.1 ps (ff_cold) and 6.6 ps (ff_hot), worst of the nominal die
+and ten seeds, against 6.9, 8.4, 7.4, 7.1 and 4.9 ps with the skewed stage (`signoff sim
+signoff/fagus.toml pump` at each corner, 22 December). The nominal die reads 2.5-7.4 ps where the
+skewed stage read within 2 ps, because the skew had been taking out the pumps' own switching charge as
+well as the line's delay.
+
 **Retiming clock input too close to the ring's low level.** The first clock inverter of fagus_div_sync
 (1-fin rvt against 4-fin lvt) tripped at 0.385 V at ss_cold, where the ring swings down to about 0.35 V,
 and never toggled. An slvt PMOS puts the trip at 0.42-0.50 V over the corners.
