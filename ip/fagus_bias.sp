@@ -19,7 +19,7 @@ Nnsense startup ncore vss vss nmos_rvt nfin=16 l=84n
 Nkick pcore startup vss vss nmos_rvt nfin=16 l=42n
 
 * CTAT current
-* Vgs of Nvgs across Rc, held by the Nfollow loop: about 85 uA at tt. slvt keeps Nfollow's gate
+* Vgs of Nvgs across Rc and Nser, held by the Nfollow loop: about 90 uA at tt. slvt keeps Nfollow's gate
 * below vdd at ss_cold. Nvgs is 64 fins (0.9 % of bank current for one sigma, against 3.6 % with 4).
 * Its bias is half from the core (PTAT) and half a copy of the CTAT current itself, so the
 * core's mismatch reaches the bank diluted. The PTAT half holds the bank's fall from -40 to
@@ -29,7 +29,14 @@ Npvgsc ctatgate pctat svgs vdd pmos_rvt nfin=22 l=84n
 Rsvgs vdd svgs {9236*rscale}
 Nvgs ctatgate vctat vss vss nmos_lvt nfin=64 l=84n
 Nfollow ctatref ctatgate vctat vss nmos_slvt nfin=64 l=42n
-Rc vctat vss {3056*rscale}
+Rc vctat vser {2000*rscale}
+* Nser takes about 30 % of the drop at tt (rvt in triode, gate on vdd), so the CTAT current follows
+* rscale about as weakly as the ring's vi swing, whose degeneration is part 1/gm. With Rc alone the
+* bank moved 1.46x from rscale 1.2 to 0.8 against the swing's 1.36x, and fell short of 5.0 GHz with
+* fast devices and slow resistors and of 3 % overlap with the reverse. Its resistance follows the
+* transistors (0.65x at ff_cold, 1.6x at ss_hot against tt), which steepens the bank's fall with
+* temperature. 14 fins of 84n: one sigma moves the bank 0.3 %.
+Nser vser vdd vss vss nmos_rvt nfin=14 l=84n
 
 * CTAT mirror, degenerated
 * Npctat and Npbankc are 1:6 in fins and 6:1 in source resistance (about 0.1 V across each), so
@@ -87,6 +94,7 @@ Cw_degen degen vss {cwire}
 Cw_startup startup vss {cwire}
 Cw_ctatgate ctatgate vss {cwire}
 Cw_vctat vctat vss {cwire}
+Cw_vser vser vss {cwire}
 Cw_ctatref ctatref vss {cwire}
 Cw_pctat pctat vss {cwire}
 Cw_svgs svgs vss {cwire}
