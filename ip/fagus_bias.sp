@@ -22,8 +22,9 @@ Nkick pcore startup vss vss nmos_rvt nfin=16 l=42n
 * Vgs of Nvgs across Rc and Nser, held by the Nfollow loop: about 90 uA at tt. slvt keeps Nfollow's gate
 * below vdd at ss_cold. Nvgs is 64 fins (0.9 % of bank current for one sigma, against 3.6 % with 4).
 * Its bias is half from the core (PTAT) and half a copy of the CTAT current itself, so the
-* core's mismatch reaches the bank diluted. The PTAT half holds the bank's fall from -40 to
-* 125 C to 1.16:1 (ss) and 1.18:1 (ff); with a quarter from the core it fell 1.18:1 and 1.21:1.
+* core's mismatch reaches the bank diluted. With Rc alone, the PTAT half held the bank's fall
+* from -40 to 125 C to 1.16:1 (ss) and 1.18:1 (ff); with a quarter from the core it fell 1.18:1
+* and 1.21:1. Nser steepens it to 1.27:1 (ss) and 1.32:1 (ff).
 Npvgs ctatgate pcore vdd vdd pmos_rvt nfin=16 l=84n
 Npvgsc ctatgate pctat svgs vdd pmos_rvt nfin=22 l=84n
 Rsvgs vdd svgs {9236*rscale}
@@ -68,7 +69,7 @@ Npcml ncml pcore vdd vdd pmos_rvt nfin=32 l=84n
 Ncml ncml ncml vss vss nmos_rvt nfin=4 l=21n
 Cncml ncml vss {0.5p*cscale}
 
-* Bank branch: CTAT alone into the bank diode. The bank falls 13-15 % from -40 to 125 C,
+* Bank branch: CTAT alone into the bank diode. The bank falls 21-24 % from -40 to 125 C,
 * against the ring's vi and vp devices, whose standing current rises with temperature: with a
 * flat bank, band 15 missed 5.0 GHz at ss_cold and the top bands lost their overlap at ss_hot
 * (see fagus_ring).

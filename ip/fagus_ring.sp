@@ -78,7 +78,7 @@ Nbase tail nbank vss vss nmos_rvt nfin=2 l=42n
 * tail. An off unit's drain sits at vss through its own bank device, its DC path.
 * The switches are lvt, one fin a bank fin: 40-47 mV drop at the ss corners, band 15, which
 * leaves the bank drains at 0.21 V.
-* nbank falls with temperature (CTAT alone in fagus_bias, 1.13:1 from -40 to 125 C) against
+* nbank falls with temperature (CTAT alone in fagus_bias, 1.27-1.32:1 from -40 to 125 C) against
 * the vi and vp devices, whose standing current rises with it: the bank is larger where the ring
 * is slow and cold (band 15 at ss_cold), and its steps smaller where the vi window is narrow
 * (the top bands at ss_hot).
