@@ -98,14 +98,19 @@ ten seeds was 3.1-5.7 % sigma per pump, each pump's current changed by at most 2
 one-fin gate lines put extra charge on vi in the loop's check run (doc/failures.md).
 
 `make crossings` ran each block's shortest bench at the four crossings of the ranges that no corner
-holds (doc/crossings.md, runs of 22 December). The bias and the divider meet every crossing, and every
-bench meets the crossing of fast hot devices at the low supply. Three things fail. With fast devices
-and slow passives the bank tops out at 4.87 GHz (the bank current follows 1/rscale, the vi device's
-swing does not), so the buffer and pump benches find no lock point at 5.0 GHz. With slow devices and
-fast passives the least band overlap is 2.71 %. At ss_cold with the high supply some decks find no
-operating point from any start (the pump bench's band-7 ring run, one seed each of the buffer and
-oscillator benches). The pump runs at every crossing were made again on the cascoded pumps
-(439842f), with the same outcome.
+holds (doc/crossings.md, runs of 22 December). The bias and the divider meet every crossing, and
+every bench meets the crossing of fast hot devices at the low supply. Three things fail. With fast
+devices and slow passives the bank tops out at 4.87 GHz (the bank current follows 1/rscale, the vi
+device's swing does not), so the buffer and pump benches find no lock point at 5.0 GHz. With slow
+devices and fast passives the least band overlap is 2.71 %. At ss_cold with the high supply some
+decks find no operating point from any start (the pump bench's band-7 ring run, one seed each of the
+buffer and oscillator benches). The pump runs at every crossing were made again on the cascoded
+pumps (439842f), with the same outcome. Since then a triode device in series with the CTAT resistor
+of fagus_bias lets the bank current follow rscale about as weakly as the vi swing, and the
+oscillator bench meets both passive crossings (5.37 GHz and 3.46 %, runs of 22 December on 47bb36f)
+and every one of its rows at the five corners (runs of 22 December on 27e0f12, doc/failures.md). The
+table above still gives the oscillator figures of the CI run on 74a1a29, and the buffer and pump
+benches were not run at those crossings again.
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
 tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci

@@ -124,6 +124,42 @@ at ff_hot (the pair's standing current) and the top bands' overlap at ss_hot wit
 pair's swing against a resistor-set bank step) pull the pair's size in opposite directions. The
 bank current in fagus_bias has to follow the vi swing more closely over rscale, or to fall more
 steeply with temperature. That is the next change to try.
+The second attempt changed fagus_bias alone. An rvt device in triode (Nser, 14 fins of 84n, gate
+on vdd) now sits in series with Rc in the CTAT loop, and Rc went from 3056 to 2000 ohm. Nser takes
+about 30 % of the CTAT drop at tt (90 uA), and its resistance follows the transistors, not rscale
+(0.65 times its tt value at ff_cold, 1.6 times at ss_hot). The bank current then depends on rscale
+about as weakly as the vi swing, whose degeneration is part 1/gm, and it falls more steeply with
+temperature (1.27:1 at ss and 1.32:1 at ff from -40 to 125 C, against 1.16:1 and 1.18:1). The ring
+is unchanged, so Kvi and Kvp are set as before. A DC deck of the bias with a 9-fin bank unit and the
+vi device beside it read the unit's current against the vi swing (from vwlo to vwhi) as 0.364 with
+slow devices and fast passives (0.427 with Rc alone) and 0.386 at ss_hot (0.405), and the unit 24 %
+higher with fast devices and slow passives. Nominal sweeps of the same deck as the oscillator bench
+(no seeds) then compared two splits: Rc 1950 ohm with 15 fins left ss_hot at 5.21 GHz with 3.32 %
+overlap and the crossing at 3.30 %, and 2000 ohm with 14 fins gave 5.15 GHz and 3.50 %, and 3.46 % at
+the crossing. The second balances the two overlaps, and was kept. One sigma on Nser moves the bank by
+0.3 % (tt). The oscillator bench (`signoff sim signoff/fagus.toml vco`, 22 December 2026, one run at
+each place) read, at the crossings on 47bb36f and at the corners on 27e0f12 (the same circuit):
+
+| Where | fmin GHz | fmax GHz | Overlap % | Spread % | Power mW | Worst seed below 4.0 / above 5.0 % |
+|---|---|---|---|---|---|---|
+| ss_hot, fast passives | 3.20 | 5.87 | 3.46 | 0.87 | 0.53 | 18.1 / 16.4 |
+| ff_cold, slow passives | 1.99 | 5.37 | 4.63 | 1.93 | 0.80 | 48.7 / 3.8 |
+| tt | 2.55 | 5.98 | 4.05 | 1.36 | 0.62 | 34.5 / 17.6 |
+| ss_cold | 1.72 | 5.44 | 4.30 | 1.53 | 0.54 | 55.3 / 6.6 |
+| ss_hot | 2.72 | 5.15 | 3.50 | 0.74 | 0.54 | 30.5 / 2.0 |
+| ff_cold | 2.57 | 6.83 | 4.50 | 1.56 | 0.80 | 33.8 / 33.3 |
+| ff_hot | 3.68 | 6.42 | 3.78 | 0.95 | 0.73 | 6.3 / 27.1 |
+
+Both crossings and every row at the five corners are met, and the change is kept. The nominal sweep
+at ss_cold got through from the plain start, and two of its ten seeds from the band-0 start. What it
+costs: at ss_hot the bank is 4.7 % lower, so the top fell from 5.23 to 5.15 GHz and the worst seed's
+reach above 5.0 GHz from 2.7 to 2.0 %, and 5.0 GHz now sits in band 15 at the hold level (5.02 GHz,
+Kvi 1.39 GHz/V), against band 14 in the loop bench's ring runs of the CI run on 74a1a29. At ff_cold
+the bank is 12 % higher and the top rose from 6.49 to 6.83 GHz, past 50 steps a cycle at 3 ps, so
+that corner's sweep and seeds ran at 2 ps (712 s of CPU against 537 s). The overlap at tt fell from
+4.36 to 4.05 % and at ss_cold from 4.62 to 4.30 %. The bias and vref draw 810 uA at tt, against
+779 uA. The bias bench read the same starts at ss_cold and ss_hot (57.3 and 52.5 ns, 22 December, on
+27e0f12). No third attempt was made.
 
 ## Output buffer (fagus_buf)
 
@@ -870,4 +906,6 @@ rscale 1.2, cscale 1.1 and 0.165 fF wires the bank tops out at 4.87 GHz over the
 5.0 (the pump bench then needs vi 0.544 V in band 15, and the buffer bench finds no band for 5.0 GHz);
 at ss_hot with rscale 0.8, cscale 0.9 and 0.135 fF wires the least overlap is 2.71 %, under 3
 (crossing runs of 22 December). Before the matched bias the same crossings read 4.84 GHz and
-2.37 %.
+2.37 %. With a triode device in series with Rc in fagus_bias (see the ring oscillator's
+notes) the oscillator bench reads 5.37 GHz and 3.46 % at these crossings (runs of 22 December on
+47bb36f); the buffer and pump benches were not run there again.
