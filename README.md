@@ -109,8 +109,10 @@ pumps (439842f), with the same outcome. Since then a triode device in series wit
 of fagus_bias lets the bank current follow rscale about as weakly as the vi swing, and the
 oscillator bench meets both passive crossings (5.37 GHz and 3.46 %, runs of 22 December on 47bb36f)
 and every one of its rows at the five corners (runs of 22 December on 27e0f12, doc/failures.md). The
-table above still gives the oscillator figures of the CI run on 74a1a29, and the buffer and pump
-benches were not run at those crossings again.
+table above still gives the oscillator figures of the CI run on 74a1a29, whose figures move with the
+bank (doc/failures.md). The buffer and pump benches now meet their rows with fast devices and slow
+passives (band 14 for 5.0 GHz); they were not run with slow devices and fast passives, and the loop
+and model benches were not run again.
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
 tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci

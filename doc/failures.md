@@ -159,7 +159,12 @@ the bank is 12 % higher and the top rose from 6.49 to 6.83 GHz, past 50 steps a 
 that corner's sweep and seeds ran at 2 ps (712 s of CPU against 537 s). The overlap at tt fell from
 4.36 to 4.05 % and at ss_cold from 4.62 to 4.30 %. The bias and vref draw 810 uA at tt, against
 779 uA. The bias bench read the same starts at ss_cold and ss_hot (57.3 and 52.5 ns, 22 December, on
-27e0f12). No third attempt was made.
+27e0f12). The buffer and pump benches, run on 27e0f12 the same day, meet their rows at ff_cold with
+slow passives (band 14 for 5.0 GHz, duty 49.35-51.49 %, lock at vi 0.368 V, static phase 11.9 ps,
+spur -57.2 dBc) and at ss_hot in band 15 (duty 49.51-51.68 %, lock at vi 0.322 V, static phase
+8.0 ps, spur -60.5 dBc, Kvi 1.45 and Kvp 5.19 GHz/V, where the loop bench's ring runs of the CI run
+on 74a1a29 read 1.45 and 5.02 in band 14). The loop and model benches were not run again. No third
+attempt was made.
 
 ## Output buffer (fagus_buf)
 
