@@ -112,7 +112,9 @@ and every one of its rows at the five corners (runs of 22 December on 27e0f12, d
 table above still gives the oscillator figures of the CI run on 74a1a29, whose figures move with the
 bank (doc/failures.md). The buffer and pump benches now meet their rows with fast devices and slow
 passives (band 14 for 5.0 GHz); they were not run with slow devices and fast passives, and the loop
-and model benches were not run again.
+and model benches were not run again. The decks at ss_cold with the high supply do have an
+operating point, and a split start (the bias and the rest solved apart) reaches it: on c427a29 the
+three benches measure every row there (doc/failures.md).
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
 tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci
