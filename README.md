@@ -98,23 +98,13 @@ ten seeds was 3.1-5.7 % sigma per pump, each pump's current changed by at most 2
 one-fin gate lines put extra charge on vi in the loop's check run (doc/failures.md).
 
 `make crossings` ran each block's shortest bench at the four crossings of the ranges that no corner
-holds (doc/crossings.md, runs of 22 December). The bias and the divider meet every crossing, and
-every bench meets the crossing of fast hot devices at the low supply. Three things fail. With fast
-devices and slow passives the bank tops out at 4.87 GHz (the bank current follows 1/rscale, the vi
-device's swing does not), so the buffer and pump benches find no lock point at 5.0 GHz. With slow
-devices and fast passives the least band overlap is 2.71 %. At ss_cold with the high supply some
-decks find no operating point from any start (the pump bench's band-7 ring run, one seed each of the
-buffer and oscillator benches). The pump runs at every crossing were made again on the cascoded
-pumps (439842f), with the same outcome. Since then a triode device in series with the CTAT resistor
-of fagus_bias lets the bank current follow rscale about as weakly as the vi swing, and the
-oscillator bench meets both passive crossings (5.37 GHz and 3.46 %, runs of 22 December on 47bb36f)
-and every one of its rows at the five corners (runs of 22 December on 27e0f12, doc/failures.md). The
-table above still gives the oscillator figures of the CI run on 74a1a29, whose figures move with the
-bank (doc/failures.md). The buffer and pump benches now meet their rows with fast devices and slow
-passives (band 14 for 5.0 GHz); they were not run with slow devices and fast passives, and the loop
-and model benches were not run again. The decks at ss_cold with the high supply do have an
-operating point, and a split start (the bias and the rest solved apart) reaches it: on c427a29 the
-three benches measure every row there (doc/failures.md).
+holds (doc/crossings.md, runs of 22 December on a98670f and 48f5192), and every block meets every row
+there. Two changes made that so. A triode device in series with the CTAT resistor of fagus_bias lets
+the bank current follow rscale about as weakly as the vi swing, so the bank reaches 5.37 GHz with
+fast devices and slow passives (4.87 GHz before) and the least overlap with slow devices and fast
+passives is 3.46 % (2.71 % before). The decks at ss_cold with the high supply that found no operating
+point do have one: the bias alone and the rest with the bias's outputs held each converge, and a
+split start that gives both points together as the nodeset reaches it (doc/failures.md, crossings).
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
 tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci
@@ -130,10 +120,10 @@ The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no fa
 output after reset.
 
 What is not met, in short (signoff/pending has each row and its reason): the bands below the top
-ones fall short of DR-5's half step plus a 60 C drift; the whole transistor core has no DC operating
-point of its own at tt (the check run starts from its settled state in reset instead); the crossings of
-the ranges that no corner holds (`make crossings`, doc/crossings.md); the logic's OpenROAD flow, the
-layout fault and the datasheet are not built yet.
+ones fall short of DR-5's half step plus a 60 C drift; Ip/Ii spreads 8-15 % sigma over the seeds; the
+whole transistor core has no DC operating point of its own at tt (the check run starts from its
+settled state in reset instead); the logic's OpenROAD flow, the layout fault and the datasheet are
+not built yet.
 
 ### The loop at N = 20
 

@@ -950,6 +950,10 @@ that now take the split start (seed 6 at tt, seeds 1 and 3 at ss_cold, seeds 1, 
 ff_cold) move the spread by up to 0.02 points and the worst seed by up to 0.07 points (tt: 1.54 %
 and -3.13 %). The split start does not serve the core's decks, where the bias sits inside
 fagus_core, so the core's own operating point at tt (core_operating_point) stays pending.
+In `make crossings` on 48f5192 (22 December) the five benches met every row at ss_cold with the
+high supply. The buffer bench's seed 8 got through from the split start after two failed operating
+points and seed 4 from the uic start after four; the oscillator bench reads 5.95 GHz at the top and
+4.28 % overlap, the pump bench 9.8 ps of static phase (doc/crossings.md).
 
 **The bank's reach with fast devices and slow passives, and its overlap with the reverse.** The bank
 current comes from resistors (the CTAT current is a Vgs across Rc, the core's nVT ln 8 across Rdegen),
@@ -960,4 +964,5 @@ at ss_hot with rscale 0.8, cscale 0.9 and 0.135 fF wires the least overlap is 2.
 (crossing runs of 22 December). Before the matched bias the same crossings read 4.84 GHz and
 2.37 %. With a triode device in series with Rc in fagus_bias (see the ring oscillator's
 notes) the oscillator bench reads 5.37 GHz and 3.46 % at these crossings (runs of 22 December on
-47bb36f); the buffer and pump benches were not run there again.
+47bb36f). In `make crossings` on a98670f (22 December) every block met every row at both crossings:
+the buffer's duty 51.5 and 51.7 %, the pump's static phase 11.3 and 7.1 ps (doc/crossings.md).
