@@ -222,10 +222,14 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        1:6 pair (160 and 960 fins) lifted by a level shifter, Nvgs 64 fins, the core four times
        wider; the vco bench runs the ten seeds at the 5.0 GHz band's hold level and at the bank's
        ends (``ring_spread_pct``, ``worst_seed_margin_low_pct``, ``worst_seed_margin_high_pct``).
-       The bias now draws about 0.5 mW at tt against the plan's 0.1 mW
-     - vco bench at every corner (ring spread 1.05-1.68 % sigma, worst seed -4.2 %); buffer bench
-       under mismatch (duty rows); tests/test_vco.py (spread_pct, seed_margins_pct)
-     - met in the corner runs of 21 December (README); the duty rows as the README's last CI run
+       The bias now draws about 0.5 mW at tt against the plan's 0.1 mW. A triode device in series
+       with the CTAT resistor lets the bank follow rscale about as weakly as the vi swing, so the
+       bank holds where the passives cross the transistors
+     - vco bench at every corner (ring spread 0.74-1.57 % sigma, worst seed -3.5 %); buffer bench
+       under mismatch (duty rows); ``make crossings`` (doc/crossings.md); tests/test_vco.py
+       (spread_pct, seed_margins_pct)
+     - met in the clean-clone CI run of 22 December on aa59b35 (README), and at every crossing in
+       the crossing runs of that day on a98670f and 48f5192
    * - CR-4
      - CML latch tails gated by the clock itself
      - high
@@ -306,9 +310,9 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        divider collapsed or saved nothing (doc/failures.md, CI time)
      - the clean-clone CI run's time and each bench's CPU (README); tests/test_loop_bench.py
        (ring characterisation's starts and shunt trial)
-     - met: 2512 s (42 minutes) in the clean-clone CI run on 74a1a29, 2483 s on 667c607 and 2284 s
-       on 8898094 the same day; the margin rests on the machine's speed, which moved by up to 26 %
-       between the runs
+     - open: 2512 s (42 minutes) in the clean-clone CI run on 74a1a29, 2483 s on 667c607 and 2284 s
+       on 8898094, then 3040 s (51 minutes) on aa59b35 the same day, with the oscillator bench at
+       ff_cold at 2 ps and a slower machine (README; ci_time in signoff/pending)
    * - CR-13
      - PFD ref input tuned to the bench's ref line; a capacitor without cscale; a leakage comment
      - low
@@ -317,7 +321,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        source edge (bench/spice.py, reference_driver), in place of the 200 ohm and 10 fF line. The
        hold switch's comment gives its measured leakage (0.5-5.9 pA at ff_hot). The buffer's dummy
        load capacitor (Cdummy_load) scales with cscale
-     - pump bench at every corner (static phase 6.1-10.3 ps, runs of 22 December on the alike
-       inputs); loop bench at tt (settled offset 0.21 ps, 22 December); tests/test_pump.py
+     - pump bench at every corner (static phase 7.1-10.8 ps in the clean-clone CI run on aa59b35);
+       loop bench at every corner in that run (settled offset -1.75 to 3.39 ps); tests/test_pump.py
        (drivers alike); a leakage deck at ff_hot and tt; buffer bench at every corner
      - met

@@ -17,7 +17,7 @@ monitor and a phase monitor.
             │ fb                                                           ▼
             └── DIV: CML 2/3 ─ c2s ─ 2/3 x3 (rst, p[3:0]) ◄── outp/outn ── RING (band[3:0], rst) ─► BUF ─► clk_out
  SAMPLER (ref samples fb) ─► early ─► fagus_ctrl ─► band trim p pump_en frc_up frc_dn hold osc_rst div_rst bias_fast
- BIAS: beta multiplier ─► pump, CML and temperature-flat bank lines       VREF: vcm follower, window taps
+ BIAS: beta multiplier ─► pump and CML lines; CTAT bank line, filtered    VREF: vcm follower, window taps
 ```
 
 ## Results
@@ -25,58 +25,55 @@ monitor and a phase monitor.
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
 figures measured at the same corner, and the jitter, which is an estimate. The table is from the
-clean-clone CI run of 22 December 2026 on commit 74a1a29 (`bash .ci/run` in a fresh clone with an
-empty HOME and ../shared beside it; every bench at every corner; 2512 s), whose verdict was SIGNOFF
+clean-clone CI run of 22 December 2026 on commit aa59b35 (`bash .ci/run` in a fresh clone with an
+empty HOME and ../shared beside it; every bench at every corner; 3040 s), whose verdict was SIGNOFF
 OPEN: 26 of 29 rows met, the three rows of the logic's OpenROAD flow (not built) on the pending list,
-and all four planted faults caught. Every figure that it printed equals that of the clean-clone run
-on 7680617 earlier that day, which the table gave before. Every row of the specification that has a bench is met at every
-corner.
+and all four planted faults caught. That commit holds the bank's triode device, the detector's alike
+inputs and the split start, so the oscillator, pump and buffer figures moved from the run before
+(doc/failures.md). Every row of the specification that has a bench is met at every corner.
 The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from the
 settling run, the rest from the ten-cycle transistor check run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.72 | 2.56 | 3.68 | vco |
-| highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.87 | 5.34 | 5.23 | 6.49 | 6.41 | vco |
-| least overlap of adjacent bands (%) | >= 3.0 | 4.36 | 4.62 | 3.25 | 5.32 | 3.81 | vco |
-| hold-level range, band 0 to 15 (GHz) |  | 2.84-5.67 | 1.99-5.13 | 2.95-5.10 | 2.90-6.23 | 3.96-6.24 | vco |
-| least span below / above the hold level (%) |  | 3.41 / 3.47 | 3.70 / 4.09 | 2.73 / 2.57 | 3.94 / 4.15 | 2.87 / 2.75 | vco |
-| start from outp = outn (ns); band change settled (ns) |  | 0.20; 0.08 | 0.47; 0.21 | 0.27; 0.26 | 0.21; 0.02 | 0.20; 0.07 | vco |
-| ring's spread over ten mismatch seeds, 5.0 GHz band at the hold level (% sigma) |  | 1.53 | 1.64 | 1.05 | 1.69 | 1.48 | vco |
-| worst seed's ring against the nominal (%); its bank margin below 4.0 / above 5.0 GHz (%) |  | -3.06; 33.7 / 14.8 | -2.98; 54.2 / 3.8 | -2.05; 29.9 / 2.7 | -4.19; 33.0 / 26.3 | -2.73; 5.9 / 26.0 | vco |
-| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 6.9 | 8.4 | 7.4 | 7.1 | 4.9 | pump |
-| reference spur (dBc) | <= -30 | -61.0 | -60.3 | -64.4 | -57.8 | -60.5 | pump, with the ring's Kvp and Kvi |
-| vcm shift under the force at trim 31 (mV); PFD reset (ps) |  | 1.32; 32.9 | 0.97; 33.3 | 1.42; 36.9 | 0.18; 29.0 | 0.50; 31.1 | pump |
-| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.0-50.9 | 48.0-49.6 | 49.2-51.1 | 49.0-50.9 | 49.2-51.4 | buffer |
+| lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.72 | 2.57 | 3.68 | vco |
+| highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.98 | 5.44 | 5.15 | 6.83 | 6.42 | vco |
+| least overlap of adjacent bands (%) | >= 3.0 | 4.05 | 4.30 | 3.50 | 4.50 | 3.78 | vco |
+| hold-level range, band 0 to 15 (GHz) |  | 2.84-5.79 | 1.99-5.24 | 2.95-5.02 | 2.91-6.58 | 3.96-6.25 | vco |
+| least span below / above the hold level (%) |  | 3.28 / 3.33 | 3.56 / 3.94 | 2.83 / 2.68 | 3.62 / 3.78 | 2.86 / 2.73 | vco |
+| start from outp = outn (ns); band change settled (ns) |  | 0.20; 0.16 | 0.47; 0.04 | 0.27; 0.06 | 0.21; 0.07 | 0.20; 0.03 | vco |
+| ring's spread over ten mismatch seeds, 5.0 GHz band at the hold level (% sigma) |  | 1.36 | 1.54 | 0.74 | 1.57 | 0.95 | vco |
+| worst seed's ring against the nominal (%); its bank margin below 4.0 / above 5.0 GHz (%) |  | -3.04; 34.5 / 17.6 | -2.94; 55.3 / 6.5 | -1.47; 30.5 / 2.0 | -3.49; 33.8 / 33.3 | -1.84; 6.3 / 27.1 | vco |
+| static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 7.8 | 10.3 | 10.8 | 7.2 | 7.1 | pump |
+| reference spur (dBc) | <= -30 | -57.0 | -57.5 | -60.0 | -52.0 | -54.2 | pump, with the ring's Kvp and Kvi |
+| vcm shift under the force at trim 31 (mV); PFD reset (ps) |  | 1.32; 32.7 | 0.97; 35.4 | 1.42; 37.1 | 0.18; 29.1 | 0.50; 30.0 | pump |
+| duty cycle at 5.0 GHz, nominal and 10 seeds (%) | 47-53 | 49.4-51.5 | 48.2-49.9 | 49.5-51.7 | 49.3-51.5 | 49.8-52.1 | buffer |
 | divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | CML cell power at 5.0 GHz (mW) |  | 0.36 | 0.24 | 0.32 | 0.43 | 0.58 | divider |
-| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.21-8.21 | 8.31-8.37 | 8.32-8.38 | 8.30-8.30 | 8.47-8.64 | model |
-| peaking after trim, worse N (dB) | <= 1.5 | 0.81 | 0.67 | 0.67 | 1.05 | 1.07 | model |
+| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.24-8.24 | 8.22-8.28 | 8.34-8.41 | 8.29-8.29 | 8.46-8.64 | model |
+| peaking after trim, worse N (dB) | <= 1.5 | 0.83 | 0.63 | 0.67 | 1.05 | 1.07 | model |
 | trim code chosen, N = 16 / 20 |  | 12 / 18 | 19 / 27 | 15 / 22 | 12 / 18 | 6 / 10 | model |
-| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.17 | 2.22 | 2.15 | 2.03 | 2.22 | model and noise budget |
+| random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.16 | 2.23 | 2.15 | 2.01 | 2.22 | model and noise budget |
 | reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | model (logic on the real-number models) |
-| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 0.42 | 2.64 | 1.36 | 2.59 | 1.28 | loop, settling run |
-| settled phase offset, mean of the last 25 cycles (ps) |  | -0.40 | -2.46 | 1.27 | -2.34 | -1.09 | loop, settling run |
-| reference cycles run until settled |  | 223 | 223 | 223 | 173 | 148 | loop, settling run |
+| lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 0.27 | 1.87 | 3.51 | 0.85 | 1.00 | loop, settling run |
+| settled phase offset, mean of the last 25 cycles (ps) |  | -0.25 | -1.75 | 3.39 | -0.84 | 0.87 | loop, settling run |
+| reference cycles run until settled |  | 173 | 198 | 223 | 173 | 148 | loop, settling run |
 | reference cycles whose ring-period count is not N (of 11) | 0 | 0 | 0 | 0 | 0 | 0 | loop, check run |
 | first correction shrinks the error | 1 | 1 | 1 | 1 | 1 | 1 | loop, check run |
-| vp / vi moves against Ip/Cp / Ii/Ci | 0.8-1.2 | 0.95 / 0.98 | 0.96 / 0.98 | 0.95 / 0.98 | 0.95 / 0.97 | 0.94 / 0.91 | loop, check run |
-| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 2.22 | 1.64 | 1.83 | 2.91 | 3.30 | loop, check run |
-| model against transistors, phase-step response (%) | <= 20 | 10.1 | 13.2 | 9.0 | 8.3 | 4.9 | loop, check run against the model |
-| the same against the settling run (%) |  | 2.6 | 2.6 | 1.2 | 3.2 | 1.7 | loop, settling run against the model |
-| band for 5.0 GHz; Kvi, Kvp (GHz/V) |  | 11; 2.10, 7.44 | 14; 2.21, 7.55 | 14; 1.45, 5.02 | 9; 2.62, 9.32 | 6; 2.11, 7.26 | loop, ring runs |
-
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.8-1.2 | 0.95 / 0.99 | 0.96 / 0.97 | 0.95 / 0.97 | 0.94 / 0.97 | 0.94 / 0.91 | loop, check run |
+| supply power in lock at 5.0 GHz (mW) | <= 16 (tt) | 2.24 | 1.66 | 1.81 | 2.99 | 3.30 | loop, check run |
+| model against transistors, phase-step response (%) | <= 20 | 11.7 | 14.5 | 10.0 | 6.1 | 5.3 | loop, check run against the model |
+| the same against the settling run (%) |  | 1.2 | 2.5 | 2.4 | 2.7 | 2.4 | loop, settling run against the model |
+| band for 5.0 GHz; Kvi, Kvp (GHz/V) |  | 10; 2.15, 7.44 | 14; 2.03, 7.53 | 15; 1.46, 5.03 | 8; 2.62, 9.31 | 6; 2.11, 7.26 | loop, ring runs |
 | bias start from a dead supply, worst of three starts (ns) | <= 100 | 37.7 | 57.3 | 52.5 | 27.6 | 25.9 | bias |
 
-The bias row's figures per corner come from the bias bench's runs of 21 December on the same bias
-(`signoff sim signoff/fagus.toml bias --corner C`); the CI run's report gives the worst, 57.27 ns at
-ss_cold, and the range over the corners, 25.87-57.27 ns, which agree with them.
+The bias row's figures per corner come from the same CI run's values (spec/values.csv of its report).
 
 The bias draws about 0.5 mW at tt, five times the plan's 0.1 mW: its bank diode is as dense as the
-ring's bank devices (96 fins, about 0.5 mA), so that the ring's frequency spreads 1.05-1.69 % sigma over
+ring's bank devices (96 fins, about 0.5 mA), so that the ring's frequency spreads 0.74-1.57 % sigma over
 the ten seeds at every corner (5.9 % at ss_cold before). The loop's supply power at tt rose from 1.85
-to 2.17 mW with it. The CML 2/3 cell now steers one tail current in each latch between its sampling
+to 2.17 mW with it, and to 2.24 mW with the bank's triode device. The CML 2/3 cell now steers one tail current in each latch between its sampling
 and hold pairs; at 5.0 GHz it draws 0.36 mW at tt (0.50 before).
 
 The divider bench searches each limit by a fixed count of trials (one at 7.0 GHz and one at 2.0 GHz,
@@ -91,11 +88,17 @@ eleventh run with no operating point; with it every sample at ff_cold has its ow
 
 Both pumps are cascoded: each source and sink sits under a cascode on its own gate line, held by a
 local diode fed with 10 uA (fagus_cp_p) or 20 uA (fagus_cp_i) from nb and pb, and the sources,
-mirrors and reference diodes are sized in fins for the up/down match. In the pump runs of 22 December
-(`signoff sim signoff/fagus.toml pump --corner C`, one corner at a time) the up/down spread over the
-ten seeds was 3.1-5.7 % sigma per pump, each pump's current changed by at most 2.4 % over its window
-(ss_hot, fagus_cp_p) and under 1.1 % elsewhere, and static phase read 4.9-8.5 ps. A first version on
+mirrors and reference diodes are sized in fins for the up/down match. In the CI run above the
+up/down spread over the ten seeds is 2.9-6.4 % sigma per pump, and each pump's current changes by
+at most 2.4 % over its window (ss_hot, fagus_cp_p) and under 1 % elsewhere. A first version on
 one-fin gate lines put extra charge on vi in the loop's check run (doc/failures.md).
+
+The detector's two inputs are alike, and the pump and loop benches drive ref_in through a CMOS
+buffer of the size of the divider's fb buffer from a 30 ps source edge, so that both inputs see the
+same kind of edge. You should drive ref_in the same way: a slower reference edge delays the ref side
+against fb and adds that delay to the static phase error. Static phase reads 7.1-10.8 ps in the CI
+run above, of which the nominal die's is 2.5-7.7 ps, the pumps' own switching charge (a skewed ref
+input had hidden it; doc/failures.md).
 
 `make crossings` ran each block's shortest bench at the four crossings of the ranges that no corner
 holds (doc/crossings.md, runs of 22 December on a98670f and 48f5192), and every block meets every row
@@ -108,7 +111,7 @@ split start that gives both points together as the nodeset reaches it (doc/failu
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
 tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci
-written 0.5 pF) moves the model's peaking to 3.82-5.24 dB at every corner; tests/faults/cml_delay_load.patch
+written 0.5 pF) moves the model's peaking to 3.63-5.24 dB at every corner; tests/faults/cml_delay_load.patch
 (the CML cell's delay-latch loads written 47k for 4.7k) leaves no odd N dividing right at any
 frequency tried, so the divider bench prints fmin 7.5 and fmax 1.5 GHz at every corner and div_fmin
 fails; tests/faults/cml_latch_caps.patch (the delay and swallow latches' load capacitors written 20f
@@ -120,53 +123,56 @@ The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no fa
 output after reset.
 
 What is not met, in short (signoff/pending has each row and its reason): the bands below the top
-ones fall short of DR-5's half step plus a 60 C drift; Ip/Ii spreads 8-15 % sigma over the seeds; the
+ones fall short of DR-5's half step plus a 60 C drift; Ip/Ii spreads 11-20 % sigma over the seeds; the
 whole transistor core has no DC operating point of its own at tt (the check run starts from its
-settled state in reset instead); the logic's OpenROAD flow, the layout fault and the datasheet are
-not built yet.
+settled state in reset instead); CI took 51 minutes in its last clean-clone run, over the 45
+asked; the logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
 
 ### The loop at N = 20
 
 The loop bench runs the ring runs, the block runs, the settling run and the check run at each
 corner (see The benches). In the CI run above the check run started at the ring runs' lock vi beside
 the settling run; the first fb edge came 15.43-16.32 ring periods after the release (N - 5 = 15 is
-the bench's aim), so the first error was 269-443 ps. vp and vi moved 0.91-0.98 times Ip/Cp and Ii/Ci
+the bench's aim), so the first error was 254-430 ps. vp and vi moved 0.91-0.99 times Ip/Cp and Ii/Ci
 over the ten cycles with the cascoded pumps; in the same bench's run at tt on the pumps' branch
 (22 December, the same figures as the CI run) each cycle's move was within
 6 % of its pump's current times that cycle's net pulse.
 
-CI took 42 minutes (2512 s) in that run: 32 minutes of spec benches (1905 s), then 10 minutes of
-faults (596 s), with 304 CPU minutes of bench runs. Each bench's CPU minutes a corner (the
-divider's for cmlwire 1 + 2):
+CI took 51 minutes (3040 s) in that run, over the 45 minutes asked: 38 minutes of spec benches
+(2306 s), then 12 minutes of faults (725 s), with about 350 CPU minutes of bench runs (274 of
+them in the spec benches), so even a perfect packing onto 8 cores would take 44 minutes. Each bench's CPU minutes a corner (the divider's for
+cmlwire 1 + 2):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| loop | 18.0 | 21.7 | 24.5 | 23.8 | 14.1 |
-| model | 5.4 | 5.2 | 5.5 | 6.7 | 5.3 |
-| vco | 3.9 | 4.7 | 3.6 | 4.6 | 3.9 |
-| pump | 4.3 | 5.7 | 4.6 | 6.6 | 4.2 |
-| buffer | 2.9 | 3.3 | 2.5 | 3.0 | 2.4 |
-| divider | 3.9 + 3.9 | 3.9 + 3.8 | 3.7 + 3.6 | 11.2 + 10.9 | 3.8 + 3.4 |
+| loop | 17.4 | 23.0 | 23.2 | 26.6 | 15.7 |
+| model | 6.4 | 6.5 | 5.6 | 6.1 | 5.2 |
+| vco | 5.0 | 5.6 | 4.5 | 11.9 | 4.4 |
+| pump | 4.0 | 5.1 | 4.6 | 6.3 | 4.5 |
+| buffer | 3.0 | 4.1 | 2.4 | 4.3 | 2.7 |
+| divider | 4.8 + 4.6 | 4.9 + 4.9 | 4.5 + 4.5 | 13.7 + 14.1 | 4.6 + 5.0 |
 
-The logic bench took 1.9 CPU minutes, and the four faults 9.2 (cml_delay_load), 23.7
-(cml_latch_caps), 25.2 (lf_integral_cap) and 1.5 (logic_relock_clear). The margin under 45 minutes
-is small and rests on the machine: a reference deck took 22.8 CPU seconds alone on the machine of
-this run before it and 26.1 s after it, and the clean-clone run on 8898094 the same day took 2284 s
-with the same figures. The clean-clone run on 667c607, whose changes since 74a1a29 are documents, a
-comment and the crossings report's header, took 2483 s (1879 s of spec, 596 s of faults) with the
-same figures, the reference deck then taking 28.6 s. The 73-minute run on 7680617 printed 1.5 to 1.9 times these CPU times for the
-same benches. The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest
-single chain (the loop bench at ff_cold ran 29 minutes of wall in this run). Every larger step
-tried collapsed, and a step held fine only near the reference edges by breakpoints cost more
+The four faults took 12.6 (cml_delay_load), 31.3 (cml_latch_caps), 29.8 (lf_integral_cap) and 1.8
+(logic_relock_clear) CPU minutes. Against the clean-clone run on 74a1a29 (2512 s, 304 CPU minutes with
+its faults), two things added time. The bank's triode device lifts the top of the bank at ff_cold to 6.83 GHz,
+under 50 steps a cycle at 3 ps, so the oscillator bench there runs at 2 ps (11.9 CPU minutes against
+4.6); its rows come late in the locked order, and it finished last, 3.5 minutes after the loop
+bench at ff_cold. The machine was also slower: the divider, whose circuit changed only by the bias's one
+device, took 18-47 % more CPU at every corner and wire load, and its 7.0 GHz decks at ff_cold took
+24.7 (N = 16) and 32.0 (N = 20) CPU seconds alone after the run, where the same kind of deck took
+22.8 s on the morning's machine. The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest single
+chain (the loop bench at ff_cold ran 33 minutes of wall in this run). Every larger step tried
+collapsed, and a step held fine only near the reference edges by breakpoints cost more
 (doc/failures.md, CI time). At ff_cold the divider's runs collapse at 5 ps and go on at 2 ps, since
-3 ps saved no CPU there.
+3 ps saved no CPU there. The CI time is on the pending list (ci_time).
 
 ### The loop at N = 16
 
 `make loop-n16` runs the loop bench at N = 16 (4.0 GHz) at every corner; no row reads it. The
 figures below come from that target's run of 22 December 2026 on commit eea21f3 (the pumps
 cascoded, the matched bias, the steered CML cell; all five corners at once, 16.5 minutes of wall
-and 89 CPU minutes), each schematic. Every loop row's figure is met at every corner.
+and 89 CPU minutes), each schematic. Every loop row's figure is met at every corner. It was not
+run again after the bank's triode device and the detector's alike inputs.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -185,7 +191,7 @@ doc/cml_wire.md (`make cml-wire`) gives each margin of the CML cell at both wire
 corner, for the cell before the steered latches; it has not been run on the steered cell. In the CI
 run above the divider divides right at 7.0 and 2.0 GHz at both wire loads at every corner.
 
-doc/lock_tt.png, drawn by bench/plot_lock.py from the tt settling run of the CI run above (224
+doc/lock_tt.png, drawn by bench/plot_lock.py from the tt settling run of the CI run above (174
 reference cycles), shows vp, vi and the phase error of each reference cycle. doc/phase_noise_tt.png shows the estimated phase noise by source at tt.
 
 ### The benches

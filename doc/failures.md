@@ -899,6 +899,15 @@ band0 start got through, 16 s of CPU a deck), the lock and shunt trials of the r
 once, and the model bench no longer runs the shunt trial, which only the loop bench's check run
 reads.
 
+**Over 45 minutes again (22 December).** The clean-clone CI run on aa59b35, which holds the bank's
+triode device, the detector's alike inputs and the split start, took 3040 s: 2306 s of spec benches
+and 725 s of faults, about 350 CPU minutes, so 44 minutes on 8 cores even perfectly packed. The
+oscillator bench at ff_cold ran at 2 ps, because the top of the bank there rose to 6.83 GHz, under
+50 steps a cycle at 3 ps (11.9 CPU minutes against 4.6), and it finished last. The divider, whose
+circuit did not change but for the bias's one device, took 18-47 % more CPU than in the run on
+74a1a29, so the machine ran slower too. Cutting the CPU itself is still open (ci_time in
+signoff/pending).
+
 ## Crossings (bench/crossings.py, doc/crossings.md)
 
 **No operating point at ss_cold with the high supply.** At ss_cold with vdd = 0.735 V three benches
