@@ -118,7 +118,7 @@ false_flags = 0
 detect_cycles_up = 320
 detect_cycles_down = 352
 detect_cycles = 352
-/work/main/model/fagus_model_tb.sv:142: $finish called at 250942000000 (1fs)
+model/fagus_model_tb.sv:142: $finish called at 250942000000 (1fs)
 """
 
 
