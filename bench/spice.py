@@ -176,6 +176,7 @@ class Simulator:
         self.snapshot_own = False
         self.snapshot_lock = threading.Lock()
         self.failed_points = 0
+        self.split_count = 0
         self.count_lock = threading.Lock()
 
     def count_failure(self, what):
@@ -268,14 +269,14 @@ class Simulator:
         fast, outputs = pins[1], pins[2:6]
         drive = [line for line in body if re.match(rf"^[VB]\S*\s+{re.escape(fast)}\s", line)]
         with self.count_lock:
-            self.split_count = getattr(self, "split_count", 0) + 1
+            self.split_count += 1
             name = f"split{self.split_count}"
         bias = self.solve(f"{name}_bias", drive + [body[index]], prefixes=("xbias.",), nets=outputs)
         if bias is None or any(net not in bias for net in outputs):
             return []
         held = [f"Vsplit_{net} {net} 0 {bias[net]:.9g}" for net in outputs]
         rest = body[:index] + ["* the bias's outputs held at its own point"] + held + body[index + 1:]
-        values = self.held_point(f"{name}_rest", rest)
+        values = self.solve(f"{name}_rest", rest, held=True)
         if values is None:
             return []
         fixed = set()
@@ -289,30 +290,6 @@ class Simulator:
                  if node not in fixed and node not in ("vdd", "0")}
         return ["", "* the bias's point and the rest's, solved apart, as a starting guess",
                 nodeset_line(union)]
-
-    def held_point(self, name, body):
-        """Every node voltage at t = 0 of a transient, which holds the deck's .ic nodes through the
-        operating point as the runs do, tried with each solver setting of RESET_OPTIONS in turn;
-        None where none converges. The pump bench's band-7 ring deck at ss_cold with vdd = 0.735 V,
-        its bias held, converged with KLU alone."""
-        for k, option in enumerate(RESET_OPTIONS):
-            run = name if k == 0 else f"{name}_{k}"
-            raw = self.workdir / f"{run}.raw"
-            raw.unlink(missing_ok=True)
-            path = self.workdir / f"{run}.sp"
-            path.write_text("\n".join(self.preamble(f"operating point: {name}") + body + [
-                "", option, ".option method=trap itl1=1000", ".tran 1p 1p", ".control", "run",
-                "set filetype=ascii", f"write {raw}", "quit", ".endc", ".end", ""]))
-            logfile, text, _, _ = self.ngspice(run, path)
-            if not raw.exists() or "could not be simulated" in text or "imestep too small" in text:
-                self.count_failure(f"{run}: no operating point, see {logfile}")
-                continue
-            values = {node: value for node, value in raw_first_point(raw).items()
-                      if math.isfinite(value)}
-            if values:
-                return values
-            self.count_failure(f"{run}: no finite node voltage, see {logfile}")
-        return None
 
     @staticmethod
     def ring_prefix(body):
@@ -378,24 +355,31 @@ class Simulator:
             log(f"no operating point in reset from {netlist}")
         return values
 
-    def solve(self, name, body, netlist=None, prefixes=None, nets=()):
-        """The deck's own operating point from ngspice's op, tried with each solver setting of
-        RESET_OPTIONS in turn: every node's voltage (those under prefixes, and nets, where given),
-        or None where none converges."""
+    def solve(self, name, body, netlist=None, prefixes=None, nets=(), held=False):
+        """The deck's own operating point, tried with each solver setting of RESET_OPTIONS in turn:
+        every node's voltage (those under prefixes, and nets, where given), or None where none
+        converges. From ngspice's op, or with held from the first point of a transient, which holds
+        the deck's .ic nodes through the operating point as the runs do (the pump bench's band-7
+        ring deck at ss_cold with vdd = 0.735 V, its bias held, converged with KLU alone)."""
         for k, option in enumerate(RESET_OPTIONS):
             run = name if k == 0 else f"{name}_{k}"
-            values_file = self.workdir / f"{run}.txt"
+            values_file = self.workdir / f"{run}.{'raw' if held else 'txt'}"
             values_file.unlink(missing_ok=True)
             path = self.workdir / f"{run}.sp"
+            if held:
+                analysis = [".option method=trap itl1=1000", ".tran 1p 1p", ".control", "run",
+                            "set filetype=ascii", f"write {values_file}"]
+            else:
+                analysis = [".control", "op", f"print all > {values_file}"]
             path.write_text("\n".join(self.preamble(f"operating point: {name}", netlist) + body + [
-                "", option, ".control", "op", f"print all > {values_file}", "quit", ".endc",
-                ".end", ""]))
+                "", option] + analysis + ["quit", ".endc", ".end", ""]))
             logfile, text, _, _ = self.ngspice(run, path)
             if not values_file.exists() or "could not be simulated" in text \
                     or "imestep too small" in text:
                 self.count_failure(f"{run}: no operating point, see {logfile}")
                 continue
-            values = {node: value for node, value in op_values(values_file).items()
+            read = raw_first_point if held else op_values
+            values = {node: value for node, value in read(values_file).items()
                       if math.isfinite(value)
                       and (prefixes is None or node.startswith(prefixes) or node in nets)}
             if len(values) >= max(len(nets), 1):

@@ -63,9 +63,10 @@ STEPS_PER_CYCLE = 50
 # run at tt read band 11's hold level, band 15 high and band 0 low within 0.05 % of the sweep.
 SEED_START = 1.0e-9
 SEED_SETTLE_LOW = 0.4e-9
-# A seed's starts: the split start comes second, the higher start third. At ss_cold three seeds of ten found no operating
-# point from the plain start; one of them (seed 1) found none from the nodeset start nor from its
-# own reset point with any solver setting (about 470 s of CPU) and got through from the higher one.
+# A seed's starts: the split start comes second, the higher start third. At ss_cold three seeds of
+# ten found no operating point from the plain start; one of them (seed 1) found none from the
+# nodeset start nor from its own reset point with any solver setting (about 470 s of CPU) and got
+# through from the higher one.
 # In this order the ten seeds took 289 s of CPU at ss_cold, against 1353 s, and read the same.
 # With vdd = 0.735 V at ss_cold seed 1 found no point from any start but the split one.
 SEED_STARTS = ("plain", "split", "band0", "nodeset", "klu", "gmin", "snapshot")

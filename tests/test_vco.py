@@ -360,13 +360,9 @@ class SplitSimulator(vco.spice.Simulator):
         super().__init__(".", 0.7, "header.spice", "cells.spice")
         self.bias, self.rest, self.decks = bias, rest, {}
 
-    def solve(self, name, body, netlist=None, prefixes=None, nets=()):
-        self.decks["bias"] = body
-        return self.bias
-
-    def held_point(self, name, body):
-        self.decks["rest"] = body
-        return self.rest
+    def solve(self, name, body, netlist=None, prefixes=None, nets=(), held=False):
+        self.decks["rest" if held else "bias"] = body
+        return self.rest if held else self.bias
 
 
 def test_split_start_nodeset_is_the_union_of_both_points():
