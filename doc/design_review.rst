@@ -311,8 +311,9 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - the clean-clone CI run's time and each bench's CPU (README); tests/test_loop_bench.py
        (ring characterisation's starts and shunt trial)
      - open: 2512 s (42 minutes) in the clean-clone CI run on 74a1a29, 2483 s on 667c607 and 2284 s
-       on 8898094, then 3040 s (51 minutes) on aa59b35 the same day, with the oscillator bench at
-       ff_cold at 2 ps and a slower machine (README; ci_time in signoff/pending)
+       on 8898094, then 3040 s (51 minutes) on aa59b35 and 2701 s (1 s over 45 minutes) on
+       ca64355 the same day, with the same figures, the oscillator bench at ff_cold at 2 ps
+       (README; ci_time in signoff/pending)
    * - CR-13
      - PFD ref input tuned to the bench's ref line; a capacitor without cscale; a leakage comment
      - low

@@ -25,10 +25,12 @@ monitor and a phase monitor.
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
 figures measured at the same corner, and the jitter, which is an estimate. The table is from the
-clean-clone CI run of 22 December 2026 on commit aa59b35 (`bash .ci/run` in a fresh clone with an
-empty HOME and ../shared beside it; every bench at every corner; 3040 s), whose verdict was SIGNOFF
+clean-clone CI run of 22 December 2026 on commit ca64355 (`bash .ci/run` in a fresh clone with an
+empty HOME and ../shared beside it; every bench at every corner; 2701 s), whose verdict was SIGNOFF
 OPEN: 26 of 29 rows met, the three rows of the logic's OpenROAD flow (not built) on the pending list,
-and all four planted faults caught. That commit holds the bank's triode device, the detector's alike
+and all four planted faults caught. Every figure it printed equals that of the clean-clone run on
+aa59b35 earlier that evening (3040 s), which differs from it only in documents, a test's sample log
+line, the CI script's fallback HOME and the runner's one solve loop. That commit holds the bank's triode device, the detector's alike
 inputs and the split start, so the oscillator, pump and buffer figures moved from the run before
 (doc/failures.md). Every row of the specification that has a bench is met at every corner.
 The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from the
@@ -125,8 +127,8 @@ output after reset.
 What is not met, in short (signoff/pending has each row and its reason): the bands below the top
 ones fall short of DR-5's half step plus a 60 C drift; Ip/Ii spreads 11-20 % sigma over the seeds; the
 whole transistor core has no DC operating point of its own at tt (the check run starts from its
-settled state in reset instead); CI took 51 minutes in its last clean-clone run, over the 45
-asked; the logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
+settled state in reset instead); CI took 45 minutes (2701 s) in its last clean-clone run, 1 s
+over the 45 asked; the logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
 
 ### The loop at N = 20
 
@@ -138,30 +140,30 @@ over the ten cycles with the cascoded pumps; in the same bench's run at tt on th
 (22 December, the same figures as the CI run) each cycle's move was within
 6 % of its pump's current times that cycle's net pulse.
 
-CI took 51 minutes (3040 s) in that run, over the 45 minutes asked: 38 minutes of spec benches
-(2306 s), then 12 minutes of faults (725 s), with about 350 CPU minutes of bench runs (274 of
-them in the spec benches), so even a perfect packing onto 8 cores would take 44 minutes. Each bench's CPU minutes a corner (the divider's for
-cmlwire 1 + 2):
+CI took 45 minutes (2701 s) in that run, 1 s over the 45 minutes asked: 35 minutes of spec benches
+(2070 s), then 10 minutes of faults (622 s), with about 308 CPU minutes of bench runs (245 of them
+in the spec benches), so a perfect packing onto 8 cores would take 39 minutes. Each bench's CPU
+minutes a corner (the divider's for cmlwire 1 + 2):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| loop | 17.4 | 23.0 | 23.2 | 26.6 | 15.7 |
-| model | 6.4 | 6.5 | 5.6 | 6.1 | 5.2 |
-| vco | 5.0 | 5.6 | 4.5 | 11.9 | 4.4 |
-| pump | 4.0 | 5.1 | 4.6 | 6.3 | 4.5 |
-| buffer | 3.0 | 4.1 | 2.4 | 4.3 | 2.7 |
-| divider | 4.8 + 4.6 | 4.9 + 4.9 | 4.5 + 4.5 | 13.7 + 14.1 | 4.6 + 5.0 |
+| loop | 16.3 | 21.4 | 21.6 | 23.9 | 14.7 |
+| model | 5.6 | 5.6 | 5.1 | 5.9 | 4.8 |
+| vco | 4.0 | 4.7 | 3.8 | 10.4 | 3.8 |
+| pump | 4.4 | 5.4 | 4.7 | 6.1 | 4.0 |
+| buffer | 2.7 | 3.8 | 2.2 | 3.7 | 2.3 |
+| divider | 4.1 + 4.0 | 4.3 + 4.2 | 3.9 + 3.7 | 11.3 + 10.9 | 3.9 + 3.7 |
 
-The four faults took 12.6 (cml_delay_load), 31.3 (cml_latch_caps), 29.8 (lf_integral_cap) and 1.8
-(logic_relock_clear) CPU minutes. Against the clean-clone run on 74a1a29 (2512 s, 304 CPU minutes with
-its faults), two things added time. The bank's triode device lifts the top of the bank at ff_cold to 6.83 GHz,
-under 50 steps a cycle at 3 ps, so the oscillator bench there runs at 2 ps (11.9 CPU minutes against
-4.6); its rows come late in the locked order, and it finished last, 3.5 minutes after the loop
-bench at ff_cold. The machine was also slower: the divider, whose circuit changed only by the bias's one
-device, took 18-47 % more CPU at every corner and wire load, and its 7.0 GHz decks at ff_cold took
-24.7 (N = 16) and 32.0 (N = 20) CPU seconds alone after the run, where the same kind of deck took
-22.8 s on the morning's machine. The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest single
-chain (the loop bench at ff_cold ran 33 minutes of wall in this run). Every larger step tried
+The four faults took 9.9 (cml_delay_load), 25.2 (cml_latch_caps), 25.4 (lf_integral_cap) and 1.5
+(logic_relock_clear) CPU minutes. The run on aa59b35 earlier that evening, with the same figures, took
+3040 s and about 350 CPU minutes, most benches 3-35 % more a corner (the pump bench at tt and ss_cold
+a little less): the machine's speed moves by that much between runs, and the time under 45 minutes
+rests on it. Against the run on 74a1a29 (2512 s),
+the bank's triode device added CPU. It lifts the top of the bank at ff_cold to 6.83 GHz, under 50
+steps a cycle at 3 ps, so the oscillator bench there runs at 2 ps (10.4 CPU minutes against 4.6);
+its rows come late in the locked order, and it finished last, 4 minutes after the loop bench at
+ff_cold. The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest single
+chain (the loop bench at ff_cold ran 28 minutes of wall in this run). Every larger step tried
 collapsed, and a step held fine only near the reference edges by breakpoints cost more
 (doc/failures.md, CI time). At ff_cold the divider's runs collapse at 5 ps and go on at 2 ps, since
 3 ps saved no CPU there. The CI time is on the pending list (ci_time).

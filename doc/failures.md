@@ -905,8 +905,9 @@ and 725 s of faults, about 350 CPU minutes, so 44 minutes on 8 cores even perfec
 oscillator bench at ff_cold ran at 2 ps, because the top of the bank there rose to 6.83 GHz, under
 50 steps a cycle at 3 ps (11.9 CPU minutes against 4.6), and it finished last. The divider, whose
 circuit did not change but for the bias's one device, took 18-47 % more CPU than in the run on
-74a1a29, so the machine ran slower too. Cutting the CPU itself is still open (ci_time in
-signoff/pending).
+74a1a29, so the machine ran slower too. The clean-clone run on ca64355 an hour later, with the same
+figures, took 2701 s (2070 s of spec benches, 622 s of faults, about 308 CPU minutes). Cutting the
+CPU itself is still open (ci_time in signoff/pending).
 
 ## Crossings (bench/crossings.py, doc/crossings.md)
 
