@@ -292,9 +292,13 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
    * - CR-11
      - Enable low keeps FAIL and the relock count; PMON_WIN overflows its accumulator
      - high
-     - Not yet repaired
-     - logic bench
-     - open
+     - Enable low clears fail, band_fail, cal_fail, the relock count and the loss cause with the
+       return to RESET; a PMON_WIN above 32767 is refused and flagged. The calibration case that
+       cannot succeed now has a nearest code other than 31, and the reset test drives the bus unknown
+     - logic bench cases test_disable_clears_flags, test_pmon_window_limit,
+       test_calibration_nearest_kept (tests/faults/logic_cal_last_code.patch in
+       tests/test_logic.py) and test_reset_outputs_known
+     - met (logic bench)
    * - CR-12
      - CI took 87-94 of its 120 minutes
      - high

@@ -57,6 +57,9 @@ module fagus_ctrl #(
   localparam int RELOCKS       = 3;
   localparam int CLEAR_CYCLES  = 65536;  // LOCKED held this long clears the relock count
 
+  // A window of W sums to at most +/-W, so the 16-bit signed PMON_ACC holds W up to 32767.
+  localparam logic [15:0] PMON_WIN_MAX = 16'd32767;
+
   typedef enum logic [3:0] {
     S_RESET     = 4'd0,
     S_BIAS_WAIT = 4'd1,
@@ -156,7 +159,7 @@ module fagus_ctrl #(
             if (wdata != 16'd0) fmon_thr <= wdata;
             else refused <= 1'b1;
           PMON_WIN:
-            if (wdata != 16'd0) pmon_win <= wdata;
+            if (wdata != 16'd0 && wdata <= PMON_WIN_MAX) pmon_win <= wdata;
             else refused <= 1'b1;
           default: ;
         endcase
@@ -234,6 +237,8 @@ module fagus_ctrl #(
       vi_held       <= '0;
       lock_age      <= '0;
     end else if (!enable) begin
+      // Return to RESET and clear the flags, the relock count and the loss cause, so that the
+      // next enable starts afresh.
       state     <= S_RESET;
       pump_en   <= 1'b0;
       frc_up    <= 1'b0;
@@ -243,6 +248,11 @@ module fagus_ctrl #(
       div_rst   <= 1'b1;
       bias_fast <= 1'b1;
       locked    <= 1'b0;
+      band_fail <= 1'b0;
+      cal_fail  <= 1'b0;
+      fail      <= 1'b0;
+      relocks   <= '0;
+      lol_cause <= '0;
     end else if ((retune || restart) && state > S_BIAS_WAIT) begin
       // A new ratio or a restart opens the loop and searches again; p follows in SEARCH.
       state   <= S_SEARCH;

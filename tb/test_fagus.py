@@ -4,7 +4,8 @@ import os
 import pathlib
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
+from cocotb.types import Logic, LogicArray
 
 ROOT = pathlib.Path(os.environ.get("FAGUS_ROOT", pathlib.Path(__file__).resolve().parents[1]))
 CASES = ROOT / "tests" / "cases"
@@ -20,6 +21,7 @@ RESET, BIAS_WAIT, SEARCH, CAL, CLOSE, LOCK_WAIT, LOCKED, LOL, FAIL = range(9)
 FREF = 250e6
 BAND0, BAND_STEP = 3.30e9, 0.06
 KVI, KVP, RP, IU = 2.16e9, 7.40e9, 4e3, 0.9107e-6
+FORCE = 0.25
 VCM, VWLO, VWHI = 0.35, 0.245, 0.455
 BIAS_WAIT_CYCLES = 256  # tb/Makefile
 
@@ -39,6 +41,16 @@ def nearest_band(target):
                 return band - 1
             return band
     return None
+
+
+def parameter(text, name, default=None):
+    """A model parameter `name = value` from a parameter file's text, or default if absent."""
+    value = default
+    for line in text.splitlines():
+        key, _, rest = line.split("#")[0].partition("=")
+        if key.strip() == name:
+            value = float(rest)
+    return value
 
 
 def signed16(value):
@@ -74,19 +86,18 @@ class Bench:
         self.temp_nom = 27.0
 
     # model parameters and reset
-    async def start(self, ndiv=20, params="", **values):
+    async def start(self, ndiv=20, params="", temp=None, **values):
         dut = self.dut
         text = params + "".join(f"{name} = {value}\n" for name, value in values.items())
         pathlib.Path(cocotb.plusargs["rnm"]).write_text(text)
-        self.temp_nom = 27.0
-        for line in text.splitlines():
-            if line.split("=")[0].strip() == "temp_nom_c":
-                self.temp_nom = float(line.split("=")[1].split("#")[0])
+        self.temp_nom = parameter(text, "temp_nom_c", 27.0)
         dut.rst_n.value = 0
         dut.we.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
         dut.loop_break.value = 0
         dut.ring_offset.value = 0.0
-        dut.temp_c.value = self.temp_nom
+        dut.temp_c.value = self.temp_nom if temp is None else temp
         await Timer(1, unit="ns")
         dut.reload.value = 1
         await Timer(1, unit="ns")
@@ -116,6 +127,9 @@ class Bench:
 
     async def status(self):
         return status_fields(await self.read(STATUS))
+
+    async def enable(self, on, ndiv=20):
+        await self.write(CTRL, (ndiv << 8) | int(on))
 
     # observation
     def state(self):
@@ -169,7 +183,8 @@ def corner_text(corner):
 
 @cocotb.test()
 async def test_reset_outputs_known(dut):
-    """Reset: every output is known while reset is asserted and after its release."""
+    """Reset: every output is known while reset is asserted and after its release, with the bus
+    inputs unknown through reset and the first 64 cycles after it."""
     bench = Bench(dut)
     unknown = set()
 
@@ -183,19 +198,32 @@ async def test_reset_outputs_known(dut):
     before = [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
     bench.log(f"outputs unknown before the first reset: {len(before)}")
 
-    # asserted with no clock edge yet
+    # Drive the bus unknown, as an undriven bus would be at power-up.
+    dut.addr.value = LogicArray("X" * 4)
+    dut.wdata.value = LogicArray("X" * 16)
+    dut.we.value = Logic("X")
+
+    # assert reset with no clock edge yet
     dut.rst_n.value = 0
     await Timer(100, unit="ps")
     check("100 ps into reset")
     await bench.run(8)
     check("in reset")
 
-    # released, then every register read back
+    # release reset with the bus still unknown
     dut.rst_n.value = 1
     for _ in range(64):
         await RisingEdge(dut.ref_clk)
         await Timer(1, unit="ns")
         check("after release")
+    bus = {name: str(getattr(dut, name).value) for name in ("addr", "wdata", "we")}
+    bench.log(f"bus after release: {bus}")
+    assert all(set(value) == {"X"} for value in bus.values()), f"bus not unknown: {bus}"
+
+    # drive the bus known, then read every register back
+    dut.we.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
     for addr in range(16):
         await bench.read(addr)
         check(f"reading register {addr}")
@@ -346,6 +374,76 @@ async def test_calibration_cannot_succeed(dut):
     assert bench.count("violations") == 0
 
 
+@cocotb.test()
+async def test_calibration_nearest_kept(dut):
+    """Calibration that cannot succeed on a count that peaks below target at code 16: cal_fail,
+    and the code whose count came nearest the target kept, not the last one tried."""
+    bench = Bench(dut)
+    unit_ua, target, peak, fold = 1.5, 200, 16, 0.005
+
+    def fold_back(code):
+        return fold * max(0, code - peak)
+
+    # dc over the 1024-cycle window at each code, from the model's equations
+    band = nearest_band(20 * FREF)
+    scale = 1024 / (20 * FREF)
+
+    def count(code, window=1024):
+        step = KVP * FORCE * unit_ua * 1e-6 * (12 + code) * RP - fold_back(code) * band_hz(band)
+        return 2 * step * scale * window / 1024
+
+    errors = sorted((abs(count(code) - target), code) for code in range(32))
+    nearest = errors[0][1]
+    bench.log(f"expected counts {[round(count(code), 1) for code in range(32)]}, nearest code "
+              f"{nearest} ({errors[0][0]:.1f} from target, the next {errors[1][0]:.1f})")
+    assert max(count(code) for code in range(32)) < target - 4
+    assert errors[1][0] - errors[0][0] >= 4, "the case's nearest code is not clear of the others"
+
+    # Take part of the forced step away above the peak through the ring offset, so that the
+    # count falls again: the ring is slowed while forced up and sped up while forced down.
+    measured = {}
+
+    async def shape():
+        last_trim = None
+        while True:
+            await First(dut.frc_up.value_change, dut.frc_dn.value_change, dut.trim.value_change)
+            await ReadOnly()
+            in_cal = int(dut.ctrl.state.value) == CAL
+            up, down, trim = int(dut.frc_up.value), int(dut.frc_dn.value), int(dut.trim.value)
+            if in_cal and last_trim is not None and trim == last_trim + 1:
+                measured[last_trim] = signed16(int(dut.ctrl.dc_prev.value))
+            last_trim = trim if in_cal else None
+            await Timer(1, unit="ps")
+            dut.ring_offset.value = (down - up) * fold_back(trim) if in_cal else 0.0
+
+    await bench.start(iu_ua=unit_ua)
+    await bench.run(4)
+    await bench.write(CAL_TARGET, target)
+    shaper = cocotb.start_soon(shape())
+
+    # the code kept once the calibration is done
+    assert await bench.wait_for(lambda: bench.state() not in (BIAS_WAIT, SEARCH, CAL), 200000), \
+        f"calibration not done, state {bench.state()}"
+    trim = await bench.read(TRIM)
+    st = await bench.status()
+    cal_meas = signed16(await bench.read(CAL_MEAS))
+    bench.log(f"measured counts {[measured.get(code) for code in range(31)]}")
+    bench.log(f"status {st}, trim {trim} (nearest {nearest}), CAL_MEAS {cal_meas} "
+              f"(expected {count(trim, 4096):.1f})")
+    off = {code: value for code, value in measured.items() if abs(value - count(code)) > 2}
+    assert len(measured) == 31 and not off, f"counts off the model's: {off}"
+    assert st["cal_fail"], st
+    assert trim == nearest, f"trim {trim}, the nearest code {nearest}"
+    assert abs(cal_meas - count(trim, 4096)) <= 3
+
+    # the loop still locks at the kept code
+    assert await bench.wait_locked(), f"no lock, state {bench.state()}"
+    shaper.cancel()
+    st = await bench.status()
+    assert st["locked"] and st["cal_fail"] and not st["fail"], st
+    assert bench.count("violations") == 0
+
+
 async def static_phase_case(dut, offset_ps):
     bench = Bench(dut)
     await bench.start(sampler_offset_ps=offset_ps)
@@ -412,6 +510,81 @@ async def test_relock_limit(dut):
     assert st["state"] == FAIL and st["fail"] and st["relocks"] == 3 and not st["locked"], \
         f"after the fourth loss: {st}"
     assert bench.count("lock_entries") == 4
+
+
+@cocotb.test()
+async def test_disable_clears_flags(dut):
+    """Disable returns the sequencer to RESET with fail, band_fail, cal_fail, the relock count and
+    the loss cause cleared; after enable the loop starts afresh."""
+    bench = Bench(dut)
+    flags = ("locked", "band_fail", "cal_fail", "fail", "relocks", "lol_cause")
+
+    async def disable(after):
+        await bench.enable(False)
+        await bench.run(16)
+        st = await bench.status()
+        outputs = {name: int(getattr(dut, name).value) for name in
+                   ("hold", "pump_en", "osc_rst", "div_rst", "bias_fast", "locked")}
+        bench.log(f"disabled after {after}: status {st}, outputs {outputs}")
+        assert st["state"] == RESET and not any(st[name] for name in flags), \
+            f"disabled after {after}: {st}"
+        assert outputs == {"hold": 1, "pump_en": 0, "osc_rst": 1, "div_rst": 1, "bias_fast": 1,
+                           "locked": 0}, outputs
+
+    async def enable(after):
+        await bench.enable(True)
+        assert await bench.wait_locked(), f"no lock after {after}, state {bench.state()}"
+        st = await bench.status()
+        bench.log(f"locked after {after}: status {st}")
+        return st
+
+    # FAIL through the relock limit: fail, relocks = 3 and the loss cause set
+    await bench.start()
+    assert await bench.wait_locked(), "no first lock"
+    for loss in range(1, 5):
+        await bench.run(2048)
+        assert await bench.drop_lock(), f"loss {loss} not seen"
+        if not await bench.wait_locked():
+            break
+    await bench.run(64)
+    st = await bench.status()
+    bench.log(f"after four losses: status {st}")
+    assert st["state"] == FAIL and st["fail"] and st["relocks"] == 3 and st["lol_cause"], st
+    await disable("the relock limit")
+
+    # enable: a fresh start, and a single loss relocks
+    st = await enable("the relock limit")
+    assert st["state"] == LOCKED and not any(st[name] for name in flags[1:]), st
+    assert await bench.drop_lock(), "loss after enable not seen"
+    assert await bench.wait_locked(), f"no relock after one loss, state {bench.state()}"
+    st = await bench.status()
+    bench.log(f"one loss after enable: status {st}")
+    assert st["relocks"] == 1 and not st["fail"], st
+
+    # FAIL through the band search: the ring 40 % slow, band 15 below target
+    await bench.enable(False)
+    await bench.run(16)
+    dut.ring_offset.value = -0.4
+    await bench.enable(True)
+    assert await bench.wait_for(lambda: bench.state() == FAIL, 40000), f"state {bench.state()}"
+    st = await bench.status()
+    assert st["band_fail"] and st["fail"], st
+    await disable("band_fail")
+    dut.ring_offset.value = 0.0
+    st = await enable("band_fail")
+    assert not any(st[name] for name in flags[1:]), st
+
+    # cal_fail: a target that no code reaches
+    await bench.enable(False)
+    await bench.run(16)
+    await bench.write(CAL_TARGET, 1023)
+    st = await enable("writing CAL_TARGET = 1023")
+    assert st["cal_fail"] and not st["fail"], st
+    await disable("cal_fail")
+    await bench.write(CAL_TARGET, 84)
+    st = await enable("cal_fail")
+    assert not any(st[name] for name in flags[1:]), st
+    assert bench.count("violations") == 0
 
 
 @cocotb.test()
@@ -482,6 +655,44 @@ async def test_refused_writes(dut):
     await bench.write(FMON_THR, 3)
     st = await bench.status()
     assert await bench.read(FMON_THR) == 3 and not st["refused"]
+
+
+@cocotb.test()
+async def test_pmon_window_limit(dut):
+    """PMON_WIN above 32767, whose sum cannot fit the 16-bit signed PMON_ACC, is refused and
+    flagged; a window of 32767 with the loop early every cycle reads +32767 and never wraps."""
+    bench = Bench(dut)
+    # a 60 ps sampler offset puts the sample inside fb's high time: early every cycle
+    await bench.start(sampler_offset_ps=60.0)
+    assert await bench.wait_locked(), f"no lock, state {bench.state()}"
+    await bench.run(2048)
+    window = await bench.read(PMON_WIN)
+    accumulated = signed16(await bench.read(PMON_ACC))
+    bench.log(f"PMON_ACC {accumulated} of {window}")
+    assert accumulated == window, "the loop is not early every cycle"
+
+    # windows whose sum would wrap: refused, nothing changed
+    for value in (40000, 32768, 65535):
+        await bench.write(PMON_WIN, value)
+        st = await bench.status()
+        read = await bench.read(PMON_WIN)
+        bench.log(f"PMON_WIN write of {value}: refused {st['refused']}, reads {read}")
+        assert st["refused"] and read == window, f"PMON_WIN write of {value}: {st}, reads {read}"
+        await bench.write(STATUS, 1 << 10)
+
+    # the largest window that fits: taken, and its sum read over two windows
+    await bench.write(PMON_WIN, 32767)
+    st = await bench.status()
+    assert not st["refused"] and await bench.read(PMON_WIN) == 32767, st
+    reads = []
+    for _ in range(2 * 32767 // 2048 + 2):
+        await bench.run(2048)
+        reads.append(signed16(await bench.read(PMON_ACC)))
+    st = await bench.status()
+    bench.log(f"PMON_ACC every 2048 cycles at a window of 32767: {reads}, status {st}")
+    assert st["state"] == LOCKED and bench.count("lol_count") == 0
+    assert all(0 < value <= 32767 for value in reads), f"PMON_ACC wrapped: {reads}"
+    assert reads[-1] == 32767, f"PMON_ACC {reads[-1]} after two windows of 32767"
 
 
 async def frequency_step(bench, step):

@@ -292,8 +292,9 @@ is inside its window. In LOCKED the frequency monitor (armed on entry, its histo
 change of D of FMON_THR or more over FMON_WIN cycles; a flag, or vi held at a window edge, drops lock and
 restarts the search, at most three times before FAIL, and the count of relocks clears once LOCKED has
 held for 2^16 cycles. The phase monitor integrates the sampler's early bit over PMON_WIN into PMON_ACC
-and is reported only. Writes out of range (ndiv outside 16-20, a window of 0) are refused and flagged
-in STATUS.
+and is reported only. Writes out of range (ndiv outside 16-20, a window of 0, a phase window above
+32767) are refused and flagged in STATUS. With enable low the sequencer stays in RESET with every
+flag, the relock count and the loss cause cleared, so the next enable starts afresh.
 
 | address | register | contents |
 |---|---|---|
@@ -304,7 +305,7 @@ in STATUS.
 | 5 | CAL_MEAS | the count difference at W = 4096, signed |
 | 6, 7 | FMON_WIN, FMON_THR | 512 and 2; 0 refused, and a window that is not a multiple of 8 |
 | 8 | FMON_DELTA | the last change of D |
-| 9, 10 | PMON_WIN, PMON_ACC | 1024; the signed sum of the early bit |
+| 9, 10 | PMON_WIN, PMON_ACC | 1024, 0 and above 32767 refused; the signed sum of the early bit |
 
 model/rnm/ holds a real-number model of each analog block, with assertions on the compliance windows,
 band changes with the loop closed, the up/dn overlap and the divider's input range; tb/ is the cocotb

@@ -817,6 +817,26 @@ now waits for the state to leave LOCKED, and for the relock, before the second s
 the package's time unit, so each model now reads its own time. Icarus supports only part of a
 Gray-to-binary loop written in an `always_comb`; the decoder is now a `generate` of assigns.
 
+**Disable kept the failure flags.** Enable low sent the sequencer to RESET but kept fail, band_fail,
+cal_fail, the relock count and the loss cause. After FAIL, an off-on of enable locked with STATUS
+fail = 1 and relocks = 3, and the next single loss went straight to FAIL. Enable low now clears them
+with the state. The case disable_clears_flags reaches FAIL by the relock limit and by the band search,
+and cal_fail by an unreachable target, and checks each cleared after an off-on.
+
+**PMON_WIN overflowed its accumulator.** PMON_WIN took any window up to 65535 into a 16-bit signed
+PMON_ACC, so with the loop early every cycle and a window of 40000 PMON_ACC read -25536. A window of
+W sums to at most +/-W, so a window above 32767 is now refused and flagged. The case
+pmon_window_limit locks with the sampler 60 ps off (early every cycle), has 40000, 32768 and 65535
+refused, and reads +32767 at a window of 32767.
+
+**The calibration case passed for logic that keeps the last code.** With a third of the pump current
+the count rises with the code up to 31, so code 31 is the nearest, and logic that always kept code 31
+passed the case. The case calibration_nearest_kept slows the ring through the bench's offset hook
+while the pump is forced up above code 16 (and speeds it while forced down), so the count peaks
+below target at code 16, and checks that the code kept is the nearest one by the model's equations.
+tests/faults/logic_cal_last_code.patch plants the slip in a copy, and a test in tests/test_logic.py
+runs the case on it.
+
 ## Loop model and jitter estimate (model/loop.py, model/noise.py)
 
 **The ISF kicks covered only half the cycle.** Every kick had the same sign, and each tail kick
