@@ -77,7 +77,7 @@ module fagus_ctrl #(
   logic [15:0] timer;
   logic rst_n_ref;
 
-  // reset release on the reference clock
+  // release reset on the reference clock
   fagus_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(rst_n_ref));
 
   // synchronise the asynchronous inputs
@@ -89,7 +89,7 @@ module fagus_ctrl #(
   );
   assign vi_out = vi_lo_s | vi_hi_s;
 
-  // feedback and reference counts, and their difference D
+  // count fb edges and reference cycles, and take their difference D
   logic [15:0] fb_count, ref_count, d_now, d_last;
 
   fagus_fb_counter fb_counter (.fb(fb), .ref_clk(ref_clk), .rst_n(rst_n_ref), .count(fb_count));
@@ -115,7 +115,7 @@ module fagus_ctrl #(
 
   assign write_ndiv_ok = wdata[12:8] >= 5'd16 && wdata[12:8] <= 5'd20;
 
-  // Out-of-range writes change nothing and set the refused flag.
+  // refuse out-of-range writes: change nothing, set the refused flag
   always_ff @(posedge ref_clk or negedge rst_n_ref)
     if (!rst_n_ref) begin
       enable     <= 1'b1;
@@ -190,12 +190,12 @@ module fagus_ctrl #(
   logic [15:0] stable, vi_held;
   logic [16:0] lock_age;
 
-  // fb edges in the window that ends now
+  // count fb edges in the window that ends now
   assign count = fb_count - count_start;
   assign dc = $signed(count_up - count);
   assign dc_error = dc - $signed({6'd0, cal_target});
 
-  // the band measurement closer to target: the one below when strictly closer
+  // take the band below when its count is strictly closer to target
   function automatic logic below_is_closer(input logic [15:0] above, input logic [15:0] below);
     below_is_closer = (16'(SEARCH_COUNT) - below) < (above - 16'(SEARCH_COUNT));
   endfunction
@@ -254,7 +254,7 @@ module fagus_ctrl #(
       relocks   <= '0;
       lol_cause <= '0;
     end else if ((retune || restart) && state > S_BIAS_WAIT) begin
-      // A new ratio or a restart opens the loop and searches again; p follows in SEARCH.
+      // Open the loop and search again on a new ratio or a restart. p follows in SEARCH.
       state   <= S_SEARCH;
       step    <= 3'd0;
       timer   <= 16'd3;
@@ -278,7 +278,7 @@ module fagus_ctrl #(
           timer <= 16'(BIAS_WAIT - 1);
         end
 
-        // bias settles with the ring and divider held
+        // hold the ring and divider while the bias settles
         S_BIAS_WAIT:
           if (timer == 16'd0) begin
             osc_rst   <= 1'b0;
@@ -288,7 +288,7 @@ module fagus_ctrl #(
             timer     <= 16'd3;
           end
 
-        // band search, loop open with vi held
+        // search the bands with the loop open and vi held
         S_SEARCH:
           case (step)
             3'd0: begin
@@ -339,7 +339,7 @@ module fagus_ctrl #(
               end
           endcase
 
-        // gain calibration: CP_P forced at Ip/4 up, then down, with the loop open
+        // calibrate the gain: force CP_P at Ip/4 up, then down, with the loop open
         S_CAL:
           case (step)
             3'd0: begin
@@ -385,7 +385,7 @@ module fagus_ctrl #(
                   step     <= 3'd0;
                   timer    <= 16'd3;
                 end else if (!dc_error[15]) begin
-                  // first code at or past target, or the one below if closer
+                  // take the first code at or past target, or the one below if closer
                   if (trim != 5'd0 && magnitude(dc_prev - $signed({6'd0, cal_target})) < 16'(dc_error))
                     trim <= trim - 5'd1;
                   cal_final <= 1'b1;
@@ -396,7 +396,7 @@ module fagus_ctrl #(
                     trim_best     <= trim;
                   end
                   if (trim == 5'd31) begin
-                    // no code reaches target: keep the nearest
+                    // keep the nearest code when none reaches target
                     cal_fail  <= 1'b1;
                     if (magnitude(dc_error) >= 16'(dc_best_error)) trim <= trim_best;
                     cal_final <= 1'b1;
@@ -409,7 +409,7 @@ module fagus_ctrl #(
               end
           endcase
 
-        // close: divider released on a reference edge, then the pumps
+        // release the divider on a reference edge, then the pumps
         S_CLOSE:
           case (step)
             3'd0: begin
@@ -434,7 +434,7 @@ module fagus_ctrl #(
               end
           endcase
 
-        // lock: no cycle slip over LOCK_CYCLES with vi inside its window
+        // lock after LOCK_CYCLES with no cycle slip and vi inside its window
         S_LOCK_WAIT: begin
           lock_age <= lock_age + 17'd1;
           if (d_now != d_last || vi_out) stable <= '0;
@@ -465,7 +465,7 @@ module fagus_ctrl #(
           end
         end
 
-        // loss of lock: relock up to RELOCKS times
+        // relock after a loss, up to RELOCKS times
         S_LOL: begin
           hold    <= 1'b1;
           pump_en <= 1'b0;
@@ -483,7 +483,7 @@ module fagus_ctrl #(
           end
         end
 
-        // failed: loop open at the last band
+        // hold the loop open at the last band after a failure
         default: begin
           hold    <= 1'b1;
           pump_en <= 1'b0;
@@ -495,7 +495,7 @@ module fagus_ctrl #(
       endcase
     end
 
-  // register reads
+  // read the registers
   always_ff @(posedge ref_clk or negedge rst_n_ref)
     if (!rst_n_ref) rdata <= '0;
     else

@@ -1,8 +1,5 @@
 // FAGUS feedback edge counter
 
-// The count runs in Gray code on fb. The reference domain samples it on the falling
-// reference edge, half a period away from the fb edge in lock, and resolves it by the next
-// rising edge; Gray code keeps a sample taken across an fb edge within one count.
 module fagus_fb_counter #(
   parameter int WIDTH = 16
 ) (
@@ -17,7 +14,8 @@ module fagus_fb_counter #(
 
   fagus_reset_sync fb_reset (.clk(fb), .rst_n(rst_n), .rst_n_sync(fb_rst_n));
 
-  // count fb edges in Gray code
+  // Count fb edges in Gray code, so that a sample taken across an fb edge is off by one count
+  // at most.
   always_ff @(posedge fb or negedge fb_rst_n)
     if (!fb_rst_n) begin
       binary <= '0;
@@ -27,7 +25,8 @@ module fagus_fb_counter #(
       gray   <= (binary + 1'b1) ^ ((binary + 1'b1) >> 1);
     end
 
-  // sample on the falling reference edge, resolve on the rising one
+  // Sample on the falling reference edge, half a period from the fb edge in lock, and resolve
+  // on the rising one.
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) sample <= '0;
     else        sample <= gray;
@@ -36,7 +35,7 @@ module fagus_fb_counter #(
     if (!rst_n) resolved <= '0;
     else        resolved <= sample;
 
-  // convert to binary: each bit is the parity of the Gray bits from it upward
+  // convert to binary, each bit the parity of the Gray bits from it upward
   for (genvar k = 0; k < WIDTH; k++) begin : to_binary
     assign count[k] = ^resolved[WIDTH-1:k];
   end

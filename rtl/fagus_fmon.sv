@@ -1,14 +1,10 @@
 // FAGUS frequency monitor
 
-// d is the feedback count less the reference count. It is snapshot every S = win/8
-// cycles; each snapshot is compared with the one taken win cycles before, and a change of
-// thr or more raises flag. Arming clears the history, so the first comparison comes
-// win + S cycles after arming and never reaches back before it.
 module fagus_fmon (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        arm,
-  input  logic [15:0] d,
+  input  logic [15:0] d,       // feedback count less reference count
   input  logic [15:0] win,
   input  logic [15:0] thr,
   output logic        flag,
@@ -19,12 +15,15 @@ module fagus_fmon (
   logic [15:0] history [8];
   logic [3:0]  filled;
 
+  // snapshot d every S = win/8 cycles
   assign spacing = win >> 3;
 
-  // size of the change over one window
+  // compare d with the snapshot taken win cycles before
   assign change = d - history[7];
   assign size   = change[15] ? -change : change;
 
+  // Clear the history while disarmed, so that the first comparison comes win + S cycles after
+  // arming and never reaches back before it. Raise flag on a change of thr or more.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       elapsed <= '0;

@@ -1,6 +1,5 @@
 // FAGUS reset synchroniser
 
-// Asserted at once, released on the second clock edge.
 module fagus_reset_sync (
   input  logic clk,
   input  logic rst_n,
@@ -9,6 +8,7 @@ module fagus_reset_sync (
 
   logic meta;
 
+  // assert at once, release on the second clock edge
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       meta       <= 1'b0;

@@ -10,16 +10,16 @@ COCOTB_HDL_TIMEPRECISION = 1fs
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 SIM_BUILD ?= sim_build
 
-# the logic first: it carries no timescale and takes the default below
+# list the logic first: it carries no timescale and takes the default below
 VERILOG_SOURCES = $(sort $(wildcard $(ROOT)/rtl/*.sv)) \
                   $(ROOT)/model/rnm/fagus_rnm_pkg.sv \
                   $(sort $(wildcard $(ROOT)/model/rnm/fagus_*_rnm.sv)) \
                   $(ROOT)/tb/fagus_tb.sv
 
-# BIAS_WAIT is shortened from 6250 to 256 reference cycles: no case is about the bias
+# shorten BIAS_WAIT from 6250 to 256 reference cycles, as no case is about the bias
 COMPILE_ARGS += -P fagus_tb.BIAS_WAIT=256
 
-# each case writes its model parameters here and pulses reload
+# name the file where each case writes its model parameters before it pulses reload
 RNM_FILE ?= $(abspath $(SIM_BUILD))/rnm_case.txt
 COCOTB_PLUSARGS += +rnm=$(RNM_FILE)
 CUSTOM_SIM_DEPS += $(RNM_FILE)

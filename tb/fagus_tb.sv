@@ -1,8 +1,6 @@
 // FAGUS logic testbench top
 `timescale 1ps/1fs
 
-// fagus_ctrl around the real-number core. The cocotb tests drive rst_n, the bus and the
-// model's hooks (temp_c, ring_offset, loop_break, reload) and read the event stamps below.
 module fagus_tb;
   import fagus_rnm_pkg::*;
 
@@ -15,10 +13,14 @@ module fagus_tb;
   logic [4:0]  trim;
   logic        pump_en, frc_up, frc_dn, hold, osc_rst, div_rst, bias_fast, locked;
   logic        fb, early, vi_lo, vi_hi;
-  logic        loop_break = 1'b0, reload = 1'b0;
-  real         temp_c = 27.0, ring_offset = 0.0, vp, vi, ring_hz, half_period_ps;
+  real         vp, vi, ring_hz, half_period_ps;
   int          violations;
 
+  // model hooks, driven by the cocotb tests with rst_n and the bus
+  logic        loop_break = 1'b0, reload = 1'b0;
+  real         temp_c = 27.0, ring_offset = 0.0;
+
+  // place fagus_ctrl around the real-number core
   fagus_ctrl #(.BIAS_WAIT(BIAS_WAIT)) ctrl (
     .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .early(early), .vi_lo(vi_lo), .vi_hi(vi_hi),
     .band(band), .trim(trim), .p(p), .pump_en(pump_en), .frc_up(frc_up), .frc_dn(frc_dn),
@@ -34,7 +36,7 @@ module fagus_tb;
     .vp(vp), .vi(vi), .ring_hz(ring_hz), .violations(violations)
   );
 
-  // reference, its frequency read again at each reload
+  // generate the reference, its frequency read again at each reload
   task automatic load();
     half_period_ps = 0.5e6 / rnm_param("fref_mhz", 250.0);
   endtask
@@ -46,7 +48,7 @@ module fagus_tb;
 
   always @(posedge reload) load();
 
-  // event stamps in reference cycles
+  // stamp events in reference cycles for the cocotb tests to read
   int cycle = 0;
   int lock_entries = 0, lock_cycle = 0;
   int flag_count = 0, flag_cycle = 0;
@@ -68,7 +70,7 @@ module fagus_tb;
     flag_cycle = cycle;
   end
 
-  // the last sixteen states, newest in the low nibble
+  // keep the last sixteen states, newest in the low nibble
   always @(ctrl.state) begin
     state_trace = {state_trace[59:0], ctrl.state};
     state_changes++;
@@ -81,14 +83,14 @@ module fagus_tb;
   always @(posedge rst_n) reset_cycle = cycle;
   always @(negedge osc_rst) osc_release_cycle = cycle;
 
-  // p moves only with the loop open and the divider in reset
+  // count p moves with the loop open and the divider in reset apart from any others
   always @(p)
     if ($realtime > 0) begin
       if (hold === 1'b1 && pump_en === 1'b0 && div_rst === 1'b1) p_moves_open++;
       else p_moves_closed++;
     end
 
-  // fb rising edge less the nearest reference edge (positive: fb late)
+  // measure the fb rising edge less the nearest reference edge (positive: fb late)
   real ref_edge_ps = 0.0, phase_ps = 0.0;
 
   always @(posedge ref_clk) ref_edge_ps = $realtime;
@@ -98,7 +100,7 @@ module fagus_tb;
     if (phase_ps > half_period_ps) phase_ps -= 2.0 * half_period_ps;
   end
 
-  // ring frequencies visited with the loop open in SEARCH and CAL
+  // record the ring frequencies visited with the loop open in SEARCH and CAL
   real search_fmax = 0.0, search_fmin = 1e30;
 
   always @(ring_hz)
@@ -107,6 +109,7 @@ module fagus_tb;
       if (ring_hz < search_fmin) search_fmin = ring_hz;
     end
 
+  // clear the stamps at each reload
   always @(posedge reload) begin
     lock_entries = 0;
     flag_count = 0;

@@ -105,7 +105,7 @@ class Bench:
         await Timer(40, unit="ns")
         dut.rst_n.value = 1
         if ndiv != 20:
-            # after the reset synchroniser lets go, inside BIAS_WAIT
+            # write ndiv after the reset synchroniser lets go, inside BIAS_WAIT
             await self.run(4)
             await self.write(CTRL, (ndiv << 8) | 1)
 
@@ -162,7 +162,7 @@ class Bench:
         return await self.wait_for(lambda: self.state() in (LOCKED, FAIL), limit) and \
             self.state() == LOCKED
 
-    # a loss of lock: pumps kept from the filter and the ring 0.5 % fast, until LOL
+    # drop lock: keep the pumps from the filter and run the ring 0.5 % fast, until LOL
     async def drop_lock(self):
         dut = self.dut
         losses = self.count("lol_count")
@@ -198,7 +198,7 @@ async def test_reset_outputs_known(dut):
     before = [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
     bench.log(f"outputs unknown before the first reset: {len(before)}")
 
-    # Drive the bus unknown, as an undriven bus would be at power-up.
+    # drive the bus unknown, as an undriven bus would be at power-up
     dut.addr.value = LogicArray("X" * 4)
     dut.wdata.value = LogicArray("X" * 16)
     dut.we.value = Logic("X")
@@ -262,7 +262,7 @@ async def test_model_parameters_read(dut):
     scale = {"unit_a": 1e-6, "rp": 1e3, "cp": 1e-12, "ci": 1e-12, "kvi": 1e9, "kvp": 1e9,
              "drift": 1e-6, "fmin_hz": 1e9, "fmax_hz": 1e9, "f_hold": 1e9}
     expected = {"half_period_ps": lambda fref: 0.5e6 / fref}
-    # mixed spacing, tabs, comments and carriage returns, as other tools write them
+    # mix spacing, tabs, comments and carriage returns, as other tools write them
     lines = ["# every parameter"]
     for k, (name, value) in enumerate(values.values()):
         lines.append([f"{name} = {value}", f"{name}={value}", f"\t{name}\t=  {value}  # note",
@@ -290,15 +290,15 @@ async def test_cold_start(dut):
     visited = bench.states_visited()
     assert visited == [BIAS_WAIT, SEARCH, CAL, CLOSE, LOCK_WAIT, LOCKED], visited
 
-    # bias wait held for BIAS_WAIT cycles
+    # check the bias wait held for BIAS_WAIT cycles
     held = bench.count("osc_release_cycle") - bench.count("reset_cycle")
     assert BIAS_WAIT_CYCLES <= held <= BIAS_WAIT_CYCLES + 6, held
 
-    # band: nearest to 5.0 GHz at the hold level
+    # check the band nearest to 5.0 GHz at the hold level
     band = await bench.read(BAND)
     assert band == nearest_band(20 * FREF), band
 
-    # trim: where dc = W Kvp Ip Rp / (2 N fref) crosses 84 at W = 1024, within a code
+    # check trim where dc = W Kvp Ip Rp / (2 N fref) crosses 84 at W = 1024, within a code
     ideal = 84 * 2 * 20 * FREF / (1024 * KVP * RP * IU) - 12
     trim = await bench.read(TRIM)
     measured = signed16(await bench.read(CAL_MEAS))
@@ -307,7 +307,7 @@ async def test_cold_start(dut):
     assert abs(trim - ideal) <= 1.0
     assert abs(measured - expected) <= 3
 
-    # ring on 5.0 GHz; vi inside its window; the monitor quiet over 4096 cycles
+    # check the ring on 5.0 GHz, vi inside its window and the monitor quiet over 4096 cycles
     await bench.run(4096)
     ring = float(dut.ring_hz.value)
     vi = float(dut.vi.value)
@@ -331,7 +331,7 @@ async def test_cold_start(dut):
 async def test_band_search_below_target(dut):
     """Band search that cannot succeed: band 15 below target gives band_fail and FAIL."""
     bench = Bench(dut)
-    # bank 2.0-3.1 GHz against 5.0 GHz
+    # set the bank to 2.0-3.1 GHz against 5.0 GHz
     await bench.start(band0_ghz=2.0, band_step=0.03)
     assert not await bench.wait_locked(40000)
     st = await bench.status()
@@ -346,7 +346,7 @@ async def test_band_search_below_target(dut):
 async def test_band_search_above_target(dut):
     """Band search that cannot succeed: band 0 a step above target gives band_fail and FAIL."""
     bench = Bench(dut)
-    # band 0 at 4.5 GHz against 4.0 GHz (N = 16), 12 % above
+    # set band 0 to 4.5 GHz against 4.0 GHz (N = 16), 12 % above
     await bench.start(ndiv=16, band0_ghz=4.5)
     assert not await bench.wait_locked(40000)
     st = await bench.status()
@@ -360,7 +360,7 @@ async def test_band_search_above_target(dut):
 async def test_calibration_cannot_succeed(dut):
     """Calibration that cannot succeed: cal_fail, the nearest code kept, the loop still locks."""
     bench = Bench(dut)
-    # a third of the pump current: dc at code 31 is about 39 against 84
+    # take a third of the pump current, so that dc at code 31 is about 39 against 84
     await bench.start(iu_ua=0.3)
     assert await bench.wait_locked(200000), f"no lock, state {bench.state()}"
     st = await bench.status()
@@ -384,7 +384,7 @@ async def test_calibration_nearest_kept(dut):
     def fold_back(code):
         return fold * max(0, code - peak)
 
-    # dc over the 1024-cycle window at each code, from the model's equations
+    # expect dc over the 1024-cycle window at each code from the model's equations
     band = nearest_band(20 * FREF)
     scale = 1024 / (20 * FREF)
 
@@ -400,7 +400,7 @@ async def test_calibration_nearest_kept(dut):
     assert errors[1][0] - errors[0][0] >= 4, "the case's nearest code is not clear of the others"
 
     # Take part of the forced step away above the peak through the ring offset, so that the
-    # count falls again: the ring is slowed while forced up and sped up while forced down.
+    # count falls again. The ring is slowed while forced up and sped up while forced down.
     measured = {}
 
     async def shape():
@@ -421,7 +421,7 @@ async def test_calibration_nearest_kept(dut):
     await bench.write(CAL_TARGET, target)
     shaper = cocotb.start_soon(shape())
 
-    # the code kept once the calibration is done
+    # read the code kept once the calibration is done
     assert await bench.wait_for(lambda: bench.state() not in (BIAS_WAIT, SEARCH, CAL), 200000), \
         f"calibration not done, state {bench.state()}"
     trim = await bench.read(TRIM)
@@ -436,7 +436,7 @@ async def test_calibration_nearest_kept(dut):
     assert trim == nearest, f"trim {trim}, the nearest code {nearest}"
     assert abs(cal_meas - count(trim, 4096)) <= 3
 
-    # the loop still locks at the kept code
+    # lock at the kept code
     assert await bench.wait_locked(), f"no lock, state {bench.state()}"
     shaper.cancel()
     st = await bench.status()
@@ -455,7 +455,7 @@ async def static_phase_case(dut, offset_ps):
     bench.log(f"sampler offset {offset_ps} ps: PMON_ACC {accumulated} of {window}, fb edge "
               f"{float(dut.phase_ps.value):+.3f} ps from the reference edge, status {st}")
     assert st["state"] == LOCKED and bench.count("lol_count") == 0
-    # the monitor sees the whole offset and reports it
+    # check that the monitor sees the whole offset and reports it
     assert accumulated * (1 if offset_ps > 0 else -1) >= 0.9 * window
 
 
@@ -538,7 +538,7 @@ async def test_disable_clears_flags(dut):
         bench.log(f"locked after {after}: status {st}")
         return st
 
-    # FAIL through the relock limit: fail, relocks = 3 and the loss cause set
+    # reach FAIL through the relock limit, with fail, relocks = 3 and the loss cause set
     await bench.start()
     assert await bench.wait_locked(), "no first lock"
     for loss in range(1, 5):
@@ -552,7 +552,7 @@ async def test_disable_clears_flags(dut):
     assert st["state"] == FAIL and st["fail"] and st["relocks"] == 3 and st["lol_cause"], st
     await disable("the relock limit")
 
-    # enable: a fresh start, and a single loss relocks
+    # enable for a fresh start, where a single loss relocks
     st = await enable("the relock limit")
     assert st["state"] == LOCKED and not any(st[name] for name in flags[1:]), st
     assert await bench.drop_lock(), "loss after enable not seen"
@@ -561,7 +561,7 @@ async def test_disable_clears_flags(dut):
     bench.log(f"one loss after enable: status {st}")
     assert st["relocks"] == 1 and not st["fail"], st
 
-    # FAIL through the band search: the ring 40 % slow, band 15 below target
+    # reach FAIL through the band search, the ring 40 % slow and band 15 below target
     await bench.enable(False)
     await bench.run(16)
     dut.ring_offset.value = -0.4
@@ -574,7 +574,7 @@ async def test_disable_clears_flags(dut):
     st = await enable("band_fail")
     assert not any(st[name] for name in flags[1:]), st
 
-    # cal_fail: a target that no code reaches
+    # set cal_fail with a target that no code reaches
     await bench.enable(False)
     await bench.run(16)
     await bench.write(CAL_TARGET, 1023)
@@ -591,7 +591,7 @@ async def test_disable_clears_flags(dut):
 async def test_slipping_loop_never_locks(dut):
     """A loop slipping at 0.3 % never reads LOCKED; it times out, relocks and fails."""
     bench = Bench(dut)
-    # band 7 exactly on 5.0 GHz, the ring 0.3 % fast and the pumps kept from the filter
+    # put band 7 exactly on 5.0 GHz, run the ring 0.3 % fast and keep the pumps from the filter
     await bench.start(band7_ghz=5.0)
     dut.ring_offset.value = 0.003
     dut.loop_break.value = 1
@@ -651,7 +651,7 @@ async def test_refused_writes(dut):
     assert st["state"] == LOCKED and bench.count("lock_entries") == entries
     assert bench.count("lol_count") == 0 and int(dut.p.value) == 4
 
-    # a write in range is taken and not flagged
+    # check that a write in range is taken and not flagged
     await bench.write(FMON_THR, 3)
     st = await bench.status()
     assert await bench.read(FMON_THR) == 3 and not st["refused"]
@@ -662,7 +662,7 @@ async def test_pmon_window_limit(dut):
     """PMON_WIN above 32767, whose sum cannot fit the 16-bit signed PMON_ACC, is refused and
     flagged; a window of 32767 with the loop early every cycle reads +32767 and never wraps."""
     bench = Bench(dut)
-    # a 60 ps sampler offset puts the sample inside fb's high time: early every cycle
+    # offset the sampler 60 ps into fb's high time, so that fb is early every cycle
     await bench.start(sampler_offset_ps=60.0)
     assert await bench.wait_locked(), f"no lock, state {bench.state()}"
     await bench.run(2048)
@@ -671,7 +671,7 @@ async def test_pmon_window_limit(dut):
     bench.log(f"PMON_ACC {accumulated} of {window}")
     assert accumulated == window, "the loop is not early every cycle"
 
-    # windows whose sum would wrap: refused, nothing changed
+    # write windows whose sum would wrap, each refused with nothing changed
     for value in (40000, 32768, 65535):
         await bench.write(PMON_WIN, value)
         st = await bench.status()
@@ -680,7 +680,7 @@ async def test_pmon_window_limit(dut):
         assert st["refused"] and read == window, f"PMON_WIN write of {value}: {st}, reads {read}"
         await bench.write(STATUS, 1 << 10)
 
-    # the largest window that fits: taken, and its sum read over two windows
+    # write the largest window that fits and read its sum over two windows
     await bench.write(PMON_WIN, 32767)
     st = await bench.status()
     assert not st["refused"] and await bench.read(PMON_WIN) == 32767, st
@@ -794,7 +794,7 @@ async def test_vi_window_loss(dut):
     bench = Bench(dut)
     await bench.start()
     assert await bench.wait_locked(), "no lock"
-    # the ring slowed by up to 5 % over 10000 cycles: vi follows it up to 0.115 V above
+    # slow the ring by up to 5 % over 10000 cycles, so that vi follows it up to 0.115 V above
     # vcm, past the 0.105 V of the window
     for step in range(1, 101):
         dut.ring_offset.value = -0.0005 * step
