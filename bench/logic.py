@@ -5,6 +5,7 @@ import argparse
 import importlib.util
 import os
 import pathlib
+import re
 import resource
 import shutil
 import subprocess
@@ -14,6 +15,9 @@ import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOOLS = ("iverilog", "vvp", "make")
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
+PENDING = ROOT / "signoff" / "pending"
+MODULE = "test_fagus"
 
 
 class LogicBenchError(Exception):
@@ -25,7 +29,7 @@ def log(message):
 
 
 def parse_results(path):
-    """Cases run and failed in a cocotb results file (JUnit XML): (cases, failed names)."""
+    """Cases run and failed in a cocotb results file (JUnit XML): (names run, names failed)."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise LogicBenchError(f"no results file {path}")
@@ -34,19 +38,69 @@ def parse_results(path):
     except ElementTree.ParseError as error:
         raise LogicBenchError(f"results file {path} is not readable XML: {error}") from error
 
-    cases, failed = 0, []
+    ran, failed = [], []
     for case in tree.getroot().iter("testcase"):
         name = case.get("name")
         if not name:
             raise LogicBenchError(f"a test case in {path} has no name")
         if case.find("skipped") is not None:
             continue
-        cases += 1
+        ran.append(name)
         if case.find("failure") is not None or case.find("error") is not None:
             failed.append(name)
-    if cases == 0:
+    if not ran:
         raise LogicBenchError(f"results file {path} holds no test case that ran")
-    return cases, failed
+    return ran, failed
+
+
+def pending_rows(text):
+    """The keys of the pending rows: the first word of each line."""
+    return {line.split()[0] for line in text.splitlines()
+            if line.strip() and not line.lstrip().startswith("#")}
+
+
+def parse_misses(text, pending, source="the list"):
+    """Listed misses, one a line: a case name, the pending row that keeps it open, and a reason.
+    Returns {name: (row, reason)}."""
+    misses = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 2)
+        if len(fields) < 3 or not re.fullmatch(r"test_\w+", fields[0]):
+            raise LogicBenchError(f"{source} line {number} is not `case row reason`: {line!r}")
+        name, row, reason = fields
+        if row not in pending:
+            raise LogicBenchError(f"{source} line {number}: {row} is no row of the pending list")
+        if name in misses:
+            raise LogicBenchError(f"{source} line {number}: {name} is listed twice")
+        misses[name] = (row, reason.strip())
+    return misses
+
+
+def read_misses(path=MISSES, pending_path=PENDING):
+    for needed in (path, pending_path):
+        if not pathlib.Path(needed).is_file():
+            raise LogicBenchError(f"no file {needed}")
+    pending = pending_rows(pathlib.Path(pending_path).read_text())
+    return parse_misses(pathlib.Path(path).read_text(), pending, source=str(path))
+
+
+def judge(ran, failed, misses, selected=None):
+    """Split the outcome by the list: (failures, misses, listed cases that passed).
+
+    Failures are the failed cases not on the list and the listed cases that passed; misses are the
+    listed cases that failed. selected is the --case pattern: a listed case it selects, or every
+    listed case without one, must have run. cocotb matches the pattern to module.case."""
+    expected = [name for name in misses
+                if selected is None or re.search(selected, f"{MODULE}.{name}")]
+    absent = [name for name in expected if name not in ran]
+    if absent:
+        raise LogicBenchError(f"listed cases that did not run: {', '.join(absent)}")
+    missed = [name for name in failed if name in misses]
+    passed = [name for name in ran if name in misses and name not in failed]
+    failures = [name for name in failed if name not in misses] + passed
+    return failures, missed, passed
 
 
 def parse_figure(path, name):
@@ -107,8 +161,11 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     try:
+        misses = read_misses()
+        log(f"{len(misses)} listed misses in {MISSES.relative_to(ROOT)}")
         results = run_cases(work, args.case)
-        cases, failed = parse_results(results)
+        ran, failed = parse_results(results)
+        failures, missed, passed = judge(ran, failed, misses, args.case)
         # a run of chosen cases may leave out the reset case; the whole bench may not
         x_file = work / "x_outputs.txt"
         x_outputs = parse_figure(x_file, "x_outputs") if x_file.is_file() or not args.case else None
@@ -119,9 +176,16 @@ def main():
         return 1
 
     for name in failed:
-        log(f"case failed: {name}")
-    print(f"failures = {len(failed)}")
-    print(f"cases = {cases}")
+        if name not in misses:
+            log(f"case failed: {name}")
+    for name in passed:
+        log(f"listed case passed, counted as a failure until taken off the list: {name}")
+    for name in missed:
+        row, reason = misses[name]
+        log(f"listed miss: {name} ({row}: {reason})")
+    print(f"failures = {len(failures)}")
+    print(f"misses = {len(missed)}")
+    print(f"cases = {len(ran)}")
     if x_outputs is not None:
         print(f"x_outputs = {x_outputs}")
     if detect_cycles is not None:

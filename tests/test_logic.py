@@ -43,21 +43,21 @@ def test_counts_failures_and_errors(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text(results_xml([("test_a", "pass"), ("test_b", "failure"), ("test_c", "pass"),
                                  ("test_d", "error"), ("test_e", "pass")]))
-    cases, failed = logic.parse_results(path)
-    assert cases == 5
+    ran, failed = logic.parse_results(path)
+    assert ran == ["test_a", "test_b", "test_c", "test_d", "test_e"]
     assert failed == ["test_b", "test_d"]
 
 
 def test_skipped_case_is_not_run(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text(results_xml([("test_a", "skipped"), ("test_b", "pass"), ("test_c", "failure")]))
-    assert logic.parse_results(path) == (2, ["test_c"])
+    assert logic.parse_results(path) == (["test_b", "test_c"], ["test_c"])
 
 
 def test_all_passed(tmp_path):
     path = tmp_path / "results.xml"
     path.write_text(results_xml([(f"test_{k}", "pass") for k in range(17)]))
-    assert logic.parse_results(path) == (17, [])
+    assert logic.parse_results(path) == ([f"test_{k}" for k in range(17)], [])
 
 
 def test_missing_results_fail(tmp_path):
@@ -105,6 +105,101 @@ def test_garbled_figure_fails(tmp_path, text):
 def test_missing_figure_fails(tmp_path):
     with pytest.raises(LogicBenchError):
         logic.parse_figure(tmp_path / "x_outputs.txt", "x_outputs")
+
+
+# listed misses
+
+PENDING = """fagus:spec:slack_setup         the logic's OpenROAD flow script is not built yet
+dr5_drift                      DR-5: each band should reach, either side of its hold level
+datasheet                      the datasheet is not written
+"""
+
+MISSES = """# cases known to fail
+test_temperature_drift_60c  dr5_drift  the bands that serve 4-5 GHz fall short of a 60 C drift
+
+test_corners_locked_quiet\tfagus:spec:slack_setup\tan example reason, # with a hash
+"""
+
+
+def test_pending_rows_read():
+    assert logic.pending_rows(PENDING) == {"fagus:spec:slack_setup", "dr5_drift", "datasheet"}
+
+
+def test_misses_read():
+    misses = logic.parse_misses(MISSES, logic.pending_rows(PENDING))
+    assert misses == {
+        "test_temperature_drift_60c": ("dr5_drift", "the bands that serve 4-5 GHz fall short of a "
+                                                    "60 C drift"),
+        "test_corners_locked_quiet": ("fagus:spec:slack_setup", "an example reason, # with a hash")}
+
+
+def test_empty_list_read():
+    assert logic.parse_misses("# none yet\n\n", logic.pending_rows(PENDING)) == {}
+
+
+@pytest.mark.parametrize("line", ["test_a dr5_drift", "test_a", "dr5_drift test_a a reason",
+                                  "test_a-b dr5_drift a reason", "test_a ci_time a reason",
+                                  "test_a dr5 drift a reason"])
+def test_garbled_miss_line_fails(line):
+    with pytest.raises(LogicBenchError):
+        logic.parse_misses(f"test_b datasheet a reason\n{line}\n", logic.pending_rows(PENDING))
+
+
+def test_miss_listed_twice_fails():
+    with pytest.raises(LogicBenchError):
+        logic.parse_misses("test_a dr5_drift one\ntest_a datasheet two\n",
+                           logic.pending_rows(PENDING))
+
+
+def test_missing_list_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING)
+    with pytest.raises(LogicBenchError):
+        logic.read_misses(tmp_path / "logic_misses.txt", pending)
+    misses = tmp_path / "logic_misses.txt"
+    misses.write_text(MISSES)
+    with pytest.raises(LogicBenchError):
+        logic.read_misses(misses, tmp_path / "none")
+    assert len(logic.read_misses(misses, pending)) == 2
+
+
+def test_committed_list_reads():
+    logic.read_misses()
+
+
+LISTED = {"test_b": ("dr5_drift", "a reason"), "test_d": ("datasheet", "another")}
+
+
+def test_listed_failure_is_a_miss():
+    ran = ["test_a", "test_b", "test_c", "test_d", "test_e"]
+    assert logic.judge(ran, ["test_b", "test_c", "test_d"], LISTED) == \
+        (["test_c"], ["test_b", "test_d"], [])
+
+
+def test_listed_pass_is_a_failure():
+    ran = ["test_a", "test_b", "test_c", "test_d"]
+    assert logic.judge(ran, ["test_d"], LISTED) == (["test_b"], ["test_d"], ["test_b"])
+    assert logic.judge(ran, ["test_a"], LISTED) == (["test_a", "test_b", "test_d"], [],
+                                                    ["test_b", "test_d"])
+
+
+def test_unlisted_failures_counted():
+    ran = ["test_a", "test_b", "test_c", "test_d"]
+    assert logic.judge(ran, ["test_a", "test_b", "test_c", "test_d"], {}) == \
+        (["test_a", "test_b", "test_c", "test_d"], [], [])
+    assert logic.judge(ran, [], {}) == ([], [], [])
+
+
+def test_listed_case_not_run_fails():
+    with pytest.raises(LogicBenchError):
+        logic.judge(["test_a", "test_b", "test_c"], ["test_b"], LISTED)
+
+
+def test_selected_cases_need_only_their_listed_ones():
+    assert logic.judge(["test_b"], ["test_b"], LISTED, "test_b") == ([], ["test_b"], [])
+    assert logic.judge(["test_a"], [], LISTED, "test_a") == ([], [], [])
+    with pytest.raises(LogicBenchError):
+        logic.judge(["test_a"], [], LISTED, "test_")
 
 
 # model/run_logic.py: the model run's printed figures
