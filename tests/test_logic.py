@@ -2,7 +2,10 @@
 
 import importlib.util
 import pathlib
+import shutil
+import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
 
 import pytest
 
@@ -200,6 +203,30 @@ def test_selected_cases_need_only_their_listed_ones():
     assert logic.judge(["test_a"], [], LISTED, "test_a") == ([], [], [])
     with pytest.raises(LogicBenchError):
         logic.judge(["test_a"], [], LISTED, "test_")
+
+
+# the calibration case on a copy of the logic with a planted slip
+
+def test_calibration_case_catches_last_code_kept(tmp_path):
+    clone = tmp_path / "clone"
+    for folder in ("bench", "model", "rtl", "tb", "tests/cases", "tests/faults"):
+        shutil.copytree(ROOT / folder, clone / folder)
+    (clone / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "pending", clone / "signoff" / "pending")
+    patch = ROOT / "tests" / "faults" / "logic_cal_last_code.patch"
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=clone,
+                             capture_output=True, text=True, check=False)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    work = tmp_path / "run"
+    print("running test_calibration_nearest_kept on the patched copy", flush=True)
+    finished = subprocess.run([sys.executable, str(clone / "bench" / "logic.py"), "--out", str(work),
+                               "--case", "test_calibration_nearest_kept$"],
+                              capture_output=True, text=True, check=False, timeout=600)
+    assert finished.returncode == 0, finished.stderr
+    assert "failures = 1" in finished.stdout.splitlines(), finished.stdout
+    failure = ElementTree.parse(work / "results.xml").getroot().find(".//testcase/failure")
+    assert failure is not None and "trim 31, the nearest code 16" in failure.get("message", "")
 
 
 # model/run_logic.py: the model run's printed figures
