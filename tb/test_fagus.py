@@ -177,6 +177,9 @@ class Bench:
         self.dut._log.info(text)
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
 def corner_text(corner):
     return (CASES / f"rnm_{corner}.txt").read_text()
 
@@ -745,47 +748,91 @@ async def test_monitor_armed_at_lock(dut):
     assert 576 <= cycles <= 644
 
 
+async def each_corner(bench, case, cases):
+    """Run case(corner, ...) for each (corner, ...) in cases, go on past a failed one, and fail
+    at the end naming every one that failed."""
+    failed = []
+    for corner, *values in cases:
+        name = " ".join([corner, *(f"N = {value}" for value in values)])
+        try:
+            await case(corner, *values)
+            bench.log(f"{name}: passed")
+        except (AssertionError, OSError, ValueError) as error:
+            failed.append(f"{name}: {error}")
+            bench.log(f"{name}: FAILED, {error}")
+    assert not failed, "; ".join(failed)
+
+
 @cocotb.test()
 async def test_corners_locked_quiet(dut):
-    """A locked loop on each corner's parameters is never flagged over 4096 cycles (N = 18:
-    the ss_cold bank tops out at 4.96 GHz, so N = 20 ends in band_fail there)."""
+    """A locked loop on each corner's parameters, at N = 16 and N = 20, is never flagged over
+    4096 cycles."""
     bench = Bench(dut)
-    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
-        await bench.start(ndiv=18, params=corner_text(corner))
-        assert await bench.wait_locked(), f"{corner}: no lock, state {bench.state()}"
+
+    async def case(corner, ndiv):
+        await bench.start(ndiv=ndiv, params=corner_text(corner))
+        assert await bench.wait_locked(), \
+            f"no lock, state {bench.state()}, status {await bench.status()}"
         await bench.run(4096)
         st = await bench.status()
-        bench.log(f"{corner}: band {await bench.read(BAND)}, trim {await bench.read(TRIM)}, "
-                  f"vi {float(dut.vi.value):.4f} V, FMON_DELTA {await bench.read(FMON_DELTA)}, "
-                  f"flags {bench.count('flag_count')}, status {st}")
-        assert st["state"] == LOCKED and bench.count("lol_count") == 0, corner
-        assert bench.count("flag_count") == 0, corner
-        assert bench.count("violations") == 0, corner
+        bench.log(f"{corner} N = {ndiv}: band {await bench.read(BAND)}, "
+                  f"trim {await bench.read(TRIM)}, vi {float(dut.vi.value):.4f} V, "
+                  f"FMON_DELTA {await bench.read(FMON_DELTA)}, flags {bench.count('flag_count')}, "
+                  f"status {st}")
+        assert st["state"] == LOCKED and bench.count("lol_count") == 0, f"status {st}"
+        assert bench.count("flag_count") == 0, "flagged"
+        assert bench.count("violations") == 0, f"{bench.count('violations')} model violations"
+
+    await each_corner(bench, case, [(corner, ndiv) for corner in CORNERS for ndiv in (16, 20)])
 
 
 @cocotb.test()
 async def test_temperature_drift_60c(dut):
-    """A die warming 60 C after lock stays locked: vi takes up the drift inside its window."""
+    """On each corner's parameters a die that moves 60 C after lock stays locked, and vi takes up
+    the corner's drift inside its window. tt and the cold corners lock at temp_nom_c and warm by
+    60 C; the hot corners lock 60 C below temp_nom_c and warm to it."""
     bench = Bench(dut)
-    await bench.start()
-    assert await bench.wait_locked(), "no lock"
-    await bench.run(4096)
-    vi_before = float(dut.vi.value)
 
-    # 60 C in 0.5 C steps over 24000 cycles (96 us), far faster than a die warms
-    for step in range(1, 121):
-        dut.temp_c.value = bench.temp_nom + 0.5 * step
-        await bench.run(200)
-    await bench.run(4096)
-    vi_after = float(dut.vi.value)
-    expected = 100e-6 * 60 * band_hz(nearest_band(20 * FREF)) / KVI
-    st = await bench.status()
-    bench.log(f"vi {vi_before:.4f} -> {vi_after:.4f} V (expected shift {expected * 1e3:.1f} mV), "
-              f"status {st}")
-    assert st["state"] == LOCKED and bench.count("lol_count") == 0
-    assert bench.count("flag_count") == 0
-    assert abs((vi_after - vi_before) - expected) < 0.1 * expected
-    assert VWLO < vi_after < VWHI
+    async def case(corner):
+        text = corner_text(corner)
+        drift = parameter(text, "drift_ppm_per_c")
+        temp_nom = parameter(text, "temp_nom_c")
+        assert drift is not None, f"rnm_{corner}.txt gives no drift_ppm_per_c"
+        assert temp_nom is not None, f"rnm_{corner}.txt gives no temp_nom_c"
+        kvi = parameter(text, "kvi_ghz_per_v", KVI * 1e-9) * 1e9
+        window = (parameter(text, "vwlo_v", VWLO), parameter(text, "vwhi_v", VWHI))
+        start = temp_nom - 60.0 if corner.endswith("_hot") else temp_nom
+
+        await bench.start(params=text, temp=start)
+        assert await bench.wait_locked(), f"no lock at {start:.0f} C, state {bench.state()}"
+        await bench.run(4096)
+        vi_before = float(dut.vi.value)
+        band = await bench.read(BAND)
+        first = parameter(text, "band0_ghz", BAND0 * 1e-9)
+        f_band = parameter(text, f"band{band}_ghz",
+                           first * (1 + parameter(text, "band_step", BAND_STEP)) ** band) * 1e9
+
+        # warm the die 60 C in 0.5 C steps over 24000 cycles (96 us), far faster than a die warms
+        for step in range(1, 121):
+            dut.temp_c.value = start + 0.5 * step
+            await bench.run(200)
+        await bench.run(4096)
+        vi_after = float(dut.vi.value)
+        expected = -drift * 1e-6 * 60 * f_band / kvi
+        st = await bench.status()
+        bench.log(f"{corner}: {start:.0f} -> {start + 60:.0f} C, drift {drift} ppm/C, band {band} "
+                  f"({f_band * 1e-9:.4f} GHz), vi {vi_before:.4f} -> {vi_after:.4f} V (shift "
+                  f"{(vi_after - vi_before) * 1e3:.1f} mV, expected {expected * 1e3:.1f} mV), "
+                  f"window {window[0]:.3f}-{window[1]:.3f} V, status {st}")
+        assert st["state"] == LOCKED and bench.count("lol_count") == 0, f"lock lost, status {st}"
+        assert bench.count("flag_count") == 0, "flagged"
+        assert abs((vi_after - vi_before) - expected) < 0.1 * abs(expected), \
+            f"vi shift {(vi_after - vi_before) * 1e3:.1f} mV, expected {expected * 1e3:.1f} mV"
+        assert window[0] < vi_before < window[1] and window[0] < vi_after < window[1], \
+            f"vi {vi_before:.4f} -> {vi_after:.4f} V outside {window[0]:.3f}-{window[1]:.3f} V"
+        assert bench.count("violations") == 0, f"{bench.count('violations')} model violations"
+
+    await each_corner(bench, case, [(corner,) for corner in CORNERS])
 
 
 @cocotb.test()

@@ -837,6 +837,14 @@ below target at code 16, and checks that the code kept is the nearest one by the
 tests/faults/logic_cal_last_code.patch plants the slip in a copy, and a test in tests/test_logic.py
 runs the case on it.
 
+**The corner cases ran where the stale files let them.** The corners case ran at N = 18 only,
+because the ss_cold file's bank tops out at 4.963 GHz and N = 20 ends in band_fail there, and the
+drift case ran at tt on the model's default drift of -100 ppm/C. The corners case now runs at
+N = 16 and N = 20 on each corner's file, and the drift case at each corner on the file's
+drift_ppm_per_c and temp_nom_c, a file without them failing that corner. Both fail until the
+files are made again with the bank and drift measured at each corner: ss_cold at N = 20
+(band_fail), and every corner of the drift case (no drift_ppm_per_c).
+
 ## Loop model and jitter estimate (model/loop.py, model/noise.py)
 
 **The ISF kicks covered only half the cycle.** Every kick had the same sign, and each tail kick
