@@ -209,7 +209,7 @@ listed cells' netlist; each prints its figures and fails on any failed simulatio
 | divider | the whole chain from a ring-like differential source through 300 ohm, N = 16 to 20, a ladder of frequencies; again with cmlwire = 2 | fmax_ghz, fmin_ghz |
 | model | the ring runs, the pumps' currents over the trim codes, the filter's impedances and the PFD's reset pulse at the corner; then the loop model after the calibration's trim at N = 16 and 20, the jitter estimate, and fagus_ctrl on the real-number models from reset | bw_mhz, peaking_db, jitter_ps, detect_cycles, false_flags |
 | loop | as model (without the jitter estimate and the logic), then the force run, the settling run, the ten-cycle transistor check run, and the model's phase-step response against the check run's | residual_ps, count_errors, sign_ok, power_mw, step_error_pct |
-| logic | fagus_ctrl in cocotb on Icarus around the real-number models, 18 cases and a reset test | failures, cases, x_outputs |
+| logic | fagus_ctrl in cocotb on Icarus around the real-number models, 21 cases with a reset test among them; a failed case listed in tests/cases/logic_misses.txt, with its pending row, counts as a miss, and a listed case that passes as a failure | failures, cases, x_outputs (also misses) |
 | bias | the bias from a 10 ns ramp, a 1 ms ramp and a steady supply | start_ns |
 
 Mismatch is a threshold offset (delvtrand) of 20 mV / sqrt(nfin) sigma on every transistor simulated,
