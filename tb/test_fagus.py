@@ -387,13 +387,12 @@ async def test_calibration_nearest_kept(dut):
     def fold_back(code):
         return fold * max(0, code - peak)
 
-    # expect dc over the 1024-cycle window at each code from the model's equations
+    # expect dc at each code from the model's equations, the ring forced up and down by step
     band = nearest_band(20 * FREF)
-    scale = 1024 / (20 * FREF)
 
     def count(code, window=1024):
         step = KVP * FORCE * unit_ua * 1e-6 * (12 + code) * RP - fold_back(code) * band_hz(band)
-        return 2 * step * scale * window / 1024
+        return 2 * step * window / (20 * FREF)
 
     errors = sorted((abs(count(code) - target), code) for code in range(32))
     nearest = errors[0][1]
@@ -425,8 +424,8 @@ async def test_calibration_nearest_kept(dut):
     shaper = cocotb.start_soon(shape())
 
     # read the code kept once the calibration is done
-    assert await bench.wait_for(lambda: bench.state() not in (BIAS_WAIT, SEARCH, CAL), 200000), \
-        f"calibration not done, state {bench.state()}"
+    done = await bench.wait_for(lambda: bench.state() not in (RESET, BIAS_WAIT, SEARCH, CAL), 200000)
+    assert done, f"calibration not done, state {bench.state()}"
     trim = await bench.read(TRIM)
     st = await bench.status()
     cal_meas = signed16(await bench.read(CAL_MEAS))
