@@ -424,7 +424,8 @@ async def test_calibration_nearest_kept(dut):
     shaper = cocotb.start_soon(shape())
 
     # read the code kept once the calibration is done
-    done = await bench.wait_for(lambda: bench.state() not in (RESET, BIAS_WAIT, SEARCH, CAL), 200000)
+    before = (RESET, BIAS_WAIT, SEARCH, CAL)
+    done = await bench.wait_for(lambda: bench.state() not in before, 200000)
     assert done, f"calibration not done, state {bench.state()}"
     trim = await bench.read(TRIM)
     st = await bench.status()

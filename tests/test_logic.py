@@ -220,9 +220,9 @@ def test_calibration_case_catches_last_code_kept(tmp_path):
 
     work = tmp_path / "run"
     print("running test_calibration_nearest_kept on the patched copy", flush=True)
-    finished = subprocess.run([sys.executable, str(clone / "bench" / "logic.py"), "--out", str(work),
-                               "--case", "test_calibration_nearest_kept$"],
-                              capture_output=True, text=True, check=False, timeout=600)
+    command = [sys.executable, str(clone / "bench" / "logic.py"), "--out", str(work),
+               "--case", "test_calibration_nearest_kept$"]
+    finished = subprocess.run(command, capture_output=True, text=True, check=False, timeout=600)
     assert finished.returncode == 0, finished.stderr
     assert "failures = 1" in finished.stdout.splitlines(), finished.stdout
     failure = ElementTree.parse(work / "results.xml").getroot().find(".//testcase/failure")
