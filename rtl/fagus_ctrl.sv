@@ -170,6 +170,7 @@ module fagus_ctrl #(
   logic [15:0] fmon_delta;
   logic signed [15:0] pmon_acc;
 
+  // arm the frequency monitor in LOCKED, and again after a window write
   assign fmon_arm = state == S_LOCKED && !fmon_rearm;
 
   fagus_fmon fmon (
