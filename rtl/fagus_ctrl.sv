@@ -57,6 +57,9 @@ module fagus_ctrl #(
   localparam int RELOCKS       = 3;
   localparam int CLEAR_CYCLES  = 65536;  // LOCKED held this long clears the relock count
 
+  // A window of W sums to at most +/-W, so the 16-bit signed PMON_ACC holds W up to 32767.
+  localparam logic [15:0] PMON_WIN_MAX = 16'd32767;
+
   typedef enum logic [3:0] {
     S_RESET     = 4'd0,
     S_BIAS_WAIT = 4'd1,
@@ -74,7 +77,7 @@ module fagus_ctrl #(
   logic [15:0] timer;
   logic rst_n_ref;
 
-  // reset release on the reference clock
+  // release reset on the reference clock
   fagus_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(rst_n_ref));
 
   // synchronise the asynchronous inputs
@@ -86,7 +89,7 @@ module fagus_ctrl #(
   );
   assign vi_out = vi_lo_s | vi_hi_s;
 
-  // feedback and reference counts, and their difference D
+  // count fb edges and reference cycles, and take their difference D
   logic [15:0] fb_count, ref_count, d_now, d_last;
 
   fagus_fb_counter fb_counter (.fb(fb), .ref_clk(ref_clk), .rst_n(rst_n_ref), .count(fb_count));
@@ -112,7 +115,7 @@ module fagus_ctrl #(
 
   assign write_ndiv_ok = wdata[12:8] >= 5'd16 && wdata[12:8] <= 5'd20;
 
-  // Out-of-range writes change nothing and set the refused flag.
+  // refuse out-of-range writes: change nothing, set the refused flag
   always_ff @(posedge ref_clk or negedge rst_n_ref)
     if (!rst_n_ref) begin
       enable     <= 1'b1;
@@ -156,7 +159,7 @@ module fagus_ctrl #(
             if (wdata != 16'd0) fmon_thr <= wdata;
             else refused <= 1'b1;
           PMON_WIN:
-            if (wdata != 16'd0) pmon_win <= wdata;
+            if (wdata != 16'd0 && wdata <= PMON_WIN_MAX) pmon_win <= wdata;
             else refused <= 1'b1;
           default: ;
         endcase
@@ -167,6 +170,7 @@ module fagus_ctrl #(
   logic [15:0] fmon_delta;
   logic signed [15:0] pmon_acc;
 
+  // arm the frequency monitor in LOCKED, and again after a window write
   assign fmon_arm = state == S_LOCKED && !fmon_rearm;
 
   fagus_fmon fmon (
@@ -187,12 +191,12 @@ module fagus_ctrl #(
   logic [15:0] stable, vi_held;
   logic [16:0] lock_age;
 
-  // fb edges in the window that ends now
+  // count fb edges in the window that ends now
   assign count = fb_count - count_start;
   assign dc = $signed(count_up - count);
   assign dc_error = dc - $signed({6'd0, cal_target});
 
-  // the band measurement closer to target: the one below when strictly closer
+  // take the band below when its count is strictly closer to target
   function automatic logic below_is_closer(input logic [15:0] above, input logic [15:0] below);
     below_is_closer = (16'(SEARCH_COUNT) - below) < (above - 16'(SEARCH_COUNT));
   endfunction
@@ -234,6 +238,8 @@ module fagus_ctrl #(
       vi_held       <= '0;
       lock_age      <= '0;
     end else if (!enable) begin
+      // Return to RESET and clear the flags, the relock count and the loss cause, so that the
+      // next enable starts afresh.
       state     <= S_RESET;
       pump_en   <= 1'b0;
       frc_up    <= 1'b0;
@@ -243,8 +249,13 @@ module fagus_ctrl #(
       div_rst   <= 1'b1;
       bias_fast <= 1'b1;
       locked    <= 1'b0;
+      band_fail <= 1'b0;
+      cal_fail  <= 1'b0;
+      fail      <= 1'b0;
+      relocks   <= '0;
+      lol_cause <= '0;
     end else if ((retune || restart) && state > S_BIAS_WAIT) begin
-      // A new ratio or a restart opens the loop and searches again; p follows in SEARCH.
+      // Open the loop and search again on a new ratio or a restart. p follows in SEARCH.
       state   <= S_SEARCH;
       step    <= 3'd0;
       timer   <= 16'd3;
@@ -268,7 +279,7 @@ module fagus_ctrl #(
           timer <= 16'(BIAS_WAIT - 1);
         end
 
-        // bias settles with the ring and divider held
+        // hold the ring and divider while the bias settles
         S_BIAS_WAIT:
           if (timer == 16'd0) begin
             osc_rst   <= 1'b0;
@@ -278,7 +289,7 @@ module fagus_ctrl #(
             timer     <= 16'd3;
           end
 
-        // band search, loop open with vi held
+        // search the bands with the loop open and vi held
         S_SEARCH:
           case (step)
             3'd0: begin
@@ -329,7 +340,7 @@ module fagus_ctrl #(
               end
           endcase
 
-        // gain calibration: CP_P forced at Ip/4 up, then down, with the loop open
+        // calibrate the gain: force CP_P at Ip/4 up, then down, with the loop open
         S_CAL:
           case (step)
             3'd0: begin
@@ -375,7 +386,7 @@ module fagus_ctrl #(
                   step     <= 3'd0;
                   timer    <= 16'd3;
                 end else if (!dc_error[15]) begin
-                  // first code at or past target, or the one below if closer
+                  // take the first code at or past target, or the one below if closer
                   if (trim != 5'd0 && magnitude(dc_prev - $signed({6'd0, cal_target})) < 16'(dc_error))
                     trim <= trim - 5'd1;
                   cal_final <= 1'b1;
@@ -386,7 +397,7 @@ module fagus_ctrl #(
                     trim_best     <= trim;
                   end
                   if (trim == 5'd31) begin
-                    // no code reaches target: keep the nearest
+                    // keep the nearest code when none reaches target
                     cal_fail  <= 1'b1;
                     if (magnitude(dc_error) >= 16'(dc_best_error)) trim <= trim_best;
                     cal_final <= 1'b1;
@@ -399,7 +410,7 @@ module fagus_ctrl #(
               end
           endcase
 
-        // close: divider released on a reference edge, then the pumps
+        // release the divider on a reference edge, then the pumps
         S_CLOSE:
           case (step)
             3'd0: begin
@@ -424,7 +435,7 @@ module fagus_ctrl #(
               end
           endcase
 
-        // lock: no cycle slip over LOCK_CYCLES with vi inside its window
+        // lock after LOCK_CYCLES with no cycle slip and vi inside its window
         S_LOCK_WAIT: begin
           lock_age <= lock_age + 17'd1;
           if (d_now != d_last || vi_out) stable <= '0;
@@ -455,7 +466,7 @@ module fagus_ctrl #(
           end
         end
 
-        // loss of lock: relock up to RELOCKS times
+        // relock after a loss, up to RELOCKS times
         S_LOL: begin
           hold    <= 1'b1;
           pump_en <= 1'b0;
@@ -473,7 +484,7 @@ module fagus_ctrl #(
           end
         end
 
-        // failed: loop open at the last band
+        // hold the loop open at the last band after a failure
         default: begin
           hold    <= 1'b1;
           pump_en <= 1'b0;
@@ -485,7 +496,7 @@ module fagus_ctrl #(
       endcase
     end
 
-  // register reads
+  // read the registers
   always_ff @(posedge ref_clk or negedge rst_n_ref)
     if (!rst_n_ref) rdata <= '0;
     else

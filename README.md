@@ -209,7 +209,7 @@ listed cells' netlist; each prints its figures and fails on any failed simulatio
 | divider | the whole chain from a ring-like differential source through 300 ohm, N = 16 to 20, a ladder of frequencies; again with cmlwire = 2 | fmax_ghz, fmin_ghz |
 | model | the ring runs, the pumps' currents over the trim codes, the filter's impedances and the PFD's reset pulse at the corner; then the loop model after the calibration's trim at N = 16 and 20, the jitter estimate, and fagus_ctrl on the real-number models from reset | bw_mhz, peaking_db, jitter_ps, detect_cycles, false_flags |
 | loop | as model (without the jitter estimate and the logic), then the force run, the settling run, the ten-cycle transistor check run, and the model's phase-step response against the check run's | residual_ps, count_errors, sign_ok, power_mw, step_error_pct |
-| logic | fagus_ctrl in cocotb on Icarus around the real-number models, 18 cases and a reset test | failures, cases, x_outputs |
+| logic | fagus_ctrl in cocotb on Icarus around the real-number models, 21 cases with a reset test among them; a failed case listed in tests/cases/logic_misses.txt, with its pending row, counts as a miss, and a listed case that passes as a failure | failures, cases, x_outputs (also misses) |
 | bias | the bias from a 10 ns ramp, a 1 ms ramp and a steady supply | start_ns |
 
 Mismatch is a threshold offset (delvtrand) of 20 mV / sqrt(nfin) sigma on every transistor simulated,
@@ -292,8 +292,9 @@ is inside its window. In LOCKED the frequency monitor (armed on entry, its histo
 change of D of FMON_THR or more over FMON_WIN cycles; a flag, or vi held at a window edge, drops lock and
 restarts the search, at most three times before FAIL, and the count of relocks clears once LOCKED has
 held for 2^16 cycles. The phase monitor integrates the sampler's early bit over PMON_WIN into PMON_ACC
-and is reported only. Writes out of range (ndiv outside 16-20, a window of 0) are refused and flagged
-in STATUS.
+and is reported only. Writes out of range (ndiv outside 16-20, a window of 0, a phase window above
+32767) are refused and flagged in STATUS. With enable low the sequencer stays in RESET with every
+flag, the relock count and the loss cause cleared, so the next enable starts afresh.
 
 | address | register | contents |
 |---|---|---|
@@ -304,7 +305,7 @@ in STATUS.
 | 5 | CAL_MEAS | the count difference at W = 4096, signed |
 | 6, 7 | FMON_WIN, FMON_THR | 512 and 2; 0 refused, and a window that is not a multiple of 8 |
 | 8 | FMON_DELTA | the last change of D |
-| 9, 10 | PMON_WIN, PMON_ACC | 1024; the signed sum of the early bit |
+| 9, 10 | PMON_WIN, PMON_ACC | 1024, 0 and above 32767 refused; the signed sum of the early bit |
 
 model/rnm/ holds a real-number model of each analog block, with assertions on the compliance windows,
 band changes with the loop closed, the up/dn overlap and the divider's input range; tb/ is the cocotb
