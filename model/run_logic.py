@@ -19,7 +19,11 @@ FIGURES = ("false_flags", "detect_cycles", "search_fmax_ghz", "search_fmin_ghz")
 SI_NAMES = {"kvp_hz_per_v": ("kvp_ghz_per_v", 1e-9), "kvi_hz_per_v": ("kvi_ghz_per_v", 1e-9),
             "iu_a": ("iu_ua", 1e6), "rp_ohm": ("rp_kohm", 1e-3), "cp_f": ("cp_pf", 1e12),
             "ci_f": ("ci_pf", 1e12), "pfd_reset_s": ("pfd_reset_ps", 1e12),
-            "force_share": ("force_fraction", 1.0), "fref_hz": ("fref_mhz", 1e-6)}
+            "force_share": ("force_fraction", 1.0), "fref_hz": ("fref_mhz", 1e-6),
+            "kvp_n16_hz_per_v": ("kvp_n16_ghz_per_v", 1e-9),
+            "kvi_n16_hz_per_v": ("kvi_n16_ghz_per_v", 1e-9),
+            "sampler_offset_s": ("sampler_offset_ps", 1e12), "div_delay_s": ("div_delay_ps", 1e12),
+            "div_fmin_hz": ("div_fmin_ghz", 1e-9), "div_fmax_hz": ("div_fmax_ghz", 1e-9)}
 SI_NAMES.update({f"band{band}_hz": (f"band{band}_ghz", 1e-9) for band in range(16)})
 # the logic sets the trim itself
 IGNORED = ("trim",)
@@ -59,6 +63,17 @@ def parse_output(text):
     if missing:
         raise ModelRunError(f"the run printed no {', '.join(missing)}")
     return values
+
+
+def model_violations(values):
+    """The count of model assertions that fired in a run that printed its figures; a run that
+    printed none, or not a whole number, fails."""
+    if "violations" not in values:
+        raise ModelRunError("the run printed no violations count")
+    count = values["violations"]
+    if count != int(count) or count < 0:
+        raise ModelRunError(f"violations is not a count: {count}")
+    return int(count)
 
 
 def model_parameters(text):
@@ -125,8 +140,9 @@ def run(params, ndiv=None, quiet=4096, step=0.005, work=None):
     if finished.returncode != 0:
         raise ModelRunError(f"vvp exit {finished.returncode}:\n{finished.stderr[-2000:]}")
     values = parse_output(finished.stdout)
-    if values.get("violations", 0) > 0:
-        log(f"{values['violations']:.0f} model assertions fired; see {work}/run_logic.log")
+    values["model_violations"] = model_violations(values)
+    if values["model_violations"]:
+        log(f"{values['model_violations']} model assertions fired; see {work}/run_logic.log")
     return values
 
 
@@ -149,10 +165,14 @@ def main():
         log(f"FAILED: {error}")
         return 1
     for name in FIGURES + ("detect_cycles_up", "detect_cycles_down", "lock_cycles", "band",
-                           "trim", "cal_meas", "cal_fail", "violations",
-                           "divider_range_violations"):
+                           "trim", "cal_meas", "cal_fail", "divider_range_violations",
+                           "model_violations"):
         if name in values:
             print(f"{name} = {values[name]:g}")
+    # a fired assertion fails the run, after its figures are printed
+    if values["model_violations"]:
+        log(f"FAILED: {values['model_violations']} model assertions fired")
+        return 1
     return 0
 
 
