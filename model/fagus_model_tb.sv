@@ -1,11 +1,6 @@
 // FAGUS logic on the model: monitor figures
 `timescale 1ps/1fs
 
-// Runs fagus_ctrl on the real-number core from reset to LOCKED, keeps the loop locked for
-// +quiet=N reference cycles counting frequency-monitor flags, then steps the ring by +step
-// and, once relocked, by -step, counting reference cycles to the flag each time. A working
-// loop follows the step, so the pumps are kept from the filter while it lasts. Plusargs:
-// +rnm=FILE (model parameters), +ndiv=N, +quiet=N, +step=X (a fraction).
 module fagus_model_tb;
   import fagus_rnm_pkg::*;
 
@@ -40,14 +35,14 @@ module fagus_model_tb;
     .vp(vp), .vi(vi), .ring_hz(ring_hz), .violations(violations)
   );
 
-  // reference
+  // drive the reference at fref_mhz, the die at the parameters' temperature
   initial begin
     half_period_ps = 0.5e6 / rnm_param("fref_mhz", 250.0);
     temp_c = rnm_param("temp_nom_c", 27.0);
     forever #(half_period_ps) ref_clk = !ref_clk;
   end
 
-  // ring frequencies visited with the loop open in SEARCH and CAL
+  // record the ring frequencies the divider counts with the loop open in SEARCH and CAL
   real search_fmax = 0.0, search_fmin = 1e30;
 
   always @(ring_hz)
@@ -56,7 +51,7 @@ module fagus_model_tb;
       if (ring_hz < search_fmin) search_fmin = ring_hz;
     end
 
-  // bus write on the reference clock
+  // write the bus on the reference clock
   task automatic write(input logic [3:0] where, input logic [15:0] value);
     @(negedge ref_clk);
     addr = where;
@@ -79,17 +74,19 @@ module fagus_model_tb;
   endtask
 
   initial begin
+    // read the ratio, the locked reference cycles watched for false flags and the ring's
+    // fractional step for the detection figures (+rnm=FILE, the parameters, is read by each block)
     if (!$value$plusargs("ndiv=%d", ndiv)) ndiv = 20;
     if (!$value$plusargs("quiet=%d", quiet)) quiet = 4096;
     if (!$value$plusargs("step=%f", step)) step = 0.005;
 
-    // reset, then the ratio
+    // release the reset, then write the ratio
     repeat (4) @(posedge ref_clk);
     rst_n = 1'b1;
     repeat (4) @(posedge ref_clk);
     write(4'h0, {3'd0, 5'(ndiv), 8'h01});
 
-    // cold start to LOCKED
+    // start cold and wait for LOCKED
     wait_locked(400000, lock_cycles);
     $display("lock_cycles = %0d", lock_cycles);
     $display("band = %0d", band);
@@ -97,15 +94,16 @@ module fagus_model_tb;
     $display("cal_meas = %0d", $signed(ctrl.cal_meas));
     $display("band_fail = %0d", ctrl.band_fail);
     $display("cal_fail = %0d", ctrl.cal_fail);
-    $display("search_fmax_ghz = %0.4f", search_fmax * 1e-9);
-    $display("search_fmin_ghz = %0.4f", search_fmin * 1e-9);
+    // print to 1 kHz: the bench runs the transistor divider at these frequencies
+    $display("search_fmax_ghz = %0.6f", search_fmax * 1e-9);
+    $display("search_fmin_ghz = %0.6f", search_fmin * 1e-9);
     if (ctrl.state != LOCKED) begin
       $display("locked = 0");
       $finish;
     end
     $display("locked = 1");
 
-    // a locked loop: every flag is false
+    // count flags on the locked loop: every flag is false
     false_flags = 0;
     for (cycles = 0; cycles < quiet; cycles++) begin
       @(posedge ref_clk);
@@ -115,7 +113,8 @@ module fagus_model_tb;
     $display("false_flags = %0d", false_flags);
     $display("vi_v = %0.4f", vi);
 
-    // the loop broken and the ring stepped by +step, then by -step
+    // break the loop and step the ring by +step, then by -step; the pumps are kept from the
+    // filter while the step lasts, since a working loop would follow it
     worst_detect = 0;
     for (int sign = 1; sign >= -1; sign -= 2) begin
       wait_locked(400000, cycles);
@@ -123,7 +122,7 @@ module fagus_model_tb;
         $display("relocked = 0");
         $finish;
       end
-      // the two steps fall half a snapshot apart in the monitor's grid
+      // place the two steps half a snapshot apart in the monitor's grid
       repeat (sign > 0 ? 1024 : 1024 + 32) @(posedge ref_clk);
       loop_break = 1'b1;
       ring_offset = sign * step;

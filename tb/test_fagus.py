@@ -223,7 +223,10 @@ async def test_model_parameters_read(dut):
         ("lf", "rp"): ("rp_kohm", 4.8), ("lf", "cp"): ("cp_pf", 0.66), ("lf", "ci"): ("ci_pf", 5.5),
         ("lf", "vp_min"): ("vp_min_v", 0.21), ("lf", "vp_max"): ("vp_max_v", 0.49),
         ("lf", "vi_min"): ("vi_min_v", 0.22), ("lf", "vi_max"): ("vi_max_v", 0.48),
-        ("ring", "kvi"): ("kvi_ghz_per_v", 1.41), ("ring", "kvp"): ("kvp_ghz_per_v", 4.94),
+        ("cp_i", "dn_ratio"): ("cp_i_dn_ratio", 0.97),
+        ("ring", "kvi_a"): ("kvi_ghz_per_v", 1.41), ("ring", "kvp_a"): ("kvp_ghz_per_v", 4.94),
+        ("ring", "band_a"): ("kv_band", 11), ("ring", "kvi_b"): ("kvi_n16_ghz_per_v", 1.21),
+        ("ring", "kvp_b"): ("kvp_n16_ghz_per_v", 4.12), ("ring", "band_b"): ("kv_n16_band", 5),
         ("ring", "drift"): ("drift_ppm_per_c", -150.0), ("ring", "temp_nom"): ("temp_nom_c", 125.0),
         ("div", "delay_ps"): ("div_delay_ps", 90.0), ("div", "fmin_hz"): ("div_fmin_ghz", 2.5),
         ("div", "fmax_hz"): ("div_fmax_ghz", 6.5), ("div", "first_cycles"): ("div_first_cycles", 18),
@@ -231,7 +234,8 @@ async def test_model_parameters_read(dut):
         ("sampler", "offset_ps"): ("sampler_offset_ps", -4.0),
         ("ring", "f_hold"): ("band0_ghz", 3.1), ("tb", "half_period_ps"): ("fref_mhz", 200.0),
     }
-    scale = {"unit_a": 1e-6, "rp": 1e3, "cp": 1e-12, "ci": 1e-12, "kvi": 1e9, "kvp": 1e9,
+    scale = {"unit_a": 1e-6, "rp": 1e3, "cp": 1e-12, "ci": 1e-12, "kvi_a": 1e9, "kvp_a": 1e9,
+             "kvi_b": 1e9, "kvp_b": 1e9,
              "drift": 1e-6, "fmin_hz": 1e9, "fmax_hz": 1e9, "f_hold": 1e9}
     expected = {"half_period_ps": lambda fref: 0.5e6 / fref}
     # mixed spacing, tabs, comments and carriage returns, as other tools write them

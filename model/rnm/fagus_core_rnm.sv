@@ -1,8 +1,6 @@
 // FAGUS PLL core model
 `timescale 1ps/1fs
 
-// The analog core as real-number blocks, with the ports of fagus_core. The bias is not
-// modelled: bias_fast only shortens the start-up that BIAS_WAIT covers.
 module fagus_core_rnm (
   input  logic       ref_in,
   input  logic [3:0] band,
@@ -14,7 +12,7 @@ module fagus_core_rnm (
   input  logic       hold,
   input  logic       osc_rst,
   input  logic       div_rst,
-  input  logic       bias_fast,
+  input  logic       bias_fast,   // no bias model: it only shortens the start-up BIAS_WAIT covers
   output logic       fb,
   output logic       early,
   output logic       vi_lo,
@@ -80,7 +78,7 @@ module fagus_core_rnm (
 
   fagus_sampler_rnm sampler (.clk(ref_in), .d(fb), .reload(reload), .q(early));
 
-  // no band change with the loop closed
+  // count band changes with the loop closed
   always @(band)
     if ($realtime > 0 && !(hold === 1'b1 && pump_en === 1'b0)) begin
       band_violations++;

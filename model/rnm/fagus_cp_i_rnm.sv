@@ -1,7 +1,6 @@
 // FAGUS integral charge pump model
 `timescale 1ps/1fs
 
-// Same unit cells and trim as the proportional pump: Ii = Ip / ii_ratio.
 module fagus_cp_i_rnm (
   input  logic       up,
   input  logic       dn,
@@ -18,11 +17,12 @@ module fagus_cp_i_rnm (
   task automatic load();
     unit_a   = rnm_param("iu_ua", 0.9107) * 1e-6;
     ratio    = rnm_param("ii_ratio", 2.5);
-    dn_ratio = rnm_param("cp_dn_ratio", 1.0);
+    dn_ratio = rnm_param("cp_i_dn_ratio", 1.0);  // its own down/up ratio, as measured
   endtask
 
   initial load();
 
+  // set the output current: the same unit cells and trim as the proportional pump, Ii = Ip / ii_ratio
   always @(up, dn, en, trim, loop_break, reload) begin
     if (reload) load();
     ii = unit_a * (12 + trim) / ratio;

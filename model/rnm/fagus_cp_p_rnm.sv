@@ -1,8 +1,6 @@
 // FAGUS proportional charge pump model
 `timescale 1ps/1fs
 
-// Ip = Iu (12 + trim). The force steers a quarter of each unit to vp and the rest to vcm,
-// whatever en is. loop_break is a bench hook that keeps up and dn from the output.
 module fagus_cp_p_rnm (
   input  logic       up,
   input  logic       dn,
@@ -10,7 +8,7 @@ module fagus_cp_p_rnm (
   input  logic       frc_up,
   input  logic       frc_dn,
   input  logic [4:0] trim,
-  input  logic       loop_break,
+  input  logic       loop_break,   // bench hook: keeps up and dn from the output
   input  logic       reload,
   output real        i_out,
   output int         violations
@@ -31,7 +29,8 @@ module fagus_cp_p_rnm (
 
   initial load();
 
-  // output current
+  // set the output current, Ip = Iu (12 + trim); the force steers force_fraction of each unit to
+  // vp (the rest to vcm), whatever en is
   always @(up, dn, en, frc_up, frc_dn, trim, loop_break, reload) begin
     if (reload) load();
     ip = unit_a * (12 + trim);
@@ -45,7 +44,7 @@ module fagus_cp_p_rnm (
     i_out = current;
   end
 
-  // up/dn overlap bounded
+  // count up/dn overlaps longer than overlap_max_ps
   always @(up, dn)
     if (up && dn && !overlap) begin
       overlap = 1'b1;

@@ -1,10 +1,6 @@
 // FAGUS feedback divider model
 `timescale 1ps/1fs
 
-// Counts ring cycles: N = 16 + p, read at each fb rising edge. After reset the first
-// rising edge comes div_first_cycles ring periods after the release. fb rises div_delay_ps
-// after its ring edge and stays high for div_high_cycles ring periods. The ring must stay
-// inside the divider's measured range, or the real divider miscounts.
 module fagus_div_rnm (
   input  logic [3:0] p,
   input  logic       rst,
@@ -22,11 +18,11 @@ module fagus_div_rnm (
   int  first_cycles, high_cycles;
 
   task automatic load();
-    delay_ps     = rnm_param("div_delay_ps", 80.0);
-    fmin_hz      = rnm_param("div_fmin_ghz", 1.5) * 1e9;
+    delay_ps     = rnm_param("div_delay_ps", 80.0);        // ring edge to fb rising edge
+    fmin_hz      = rnm_param("div_fmin_ghz", 1.5) * 1e9;   // range measured to divide right
     fmax_hz      = rnm_param("div_fmax_ghz", 7.0) * 1e9;
-    first_cycles = int'(rnm_param("div_first_cycles", 16.0));
-    high_cycles  = int'(rnm_param("div_high_cycles", 8.0));
+    first_cycles = int'(rnm_param("div_first_cycles", 16.0));  // release to the first fb edge
+    high_cycles  = int'(rnm_param("div_high_cycles", 8.0));    // fb high time, ring periods
     violations   = 0;
   endtask
 
@@ -50,6 +46,8 @@ module fagus_div_rnm (
 
   always @(negedge rst) ask(first_cycles);
 
+  // raise fb after each count (N = 16 + p, read at each fb rising edge), and count inputs
+  // outside the measured range, where the real divider miscounts
   always @(reached)
     if (reached == request && rst === 1'b0) begin
       if (freq_hz < fmin_hz || freq_hz > fmax_hz) begin

@@ -1,10 +1,6 @@
 // FAGUS loop filter model
 `timescale 1ps/1fs
 
-// Node equations, solved exactly over each segment of constant pump current:
-//   vp(t) = vp_final + (vp - vp_final) exp(-t / (Rp Cp)),  vp_final = vcm + i_p Rp
-//   vi(t) = vi + t i_i / Ci,  or vcm while hold
-// Every update publishes the values at its start and bumps segment.
 module fagus_lf_rnm (
   input  real  i_p,
   input  real  i_i,
@@ -63,7 +59,11 @@ module fagus_lf_rnm (
     restart();
   end
 
-  // close the segment that ends now, open the next
+  // close the segment that ends now and open the next, solving the node equations exactly
+  // over each segment of constant pump current:
+  //   vp(t) = vp_final + (vp - vp_final) exp(-t / (Rp Cp)),  vp_final = vcm + i_p Rp
+  //   vi(t) = vi + t i_i / Ci,  or vcm while hold
+  // and publish the values at its start with a new segment number
   always @(i_p, i_i, hold, vcm) if (ready) begin
     elapsed = ($realtime - t_segment) * 1e-12;
     vp_next = vp_final + (vp - vp_final) * $exp(-elapsed / tau_p);
@@ -76,7 +76,7 @@ module fagus_lf_rnm (
     vi_slope = (hold === 1'b1) ? 0.0 : i_i / ci;
     segment <= segment + 1;
 
-    // compliance windows
+    // count entries into the regions outside the compliance windows
     if ((vp < vp_min || vp > vp_max) != vp_outside) begin
       vp_outside = !vp_outside;
       if (vp_outside) begin

@@ -1,8 +1,6 @@
 // FAGUS phase-frequency detector model
 `timescale 1ps/1fs
 
-// Two flip-flops with D = 1 and an AND reset through a delay. An edge that arrives while
-// the reset is asserted is lost, as in the flip-flops.
 module fagus_pfd_rnm (
   input  logic ref_in,
   input  logic fb,
@@ -24,11 +22,12 @@ module fagus_pfd_rnm (
   initial load();
   always @(posedge reload) load();
 
-  // flip-flops
+  // set the flip-flops (D = 1); an edge that comes while the reset is asserted is lost, as in
+  // the flip-flops
   always @(posedge ref_in) if (!clearing) up = 1'b1;
   always @(posedge fb) if (!clearing) dn = 1'b1;
 
-  // reset through the delay
+  // reset both through the delay once both are set
   always @(posedge up or posedge dn)
     if (up && dn && !clearing) begin
       clearing = 1'b1;

@@ -3,8 +3,8 @@
 
 package fagus_rnm_pkg;
 
-  // Reads `name = value` from the file named by +rnm=FILE; a name the file lacks keeps its
-  // default. Lines may carry comments after '#'.
+  // read `name = value` from the file named by +rnm=FILE; a name the file lacks keeps its
+  // default, and a line may carry a comment after '#'
   function automatic real rnm_param(input string name, input real fallback);
     string file, line, key, text;
     int fd, split, stop;

@@ -1,7 +1,6 @@
 // FAGUS vi window comparators model
 `timescale 1ps/1fs
 
-// vi_lo when vi is below vwlo, vi_hi when above vwhi, decided at each filter update.
 module fagus_viwin_rnm (
   input  real  vi,
   input  real  vwlo,
@@ -16,6 +15,7 @@ module fagus_viwin_rnm (
     vi_hi = 1'b0;
   end
 
+  // decide at each filter update: vi_lo below vwlo, vi_hi above vwhi
   always @(segment, vwlo, vwhi) begin
     vi_lo = vi < vwlo;
     vi_hi = vi > vwhi;
