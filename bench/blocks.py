@@ -215,3 +215,126 @@ def pfd_reset_width(sim):
             raise BlockError(f"pfd: {name} never falls")
         widths.append(later[0] - rises[0])
     return float(max(widths))
+
+
+# The data edge is stepped across the clock edge by SAMPLER_STEP a reference cycle, from
+# -SAMPLER_SPAN to +SAMPLER_SPAN; the StrongARM latch precharges while clk is low (2 ns with its
+# 1-fin devices), so each cycle takes the reference's 4 ns. q is read SAMPLER_READ after each
+# clock edge, with the SR latch holding the decision through the precharge.
+SAMPLER_PERIOD = 4e-9
+SAMPLER_STEP = 2e-12
+SAMPLER_SPAN = 40e-12
+SAMPLER_READ = 1.5e-9
+SAMPLER_FIRST = 1e-9
+
+
+def data_driver(source, pin="d"):
+    """The data edge's source through the same buffer as the reference's, its devices renamed"""
+    lines = spice.reference_driver(source, pin)
+    return (["", "* data: the same source edges and buffer as the reference"]
+            + [line.replace("ref", "dat") for line in lines[2:]])
+
+
+def sampler_offset_deck(vdd, cycles):
+    """The sampler with the reference's clock on clk and the data edge at d stepped across it:
+    in cycle k the data source's edge comes -SAMPLER_SPAN + k SAMPLER_STEP after the clock
+    source's, and falls half a period later"""
+    clock = (f"pulse(0 {{vdd}} {SAMPLER_FIRST:.6e} 30p 30p {SAMPLER_PERIOD / 2 - 30e-12:.6e} "
+             f"{SAMPLER_PERIOD:.6e})")
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        rise = SAMPLER_FIRST + k * SAMPLER_PERIOD - SAMPLER_SPAN + k * SAMPLER_STEP
+        fall = rise + SAMPLER_PERIOD / 2
+        points += [(rise, 0.0), (rise + 30e-12, vdd), (fall, vdd), (fall + 30e-12, 0.0)]
+    data = "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    stop = SAMPLER_FIRST + cycles * SAMPLER_PERIOD
+    return (spice.reference_driver(clock, "clk") + data_driver(data, "d") + [
+        "",
+        "* sampler into the logic's input, its SR latch started with q low",
+        "xsamp clk d q vdd 0 fagus_sampler",
+        "Cq q 0 2f",
+        "Cw_q q 0 {cwire}",
+        f".ic v(q)=0 v(xsamp.qb)={vdd:.6g}",
+        ".option method=trap",
+        f".tran 1p {stop:.6e} 0 2p",
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        "run"]), stop
+
+
+def sampler_decisions(t, clk, d, q, vdd):
+    """(d edge minus clk edge, q after that clock edge) for each clock edge that has a data
+    edge within half a period of it"""
+    clock = measure.crossings(t, clk, vdd / 2, "rise")
+    data = measure.crossings(t, d, vdd / 2, "rise")
+    pairs = []
+    for edge in clock:
+        if edge + SAMPLER_READ > t[-1] or data.size == 0:
+            continue
+        nearest = data[numpy.argmin(numpy.abs(data - edge))]
+        if abs(nearest - edge) > SAMPLER_PERIOD / 4:
+            continue
+        level = float(numpy.interp(edge + SAMPLER_READ, t, q))
+        if min(level, vdd - level) > 0.1 * vdd:
+            raise BlockError(f"sampler: q at {level:.3f} V {SAMPLER_READ * 1e9:.1f} ns after the "
+                             f"clock edge at {edge * 1e9:.3f} ns, not a logic level")
+        pairs.append((float(nearest - edge), int(level > vdd / 2)))
+    return pairs
+
+
+def sampler_offset(pairs):
+    """The data edge's time after the clock edge at which q flips: q is 1 (d seen high) for
+    data edges up to the offset and 0 after it, as in fagus_sampler_rnm. The decisions, in order
+    of the data edge, must flip from 1 to 0 exactly once; the offset is the midpoint of the last
+    1 and the first 0."""
+    if len(pairs) < 2:
+        raise BlockError(f"sampler: {len(pairs)} decisions, at least 2 needed")
+    pairs = sorted(pairs)
+    levels = [q for _, q in pairs]
+    flips = [k for k in range(1, len(levels)) if levels[k] != levels[k - 1]]
+    if len(flips) != 1 or levels[0] != 1:
+        raise BlockError("sampler: q does not flip once from 1 to 0 as the data edge moves later: "
+                         + " ".join(f"{dt * 1e12:+.1f}:{q}" for dt, q in pairs))
+    k = flips[0]
+    return 0.5 * (pairs[k - 1][0] + pairs[k][0])
+
+
+def sampler_offset_run(sim):
+    """The sampler's offset at this corner: one run with the data edge stepped across the clock
+    edge (sampler_offset_deck), in seconds; and the decisions"""
+    cycles = int(round(2 * SAMPLER_SPAN / SAMPLER_STEP)) + 1
+    lines, _ = sampler_offset_deck(sim.vdd, cycles)
+    lines += [f"wrdata {sim.workdir}/sampler.txt v(clk) v(d) v(q)", "quit", ".endc"]
+    run_deck(sim, "sampler", lines)
+    data = measure.read_wrdata(sim.workdir / "sampler.txt", ["time", "v(clk)", "v(d)", "v(q)"])
+    pairs = sampler_decisions(data["time"], data["v(clk)"], data["v(d)"], data["v(q)"], sim.vdd)
+    if len(pairs) != cycles:
+        raise BlockError(f"sampler: {len(pairs)} decisions read of {cycles} cycles")
+    return sampler_offset(pairs), pairs
+
+
+# ---------------------------------------------------------------- references and pump ratios
+
+def vref_point(sim):
+    """vcm, vwlo and vwhi from fagus_vref's operating point at this corner, unloaded but for the
+    wire"""
+    lines = ["", "* reference ladder and vcm buffer",
+             "xvref vcm vwlo vwhi vdd 0 fagus_vref"]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("vcm", "vwlo", "vwhi")]
+    values = sim.solve("vref", lines, prefixes=("xvref.",), nets=("vcm", "vwlo", "vwhi"))
+    if values is None or any(net not in values for net in ("vcm", "vwlo", "vwhi")):
+        raise BlockError("vref: no operating point of fagus_vref")
+    return {net: values[net] for net in ("vcm", "vwlo", "vwhi")}
+
+
+def dn_ratios(table, code):
+    """Each pump's down current over its up current at one trim code, from pump_currents' table
+    (currents positive into the output): (proportional, integral)"""
+    ratios = []
+    for k, name in enumerate(("proportional", "integral")):
+        up, dn = table["up"][code][k], -table["dn"][code][k]
+        if up <= 0 or dn <= 0:
+            raise BlockError(f"{name} pump at trim {code}: up {up:.3e} A and down {dn:.3e} A "
+                             "must both be positive")
+        ratios.append(dn / up)
+    return tuple(ratios)

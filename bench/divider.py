@@ -444,6 +444,7 @@ class Bench:
         self.trials = {}        # GHz: Future of the trial's result
         self.points = {}        # (N, start): a trial deck's operating point, or None
         self.point_locks = {}
+        self.waves = {}         # (Hz, N): a trial run's waveforms
 
     @staticmethod
     def max_step(freq, cap):
@@ -594,6 +595,7 @@ class Bench:
         _, _, stop = trial_timing(freq, ndiv)
         data, cpu = self.simulate(name, build, stop, ["v(outp)", "v(outn)", "v(rst)", "v(fb)"],
                                   starts, halt)
+        self.waves[(freq, ndiv)] = data
         latency, periods = fb_counts(data["time"], data["v(outp)"], data["v(outn)"],
                                      data["v(rst)"], data["v(fb)"], self.vdd)
         right = divides_right(ndiv, latency, periods)
@@ -601,31 +603,36 @@ class Bench:
             f"release, fb periods {periods}: {'right' if right else 'WRONG'} ({cpu:.0f} s)")
         return right
 
-    def trial(self, ghz):
-        """All five codes at ghz, stopping at the first miscount. Each frequency is tried once."""
+    def trial(self, ghz, codes=CODE_ORDER):
+        """The codes (all five unless given) at ghz, stopping at the first miscount. Each
+        frequency is tried once for each set of codes."""
+        key = ghz if tuple(codes) == CODE_ORDER else (ghz, tuple(codes))
         with self.lock:
-            job = self.trials.get(ghz)
+            job = self.trials.get(key)
             owner = job is None
             if owner:
-                job = self.trials[ghz] = concurrent.futures.Future()
+                job = self.trials[key] = concurrent.futures.Future()
         if owner:
             try:
-                job.set_result(self.new_trial(ghz))
+                job.set_result(self.new_trial(ghz, tuple(codes)))
             except BaseException as error:
                 job.set_exception(error)
                 raise
-            self.results[ghz] = job.result()
+            self.results[key] = job.result()
         return job.result()
 
-    def new_trial(self, ghz):
+    def new_trial(self, ghz, codes=CODE_ORDER):
         """The first code alone (CODE_ORDER puts the one most likely to miscount first), then the
-        other four at once. A code's miscount or failure stops the codes after it in CODE_ORDER;
+        others at once. A code's miscount or failure stops the codes after it in the order;
         the result is read in that order, so it is the one a run of the codes in turn gives."""
         freq = ghz * 1e9
-        first, rest = CODE_ORDER[0], CODE_ORDER[1:]
+        first, rest = codes[0], codes[1:]
         if not self.run_code(freq, first):
             log(f"{ghz:g} GHz: divides WRONG (N = {first})")
             return False
+        if not rest:
+            log(f"{ghz:g} GHz: N = {first} divides right")
+            return True
         halts = [Stop() for _ in rest]
 
         def stop_after(k):

@@ -3,16 +3,19 @@
 
 import argparse
 import concurrent.futures
+import datetime
 import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import divider  # noqa: E402
 import measure  # noqa: E402
 from spice import (CSHUNT, RING_STEPS, SNAPSHOT_LOADS, STARTS, BenchError,  # noqa: E402
                    OperatingPointFailure, Simulator, SimulatorStall,
@@ -106,7 +109,8 @@ def code_levels(band, trim=TRIM, ndiv=NDIV):
 
 def sweep_bands(sim, vdd):
     """Step the band code through every band with vi and vp at vcm, in SWEEP_GROUPS runs at once;
-    return f per band."""
+    return f per band and the ring's low level (outp's least voltage) per band over the same
+    window."""
     t0 = 2e-9
 
     def sweep(bands, name):
@@ -122,25 +126,29 @@ def sweep_bands(sim, vdd):
         data = sim.run(name, f"bands {bands[0]}-{bands[-1]}, vi and vp at vcm",
                        lambda start: ring_body(levels, "{0.5*vdd}", 0, vdd, start),
                        t0 + len(bands) * BAND_SLOT, RING_STEPS, ["v(outp)"])
-        return [ring_frequency(data, t0 + slot * BAND_SLOT + BAND_SETTLE, t0 + (slot + 1) * BAND_SLOT)
-                for slot in range(len(bands))]
+        windows = [(t0 + slot * BAND_SLOT + BAND_SETTLE, t0 + (slot + 1) * BAND_SLOT)
+                   for slot in range(len(bands))]
+        t, outp = data["time"], data["v(outp)"]
+        return [(ring_frequency(data, start, stop),
+                 float(numpy.min(outp[(t >= start) & (t <= stop)]))) for start, stop in windows]
 
     groups = [list(range(first, first + 16 // SWEEP_GROUPS)) for first in range(0, 16, 16 // SWEEP_GROUPS)]
     with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
         parts = [pool.submit(sweep, bands, f"bands{bands[0]}") for bands in groups]
-        return [f for part in parts for f in part.result()]
+        pairs = [pair for part in parts for pair in part.result()]
+    return [f for f, _ in pairs], [low for _, low in pairs]
 
 
-def ring_steps(sim, vdd, band, steps, name, attempts=RING_STEPS, starts=STARTS):
-    """The ring in one band through (vi, vp offset) steps, each held SEGMENT after the start: the
+def ring_steps(sim, vdd, band, steps, name, attempts=RING_STEPS, starts=STARTS, segment=SEGMENT):
+    """The ring in one band through (vi, vp offset) steps, each held segment after the start: the
     frequency at each step, and vcm."""
     vi_points, vp_points = [], []
     for k, (vi, vp_offset) in enumerate(steps):
-        begin = RING_START + k * SEGMENT if k else 0
-        end = RING_START + (k + 1) * SEGMENT - 20e-12
+        begin = RING_START + k * segment if k else 0
+        end = RING_START + (k + 1) * segment - 20e-12
         for points, value in ((vi_points, vi), (vp_points, vp_offset)):
             points += [(begin, value), (end, value)]
-    tstop = RING_START + len(steps) * SEGMENT
+    tstop = RING_START + len(steps) * segment
 
     def source(points):
         return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
@@ -152,8 +160,8 @@ def ring_steps(sim, vdd, band, steps, name, attempts=RING_STEPS, starts=STARTS):
 
     title = f"band {band}, " + ", ".join(f"vi {vi:.4f} V vp {vp * 1e3:+.0f} mV" for vi, vp in steps)
     data = sim.run(name, title, build, tstop, attempts, ["v(outp)", "v(vcm)"], starts)
-    frequencies = [ring_frequency(data, RING_START + (k + 1 - MEASURED) * SEGMENT,
-                                  RING_START + (k + 1) * SEGMENT)
+    frequencies = [ring_frequency(data, RING_START + (k + 1 - MEASURED) * segment,
+                                  RING_START + (k + 1) * segment)
                    for k in range(len(steps))]
     return frequencies, float(data["v(vcm)"][-1])
 
@@ -180,9 +188,11 @@ def characterise_ring(sim, vdd, ndiv=NDIV, table=True, shunt=True):
     transistor check run takes out of its starting vi."""
     target = ndiv * FREF
     vcm = vdd / 2
+    lows = None
     if table:
-        frequencies = sweep_bands(sim, vdd)
+        frequencies, lows = sweep_bands(sim, vdd)
         log("band table GHz: " + " ".join(f"{f / 1e9:.3f}" for f in frequencies))
+        log("ring low level V: " + " ".join(f"{low:.3f}" for low in lows))
         band = min(range(16), key=lambda b: abs(frequencies[b] - target))
         measured = dict(enumerate(frequencies))
         starts = STARTS
@@ -229,7 +239,7 @@ def characterise_ring(sim, vdd, ndiv=NDIV, table=True, shunt=True):
            f", capacitive shunt moves the ring {100 * shift / f2:+.3f} %"))
     return dict(band=band, table=[measured[b] for b in sorted(measured)], kvi=kvi, kvp=kvp,
                 vi=vi_lock, vcm=vcm, f_trial=f2, vi_trial=vi2, cshunt_shift=shift,
-                ndiv=ndiv, ftarget=target)
+                ndiv=ndiv, ftarget=target, lows=lows, starts=starts)
 
 
 # ---------------------------------------------------------------- core decks
@@ -586,7 +596,8 @@ def load_model():
 def measure_blocks(sim):
     """The pumps' currents over the trim codes, the filter's values and the PFD's reset pulse,
     each measured on the blocks' transistors at this corner"""
-    pumps = blocks.pump_figures(blocks.pump_currents(sim))
+    table = blocks.pump_currents(sim)
+    pumps = dict(blocks.pump_figures(table), table=table)
     passives = blocks.filter_values(sim)
     reset = blocks.pfd_reset_width(sim)
     log(f"pumps: Ip {pumps['ip_a'][TRIM] * 1e6:.2f} uA at trim {TRIM}, unit "
@@ -595,6 +606,175 @@ def measure_blocks(sim):
         f"{passives['rp_ohm']:.1f} ohm, Cp {passives['cp_f'] * 1e15:.1f} fF, Ci "
         f"{passives['ci_f'] * 1e12:.3f} pF; PFD reset {reset * 1e12:.1f} ps")
     return pumps, passives, reset
+
+
+# ---------------------------------------------------------------- the model bench's own runs
+
+# The ring's drift: the lock band at the lock vi at the corner's temperature and OTHER_TEMP_STEP
+# toward the middle of the specified range, each counted over MEASURED of a DRIFT_SEGMENT (about
+# 20 periods at 5 GHz, against the 7 of a gain trial's SEGMENT).
+TEMP_RANGE = (-40.0, 125.0)
+OTHER_TEMP_STEP = 30.0
+DRIFT_SEGMENT = 6e-9
+# The transistor divider runs at the lowest and highest ring frequencies the logic visits on the
+# model in SEARCH and CAL, rounded outward to DIV_ROUND.
+DIV_ROUND = 1e6
+# the model's divider range left open in the run that finds those frequencies
+OPEN_RANGE_HZ = (0.0, 1e12)
+
+
+def header_temperature(text):
+    """The temperature of a header: its last .temp line, the one ngspice takes"""
+    temps = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", text, re.M | re.I)
+    if not temps:
+        raise BenchError("the header has no .temp line")
+    return float(temps[-1])
+
+
+def header_at(text, temp):
+    """The header with every .temp line set to temp"""
+    header_temperature(text)
+    return re.sub(r"^(\s*\.temp\s+)[-+0-9.eE]+(\s*)$", lambda m: f"{m.group(1)}{temp:g}{m.group(2)}",
+                  text, flags=re.M | re.I)
+
+
+def other_temperature(temp):
+    """OTHER_TEMP_STEP toward the middle of TEMP_RANGE: up from cold and typical, down from hot"""
+    middle = 0.5 * sum(TEMP_RANGE)
+    return temp + OTHER_TEMP_STEP if temp < middle else temp - OTHER_TEMP_STEP
+
+
+def analysis_temperature(text):
+    """The temperature an ngspice log says its analysis ran at; every analysis of the log must
+    give the same one, and a log that gives none fails"""
+    temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", text)}
+    if len(temps) != 1:
+        raise BenchError(f"the log gives {len(temps)} analysis temperatures, 1 expected")
+    return temps.pop()
+
+
+def drift_ppm_per_c(f_nom, temp_nom, f_other, temp_other):
+    """Fractional frequency change per degree, in ppm/C, from the frequencies at two temperatures"""
+    if not (f_nom > 0 and f_other > 0) or temp_other == temp_nom:
+        raise BenchError(f"drift: frequencies {f_nom:.4g} and {f_other:.4g} Hz at {temp_nom:g} and "
+                         f"{temp_other:g} C give no drift")
+    return (f_other / f_nom - 1.0) / (temp_other - temp_nom) * 1e6
+
+
+def ring_drift(sim, ring):
+    """The ring in the lock band at the lock vi at the corner's temperature and at the other, the
+    deck the same but for the header's .temp: frequencies, temperatures (each as the log reports
+    it) and the drift"""
+    text = pathlib.Path(sim.header).read_text()
+    temp_nom = header_temperature(text)
+    temp_other = other_temperature(temp_nom)
+    folder = sim.workdir / "other_temperature"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_at(text, temp_other))
+    other = Simulator(folder, sim.vdd, str(header), sim.netlist)
+    steps = [(ring["vi"], 0)]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(ring_steps, each, sim.vdd, ring["band"], steps, "drift",
+                            starts=ring["starts"], segment=DRIFT_SEGMENT) for each in (sim, other)]
+        (f_nom,), _ = runs[0].result()
+        (f_other,), _ = runs[1].result()
+    sim.cpu.update({f"other_temperature_{name}": cpu for name, cpu in other.cpu.items()})
+    reported = [analysis_temperature((each.workdir / "drift.log").read_text(errors="replace"))
+                for each in (sim, other)]
+    if reported != [temp_nom, temp_other]:
+        raise BenchError(f"drift runs: ngspice reports {reported[0]:g} and {reported[1]:g} C, "
+                         f"{temp_nom:g} and {temp_other:g} C asked")
+    drift = drift_ppm_per_c(f_nom, temp_nom, f_other, temp_other)
+    log(f"drift: band {ring['band']} at vi {ring['vi']:.4f} V: {f_nom / 1e9:.4f} GHz at "
+        f"{reported[0]:g} C, {f_other / 1e9:.4f} GHz at {reported[1]:g} C (temperatures as each "
+        f"run's log reports them): {drift:+.1f} ppm/C")
+    return dict(drift_ppm_per_c=drift, temp_nom_c=temp_nom, temp_other_c=temp_other,
+                f_nom=f_nom, f_other=f_other)
+
+
+def step_gains(frequencies, vi_step, vp_step):
+    """Kvi and Kvp from a trial's three steps: vi, vi + vi_step, then vp + vp_step there"""
+    f0, f1, f2 = frequencies
+    kvi, kvp = (f1 - f0) / vi_step, (f2 - f1) / vp_step
+    if not (kvi > 0 and kvp > 0):
+        raise BenchError(f"ring trial: Kvi {kvi:.3e} and Kvp {kvp:.3e} Hz/V must be positive")
+    return kvi, kvp
+
+
+def trial_centre(target, f_band, vcm, kvi, vdd, half_step=VI_STEP / 2):
+    """The vi that the N = 20 gain puts the band at target with, held inside the vi window by half
+    a step"""
+    centre = vcm + (target - f_band) / kvi
+    return min(max(centre, 0.35 * vdd + half_step), 0.65 * vdd - half_step)
+
+
+def ring_n16(sim, ring, ndiv=16):
+    """Kvi and Kvp in the band nearest N = 16 times the reference in the band table, from one
+    trial: vi stepped by VI_STEP about the vi the N = 20 gain gives for the target, then vp by
+    VP_STEP"""
+    target = ndiv * FREF
+    band = min(range(16), key=lambda b: abs(ring["table"][b] - target))
+    centre = trial_centre(target, ring["table"][band], ring["vcm"], ring["kvi"], sim.vdd)
+    vi0, vi1 = centre - VI_STEP / 2, centre + VI_STEP / 2
+    frequencies, _ = ring_steps(sim, sim.vdd, band, [(vi0, 0), (vi1, 0), (vi1, VP_STEP)],
+                                "trial_n16", starts=ring["starts"])
+    kvi, kvp = step_gains(frequencies, VI_STEP, VP_STEP)
+    vi = vi0 + (target - frequencies[0]) / kvi
+    log(f"N = {ndiv}: band {band}, {frequencies[0] / 1e9:.4f} and {frequencies[1] / 1e9:.4f} GHz at vi "
+        f"{vi0:.4f} and {vi1:.4f} V, {frequencies[2] / 1e9:.4f} GHz with vp {VP_STEP * 1e3:+.0f} mV: "
+        f"Kvi {kvi / 1e9:.3f} GHz/V, Kvp {kvp / 1e9:.3f} GHz/V, vi for {target / 1e9:.1f} GHz "
+        f"{vi:.4f} V")
+    return dict(band=band, kvi=kvi, kvp=kvp, vi=vi)
+
+
+def model_block_runs(sim):
+    """fagus_vref's operating point and the sampler's offset at this corner"""
+    vref = blocks.vref_point(sim)
+    offset, pairs = blocks.sampler_offset_run(sim)
+    log(f"vref: vcm {vref['vcm']:.4f} V, vwlo {vref['vwlo']:.4f} V, vwhi {vref['vwhi']:.4f} V "
+        "(operating point)")
+    log("sampler: d edge after clk edge ps : q = " + " ".join(f"{dt * 1e12:+.1f}:{q}" for dt, q in pairs))
+    log(f"sampler: q flips at a data edge {offset * 1e12:+.2f} ps after the clock edge")
+    return dict(vref=vref, sampler_offset=offset)
+
+
+def model_ring_runs(sim, ring):
+    """The N = 16 band's gains and the drift, at once"""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        n16 = pool.submit(ring_n16, sim, ring)
+        drift = pool.submit(ring_drift, sim, ring)
+        return dict(n16=n16.result(), drift=drift.result())
+
+
+def model_values(ring, params, extra, own, more, pumps_table):
+    """The real-number model's parameters at this corner (SI names where they carry units)"""
+    up_down = blocks.dn_ratios(pumps_table, TRIM)
+    values = dict(params, pfd_reset_s=extra["pfd_reset_s"], force_share=extra["force_share"],
+                  vcm_v=own["vref"]["vcm"], vwlo_v=own["vref"]["vwlo"], vwhi_v=own["vref"]["vwhi"],
+                  cp_dn_ratio=up_down[0], cp_i_dn_ratio=up_down[1],
+                  sampler_offset_s=own["sampler_offset"], kv_band=ring["band"],
+                  kv_n16_band=more["n16"]["band"],
+                  drift_ppm_per_c=more["drift"]["drift_ppm_per_c"],
+                  temp_nom_c=more["drift"]["temp_nom_c"])
+    for band, frequency in enumerate(ring["table"]):
+        values[f"band{band}_hz"] = frequency
+    return values
+
+
+def model_figures_printed(values, ring, more):
+    """The model's parameters measured by this bench, as figures to hold against the block
+    benches"""
+    drift = more["drift"]
+    return dict(vcm_v=values["vcm_v"], vwlo_v=values["vwlo_v"], vwhi_v=values["vwhi_v"],
+                vcm_ring_v=ring["vcm"], cp_dn_ratio=values["cp_dn_ratio"],
+                cp_i_dn_ratio=values["cp_i_dn_ratio"],
+                sampler_offset_ps=values["sampler_offset_s"] * 1e12,
+                band_n16=more["n16"]["band"], kvi_n16_ghz_per_v=more["n16"]["kvi"] / 1e9,
+                kvp_n16_ghz_per_v=more["n16"]["kvp"] / 1e9, vi_n16_v=more["n16"]["vi"],
+                drift_ppm_per_c=drift["drift_ppm_per_c"], temp_nom_c=drift["temp_nom_c"],
+                temp_other_c=drift["temp_other_c"], drift_f_nom_ghz=drift["f_nom"] / 1e9,
+                drift_f_other_ghz=drift["f_other"] / 1e9)
 
 
 def block_parameters(ring, measured):
@@ -710,37 +890,172 @@ def whole_transistor_run(sim, ring):
     return figures, errors
 
 
-def model_figures(sim, ring, model, params, extra, pool):
+def model_figures(sim, ring, model, params, values, pool):
     """The model at this corner: loop after trim, jitter estimate, and the logic on the
-    real-number models (cold start, monitor); the logic runs beside the jitter estimate."""
+    real-number models (cold start, monitor) with the divider run at the frequencies it visits;
+    the logic runs beside the jitter estimate."""
     figures = model["loop"].figures(params)
-    logic = pool.submit(run_logic, sim, ring, params, extra)
+    logic = pool.submit(run_logic, sim, ring, values)
     figures.update(model["noise"].budget(sim.header, sim.netlist, sim.vdd, sim.workdir / "noise",
                                          ring, params, sim))
     figures.update(logic.result())
     return figures
 
 
-def run_logic(sim, ring, params, extra):
-    """fagus_ctrl on the real-number models with this corner's parameters"""
-    values = dict(params, vcm_v=ring["vcm"], pfd_reset_s=extra["pfd_reset_s"],
-                  force_share=extra["force_share"])
-    for band, frequency in enumerate(ring["table"]):
-        values[f"band{band}_hz"] = frequency
-    path = sim.workdir / "model_params.txt"
-    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
-    logfile = sim.workdir / "logic_model.log"
-    output = sim.workdir / "logic_model.txt"
-    log(f"logic on the model: {path}")
+def run_note(corner):
+    """The parameter file's first line: the bench, corner, commit and day of the run"""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"],
+                                cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown"
+    day = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    return f"# model bench (bench/loop.py --model), corner {corner}, commit {commit or 'unknown'}, {day}\n"
+
+
+def write_parameters(path, values, note):
+    path.write_text(note + "".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+
+
+def logic_run(sim, path, tag):
+    """model/run_logic.py on one parameter file: its figures. A run whose model assertions fired
+    exits 1 after printing its figures, model_violations among them; any other failure, or a
+    figure missing, fails the bench."""
+    logfile = sim.workdir / f"logic_{tag}.log"
+    output = sim.workdir / f"logic_{tag}.txt"
+    log(f"logic on the model: {path.name}")
     with open(logfile, "w") as stream, open(output, "w") as printed:
-        code, sim.cpu["logic"] = run_process([sys.executable, str(ROOT / "model/run_logic.py"),
-                                              str(path)], sim.workdir, printed, stream)
-    if code != 0:
+        code, sim.cpu[f"logic_{tag}"] = run_process(
+            [sys.executable, str(ROOT / "model/run_logic.py"), str(path),
+             "--work", str(sim.workdir / f"logic_{tag}")], sim.workdir, printed, stream)
+    text = output.read_text()
+    figures = measure.parse_figures(text) if text.strip() else {}
+    if "model_violations" not in figures or (code != 0 and not figures["model_violations"]):
         raise BenchError(f"the logic on the model failed (exit {code}), see {logfile}")
-    figures = measure.parse_figures(output.read_text())
-    for name in ("detect_cycles", "false_flags"):
+    for name in ("detect_cycles", "false_flags", "search_fmin_ghz", "search_fmax_ghz"):
         if name not in figures:
             raise BenchError(f"the logic on the model printed no {name}, see {logfile}")
+    if figures["model_violations"]:
+        log(f"logic on the model, {path.name}: {figures['model_violations']:.0f} model assertions "
+            f"fired, see {logfile}")
+    return figures
+
+
+def divider_frequencies(fmin_ghz, fmax_ghz, step=DIV_ROUND):
+    """The lowest and highest visited frequencies, rounded outward to step, in Hz"""
+    if not 0 < fmin_ghz <= fmax_ghz:
+        raise BenchError(f"visited frequencies {fmin_ghz} to {fmax_ghz} GHz are not a range")
+    return (math.floor(fmin_ghz * 1e9 / step) * step, math.ceil(fmax_ghz * 1e9 / step) * step)
+
+
+def ring_low_at(table, lows, frequency):
+    """The ring's low level at a frequency, linear in frequency between the band sweep's bands
+    (the end band's level beyond them)"""
+    order = numpy.argsort(table)
+    return float(numpy.interp(frequency, numpy.asarray(table)[order], numpy.asarray(lows)[order]))
+
+
+def fb_timing(data, vdd):
+    """The ring's rising edges after the release and fb's first rising edge after it"""
+    t = data["time"]
+    releases = measure.crossings(t, data["v(rst)"], vdd / 2, "fall")
+    if releases.size != 1:
+        raise BenchError(f"divider run: {releases.size} releases, 1 expected")
+    clock = measure.crossings(t, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    clock, fb = clock[clock > releases[0]], fb[fb > releases[0]]
+    if clock.size == 0 or fb.size == 0:
+        raise BenchError("divider run: no ring or fb edge after the release")
+    return clock, float(fb[0])
+
+
+def divider_delay(timings):
+    """The ring edge (counted from the release) that the first fb edge follows, and the delay
+    from it at each frequency: of the edges before fb at every frequency, the one that gives the
+    most nearly equal delays, as a delay that does not depend on the period would"""
+    if len(timings) < 2:
+        raise BenchError("the divider's delay needs runs at two frequencies")
+    last = min(int(numpy.searchsorted(clock, fb)) for clock, fb in timings)
+    if last < 1:
+        raise BenchError("divider run: fb rose before the first ring edge after the release")
+    best = None
+    for edge in range(1, last + 1):
+        delays = [fb - clock[edge - 1] for clock, fb in timings]
+        spread = max(delays) - min(delays)
+        if best is None or spread < best[0]:
+            best = (spread, edge, delays)
+    return best[1], best[2]
+
+
+def divider_runs(sim, ring, frequencies):
+    """The transistor divider at N (the loop's) at each frequency, on the ring's low level there
+    from the band sweep: {label: (divides right, low level, fb timing)}"""
+    ndiv = ring["ndiv"]
+
+    def one(label, frequency):
+        low = ring_low_at(ring["table"], ring["lows"], frequency)
+        folder = sim.workdir / f"divider_{label}"
+        folder.mkdir(exist_ok=True)
+        bench = divider.Bench(folder, sim.header, sim.netlist, sim.vdd, low, jobs=1)
+        log(f"divider: N = {ndiv} at {frequency / 1e9:.3f} GHz, source {low:.3f}-{sim.vdd:.3f} V")
+        ghz = frequency / 1e9
+        right = bench.trial(ghz, codes=(ndiv,))
+        sim.cpu[f"divider_{label}"] = bench.cpu
+        # the delay only from a run that divides right
+        return right, low, fb_timing(bench.waves[(ghz * 1e9, ndiv)], sim.vdd) if right else None
+
+    with concurrent.futures.ThreadPoolExecutor(len(frequencies)) as pool:
+        jobs = {label: pool.submit(one, label, f) for label, f in frequencies.items()}
+        return {label: job.result() for label, job in jobs.items()}
+
+
+def run_logic(sim, ring, values):
+    """fagus_ctrl on the real-number models with this corner's parameters. A first run, with the
+    model's divider range left open, gives the frequencies that SEARCH and CAL visit; the
+    transistor divider runs at the lowest and highest of them, and a miscount counts into
+    model_violations; the last run is on the whole parameter set (model_params.txt), the
+    divider's measured range and delay in it."""
+    note = run_note(os.environ.get("SIGNOFF_CORNER", "unknown"))
+    search = sim.workdir / "model_params_search.txt"
+    write_parameters(search, dict(values, div_fmin_hz=OPEN_RANGE_HZ[0], div_fmax_hz=OPEN_RANGE_HZ[1]),
+                     note)
+    first = logic_run(sim, search, "search")
+    low, high = divider_frequencies(first["search_fmin_ghz"], first["search_fmax_ghz"])
+    runs = divider_runs(sim, ring, {"low": low, "high": high})
+    right = [f for label, f in (("low", low), ("high", high)) if runs[label][0]]
+    miscounts = 2 - len(right)
+    for label, f in (("low", low), ("high", high)):
+        if not runs[label][0]:
+            log(f"divider: N = {ring['ndiv']} miscounts at {f / 1e9:.3f} GHz, the {label}est "
+                "frequency the logic visits on the model: counted into model_violations")
+    final = dict(values)
+    if right:
+        final.update(div_fmin_hz=min(right), div_fmax_hz=max(right))
+    else:
+        # nothing measured right: a range no frequency is in
+        final.update(div_fmin_hz=0.0, div_fmax_hz=0.0)
+    figures = dict(div_low_ghz=low / 1e9, div_high_ghz=high / 1e9,
+                   div_low_right=int(runs["low"][0]), div_high_right=int(runs["high"][0]),
+                   div_low_source_v=runs["low"][1], div_high_source_v=runs["high"][1],
+                   div_fmin_ghz=final["div_fmin_hz"] / 1e9, div_fmax_ghz=final["div_fmax_hz"] / 1e9,
+                   div_miscounts=miscounts, search_model_violations=first["model_violations"])
+    if not miscounts:
+        edge, delays = divider_delay([runs["low"][2], runs["high"][2]])
+        final["div_delay_s"] = float(numpy.mean(delays))
+        figures.update(div_first_edge=edge, div_delay_low_ps=delays[0] * 1e12,
+                       div_delay_high_ps=delays[1] * 1e12, div_delay_ps=final["div_delay_s"] * 1e12)
+        log(f"divider: the first fb edge follows the ring's {edge}th rising edge after the release, "
+            f"{delays[0] * 1e12:.1f} ps after it at {low / 1e9:.3f} GHz and {delays[1] * 1e12:.1f} ps "
+            f"at {high / 1e9:.3f} GHz; div_delay_ps is their mean")
+    else:
+        log("divider: no delay taken from a run that miscounts; the model keeps its default")
+    path = sim.workdir / "model_params.txt"
+    write_parameters(path, final, note)
+    last = logic_run(sim, path, "model")
+    figures.update(last)
+    figures["model_violations"] = last["model_violations"] + miscounts
+    log(f"model_violations: {last['model_violations']:.0f} model assertions on model_params.txt "
+        f"and {miscounts} divider miscounts at the visited frequencies")
     return figures
 
 
@@ -769,10 +1084,15 @@ def main():
             ringing = pool.submit(characterise_ring, sim, vdd, options.ndiv, options.model,
                                   not options.model)
             measured = measure_blocks(sim)
+            own = model_block_runs(sim) if options.model else None
             ring = ringing.result()
             params, extra = block_parameters(ring, measured)
             if options.model:
-                figures = model_figures(sim, ring, model, params, extra, pool)
+                more = model_ring_runs(sim, ring)
+                params.update(kvi_n16_hz_per_v=more["n16"]["kvi"], kvp_n16_hz_per_v=more["n16"]["kvp"])
+                values = model_values(ring, params, extra, own, more, measured[0]["table"])
+                figures = model_figures(sim, ring, model, params, values, pool)
+                figures.update(model_figures_printed(values, ring, more))
             elif options.full:
                 figures, errors = whole_transistor_run(sim, ring)
                 figures["step_error_pct"], _ = step_agreement(model, params, errors)
@@ -786,7 +1106,8 @@ def main():
                     f"{len(settle_errors)}")
                 log("transistor run errors ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
                 log("model errors ps:          " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
-    except (BenchError, measure.MeasureError, blocks.BlockError) + model_errors as error:
+    except (BenchError, measure.MeasureError, blocks.BlockError,
+            divider.BenchError) + model_errors as error:
         print(f"loop: FAILED: {error}", file=sys.stderr)
         return 1
 
@@ -803,6 +1124,10 @@ def main():
     figures["cpu_s"] = sum(sim.cpu.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if options.model and figures["model_violations"]:
+        print(f"loop: FAILED: model_violations = {figures['model_violations']:.0f} (model assertions "
+              "and divider miscounts, see the log above)", file=sys.stderr)
+        return 1
     return 0
 
 
