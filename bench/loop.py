@@ -616,8 +616,10 @@ def measure_blocks(sim):
 TEMP_RANGE = (-40.0, 125.0)
 OTHER_TEMP_STEP = 30.0
 DRIFT_SEGMENT = 6e-9
-# The transistor divider runs at the lowest and highest ring frequencies the logic visits on the
-# model in SEARCH and CAL, rounded outward to DIV_ROUND.
+# The transistor divider runs at the lowest and highest ring frequencies the divider counts at in
+# the logic's run on the model, rounded outward to DIV_ROUND: those of SEARCH and CAL, and of the
+# closed loop's acquisition, where at tt the ring reached 5.66 GHz in LOCK_WAIT against 5.15 GHz
+# in SEARCH and CAL (first run of this bench, commit dab010c, 23 December).
 DIV_ROUND = 1e6
 # the model's divider range left open in the run that finds those frequencies
 OPEN_RANGE_HZ = (0.0, 1e12)
@@ -932,7 +934,8 @@ def logic_run(sim, path, tag):
     figures = measure.parse_figures(text) if text.strip() else {}
     if "model_violations" not in figures or (code != 0 and not figures["model_violations"]):
         raise BenchError(f"the logic on the model failed (exit {code}), see {logfile}")
-    for name in ("detect_cycles", "false_flags", "search_fmin_ghz", "search_fmax_ghz"):
+    for name in ("detect_cycles", "false_flags", "search_fmin_ghz", "search_fmax_ghz",
+                 "count_fmin_ghz", "count_fmax_ghz", "count_fmin_state", "count_fmax_state"):
         if name not in figures:
             raise BenchError(f"the logic on the model printed no {name}, see {logfile}")
     if figures["model_violations"]:
@@ -1011,23 +1014,27 @@ def divider_runs(sim, ring, frequencies):
 
 def run_logic(sim, ring, values):
     """fagus_ctrl on the real-number models with this corner's parameters. A first run, with the
-    model's divider range left open, gives the frequencies that SEARCH and CAL visit; the
-    transistor divider runs at the lowest and highest of them, and a miscount counts into
-    model_violations; the last run is on the whole parameter set (model_params.txt), the
-    divider's measured range and delay in it."""
+    model's divider range left open, gives the frequencies the divider counts at (SEARCH, CAL and
+    the acquisition); the transistor divider runs at the lowest and highest of them, and a
+    miscount counts into model_violations; the last run is on the whole parameter set
+    (model_params.txt), the divider's measured range and delay in it."""
     note = run_note(os.environ.get("SIGNOFF_CORNER", "unknown"))
     search = sim.workdir / "model_params_search.txt"
     write_parameters(search, dict(values, div_fmin_hz=OPEN_RANGE_HZ[0], div_fmax_hz=OPEN_RANGE_HZ[1]),
                      note)
     first = logic_run(sim, search, "search")
-    low, high = divider_frequencies(first["search_fmin_ghz"], first["search_fmax_ghz"])
+    low, high = divider_frequencies(first["count_fmin_ghz"], first["count_fmax_ghz"])
+    log(f"divider: the model's divider counts from {first['count_fmin_ghz']:.4f} GHz (state "
+        f"{first['count_fmin_state']:.0f}) to {first['count_fmax_ghz']:.4f} GHz (state "
+        f"{first['count_fmax_state']:.0f}); SEARCH and CAL visit {first['search_fmin_ghz']:.4f} to "
+        f"{first['search_fmax_ghz']:.4f} GHz")
     runs = divider_runs(sim, ring, {"low": low, "high": high})
     right = [f for label, f in (("low", low), ("high", high)) if runs[label][0]]
     miscounts = 2 - len(right)
     for label, f in (("low", low), ("high", high)):
         if not runs[label][0]:
             log(f"divider: N = {ring['ndiv']} miscounts at {f / 1e9:.3f} GHz, the {label}est "
-                "frequency the logic visits on the model: counted into model_violations")
+                "frequency the divider counts at on the model: counted into model_violations")
     final = dict(values)
     if right:
         final.update(div_fmin_hz=min(right), div_fmax_hz=max(right))

@@ -42,14 +42,26 @@ module fagus_model_tb;
     forever #(half_period_ps) ref_clk = !ref_clk;
   end
 
-  // record the ring frequencies the divider counts with the loop open in SEARCH and CAL
-  real search_fmax = 0.0, search_fmin = 1e30;
+  // record the ring frequencies the divider counts at: with the loop open in SEARCH and CAL,
+  // and over the whole run (the ring reports its frequency at each count the divider asks for),
+  // with the state at the lowest and the highest
+  real search_fmax = 0.0, search_fmin = 1e30, count_fmax = 0.0, count_fmin = 1e30;
+  int  count_fmax_state = -1, count_fmin_state = -1;
 
-  always @(ring_hz)
+  always @(ring_hz) begin
     if (ctrl.state == SEARCH || ctrl.state == CAL) begin
       if (ring_hz > search_fmax) search_fmax = ring_hz;
       if (ring_hz < search_fmin) search_fmin = ring_hz;
     end
+    if (ring_hz > count_fmax) begin
+      count_fmax = ring_hz;
+      count_fmax_state = ctrl.state;
+    end
+    if (ring_hz < count_fmin) begin
+      count_fmin = ring_hz;
+      count_fmin_state = ctrl.state;
+    end
+  end
 
   // write the bus on the reference clock
   task automatic write(input logic [3:0] where, input logic [15:0] value);
@@ -139,6 +151,10 @@ module fagus_model_tb;
       while (ctrl.state == LOCKED) @(posedge ref_clk);
     end
     $display("detect_cycles = %0d", worst_detect);
+    $display("count_fmax_ghz = %0.6f", count_fmax * 1e-9);
+    $display("count_fmin_ghz = %0.6f", count_fmin * 1e-9);
+    $display("count_fmax_state = %0d", count_fmax_state);
+    $display("count_fmin_state = %0d", count_fmin_state);
     $display("violations = %0d", violations);
     $display("divider_range_violations = %0d", core.divider_violations);
     $finish;

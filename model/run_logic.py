@@ -165,7 +165,8 @@ def main():
         log(f"FAILED: {error}")
         return 1
     for name in FIGURES + ("detect_cycles_up", "detect_cycles_down", "lock_cycles", "band",
-                           "trim", "cal_meas", "cal_fail", "divider_range_violations",
+                           "trim", "cal_meas", "cal_fail", "count_fmin_ghz", "count_fmax_ghz",
+                           "count_fmin_state", "count_fmax_state", "divider_range_violations",
                            "model_violations"):
         if name in values:
             print(f"{name} = {values[name]:g}")

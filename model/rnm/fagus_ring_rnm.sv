@@ -63,9 +63,10 @@ module fagus_ring_rnm (
       kvi_band[k] = band_gain(k, kvi_a, band_a, kvi_b, band_b);
       kvp_band[k] = band_gain(k, kvp_a, band_a, kvp_b, band_b);
     end
-    // Default 0: no bench measured the drift before the model bench's two-temperature ring runs
-    // (issue 15), and their figures differ by corner; each corner's parameters carry their own.
-    drift      = rnm_param("drift_ppm_per_c", 0.0) * 1e-6;
+    // default +136.8 ppm/C: the ring faster hot, as the model bench measured it at tt (lock band
+    // at the lock vi, 25 and 55 C; commit dab010c, 23 December 2026), where no parameter file
+    // gives the corner's own figure
+    drift      = rnm_param("drift_ppm_per_c", 136.8) * 1e-6;
     temp_nom   = rnm_param("temp_nom_c", 27.0);
     violations = 0;
   endtask
