@@ -8,7 +8,7 @@ PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
 LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
 
-.PHONY: all netlists commit-netlists loop loop-n16 loop-full model logic noise-plot cml-wire crossings plot test pytest signoff clean
+.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic noise-plot cml-wire crossings plot test pytest signoff clean
 
 all: loop plot
 
@@ -49,6 +49,12 @@ loop-full: netlists
 # the blocks measured at typical and the model on them; the logic bench
 model: netlists
 	signoff sim $(CONFIG) model --corner tt
+
+# the model bench at every corner, and the logic bench's parameter files from its runs
+# (tests/cases/rnm_CORNER.txt); run from a clean commit, which the files name
+rnm-cases: netlists
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/rnm_cases
+	$(PYTHON) model/rnm_cases.py build/rnm_cases --out tests/cases
 
 logic:
 	signoff sim $(CONFIG) logic

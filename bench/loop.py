@@ -619,8 +619,11 @@ DRIFT_SEGMENT = 6e-9
 # The transistor divider runs at the lowest and highest ring frequencies the divider counts at in
 # the logic's run on the model, rounded outward to DIV_ROUND: those of SEARCH and CAL, and of the
 # closed loop's acquisition, where at tt the ring reached 5.66 GHz in LOCK_WAIT against 5.15 GHz
-# in SEARCH and CAL (first run of this bench, commit dab010c, 23 December).
-DIV_ROUND = 1e6
+# in SEARCH and CAL (first run of this bench, commit dab010c, 23 December). The acquisition's peak
+# follows the divider's delay, which the last model run takes from the divider runs: at tt it rose
+# from 5.6606 to 5.6623 GHz with 101.8 ps in place of the default 80 ps (commit 3aa97a5), past a
+# range rounded to 1 MHz, so the range is rounded to 100 MHz.
+DIV_ROUND = 100e6
 # the model's divider range left open in the run that finds those frequencies
 OPEN_RANGE_HZ = (0.0, 1e12)
 
