@@ -1064,8 +1064,13 @@ def run_logic(sim, ring, values):
     last = logic_run(sim, path, "model")
     figures.update(last)
     figures["model_violations"] = last["model_violations"] + miscounts
-    log(f"model_violations: {last['model_violations']:.0f} model assertions on model_params.txt "
-        f"and {miscounts} divider miscounts at the visited frequencies")
+    outcome = (f"model_violations = {figures['model_violations']:.0f}: {last['model_violations']:.0f} "
+               f"model assertions on this file and {miscounts} divider miscounts at the visited "
+               "frequencies")
+    log(outcome)
+    # the outcome as the file's last line, which model/rnm_cases.py reads
+    with open(path, "a") as stream:
+        stream.write(f"# {outcome}\n")
     return figures
 
 

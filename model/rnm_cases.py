@@ -12,6 +12,8 @@ import run_logic  # noqa: E402
 # the first line the model bench writes in model_params.txt (bench/loop.py, run_note)
 NOTE = re.compile(r"^# model bench \(bench/loop\.py --model\), corner (\w+), commit (\S+), "
                   r"(\d{4}-\d{2}-\d{2})$")
+# its last line, once the last model run is done
+OUTCOME = re.compile(r"^# model_violations = (\d+): ")
 
 
 class CaseError(Exception):
@@ -31,10 +33,24 @@ def run_note(text):
     return corner, commit, day
 
 
+def run_outcome(text):
+    """The count of model assertions and divider miscounts on the file's last line, which the
+    model bench writes once the last model run is done; a file without it, or with a count above
+    0, is refused"""
+    last = text.rstrip("\n").splitlines()[-1] if text.strip() else ""
+    match = OUTCOME.match(last)
+    if not match:
+        raise CaseError(f"the last line gives no outcome of the model run: {last!r}")
+    if int(match.group(1)):
+        raise CaseError(f"the model run failed: {last[2:]}")
+    return 0
+
+
 def case_text(text):
-    """The logic bench's parameter file from a model bench's model_params.txt: the model's names
-    and units, the divide ratio left out (each case sets its own)"""
+    """The logic bench's parameter file from a model bench's model_params.txt, whose run passed:
+    the model's names and units, the divide ratio left out (each case sets its own)"""
     corner, commit, day = run_note(text)
+    run_outcome(text)
     try:
         values, _ = run_logic.model_parameters(text)
     except run_logic.ModelRunError as error:

@@ -285,8 +285,11 @@ def test_bench_fails_a_logic_run_it_cannot_read(monkeypatch, tmp_path, text, cod
 
 # ---------------------------------------------------------------- generated parameter files
 
+OUTCOME = ("# model_violations = {count}: {count} model assertions on this file and 0 divider "
+           "miscounts at the visited frequencies\n")
 PARAMS = ("# model bench (bench/loop.py --model), corner ss_cold, commit 3aa97a5c1d2e, 2026-12-23\n"
-          "kvp_hz_per_v = 5.5e9\nndiv = 20\ntrim = 16\ndiv_fmin_hz = 1.7e9\nkv_band = 12\n")
+          "kvp_hz_per_v = 5.5e9\nndiv = 20\ntrim = 16\ndiv_fmin_hz = 1.7e9\nkv_band = 12\n"
+          + OUTCOME.format(count=0))
 
 
 def test_case_file_first_line_and_names():
@@ -305,6 +308,13 @@ def test_case_file_first_line_and_names():
 def test_case_file_needs_a_clean_run(first):
     with pytest.raises(rnm_cases.CaseError):
         rnm_cases.case_text(first + "\n" + PARAMS.split("\n", 1)[1])
+
+
+@pytest.mark.parametrize("text", [PARAMS.replace(OUTCOME.format(count=0), ""),
+                                  PARAMS.replace(OUTCOME.format(count=0), OUTCOME.format(count=2))])
+def test_case_file_needs_a_run_that_passed(text):
+    with pytest.raises(rnm_cases.CaseError):
+        rnm_cases.case_text(text)
 
 
 def test_case_file_from_a_folder(tmp_path):

@@ -976,3 +976,28 @@ at ss_hot with rscale 0.8, cscale 0.9 and 0.135 fF wires the least overlap is 2.
 notes) the oscillator bench reads 5.37 GHz and 3.46 % at these crossings (runs of 22 December on
 47bb36f). In `make crossings` on a98670f (22 December) every block met every row at both crossings:
 the buffer's duty 51.5 and 51.7 %, the pump's static phase 11.3 and 7.1 ps (doc/crossings.md).
+
+## The model bench's parameters and assertions (issue 15)
+
+**Model assertions gated nothing.** model/run_logic.py logged the assertions that fired and exited
+0, and the model bench checked only that two figures were printed. Fix: run_logic.py prints
+model_violations and exits 1 when it is above 0; the model bench prints it, with the divider's
+miscounts added, and then fails. tests/faults/rnm_pfd_reset_long.patch (a PFD model reset 100 ps too
+long) makes run_logic.py exit 1 on a copy of the project (tests/test_model_gate.py).
+
+**The divider's range held against SEARCH and CAL only.** In the model bench's first run at tt
+(commit dab010c, 23 December) the transistor divider counted N = 20 right at 2.838 and 5.148 GHz,
+the lowest and highest frequencies of SEARCH and CAL, and the last model run with that range fired
+26 assertions: in LOCK_WAIT the closed loop's acquisition carries the ring to 5.66 GHz. Fix: the
+testbench prints the lowest and highest frequencies the divider counts at over the whole run, with
+their states, and the divider runs there. The acquisition's peak moves with the divider's delay,
+which the last run takes from the divider runs (101.8 ps at tt, against the default 80 ps): it rose
+to 5.6623 GHz and a range rounded outward to 1 MHz fired twice (commit 3aa97a5). Rounded outward to
+100 MHz (2.8-5.7 GHz at tt) no assertion fired (commit 421a5e6).
+
+**An invented ring drift.** fagus_ring_rnm took -100 ppm/C by default, a figure no bench measured.
+The model bench now runs the ring in the lock band at the lock vi at the corner's temperature and
+30 C toward the middle of the range: +136.8 ppm/C at tt (25 to 55 C, 4.9997 to 5.0202 GHz) and
+-437.5 ppm/C at ss_cold (-40 to -10 C, 4.9999 to 4.9343 GHz; commit 96187d7). The drift changes
+sign between the corners, so one linear figure per corner holds only near that corner's
+temperature. The RNM's default is the tt figure; each corner's parameter file carries its own.
