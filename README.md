@@ -347,5 +347,5 @@ calls `make test`.
 | bench/ | the command benches, the bias deck, the block measurements, the measurement module, bench-only behavioural models |
 | tb/ | the cocotb logic bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases of the measurement and model code; cases/ (model parameter files), faults/ (planted faults) |
+| tests/ | pytest cases of the measurement and model code; cases/ (model parameter files, written by `make rnm-cases`), faults/ (planted faults) |
 | doc/ | the review table (design_review.rst), the design failures (failures.md), plots |
