@@ -88,7 +88,8 @@ def walk(ladder, passes):
 class Cell:
     def __init__(self, bench):
         self.bench = bench
-        self.mid = 0.5 * (bench.low + bench.vdd)
+        # the swing ladder's and the self-oscillation's mid level: the ring's at SWING_GHZ
+        self.mid = 0.5 * sum(bench.levels(SWING_GHZ * 1e9))
 
     def run(self, name, freq, divide, low, high, source=None, periods=None):
         bench = self.bench
@@ -142,7 +143,7 @@ class Cell:
 
     def delay_and_power(self):
         freq = DELAY_GHZ * 1e9
-        data, release, stop = self.run("delay", freq, 2, self.bench.low, self.bench.vdd)
+        data, release, stop = self.run("delay", freq, 2, *self.bench.levels(freq))
         t = data["time"]
         first = release + SETTLE_PERIODS / freq
         last = first + numpy.floor((stop - first) * freq) / freq
@@ -154,17 +155,22 @@ class Cell:
 
 def main():
     start_cpu = divider.child_cpu_seconds()
-    workdir, header, netlist, corner, vdd, cmlwire, low = divider.environment("cml_wire")
-    log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: the CML cell into the converter, "
-        f"clipped sine {low:.3f}-{vdd:.3f} V through {divider.SOURCE_OHM} ohm")
-    cell = Cell(divider.Bench(workdir, header, netlist, vdd, low))
+    workdir, header, netlist, corner, vdd, cmlwire = divider.environment("cml_wire")
     try:
+        # the source's levels at each frequency are the ring's at the corner (divider.Swing)
+        swing, _ = divider.measured_swing(workdir, header, netlist, vdd)
+        bench = divider.Bench(workdir, header, netlist, vdd, swing)
+        log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: the CML cell into the converter, "
+            f"clipped sine at the ring's levels through {divider.SOURCE_OHM} ohm")
+        cell = Cell(bench)
         self_ghz = cell.self_oscillation() * 1e-9
         delay, power = cell.delay_and_power()
-        fmax, tried_high = walk(FMAX_LADDER, lambda f: cell.divides(f, low, vdd, "fmax"))
-        fmin, tried_low = walk(FMIN_LADDER, lambda f: cell.divides(f, low, vdd, "fmin"))
+        fmax, tried_high = walk(FMAX_LADDER,
+                                lambda f: cell.divides(f, *bench.levels(f * 1e9), "fmax"))
+        fmin, tried_low = walk(FMIN_LADDER,
+                               lambda f: cell.divides(f, *bench.levels(f * 1e9), "fmin"))
         swing, tried_swing = walk(SWING_LADDER, cell.swing)
-    except (divider.BenchError, measure.MeasureError) as error:
+    except (divider.BenchError, divider.spice.BenchError, measure.MeasureError) as error:
         log(f"FAILED: {error}")
         return 1
     for label, tried in (("GHz up", tried_high), ("GHz down", tried_low), ("V at 6.5 GHz", tried_swing)):

@@ -15,15 +15,29 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 # N = 16..20 in the order tried at each frequency: the first miscount ends the trial, and the
 # swallowing codes of the CML cell (p0) carry its longest path
 CODE_ORDER = (17, 19, 20, 18, 16)
 
-# The ring's low level as a share of vdd near 5 GHz, from the loop bench's ring runs at each corner
-# (it swings from its tail voltage to vdd); its edges take about a quarter of the period.
-RING_LOW = {"tt": 0.42, "ss_cold": 0.36, "ss_hot": 0.39, "ff_cold": 0.44, "ff_hot": 0.50}
+# The source swings as the ring does at the bench's corner: from its tail voltage to near vdd. One
+# run of the ring with its bias, vref and real loads (spice.ring_body, vi and vp at vcm) steps the
+# band code through SWING_BANDS, each held SWING_SLOT after the first slot's start at SWING_T0 (the
+# ring leaves reset at 0.5 ns), and reads each band's frequency and levels over the slot's last
+# SWING_WINDOW, which ends SWING_GUARD before the next band's code steps. Each trial takes the levels at its frequency, interpolated between the bands and held
+# beyond the end bands (the divider is tried from 2 to 7 GHz, wider than the bank). The ring's
+# edges take about a quarter of the period.
+SWING_BANDS = (0, 5, 10, 15)
+SWING_T0 = 1.5e-9
+SWING_SLOT = 2e-9
+SWING_WINDOW = 1.4e-9
+SWING_GUARD = 50e-12
+# whole ring cycles a band's levels are read over, at least (1.4 ns holds two at 2.1 GHz), and the
+# most their minima or maxima may spread: more is a ring still settling from reset or a band step
+SWING_CYCLES = 2
+SWING_SPREAD = 0.02
 EDGE_SHARE = 0.25
 # The source is a clipped sine, mid + half * clip(CLIP * sin), whose slope at mid-swing is that of a
 # linear edge over EDGE_SHARE of the period; it reaches its levels 29 % of the period apart. A PWL
@@ -320,6 +334,119 @@ def cml_power(t, current, vdd, start, stop):
     return -measure.average_power(t, current, vdd, start, stop)
 
 
+# ---------------------------------------------------------------- the source's swing from the ring
+
+def ring_levels(t, v, start, stop, cycles=SWING_CYCLES, spread=SWING_SPREAD):
+    """(low, high) of a ring output over [start, stop]: the means of the minimum and the maximum of
+    each whole cycle between rising crossings of mid-swing; at least `cycles` whole cycles, whose
+    minima (maxima) lie within `spread` volts of each other."""
+    t, v = measure._series(t, v)
+    inside = (t >= start) & (t <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no samples between {start:.4e} and {stop:.4e} s")
+    mid = 0.5 * (float(v[inside].min()) + float(v[inside].max()))
+    rises = measure.crossings(t, v, mid, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < cycles + 1:
+        raise measure.MeasureError(f"{max(rises.size - 1, 0)} whole cycles between {start:.4e} and "
+                                   f"{stop:.4e} s, need {cycles}: the ring does not oscillate there")
+    lows, highs = [], []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        cycle = v[(t >= begin) & (t <= end)]
+        lows.append(float(cycle.min()))
+        highs.append(float(cycle.max()))
+    moved = max(numpy.ptp(lows), numpy.ptp(highs))
+    if moved > spread:
+        raise measure.MeasureError(f"the ring's levels move by {moved * 1e3:.1f} mV over "
+                                   f"{len(lows)} cycles between {start:.4e} and {stop:.4e} s, "
+                                   f"more than {spread * 1e3:.0f} mV: not settled")
+    return float(numpy.mean(lows)), float(numpy.mean(highs))
+
+
+def swing_rows(data, bands=SWING_BANDS, t0=SWING_T0, slot=SWING_SLOT, window=SWING_WINDOW,
+               guard=SWING_GUARD):
+    """(frequency, low, high) of each band of the ring's band run, in band order: the frequency of
+    outp, the levels the means of outp's and outn's."""
+    for vector in ("time", "v(outp)", "v(outn)"):
+        if vector not in data:
+            raise measure.MeasureError(f"the ring run holds no {vector}")
+    t = data["time"]
+    rows = []
+    for k, _ in enumerate(bands):
+        stop = t0 + (k + 1) * slot - guard
+        start = stop - window
+        if t[-1] < stop * (1 - 1e-6):
+            raise measure.MeasureError(f"the ring run ends at {t[-1]:.4e} s, before {stop:.4e} s")
+        freq = measure.frequency(t, data["v(outp)"], 0.5 * sum(ring_levels(t, data["v(outp)"],
+                                                                            start, stop)),
+                                 start, stop)
+        levels = [ring_levels(t, data[name], start, stop) for name in ("v(outp)", "v(outn)")]
+        rows.append((float(freq), 0.5 * (levels[0][0] + levels[1][0]),
+                     0.5 * (levels[0][1] + levels[1][1])))
+    return rows
+
+
+class Swing:
+    """The source's levels at a frequency from the ring's bands, (frequency, low, high) rows in band
+    order: interpolated in frequency between the bands and held beyond the end bands."""
+
+    def __init__(self, rows, vdd):
+        try:
+            table = numpy.array(rows, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise BenchError(f"ring swing rows do not read as numbers: {rows!r}") from error
+        if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 2:
+            raise BenchError(f"ring swing needs two bands or more of (frequency, low, high), got "
+                             f"shape {table.shape}")
+        if not numpy.all(numpy.isfinite(table)):
+            raise BenchError("a ring swing value is not finite")
+        self.freq, self.low, self.high = table.T
+        if numpy.any(numpy.diff(self.freq) <= 0):
+            raise BenchError("the ring's frequency does not rise with the band: "
+                             + ", ".join(f"{f * 1e-9:.3f}" for f in self.freq) + " GHz")
+        if numpy.any(self.freq <= 0) or numpy.any(self.low <= 0) or numpy.any(self.high > 1.1 * vdd) \
+                or numpy.any(self.low >= self.high):
+            raise BenchError("a ring swing outside 0 < low < high <= 1.1 vdd: "
+                             + ", ".join(f"{lo:.3f}-{hi:.3f} V" for lo, hi in zip(self.low, self.high)))
+
+    def __call__(self, freq):
+        return (float(numpy.interp(freq, self.freq, self.low)),
+                float(numpy.interp(freq, self.freq, self.high)))
+
+
+def ring_swing(workdir, header, netlist, vdd):
+    """The ring at the corner through SWING_BANDS in one run (vi and vp at vcm): its Swing, its
+    rows and the run's CPU seconds. A run that finds no operating point without a shunt is run again
+    with 0.1 fF on every node, as the pump bench's ring runs are at ss_cold."""
+    sim = spice.Simulator(workdir, vdd, header, netlist)
+    # each band bit holds band 0 until 0.2 ns, while the ring is in reset (the loop bench's band
+    # sweep: its ring decks at the higher bands found no operating point at ff_cold otherwise)
+    levels = {}
+    for k in range(4):
+        points = [(0, 0), (0.2e-9, 0), (0.2e-9 + 10e-12, (SWING_BANDS[0] >> k) & 1)]
+        for slot in range(1, len(SWING_BANDS)):
+            at = SWING_T0 + slot * SWING_SLOT
+            points += [(at, (SWING_BANDS[slot - 1] >> k) & 1), (at + 10e-12, (SWING_BANDS[slot] >> k) & 1)]
+        levels[f"band{k}"] = points
+    tstop = SWING_T0 + len(SWING_BANDS) * SWING_SLOT
+    title = "the ring's swing, bands " + " ".join(str(b) for b in SWING_BANDS) + ", vi and vp at vcm"
+    vectors = ["v(outp)", "v(outn)"]
+
+    def build(start):
+        return spice.ring_body(levels, "{0.5*vdd}", 0, vdd, start)
+
+    try:
+        data = sim.run("ring_swing", title, build, tstop, spice.RING_STEPS, vectors)
+    except spice.BenchError as error:
+        if "no operating point" not in str(error):
+            raise
+        log(f"ring_swing: no operating point without a shunt; run again with {spice.CSHUNT:g} F on "
+            "every node")
+        data = sim.run("ring_swing", title, build, tstop, [("2p", spice.CSHUNT)], vectors)
+    rows = swing_rows(data)
+    return Swing(rows, vdd), rows, sum(sim.cpu.values())
+
+
 def search(trial, ladder, start, upward, outward, inward):
     """Step along a ladder of frequencies (GHz, highest first) for a limit, by a count of trials:
     the start, then outward (toward the ladder's far end) while the trials pass, at most `outward`
@@ -434,6 +561,8 @@ class Stop:
 
 class Bench:
     def __init__(self, workdir, header, netlist, vdd, low, jobs=JOBS):
+        """low: the source's low level, a number (volts; its high level is vdd) or a callable of
+        the frequency in Hz that gives the low level or (low, high), as Swing does."""
         self.workdir = pathlib.Path(workdir)
         self.header, self.netlist = header, netlist
         self.vdd, self.low = vdd, low
@@ -444,6 +573,19 @@ class Bench:
         self.trials = {}        # GHz: Future of the trial's result
         self.points = {}        # (N, start): a trial deck's operating point, or None
         self.point_locks = {}
+
+    def levels(self, freq):
+        """The source's (low, high) at freq."""
+        if not callable(self.low):
+            return float(self.low), self.vdd
+        levels = self.low(freq)
+        if isinstance(levels, tuple):
+            low, high = levels
+        else:
+            low, high = levels, self.vdd
+        if not (math.isfinite(low) and math.isfinite(high) and low < high):
+            raise BenchError(f"source levels {low!r}-{high!r} V at {freq * 1e-9:g} GHz")
+        return float(low), float(high)
 
     @staticmethod
     def max_step(freq, cap):
@@ -517,9 +659,11 @@ class Bench:
                              f"before {stop:.4e} s")
         return data, cpu
 
-    # A trial deck's operating point is the same at every frequency (the source rests at its
-    # start level, rst is high, and the step, method and shunt do not enter it), so each code's is
-    # solved once, in an op-only run, and its trials start from the first start that has one.
+    # A trial deck's operating point is nearly the same at every frequency (the source rests at its
+    # start level, rst is high, and the step, method and shunt do not enter it; only the source's
+    # levels follow the ring's swing at the frequency), so each code's is solved once, at
+    # FMAX_START, in an op-only run, and its trials start from the first start that has one, with
+    # that point as their starting guess.
 
     def point(self, ndiv, start):
         """Node voltages of code ndiv's trial deck from start, or None where it has no operating
@@ -545,7 +689,7 @@ class Bench:
         name = f"op_n{ndiv}_{start}"
         method, cap, cshunt = ATTEMPTS[0]
         freq = FMAX_START * 1e9
-        text = trial_deck(self.header, self.netlist, freq, ndiv, self.low, self.vdd, f"{name}.txt",
+        text = trial_deck(self.header, self.netlist, freq, ndiv, *self.levels(freq), f"{name}.txt",
                           method, self.max_step(freq, cap), cshunt, start, nodeset, ("op",))
         report, _, cpu = self.ngspice(name, text)
         values_file = self.workdir / f"{name}.op"
@@ -582,14 +726,14 @@ class Bench:
         # of CPU, against 22.5 s through gmin stepping again and 29.1 s with the operating point
         # solved twice (an op before the run, as the decks did), with the same 1488 points.
         own = self.point(ndiv, starts[0])
+        low, high = self.levels(freq)
 
         def build(method, cap, cshunt, start):
             if start == starts[0] and own:
                 guess = own
             else:
                 guess = self.nodeset() if start == "nodeset" else None
-            return trial_deck(self.header, self.netlist, freq, ndiv, self.low, self.vdd,
-                              f"{name}.txt", method, self.max_step(freq, cap), cshunt, start,
+            return trial_deck(self.header, self.netlist, freq, ndiv, low, high, f"{name}.txt", method, self.max_step(freq, cap), cshunt, start,
                               guess, ("run",))
         _, _, stop = trial_timing(freq, ndiv)
         data, cpu = self.simulate(name, build, stop, ["v(outp)", "v(outn)", "v(rst)", "v(fb)"],
@@ -648,10 +792,12 @@ class Bench:
         return True
 
     def power(self, freq):
+        low, high = self.levels(freq)
+
         def build(method, cap, cshunt, start):
-            return power_deck(self.header, self.netlist, freq, self.low, self.vdd, "power.txt",
+            return power_deck(self.header, self.netlist, freq, low, high, "power.txt",
                               method, self.max_step(freq, cap), cshunt)[0]
-        _, release, stop = power_deck(self.header, self.netlist, freq, self.low, self.vdd,
+        _, release, stop = power_deck(self.header, self.netlist, freq, low, high,
                                       "power.txt", *ATTEMPTS[0])
         vectors = ["v(outp)", "v(outn)", "v(rst)", "v(cmlp)", "v(cmln)", "i(vddcml)"]
         data, cpu = self.simulate("power", build, stop, vectors)
@@ -671,8 +817,8 @@ class Bench:
 
 
 def environment(bench):
-    """signoff's settings for a command bench (SIGNOFF_*), a .spiceinit in its folder, and the
-    ring's low level at the corner: (workdir, header, netlist, corner, vdd, cmlwire, low)."""
+    """signoff's settings for a command bench (SIGNOFF_*) and a .spiceinit in its folder:
+    (workdir, header, netlist, corner, vdd, cmlwire)."""
     try:
         workdir = os.environ["SIGNOFF_DIR"]
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -680,25 +826,40 @@ def environment(bench):
         cmlwire = os.environ.get("SIGNOFF_CMLWIRE", "1")
     except KeyError as missing:
         sys.exit(f"{bench}: {missing} is not set (run through signoff)")
-    if corner not in RING_LOW:
-        sys.exit(f"{bench}: no ring low level for corner {corner}")
     spiceinit = pathlib.Path(workdir) / ".spiceinit"
     if not spiceinit.exists():
         spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                              "set numdgt=10\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n")
-    return workdir, header, netlist, corner, vdd, cmlwire, RING_LOW[corner] * vdd
+    return workdir, header, netlist, corner, vdd, cmlwire
+
+
+def measured_swing(workdir, header, netlist, vdd):
+    """The ring's swing at the corner (ring_swing), logged band by band: (Swing, CPU seconds)."""
+    swing, rows, cpu = ring_swing(workdir, header, netlist, vdd)
+    for band, (freq, low, high) in zip(SWING_BANDS, rows):
+        log(f"ring band {band}: {freq * 1e-9:.3f} GHz, {low:.4f}-{high:.4f} V "
+            f"({low / vdd:.3f}-{high / vdd:.3f} vdd)")
+    log(f"ring swing run: {cpu:.1f} s of CPU")
+    return swing, cpu
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
     start_cpu = child_cpu_seconds()
-    workdir, header, netlist, corner, vdd, cmlwire, low = environment("divider")
-    log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: clipped sine {low:.3f}-{vdd:.3f} V, "
-        f"mid-swing slope of an edge over {EDGE_SHARE:.0%} of the period, {SOURCE_OHM} ohm and "
-        f"{SOURCE_WIRE}F; fb load {FB_LOAD}F + wire; N = 16..20; {FB_PERIODS} fb periods after "
-        f"the first fb edge")
-    bench = Bench(workdir, header, netlist, vdd, low)
+    workdir, header, netlist, corner, vdd, cmlwire = environment("divider")
+    try:
+        swing, ring_cpu = measured_swing(workdir, header, netlist, vdd)
+    except (BenchError, spice.BenchError, measure.MeasureError) as error:
+        log(f"FAILED: the ring's swing: {error}")
+        return 1
+    ends = [swing(FMIN_START * 1e9), swing(FMAX_START * 1e9)]
+    log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: clipped sine at the ring's levels, "
+        f"{ends[0][0]:.3f}-{ends[0][1]:.3f} V at {FMIN_START:g} GHz to {ends[1][0]:.3f}-"
+        f"{ends[1][1]:.3f} V at {FMAX_START:g} GHz, mid-swing slope of an edge over "
+        f"{EDGE_SHARE:.0%} of the period, {SOURCE_OHM} ohm and {SOURCE_WIRE}F; fb load "
+        f"{FB_LOAD}F + wire; N = 16..20; {FB_PERIODS} fb periods after the first fb edge")
+    bench = Bench(workdir, header, netlist, vdd, swing)
     # the power run and both searches at once, each search from its start by its count of steps
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         power_job = pool.submit(bench.power, POWER_GHZ * 1e9)
@@ -732,6 +893,11 @@ def main():
     print(f"fmax_ghz = {fmax:g}")
     print(f"fmin_ghz = {fmin:g}")
     print(f"power_mw = {power * 1e3:.4g}")
+    print(f"ring_low_min_v = {min(swing.low):.4f}")
+    print(f"ring_low_max_v = {max(swing.low):.4f}")
+    print(f"ring_high_min_v = {min(swing.high):.4f}")
+    # the ring's run is counted in cpu_s (every ngspice run is a child of this process)
+    print(f"cpu_ring_s = {ring_cpu:.1f}")
     print(f"cpu_s = {child_cpu_seconds() - start_cpu:.1f}")
     return 0
 

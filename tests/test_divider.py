@@ -451,3 +451,129 @@ def test_no_division_figures_refuse_a_pass_or_no_trial():
         divider.no_division_figures({2.0: False, 7.0: True})
     with pytest.raises(divider.BenchError):
         divider.no_division_figures({2.0: True, 7.0: False})
+
+
+# the source's swing from the ring's band run
+
+RING_STEP = 2e-12
+
+
+def ring_run(rows, stop=None, flat=None):
+    """A stand-in for the ring's band run: in each slot outp a sine at that band's frequency between
+    its low and high levels, outn its complement; flat: a slot whose ring stands still."""
+    stop = stop or divider.SWING_T0 + len(rows) * divider.SWING_SLOT
+    t = numpy.arange(0.0, stop + RING_STEP / 2, RING_STEP)
+    outp = numpy.full_like(t, 0.5 * VDD)
+    outn = numpy.full_like(t, 0.5 * VDD)
+    for k, (freq, low, high) in enumerate(rows):
+        begin = divider.SWING_T0 + k * divider.SWING_SLOT if k else 0.0
+        end = divider.SWING_T0 + (k + 1) * divider.SWING_SLOT
+        inside = (t >= begin) & (t < end)
+        if k == flat:
+            outp[inside] = outn[inside] = low
+            continue
+        wave = numpy.sin(2 * math.pi * freq * t[inside])
+        outp[inside] = 0.5 * (low + high) + 0.5 * (high - low) * wave
+        outn[inside] = 0.5 * (low + high) - 0.5 * (high - low) * wave
+    return {"time": t, "v(outp)": outp, "v(outn)": outn}
+
+
+BANDS = [(3.3e9, 0.31, 0.69), (4.1e9, 0.30, 0.69), (4.9e9, 0.29, 0.695), (5.7e9, 0.27, 0.70)]
+
+
+def test_swing_rows_read_each_band():
+    rows = divider.swing_rows(ring_run(BANDS))
+    assert len(rows) == len(divider.SWING_BANDS) == len(BANDS)
+    for (freq, low, high), (want_f, want_low, want_high) in zip(rows, BANDS):
+        assert freq == pytest.approx(want_f, rel=2e-3)
+        assert low == pytest.approx(want_low, abs=1e-3)
+        assert high == pytest.approx(want_high, abs=1e-3)
+
+
+def test_swing_interpolates_in_frequency_and_holds_at_the_ends():
+    swing = divider.Swing(BANDS, VDD)
+    assert swing(2e9) == pytest.approx((0.31, 0.69))             # below the bank: band 0's
+    assert swing(7e9) == pytest.approx((0.27, 0.70))             # above it: band 15's
+    assert swing(4.1e9) == pytest.approx((0.30, 0.69))
+    assert swing(5.3e9) == pytest.approx((0.28, 0.6975))         # halfway between two bands
+    low, high = swing(3.7e9)
+    assert low == pytest.approx(0.305) and high == pytest.approx(0.69)
+
+
+def test_a_ring_that_stands_still_in_a_band_is_refused():
+    with pytest.raises(MeasureError):
+        divider.swing_rows(ring_run(BANDS, flat=2))
+
+
+def test_a_short_or_garbled_ring_run_is_refused():
+    short = ring_run(BANDS, stop=divider.SWING_T0 + 3.5 * divider.SWING_SLOT)
+    with pytest.raises(MeasureError):
+        divider.swing_rows(short)
+    data = ring_run(BANDS)
+    del data["v(outn)"]
+    with pytest.raises(MeasureError):
+        divider.swing_rows(data)
+    data = ring_run(BANDS)
+    data["v(outp)"][500] = numpy.nan
+    with pytest.raises(MeasureError):
+        divider.swing_rows(data)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    BANDS[:1],                                                    # one band: nothing to span
+    [(3.3e9, 0.31), (4.1e9, 0.30)],                               # no high level
+    [BANDS[0], (float("nan"), 0.30, 0.69)],
+    [BANDS[0], (3.3e9, 0.30, 0.69)],                              # two bands at one frequency
+    [BANDS[1], BANDS[0]],                                         # frequency falls with the band
+    [BANDS[0], (4.1e9, 0.69, 0.30)],                              # low above high
+    [BANDS[0], (4.1e9, -0.01, 0.69)],
+    [BANDS[0], (4.1e9, 0.30, 0.9)],                               # high far above vdd
+    "unmeasured",
+])
+def test_a_malformed_swing_is_refused(rows):
+    with pytest.raises(divider.BenchError):
+        divider.Swing(rows, VDD)
+
+
+def test_bench_takes_a_number_or_a_swing(tmp_path):
+    plain = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, 0.3)
+    assert plain.levels(2e9) == plain.levels(7e9) == (0.3, VDD)
+    measured = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    assert measured.levels(5.3e9) == pytest.approx((0.28, 0.6975))
+    lows = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, lambda freq: 0.25 + 1e-11 * freq)
+    assert lows.levels(5e9) == pytest.approx((0.30, VDD))
+    broken = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, lambda freq: float("nan"))
+    with pytest.raises(divider.BenchError):
+        broken.levels(5e9)
+
+
+def test_each_trial_takes_the_levels_at_its_frequency(tmp_path):
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    bench.point = lambda ndiv, start: {}
+    decks = {}
+
+    def simulate(name, build, stop, vectors, starts=("mid",), halt=None):
+        decks[name] = build("trap", 5e-12, 0.0, starts[0])
+        raise divider.BenchError("stand-in: no ngspice")
+
+    bench.simulate = simulate
+    for ghz in (2.0, 5.3, 7.0):
+        with pytest.raises(divider.BenchError):
+            bench.run_code(ghz * 1e9, 17)
+        low, high = divider.Swing(BANDS, VDD)(ghz * 1e9)
+        start, _, _ = divider.trial_timing(ghz * 1e9, 17)
+        name = f"n17_{ghz:g}ghz".replace(".", "p")
+        assert divider.source_expression(ghz * 1e9, low, high, start) in decks[name]
+
+
+def test_a_ring_still_settling_is_refused():
+    data = ring_run(BANDS)
+    t = data["time"]
+    # band 10's slot: the low level falls by 60 mV through its read window
+    stop = divider.SWING_T0 + 3 * divider.SWING_SLOT
+    inside = (t > stop - divider.SWING_SLOT) & (t < stop)
+    drift = 0.06 * (t - (stop - divider.SWING_SLOT)) / divider.SWING_SLOT
+    data["v(outp)"] = numpy.where(inside, data["v(outp)"] - drift, data["v(outp)"])
+    with pytest.raises(MeasureError):
+        divider.swing_rows(data)
