@@ -15,6 +15,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import blocks  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 
@@ -24,9 +25,8 @@ FTARGET = 5.0e9
 TRIM = 16
 TRIM_TOP = 31
 TREF0 = 1e-9            # first reference edge starts rising here
-RP = 4e3                # fagus_lf, times rscale
-CP = 0.6e-12            # fagus_lf, times cscale
-CI = 5e-12              # fagus_lf, times cscale
+# Rp, Cp and Ci are fagus_lf's own at the corner, from blocks.filter_values' AC run in this bench's
+# folder: the spur reads vp through Rp || Cp and vi's ripple through Ci.
 
 # Lock runs: vi held at its lock level by a source, vp on the real filter. Each reference cycle
 # has its own fb offset (at the fb source, ahead of the divider's output buffer): cycle 0 warms the
@@ -513,7 +513,8 @@ def pin_offsets(data, vdd, cycles):
     return offsets
 
 
-def lock_run(sim, name, vi_lock, vdd, cscale, rscale, guess=None):
+def lock_run(sim, name, vi_lock, vdd, lf, guess=None):
+    """lf: the filter's rp_ohm, cp_f and ci_f at the corner (blocks.filter_values)."""
     offsets = LOCK_OFFSETS
     tstop = ref_edge(len(offsets) - 1) + 0.4e-9
     data = sim.run(name, "detector and pumps at fixed fb offsets, vi held",
@@ -526,8 +527,8 @@ def lock_run(sim, name, vi_lock, vdd, cscale, rscale, guess=None):
     pins = {k: error for k, (_, error) in edges.items()}
     # vp from its pump current through Rp || Cp and from vcm's ripple through Rp and Cp: the
     # cycles before each one differ, so vp itself is not yet periodic there
-    impedance = filter_impedance(RP * rscale, CP * cscale, FREF)
-    divider = impedance / (RP * rscale)
+    impedance = filter_impedance(lf["rp_ohm"], lf["cp_f"], FREF)
+    divider = impedance / lf["rp_ohm"]
     charges, fundamentals_p, fundamentals_i = [], [], []
     for k in CHARGE_CYCLES:
         start = ref_edge(k) - 1e-9
@@ -551,7 +552,7 @@ def lock_run(sim, name, vi_lock, vdd, cscale, rscale, guess=None):
         ip_up=plateau(t, data["i(vsense_p)"], up_start + PLATEAU[0], up_start + PLATEAU[1]),
         ip_dn=-plateau(t, data["i(vsense_p)"], dn_start + PLATEAU[0], dn_start + PLATEAU[1]))
     vp1 = at_lock(fundamentals_p)
-    vi1 = at_lock(fundamentals_i) / (2j * math.pi * FREF * CI * cscale)
+    vi1 = at_lock(fundamentals_i) / (2j * math.pi * FREF * lf["ci_f"])
     delay = float(numpy.mean([pins[k] - LOCK_OFFSETS[k] for k in CHARGE_CYCLES]))
     # the detector's reset pulse: the shorter of up and dn in the cycle nearest zero offset
     near = min(CHARGE_CYCLES, key=lambda k: abs(pins[k]))
@@ -561,8 +562,9 @@ def lock_run(sim, name, vi_lock, vdd, cscale, rscale, guess=None):
                 vp1=vp1, vi1=vi1, delay=delay, reset_width=min(widths), **currents)
 
 
-def spur_run(sim, vi_lock, source_offset, vdd, cscale, guess=None):
-    """Cycles at the lock offset; vp's ripple read over the last, vi's from the charge into it."""
+def spur_run(sim, vi_lock, source_offset, vdd, lf, guess=None):
+    """Cycles at the lock offset; vp's ripple read over the last, vi's from the charge into it
+    through the filter's Ci (lf["ci_f"], blocks.filter_values)."""
     offsets = (source_offset,) * SPUR_CYCLES
     last = SPUR_CYCLES - 1
     tstop = ref_edge(last) + 3.3e-9
@@ -573,7 +575,7 @@ def spur_run(sim, vi_lock, source_offset, vdd, cscale, guess=None):
     t = data["time"]
     start = ref_edge(last) - 0.8e-9
     vp1 = fundamental(t, data["v(vp)"], start, TREF)
-    vi1 = current_fundamental(t, data["i(vvi)"], start, TREF) / (2j * math.pi * FREF * CI * cscale)
+    vi1 = current_fundamental(t, data["i(vvi)"], start, TREF) / (2j * math.pi * FREF * lf["ci_f"])
     charge = cycle_charge(t, data["i(vvi)"], start, start + TREF)
     pins = {k: error for k, (_, error) in pin_offsets(data, vdd, [last]).items()}
     vp_mean = cycle_charge(t, data["v(vp)"] - data["v(vcm)"], start, start + TREF) / TREF
@@ -656,10 +658,10 @@ def seeded_simulator(sim, seed, netlist_path):
     return Runner(sim.workdir, sim.vdd, str(path), str(netlist_path), sim.slots)
 
 
-def seed_run(sim, seed, netlist_path, vi_lock, vdd, cscale, rscale, guess):
+def seed_run(sim, seed, netlist_path, vi_lock, vdd, lf, guess):
     """One mismatch seed's lock run, and the CPU of its runs."""
     seeded = seeded_simulator(sim, seed, netlist_path)
-    result = lock_run(seeded, f"lock_seed{seed}", vi_lock, vdd, cscale, rscale, guess)
+    result = lock_run(seeded, f"lock_seed{seed}", vi_lock, vdd, lf, guess)
     return result, sum(seeded.cpu.values())
 
 
@@ -685,8 +687,6 @@ def main():
     try:
         workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        rscale = float(os.environ["SIGNOFF_RSCALE"])
-        cscale = float(os.environ["SIGNOFF_CSCALE"])
         slots = threading.BoundedSemaphore(JOBS)
         sim = Runner(workdir, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                      slots)
@@ -709,6 +709,8 @@ def main():
                        for end, sign, share in (("low", -1, VI_WINDOW[0]),
                                                 ("high", 1, VI_WINDOW[1]))]
         force_job = pool.submit(force_run, static, vdd)
+        # the filter's Rp, Cp and Ci at the corner, from its own AC run
+        filter_job = pool.submit(blocks.filter_values, static)
         if options.ring:
             band, kvi, kvp, vi = options.ring
             ring = dict(band=int(band), kvi=kvi, kvp=kvp, vi=vi, shunt=0)
@@ -719,24 +721,29 @@ def main():
                        kvi_ghz_per_v=ring["kvi"] / 1e9,
                        kvp_ghz_per_v=ring["kvp"] / 1e9, vi_lock_v=ring["vi"])
 
+        lf = filter_job.result()
+        figures.update(rp_ohm=lf["rp_ohm"], cp_ff=lf["cp_f"] * 1e15, ci_pf=lf["ci_f"] * 1e12)
+        log(f"filter at the corner: Rp {lf['rp_ohm']:.1f} ohm, Cp {lf['cp_f'] * 1e15:.1f} fF, "
+            f"Ci {lf['ci_f'] * 1e12:.3f} pF")
+
         # the nominal lock run, then its spur run; the seeds' lock runs beside them, all from the
         # nominal lock deck's operating point
         guess = lock_guess(locks, ring["vi"], vdd)
-        nominal_job = pool.submit(lock_run, locks, "lock", ring["vi"], vdd, cscale, rscale, guess)
+        nominal_job = pool.submit(lock_run, locks, "lock", ring["vi"], vdd, lf, guess)
         text = pathlib.Path(sim.netlist).read_text()
         netlist_mm, count = mismatch.with_mismatch(text)
         netlist_path = workdir / "netlist_mismatch.sp"
         netlist_path.write_text(netlist_mm)
         log(f"mismatch: threshold offsets on {count} transistor lines of the netlist")
-        seed_jobs = [(seed, pool.submit(seed_run, sim, seed, netlist_path, ring["vi"], vdd, cscale,
-                                        rscale, guess))
+        seed_jobs = [(seed, pool.submit(seed_run, sim, seed, netlist_path, ring["vi"], vdd, lf,
+                                        guess))
                      for seed in mismatch.SEEDS[:options.seeds]]
         nominal = nominal_job.result()
         log(f"nominal: lock offset {nominal['offset'] * 1e12:.2f} ps, charges (aC) "
             + " ".join(f"{q * 1e18:.1f}" for q in nominal["charges"]) + " at pin offsets (ps) "
             + " ".join(f"{d * 1e12:.1f}" for d in nominal["pins"]))
         spur_job = pool.submit(spur_run, locks, ring["vi"], nominal["offset"] - nominal["delay"],
-                               vdd, cscale, guess)
+                               vdd, lf, guess)
 
         currents = currents_job.result()
         ip = 0.5 * (currents["ip_up"] + currents["ip_dn"])
@@ -819,7 +826,8 @@ def main():
                                                      for _, r in runs[1:]])
                 figures[f"{pump_name}_up_dn_seed_sigma_pct"] = sigma
                 figures[f"{pump_name}_up_dn_seed_signed_worst_pct"] = worst_seed
-    except (BenchError, spice.BenchError, measure.MeasureError, mismatch.MismatchError) as error:
+    except (BenchError, spice.BenchError, blocks.BlockError, measure.MeasureError,
+            mismatch.MismatchError) as error:
         print(f"pump: FAILED: {error}", file=sys.stderr)
         pool.shutdown(cancel_futures=True)
         return 1

@@ -413,3 +413,105 @@ def test_reference_and_feedback_drivers_alike():
     assert sizes("Nref") == sizes("Nfb") and len(sizes("Nref")) == 4
     assert not any(line.startswith(("Rref", "Cref")) for line in lines)
     assert pump.FB_LEAD == 0.0
+
+
+# the filter's values: the bench takes Rp, Cp and Ci from its own AC run of fagus_lf
+
+import types  # noqa: E402
+
+import blocks  # noqa: E402
+
+VDD = 0.7
+
+
+def filter_print(rp, cp, ci):
+    """ngspice's prints of blocks.filter_values' deck: (vp, vi) at 1 kHz, vi at 1 MHz, vp at
+    100 GHz."""
+    return "\n".join([f"mag(v(vp)) = {abs(pump.filter_impedance(rp, cp, 1e3)):.9e}",
+                      f"mag(v(vi)) = {1 / (2 * math.pi * 1e3 * ci):.9e}",
+                      f"mag(v(vi)) = {1 / (2 * math.pi * 1e6 * ci):.9e}",
+                      f"mag(v(vp)) = {abs(pump.filter_impedance(rp, cp, 1e11)):.9e}"]) + "\n"
+
+
+def measured_filter(tmp_path, monkeypatch, rp, cp, ci):
+    monkeypatch.setattr(blocks, "run_deck", lambda sim, name, lines: filter_print(rp, cp, ci))
+    return blocks.filter_values(types.SimpleNamespace(workdir=tmp_path, vdd=VDD, cpu={}))
+
+
+def lock_data(offsets, stop, step=1e-12):
+    """A stand-in for a lock or spur run: ref and fb edges each cycle (fb late by the cycle's
+    offset), a charge into vi and into vp over the gap between them, 10 and 25 uA, 30 ps up and dn
+    pulses at every edge, vp with a 20 uV ripple and vcm still."""
+    t = numpy.arange(0.0, stop, step)
+    data = {"time": t, "v(vcm)": numpy.full_like(t, 0.35)}
+    data["v(vp)"] = 0.35 + 20e-6 * numpy.cos(2 * math.pi * t / T)
+    data["v(ref_in)"] = clock([pump.ref_edge(k) for k in range(len(offsets))], stop, step)[1]
+    data["v(fb)"] = clock([pump.ref_edge(k) + d for k, d in enumerate(offsets)], stop, step)[1]
+    ivi = numpy.zeros_like(t)
+    ip = numpy.zeros_like(t)
+    up = numpy.zeros_like(t)
+    for k, d in enumerate(offsets):
+        edge = pump.ref_edge(k) + 15e-12          # the ref pin's mid-swing crossing
+        gap = d + 3e-12                           # a net charge that vanishes 3 ps early
+        begin, end = sorted((edge, edge + gap))
+        inside = (t >= begin) & (t < end)
+        ivi[inside] = 10e-6 * numpy.sign(gap)
+        ip[inside] = 25e-6 * numpy.sign(gap)
+        up[(t >= edge) & (t < edge + 30e-12)] = VDD
+    data.update({"i(vvi)": ivi, "i(vsense_p)": ip, "v(up)": up, "v(dn)": up.copy()})
+    return data
+
+
+class FakeRunner:
+    """Simulator.run's stand-in: builds the deck from the plain start and returns the run's data."""
+
+    def __init__(self, data):
+        self.data = data
+        self.decks = []
+
+    def run(self, name, title, build, tstop, steps, vectors, starts=None):
+        self.decks.append(build("plain"))
+        return {name: self.data[name] for name in ["time"] + vectors}
+
+
+def test_spur_run_reads_vi_through_the_ci_it_is_given(tmp_path, monkeypatch):
+    nominal = measured_filter(tmp_path, monkeypatch, 4e3, 0.6e-12, 5e-12)
+    fault = measured_filter(tmp_path, monkeypatch, 4e3, 0.6e-12, 0.5e-12)
+    assert nominal["ci_f"] == pytest.approx(5e-12, rel=1e-6)
+    assert fault["ci_f"] == pytest.approx(0.5e-12, rel=1e-6)
+    data = lock_data((2e-12,) * pump.SPUR_CYCLES, pump.ref_edge(pump.SPUR_CYCLES - 1) + 3.4e-9)
+    runner = FakeRunner(data)
+    spur = pump.spur_run(runner, 0.38, 2e-12, VDD, nominal)
+    faulty = pump.spur_run(runner, 0.38, 2e-12, VDD, fault)
+    # vi's ripple is the charge train's fundamental through 1 / (j w Ci): ten times with a tenth
+    start = pump.ref_edge(pump.SPUR_CYCLES - 1) - 0.8e-9
+    current = pump.current_fundamental(data["time"], data["i(vvi)"], start, T)
+    assert spur["vi1"] == pytest.approx(current / (2j * math.pi * pump.FREF * 5e-12), rel=1e-5)
+    assert abs(faulty["vi1"]) == pytest.approx(10 * abs(spur["vi1"]), rel=1e-5)
+    # vp's ripple is read from vp itself, whatever the filter's values
+    assert faulty["vp1"] == spur["vp1"]
+    assert abs(spur["vp1"]) == pytest.approx(20e-6, rel=0.01)
+    assert pump.spur_dbc(7e9, 0, 2e9, faulty["vi1"], pump.FREF) == pytest.approx(
+        pump.spur_dbc(7e9, 0, 2e9, spur["vi1"], pump.FREF) + 20, abs=1e-6)
+
+
+def test_lock_run_reads_vp_and_vi_through_the_filter_it_is_given(tmp_path, monkeypatch):
+    data = lock_data(pump.LOCK_OFFSETS, pump.ref_edge(len(pump.LOCK_OFFSETS) - 1) + 0.5e-9)
+    runner = FakeRunner({**data})
+    first = measured_filter(tmp_path, monkeypatch, 4e3, 0.6e-12, 5e-12)
+    second = measured_filter(tmp_path, monkeypatch, 3.2e3, 0.45e-12, 0.5e-12)
+    a = pump.lock_run(runner, "lock", 0.38, VDD, first)
+    b = pump.lock_run(runner, "lock", 0.38, VDD, second)
+    # the same run read through two filters: the currents and offsets are the run's, the ripples
+    # follow Rp || Cp and Ci (vcm is still, so vp's ripple is the pump's current through Rp || Cp)
+    assert a["offset"] == b["offset"] == pytest.approx(-3e-12, abs=0.2e-12)
+    assert a["ii_up"] == b["ii_up"] == pytest.approx(10e-6, rel=1e-3)
+    ratio = (pump.filter_impedance(3.2e3, 0.45e-12, pump.FREF)
+             / pump.filter_impedance(4e3, 0.6e-12, pump.FREF))
+    assert b["vp1"] / a["vp1"] == pytest.approx(ratio, rel=1e-5)
+    assert b["vi1"] / a["vi1"] == pytest.approx(10, rel=1e-5)
+
+
+def test_the_bench_holds_no_typed_in_filter():
+    for name in ("RP", "CP", "CI"):
+        assert not hasattr(pump, name)
