@@ -26,18 +26,23 @@ CODE_ORDER = (17, 19, 20, 18, 16)
 # run of the ring with its bias, vref and real loads (spice.ring_body, vi and vp at vcm) steps the
 # band code through SWING_BANDS, each held SWING_SLOT after the first slot's start at SWING_T0 (the
 # ring leaves reset at 0.5 ns), and reads each band's frequency and levels over the slot's last
-# SWING_WINDOW, which ends SWING_GUARD before the next band's code steps. Each trial takes the levels at its frequency, interpolated between the bands and held
-# beyond the end bands (the divider is tried from 2 to 7 GHz, wider than the bank). The ring's
-# edges take about a quarter of the period.
+# SWING_WINDOW, which ends SWING_GUARD before the next band's code steps. Each trial takes the levels
+# at its frequency, interpolated between the bands and held beyond the end bands (the divider is
+# tried from 2 to 7 GHz, wider than the bank). In the tt run on 613d37c (23 December) the low level
+# fell from 0.356 V at band 0 (2.84 GHz) to 0.272 V at band 15 (5.79 GHz), and each cycle's minimum
+# was within 0.3 mV of the settled level from the first cycle after the reset or a band step. The
+# window holds three periods of band 0 at ss_cold (1.99 GHz at the hold level), so at least two
+# whole cycles. The run is 9 ns of the ring, about 20 s of CPU at tt.
 SWING_BANDS = (0, 5, 10, 15)
-SWING_T0 = 1.5e-9
+SWING_T0 = 1e-9
 SWING_SLOT = 2e-9
-SWING_WINDOW = 1.4e-9
+SWING_WINDOW = 1.7e-9
 SWING_GUARD = 50e-12
-# whole ring cycles a band's levels are read over, at least (1.4 ns holds two at 2.1 GHz), and the
-# most their minima or maxima may spread: more is a ring still settling from reset or a band step
+# whole ring cycles a band's levels are read over, at least, and the most their minima or maxima
+# may spread: more is a ring still settling from reset or a band step
 SWING_CYCLES = 2
 SWING_SPREAD = 0.02
+# The ring's edges take about a quarter of the period.
 EDGE_SHARE = 0.25
 # The source is a clipped sine, mid + half * clip(CLIP * sin), whose slope at mid-swing is that of a
 # linear edge over EDGE_SHARE of the period; it reaches its levels 29 % of the period apart. A PWL
