@@ -92,6 +92,14 @@ CSHUNT = 1e-16
 ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
             ("trap", 5e-12, CSHUNT))
 
+# Solver settings for a trial deck's operating point, tried in turn where the default finds none:
+# KLU's pivoting order, a smaller gmin, tighter tolerances (spice.RESET_OPTIONS); none moves the
+# solution. At ss_cold on de8df8d (23 December) N = 18's deck at the 2 GHz levels found no point
+# with the default solver from its own point at the 7 GHz levels as the guess (55 s), and one with
+# each of the other three in 1-6 s; the same deck with its levels 20 uV away converged with the
+# default solver in 1 s.
+SOLVERS = spice.RESET_OPTIONS
+
 # ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit): the two
 # searches, their codes and the power run are independent (FAGUS_JOBS lowers the count on a shared
 # machine)
@@ -185,10 +193,12 @@ def trial_timing(freq, ndiv):
 
 
 def trial_deck(header, netlist, freq, ndiv, low, high, wrfile, method, max_step, cshunt,
-               start_from="mid", nodeset=None, analyses=("op", "run")):
+               start_from="mid", nodeset=None, analyses=("op", "run"), solver=""):
     """start_from: the source at mid-swing before its first edge ("mid"), the same with a
-    nodeset of another code's operating point ("nodeset"), or split at its levels ("split").
-    nodeset: node voltages given as the starting guess, with any start. analyses: as finish."""
+    nodeset of another code's operating point ("nodeset") or of the code's own at other levels
+    ("carried"), or split at its levels ("split"). nodeset: node voltages given as the starting
+    guess, with any start. analyses: as finish. solver: an option line for the operating point
+    (one of SOLVERS)."""
     start, release, stop = trial_timing(freq, ndiv)
     pins = " ".join("high" if bit else "low" for bit in ndiv_bits(ndiv))
     lines = [f"* FAGUS divider bench: N = {ndiv} at {freq * 1e-9:g} GHz",
@@ -213,6 +223,10 @@ def trial_deck(header, netlist, freq, ndiv, low, high, wrfile, method, max_step,
     if nodeset:
         lines += ["", "* an operating point as the starting guess"]
         lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
+    if solver:
+        if solver not in SOLVERS:
+            raise BenchError(f"unknown solver setting {solver!r}")
+        lines += ["", "* another solver setting for the operating point", solver]
     return finish(lines, stop, method, max_step, cshunt, wrfile,
                   ["v(outp)", "v(outn)", "v(rst)", "v(fb)"], analyses)
 
@@ -664,82 +678,121 @@ class Bench:
                              f"before {stop:.4e} s")
         return data, cpu
 
-    # A trial deck's operating point is nearly the same at every frequency (the source rests at its
-    # start level, rst is high, and the step, method and shunt do not enter it; only the source's
-    # levels follow the ring's swing at the frequency), so each code's is solved once, at
-    # FMAX_START, in an op-only run, and its trials start from the first start that has one, with
-    # that point as their starting guess.
+    # A trial deck's operating point depends on the source's levels (it rests at its start level,
+    # rst is high; the step, method and shunt do not enter it). Each code's is solved once at the
+    # reference levels, those of FMAX_START, in an op-only run, and its trials there start from the
+    # first (start, solver) that has one. At other levels (the ring's swing follows the band) each
+    # code's is solved again, first from its point at the reference levels as the guess (the
+    # "carried" start) with each solver in turn, then from the starts as at the reference levels.
+    # Every trial deck takes the point found, and its solver, as its starting guess.
 
-    def point(self, ndiv, start):
-        """Node voltages of code ndiv's trial deck from start, or None where it has no operating
-        point; solved once for each (code, start)."""
-        key = (ndiv, start)
+    def reference(self, freq):
+        """True where the source's levels at freq are those at FMAX_START."""
+        return self.levels(freq) == self.levels(FMAX_START * 1e9)
+
+    def point(self, ndiv, start, freq=None, solver=""):
+        """Node voltages of code ndiv's trial deck from start with a solver setting, at the
+        source's levels at freq (FMAX_START's by default), or None where it has no operating point;
+        solved once for each (code, start, solver, levels)."""
+        freq = FMAX_START * 1e9 if freq is None else freq
+        key = (ndiv, start, solver, self.levels(freq))
         with self.lock:
             lock = self.point_locks.setdefault(key, threading.Lock())
         with lock:
             if key not in self.points:
-                self.points[key] = self.solve_point(ndiv, start)
+                self.points[key] = self.solve_point(ndiv, start, freq, solver)
             return self.points[key]
 
     def nodeset(self):
         """The nodeset start's guess: the operating point of the first code from mid-swing."""
         return self.point(CODE_ORDER[0], "mid")
 
-    def solve_point(self, ndiv, start):
-        nodeset = None
+    def carried(self, ndiv):
+        """Code ndiv's point at the reference levels, from the first (start, solver) of its trial
+        order there that has one, or None."""
+        for start, solver in self.start_order(ndiv, FMAX_START * 1e9):
+            values = self.point(ndiv, start, None, solver)
+            if values is not None:
+                return values
+        return None
+
+    def guess(self, ndiv, start, freq):
+        """The starting guess a start gives code ndiv's deck at freq: the first code's point (the
+        nodeset start), the code's own point at the reference levels (carried), or None."""
         if start == "nodeset":
-            nodeset = self.nodeset()
-            if nodeset is None:
-                return None
+            return self.nodeset()
+        if start == "carried":
+            return self.carried(ndiv)
+        return None
+
+    def solve_point(self, ndiv, start, freq, solver=""):
+        guess = self.guess(ndiv, start, freq)
+        if start in ("nodeset", "carried") and guess is None:
+            return None
         name = f"op_n{ndiv}_{start}"
+        if solver:
+            name += f"_s{SOLVERS.index(solver)}"
+        if not self.reference(freq):
+            name += f"_{freq * 1e-9:g}ghz".replace(".", "p")
         method, cap, cshunt = ATTEMPTS[0]
-        freq = FMAX_START * 1e9
         text = trial_deck(self.header, self.netlist, freq, ndiv, *self.levels(freq), f"{name}.txt",
-                          method, self.max_step(freq, cap), cshunt, start, nodeset, ("op",))
+                          method, self.max_step(freq, cap), cshunt, start, guess, ("op",), solver)
         report, _, cpu = self.ngspice(name, text)
         values_file = self.workdir / f"{name}.op"
+        where = f"N = {ndiv} at the {freq * 1e-9:g} GHz levels"
+        how = f"the {start} start" + (f" with '{solver}'" if solver else "")
         if ("op failed" in report or "DC solution failed" in report
                 or "could not be simulated" in report or not values_file.exists()):
-            log(f"N = {ndiv}: no operating point from the {start} start ({cpu:.0f} s)")
+            log(f"{where}: no operating point from {how} ({cpu:.0f} s)")
             return None
         values = operating_point(values_file.read_text())
         if not all(math.isfinite(v) for v in values.values()):
-            log(f"N = {ndiv}: the operating point from the {start} start is not finite")
+            log(f"{where}: the operating point from {how} is not finite")
             return None
-        log(f"N = {ndiv}: operating point from the {start} start ({cpu:.1f} s)")
+        log(f"{where}: operating point from {how} ({cpu:.1f} s)")
         return values
 
-    def trial_starts(self, ndiv):
-        """The starts for code ndiv's trial decks, from the first whose operating point
-        converges: a collapsed step goes back to that one, so no later start is needed then.
-        The codes after the first start from its operating point as a nodeset: from mid-swing
+    def start_order(self, ndiv, freq):
+        """(start, solver) pairs for code ndiv's decks at freq, in the order tried. At the reference
+        levels the starts with the default solver, then with each other solver: from mid-swing
         alone N = 18's operating point failed at ss_cold at every frequency, at about 140 s of CPU
-        each time."""
-        order = ("mid", "nodeset", "split")
-        if ndiv != CODE_ORDER[0]:
-            order = ("nodeset", "mid", "split")
-        for k, start in enumerate(order):
-            if self.point(ndiv, start) is not None:
+        each time, so the codes after the first start from its point as a nodeset. At other levels
+        the code's reference point carried with each solver, then the starts with the default."""
+        order = ("mid", "nodeset", "split") if ndiv == CODE_ORDER[0] else ("nodeset", "mid", "split")
+        pairs = [(start, "") for start in order]
+        if self.reference(freq):
+            return pairs + [(start, solver) for solver in SOLVERS[1:] for start in order]
+        return [("carried", solver) for solver in SOLVERS] + pairs
+
+    def trial_starts(self, ndiv, freq):
+        """The (start, solver) pairs for code ndiv's trial decks at freq, from the first whose
+        operating point converges: a collapsed step goes back to that one, so no later pair is
+        needed then."""
+        order = self.start_order(ndiv, freq)
+        for k, (start, solver) in enumerate(order):
+            if self.point(ndiv, start, freq, solver) is not None:
                 return order[k:]
         return order
 
     def run_code(self, freq, ndiv, halt=None):
         name = f"n{ndiv}_{freq * 1e-9:g}ghz".replace(".", "p")
-        starts = self.trial_starts(ndiv)
-        # The start that found the code's operating point takes that point as its nodeset, so
-        # the transient's own converges at once to the same solution. N = 17 at 7 GHz, tt: 19.6 s
-        # of CPU, against 22.5 s through gmin stepping again and 29.1 s with the operating point
+        starts = self.trial_starts(ndiv, freq)
+        # The pair that found the code's operating point takes that point as its nodeset, so the
+        # transient's own converges at once to the same solution. N = 17 at 7 GHz, tt: 19.6 s of
+        # CPU, against 22.5 s through gmin stepping again and 29.1 s with the operating point
         # solved twice (an op before the run, as the decks did), with the same 1488 points.
-        own = self.point(ndiv, starts[0])
+        own = self.point(ndiv, starts[0][0], freq, starts[0][1])
         low, high = self.levels(freq)
 
-        def build(method, cap, cshunt, start):
-            if start == starts[0] and own:
+        def build(method, cap, cshunt, pair):
+            start, solver = pair
+            if pair == starts[0] and own:
                 guess = own
             else:
-                guess = self.nodeset() if start == "nodeset" else None
-            return trial_deck(self.header, self.netlist, freq, ndiv, low, high, f"{name}.txt", method, self.max_step(freq, cap), cshunt, start,
-                              guess, ("run",))
+                guess = self.guess(ndiv, start, freq)
+            return trial_deck(self.header, self.netlist, freq, ndiv, low, high, f"{name}.txt",
+                              method, self.max_step(freq, cap), cshunt, start, guess, ("run",),
+                              solver)
         _, _, stop = trial_timing(freq, ndiv)
         data, cpu = self.simulate(name, build, stop, ["v(outp)", "v(outn)", "v(rst)", "v(fb)"],
                                   starts, halt)

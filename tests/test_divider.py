@@ -550,7 +550,7 @@ def test_bench_takes_a_number_or_a_swing(tmp_path):
 
 def test_each_trial_takes_the_levels_at_its_frequency(tmp_path):
     bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
-    bench.point = lambda ndiv, start: {}
+    bench.point = lambda *args: {}
     decks = {}
 
     def simulate(name, build, stop, vectors, starts=("mid",), halt=None):
@@ -577,3 +577,77 @@ def test_a_ring_still_settling_is_refused():
     data["v(outp)"] = numpy.where(inside, data["v(outp)"] - drift, data["v(outp)"])
     with pytest.raises(MeasureError):
         divider.swing_rows(data)
+
+
+# operating points at the levels of each frequency
+
+def test_start_order_at_the_reference_levels_and_away_from_them(tmp_path):
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    first, other = divider.CODE_ORDER[0], divider.CODE_ORDER[1]
+    # 7 GHz and 6.5 GHz lie above band 15: the same (held) levels as FMAX_START
+    assert bench.reference(7e9) and bench.reference(6.5e9) and not bench.reference(2e9)
+    assert bench.start_order(first, 7e9)[:3] == [("mid", ""), ("nodeset", ""), ("split", "")]
+    assert bench.start_order(other, 7e9)[:3] == [("nodeset", ""), ("mid", ""), ("split", "")]
+    assert bench.start_order(other, 7e9)[3:6] == [(s, ".option klu")
+                                                   for s in ("nodeset", "mid", "split")]
+    assert len(bench.start_order(other, 7e9)) == 3 * len(divider.SOLVERS)
+    away = bench.start_order(other, 2e9)
+    assert away[:len(divider.SOLVERS)] == [("carried", s) for s in divider.SOLVERS]
+    assert away[len(divider.SOLVERS):] == [("nodeset", ""), ("mid", ""), ("split", "")]
+    # a plain number: every frequency at the reference levels, as before
+    plain = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, 0.3)
+    assert plain.reference(2e9) and plain.start_order(other, 2e9) == bench.start_order(other, 7e9)
+
+
+def test_a_code_away_from_the_reference_levels_takes_its_carried_point(tmp_path):
+    # N = 18 at ss_cold on de8df8d: the default solver found no point from the carried guess,
+    # KLU did; the trial starts from (carried, KLU) with that point
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    solved = []
+
+    def solve_point(ndiv, start, freq, solver=""):
+        solved.append((ndiv, start, round(freq * 1e-9, 3), solver))
+        if start == "carried" and not solver:
+            return None
+        if bench.reference(freq) and start == "nodeset" and not solver and ndiv == 18:
+            return None
+        return {"xdiv.q": 0.1 + 0.01 * ndiv, "guess": bench.guess(ndiv, start, freq)}
+
+    bench.solve_point = solve_point
+    starts = bench.trial_starts(18, 2e9)
+    assert starts[0] == ("carried", ".option klu")
+    own = bench.point(18, "carried", 2e9, ".option klu")
+    # the guess it was solved from: N = 18's point at the reference levels, from the mid start
+    assert own["guess"] == bench.point(18, "mid", None, "")
+    assert (18, "nodeset", 7.0, "") in solved and (18, "mid", 7.0, "") in solved
+    # each (code, start, solver, levels) is solved once
+    bench.trial_starts(18, 2e9)
+    assert len(solved) == len(set(solved))
+
+
+def test_a_start_with_no_guess_is_not_solved(tmp_path):
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    ran = []
+    bench.ngspice = lambda name, text, halt=None: ran.append(name) or ("", 0, 0.0)
+    bench.carried = lambda ndiv: None
+    assert bench.solve_point(18, "carried", 2e9, ".option klu") is None
+    assert ran == []
+
+
+def test_trial_deck_takes_a_solver_setting():
+    deck = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                              "carried", {"outp": 0.5}, ("op",), ".option klu")
+    lines = deck.splitlines()
+    assert ".option klu" in lines and ".nodeset v(outp)=0.5" in lines
+    assert lines.index(".option klu") < next(k for k, line in enumerate(lines)
+                                             if line.startswith(".tran"))
+    plain = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                               "carried", {"outp": 0.5}, ("op",))
+    assert ".option klu" not in plain
+    # the carried start rests the source at mid-swing, as the mid start does
+    mid = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                             "mid", {"outp": 0.5}, ("op",))
+    assert plain == mid
+    with pytest.raises(divider.BenchError):
+        divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                           "mid", None, ("op",), ".option reltol=1")
