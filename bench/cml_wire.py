@@ -165,10 +165,10 @@ def main():
         cell = Cell(bench)
         self_ghz = cell.self_oscillation() * 1e-9
         delay, power = cell.delay_and_power()
-        fmax, tried_high = walk(FMAX_LADDER,
-                                lambda f: cell.divides(f, *bench.levels(f * 1e9), "fmax"))
-        fmin, tried_low = walk(FMIN_LADDER,
-                               lambda f: cell.divides(f, *bench.levels(f * 1e9), "fmin"))
+        fmax, tried_high = walk(FMAX_LADDER, lambda f: cell.divides(f, *bench.levels(f * 1e9),
+                                                                    "fmax"))
+        fmin, tried_low = walk(FMIN_LADDER, lambda f: cell.divides(f, *bench.levels(f * 1e9),
+                                                                   "fmin"))
         swing, tried_swing = walk(SWING_LADDER, cell.swing)
     except (divider.BenchError, divider.spice.BenchError, measure.MeasureError) as error:
         log(f"FAILED: {error}")

@@ -26,9 +26,9 @@ CODE_ORDER = (17, 19, 20, 18, 16)
 # run of the ring with its bias, vref and real loads (spice.ring_body, vi and vp at vcm) steps the
 # band code through SWING_BANDS, each held SWING_SLOT after the first slot's start at SWING_T0 (the
 # ring leaves reset at 0.5 ns), and reads each band's frequency and levels over the slot's last
-# SWING_WINDOW, which ends SWING_GUARD before the next band's code steps. Each trial takes the levels
-# at its frequency, interpolated between the bands and held beyond the end bands (the divider is
-# tried from 2 to 7 GHz, wider than the bank). In the tt run on 613d37c (23 December) the low level
+# SWING_WINDOW, which ends SWING_GUARD before the next band's code steps. Each trial takes the
+# levels at its frequency, interpolated between the bands and held beyond the end bands (the divider
+# is tried from 2 to 7 GHz, wider than the bank). In the tt run on 613d37c (23 December) the low level
 # fell from 0.356 V at band 0 (2.84 GHz) to 0.272 V at band 15 (5.79 GHz), and each cycle's minimum
 # was within 0.3 mV of the settled level from the first cycle after the reset or a band step. The
 # window holds three periods of band 0 at ss_cold (1.99 GHz at the hold level), so at least two
@@ -367,8 +367,9 @@ def ring_levels(t, v, start, stop, cycles=SWING_CYCLES, spread=SWING_SPREAD):
     rises = measure.crossings(t, v, mid, "rise")
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < cycles + 1:
-        raise measure.MeasureError(f"{max(rises.size - 1, 0)} whole cycles between {start:.4e} and "
-                                   f"{stop:.4e} s, need {cycles}: the ring does not oscillate there")
+        raise measure.MeasureError(f"{max(rises.size - 1, 0)} whole cycles between {start:.4e} "
+                                   f"and {stop:.4e} s, need {cycles}: the ring does not oscillate "
+                                   "there")
     lows, highs = [], []
     for begin, end in zip(rises[:-1], rises[1:]):
         cycle = v[(t >= begin) & (t <= end)]
@@ -423,10 +424,10 @@ class Swing:
         if numpy.any(numpy.diff(self.freq) <= 0):
             raise BenchError("the ring's frequency does not rise with the band: "
                              + ", ".join(f"{f * 1e-9:.3f}" for f in self.freq) + " GHz")
-        if numpy.any(self.freq <= 0) or numpy.any(self.low <= 0) or numpy.any(self.high > 1.1 * vdd) \
-                or numpy.any(self.low >= self.high):
-            raise BenchError("a ring swing outside 0 < low < high <= 1.1 vdd: "
-                             + ", ".join(f"{lo:.3f}-{hi:.3f} V" for lo, hi in zip(self.low, self.high)))
+        if (numpy.any(self.freq <= 0) or numpy.any(self.low <= 0)
+                or numpy.any(self.high > 1.1 * vdd) or numpy.any(self.low >= self.high)):
+            raise BenchError("a ring swing outside 0 < low < high <= 1.1 vdd: " + ", ".join(
+                f"{lo:.3f}-{hi:.3f} V" for lo, hi in zip(self.low, self.high)))
 
     def __call__(self, freq):
         return (float(numpy.interp(freq, self.freq, self.low)),
@@ -445,10 +446,12 @@ def ring_swing(workdir, header, netlist, vdd):
         points = [(0, 0), (0.2e-9, 0), (0.2e-9 + 10e-12, (SWING_BANDS[0] >> k) & 1)]
         for slot in range(1, len(SWING_BANDS)):
             at = SWING_T0 + slot * SWING_SLOT
-            points += [(at, (SWING_BANDS[slot - 1] >> k) & 1), (at + 10e-12, (SWING_BANDS[slot] >> k) & 1)]
+            points += [(at, (SWING_BANDS[slot - 1] >> k) & 1),
+                       (at + 10e-12, (SWING_BANDS[slot] >> k) & 1)]
         levels[f"band{k}"] = points
     tstop = SWING_T0 + len(SWING_BANDS) * SWING_SLOT
-    title = "the ring's swing, bands " + " ".join(str(b) for b in SWING_BANDS) + ", vi and vp at vcm"
+    title = ("the ring's swing, bands " + " ".join(str(b) for b in SWING_BANDS)
+             + ", vi and vp at vcm")
     vectors = ["v(outp)", "v(outn)"]
 
     def build(start):
@@ -590,7 +593,7 @@ class Bench:
         self.lock = threading.Lock()
         self.slots = threading.BoundedSemaphore(jobs)
         self.trials = {}        # GHz: Future of the trial's result
-        self.points = {}        # (N, start): a trial deck's operating point, or None
+        self.points = {}        # (N, start, solver, levels): a trial deck's point, or None
         self.point_locks = {}
 
     def levels(self, freq):
@@ -758,7 +761,9 @@ class Bench:
         alone N = 18's operating point failed at ss_cold at every frequency, at about 140 s of CPU
         each time, so the codes after the first start from its point as a nodeset. At other levels
         the code's reference point carried with each solver, then the starts with the default."""
-        order = ("mid", "nodeset", "split") if ndiv == CODE_ORDER[0] else ("nodeset", "mid", "split")
+        order = ("nodeset", "mid", "split")
+        if ndiv == CODE_ORDER[0]:
+            order = ("mid", "nodeset", "split")
         pairs = [(start, "") for start in order]
         if self.reference(freq):
             return pairs + [(start, solver) for solver in SOLVERS[1:] for start in order]
