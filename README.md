@@ -204,9 +204,9 @@ listed cells' netlist; each prints its figures and fails on any failed simulatio
 | bench | what it runs | figures the rows read |
 |---|---|---|
 | vco | the ring with its real loads (buffer into 20 fF, the CML cell, the reset retiming), real bias and vcm; one transient over the 16 bands, vi low, at the hold level and high in each; a start from outp = outn with rst low; a band change 7 to 8; ten mismatch seeds, each from its own operating point, in the 5.0 GHz band at the hold level, band 15 with vi high and band 0 with vi low | fmin_ghz, fmax_ghz, overlap_pct (also hold_low_ghz, hold_high_ghz, span_below_pct_min, span_above_pct_min, start_ns, band_settle_ns, ring_spread_pct, ring_seed_worst_pct, worst_seed_margin_low_pct, worst_seed_margin_high_pct) |
-| pump | PFD, both pumps, filter, vref and bias at fixed fb offsets with vi held at its lock level, nominal and 10 mismatch seeds; Kvp and Kvi from its own ring runs | static_phase_ps, spur_dbc (also vcm_shift_mv, reset_width_ps) |
+| pump | PFD, both pumps, filter, vref and bias at fixed fb offsets with vi held at its lock level, nominal and 10 mismatch seeds; Kvp and Kvi from its own ring runs; Rp, Cp and Ci from its own AC run of fagus_lf | static_phase_ps, spur_dbc (also vcm_shift_mv, reset_width_ps) |
 | buffer | the ring tuned to 5.0 GHz into the buffer and 20 fF, nominal and 10 mismatch seeds, each on its own operating point and retuned to 5.0 GHz | duty_pct (the farthest from 50 %) |
-| divider | the whole chain from a ring-like differential source through 300 ohm, N = 16 to 20, a ladder of frequencies; again with cmlwire = 2 | fmax_ghz, fmin_ghz |
+| divider | the ring's own swing at the corner (one run through bands 0, 5, 10 and 15), then the whole chain from a ring-like differential source at that swing, interpolated to each trial's frequency, through 300 ohm, N = 16 to 20, a ladder of frequencies; again with cmlwire = 2 | fmax_ghz, fmin_ghz |
 | model | the ring runs, the pumps' currents over the trim codes, the filter's impedances and the PFD's reset pulse at the corner; then the loop model after the calibration's trim at N = 16 and 20, the jitter estimate, and fagus_ctrl on the real-number models from reset | bw_mhz, peaking_db, jitter_ps, detect_cycles, false_flags |
 | loop | as model (without the jitter estimate and the logic), then the force run, the settling run, the ten-cycle transistor check run, and the model's phase-step response against the check run's | residual_ps, count_errors, sign_ok, power_mw, step_error_pct |
 | logic | fagus_ctrl in cocotb on Icarus around the real-number models, 18 cases and a reset test | failures, cases, x_outputs |

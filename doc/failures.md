@@ -558,6 +558,18 @@ more): 5.1 % summed sigma at ss_cold against 5.9 % with all four at 960, and the
 128-point code sweep converges at ff_cold in its plain form. fagus_cp_p has 1200 fins at 168n on
 all four (4.9 % against 6.0 %).
 
+**The spur read the filter's nominal values (review CR-9, 23 December).** The pump bench took vp's
+ripple through Rp || Cp and vi's through Ci as constants typed into the bench (4 kohm, 0.6 pF, 5 pF)
+times the corner's rscale and cscale, so a wrong filter in the netlist did not reach the spur: with
+the planted fault (Ci written 0.5 pF) the spur read as before. The bench now takes Rp, Cp and Ci
+from an AC run of fagus_lf in its own folder (blocks.filter_values) and prints them (rp_ohm, cp_ff,
+ci_pf). In the pump bench at tt on 6251a1b (23 December) the filter reads 4000 ohm, 600 fF and
+5.000 pF, and every figure is as before. On a copy with the fault it reads ci_pf 0.500, and vi's
+ripple 2.594 uV against 0.259 uV (spur_vi_dbc -99.0 against -119.0 dBc). The spur itself moves only
+from -71.34 to -71.04 dBc in the periodic run and from -57.047 to -57.051 dBc at the worst seed:
+vp's ripple (18.1 uV, -71.4 dBc) sets it. So the spur rows cannot catch this fault; it is the
+peaking row's (tests/faults/lf_integral_cap.patch).
+
 ## Divider (fagus_div and its leaves)
 
 **CML latch did not latch.** With rvt pairs and 2.5 kohm loads the latch settled at outp = outn = 0.6 V,
@@ -693,6 +705,27 @@ operating point is now solved once in an op-only deck, the codes after the first
 point as a nodeset, and a start whose operating point failed is not tried again at a finer step
 (ss_cold 835 to 459 CPU s). At ff_cold that nodeset still takes gmin stepping and costs about 6 s more
 a run (not mended).
+
+**The source's swing was a typed-in table (review CR-9, 23 December).** The divider bench drove the
+chain from a clipped sine between vdd and a low level typed in from earlier ring runs near 5 GHz,
+keyed by the corner's name (0.42 vdd at tt, 0.36 at ss_cold). A change to the ring or its bias did not
+reach it, and the ring's low level follows the band's tail current: at tt it falls from 0.356 V in
+band 0 (2.84 GHz) to 0.272 V in band 15 (5.79 GHz), so the 2 GHz trials had 62 mV more swing than
+the ring gives at the bottom of its bank. The bench now runs the ring at its corner (bias, vref,
+buffer and the divider's input stages, vi and vp at vcm) through bands 0, 5, 10 and 15 in one 9 ns
+run, and each trial takes the levels at its frequency, interpolated between the bands and held
+beyond the end bands. It refuses a ring run with a band that does not oscillate, levels that still
+move, or a frequency that does not rise with the band. The run takes about 20 s of CPU. With the
+levels now different at each frequency, N = 18's deck at ss_cold found no operating point at the
+2 GHz levels from its point at the 7 GHz levels (55-60 s lost), where the same deck with its levels
+20 uV away converged at once. Each code's point is now solved at each frequency's levels, from its
+point at the reference levels as the guess, with KLU, a smaller gmin or tighter tolerances where
+the default solver finds none (KLU got N = 18 through in 0.8-1.0 s). In the divider bench on
+65bdac2 (23 December) every code divides right at 7.0 and 2.0 GHz at tt and ss_cold with both wire
+loads, as before. The ring run took 25-30 s of CPU on a loaded machine (19 s alone), each carried
+point 0.1-1.2 s, and at ss_cold N = 18 still lost 66 s (its nodeset start at the 7 GHz levels) and
+55 s (the default solver at the 2 GHz levels) to points not found.
+
 ## Closed loop (fagus_core)
 
 **No DC operating point with the PFD and a pump together.** The whole core failed gmin and source
