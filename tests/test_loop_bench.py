@@ -161,7 +161,7 @@ def test_first_correction_fb_300ps_early_with_rp_cp_is_one():
     ref = 9e-9
     dn = wave(t, [ref - 300 * PS], 330 * PS, high=1.0, edge=5e-12)
     up = wave(t, [ref], 30 * PS, high=1.0, edge=5e-12)
-    vp = VCM + rc_vp(t, up, dn, 20e-6, pump.RP, pump.CP)
+    vp = VCM + rc_vp(t, up, dn, 20e-6, 4e3, 0.6e-12)
     data = {"time": t, "v(xcore.vp)": vp}
     assert loop.first_correction(data, numpy.array([ref, ref + TREF]),
                                  numpy.array([-300 * PS, -150 * PS])) == 1
@@ -331,7 +331,8 @@ def test_settled_two_dimensional_fails():
 # ---------------------------------------------------------------- pump_moves
 
 IP, II = 20e-6, 2e-6
-PASSIVES = dict(rp_ohm=pump.RP, cp_f=pump.CP, ci_f=pump.CI)
+# fagus_lf's parts as drawn (the benches read them from its AC run at the corner)
+PASSIVES = dict(rp_ohm=4e3, cp_f=0.6e-12, ci_f=5e-12)
 MOVE_ERRORS = [60, -40, 30, 80, -20, 50]
 
 
