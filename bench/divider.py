@@ -15,15 +15,34 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 # N = 16..20 in the order tried at each frequency: the first miscount ends the trial, and the
 # swallowing codes of the CML cell (p0) carry its longest path
 CODE_ORDER = (17, 19, 20, 18, 16)
 
-# The ring's low level as a share of vdd near 5 GHz, from the loop bench's ring runs at each corner
-# (it swings from its tail voltage to vdd); its edges take about a quarter of the period.
-RING_LOW = {"tt": 0.42, "ss_cold": 0.36, "ss_hot": 0.39, "ff_cold": 0.44, "ff_hot": 0.50}
+# The source swings as the ring does at the bench's corner: from its tail voltage to near vdd. One
+# run of the ring with its bias, vref and real loads (spice.ring_body, vi and vp at vcm) steps the
+# band code through SWING_BANDS, each held SWING_SLOT after the first slot's start at SWING_T0 (the
+# ring leaves reset at 0.5 ns), and reads each band's frequency and levels over the slot's last
+# SWING_WINDOW, which ends SWING_GUARD before the next band's code steps. Each trial takes the
+# levels at its frequency, interpolated between the bands and held beyond the end bands (the divider
+# is tried from 2 to 7 GHz, wider than the bank). In the tt run on 613d37c (23 December) the low level
+# fell from 0.356 V at band 0 (2.84 GHz) to 0.272 V at band 15 (5.79 GHz), and each cycle's minimum
+# was within 0.3 mV of the settled level from the first cycle after the reset or a band step. The
+# window holds three periods of band 0 at ss_cold (1.99 GHz at the hold level), so at least two
+# whole cycles. The run is 9 ns of the ring, about 20 s of CPU at tt.
+SWING_BANDS = (0, 5, 10, 15)
+SWING_T0 = 1e-9
+SWING_SLOT = 2e-9
+SWING_WINDOW = 1.7e-9
+SWING_GUARD = 50e-12
+# whole ring cycles a band's levels are read over, at least, and the most their minima or maxima
+# may spread: more is a ring still settling from reset or a band step
+SWING_CYCLES = 2
+SWING_SPREAD = 0.02
+# The ring's edges take about a quarter of the period.
 EDGE_SHARE = 0.25
 # The source is a clipped sine, mid + half * clip(CLIP * sin), whose slope at mid-swing is that of a
 # linear edge over EDGE_SHARE of the period; it reaches its levels 29 % of the period apart. A PWL
@@ -72,6 +91,14 @@ POWER_GHZ = 5.0
 CSHUNT = 1e-16
 ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
             ("trap", 5e-12, CSHUNT))
+
+# Solver settings for a trial deck's operating point, tried in turn where the default finds none:
+# KLU's pivoting order, a smaller gmin, tighter tolerances (spice.RESET_OPTIONS); none moves the
+# solution. At ss_cold on de8df8d (23 December) N = 18's deck at the 2 GHz levels found no point
+# with the default solver from its own point at the 7 GHz levels as the guess (55 s), and one with
+# each of the other three in 1-6 s; the same deck with its levels 20 uV away converged with the
+# default solver in 1 s.
+SOLVERS = spice.RESET_OPTIONS
 
 # ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit): the two
 # searches, their codes and the power run are independent (FAGUS_JOBS lowers the count on a shared
@@ -166,10 +193,12 @@ def trial_timing(freq, ndiv):
 
 
 def trial_deck(header, netlist, freq, ndiv, low, high, wrfile, method, max_step, cshunt,
-               start_from="mid", nodeset=None, analyses=("op", "run")):
+               start_from="mid", nodeset=None, analyses=("op", "run"), solver=""):
     """start_from: the source at mid-swing before its first edge ("mid"), the same with a
-    nodeset of another code's operating point ("nodeset"), or split at its levels ("split").
-    nodeset: node voltages given as the starting guess, with any start. analyses: as finish."""
+    nodeset of another code's operating point ("nodeset") or of the code's own at other levels
+    ("carried"), or split at its levels ("split"). nodeset: node voltages given as the starting
+    guess, with any start. analyses: as finish. solver: an option line for the operating point
+    (one of SOLVERS)."""
     start, release, stop = trial_timing(freq, ndiv)
     pins = " ".join("high" if bit else "low" for bit in ndiv_bits(ndiv))
     lines = [f"* FAGUS divider bench: N = {ndiv} at {freq * 1e-9:g} GHz",
@@ -194,6 +223,10 @@ def trial_deck(header, netlist, freq, ndiv, low, high, wrfile, method, max_step,
     if nodeset:
         lines += ["", "* an operating point as the starting guess"]
         lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
+    if solver:
+        if solver not in SOLVERS:
+            raise BenchError(f"unknown solver setting {solver!r}")
+        lines += ["", "* another solver setting for the operating point", solver]
     return finish(lines, stop, method, max_step, cshunt, wrfile,
                   ["v(outp)", "v(outn)", "v(rst)", "v(fb)"], analyses)
 
@@ -320,6 +353,122 @@ def cml_power(t, current, vdd, start, stop):
     return -measure.average_power(t, current, vdd, start, stop)
 
 
+# ---------------------------------------------------------------- the source's swing from the ring
+
+def ring_levels(t, v, start, stop, cycles=SWING_CYCLES, spread=SWING_SPREAD):
+    """(low, high) of a ring output over [start, stop]: the means of the minimum and the maximum of
+    each whole cycle between rising crossings of mid-swing; at least `cycles` whole cycles, whose
+    minima (maxima) lie within `spread` volts of each other."""
+    t, v = measure._series(t, v)
+    inside = (t >= start) & (t <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no samples between {start:.4e} and {stop:.4e} s")
+    mid = 0.5 * (float(v[inside].min()) + float(v[inside].max()))
+    rises = measure.crossings(t, v, mid, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < cycles + 1:
+        raise measure.MeasureError(f"{max(rises.size - 1, 0)} whole cycles between {start:.4e} "
+                                   f"and {stop:.4e} s, need {cycles}: the ring does not oscillate "
+                                   "there")
+    lows, highs = [], []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        cycle = v[(t >= begin) & (t <= end)]
+        lows.append(float(cycle.min()))
+        highs.append(float(cycle.max()))
+    moved = max(numpy.ptp(lows), numpy.ptp(highs))
+    if moved > spread:
+        raise measure.MeasureError(f"the ring's levels move by {moved * 1e3:.1f} mV over "
+                                   f"{len(lows)} cycles between {start:.4e} and {stop:.4e} s, "
+                                   f"more than {spread * 1e3:.0f} mV: not settled")
+    return float(numpy.mean(lows)), float(numpy.mean(highs))
+
+
+def swing_rows(data, bands=SWING_BANDS, t0=SWING_T0, slot=SWING_SLOT, window=SWING_WINDOW,
+               guard=SWING_GUARD):
+    """(frequency, low, high) of each band of the ring's band run, in band order: the frequency of
+    outp, the levels the means of outp's and outn's."""
+    for vector in ("time", "v(outp)", "v(outn)"):
+        if vector not in data:
+            raise measure.MeasureError(f"the ring run holds no {vector}")
+    t = data["time"]
+    rows = []
+    for k, _ in enumerate(bands):
+        stop = t0 + (k + 1) * slot - guard
+        start = stop - window
+        if t[-1] < stop * (1 - 1e-6):
+            raise measure.MeasureError(f"the ring run ends at {t[-1]:.4e} s, before {stop:.4e} s")
+        freq = measure.frequency(t, data["v(outp)"], 0.5 * sum(ring_levels(t, data["v(outp)"],
+                                                                            start, stop)),
+                                 start, stop)
+        levels = [ring_levels(t, data[name], start, stop) for name in ("v(outp)", "v(outn)")]
+        rows.append((float(freq), 0.5 * (levels[0][0] + levels[1][0]),
+                     0.5 * (levels[0][1] + levels[1][1])))
+    return rows
+
+
+class Swing:
+    """The source's levels at a frequency from the ring's bands, (frequency, low, high) rows in band
+    order: interpolated in frequency between the bands and held beyond the end bands."""
+
+    def __init__(self, rows, vdd):
+        try:
+            table = numpy.array(rows, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise BenchError(f"ring swing rows do not read as numbers: {rows!r}") from error
+        if table.ndim != 2 or table.shape[1] != 3 or table.shape[0] < 2:
+            raise BenchError(f"ring swing needs two bands or more of (frequency, low, high), got "
+                             f"shape {table.shape}")
+        if not numpy.all(numpy.isfinite(table)):
+            raise BenchError("a ring swing value is not finite")
+        self.freq, self.low, self.high = table.T
+        if numpy.any(numpy.diff(self.freq) <= 0):
+            raise BenchError("the ring's frequency does not rise with the band: "
+                             + ", ".join(f"{f * 1e-9:.3f}" for f in self.freq) + " GHz")
+        if (numpy.any(self.freq <= 0) or numpy.any(self.low <= 0)
+                or numpy.any(self.high > 1.1 * vdd) or numpy.any(self.low >= self.high)):
+            raise BenchError("a ring swing outside 0 < low < high <= 1.1 vdd: " + ", ".join(
+                f"{lo:.3f}-{hi:.3f} V" for lo, hi in zip(self.low, self.high)))
+
+    def __call__(self, freq):
+        return (float(numpy.interp(freq, self.freq, self.low)),
+                float(numpy.interp(freq, self.freq, self.high)))
+
+
+def ring_swing(workdir, header, netlist, vdd):
+    """The ring at the corner through SWING_BANDS in one run (vi and vp at vcm): its Swing, its
+    rows and the run's CPU seconds. A run that finds no operating point without a shunt is run again
+    with 0.1 fF on every node, as the pump bench's ring runs are at ss_cold."""
+    sim = spice.Simulator(workdir, vdd, header, netlist)
+    # each band bit holds band 0 until 0.2 ns, while the ring is in reset (the loop bench's band
+    # sweep: its ring decks at the higher bands found no operating point at ff_cold otherwise)
+    levels = {}
+    for k in range(4):
+        points = [(0, 0), (0.2e-9, 0), (0.2e-9 + 10e-12, (SWING_BANDS[0] >> k) & 1)]
+        for slot in range(1, len(SWING_BANDS)):
+            at = SWING_T0 + slot * SWING_SLOT
+            points += [(at, (SWING_BANDS[slot - 1] >> k) & 1),
+                       (at + 10e-12, (SWING_BANDS[slot] >> k) & 1)]
+        levels[f"band{k}"] = points
+    tstop = SWING_T0 + len(SWING_BANDS) * SWING_SLOT
+    title = ("the ring's swing, bands " + " ".join(str(b) for b in SWING_BANDS)
+             + ", vi and vp at vcm")
+    vectors = ["v(outp)", "v(outn)"]
+
+    def build(start):
+        return spice.ring_body(levels, "{0.5*vdd}", 0, vdd, start)
+
+    try:
+        data = sim.run("ring_swing", title, build, tstop, spice.RING_STEPS, vectors)
+    except spice.BenchError as error:
+        if "no operating point" not in str(error):
+            raise
+        log(f"ring_swing: no operating point without a shunt; run again with {spice.CSHUNT:g} F on "
+            "every node")
+        data = sim.run("ring_swing", title, build, tstop, [("2p", spice.CSHUNT)], vectors)
+    rows = swing_rows(data)
+    return Swing(rows, vdd), rows, sum(sim.cpu.values())
+
+
 def search(trial, ladder, start, upward, outward, inward):
     """Step along a ladder of frequencies (GHz, highest first) for a limit, by a count of trials:
     the start, then outward (toward the ladder's far end) while the trials pass, at most `outward`
@@ -434,6 +583,8 @@ class Stop:
 
 class Bench:
     def __init__(self, workdir, header, netlist, vdd, low, jobs=JOBS):
+        """low: the source's low level, a number (volts; its high level is vdd) or a callable of
+        the frequency in Hz that gives the low level or (low, high), as Swing does."""
         self.workdir = pathlib.Path(workdir)
         self.header, self.netlist = header, netlist
         self.vdd, self.low = vdd, low
@@ -442,9 +593,22 @@ class Bench:
         self.lock = threading.Lock()
         self.slots = threading.BoundedSemaphore(jobs)
         self.trials = {}        # GHz: Future of the trial's result
-        self.points = {}        # (N, start): a trial deck's operating point, or None
+        self.points = {}        # (N, start, solver, levels): a trial deck's point, or None
         self.point_locks = {}
         self.waves = {}         # (Hz, N): a trial run's waveforms
+
+    def levels(self, freq):
+        """The source's (low, high) at freq."""
+        if not callable(self.low):
+            return float(self.low), self.vdd
+        levels = self.low(freq)
+        if isinstance(levels, tuple):
+            low, high = levels
+        else:
+            low, high = levels, self.vdd
+        if not (math.isfinite(low) and math.isfinite(high) and low < high):
+            raise BenchError(f"source levels {low!r}-{high!r} V at {freq * 1e-9:g} GHz")
+        return float(low), float(high)
 
     @staticmethod
     def max_step(freq, cap):
@@ -518,80 +682,123 @@ class Bench:
                              f"before {stop:.4e} s")
         return data, cpu
 
-    # A trial deck's operating point is the same at every frequency (the source rests at its
-    # start level, rst is high, and the step, method and shunt do not enter it), so each code's is
-    # solved once, in an op-only run, and its trials start from the first start that has one.
+    # A trial deck's operating point depends on the source's levels (it rests at its start level,
+    # rst is high; the step, method and shunt do not enter it). Each code's is solved once at the
+    # reference levels, those of FMAX_START, in an op-only run, and its trials there start from the
+    # first (start, solver) that has one. At other levels (the ring's swing follows the band) each
+    # code's is solved again, first from its point at the reference levels as the guess (the
+    # "carried" start) with each solver in turn, then from the starts as at the reference levels.
+    # Every trial deck takes the point found, and its solver, as its starting guess.
 
-    def point(self, ndiv, start):
-        """Node voltages of code ndiv's trial deck from start, or None where it has no operating
-        point; solved once for each (code, start)."""
-        key = (ndiv, start)
+    def reference(self, freq):
+        """True where the source's levels at freq are those at FMAX_START."""
+        return self.levels(freq) == self.levels(FMAX_START * 1e9)
+
+    def point(self, ndiv, start, freq=None, solver=""):
+        """Node voltages of code ndiv's trial deck from start with a solver setting, at the
+        source's levels at freq (FMAX_START's by default), or None where it has no operating point;
+        solved once for each (code, start, solver, levels)."""
+        freq = FMAX_START * 1e9 if freq is None else freq
+        key = (ndiv, start, solver, self.levels(freq))
         with self.lock:
             lock = self.point_locks.setdefault(key, threading.Lock())
         with lock:
             if key not in self.points:
-                self.points[key] = self.solve_point(ndiv, start)
+                self.points[key] = self.solve_point(ndiv, start, freq, solver)
             return self.points[key]
 
     def nodeset(self):
         """The nodeset start's guess: the operating point of the first code from mid-swing."""
         return self.point(CODE_ORDER[0], "mid")
 
-    def solve_point(self, ndiv, start):
-        nodeset = None
+    def carried(self, ndiv):
+        """Code ndiv's point at the reference levels, from the first (start, solver) of its trial
+        order there that has one, or None."""
+        for start, solver in self.start_order(ndiv, FMAX_START * 1e9):
+            values = self.point(ndiv, start, None, solver)
+            if values is not None:
+                return values
+        return None
+
+    def guess(self, ndiv, start, freq):
+        """The starting guess a start gives code ndiv's deck at freq: the first code's point (the
+        nodeset start), the code's own point at the reference levels (carried), or None."""
         if start == "nodeset":
-            nodeset = self.nodeset()
-            if nodeset is None:
-                return None
+            return self.nodeset()
+        if start == "carried":
+            return self.carried(ndiv)
+        return None
+
+    def solve_point(self, ndiv, start, freq, solver=""):
+        guess = self.guess(ndiv, start, freq)
+        if start in ("nodeset", "carried") and guess is None:
+            return None
         name = f"op_n{ndiv}_{start}"
+        if solver:
+            name += f"_s{SOLVERS.index(solver)}"
+        if not self.reference(freq):
+            name += f"_{freq * 1e-9:g}ghz".replace(".", "p")
         method, cap, cshunt = ATTEMPTS[0]
-        freq = FMAX_START * 1e9
-        text = trial_deck(self.header, self.netlist, freq, ndiv, self.low, self.vdd, f"{name}.txt",
-                          method, self.max_step(freq, cap), cshunt, start, nodeset, ("op",))
+        text = trial_deck(self.header, self.netlist, freq, ndiv, *self.levels(freq), f"{name}.txt",
+                          method, self.max_step(freq, cap), cshunt, start, guess, ("op",), solver)
         report, _, cpu = self.ngspice(name, text)
         values_file = self.workdir / f"{name}.op"
+        where = f"N = {ndiv} at the {freq * 1e-9:g} GHz levels"
+        how = f"the {start} start" + (f" with '{solver}'" if solver else "")
         if ("op failed" in report or "DC solution failed" in report
                 or "could not be simulated" in report or not values_file.exists()):
-            log(f"N = {ndiv}: no operating point from the {start} start ({cpu:.0f} s)")
+            log(f"{where}: no operating point from {how} ({cpu:.0f} s)")
             return None
         values = operating_point(values_file.read_text())
         if not all(math.isfinite(v) for v in values.values()):
-            log(f"N = {ndiv}: the operating point from the {start} start is not finite")
+            log(f"{where}: the operating point from {how} is not finite")
             return None
-        log(f"N = {ndiv}: operating point from the {start} start ({cpu:.1f} s)")
+        log(f"{where}: operating point from {how} ({cpu:.1f} s)")
         return values
 
-    def trial_starts(self, ndiv):
-        """The starts for code ndiv's trial decks, from the first whose operating point
-        converges: a collapsed step goes back to that one, so no later start is needed then.
-        The codes after the first start from its operating point as a nodeset: from mid-swing
+    def start_order(self, ndiv, freq):
+        """(start, solver) pairs for code ndiv's decks at freq, in the order tried. At the reference
+        levels the starts with the default solver, then with each other solver: from mid-swing
         alone N = 18's operating point failed at ss_cold at every frequency, at about 140 s of CPU
-        each time."""
-        order = ("mid", "nodeset", "split")
-        if ndiv != CODE_ORDER[0]:
-            order = ("nodeset", "mid", "split")
-        for k, start in enumerate(order):
-            if self.point(ndiv, start) is not None:
+        each time, so the codes after the first start from its point as a nodeset. At other levels
+        the code's reference point carried with each solver, then the starts with the default."""
+        order = ("nodeset", "mid", "split")
+        if ndiv == CODE_ORDER[0]:
+            order = ("mid", "nodeset", "split")
+        pairs = [(start, "") for start in order]
+        if self.reference(freq):
+            return pairs + [(start, solver) for solver in SOLVERS[1:] for start in order]
+        return [("carried", solver) for solver in SOLVERS] + pairs
+
+    def trial_starts(self, ndiv, freq):
+        """The (start, solver) pairs for code ndiv's trial decks at freq, from the first whose
+        operating point converges: a collapsed step goes back to that one, so no later pair is
+        needed then."""
+        order = self.start_order(ndiv, freq)
+        for k, (start, solver) in enumerate(order):
+            if self.point(ndiv, start, freq, solver) is not None:
                 return order[k:]
         return order
 
     def run_code(self, freq, ndiv, halt=None):
         name = f"n{ndiv}_{freq * 1e-9:g}ghz".replace(".", "p")
-        starts = self.trial_starts(ndiv)
-        # The start that found the code's operating point takes that point as its nodeset, so
-        # the transient's own converges at once to the same solution. N = 17 at 7 GHz, tt: 19.6 s
-        # of CPU, against 22.5 s through gmin stepping again and 29.1 s with the operating point
+        starts = self.trial_starts(ndiv, freq)
+        # The pair that found the code's operating point takes that point as its nodeset, so the
+        # transient's own converges at once to the same solution. N = 17 at 7 GHz, tt: 19.6 s of
+        # CPU, against 22.5 s through gmin stepping again and 29.1 s with the operating point
         # solved twice (an op before the run, as the decks did), with the same 1488 points.
-        own = self.point(ndiv, starts[0])
+        own = self.point(ndiv, starts[0][0], freq, starts[0][1])
+        low, high = self.levels(freq)
 
-        def build(method, cap, cshunt, start):
-            if start == starts[0] and own:
+        def build(method, cap, cshunt, pair):
+            start, solver = pair
+            if pair == starts[0] and own:
                 guess = own
             else:
-                guess = self.nodeset() if start == "nodeset" else None
-            return trial_deck(self.header, self.netlist, freq, ndiv, self.low, self.vdd,
-                              f"{name}.txt", method, self.max_step(freq, cap), cshunt, start,
-                              guess, ("run",))
+                guess = self.guess(ndiv, start, freq)
+            return trial_deck(self.header, self.netlist, freq, ndiv, low, high, f"{name}.txt",
+                              method, self.max_step(freq, cap), cshunt, start, guess, ("run",),
+                              solver)
         _, _, stop = trial_timing(freq, ndiv)
         data, cpu = self.simulate(name, build, stop, ["v(outp)", "v(outn)", "v(rst)", "v(fb)"],
                                   starts, halt)
@@ -655,10 +862,12 @@ class Bench:
         return True
 
     def power(self, freq):
+        low, high = self.levels(freq)
+
         def build(method, cap, cshunt, start):
-            return power_deck(self.header, self.netlist, freq, self.low, self.vdd, "power.txt",
+            return power_deck(self.header, self.netlist, freq, low, high, "power.txt",
                               method, self.max_step(freq, cap), cshunt)[0]
-        _, release, stop = power_deck(self.header, self.netlist, freq, self.low, self.vdd,
+        _, release, stop = power_deck(self.header, self.netlist, freq, low, high,
                                       "power.txt", *ATTEMPTS[0])
         vectors = ["v(outp)", "v(outn)", "v(rst)", "v(cmlp)", "v(cmln)", "i(vddcml)"]
         data, cpu = self.simulate("power", build, stop, vectors)
@@ -678,8 +887,8 @@ class Bench:
 
 
 def environment(bench):
-    """signoff's settings for a command bench (SIGNOFF_*), a .spiceinit in its folder, and the
-    ring's low level at the corner: (workdir, header, netlist, corner, vdd, cmlwire, low)."""
+    """signoff's settings for a command bench (SIGNOFF_*) and a .spiceinit in its folder:
+    (workdir, header, netlist, corner, vdd, cmlwire)."""
     try:
         workdir = os.environ["SIGNOFF_DIR"]
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -687,25 +896,40 @@ def environment(bench):
         cmlwire = os.environ.get("SIGNOFF_CMLWIRE", "1")
     except KeyError as missing:
         sys.exit(f"{bench}: {missing} is not set (run through signoff)")
-    if corner not in RING_LOW:
-        sys.exit(f"{bench}: no ring low level for corner {corner}")
     spiceinit = pathlib.Path(workdir) / ".spiceinit"
     if not spiceinit.exists():
         spiceinit.write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                              "set numdgt=10\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n")
-    return workdir, header, netlist, corner, vdd, cmlwire, RING_LOW[corner] * vdd
+    return workdir, header, netlist, corner, vdd, cmlwire
+
+
+def measured_swing(workdir, header, netlist, vdd):
+    """The ring's swing at the corner (ring_swing), logged band by band: (Swing, CPU seconds)."""
+    swing, rows, cpu = ring_swing(workdir, header, netlist, vdd)
+    for band, (freq, low, high) in zip(SWING_BANDS, rows):
+        log(f"ring band {band}: {freq * 1e-9:.3f} GHz, {low:.4f}-{high:.4f} V "
+            f"({low / vdd:.3f}-{high / vdd:.3f} vdd)")
+    log(f"ring swing run: {cpu:.1f} s of CPU")
+    return swing, cpu
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
     start_cpu = child_cpu_seconds()
-    workdir, header, netlist, corner, vdd, cmlwire, low = environment("divider")
-    log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: clipped sine {low:.3f}-{vdd:.3f} V, "
-        f"mid-swing slope of an edge over {EDGE_SHARE:.0%} of the period, {SOURCE_OHM} ohm and "
-        f"{SOURCE_WIRE}F; fb load {FB_LOAD}F + wire; N = 16..20; {FB_PERIODS} fb periods after "
-        f"the first fb edge")
-    bench = Bench(workdir, header, netlist, vdd, low)
+    workdir, header, netlist, corner, vdd, cmlwire = environment("divider")
+    try:
+        swing, ring_cpu = measured_swing(workdir, header, netlist, vdd)
+    except (BenchError, spice.BenchError, measure.MeasureError) as error:
+        log(f"FAILED: the ring's swing: {error}")
+        return 1
+    ends = [swing(FMIN_START * 1e9), swing(FMAX_START * 1e9)]
+    log(f"corner {corner}, vdd {vdd:g} V, cmlwire {cmlwire}: clipped sine at the ring's levels, "
+        f"{ends[0][0]:.3f}-{ends[0][1]:.3f} V at {FMIN_START:g} GHz to {ends[1][0]:.3f}-"
+        f"{ends[1][1]:.3f} V at {FMAX_START:g} GHz, mid-swing slope of an edge over "
+        f"{EDGE_SHARE:.0%} of the period, {SOURCE_OHM} ohm and {SOURCE_WIRE}F; fb load "
+        f"{FB_LOAD}F + wire; N = 16..20; {FB_PERIODS} fb periods after the first fb edge")
+    bench = Bench(workdir, header, netlist, vdd, swing)
     # the power run and both searches at once, each search from its start by its count of steps
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         power_job = pool.submit(bench.power, POWER_GHZ * 1e9)
@@ -739,6 +963,11 @@ def main():
     print(f"fmax_ghz = {fmax:g}")
     print(f"fmin_ghz = {fmin:g}")
     print(f"power_mw = {power * 1e3:.4g}")
+    print(f"ring_low_min_v = {min(swing.low):.4f}")
+    print(f"ring_low_max_v = {max(swing.low):.4f}")
+    print(f"ring_high_min_v = {min(swing.high):.4f}")
+    # the ring's run is counted in cpu_s (every ngspice run is a child of this process)
+    print(f"cpu_ring_s = {ring_cpu:.1f}")
     print(f"cpu_s = {child_cpu_seconds() - start_cpu:.1f}")
     return 0
 

@@ -451,3 +451,203 @@ def test_no_division_figures_refuse_a_pass_or_no_trial():
         divider.no_division_figures({2.0: False, 7.0: True})
     with pytest.raises(divider.BenchError):
         divider.no_division_figures({2.0: True, 7.0: False})
+
+
+# the source's swing from the ring's band run
+
+RING_STEP = 2e-12
+
+
+def ring_run(rows, stop=None, flat=None):
+    """A stand-in for the ring's band run: in each slot outp a sine at that band's frequency between
+    its low and high levels, outn its complement; flat: a slot whose ring stands still."""
+    stop = stop or divider.SWING_T0 + len(rows) * divider.SWING_SLOT
+    t = numpy.arange(0.0, stop + RING_STEP / 2, RING_STEP)
+    outp = numpy.full_like(t, 0.5 * VDD)
+    outn = numpy.full_like(t, 0.5 * VDD)
+    for k, (freq, low, high) in enumerate(rows):
+        begin = divider.SWING_T0 + k * divider.SWING_SLOT if k else 0.0
+        end = divider.SWING_T0 + (k + 1) * divider.SWING_SLOT
+        inside = (t >= begin) & (t < end)
+        if k == flat:
+            outp[inside] = outn[inside] = low
+            continue
+        wave = numpy.sin(2 * math.pi * freq * t[inside])
+        outp[inside] = 0.5 * (low + high) + 0.5 * (high - low) * wave
+        outn[inside] = 0.5 * (low + high) - 0.5 * (high - low) * wave
+    return {"time": t, "v(outp)": outp, "v(outn)": outn}
+
+
+BANDS = [(3.3e9, 0.31, 0.69), (4.1e9, 0.30, 0.69), (4.9e9, 0.29, 0.695), (5.7e9, 0.27, 0.70)]
+
+
+def test_swing_rows_read_each_band():
+    rows = divider.swing_rows(ring_run(BANDS))
+    assert len(rows) == len(divider.SWING_BANDS) == len(BANDS)
+    for (freq, low, high), (want_f, want_low, want_high) in zip(rows, BANDS):
+        assert freq == pytest.approx(want_f, rel=2e-3)
+        assert low == pytest.approx(want_low, abs=1e-3)
+        assert high == pytest.approx(want_high, abs=1e-3)
+
+
+def test_swing_interpolates_in_frequency_and_holds_at_the_ends():
+    swing = divider.Swing(BANDS, VDD)
+    assert swing(2e9) == pytest.approx((0.31, 0.69))             # below the bank: band 0's
+    assert swing(7e9) == pytest.approx((0.27, 0.70))             # above it: band 15's
+    assert swing(4.1e9) == pytest.approx((0.30, 0.69))
+    assert swing(5.3e9) == pytest.approx((0.28, 0.6975))         # halfway between two bands
+    low, high = swing(3.7e9)
+    assert low == pytest.approx(0.305) and high == pytest.approx(0.69)
+
+
+def test_a_ring_that_stands_still_in_a_band_is_refused():
+    with pytest.raises(MeasureError):
+        divider.swing_rows(ring_run(BANDS, flat=2))
+
+
+def test_a_short_or_garbled_ring_run_is_refused():
+    short = ring_run(BANDS, stop=divider.SWING_T0 + 3.5 * divider.SWING_SLOT)
+    with pytest.raises(MeasureError):
+        divider.swing_rows(short)
+    data = ring_run(BANDS)
+    del data["v(outn)"]
+    with pytest.raises(MeasureError):
+        divider.swing_rows(data)
+    data = ring_run(BANDS)
+    data["v(outp)"][500] = numpy.nan
+    with pytest.raises(MeasureError):
+        divider.swing_rows(data)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    BANDS[:1],                                                    # one band: nothing to span
+    [(3.3e9, 0.31), (4.1e9, 0.30)],                               # no high level
+    [BANDS[0], (float("nan"), 0.30, 0.69)],
+    [BANDS[0], (3.3e9, 0.30, 0.69)],                              # two bands at one frequency
+    [BANDS[1], BANDS[0]],                                         # frequency falls with the band
+    [BANDS[0], (4.1e9, 0.69, 0.30)],                              # low above high
+    [BANDS[0], (4.1e9, -0.01, 0.69)],
+    [BANDS[0], (4.1e9, 0.30, 0.9)],                               # high far above vdd
+    "unmeasured",
+])
+def test_a_malformed_swing_is_refused(rows):
+    with pytest.raises(divider.BenchError):
+        divider.Swing(rows, VDD)
+
+
+def test_bench_takes_a_number_or_a_swing(tmp_path):
+    plain = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, 0.3)
+    assert plain.levels(2e9) == plain.levels(7e9) == (0.3, VDD)
+    measured = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    assert measured.levels(5.3e9) == pytest.approx((0.28, 0.6975))
+    lows = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, lambda freq: 0.25 + 1e-11 * freq)
+    assert lows.levels(5e9) == pytest.approx((0.30, VDD))
+    broken = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, lambda freq: float("nan"))
+    with pytest.raises(divider.BenchError):
+        broken.levels(5e9)
+
+
+def test_each_trial_takes_the_levels_at_its_frequency(tmp_path):
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    bench.point = lambda *args: {}
+    decks = {}
+
+    def simulate(name, build, stop, vectors, starts=("mid",), halt=None):
+        decks[name] = build("trap", 5e-12, 0.0, starts[0])
+        raise divider.BenchError("stand-in: no ngspice")
+
+    bench.simulate = simulate
+    for ghz in (2.0, 5.3, 7.0):
+        with pytest.raises(divider.BenchError):
+            bench.run_code(ghz * 1e9, 17)
+        low, high = divider.Swing(BANDS, VDD)(ghz * 1e9)
+        start, _, _ = divider.trial_timing(ghz * 1e9, 17)
+        name = f"n17_{ghz:g}ghz".replace(".", "p")
+        assert divider.source_expression(ghz * 1e9, low, high, start) in decks[name]
+
+
+def test_a_ring_still_settling_is_refused():
+    data = ring_run(BANDS)
+    t = data["time"]
+    # band 10's slot: the low level falls by 60 mV through its read window
+    stop = divider.SWING_T0 + 3 * divider.SWING_SLOT
+    inside = (t > stop - divider.SWING_SLOT) & (t < stop)
+    drift = 0.06 * (t - (stop - divider.SWING_SLOT)) / divider.SWING_SLOT
+    data["v(outp)"] = numpy.where(inside, data["v(outp)"] - drift, data["v(outp)"])
+    with pytest.raises(MeasureError):
+        divider.swing_rows(data)
+
+
+# operating points at the levels of each frequency
+
+def test_start_order_at_the_reference_levels_and_away_from_them(tmp_path):
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    first, other = divider.CODE_ORDER[0], divider.CODE_ORDER[1]
+    # 7 GHz and 6.5 GHz lie above band 15: the same (held) levels as FMAX_START
+    assert bench.reference(7e9) and bench.reference(6.5e9) and not bench.reference(2e9)
+    assert bench.start_order(first, 7e9)[:3] == [("mid", ""), ("nodeset", ""), ("split", "")]
+    assert bench.start_order(other, 7e9)[:3] == [("nodeset", ""), ("mid", ""), ("split", "")]
+    assert bench.start_order(other, 7e9)[3:6] == [(s, ".option klu")
+                                                   for s in ("nodeset", "mid", "split")]
+    assert len(bench.start_order(other, 7e9)) == 3 * len(divider.SOLVERS)
+    away = bench.start_order(other, 2e9)
+    assert away[:len(divider.SOLVERS)] == [("carried", s) for s in divider.SOLVERS]
+    assert away[len(divider.SOLVERS):] == [("nodeset", ""), ("mid", ""), ("split", "")]
+    # a plain number: every frequency at the reference levels, as before
+    plain = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, 0.3)
+    assert plain.reference(2e9) and plain.start_order(other, 2e9) == bench.start_order(other, 7e9)
+
+
+def test_a_code_away_from_the_reference_levels_takes_its_carried_point(tmp_path):
+    # N = 18 at ss_cold on de8df8d: the default solver found no point from the carried guess,
+    # KLU did; the trial starts from (carried, KLU) with that point
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    solved = []
+
+    def solve_point(ndiv, start, freq, solver=""):
+        solved.append((ndiv, start, round(freq * 1e-9, 3), solver))
+        if start == "carried" and not solver:
+            return None
+        if bench.reference(freq) and start == "nodeset" and not solver and ndiv == 18:
+            return None
+        return {"xdiv.q": 0.1 + 0.01 * ndiv, "guess": bench.guess(ndiv, start, freq)}
+
+    bench.solve_point = solve_point
+    starts = bench.trial_starts(18, 2e9)
+    assert starts[0] == ("carried", ".option klu")
+    own = bench.point(18, "carried", 2e9, ".option klu")
+    # the guess it was solved from: N = 18's point at the reference levels, from the mid start
+    assert own["guess"] == bench.point(18, "mid", None, "")
+    assert (18, "nodeset", 7.0, "") in solved and (18, "mid", 7.0, "") in solved
+    # each (code, start, solver, levels) is solved once
+    bench.trial_starts(18, 2e9)
+    assert len(solved) == len(set(solved))
+
+
+def test_a_start_with_no_guess_is_not_solved(tmp_path):
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, divider.Swing(BANDS, VDD))
+    ran = []
+    bench.ngspice = lambda name, text, halt=None: ran.append(name) or ("", 0, 0.0)
+    bench.carried = lambda ndiv: None
+    assert bench.solve_point(18, "carried", 2e9, ".option klu") is None
+    assert ran == []
+
+
+def test_trial_deck_takes_a_solver_setting():
+    deck = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                              "carried", {"outp": 0.5}, ("op",), ".option klu")
+    lines = deck.splitlines()
+    assert ".option klu" in lines and ".nodeset v(outp)=0.5" in lines
+    assert lines.index(".option klu") < next(k for k, line in enumerate(lines)
+                                             if line.startswith(".tran"))
+    plain = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                               "carried", {"outp": 0.5}, ("op",))
+    assert ".option klu" not in plain
+    # the carried start rests the source at mid-swing, as the mid start does
+    mid = divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                             "mid", {"outp": 0.5}, ("op",))
+    assert plain == mid
+    with pytest.raises(divider.BenchError):
+        divider.trial_deck("h.sp", "n.sp", 2e9, 18, 0.3, VDD, "n18.txt", "trap", 5e-12, 0,
+                           "mid", None, ("op",), ".option reltol=1")
