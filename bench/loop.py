@@ -626,6 +626,11 @@ DRIFT_SEGMENT = 6e-9
 DIV_ROUND = 100e6
 # the model's divider range left open in the run that finds those frequencies
 OPEN_RANGE_HZ = (0.0, 1e12)
+# The logic runs on the model at both ends of the divide ratio: at N = 16 the calibration and the
+# acquisition visit lower frequencies than at N = 20 (at ff_hot the N = 16 loop locks in band 0 and
+# its divider counted at 3.82 GHz, below the N = 20 run's lowest, 3.95 GHz; logic bench of 23
+# December on the corner files from commit 6675367)
+NDIV_LOW = 16
 
 
 def header_temperature(text):
@@ -922,16 +927,16 @@ def write_parameters(path, values, note):
     path.write_text(note + "".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
 
 
-def logic_run(sim, path, tag):
-    """model/run_logic.py on one parameter file: its figures. A run whose model assertions fired
-    exits 1 after printing its figures, model_violations among them; any other failure, or a
-    figure missing, fails the bench."""
+def logic_run(sim, path, tag, ndiv):
+    """model/run_logic.py on one parameter file at N = ndiv: its figures. A run whose model
+    assertions fired exits 1 after printing its figures, model_violations among them; any other
+    failure, or a figure missing, fails the bench."""
     logfile = sim.workdir / f"logic_{tag}.log"
     output = sim.workdir / f"logic_{tag}.txt"
-    log(f"logic on the model: {path.name}")
+    log(f"logic on the model: {path.name}, N = {ndiv}")
     with open(logfile, "w") as stream, open(output, "w") as printed:
         code, sim.cpu[f"logic_{tag}"] = run_process(
-            [sys.executable, str(ROOT / "model/run_logic.py"), str(path),
+            [sys.executable, str(ROOT / "model/run_logic.py"), str(path), "--ndiv", str(ndiv),
              "--work", str(sim.workdir / f"logic_{tag}")], sim.workdir, printed, stream)
     text = output.read_text()
     figures = measure.parse_figures(text) if text.strip() else {}
@@ -994,11 +999,10 @@ def divider_delay(timings):
 
 
 def divider_runs(sim, ring, frequencies):
-    """The transistor divider at N (the loop's) at each frequency, on the ring's low level there
+    """The transistor divider at each (frequency, N) of frequencies, on the ring's low level there
     from the band sweep: {label: (divides right, low level, fb timing)}"""
-    ndiv = ring["ndiv"]
 
-    def one(label, frequency):
+    def one(label, frequency, ndiv):
         low = ring_low_at(ring["table"], ring["lows"], frequency)
         folder = sim.workdir / f"divider_{label}"
         folder.mkdir(exist_ok=True)
@@ -1011,44 +1015,56 @@ def divider_runs(sim, ring, frequencies):
         return right, low, fb_timing(bench.waves[(ghz * 1e9, ndiv)], sim.vdd) if right else None
 
     with concurrent.futures.ThreadPoolExecutor(len(frequencies)) as pool:
-        jobs = {label: pool.submit(one, label, f) for label, f in frequencies.items()}
+        jobs = {label: pool.submit(one, label, f, n) for label, (f, n) in frequencies.items()}
         return {label: job.result() for label, job in jobs.items()}
 
 
 def run_logic(sim, ring, values):
-    """fagus_ctrl on the real-number models with this corner's parameters. A first run, with the
-    model's divider range left open, gives the frequencies the divider counts at (SEARCH, CAL and
-    the acquisition); the transistor divider runs at the lowest and highest of them, and a
-    miscount counts into model_violations; the last run is on the whole parameter set
-    (model_params.txt), the divider's measured range and delay in it."""
+    """fagus_ctrl on the real-number models with this corner's parameters, at both ends of the
+    divide ratio (N = 16 and the loop bench's N). First runs, with the model's divider range left
+    open, give the frequencies the divider counts at (SEARCH, CAL and the acquisition); the
+    transistor divider runs at the lowest and the highest of them over both ratios, each at the N
+    of the run that reached it, and a miscount counts into model_violations; the last runs are on
+    the whole parameter set (model_params.txt), the divider's measured range and delay in it. The
+    monitor's figures come from the run at the loop bench's N."""
     note = run_note(os.environ.get("SIGNOFF_CORNER", "unknown"))
+    ratios = sorted({NDIV_LOW, ring["ndiv"]})
     search = sim.workdir / "model_params_search.txt"
     write_parameters(search, dict(values, div_fmin_hz=OPEN_RANGE_HZ[0], div_fmax_hz=OPEN_RANGE_HZ[1]),
                      note)
-    first = logic_run(sim, search, "search")
-    low, high = divider_frequencies(first["count_fmin_ghz"], first["count_fmax_ghz"])
-    log(f"divider: the model's divider counts from {first['count_fmin_ghz']:.4f} GHz (state "
-        f"{first['count_fmin_state']:.0f}) to {first['count_fmax_ghz']:.4f} GHz (state "
-        f"{first['count_fmax_state']:.0f}); SEARCH and CAL visit {first['search_fmin_ghz']:.4f} to "
-        f"{first['search_fmax_ghz']:.4f} GHz")
-    runs = divider_runs(sim, ring, {"low": low, "high": high})
-    right = [f for label, f in (("low", low), ("high", high)) if runs[label][0]]
+    with concurrent.futures.ThreadPoolExecutor(len(ratios)) as pool:
+        firsts = dict(zip(ratios, pool.map(lambda n: logic_run(sim, search, f"search_n{n}", n),
+                                           ratios)))
+    for ndiv, first in firsts.items():
+        log(f"divider: at N = {ndiv} the model's divider counts from {first['count_fmin_ghz']:.4f} "
+            f"GHz (state {first['count_fmin_state']:.0f}) to {first['count_fmax_ghz']:.4f} GHz "
+            f"(state {first['count_fmax_state']:.0f}); SEARCH and CAL visit "
+            f"{first['search_fmin_ghz']:.4f} to {first['search_fmax_ghz']:.4f} GHz")
+    n_low = min(ratios, key=lambda n: firsts[n]["count_fmin_ghz"])
+    n_high = max(ratios, key=lambda n: firsts[n]["count_fmax_ghz"])
+    low, high = divider_frequencies(firsts[n_low]["count_fmin_ghz"],
+                                    firsts[n_high]["count_fmax_ghz"])
+    ends = {"low": (low, n_low), "high": (high, n_high)}
+    runs = divider_runs(sim, ring, ends)
+    right = [f for label, (f, _) in ends.items() if runs[label][0]]
     miscounts = 2 - len(right)
-    for label, f in (("low", low), ("high", high)):
+    for label, (f, ndiv) in ends.items():
         if not runs[label][0]:
-            log(f"divider: N = {ring['ndiv']} miscounts at {f / 1e9:.3f} GHz, the {label}est "
-                "frequency the divider counts at on the model: counted into model_violations")
+            log(f"divider: N = {ndiv} miscounts at {f / 1e9:.3f} GHz, the {label}est frequency the "
+                "divider counts at on the model: counted into model_violations")
     final = dict(values)
     if right:
         final.update(div_fmin_hz=min(right), div_fmax_hz=max(right))
     else:
         # nothing measured right: a range no frequency is in
         final.update(div_fmin_hz=0.0, div_fmax_hz=0.0)
-    figures = dict(div_low_ghz=low / 1e9, div_high_ghz=high / 1e9,
-                   div_low_right=int(runs["low"][0]), div_high_right=int(runs["high"][0]),
+    figures = dict(div_low_ghz=low / 1e9, div_high_ghz=high / 1e9, div_low_ndiv=n_low,
+                   div_high_ndiv=n_high, div_low_right=int(runs["low"][0]),
+                   div_high_right=int(runs["high"][0]),
                    div_low_source_v=runs["low"][1], div_high_source_v=runs["high"][1],
                    div_fmin_ghz=final["div_fmin_hz"] / 1e9, div_fmax_ghz=final["div_fmax_hz"] / 1e9,
-                   div_miscounts=miscounts, search_model_violations=first["model_violations"])
+                   div_miscounts=miscounts,
+                   search_model_violations=sum(f["model_violations"] for f in firsts.values()))
     if not miscounts:
         edge, delays = divider_delay([runs["low"][2], runs["high"][2]])
         final["div_delay_s"] = float(numpy.mean(delays))
@@ -1061,12 +1077,16 @@ def run_logic(sim, ring, values):
         log("divider: no delay taken from a run that miscounts; the model keeps its default")
     path = sim.workdir / "model_params.txt"
     write_parameters(path, final, note)
-    last = logic_run(sim, path, "model")
-    figures.update(last)
-    figures["model_violations"] = last["model_violations"] + miscounts
-    outcome = (f"model_violations = {figures['model_violations']:.0f}: {last['model_violations']:.0f} "
-               f"model assertions on this file and {miscounts} divider miscounts at the visited "
-               "frequencies")
+    with concurrent.futures.ThreadPoolExecutor(len(ratios)) as pool:
+        lasts = dict(zip(ratios, pool.map(lambda n: logic_run(sim, path, f"model_n{n}", n),
+                                          ratios)))
+    figures.update(lasts[ring["ndiv"]])
+    fired = {n: lasts[n]["model_violations"] for n in ratios}
+    figures.update({f"model_violations_n{n}": count for n, count in fired.items()})
+    figures["model_violations"] = sum(fired.values()) + miscounts
+    outcome = (f"model_violations = {figures['model_violations']:.0f}: "
+               + ", ".join(f"{count:.0f} model assertions at N = {n}" for n, count in fired.items())
+               + f" on this file and {miscounts} divider miscounts at the visited frequencies")
     log(outcome)
     # the outcome as the file's last line, which model/rnm_cases.py reads
     with open(path, "a") as stream:

@@ -752,12 +752,12 @@ async def test_monitor_armed_at_lock(dut):
     assert 576 <= cycles <= 644
 
 
-async def each_corner(bench, case, cases):
+async def each_corner(bench, case, cases, label="N = {}"):
     """Run case(corner, ...) for each (corner, ...) in cases, go on past a failed one, and fail
-    at the end naming every one that failed."""
+    at the end naming every one that failed; label names each value after the corner."""
     failed = []
     for corner, *values in cases:
-        name = " ".join([corner, *(f"N = {value}" for value in values)])
+        name = " ".join([corner, *(label.format(value) for value in values)])
         try:
             await case(corner, *values)
             bench.log(f"{name}: passed")
@@ -793,11 +793,12 @@ async def test_corners_locked_quiet(dut):
 @cocotb.test()
 async def test_temperature_drift_60c(dut):
     """On each corner's parameters a die that moves 60 C after lock stays locked, and vi takes up
-    the corner's drift inside its window. tt and the cold corners lock at temp_nom_c and warm by
-    60 C; the hot corners lock 60 C below temp_nom_c and warm to it."""
+    the corner's drift inside its window. Every case locks at temp_nom_c, the temperature the
+    corner's parameters were measured at, and moves 60 C inside -40 to 125 C: the cold corners
+    warm, the hot corners cool, tt does both."""
     bench = Bench(dut)
 
-    async def case(corner):
+    async def case(corner, change):
         text = corner_text(corner)
         drift = parameter(text, "drift_ppm_per_c")
         temp_nom = parameter(text, "temp_nom_c")
@@ -805,7 +806,7 @@ async def test_temperature_drift_60c(dut):
         assert temp_nom is not None, f"rnm_{corner}.txt gives no temp_nom_c"
         kvi = parameter(text, "kvi_ghz_per_v", KVI * 1e-9) * 1e9
         window = (parameter(text, "vwlo_v", VWLO), parameter(text, "vwhi_v", VWHI))
-        start = temp_nom - 60.0 if corner.endswith("_hot") else temp_nom
+        start = temp_nom
 
         await bench.start(params=text, temp=start)
         assert await bench.wait_locked(), f"no lock at {start:.0f} C, state {bench.state()}"
@@ -816,15 +817,16 @@ async def test_temperature_drift_60c(dut):
         f_band = parameter(text, f"band{band}_ghz",
                            first * (1 + parameter(text, "band_step", BAND_STEP)) ** band) * 1e9
 
-        # warm the die 60 C in 0.5 C steps over 24000 cycles (96 us), far faster than a die warms
+        # move the die 60 C in 0.5 C steps over 24000 cycles (96 us), far faster than a die warms
+        # or cools
         for step in range(1, 121):
-            dut.temp_c.value = start + 0.5 * step
+            dut.temp_c.value = start + change * step / 120
             await bench.run(200)
         await bench.run(4096)
         vi_after = float(dut.vi.value)
-        expected = -drift * 1e-6 * 60 * f_band / kvi
+        expected = -drift * 1e-6 * change * f_band / kvi
         st = await bench.status()
-        bench.log(f"{corner}: {start:.0f} -> {start + 60:.0f} C, drift {drift} ppm/C, band {band} "
+        bench.log(f"{corner}: {start:.0f} -> {start + change:.0f} C, drift {drift} ppm/C, band {band} "
                   f"({f_band * 1e-9:.4f} GHz), vi {vi_before:.4f} -> {vi_after:.4f} V (shift "
                   f"{(vi_after - vi_before) * 1e3:.1f} mV, expected {expected * 1e3:.1f} mV), "
                   f"window {window[0]:.3f}-{window[1]:.3f} V, status {st}")
@@ -836,7 +838,9 @@ async def test_temperature_drift_60c(dut):
             f"vi {vi_before:.4f} -> {vi_after:.4f} V outside {window[0]:.3f}-{window[1]:.3f} V"
         assert bench.count("violations") == 0, f"{bench.count('violations')} model violations"
 
-    await each_corner(bench, case, [(corner,) for corner in CORNERS])
+    await each_corner(bench, case, [("tt", 60.0), ("tt", -60.0), ("ss_cold", 60.0),
+                                    ("ff_cold", 60.0), ("ss_hot", -60.0), ("ff_hot", -60.0)],
+                      label="{:+.0f} C")
 
 
 @cocotb.test()

@@ -269,7 +269,7 @@ def fake_logic(monkeypatch, tmp_path, text, code):
 
 def test_bench_takes_a_fired_assertion_as_a_figure(monkeypatch, tmp_path):
     sim = fake_logic(monkeypatch, tmp_path, LOGIC_OUTPUT.format(count=7), 1)
-    assert loop.logic_run(sim, tmp_path / "p.txt", "x")["model_violations"] == 7
+    assert loop.logic_run(sim, tmp_path / "p.txt", "x", 20)["model_violations"] == 7
 
 
 @pytest.mark.parametrize("text, code", [
@@ -280,7 +280,7 @@ def test_bench_takes_a_fired_assertion_as_a_figure(monkeypatch, tmp_path):
 def test_bench_fails_a_logic_run_it_cannot_read(monkeypatch, tmp_path, text, code):
     sim = fake_logic(monkeypatch, tmp_path, text, code)
     with pytest.raises(BenchError):
-        loop.logic_run(sim, tmp_path / "p.txt", "x")
+        loop.logic_run(sim, tmp_path / "p.txt", "x", 20)
 
 
 # ---------------------------------------------------------------- generated parameter files
