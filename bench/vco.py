@@ -52,10 +52,12 @@ REFERENCE_PERIOD = 4e-9
 POWER_TARGET = 5.0e9
 EDGE = 20e-12
 # The time step sits at its maximum through the whole sweep, so the maximum step sets the CPU.
-# 3 ps gives 51 steps a cycle at 6.5 GHz (the top of the bank at ff_hot), over the 50 that a
-# frequency needs; against 2 ps it moved a 5.0 GHz ring by -106 ppm (tt, the buffer bench's deck).
+# 2.8 ps gives 51 steps a cycle at 7.0 GHz, over the 50 that a frequency needs; the top of the bank
+# is 6.83 GHz at ff_cold (clean-clone CI run on ca64355, 22 December), where 3 ps gave 48.8 steps
+# and the whole sweep ran again at 2 ps (10.4-11.9 CPU minutes, against 3.8-4.7 at the other
+# corners). Against 2 ps, 3 ps moved a 5.0 GHz ring by -106 ppm (tt, the buffer bench's deck).
 # A sweep whose top frequency has fewer than STEPS_PER_CYCLE steps is run again at a finer step.
-ATTEMPTS = [("3p", 0), ("2p", 0), ("1p", 0)]
+ATTEMPTS = [("2.8p", 0), ("2p", 0), ("1p", 0)]
 STEPS_PER_CYCLE = 50
 # Each mismatch seed gets one short run on its own operating point, from the same start as the
 # sweep: the 5.0 GHz band at the hold level, then the two ends of the bank (band 15 with vi high,

@@ -233,9 +233,10 @@ def test_step_seconds_rejects_garbled_steps():
 
 
 def test_attempts_keep_fifty_steps_a_cycle_at_the_top_of_the_bank():
-    # 6.47 GHz, the highest frequency of the bank at any corner (ff_hot)
+    # 6.83 GHz, the highest frequency of the bank at any corner (ff_cold, clean-clone CI run on
+    # ca64355), and a margin to 7.0 GHz
     first = vco.step_seconds(vco.ATTEMPTS[0][0])
-    assert 1 / (6.47e9 * first) >= vco.STEPS_PER_CYCLE
+    assert 1 / (7.0e9 * first) >= vco.STEPS_PER_CYCLE
     steps = [vco.step_seconds(step) for step, _ in vco.ATTEMPTS]
     assert steps == sorted(steps, reverse=True)
 
