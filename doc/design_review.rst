@@ -54,10 +54,11 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - high
      - Degenerated vi device; half a step plus a 60 C drift either side of the hold level; vi
        window comparators (fagus_viwin)
-     - vco bench ``span_below_pct_min`` and ``span_above_pct_min``; logic bench case
-       test_temperature_drift_60c (60 C after lock on the real-number models, stays locked)
-     - the logic case passes; the spans fall short of half a step plus a 60 C drift in the bands
-       below 4-5 GHz at every corner (own pending row dr5_drift)
+     - vco bench ``span_below_pct_min`` and ``span_above_pct_min``; the model bench's measured drift
+       (``drift_ppm_per_c``); logic bench case test_temperature_drift_60c (60 C after lock on each
+       corner's measured drift, stays locked)
+     - the logic case passes at every corner on the drift measured in ``make rnm-cases`` on e2fd53c;
+       the spans fall short of half a step plus that drift (own pending row dr5_drift)
    * - DR-6
      - The frequency monitor flags the lock it has just seen
      - high
@@ -279,16 +280,41 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
    * - CR-9
      - The divider's source swing from a hand table; the pump spur from nominal passives
      - medium
-     - Not yet repaired
-     - divider and pump benches
-     - open
+     - The divider bench runs the ring at its corner through bands 0, 5, 10 and 15 in one run and
+       gives each trial the ring's low and high levels at its frequency, interpolated between the
+       bands (the table by corner name is gone). The pump bench takes Rp, Cp and Ci from an AC run
+       of fagus_lf in its own folder and prints them. With Ci written 0.5 pF vi's ripple rises
+       tenfold, but the spur moves by 0.3 dB: vp's ripple sets it, so that fault stays the peaking
+       row's (doc/failures.md)
+     - divider bench at tt and ss_cold on 65bdac2 and pump bench at tt on cd75d1b and on a copy
+       with tests/faults/lf_integral_cap.patch (23 December); both benches at every corner in the
+       clean-clone CI run (README); tests/test_divider.py, tests/test_pump.py
+     - met: the divider divides right at 7.0 and 2.0 GHz and the pump's figures are unchanged at
+       the corners run (README for every corner)
    * - CR-10
      - Model assertions only logged; model parameters not the corner's; drift of the wrong sign;
        stale corner files
      - high
-     - Not yet repaired
-     - model bench, logic bench
-     - open
+     - model/run_logic.py prints model_violations and exits 1 when an assertion fired; the model
+       bench adds the transistor divider's miscounts and fails at that corner. The model bench
+       measures at its corner and passes to the model: vcm and the window taps (fagus_vref's
+       operating point), both pumps' down/up ratios, the sampler's offset (one run with the data
+       edge stepped across the clock edge), the gains in the N = 16 band (one more ring trial;
+       the ring model's gains are linear in the band's frequency through the two measured bands),
+       the ring's drift (lock band at lock vi, 30 C apart), and the divider's range and delay: the
+       logic on the model at N = 16 and 20 with the range open gives the lowest and highest
+       frequencies the model's divider counts at, and the transistor divider runs at both. The
+       drift case runs on each corner's measured drift; ``make rnm-cases`` writes
+       tests/cases/rnm_CORNER.txt from the model bench's runs (model/rnm_cases.py), and the
+       corners case runs at N = 16 and 20
+     - tests/test_model_gate.py (tests/faults/rnm_pfd_reset_long.patch on a copy);
+       tests/test_model_bench.py; model bench at every corner in ``make rnm-cases`` on e2fd53c
+       (23 December): no assertion fired, drift +137 (tt), -438 (ss_cold), -51 (ss_hot), +267
+       (ff_cold) and +519 (ff_hot) ppm/C, the divider right at 1.9-3.7 GHz (N = 16) and
+       5.7-5.8 GHz (N = 20); logic bench cases test_temperature_drift_60c and
+       test_corners_locked_quiet, which pass at every corner on those files; the clean-clone CI run
+       (README)
+     - met; DR-5's spans stay short of the measured drift (dr5_drift in ``signoff/pending``)
    * - CR-11
      - Enable low keeps FAIL and the relock count; PMON_WIN overflows its accumulator
      - high

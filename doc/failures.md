@@ -874,9 +874,11 @@ runs the case on it.
 because the ss_cold file's bank tops out at 4.963 GHz and N = 20 ends in band_fail there, and the
 drift case ran at tt on the model's default drift of -100 ppm/C. The corners case now runs at
 N = 16 and N = 20 on each corner's file, and the drift case at each corner on the file's
-drift_ppm_per_c and temp_nom_c, a file without them failing that corner. Both fail until the
-files are made again with the bank and drift measured at each corner: ss_cold at N = 20
-(band_fail), and every corner of the drift case (no drift_ppm_per_c).
+drift_ppm_per_c and temp_nom_c, a file without them failing that corner. Both failed until the
+files were made again with the bank and drift measured at each corner (ss_cold at N = 20 ended in
+band_fail, and the drift case had no drift_ppm_per_c anywhere). On the files that `make rnm-cases`
+wrote from the model bench runs on e2fd53c (23 December) both pass at every corner (logic bench on
+main, 23 December).
 
 ## Loop model and jitter estimate (model/loop.py, model/noise.py)
 
@@ -1062,3 +1064,20 @@ The model bench now runs the ring in the lock band at the lock vi at the corner'
 -437.5 ppm/C at ss_cold (-40 to -10 C, 4.9999 to 4.9343 GHz; commit 96187d7). The drift changes
 sign between the corners, so one linear figure per corner holds only near that corner's
 temperature. The RNM's default is the tt figure; each corner's parameter file carries its own.
+
+**The divider's range held against N = 20 only.** The model bench ran the logic on the model at
+N = 20 alone, so the corner files carried the range the divider was measured right over at N = 20.
+On the files from 6675367 the logic bench's corners case at ff_hot, N = 16, fired 7844 assertions:
+the N = 16 loop locks in band 0 (3.95 GHz at the hold level) and its calibration and acquisition
+carry the ring to 3.82 GHz, below the 3.9 GHz the file held. Fix: the model bench runs the logic at
+N = 16 and N = 20, runs the transistor divider at the lowest and highest frequencies the model's
+divider counts at over both, each at its run's N, and sums both runs' assertions into
+model_violations. In `make rnm-cases` on e2fd53c the divider counted right at 1.9-3.7 GHz (N = 16)
+and 5.7-5.8 GHz (N = 20) at every corner and no assertion fired.
+
+**The drift case locked the hot corners where nothing was measured.** The first form of the drift
+case on measured drift locked the hot corners 60 C below their temperature and warmed them to it.
+At 65 C the ff_hot bank sits 3.1 % lower (+519 ppm/C), so the band search visited 3.83 GHz, below the
+divider's range measured at 125 C, and 220 assertions fired. The case now locks every corner at the
+temperature its parameters were measured at and moves 60 C inside -40 to 125 C: the cold corners
+warm, the hot corners cool, and tt goes both ways.
