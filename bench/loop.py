@@ -981,20 +981,25 @@ def fb_timing(data, vdd):
 
 
 def divider_delay(timings):
-    """The ring edge (counted from the release) that the first fb edge follows, and the delay
-    from it at each frequency: of the edges before fb at every frequency, the one that gives the
-    most nearly equal delays, as a delay that does not depend on the period would"""
+    """The lead and the divider's delay at each run, from runs (ring edges after the release, first
+    fb edge after it, N) at two frequencies: the first fb edge follows ring edge N - lead, and of the
+    leads that put a ring edge before fb in every run, the one whose delays are most nearly equal,
+    as a delay that does not depend on the period would be"""
     if len(timings) < 2:
         raise BenchError("the divider's delay needs runs at two frequencies")
-    last = min(int(numpy.searchsorted(clock, fb)) for clock, fb in timings)
-    if last < 1:
+    before = [(int(numpy.searchsorted(clock, fb)), ndiv) for clock, fb, ndiv in timings]
+    if min(count for count, _ in before) < 1:
         raise BenchError("divider run: fb rose before the first ring edge after the release")
+    # a lead keeps edge N - lead within the edges before fb in every run
+    leads = range(max(ndiv - count for count, ndiv in before), min(ndiv for _, ndiv in before))
     best = None
-    for edge in range(1, last + 1):
-        delays = [fb - clock[edge - 1] for clock, fb in timings]
+    for lead in leads:
+        delays = [fb - clock[ndiv - lead - 1] for clock, fb, ndiv in timings]
         spread = max(delays) - min(delays)
         if best is None or spread < best[0]:
-            best = (spread, edge, delays)
+            best = (spread, lead, delays)
+    if best is None:
+        raise BenchError("divider run: no ring edge the first fb edge follows in every run")
     return best[1], best[2]
 
 
@@ -1012,7 +1017,7 @@ def divider_runs(sim, ring, frequencies):
         right = bench.trial(ghz, codes=(ndiv,))
         sim.cpu[f"divider_{label}"] = bench.cpu
         # the delay only from a run that divides right
-        return right, low, fb_timing(bench.waves[(ghz * 1e9, ndiv)], sim.vdd) if right else None
+        return right, low, (*fb_timing(bench.waves[(ghz * 1e9, ndiv)], sim.vdd), ndiv) if right else None
 
     with concurrent.futures.ThreadPoolExecutor(len(frequencies)) as pool:
         jobs = {label: pool.submit(one, label, f, n) for label, (f, n) in frequencies.items()}
@@ -1066,13 +1071,15 @@ def run_logic(sim, ring, values):
                    div_miscounts=miscounts,
                    search_model_violations=sum(f["model_violations"] for f in firsts.values()))
     if not miscounts:
-        edge, delays = divider_delay([runs["low"][2], runs["high"][2]])
+        lead, delays = divider_delay([runs["low"][2], runs["high"][2]])
         final["div_delay_s"] = float(numpy.mean(delays))
-        figures.update(div_first_edge=edge, div_delay_low_ps=delays[0] * 1e12,
+        final["div_first_lead"] = lead
+        figures.update(div_first_lead=lead, div_delay_low_ps=delays[0] * 1e12,
                        div_delay_high_ps=delays[1] * 1e12, div_delay_ps=final["div_delay_s"] * 1e12)
-        log(f"divider: the first fb edge follows the ring's {edge}th rising edge after the release, "
-            f"{delays[0] * 1e12:.1f} ps after it at {low / 1e9:.3f} GHz and {delays[1] * 1e12:.1f} ps "
-            f"at {high / 1e9:.3f} GHz; div_delay_ps is their mean")
+        log(f"divider: the first fb edge follows the ring's (N - {lead})th rising edge after the "
+            f"release, {delays[0] * 1e12:.1f} ps after it at {low / 1e9:.3f} GHz (N = {n_low}) and "
+            f"{delays[1] * 1e12:.1f} ps at {high / 1e9:.3f} GHz (N = {n_high}); div_delay_ps is "
+            "their mean")
     else:
         log("divider: no delay taken from a run that miscounts; the model keeps its default")
     path = sim.workdir / "model_params.txt"

@@ -260,7 +260,7 @@ async def test_model_parameters_read(dut):
         ("ring", "kvp_b"): ("kvp_n16_ghz_per_v", 4.12), ("ring", "band_b"): ("kv_n16_band", 5),
         ("ring", "drift"): ("drift_ppm_per_c", -150.0), ("ring", "temp_nom"): ("temp_nom_c", 125.0),
         ("div", "delay_ps"): ("div_delay_ps", 90.0), ("div", "fmin_hz"): ("div_fmin_ghz", 2.5),
-        ("div", "fmax_hz"): ("div_fmax_ghz", 6.5), ("div", "first_cycles"): ("div_first_cycles", 18),
+        ("div", "fmax_hz"): ("div_fmax_ghz", 6.5), ("div", "first_lead"): ("div_first_lead", 3),
         ("div", "high_cycles"): ("div_high_cycles", 6),
         ("sampler", "offset_ps"): ("sampler_offset_ps", -4.0),
         ("ring", "f_hold"): ("band0_ghz", 3.1), ("tb", "half_period_ps"): ("fref_mhz", 200.0),

@@ -208,22 +208,39 @@ def test_ring_low_level_between_bands():
     assert loop.ring_low_at(table, lows, 5.0e9) == pytest.approx(0.30)
 
 
-def timing(freq, edge, delay, release=1e-9):
+def timing(freq, ndiv, delay, lead=4, release=1e-9):
+    """A divider run's ring edges after the release and its first fb edge, delay after ring edge
+    ndiv - lead"""
     period = 1 / freq
     clock = release + period / 2 + period * numpy.arange(40)
-    return clock, float(clock[edge - 1] + delay)
+    return clock, float(clock[ndiv - lead - 1] + delay), ndiv
 
 
 @pytest.mark.parametrize("delay", [100 * PS, 250 * PS])
 def test_divider_delay_from_two_frequencies(delay):
-    edge, delays = loop.divider_delay([timing(2.84e9, 16, delay), timing(5.66e9, 16, delay)])
-    assert edge == 16
+    lead, delays = loop.divider_delay([timing(2.84e9, 20, delay), timing(5.66e9, 20, delay)])
+    assert lead == 4
     assert delays == pytest.approx([delay, delay])
+
+
+@pytest.mark.parametrize("lead", [3, 4, 5])
+def test_divider_delay_from_two_ratios(lead):
+    # the low frequency at N = 16, the high one at N = 20: the first fb edge follows edge N - lead
+    low, high = timing(2.84e9, 16, 120 * PS, lead), timing(5.66e9, 20, 118 * PS, lead)
+    found, delays = loop.divider_delay([low, high])
+    assert found == lead
+    assert delays == pytest.approx([120 * PS, 118 * PS])
 
 
 def test_divider_delay_needs_two_runs():
     with pytest.raises(BenchError):
-        loop.divider_delay([timing(2.84e9, 16, 100 * PS)])
+        loop.divider_delay([timing(2.84e9, 20, 100 * PS)])
+
+
+def test_divider_delay_fb_before_every_ring_edge_fails():
+    clock = 1e-9 + numpy.arange(40) * 2e-10
+    with pytest.raises(BenchError):
+        loop.divider_delay([(clock, 0.5e-9, 20), (clock, 3e-9, 16)])
 
 
 # ---------------------------------------------------------------- the gate

@@ -15,13 +15,15 @@ module fagus_div_rnm (
   import fagus_rnm_pkg::*;
 
   real delay_ps, fmin_hz, fmax_hz;
-  int  first_cycles, high_cycles;
+  int  first_lead, high_cycles;
 
   task automatic load();
     delay_ps     = rnm_param("div_delay_ps", 80.0);        // ring edge to fb rising edge
     fmin_hz      = rnm_param("div_fmin_ghz", 1.5) * 1e9;   // range measured to divide right
     fmax_hz      = rnm_param("div_fmax_ghz", 7.0) * 1e9;
-    first_cycles = int'(rnm_param("div_first_cycles", 16.0));  // release to the first fb edge
+    // the first fb edge after the release follows ring edge N - first_lead: the 16th at N = 20
+    // and the 12th at N = 16 in the transistor divider (loop bench's check runs)
+    first_lead   = int'(rnm_param("div_first_lead", 4.0));
     high_cycles  = int'(rnm_param("div_high_cycles", 8.0));    // fb high time, ring periods
     violations   = 0;
   endtask
@@ -44,7 +46,7 @@ module fagus_div_rnm (
     fb <= #(delay_ps) 1'b0;
   end
 
-  always @(negedge rst) ask(first_cycles);
+  always @(negedge rst) ask(16 + p - first_lead);
 
   // raise fb after each count (N = 16 + p, read at each fb rising edge), and count inputs
   // outside the measured range, where the real divider miscounts
