@@ -57,7 +57,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - vco bench ``span_below_pct_min`` and ``span_above_pct_min``; the model bench's measured drift
        (``drift_ppm_per_c``); logic bench case test_temperature_drift_60c (60 C after lock on each
        corner's measured drift, stays locked)
-     - the logic case passes at every corner on the drift measured in ``make rnm-cases`` on e2fd53c;
+     - the logic case passes at every corner on the drift measured in ``make rnm-cases`` on 0964cc8;
        the spans fall short of half a step plus that drift (own pending row dr5_drift)
    * - DR-6
      - The frequency monitor flags the lock it has just seen
@@ -308,7 +308,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        tests/cases/rnm_CORNER.txt from the model bench's runs (model/rnm_cases.py), and the
        corners case runs at N = 16 and 20
      - tests/test_model_gate.py (tests/faults/rnm_pfd_reset_long.patch on a copy);
-       tests/test_model_bench.py; model bench at every corner in ``make rnm-cases`` on e2fd53c
+       tests/test_model_bench.py; model bench at every corner in ``make rnm-cases`` on 0964cc8
        (23 December): no assertion fired, drift +137 (tt), -438 (ss_cold), -51 (ss_hot), +267
        (ff_cold) and +519 (ff_hot) ppm/C, the divider right at 1.9-3.7 GHz (N = 16) and
        5.7-5.8 GHz (N = 20); logic bench cases test_temperature_drift_60c and

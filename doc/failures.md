@@ -877,7 +877,7 @@ N = 16 and N = 20 on each corner's file, and the drift case at each corner on th
 drift_ppm_per_c and temp_nom_c, a file without them failing that corner. Both failed until the
 files were made again with the bank and drift measured at each corner (ss_cold at N = 20 ended in
 band_fail, and the drift case had no drift_ppm_per_c anywhere). On the files that `make rnm-cases`
-wrote from the model bench runs on e2fd53c (23 December) both pass at every corner (logic bench on
+wrote from the model bench runs on 0964cc8 (23 December) both pass at every corner (logic bench on
 main, 23 December).
 
 ## Loop model and jitter estimate (model/loop.py, model/noise.py)
@@ -1072,7 +1072,7 @@ the N = 16 loop locks in band 0 (3.95 GHz at the hold level) and its calibration
 carry the ring to 3.82 GHz, below the 3.9 GHz the file held. Fix: the model bench runs the logic at
 N = 16 and N = 20, runs the transistor divider at the lowest and highest frequencies the model's
 divider counts at over both, each at its run's N, and sums both runs' assertions into
-model_violations. In `make rnm-cases` on e2fd53c the divider counted right at 1.9-3.7 GHz (N = 16)
+model_violations. In `make rnm-cases` on 0964cc8 the divider counted right at 1.9-3.7 GHz (N = 16)
 and 5.7-5.8 GHz (N = 20) at every corner and no assertion fired.
 
 **The drift case locked the hot corners where nothing was measured.** The first form of the drift
@@ -1081,3 +1081,11 @@ At 65 C the ff_hot bank sits 3.1 % lower (+519 ppm/C), so the band search visite
 divider's range measured at 125 C, and 220 assertions fired. The case now locks every corner at the
 temperature its parameters were measured at and moves 60 C inside -40 to 125 C: the cold corners
 warm, the hot corners cool, and tt goes both ways.
+
+**The divider model's first edge fixed at 16 ring edges.** fagus_div_rnm raised the first fb edge
+after the release on the 16th ring edge whatever N, as the transistor divider does at N = 20 only
+(at N = 16 it follows the 12th). The model bench's delay arithmetic made the same slip once its two
+divider runs were at different N: it compared the same edge number in both and read a 1.5 ns delay
+at tt (model bench run on e2fd53c, 23 December). Fix: the first fb edge follows ring edge
+N - div_first_lead, and the bench finds the lead and the delay from its two runs, each at its own N:
+lead 4 and 78-134 ps at every corner in `make rnm-cases` on 0964cc8.
