@@ -1166,10 +1166,14 @@ def main():
     figures["cpu_s"] = sum(sim.cpu.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    # A fired assertion is a figure, not a failed simulation: the bench prints every figure and
+    # exits 0, and the row model_assertions (signoff/fagus.toml) fails at this corner. Exiting 1
+    # would leave every row of the bench without a value, so that a planted fault the model's
+    # assertions see (Ci written 0.5 pF: vi leaves its window as the loop rings) could not fail
+    # the row that judges it (peaking; clean-clone CI run on 983f0ce, 23 December).
     if options.model and figures["model_violations"]:
-        print(f"loop: FAILED: model_violations = {figures['model_violations']:.0f} (model assertions "
-              "and divider miscounts, see the log above)", file=sys.stderr)
-        return 1
+        log(f"model_violations = {figures['model_violations']:.0f} (model assertions and divider "
+            "miscounts, see the log above): the row model_assertions fails at this corner")
     return 0
 
 
