@@ -296,7 +296,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        stale corner files
      - high
      - model/run_logic.py prints model_violations and exits 1 when an assertion fired; the model
-       bench adds the transistor divider's miscounts and fails at that corner. The model bench
+       bench adds the transistor divider's miscounts, and the project's row model_assertions
+       (max 0) fails at that corner. The model bench
        measures at its corner and passes to the model: vcm and the window taps (fagus_vref's
        operating point), both pumps' down/up ratios, the sampler's offset (one run with the data
        edge stepped across the clock edge), the gains in the N = 16 band (one more ring trial;

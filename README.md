@@ -207,7 +207,7 @@ listed cells' netlist; each prints its figures and fails on any failed simulatio
 | pump | PFD, both pumps, filter, vref and bias at fixed fb offsets with vi held at its lock level, nominal and 10 mismatch seeds; Kvp and Kvi from its own ring runs; Rp, Cp and Ci from its own AC run of fagus_lf | static_phase_ps, spur_dbc (also vcm_shift_mv, reset_width_ps) |
 | buffer | the ring tuned to 5.0 GHz into the buffer and 20 fF, nominal and 10 mismatch seeds, each on its own operating point and retuned to 5.0 GHz | duty_pct (the farthest from 50 %) |
 | divider | the ring's own swing at the corner (one run through bands 0, 5, 10 and 15), then the whole chain from a ring-like differential source at that swing, interpolated to each trial's frequency, through 300 ohm, N = 16 to 20, a ladder of frequencies; again with cmlwire = 2 | fmax_ghz, fmin_ghz |
-| model | the ring runs (all 16 bands, gains in the N = 20 and N = 16 bands, the lock point at the corner's temperature and 30 C toward the middle of the range), the pumps' currents over the trim codes, the filter's impedances, the PFD's reset pulse, fagus_vref's operating point and the sampler's offset at the corner; then the loop model after the calibration's trim at N = 16 and 20, the jitter estimate, and fagus_ctrl on the real-number models from reset, with the transistor divider run at the lowest and highest frequencies the model's divider counts at; a fired model assertion or a miscount fails the bench after it prints model_violations | bw_mhz, peaking_db, jitter_ps, detect_cycles, false_flags (also model_violations and the model's parameters: vcm_v, vwlo_v, vwhi_v, cp_dn_ratio, cp_i_dn_ratio, sampler_offset_ps, kvi_n16_ghz_per_v, kvp_n16_ghz_per_v, drift_ppm_per_c, div_fmin_ghz, div_fmax_ghz, div_delay_ps) |
+| model | the ring runs (all 16 bands, gains in the N = 20 and N = 16 bands, the lock point at the corner's temperature and 30 C toward the middle of the range), the pumps' currents over the trim codes, the filter's impedances, the PFD's reset pulse, fagus_vref's operating point and the sampler's offset at the corner; then the loop model after the calibration's trim at N = 16 and 20, the jitter estimate, and fagus_ctrl on the real-number models from reset, with the transistor divider run at the lowest and highest frequencies the model's divider counts at; model_violations counts the fired model assertions and the miscounts | bw_mhz, peaking_db, jitter_ps, detect_cycles, false_flags, model_violations (the project's row model_assertions; also the model's parameters: vcm_v, vwlo_v, vwhi_v, cp_dn_ratio, cp_i_dn_ratio, sampler_offset_ps, kvi_n16_ghz_per_v, kvp_n16_ghz_per_v, drift_ppm_per_c, div_fmin_ghz, div_fmax_ghz, div_delay_ps) |
 | loop | as model (without the jitter estimate and the logic), then the force run, the settling run, the ten-cycle transistor check run, and the model's phase-step response against the check run's | residual_ps, count_errors, sign_ok, power_mw, step_error_pct |
 | logic | fagus_ctrl in cocotb on Icarus around the real-number models, 21 cases with a reset test among them; a failed case listed in tests/cases/logic_misses.txt, with its pending row, counts as a miss, and a listed case that passes as a failure | failures, cases, x_outputs (also misses) |
 | bias | the bias from a 10 ns ramp, a 1 ms ramp and a steady supply | start_ns |

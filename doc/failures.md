@@ -1045,8 +1045,17 @@ the buffer's duty 51.5 and 51.7 %, the pump's static phase 11.3 and 7.1 ps (doc/
 **Model assertions gated nothing.** model/run_logic.py logged the assertions that fired and exited
 0, and the model bench checked only that two figures were printed. Fix: run_logic.py prints
 model_violations and exits 1 when it is above 0; the model bench prints it, with the divider's
-miscounts added, and then fails. tests/faults/rnm_pfd_reset_long.patch (a PFD model reset 100 ps too
-long) makes run_logic.py exit 1 on a copy of the project (tests/test_model_gate.py).
+miscounts added, and the project's row model_assertions (max 0, signoff/fagus.toml) fails at that
+corner. tests/faults/rnm_pfd_reset_long.patch (a PFD model reset 100 ps too long) makes run_logic.py
+exit 1 on a copy of the project (tests/test_model_gate.py).
+
+**The gate first failed the whole model bench.** In its first form the model bench exited 1 after
+printing model_violations. In the clean-clone CI run on 983f0ce (23 December) the planted filter
+fault (Ci written 0.5 pF) then went uncaught: the ringing loop carries vi to 0.53 V, out of its
+compliance window, two assertions fired at each ratio, the bench exited 1, and signoff took the
+peaking row as having no value (a crash is no catch), though the bench had computed 4.43 dB at tt.
+Fix: a fired assertion is a figure, not a failed simulation; the bench exits 0 and the row
+model_assertions fails.
 
 **The divider's range held against SEARCH and CAL only.** In the model bench's first run at tt
 (commit dab010c, 23 December) the transistor divider counted N = 20 right at 2.838 and 5.148 GHz,
