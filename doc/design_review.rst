@@ -288,7 +288,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        row's (doc/failures.md)
      - divider bench at tt and ss_cold on 65bdac2 and pump bench at tt on cd75d1b and on a copy
        with tests/faults/lf_integral_cap.patch (23 December); both benches at every corner in the
-       clean-clone CI run (README); tests/test_divider.py, tests/test_pump.py
+       clean-clone CI run on 955a2c1 (README); tests/test_divider.py, tests/test_pump.py
      - met: the divider divides right at 7.0 and 2.0 GHz and the pump's figures are unchanged at
        the corners run (README for every corner)
    * - CR-10
@@ -313,8 +313,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        (23 December): no assertion fired, drift +137 (tt), -438 (ss_cold), -51 (ss_hot), +267
        (ff_cold) and +519 (ff_hot) ppm/C, the divider right at 1.9-3.7 GHz (N = 16) and
        5.7-5.8 GHz (N = 20); logic bench cases test_temperature_drift_60c and
-       test_corners_locked_quiet, which pass at every corner on those files; the clean-clone CI run
-       (README)
+       test_corners_locked_quiet, which pass at every corner on those files; the clean-clone CI run on
+       955a2c1, where the row model_assertions is met at every corner (README)
      - met; DR-5's spans stay short of the measured drift (dr5_drift in ``signoff/pending``)
    * - CR-11
      - Enable low keeps FAIL and the relock count; PMON_WIN overflows its accumulator
@@ -343,7 +343,9 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        (ring characterisation's starts and shunt trial)
      - open: 2512 s (42 minutes) in the clean-clone CI run on 74a1a29, 2483 s on 667c607 and 2284 s
        on 8898094, then 3040 s (51 minutes) on aa59b35 and 2701 s (1 s over 45 minutes) on
-       ca64355 the same day, with the same figures, the oscillator bench at ff_cold at 2 ps
+       ca64355 the same day, with the same figures; on 23 December, with the model bench's corner
+       parameters and the oscillator bench's first step at 2.8 ps, 2445 s on 983f0ce and 3297 s
+       on 955a2c1 an hour later with the same benches and 30-60 % more CPU in every bench
        (README; ci_time in signoff/pending)
    * - CR-13
      - PFD ref input tuned to the bench's ref line; a capacitor without cscale; a leakage comment

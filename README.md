@@ -23,28 +23,27 @@ monitor and a phase monitor.
 ## Results
 
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
-except the loop bandwidth, peaking, jitter and monitor figures, which come from the model on block
-figures measured at the same corner, and the jitter, which is an estimate. The table is from the
-clean-clone CI run of 22 December 2026 on commit ca64355 (`bash .ci/run` in a fresh clone with an
-empty HOME and ../shared beside it; every bench at every corner; 2701 s), whose verdict was SIGNOFF
-OPEN: 26 of 29 rows met, the three rows of the logic's OpenROAD flow (not built) on the pending list,
-and all four planted faults caught. Every figure it printed equals that of the clean-clone run on
-aa59b35 earlier that evening (3040 s), which differs from it only in documents, a test's sample log
-line, the CI script's fallback HOME and the runner's one solve loop. That commit holds the bank's triode device, the detector's alike
-inputs and the split start, so the oscillator, pump and buffer figures moved from the run before
-(doc/failures.md). Every row of the specification that has a bench is met at every corner.
-The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from the
-settling run, the rest from the ten-cycle transistor check run.
+except the loop bandwidth, peaking, jitter, monitor and model-parameter figures, which come from the
+model on block figures measured at the same corner (the model's parameters are themselves transistor
+runs at that corner), and the jitter, which is an estimate. The table is from the clean-clone CI run
+of 23 December 2026 on commit 955a2c1 (`bash .ci/run` in a fresh clone with an empty HOME and
+../shared beside it; every bench at every corner; 3297 s), whose verdict was SIGNOFF OPEN: 27 of 30
+rows met, the three rows of the logic's OpenROAD flow (not built) on the pending list, and all four
+planted faults caught. The 30th row, model_assertions, is the project's own gate on its model (no
+model assertion fired and the transistor divider counted right wherever the model's divider counts, at
+N = 16 and 20). Every bench and loop figure equals that of the clean-clone run on 983f0ce earlier that
+night (2445 s), whose faults check missed the filter fault because the model bench then exited 1 on a
+fired assertion (doc/failures.md). Every row of the specification that has a bench is met at every
+corner. The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from
+the settling run, the rest from the ten-cycle transistor check run.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|---|
 | lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.72 | 2.57 | 3.68 | vco |
 | highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.98 | 5.44 | 5.15 | 6.83 | 6.42 | vco |
 | least overlap of adjacent bands (%) | >= 3.0 | 4.05 | 4.30 | 3.50 | 4.50 | 3.78 | vco |
 | hold-level range, band 0 to 15 (GHz) |  | 2.84-5.79 | 1.99-5.24 | 2.95-5.02 | 2.91-6.58 | 3.96-6.25 | vco |
-| least span below / above the hold level (%) |  | 3.28 / 3.33 | 3.56 / 3.94 | 2.83 / 2.68 | 3.62 / 3.78 | 2.86 / 2.73 | vco |
-| start from outp = outn (ns); band change settled (ns) |  | 0.20; 0.16 | 0.47; 0.04 | 0.27; 0.06 | 0.21; 0.07 | 0.20; 0.03 | vco |
-| ring's spread over ten mismatch seeds, 5.0 GHz band at the hold level (% sigma) |  | 1.36 | 1.54 | 0.74 | 1.57 | 0.95 | vco |
+| least span below / above the hold level (%) |  | 3.28 / 3.33 | 3.56 / 3.93 | 2.83 / 2.68 | 3.61 / 3.78 | 2.86 / 2.73 | vco |
+| start from outp = outn (ns); band change settled (ns) |  | 0.21; 0.16 | 0.47; 0.04 | 0.27; 0.06 | 0.21; 0.07 | 0.20; 0.03 | vco |
+| ring's spread over ten mismatch seeds, 5.0 GHz band at the hold level (% sigma) |  | 1.36 | 1.54 | 0.74 | 1.57 | 0.96 | vco |
 | worst seed's ring against the nominal (%); its bank margin below 4.0 / above 5.0 GHz (%) |  | -3.04; 34.5 / 17.6 | -2.94; 55.3 / 6.5 | -1.47; 30.5 / 2.0 | -3.49; 33.8 / 33.3 | -1.84; 6.3 / 27.1 | vco |
 | static phase error, worst of nominal and 10 seeds (ps) | <= 15 | 7.8 | 10.3 | 10.8 | 7.2 | 7.1 | pump |
 | reference spur (dBc) | <= -30 | -57.0 | -57.5 | -60.0 | -52.0 | -54.2 | pump, with the ring's Kvp and Kvi |
@@ -53,11 +52,18 @@ settling run, the rest from the ten-cycle transistor check run.
 | divider: highest / lowest input divided right, N = 16-20 (GHz) | >= 6.5 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | the same with the CML cell's wire loads doubled (GHz) | >= 6.0 / <= 2.5 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | 7.0 / 2.0 | divider |
 | CML cell power at 5.0 GHz (mW) |  | 0.36 | 0.24 | 0.32 | 0.43 | 0.58 | divider |
-| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.24-8.24 | 8.22-8.28 | 8.34-8.41 | 8.29-8.29 | 8.46-8.64 | model |
-| peaking after trim, worse N (dB) | <= 1.5 | 0.83 | 0.63 | 0.67 | 1.05 | 1.07 | model |
-| trim code chosen, N = 16 / 20 |  | 12 / 18 | 19 / 27 | 15 / 22 | 12 / 18 | 6 / 10 | model |
+| closed-loop bandwidth after trim, N = 16 and 20 (MHz) | 6-12 | 8.24-8.27 | 8.28-8.30 | 8.24-8.41 | 8.29-8.34 | 8.46-8.67 | model |
+| peaking after trim, worse N (dB) | <= 1.5 | 0.83 | 0.62 | 0.67 | 1.06 | 1.08 | model |
+| trim code chosen, N = 16 / 20 |  | 9 / 18 | 16 / 27 | 9 / 22 | 10 / 18 | 3 / 10 | model |
 | random jitter 100 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.16 | 2.23 | 2.15 | 2.01 | 2.22 | model and noise budget |
 | reference cycles to flag a 0.5 % error; flags on a locked loop | <= 1024; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | 352; 0 | model (logic on the real-number models) |
+| vcm; window taps vwlo / vwhi (V) |  | 0.352; 0.245 / 0.455 | 0.334; 0.233 / 0.432 | 0.335; 0.233 / 0.432 | 0.369; 0.257 / 0.478 | 0.369; 0.257 / 0.478 | model, fagus_vref's operating point |
+| pumps' down/up current ratio, proportional / integral |  | 1.0028 / 1.0018 | 1.0010 / 1.0007 | 1.0053 / 1.0060 | 1.0025 / 1.0014 | 1.0070 / 1.0082 | model, pump sweep at trim 16 |
+| sampler offset (ps) |  | 6.8 | 6.9 | 10.8 | 4.7 | 6.8 | model, sampler run |
+| band for 4.0 GHz; Kvi, Kvp (GHz/V) |  | 5; 2.50, 8.53 | 9; 2.21, 8.43 | 7; 1.81, 6.41 | 4; 2.91, 10.20 | 0; 2.59, 8.71 | model, ring trial |
+| ring drift in the 5.0 GHz band at its lock vi (ppm/C) |  | +137 | -438 | -51 | +267 | +519 | model, ring at two temperatures 30 C apart |
+| divider at the model's lowest / highest count frequency (GHz, N), divides right; delay (ps) |  | 2.8 (16) / 5.7 (20), yes; 101 | 1.9 (16) / 5.7 (20), yes; 123 | 2.9 (16) / 5.7 (20), yes; 133 | 2.9 (16) / 5.8 (20), yes; 78 | 3.7 (16) / 5.8 (20), yes; 87 | model, transistor divider |
+| model assertions fired, N = 16 and 20, and divider miscounts | 0 | 0 | 0 | 0 | 0 | 0 | model |
 | lock: largest phase error, last 25 reference cycles (ps) | <= 20 | 0.27 | 1.87 | 3.51 | 0.85 | 1.00 | loop, settling run |
 | settled phase offset, mean of the last 25 cycles (ps) |  | -0.25 | -1.75 | 3.39 | -0.84 | 0.87 | loop, settling run |
 | reference cycles run until settled |  | 173 | 198 | 223 | 173 | 148 | loop, settling run |
@@ -112,8 +118,10 @@ point do have one: the bias alone and the rest with the bias's outputs held each
 split start that gives both points together as the nodeset reaches it (doc/failures.md, crossings).
 
 Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
-tests/faults/logic_relock_clear.patch fails two logic cases; tests/faults/lf_integral_cap.patch (Ci
-written 0.5 pF) moves the model's peaking to 3.63-5.24 dB at every corner; tests/faults/cml_delay_load.patch
+tests/faults/logic_relock_clear.patch fails three logic cases; tests/faults/lf_integral_cap.patch (Ci
+written 0.5 pF) moves the model's peaking to 3.62-5.26 dB at every corner (the model's assertions fire
+too, and model_assertions fails; the pump bench's spur does not see this fault, since vp's ripple
+sets it); tests/faults/cml_delay_load.patch
 (the CML cell's delay-latch loads written 47k for 4.7k) leaves no odd N dividing right at any
 frequency tried, so the divider bench prints fmin 7.5 and fmax 1.5 GHz at every corner and div_fmin
 fails; tests/faults/cml_latch_caps.patch (the delay and swallow latches' load capacitors written 20f
@@ -121,14 +129,19 @@ for 1f) leaves the divider dividing right at 2.0 GHz, and div_fmax reads 6.0 GHz
 ss_cold and ss_hot (7.0 GHz at ff_cold and ff_hot, where it is not caught). Both CML patches were
 rewritten for the steered-latch sheet, where the earlier ones no longer applied.
 
-The logic bench (cocotb on Icarus, no transistor corner) ran 18 cases with no failure and no unknown
-output after reset.
+The logic bench (cocotb on Icarus, no transistor corner) ran 21 cases with no failure, no listed
+miss and no unknown output after reset. Its corners case runs at N = 16 and 20 and its drift case
+moves the die 60 C after lock, each on tests/cases/rnm_CORNER.txt, which `make rnm-cases` wrote from
+the model bench's runs at every corner on 0964cc8 (23 December); on the measured drift (+137 ppm/C at
+tt, -438 at ss_cold, -51 at ss_hot, +267 at ff_cold, +519 at ff_hot) the loop stays locked with vi
+inside its window at every corner.
 
-What is not met, in short (signoff/pending has each row and its reason): the bands below the top
-ones fall short of DR-5's half step plus a 60 C drift; Ip/Ii spreads 11-20 % sigma over the seeds; the
-whole transistor core has no DC operating point of its own at tt (the check run starts from its
-settled state in reset instead); CI took 45 minutes (2701 s) in its last clean-clone run, 1 s
-over the 45 asked; the logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
+What is not met, in short (signoff/pending has each row and its reason): at ss_cold and ff_hot the
+bands' spans fall short of DR-5's half step plus the measured drift of a 60 C change, by 0.8 and 1.4 %;
+Ip/Ii spreads 11-20 % sigma over the seeds; the whole transistor core has no DC operating point of
+its own at tt (the check run starts from its settled state in reset instead); CI took 55 minutes
+(3297 s) in its last clean-clone run and 41 minutes (2445 s) in the run before it, against the 45
+asked; the logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
 
 ### The loop at N = 20
 
@@ -140,33 +153,32 @@ over the ten cycles with the cascoded pumps; in the same bench's run at tt on th
 (22 December, the same figures as the CI run) each cycle's move was within
 6 % of its pump's current times that cycle's net pulse.
 
-CI took 45 minutes (2701 s) in that run, 1 s over the 45 minutes asked: 35 minutes of spec benches
-(2070 s), then 10 minutes of faults (622 s), with about 308 CPU minutes of bench runs (245 of them
-in the spec benches), so a perfect packing onto 8 cores would take 39 minutes. Each bench's CPU
-minutes a corner (the divider's for cmlwire 1 + 2):
+CI took 55 minutes (3297 s) in that run: 41 minutes of spec benches (2470 s), then 13 minutes of
+faults (794 s), with about 418 CPU minutes. The run on 983f0ce an hour before it, with the same
+benches and figures, took 2445 s (1749 s of spec benches, 670 s of faults) and about 307 CPU minutes:
+every bench took 30-60 % more CPU in the later run, so the machine's speed, not the work, set the
+difference, and the time under 45 minutes rests on it. Each bench's CPU minutes a corner in the run
+on 955a2c1 (the divider's for cmlwire 1 + 2):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| loop | 16.3 | 21.4 | 21.6 | 23.9 | 14.7 |
-| model | 5.6 | 5.6 | 5.1 | 5.9 | 4.8 |
-| vco | 4.0 | 4.7 | 3.8 | 10.4 | 3.8 |
-| pump | 4.4 | 5.4 | 4.7 | 6.1 | 4.0 |
-| buffer | 2.7 | 3.8 | 2.2 | 3.7 | 2.3 |
-| divider | 4.1 + 4.0 | 4.3 + 4.2 | 3.9 + 3.7 | 11.3 + 10.9 | 3.9 + 3.7 |
+| loop | 18.2 | 23.9 | 24.5 | 27.7 | 16.3 |
+| model | 10.3 | 11.5 | 8.8 | 11.5 | 8.1 |
+| vco | 5.1 | 6.1 | 4.9 | 5.9 | 4.7 |
+| pump | 4.6 | 5.1 | 4.6 | 6.8 | 4.5 |
+| buffer | 3.0 | 4.7 | 2.6 | 4.9 | 3.2 |
+| divider | 6.3 + 5.9 | 9.0 + 8.0 | 6.2 + 5.6 | 16.3 + 14.4 | 6.0 + 5.2 |
 
-The four faults took 9.9 (cml_delay_load), 25.2 (cml_latch_caps), 25.4 (lf_integral_cap) and 1.5
-(logic_relock_clear) CPU minutes. The run on aa59b35 earlier that evening, with the same figures, took
-3040 s and about 350 CPU minutes, most benches 3-35 % more a corner (the pump bench at tt and ss_cold
-a little less): the machine's speed moves by that much between runs, and the time under 45 minutes
-rests on it. Against the run on 74a1a29 (2512 s),
-the bank's triode device added CPU. It lifts the top of the bank at ff_cold to 6.83 GHz, under 50
-steps a cycle at 3 ps, so the oscillator bench there runs at 2 ps (10.4 CPU minutes against 4.6);
-its rows come late in the locked order, and it finished last, 4 minutes after the loop bench at
-ff_cold. The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest single
-chain (the loop bench at ff_cold ran 28 minutes of wall in this run). Every larger step tried
-collapsed, and a step held fine only near the reference edges by breakpoints cost more
-(doc/failures.md, CI time). At ff_cold the divider's runs collapse at 5 ps and go on at 2 ps, since
-3 ps saved no CPU there. The CI time is on the pending list (ci_time).
+The four faults took 14.1 (cml_delay_load), 29.6 (cml_latch_caps), 45.8 (lf_integral_cap) and 3.5
+(logic_relock_clear) CPU minutes. Against the run on ca64355 (22 December, 2701 s, 308 CPU minutes),
+the model bench now measures the model's parameters at its corner (the N = 16 band's gains, the
+drift at two temperatures, fagus_vref, the sampler, the transistor divider at two frequencies, and
+the logic at both ratios: about 3 CPU minutes more a corner), and the divider bench runs the ring for
+its source levels. The oscillator bench's first step is 2.8 ps, so the top of the bank at ff_cold
+(6.83 GHz) no longer sends its sweep again at 2 ps (4.0 against 10.4 CPU minutes in the run on
+983f0ce). The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest single
+chain. Every larger step tried collapsed, and a step held fine only near the reference edges by
+breakpoints cost more (doc/failures.md, CI time). The CI time is on the pending list (ci_time).
 
 ### The loop at N = 16
 
@@ -190,7 +202,8 @@ run again after the bank's triode device and the detector's alike inputs.
 | CPU (minutes) | 16.2 | 18.6 | 18.0 | 23.5 | 12.6 |
 
 doc/cml_wire.md (`make cml-wire`) gives each margin of the CML cell at both wire loads at every
-corner, for the cell before the steered latches; it has not been run on the steered cell. In the CI
+corner, for the cell before the steered latches; it has not been run on the steered cell, nor since
+its bench, like the divider bench, takes its source levels from a ring run at the corner. In the CI
 run above the divider divides right at 7.0 and 2.0 GHz at both wire loads at every corner.
 
 doc/lock_tt.png, drawn by bench/plot_lock.py from the tt settling run of the CI run above (174
