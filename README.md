@@ -37,6 +37,8 @@ fired assertion (doc/failures.md). Every row of the specification that has a ben
 corner. The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from
 the settling run, the rest from the ten-cycle transistor check run.
 
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|---|
 | lowest frequency of the bank, vi window (GHz) | <= 4.0 | 2.55 | 1.72 | 2.72 | 2.57 | 3.68 | vco |
 | highest frequency of the bank, vi window (GHz) | >= 5.0 | 5.98 | 5.44 | 5.15 | 6.83 | 6.42 | vco |
 | least overlap of adjacent bands (%) | >= 3.0 | 4.05 | 4.30 | 3.50 | 4.50 | 3.78 | vco |

@@ -1040,7 +1040,7 @@ notes) the oscillator bench reads 5.37 GHz and 3.46 % at these crossings (runs o
 47bb36f). In `make crossings` on a98670f (22 December) every block met every row at both crossings:
 the buffer's duty 51.5 and 51.7 %, the pump's static phase 11.3 and 7.1 ps (doc/crossings.md).
 
-## The model bench's parameters and assertions (issue 15)
+## The model bench's parameters and assertions
 
 **Model assertions gated nothing.** model/run_logic.py logged the assertions that fired and exited
 0, and the model bench checked only that two figures were printed. Fix: run_logic.py prints
