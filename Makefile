@@ -7,8 +7,10 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 LOOP_TT := build/signoff/fagus.sim.loop/spec/loop/tt
 LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
+FLOW_RUN := build/signoff/fagus.sim.flow/spec/flow/tt
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic noise-plot cml-wire crossings plot test pytest signoff clean
+.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic flow layout-plot noise-plot cml-wire crossings plot test pytest signoff clean
 
 all: loop plot
 
@@ -58,6 +60,14 @@ rnm-cases: netlists
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# fagus_ctrl through the stock OpenROAD flow, and the routed design's figures
+flow:
+	signoff sim $(CONFIG) flow
+
+# the routed fagus_ctrl from the flow run's GDS (doc/layout_ctrl.png), with KLayout's Python module
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/results/asap7/fagus_ctrl/base/6_final.gds doc/layout_ctrl.png
 
 # phase noise by source at typical, an estimate (doc/phase_noise_tt.png)
 noise-plot: netlists

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit work (cases DR-1 to DR-10), read again for four more cases
 (R2-1 to R2-4), the netlists of the first loop were reviewed once more before it locked (cases
-FL-1 to FL-10), and the release that locked at every corner was reviewed again (cases CR-1 to
-CR-13). Each row gives the failing case, its severity, the fix, the test or run that covers
+FL-1 to FL-10), the release that locked at every corner was reviewed again (cases CR-1 to
+CR-13), and the repaired release once more (cases CR-14 to CR-18). Each row gives the failing case, its severity, the fix, the test or run that covers
 it and where it stands. A pending row is also in ``signoff/pending`` with its reason.
 
 The loop bench is ``bench/loop.py``; its runs are named in the README.
@@ -358,4 +358,42 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - pump bench at every corner (static phase 7.1-10.8 ps in the clean-clone CI run on aa59b35);
        loop bench at every corner in that run (settled offset -1.75 to 3.39 ps); tests/test_pump.py
        (drivers alike); a leakage deck at ff_hot and tt; buffer bench at every corner
+     - met
+   * - CR-14
+     - fagus_ctrl had never been placed, routed or timed. It has two clocks (ref_clk, and fb at up
+       to about 430 MHz in the band search), a Gray sample on the falling reference edge, a Gray
+       crossing from fb to ref_clk and three two-flop synchronisers, which a one-clock SDC would
+       time as synchronous or leave untimed
+     - high
+     - flow/fagus_ctrl.sdc (ps) creates ref_clk at 4000 ps and fb at 2000 ps (500 MHz, above the
+       divider's 7.0 GHz / 16). The Gray bus from fb to the falling reference edge is bounded by
+       one fb period with ``set_max_delay -ignore_clock_latency`` and its hold check dropped, and
+       the reset into fb's own synchroniser likewise; the falling-to-rising half-cycle path and
+       the synchronisers' first flops are timed as ordinary ref_clk paths. Every port has an
+       input or output delay against the mean clock arrival at the registers, each with its
+       reason. The flow (flow/run.sh) runs the stock ORFS asap7 flow with CORNER = WC for
+       synthesis, CORNERS = slow fast, a 5 % derate in the SDC, a 20 ps hold margin and the SDC
+       read again after the tree
+     - flow bench (bench/flow.py): ``setup_slack_ns``, ``hold_slack_ns`` and their per-corner
+       forms, ``violations``, ``untimed`` (check_setup's lines: unconstrained endpoints, unclocked
+       registers, loops), the crossing's paths in reports/fagus_crossing.rpt of its run;
+       tests/test_flow.py (report readers)
+     - met: the rows slack_setup, slack_hold and route_clean (README, Logic)
+   * - Layout fault
+     - A slip in the logic's layout set-up: fb's period written 2.0 in the ps SDC, as if in ns
+     - (planted)
+     - tests/faults/flow_fb_period_ns.patch, applied to a copy by the sign-off's fault check
+     - [[fault]] entry with fails = "spec:slack_setup"
+     - caught (README, Logic)
+   * - CR-17
+     - The README's results table lost its header and separator lines, so it rendered as text
+     - low
+     - Header and separator restored; the table's generator comes with the datasheet
+     - README
+     - header mended; the generator is not written yet (datasheet in ``signoff/pending``)
+   * - CR-18
+     - Project files named issues by number (the pending list's ci_time, a failures heading)
+     - low
+     - Both reworded in the project's own terms
+     - ``signoff/pending``, doc/failures.md
      - met

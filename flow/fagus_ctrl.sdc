@@ -4,9 +4,9 @@ source /opt/signoff/sdc.tcl
 
 # clocks
 set ref_period 4000
-# fb is the divider's output. The band search and calibration run it at the bank's frequency over N,
-# up to 6.83 GHz / 16 = 427 MHz (ff_cold, top of the vi window). The divider is tested up to 7.0 GHz,
-# so fb is timed at 8.0 GHz / 16 with that margin.
+# fb is the divider's output, which the band search runs at the bank's frequency over N. The ring
+# reaches at most 6.83 GHz (ff_cold, top of the vi window) and the divider is checked up to 7.0 GHz,
+# so fb stays below 7.0 GHz / 16 = 438 MHz. It is timed at 500 MHz, 14 % above that.
 set fb_period 2000
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
