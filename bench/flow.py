@@ -2,6 +2,7 @@
 """FAGUS flow bench: fagus_ctrl through the stock OpenROAD flow, and the routed design's figures."""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -28,9 +29,12 @@ def log(message):
 
 def number(text, what):
     try:
-        return float(text)
+        value = float(text)
     except ValueError as error:
         raise FlowBenchError(f"{what} is not a number: {text!r}") from error
+    if not math.isfinite(value):
+        raise FlowBenchError(f"{what} is not a finite number: {text!r}")
+    return value
 
 
 def parse_figures(text, source="the report"):
@@ -78,7 +82,7 @@ def parse_drc(text, source="the DRC report"):
             continue
         if stripped.startswith("violation type:"):
             count += 1
-        elif not re.match(r"(srcs:|bbox\s*=|congestion information|layer\s*:?)", stripped):
+        elif not re.match(r"srcs: |bbox = \(.*\) on Layer \S+$", stripped):
             raise FlowBenchError(f"{source} line {line_number} is not read: {line!r}")
     return count
 

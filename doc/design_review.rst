@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit work (cases DR-1 to DR-10), read again for four more cases
-(R2-1 to R2-4), the netlists of the first loop were reviewed once more before it locked (cases
-FL-1 to FL-10), the release that locked at every corner was reviewed again (cases CR-1 to
-CR-13), and the repaired release once more (cases CR-14 to CR-18). Each row gives the failing case, its severity, the fix, the test or run that covers
-it and where it stands. A pending row is also in ``signoff/pending`` with its reason.
+(R2-1 to R2-4), the netlists of the first loop were reviewed once more before it locked (cases FL-1
+to FL-10), the release that locked at every corner was reviewed again (cases CR-1 to CR-13), and the
+repaired release once more (cases CR-14 to CR-18). Each row gives the failing case, its severity,
+the fix, the test or run that covers it and where it stands. A pending row is also in
+``signoff/pending`` with its reason.
 
 The loop bench is ``bench/loop.py``; its runs are named in the README.
 
@@ -346,7 +347,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        ca64355 the same day, with the same figures; on 23 December, with the model bench's corner
        parameters and the oscillator bench's first step at 2.8 ps, 2445 s on 983f0ce and 3297 s
        on 955a2c1 an hour later with the same benches and 30-60 % more CPU in every bench
-       (README; ci_time in signoff/pending)
+       (README; ci_time in signoff/pending); with the logic's flow and its fault, 2710 s on
+       4a1426e (about 314 CPU minutes)
    * - CR-13
      - PFD ref input tuned to the bench's ref line; a capacitor without cscale; a leakage comment
      - low
@@ -378,13 +380,33 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        forms, ``violations``, ``untimed`` (check_setup's lines: unconstrained endpoints, unclocked
        registers, loops), the crossing's paths in reports/fagus_crossing.rpt of its run;
        tests/test_flow.py (report readers)
-     - met: the rows slack_setup, slack_hold and route_clean (README, Logic)
+     - met in the clean-clone CI run on 4a1426e (23 December): worst setup slack 1.020 ns (slow
+       corner), worst hold slack 0.019 ns (fast corner), no violation, nothing untimed (README,
+       Layout of the logic)
    * - Layout fault
      - A slip in the logic's layout set-up: fb's period written 2.0 in the ps SDC, as if in ns
      - (planted)
      - tests/faults/flow_fb_period_ns.patch, applied to a copy by the sign-off's fault check
      - [[fault]] entry with fails = "spec:slack_setup"
-     - caught (README, Logic)
+     - caught in the clean-clone CI run on 4a1426e: setup slack -0.943 ns
+   * - CR-15
+     - Documents from earlier circuits: doc/cml_wire.md predates the steered CML latches, the
+       README's N = 16 table is from eea21f3, before the bank's triode device, and
+       doc/crossings.md is from a98670f and 48f5192
+     - medium
+     - Run ``make cml-wire``, ``make loop-n16`` and ``make crossings`` again on the final design
+       before the datasheet quotes them
+     - those three targets
+     - open: not run again yet (datasheet in ``signoff/pending``)
+   * - CR-16
+     - After ten cycles the transistor check run's error is 1.6-2.9 times the model's (tt 57.6
+       against 27.8 ps); a fit of its ring phase puts the ring 0.10-0.28 % below 5.0 GHz at the
+       start, a frequency step the model's run lacks
+     - medium
+     - Find whether the check run starts off frequency and why, then start it at the core's own
+       5.0 GHz point or give the model the measured offset, printing both comparisons
+     - loop bench (check run against the model)
+     - open: not investigated yet (datasheet in ``signoff/pending``)
    * - CR-17
      - The README's results table lost its header and separator lines, so it rendered as text
      - low

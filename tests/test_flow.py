@@ -55,11 +55,11 @@ Clock ref_clk
 """
 
 DRC = """violation type: Short
-\tsrcs: net12 net40
-\tbbox = ( 10.1, 2.2 ) - ( 10.2, 2.3 ) on Layer M2
+\tsrcs: net:net12 net:net40
+\tbbox = (10.1000, 2.2000) - (10.2000, 2.3000) on Layer M2
 violation type: Metal Spacing
-\tsrcs: net7 PIN/VSS
-\tbbox = ( 3.0, 4.0 ) - ( 3.1, 4.1 ) on Layer M3
+\tsrcs: net:net7 net:VSS
+\tbbox = (3.0000, 4.0000) - (3.1000, 4.1000) on Layer M3
 """
 
 
@@ -89,6 +89,7 @@ def test_worst_slack_is_the_lower_corner_either_way():
     FIGURES.replace("unrouted_nets 0\n", ""),                    # a count missing
     FIGURES.replace("cells 4212", "cells many"),                 # garbled count
     FIGURES.replace("slack slow setup 812.40", "slack slow setup n/a"),
+    FIGURES.replace("slack fast hold 12.30", "slack fast hold inf"),
     FIGURES.replace("antenna_nets 0", "antenna nets 0"),         # an unknown line
     FIGURES + "cells 12\n",                                      # a line after the end
     "",
@@ -121,6 +122,14 @@ def test_skew_broken_report_fails(broken):
 def test_drc_counts_each_violation():
     assert flow.parse_drc(DRC) == 2
     assert flow.parse_drc("") == 0
+
+
+def test_drc_router_report_read():
+    # The first nine lines of the router's report, as written by `detailed_route -output_drc ...
+    # -droute_end_iter 1` on fagus_ctrl's 5_1_grt.odb (flow of 3e5c83b, 23 December): a route
+    # stopped after its first pass, whose first three violations these are.
+    text = (pathlib.Path(__file__).parent / "cases" / "flow_drc_iter1.rpt").read_text()
+    assert flow.parse_drc(text) == 3
 
 
 def test_drc_unread_line_fails():

@@ -25,16 +25,15 @@ monitor and a phase monitor.
 Every figure here comes from the schematic (transistor level; nothing analog is drawn on ASAP7),
 except the loop bandwidth, peaking, jitter, monitor and model-parameter figures, which come from the
 model on block figures measured at the same corner (the model's parameters are themselves transistor
-runs at that corner), and the jitter, which is an estimate. The table is from the clean-clone CI run
-of 23 December 2026 on commit 955a2c1 (`bash .ci/run` in a fresh clone with an empty HOME and
-../shared beside it; every bench at every corner; 3297 s), whose verdict was SIGNOFF OPEN: 27 of 30
-rows met, the three rows of the logic's OpenROAD flow (not built) on the pending list, and all four
-planted faults caught. The 30th row, model_assertions, is the project's own gate on its model (no
-model assertion fired and the transistor divider counted right wherever the model's divider counts, at
-N = 16 and 20). Every bench and loop figure equals that of the clean-clone run on 983f0ce earlier that
-night (2445 s), whose faults check missed the filter fault because the model bench then exited 1 on a
-fired assertion (doc/failures.md). Every row of the specification that has a bench is met at every
-corner. The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from
+runs at that corner), and the jitter, which is an estimate. The routed logic's figures come from the
+OpenROAD flow's own timing of its layout. The table is from the clean-clone CI run of 23 December
+2026 on commit 4a1426e (`bash .ci/run` in a fresh clone with an empty HOME and ../shared beside it;
+every bench at every corner; 2710 s), whose verdict was SIGNOFF PASS: all 30 rows met and all five
+planted faults caught. The row model_assertions is the project's own gate on its model (no model
+assertion fired and the transistor divider counted right wherever the model's divider counts, at
+N = 16 and 20). Every analog bench and loop figure equals that of the clean-clone run on 955a2c1
+earlier that day (3297 s), before the flow was built. Every row of the specification is met at every
+corner; signoff/pending keeps the project's own open items (below). The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from
 the settling run, the rest from the ten-cycle transistor check run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
@@ -77,6 +76,8 @@ the settling run, the rest from the ten-cycle transistor check run.
 | the same against the settling run (%) |  | 1.2 | 2.5 | 2.4 | 2.7 | 2.4 | loop, settling run against the model |
 | band for 5.0 GHz; Kvi, Kvp (GHz/V) |  | 10; 2.15, 7.44 | 14; 2.03, 7.53 | 15; 1.46, 5.03 | 8; 2.62, 9.31 | 6; 2.11, 7.26 | loop, ring runs |
 | bias start from a dead supply, worst of three starts (ns) | <= 100 | 37.7 | 57.3 | 52.5 | 27.6 | 25.9 | bias |
+| routed logic: worst setup / hold slack over the slow and fast library corners (ns) | >= 0 / >= 0 | 1.020 / 0.019 | | | | | flow, one layout |
+| routed logic: DRC violations, antenna and unrouted nets | 0 | 0 | | | | | flow, one layout |
 
 The bias row's figures per corner come from the same CI run's values (spec/values.csv of its report).
 
@@ -119,7 +120,7 @@ passives is 3.46 % (2.71 % before). The decks at ss_cold with the high supply th
 point do have one: the bias alone and the rest with the bias's outputs held each converge, and a
 split start that gives both points together as the nodeset reaches it (doc/failures.md, crossings).
 
-Four faults are planted, each a patch applied to a copy, and the CI run caught all four:
+Five faults are planted, each a patch applied to a copy, and the CI run caught all five:
 tests/faults/logic_relock_clear.patch fails three logic cases; tests/faults/lf_integral_cap.patch (Ci
 written 0.5 pF) moves the model's peaking to 3.62-5.26 dB at every corner (the model's assertions fire
 too, and model_assertions fails; the pump bench's spur does not see this fault, since vp's ripple
@@ -130,6 +131,9 @@ fails; tests/faults/cml_latch_caps.patch (the delay and swallow latches' load ca
 for 1f) leaves the divider dividing right at 2.0 GHz, and div_fmax reads 6.0 GHz at tt and 2.0 GHz at
 ss_cold and ss_hot (7.0 GHz at ff_cold and ff_hot, where it is not caught). Both CML patches were
 rewritten for the steered-latch sheet, where the earlier ones no longer applied.
+tests/faults/flow_fb_period_ns.patch, a slip in the logic's layout set-up, writes fb's period 2.0 in
+the SDC, which is in ps; the flow then times fb's counter and the Gray bus against 2 ps, and the
+routed logic's worst setup slack reads -0.943 ns, so slack_setup fails.
 
 The logic bench (cocotb on Icarus, no transistor corner) ran 21 cases with no failure, no listed
 miss and no unknown output after reset. Its corners case runs at N = 16 and 20 and its drift case
@@ -141,9 +145,9 @@ inside its window at every corner.
 What is not met, in short (signoff/pending has each row and its reason): at ss_cold and ff_hot the
 bands' spans fall short of DR-5's half step plus the measured drift of a 60 C change, by 0.8 and 1.4 %;
 Ip/Ii spreads 11-20 % sigma over the seeds; the whole transistor core has no DC operating point of
-its own at tt (the check run starts from its settled state in reset instead); CI took 55 minutes
-(3297 s) in its last clean-clone run and 41 minutes (2445 s) in the run before it, against the 45
-asked; the logic's OpenROAD flow, the layout fault and the datasheet are not built yet.
+its own at tt (the check run starts from its settled state in reset instead); CI took 45 minutes
+and 10 s (2710 s) in its last clean-clone run, against the 45 asked, and its clean-clone times swing
+by tens of percent with the machine's speed; the datasheet is not written yet.
 
 ### The loop at N = 20
 
@@ -155,32 +159,31 @@ over the ten cycles with the cascoded pumps; in the same bench's run at tt on th
 (22 December, the same figures as the CI run) each cycle's move was within
 6 % of its pump's current times that cycle's net pulse.
 
-CI took 55 minutes (3297 s) in that run: 41 minutes of spec benches (2470 s), then 13 minutes of
-faults (794 s), with about 418 CPU minutes. The run on 983f0ce an hour before it, with the same
-benches and figures, took 2445 s (1749 s of spec benches, 670 s of faults) and about 307 CPU minutes:
-every bench took 30-60 % more CPU in the later run, so the machine's speed, not the work, set the
-difference, and the time under 45 minutes rests on it. Each bench's CPU minutes a corner in the run
-on 955a2c1 (the divider's for cmlwire 1 + 2):
+CI took 45 minutes and 10 s (2710 s) in that run: 30 minutes of spec benches (1780 s), then 15
+minutes of faults (908 s), with about 314 CPU minutes (309 of them in the benches). The flow bench
+took 14.5 CPU minutes on its two threads, and the flow's fault 15.4. A few minutes of that run's spec
+phase shared the machine with one more detailed route on two threads, outside CI. Every bench took
+30-40 % less CPU than in the run on 955a2c1 (3297 s, 418 CPU minutes), with the same figures, so the
+machine's speed, more than the work, sets the time. Each bench's CPU minutes a corner in the run on
+4a1426e (the divider's for cmlwire 1 + 2):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| loop | 18.2 | 23.9 | 24.5 | 27.7 | 16.3 |
-| model | 10.3 | 11.5 | 8.8 | 11.5 | 8.1 |
-| vco | 5.1 | 6.1 | 4.9 | 5.9 | 4.7 |
-| pump | 4.6 | 5.1 | 4.6 | 6.8 | 4.5 |
-| buffer | 3.0 | 4.7 | 2.6 | 4.9 | 3.2 |
-| divider | 6.3 + 5.9 | 9.0 + 8.0 | 6.2 + 5.6 | 16.3 + 14.4 | 6.0 + 5.2 |
+| loop | 12.0 | 15.4 | 15.4 | 17.6 | 10.6 |
+| model | 6.5 | 7.5 | 6.1 | 7.8 | 5.5 |
+| vco | 3.7 | 4.4 | 3.4 | 4.5 | 3.6 |
+| pump | 3.0 | 3.4 | 3.2 | 4.4 | 3.1 |
+| buffer | 2.1 | 2.8 | 1.6 | 2.8 | 1.7 |
+| divider | 3.4 + 3.5 | 5.1 + 5.1 | 3.6 + 3.5 | 9.8 + 10.1 | 3.4 + 3.2 |
 
-The four faults took 14.1 (cml_delay_load), 29.6 (cml_latch_caps), 45.8 (lf_integral_cap) and 3.5
-(logic_relock_clear) CPU minutes. Against the run on ca64355 (22 December, 2701 s, 308 CPU minutes),
-the model bench now measures the model's parameters at its corner (the N = 16 band's gains, the
-drift at two temperatures, fagus_vref, the sampler, the transistor divider at two frequencies, and
-the logic at both ratios: about 3 CPU minutes more a corner), and the divider bench runs the ring for
-its source levels. The oscillator bench's first step is 2.8 ps, so the top of the bank at ff_cold
-(6.83 GHz) no longer sends its sweep again at 2 ps (4.0 against 10.4 CPU minutes in the run on
-983f0ce). The loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest single
-chain. Every larger step tried collapsed, and a step held fine only near the reference edges by
-breakpoints cost more (doc/failures.md, CI time). The CI time is on the pending list (ci_time).
+The flow bench (one run, no corner) took 14.5 and the logic bench 2.6 CPU minutes. The five faults
+took 11.0 (cml_delay_load), 24.2 (cml_latch_caps), 36.0 (lf_integral_cap), 2.3 (logic_relock_clear)
+and 15.4 (flow_fb_period_ns) CPU minutes. The model bench measures the model's parameters at its
+corner, and the divider bench runs the ring for its source levels. The oscillator bench's first step
+is 2.8 ps, so the top of the bank at ff_cold (6.83 GHz) does not send its sweep again at 2 ps. The
+loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest single chain. Every
+larger step tried collapsed, and a step held fine only near the reference edges by breakpoints cost
+more (doc/failures.md, CI time). The CI time is on the pending list (ci_time).
 
 ### The loop at N = 16
 
@@ -226,6 +229,7 @@ listed cells' netlist; each prints its figures and fails on any failed simulatio
 | loop | as model (without the jitter estimate and the logic), then the force run, the settling run, the ten-cycle transistor check run, and the model's phase-step response against the check run's | residual_ps, count_errors, sign_ok, power_mw, step_error_pct |
 | logic | fagus_ctrl in cocotb on Icarus around the real-number models, 21 cases with a reset test among them; a failed case listed in tests/cases/logic_misses.txt, with its pending row, counts as a miss, and a listed case that passes as a failure | failures, cases, x_outputs (also misses) |
 | bias | the bias from a 10 ns ramp, a 1 ms ramp and a steady supply | start_ns |
+| flow | fagus_ctrl through the stock OpenROAD flow (flow/run.sh), then the routed design's reports: worst slack by corner, the router's DRC report, antenna and unrouted nets, check_setup, the tree's skew and the size; a missing report or an unread line fails it | setup_slack_ns, hold_slack_ns, violations (also their per-corner forms, untimed, cells, cell_area_um2, core_area_um2, utilisation_pct, skew_ref_clk_ps, skew_fb_ps) |
 
 Mismatch is a threshold offset (delvtrand) of 20 mV / sqrt(nfin) sigma on every transistor simulated,
 over the fixed seeds 1 to 10 (bench/mismatch.py).
@@ -326,6 +330,60 @@ model/rnm/ holds a real-number model of each analog block, with assertions on th
 band changes with the loop closed, the up/dn overlap and the divider's input range; tb/ is the cocotb
 bench that closes the loop around them (`make logic`).
 
+### Layout of the logic
+
+fagus_ctrl goes through the stock OpenROAD flow scripts on the asap7 platform (RVT cells) by one
+script, flow/run.sh, with flow/config.mk and the SDC flow/fagus_ctrl.sdc, in ps and fF. Yosys
+reads the SystemVerilog with read_slang and synthesises at the slow library corner (CORNER = WC).
+Placement, the clock tree, routing and timing repair then work at the slow and fast corners at once
+(CORNERS = slow fast, the WC and BC NLDM libraries), with a 5 % derate on cells and nets, early and
+late, in the SDC and hold repaired to a 20 ps margin. The port delays count from the mean clock
+arrival at the registers, so the flow reads the SDC again once the tree is built and repairs timing
+after that (SKIP_CTS_REPAIR_TIMING = 1, flow/post_cts.tcl). OpenROAD runs on two threads, so that the
+flow shares CI's cores with the ngspice benches. flow/report.tcl then loads the routed database with
+its extracted parasitics at both corners and writes the flow bench's reports.
+
+The SDC has two clocks. ref_clk is the 250 MHz reference (4000 ps). fb is the divider's output,
+which the band search runs at the bank's frequency over N: at most 6.83 GHz / 16 (ff_cold) and below
+the divider's 7.0 GHz / 16 = 438 MHz, so it is timed at 500 MHz (2000 ps). The Gray count of
+fagus_fb_counter crosses from fb to the falling reference edge. Only one bit changes per fb edge, so
+the bus is bounded by one fb period with its clock latency set aside (`set_max_delay
+-ignore_clock_latency`) and has no hold check. The reset into fb's own reset synchroniser is bounded
+the same way. The falling-to-rising half-cycle path from the sample to the resolved count and the
+first flops of the synchronisers on early, vi_lo and vi_hi are timed as ordinary ref_clk paths. The
+analog core's outputs change at most once a reference cycle and enter the synchronisers, and the
+band, trim, p and the pump controls settle before the loop acts on them, so every port of the analog
+core and of the register bus has half a reference period as its input or output delay, and 0 as its
+least.
+
+In the clean-clone CI run on 4a1426e (23 December 2026; 14.5 CPU minutes), the routed fagus_ctrl
+has the figures below. The flow bench's run alone (`make flow` on 3e5c83b the same day, 7.9 minutes
+of wall on an idle machine) gave the same figures.
+
+| figure | slow corner | fast corner |
+|---|---|---|
+| worst setup slack (ns) | 1.020 | 1.526 |
+| worst hold slack (ns) | 0.056 | 0.019 |
+
+| figure | value |
+|---|---|
+| cells (without fill and tap cells; 609 of them tie cells on the flip-flops' set pins) | 4527 |
+| cell area; core area (um2); utilisation | 577.5; 1166.5; 49.5 % |
+| die (um) | 38.4 x 38.4 |
+| detailed router's DRC violations; antenna nets; unrouted nets | 0; 0; 0 |
+| clock tree skew, ref_clk / fb, latency difference after CRPR (ps) | 56.7 / 22.2 |
+| lines of check_setup (unconstrained endpoints, unclocked registers, loops) | 0 |
+| logic power at the slow / fast corner (mW, estimate: OpenSTA's default activity, fb at its timed 500 MHz) | 0.30 / 0.48 |
+
+The ref_clk skew is that between a rising-edge register and a falling-edge sample register, so it
+holds the clock's inversion. The worst setup path is in fb's counter at the slow corner (its 16-bit
+increment); the worst hold path, at the fast corner, ends 0.8 ps short of the 20 ps hold margin
+after the routing's changes. Synthesis merges the top bits of the binary and Gray counts, which are equal. The fast and
+slow libraries differ in a few timing groups of the XOR and half-adder cells, which OpenSTA warns of
+at each read. doc/layout_ctrl.png (`make layout-plot`, flow/plot_layout.py with KLayout's Python
+module) draws the routed design's metals from the CI run's GDS: M1 grey, M2 blue, M3 green, M4 orange,
+M5 red, M6 purple and M7 yellow.
+
 ## Commands
 
 | command | what it does |
@@ -335,6 +393,8 @@ bench that closes the loop around them (`make logic`).
 | `make model` | the model bench at the typical corner |
 | `make rnm-cases` | the model bench at every corner, and tests/cases/rnm_CORNER.txt (the logic bench's parameter files) from its runs by model/rnm_cases.py |
 | `make logic` | the logic bench (cocotb on Icarus) |
+| `make flow` | fagus_ctrl through the stock OpenROAD flow, and the routed design's figures (the flow bench) |
+| `make layout-plot` | doc/layout_ctrl.png from the flow bench's GDS |
 | `make noise-plot` | the jitter estimate at the typical corner and doc/phase_noise_tt.png |
 | `make loop-full` | the whole transistor loop at the typical corner for 80 reference cycles (about 40 minutes) |
 | `make cml-wire` | the divider and the CML cell's margin bench at every corner with cmlwire = 1 and 2, and doc/cml_wire.md |
@@ -342,12 +402,15 @@ bench that closes the loop around them (`make logic`).
 | `make test` | the Python tests and the whole sign-off, `signoff run signoff/fagus.toml`, at every corner, then signoff/pending |
 
 While designing, `signoff sim signoff/fagus.toml BENCH --corner CORNER` runs one bench at one corner
-(benches: vco, pump, buffer, divider, bias, model, loop, logic, and cml_wire, which no row reads).
+(benches: vco, pump, buffer, divider, bias, model, loop, logic, flow, and cml_wire, which no row
+reads).
 
 ## Tools
 
 The project needs ngspice (with OSDI), xschem, Icarus Verilog, Python 3 with numpy, scipy, pytest,
-matplotlib and cocotb, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
+matplotlib and cocotb, the ASAP7 kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME`
+with Yosys (read_slang), OpenROAD and KLayout (its Python module in `$PYTHON_EXE` for the layout
+plot), and `signoff`, the sign-off command installed on
 the machine. `signoff run` judges every row of the specification at every corner and ends with one
 verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list (signoff/pending), which `make test` prints. `.ci/run` installs the Python packages and
@@ -362,6 +425,7 @@ calls `make test`.
 | model/ | the loop equations (loop.py), the jitter estimate (noise.py), the real-number models (rnm/) and their runner for the model bench |
 | bench/ | the command benches, the bias deck, the block measurements, the measurement module, bench-only behavioural models |
 | tb/ | the cocotb logic bench |
+| flow/ | the logic's flow: config.mk, the SDC, the flow script (run.sh), its hooks and the layout plot's script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases of the measurement and model code; cases/ (model parameter files, written by `make rnm-cases`), faults/ (planted faults) |
+| tests/ | pytest cases of the measurement and model code; cases/ (model parameter files, written by `make rnm-cases`; the router's DRC report of one stopped route, which the flow bench's reader is tested on), faults/ (planted faults) |
 | doc/ | the review table (design_review.rst), the design failures (failures.md), plots |
