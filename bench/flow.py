@@ -6,13 +6,16 @@ import math
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+from spice import child_cpu_seconds  # noqa: E402
+
 TOOLS = ("make", "yosys", "openroad", "klayout")
 DESIGN = pathlib.Path("asap7") / "fagus_ctrl" / "base"
 SCENES = ("slow", "fast")
@@ -132,11 +135,6 @@ def parse_check_setup(text):
 def worst(figures, check):
     """The worst slack of one check over both corners (ps)."""
     return min(figures["slack"][(scene, check)] for scene in SCENES)
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_flow(work):

@@ -12,22 +12,19 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 set reports $::env(REPORTS_DIR)
 set figures [open $reports/fagus_flow.rpt w]
 
-# worst paths of each check at each corner, for reading
+# worst paths of each check, worst slack (ps) and power (an estimate, default activity) by corner
 foreach scene [sta::scenes] {
   report_checks -path_delay max -scenes $scene -group_path_count 5 -format full_clock_expanded \
     > $reports/fagus_setup_$scene.rpt
   report_checks -path_delay min -scenes $scene -group_path_count 5 -format full_clock_expanded \
     > $reports/fagus_hold_$scene.rpt
-}
-report_checks -path_delay max -from [get_clocks fb] -to [get_clocks ref_clk] -group_path_count 20 \
-  -format full_clock_expanded > $reports/fagus_crossing.rpt
-
-# worst slack by corner, in ps
-foreach scene [sta::scenes] {
   set found [sta::find_scene $scene]
   puts $figures [format "slack %s setup %.2f" $scene [expr {[sta::worst_slack_scene $found max] * 1e12}]]
   puts $figures [format "slack %s hold %.2f" $scene [expr {[sta::worst_slack_scene $found min] * 1e12}]]
+  report_power -scene $scene > $reports/fagus_power_$scene.rpt
 }
+report_checks -path_delay max -from [get_clocks fb] -to [get_clocks ref_clk] -group_path_count 20 \
+  -format full_clock_expanded > $reports/fagus_crossing.rpt
 
 # the tree's skew by clock, and anything the constraints leave untimed
 report_clock_skew -setup > $reports/fagus_skew.rpt
@@ -62,11 +59,6 @@ foreach net [$block getNets] {
   if {[$net getWire] eq "NULL"} { incr unrouted }
 }
 puts $figures "unrouted_nets $unrouted"
-
-# power at each corner, default activity (an estimate)
-foreach scene [sta::scenes] {
-  report_power -scene $scene > $reports/fagus_power_$scene.rpt
-}
 
 puts $figures "end"
 close $figures

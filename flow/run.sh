@@ -10,9 +10,10 @@ cd "$out"
 # keep abc's temporary files on a short path
 export TMPDIR=/tmp
 
+flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$PWD")
+
 # take the design from Verilog to the routed, filled layout and its GDS
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$PWD" finish
+"${flow[@]}" finish
 
 # time and count the routed design at each corner
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$PWD" \
-    RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=7_fagus_report run
+"${flow[@]}" RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=7_fagus_report run
