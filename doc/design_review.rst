@@ -348,7 +348,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        parameters and the oscillator bench's first step at 2.8 ps, 2445 s on 983f0ce and 3297 s
        on 955a2c1 an hour later with the same benches and 30-60 % more CPU in every bench
        (README; ci_time in signoff/pending); with the logic's flow and its fault, 2710 s on
-       4a1426e (about 314 CPU minutes) and 2539 s on af00e27 (about 301)
+       4a1426e (about 314 CPU minutes), 2539 s on af00e27 (about 301) and 2409 s on 603c7ea
+       (about 286)
    * - CR-13
      - PFD ref input tuned to the bench's ref line; a capacitor without cscale; a leakage comment
      - low
@@ -380,7 +381,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        forms, ``violations``, ``untimed`` (check_setup's lines: unconstrained endpoints, unclocked
        registers, loops), the crossing's paths in reports/fagus_crossing.rpt of its run;
        tests/test_flow.py (report readers)
-     - met in the clean-clone CI runs on 4a1426e and af00e27 (23 December): worst setup slack
+     - met in the clean-clone CI runs on 4a1426e, af00e27 and 603c7ea (23 December): worst setup slack
        1.020 ns (slow corner), worst hold slack 0.019 ns (fast corner), no violation, nothing
        untimed (README, Layout of the logic)
    * - Layout fault
@@ -388,7 +389,7 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - (planted)
      - tests/faults/flow_fb_period_ns.patch, applied to a copy by the sign-off's fault check
      - [[fault]] entry with fails = "spec:slack_setup"
-     - caught in the clean-clone CI runs on 4a1426e and af00e27: setup slack -0.943 ns
+     - caught in the clean-clone CI runs on 4a1426e, af00e27 and 603c7ea: setup slack -0.943 ns
    * - CR-15
      - Documents from earlier circuits: doc/cml_wire.md predates the steered CML latches, the
        README's N = 16 table is from eea21f3, before the bank's triode device, and

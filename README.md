@@ -31,9 +31,9 @@ OpenROAD flow's own timing of its layout. The table is from the clean-clone CI r
 every bench at every corner; 2710 s), whose verdict was SIGNOFF PASS: all 30 rows met and all five
 planted faults caught. The row model_assertions is the project's own gate on its model (no model
 assertion fired and the transistor divider counted right wherever the model's divider counts, at
-N = 16 and 20). The clean-clone CI run on af00e27 later that day (2539 s), whose code differs only in
-the flow bench's DRC reader, gave every figure of the table and of the flow bench again, and the same
-verdict. Every analog bench and loop figure equals that of the clean-clone run on 955a2c1 earlier
+N = 16 and 20). The clean-clone CI runs on af00e27 (2539 s) and 603c7ea (2409 s) later that day,
+whose code differs only in the flow bench's DRC reader and in how the flow's scripts are written, gave
+every figure of the table and of the flow bench again, and the same verdict. Every analog bench and loop figure equals that of the clean-clone run on 955a2c1 earlier
 that day (3297 s), before the flow was built. Every row of the specification is met at every
 corner; signoff/pending keeps the project's own open items (below). The loop rows come from the loop bench's two runs at N = 20: the lock and offset figures from
 the settling run, the rest from the ten-cycle transistor check run.
@@ -147,9 +147,9 @@ inside its window at every corner.
 What is not met, in short (signoff/pending has each row and its reason): at ss_cold and ff_hot the
 bands' spans fall short of DR-5's half step plus the measured drift of a 60 C change, by 0.8 and 1.4 %;
 Ip/Ii spreads 11-20 % sigma over the seeds; the whole transistor core has no DC operating point of
-its own at tt (the check run starts from its settled state in reset instead); CI took 42 minutes
-(2539 s) and 45 minutes and 10 s (2710 s) in its last two clean-clone runs, against the 45 asked, and
-about 301 and 314 CPU minutes against the 200 asked; the datasheet is not written yet.
+its own at tt (the check run starts from its settled state in reset instead); CI took 40, 42 and 45
+minutes (2409, 2539 and 2710 s) in its last three clean-clone runs, against the 45 asked, and about
+286-314 CPU minutes against the 200 asked; the datasheet is not written yet.
 
 ### The loop at N = 20
 
@@ -187,7 +187,9 @@ loop bench's settling run needs 600-900 ns at a 5 ps step and is the longest sin
 larger step tried collapsed, and a step held fine only near the reference edges by breakpoints cost
 more (doc/failures.md, CI time). The clean-clone run on af00e27 took 2539 s (1693 s of spec benches,
 822 s of faults) and about 301 CPU minutes, of which 217 in the spec benches and 79 in the faults,
-with the same figures. The CI time is on the pending list (ci_time).
+with the same figures, and the run on 603c7ea 2409 s (1595 s and 793 s) and about 286 CPU minutes (205
+in the spec benches, 76 in the faults; the flow 13.5 and its fault 13.4). The CI time is on the
+pending list (ci_time).
 
 ### The loop at N = 16
 
