@@ -88,6 +88,24 @@ MOVE_PULSES = 100e-12
 ENABLE_SETTLE = 1e-9
 # independent ngspice runs of one bench that go on at once, each on one thread
 CONCURRENT_RUNS = 3
+# Every element of fagus_core on vdd draws from a zero-volt source of its block's own in the
+# transistor core runs, and the CML cell from one of its own through a supply port added to the
+# divider, so that the check run gives the power by block. The blocks must add up to the core's
+# supply power within POWER_AGREE of it; the rest of the bench's supply is the reference buffer.
+CORE_SUPPLIES = {"xbias": "bias", "xvref": "vref", "xpfd": "pfd", "xcpp": "cp_p", "xcpi": "cp_i",
+                 "Nholdp": "filter", "xlf": "filter", "xwin": "viwin", "xring": "ring",
+                 "xbuf": "buffer", "xdiv": "divider", "xsamp": "sampler"}
+SUPPLY_SOURCES = sorted(set(CORE_SUPPLIES.values())) + ["cml"]
+POWER_BLOCKS = ("ring", "buffer", "cml", "divider_rest", "cp_p", "cp_i", "pfd", "sampler", "bias",
+                "vref", "filter", "viwin")
+POWER_AGREE = 0.005
+# The bank line's filter in fagus_bias (1 Mohm, 5.4 pF) settles in about 5 us, so the settled test
+# of the state in reset cannot see its tail: the uic start's kick left nbank 0.42 mV below its
+# operating point at tt, and the check run's ring 0.1-0.2 % slow. The state takes these nodes
+# from the operating point the reset runs start from.
+SLOW_NODES = ("xcore.nbank",)
+# the ring's frequency at the check run's start is counted over this long before the pumps turn on
+START_WINDOW = 4e-9
 # The sampler's SR latch is symmetric and starts at its metastable point: start it with q low.
 SAMPLER_IC = {"early": 0.0, "xcore.xsamp.qb": 1.0}
 
@@ -252,11 +270,53 @@ def fb_periods(ndiv):
     return ndiv - 5.0
 
 
+def split_supplies(text, subckt, blocks, supply="vdd"):
+    """subckt's elements in text, each on its block's own supply node (vdd_BLOCK) fed from the
+    supply by a zero-volt source Vsup_BLOCK. An element on the supply with no block fails."""
+    lines = text.splitlines()
+    try:
+        first = lines.index(next(line for line in lines if line.lower().startswith(f".subckt {subckt} ")))
+        last = lines.index(f".ends {subckt}", first)
+    except (StopIteration, ValueError):
+        raise BenchError(f"no subcircuit {subckt} to split the supply of") from None
+    used = set()
+    for k in range(first + 1, last):
+        fields = lines[k].split()
+        if not fields or fields[0][0] in "*.+" or supply not in fields[1:]:
+            continue
+        if fields[0] not in blocks:
+            raise BenchError(f"{subckt}: {fields[0]} is on {supply} but has no block of the power split")
+        block = blocks[fields[0]]
+        used.add(block)
+        lines[k] = " ".join(f"{supply}_{block}" if field == supply else field for field in fields)
+    missing = set(blocks) - {line.split()[0] for line in lines[first + 1:last] if line.split()}
+    if missing:
+        raise BenchError(f"{subckt}: no element {', '.join(sorted(missing))} for the power split")
+    sources = [f"Vsup_{block} {supply} {supply}_{block} 0" for block in sorted(used)]
+    return "\n".join(lines[:last] + sources + lines[last:]) + "\n"
+
+
+def divider_text():
+    """fagus_div with the CML cell on a supply port of its own, vdd_cml, after vss"""
+    text = (ROOT / "ip/fagus_div.sp").read_text()
+    header = re.compile(r"^(\.subckt fagus_div .* vdd vss)$", re.M)
+    cell = re.compile(r"^(Xcml .*) vdd vss fagus_div_cml23$", re.M)
+    if len(header.findall(text)) != 1 or len(cell.findall(text)) != 1:
+        raise BenchError("ip/fagus_div.sp: no subcircuit line or CML cell line of the form the "
+                         "power split takes")
+    return cell.sub(r"\1 vdd_cml vss fagus_div_cml23", header.sub(r"\1 vdd_cml", text))
+
+
 def core_text(behavioural, ring):
-    """fagus_core, or its settling-run form with the behavioural oscillator and divider."""
+    """fagus_core with a supply source a block, or its settling-run form with the behavioural
+    oscillator and divider."""
     text = (ROOT / "ip/fagus_core.sp").read_text()
     if not behavioural:
-        return text
+        text = split_supplies(text, "fagus_core", CORE_SUPPLIES)
+        text, count = re.subn(r"^(xdiv .* vss) fagus_div$", r"\1 vdd_cml fagus_div", text, flags=re.M)
+        if count != 1:
+            raise BenchError("ip/fagus_core.sp: no divider line of the form the power split takes")
+        return text.replace(".ends fagus_core", "Vsup_cml vdd vdd_cml 0\n.ends fagus_core")
     text = re.sub(r"^(xring|xbuf|xdiv) .*\n", "", text, flags=re.M)
     model = (f"xvco vp vi div_rst fb vdd vss fagus_vco_behav f0={ring['ftarget']} "
              f"vi0={ring['vi']:.6f} vp0={ring['vcm']:.6f} kvi={ring['kvi']:.6e} "
@@ -272,7 +332,9 @@ def core_body(sim, name, levels, ics, behavioural, ring, start="plain", referenc
     if behavioural:
         body.append(f".include {ROOT}/bench/behav/fagus_vco_behav.sp")
     else:
-        body.append(f".include {ROOT}/ip/fagus_div.sp")
+        divider_path = sim.workdir / f"{name}_div.sp"
+        divider_path.write_text(divider_text())
+        body.append(f".include {divider_path}")
     source = (f"pulse(0 {{vdd}} {TREF0} 30p 30p {TREF / 2 - 30e-12} {TREF})" if reference else "0")
     body += [f".include {path}"]
     body += reference_driver(source)
@@ -281,8 +343,10 @@ def core_body(sim, name, levels, ics, behavioural, ring, start="plain", referenc
              "* core and its loads",
              "xcore ref_in band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0",
              "+ pump_en frc_up frc_dn hold osc_rst div_rst bias_fast clk_out fb early vi_lo vi_hi",
-             "+ vdd 0 fagus_core",
+             f"+ {'vdd' if behavioural else 'vdd_core'} 0 fagus_core",
              "Cload clk_out 0 20f"]
+    if not behavioural:
+        body += ["Vcore vdd vdd_core 0"]
     body += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("clk_out", "fb", "early", "vi_lo", "vi_hi")]
     ic = node_values("", SAMPLER_IC, sim.vdd)
     if ics:
@@ -335,6 +399,7 @@ def reset_state(sim, ring, vi, name="reset"):
     start = {f"xcore.{node}": value for node, value in sim.snapshot.items()
              if not node.startswith(SNAPSHOT_LOADS)}
     start.update(pump_point(sim, ring, vi))
+    first = dict(start)
     body = core_body(sim, name, reset_levels(ring), {"xcore.vi": vi}, False, ring,
                      reference=False)
     skip = {"xcore.vi"} | set(SAMPLER_IC)
@@ -350,12 +415,19 @@ def reset_state(sim, ring, vi, name="reset"):
         start = {node: values[-1] for node, values in last.items()}
     drift = {node: float(numpy.max(v) - numpy.min(v)) for node, v in last.items()}
     worst = max(drift, key=drift.get)
+    for node in SLOW_NODES:
+        if node not in first or node not in last:
+            raise BenchError(f"{name}: no operating point or last value of {node}")
+        log(f"{name}: {node} {(last[node][-1] - first[node]) * 1e3:+.3f} mV from its operating "
+            "point after the reset runs; set to it")
     log(f"{name}: {len(last)} nodes; the largest change over the last {RESET_TAIL * 1e9:.0f} ns "
         f"is {drift[worst] * 1e3:.3f} mV ({worst})")
     if drift[worst] > RESET_SETTLED:
         raise BenchError(f"{name}: {worst} still moves {drift[worst] * 1e3:.2f} mV over the last "
                          f"{RESET_TAIL * 1e9:.0f} ns")
-    return {node: float(values[-1]) for node, values in last.items()}, drift[worst]
+    state = {node: float(values[-1]) for node, values in last.items()}
+    state.update({node: first[node] for node in SLOW_NODES})
+    return state, drift[worst]
 
 
 def hold_run(sim, name, body, start, skip, hold, max_step):
@@ -420,6 +492,7 @@ def closed_loop(sim, ring, behavioural, vi, cycles, name, state=None, until=None
                "v(xcore.dn)", "i(vdd)"]
     if not behavioural:
         vectors.append("v(xcore.outp)")
+        vectors += ["i(vcore)"] + [f"i(v.xcore.vsup_{block})" for block in SUPPLY_SOURCES]
     title = ("settling run, behavioural oscillator and divider" if behavioural
              else f"transistor run of {cycles} reference cycles")
     data = sim.run(name, f"{title}, band {ring['band']}, N = {ring['ndiv']}", build, tstop,
@@ -571,10 +644,52 @@ def check_figures(data, vdd, release, pumps_on, cycles, ndiv):
     ring_edges = measure.crossings(t, outp, mid_swing(t, outp, times[0], times[-1]), "rise")
     counts = measure.counts_per_cycle(ring_edges, fb_edges)
     power = measure.average_power(t, -data["i(vdd)"], vdd, times[2], times[-1])
+    supplies = {}
+    for block in SUPPLY_SOURCES:
+        name = f"i(v.xcore.vsup_{block})"
+        if name not in data:
+            raise BenchError(f"transistor run: no vector {name}")
+        supplies[block] = measure.average_power(t, data[name], vdd, times[2], times[-1])
+    if "i(vcore)" not in data:
+        raise BenchError("transistor run: no vector i(vcore)")
+    core = measure.average_power(t, data["i(vcore)"], vdd, times[2], times[-1])
     return dict(count_errors=int(numpy.sum(counts != ndiv)), cycles_counted=len(counts),
                 sign_ok=first_correction(data, times, errors), power_mw=power * 1e3,
                 check_first_error_ps=errors[0] * 1e12, check_last_error_ps=errors[-1] * 1e12,
-                first_fb_periods=(fb_edges[0] - release) * ndiv * FREF)
+                first_fb_periods=(fb_edges[0] - release) * ndiv * FREF,
+                check_start_offset_pct=start_offset_pct(t, outp, pumps_on, ndiv),
+                **block_powers(supplies, core, power))
+
+
+def start_offset_pct(t, outp, pumps_on, ndiv):
+    """The ring's frequency over START_WINDOW before the pumps turn on, in % from N times the
+    reference"""
+    start = pumps_on - START_WINDOW
+    frequency = measure.frequency(t, outp, mid_swing(t, outp, start, pumps_on), start, pumps_on)
+    return 100 * (frequency / (ndiv * FREF) - 1)
+
+
+def block_powers(supplies, core, total):
+    """Power by block in mW from each block's supply source (W; the CML cell's source is its own,
+    and the divider's feeds the rest of the divider), with their sum, the core's own supply source
+    and the bench's rest (the reference buffer) against the total. The blocks must add up to the
+    core within POWER_AGREE of it."""
+    supplies = dict(supplies)
+    missing = set(SUPPLY_SOURCES) - set(supplies)
+    if missing:
+        raise BenchError(f"no supply current of {', '.join(sorted(missing))}")
+    if not all(math.isfinite(value) for value in list(supplies.values()) + [core, total]):
+        raise BenchError("a supply power is not a finite number")
+    supplies["divider_rest"] = supplies.pop("divider")
+    blocks = {f"power_{block}_mw": supplies[block] * 1e3 for block in POWER_BLOCKS}
+    listed = sum(blocks.values()) / 1e3
+    if core <= 0 or abs(listed - core) > POWER_AGREE * core:
+        raise BenchError(f"the blocks' power, {listed * 1e3:.4f} mW, is not the core's, "
+                         f"{core * 1e3:.4f} mW")
+    if not 0 <= total - core <= 0.1 * total:
+        raise BenchError(f"the core draws {core * 1e3:.4f} mW of the bench's {total * 1e3:.4f} mW")
+    return dict(blocks, power_blocks_mw=listed * 1e3, power_core_mw=core * 1e3,
+                power_unassigned_mw=(total - listed) * 1e3)
 
 
 # ---------------------------------------------------------------- the model
@@ -801,10 +916,11 @@ def block_parameters(ring, measured):
     return params, extra
 
 
-def step_agreement(model, params, errors):
+def step_agreement(model, params, errors, offset_hz=0.0):
     """Largest difference between the model's phase-step response and a transistor run's errors,
-    started from the run's own first error, in % of the run's largest error."""
-    predicted = model["loop"].sampled_step_errors(len(errors), params, float(errors[0]))
+    started from the run's own first error (and, with offset_hz, its oscillator that far off
+    frequency), in % of the run's largest error."""
+    predicted = model["loop"].sampled_step_errors(len(errors), params, float(errors[0]), offset_hz)
     return model["loop"].step_error_pct(predicted, errors), predicted
 
 
@@ -1142,12 +1258,23 @@ def main():
                 figures, settle_errors, errors = two_runs(sim, ring, extra, pool)
                 figures["step_error_pct"], predicted = step_agreement(model, params, errors)
                 figures["settle_step_error_pct"], _ = step_agreement(model, params, settle_errors)
+                offset = figures["check_start_offset_pct"] / 100 * ring["ftarget"]
+                figures["step_error_offset_pct"], offset_predicted = step_agreement(
+                    model, params, errors, offset)
                 log(f"step_error_pct: the model at this corner's measured blocks and trim {TRIM} "
                     f"against the transistor run's {len(errors)} reference cycles; "
                     f"settle_step_error_pct: the same against the settling run's "
                     f"{len(settle_errors)}")
                 log("transistor run errors ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
                 log("model errors ps:          " + " ".join(f"{e * 1e12:.1f}" for e in predicted))
+                log(f"model errors ps, ring {figures['check_start_offset_pct']:+.3f} % off at the "
+                    "start: " + " ".join(f"{e * 1e12:.1f}" for e in offset_predicted))
+                log("step_error_pct (the row model_agreement): the model started on frequency; "
+                    "step_error_offset_pct: the model given the check run's start offset, "
+                    f"check_start_offset_pct, the ring's frequency over the {START_WINDOW * 1e9:.0f} "
+                    "ns before the pumps turn on against N times the reference")
+                log("power_*_mw: the check run's supply power by block over the same cycles as "
+                    "power_mw; power_unassigned_mw is the bench's reference buffer")
     except (BenchError, measure.MeasureError, blocks.BlockError,
             divider.BenchError) + model_errors as error:
         print(f"loop: FAILED: {error}", file=sys.stderr)

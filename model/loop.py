@@ -218,9 +218,10 @@ def figures(params):
 
 # ---------------------------------------------------------------- phase step
 
-def phase_step_response(t, params, step_s):
+def phase_step_response(t, params, step_s, offset_hz=0.0):
     """Feedback edge minus reference edge, in seconds, after the reference edges move earlier by
-    step_s at t = 0 (the first reference edge, so the error there is step_s).
+    step_s at t = 0 (the first reference edge, so the error there is step_s). With offset_hz, the
+    oscillator starts that far from N times the reference, as vi would put it there.
 
     Sampled form: each reference edge puts the charges Ip e and Ii e on Cp and Ci at once (the pulse
     is short against the reference period), and the filter and oscillator states are carried
@@ -235,6 +236,8 @@ def phase_step_response(t, params, step_s):
         raise LoopError("times must be in order")
     if not math.isfinite(step_s):
         raise LoopError(f"phase step must be finite, not {step_s}")
+    if not math.isfinite(offset_hz):
+        raise LoopError(f"frequency offset must be finite, not {offset_hz}")
     period = 1.0 / g["fref"]
     scale = 1.0 / (g["ndiv"] * g["fref"])
     # states: vp (about vcm), vi (about lock), feedback timing error in seconds
@@ -254,7 +257,9 @@ def phase_step_response(t, params, step_s):
     # states just before each edge
     edges = int(math.floor(t[-1] / period + 1e-3)) + 1
     before = numpy.empty((edges, 3))
-    state = numpy.array([0.0, 0.0, step_s])
+    if offset_hz and g["kvi"] == 0:
+        raise LoopError("a frequency offset needs a gain to vi, and kvi_hz_per_v is 0")
+    state = numpy.array([0.0, offset_hz / g["kvi"] if offset_hz else 0.0, step_s])
     for k in range(edges):
         before[k] = state
         state = one_cycle @ (state + kick * state[2])
@@ -273,12 +278,12 @@ def phase_step_response(t, params, step_s):
     return errors
 
 
-def sampled_step_errors(cycles, params, step_s):
+def sampled_step_errors(cycles, params, step_s, offset_hz=0.0):
     """Phase error at each of the first reference edges after the step."""
     if int(cycles) != cycles or cycles < 1:
         raise LoopError(f"cycles must be a positive integer, not {cycles}")
     g = gains(params)
-    return phase_step_response(numpy.arange(int(cycles)) / g["fref"], params, step_s)
+    return phase_step_response(numpy.arange(int(cycles)) / g["fref"], params, step_s, offset_hz)
 
 
 def step_error_pct(model_errors, measured_errors):

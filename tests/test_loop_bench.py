@@ -235,7 +235,20 @@ def counted_data(ndiv, counts, errors, skip=None, low=0.35):
             "v(xcore.outp)": wave(t, ring, 0.4 * tr, high=VDD, low=low),
             "v(xcore.vp)": step_at(t, refs[2] + 0.3e-9, VCM, VCM + 1e-3 * numpy.sign(errors[2])),
             "i(vdd)": supply}
+    data.update(supply_currents(t))
     return data, release
+
+
+# each block's supply source draws (k + 1) units, and all of them 0.91 mA
+UNIT = 0.91e-3 / sum(range(1, len(loop.SUPPLY_SOURCES) + 1))
+
+
+def supply_currents(t):
+    """Block k of loop.SUPPLY_SOURCES at (k + 1) units, and the core's own source at their sum"""
+    currents = {f"i(v.xcore.vsup_{block})": numpy.full_like(t, (k + 1) * UNIT)
+                for k, block in enumerate(loop.SUPPLY_SOURCES)}
+    currents["i(vcore)"] = numpy.full_like(t, 0.91e-3)
+    return currents
 
 
 SHRINKING = [20 * PS] + [e * PS for e in (80, 60, 45, 35, 28, 22, 18, 15, 13, 12)]
@@ -253,6 +266,15 @@ def test_check_figures_clean_counts(ndiv):
     assert figures["first_fb_periods"] == pytest.approx(12.5, abs=1e-6)
     # 1 mA at 0.7 V from 0.5 ns before the third tracked reference edge, where the average starts
     assert figures["power_mw"] == pytest.approx(0.7, rel=1e-9)
+    # block k of loop.SUPPLY_SOURCES draws (k + 1) units
+    order = loop.SUPPLY_SOURCES
+    assert figures["power_ring_mw"] == pytest.approx(0.7e3 * UNIT * (order.index("ring") + 1))
+    assert figures["power_cml_mw"] == pytest.approx(0.7e3 * UNIT * (order.index("cml") + 1))
+    assert figures["power_divider_rest_mw"] == pytest.approx(0.7e3 * UNIT * (order.index("divider") + 1))
+    assert figures["power_blocks_mw"] == pytest.approx(0.7 * 0.91)
+    assert figures["power_core_mw"] == pytest.approx(0.7 * 0.91)
+    assert figures["power_unassigned_mw"] == pytest.approx(0.7 * 0.09)
+    assert math.isfinite(figures["check_start_offset_pct"])
 
 
 @pytest.mark.parametrize("ndiv", [16, 20])
@@ -723,3 +745,113 @@ def test_ring_characterisation_without_the_shunt_runs_no_shunt_trial(monkeypatch
     assert "trial_cshunt" not in runs.runs
     assert ring["cshunt_shift"] is None
     assert ring["band"] == 1 and ring["ftarget"] == 4e9
+
+
+# ---------------------------------------------------------------- power by block
+
+def powers(scale=1.0):
+    supplies = {block: (k + 1) * 1e-5 for k, block in enumerate(loop.SUPPLY_SOURCES)}
+    return supplies, scale * sum(supplies.values())
+
+
+def test_block_powers_add_up():
+    supplies, core = powers()
+    figures = loop.block_powers(supplies, core, core + 2e-5)
+    assert figures["power_divider_rest_mw"] == pytest.approx(1e-2 * (loop.SUPPLY_SOURCES.index("divider") + 1))
+    assert figures["power_buffer_mw"] == pytest.approx(1e-2 * (loop.SUPPLY_SOURCES.index("buffer") + 1))
+    assert figures["power_blocks_mw"] == pytest.approx(core * 1e3)
+    assert figures["power_unassigned_mw"] == pytest.approx(2e-2)
+    assert len([name for name in figures if name.startswith("power_")]) == len(loop.POWER_BLOCKS) + 3
+
+
+@pytest.mark.parametrize("scale", [0.99, 1.01])
+def test_block_powers_not_the_core_fail(scale):
+    # a block left out of the split, or one counted twice, leaves the sum 1 % off the core's source
+    supplies, core = powers(scale)
+    with pytest.raises(BenchError):
+        loop.block_powers(supplies, core, core * 1.05)
+
+
+def test_block_powers_missing_or_garbled_fail():
+    supplies, core = powers()
+    del supplies["ring"]
+    with pytest.raises(BenchError):
+        loop.block_powers(supplies, core, core)
+    supplies, core = powers()
+    supplies["bias"] = float("nan")
+    with pytest.raises(BenchError):
+        loop.block_powers(supplies, core, core)
+
+
+def test_block_powers_core_above_the_total_fail():
+    supplies, core = powers()
+    with pytest.raises(BenchError):
+        loop.block_powers(supplies, core, core * 0.9)
+
+
+def test_check_figures_missing_supply_vector_fail():
+    data, release = counted_data(20, [20] * 10, SHRINKING)
+    del data["i(v.xcore.vsup_cml)"]
+    with pytest.raises(BenchError):
+        loop.check_figures(data, VDD, release, PUMPS_ON, 10, 20)
+
+
+def test_split_supplies_moves_each_element():
+    text = ("* test\n.subckt top a b vdd vss\nx1 a n vdd vss inv\nN2 b a vdd vdd pmos_rvt nfin=2\n"
+            "N3 b a vss vss nmos_rvt nfin=2\nR1 vdd a 1k\n.ends top\n")
+    split = loop.split_supplies(text, "top", {"x1": "one", "N2": "two", "R1": "one"})
+    lines = split.splitlines()
+    assert "x1 a n vdd_one vss inv" in lines
+    assert "N2 b a vdd_two vdd_two pmos_rvt nfin=2" in lines
+    assert "R1 vdd_one a 1k" in lines
+    assert "N3 b a vss vss nmos_rvt nfin=2" in lines
+    assert ".subckt top a b vdd vss" in lines
+    assert lines.index("Vsup_one vdd vdd_one 0") < lines.index(".ends top")
+    assert "Vsup_two vdd vdd_two 0" in lines
+
+
+def test_split_supplies_unlisted_or_absent_element_fail():
+    text = ".subckt top a vdd vss\nx1 a vdd vss inv\nR1 vdd a 1k\n.ends top\n"
+    with pytest.raises(BenchError):
+        loop.split_supplies(text, "top", {"x1": "one"})
+    with pytest.raises(BenchError):
+        loop.split_supplies(text, "top", {"x1": "one", "R1": "one", "x9": "two"})
+    with pytest.raises(BenchError):
+        loop.split_supplies(text, "other", {"x1": "one", "R1": "one"})
+
+
+def test_core_text_every_block_on_its_own_source():
+    text = loop.core_text(False, None)
+    body = [line for line in text.splitlines() if line and line[0] not in "*.+V"]
+    assert all("vdd" not in line.split() for line in body)
+    for block in loop.SUPPLY_SOURCES:
+        assert f"Vsup_{block} vdd vdd_{block} 0" in text
+    assert any(line.startswith("xdiv ") and line.endswith("fb vdd_divider vss vdd_cml fagus_div")
+               for line in text.splitlines())
+    divider = loop.divider_text()
+    assert "vdd_cml vss fagus_div_cml23" in divider
+    assert any(line.startswith(".subckt fagus_div ") and line.endswith(" vdd vss vdd_cml")
+               for line in divider.splitlines())
+
+
+# ---------------------------------------------------------------- the check run's start
+
+def ring_wave(frequency, stop=8e-9):
+    t = numpy.arange(0.0, stop, 1e-12)
+    rises = numpy.arange(0.3e-9, stop, 1 / frequency)
+    return t, wave(t, rises, 0.5 / frequency, high=VDD, low=0.3, edge=20e-12)
+
+
+@pytest.mark.parametrize("share", [-2e-3, 1e-3])
+def test_start_offset_pct_known_frequency(share):
+    t, outp = ring_wave(20 * 250e6 * (1 + share))
+    assert loop.start_offset_pct(t, outp, PUMPS_ON, 20) == pytest.approx(100 * share, abs=0.01)
+    # the same ring judged at N = 16 is 25 % fast
+    assert loop.start_offset_pct(t, outp, PUMPS_ON, 16) == pytest.approx(100 * (1.25 * (1 + share) - 1),
+                                                                       abs=0.02)
+
+
+def test_start_offset_pct_flat_ring_fail():
+    t = numpy.arange(0.0, 8e-9, 1e-12)
+    with pytest.raises((BenchError, loop.measure.MeasureError)):
+        loop.start_offset_pct(t, numpy.full_like(t, 0.35), PUMPS_ON, 20)

@@ -178,6 +178,28 @@ def test_step_sign_and_continuous_limit():
     assert numpy.max(numpy.abs(errors - continuous)) < 0.08 * 200e-12
 
 
+@pytest.mark.parametrize("offset", [-5e6, 2e6])
+def test_frequency_offset_moves_the_next_edge_by_offset_over_n_fref(offset):
+    # vi alone carries the offset between edges: the next edge moves by -offset T / (N fref)
+    params = loop.nominal()
+    g = loop.gains(params)
+    plain = loop.sampled_step_errors(3, params, 100e-12)
+    shifted = loop.sampled_step_errors(3, params, 100e-12, offset)
+    assert shifted[0] == pytest.approx(plain[0], abs=1e-18)
+    move = -offset / (g["ndiv"] * g["fref"]) / g["fref"]
+    assert shifted[1] - plain[1] == pytest.approx(move, rel=1e-6)
+    # a slow ring holds the edges late, a fast one early
+    assert (shifted[2] - plain[2]) * offset < 0
+
+
+def test_frequency_offset_without_vi_gain_fail():
+    params = dict(loop.nominal(), kvi_hz_per_v=0.0)
+    with pytest.raises(LoopError):
+        loop.sampled_step_errors(3, params, 100e-12, 1e6)
+    with pytest.raises(LoopError):
+        loop.sampled_step_errors(3, loop.nominal(), 100e-12, float("nan"))
+
+
 def test_step_error_pct():
     measured = numpy.array([200, 150, 100, 50, 0]) * 1e-12
     model = numpy.array([200, 140, 100, 55, 0]) * 1e-12
