@@ -110,3 +110,126 @@ def test_report_change_sign():
     assert cml_wire_report.change(10.0, 9.0) == "-10.0 %"
     assert cml_wire_report.change(9.0, 10.0) == "+11.1 %"
     assert cml_wire_report.change(0.0, 0.0) == ""
+
+
+# ---- the move column: cmlwire = 2 minus 1 in the margin's unit, and the step it is read to
+
+def test_report_move_known_and_both_orders():
+    assert cml_wire_report.move("cml_wire", "delay_ps", 14.51, 14.78, "ps") == ("+0.27", "0.01 ps")
+    assert cml_wire_report.move("cml_wire", "delay_ps", 14.78, 14.51, "ps") == ("-0.27", "0.01 ps")
+    assert cml_wire_report.move("cml_wire", "power_mw", 0.5051, 0.5044, "mW") == \
+        ("-0.0007", "0.0001 mW")
+    assert cml_wire_report.move("cml_wire", "self_osc_ghz", 6.859, 6.827, "GHz") == \
+        ("-0.032", "0.001 GHz")
+    assert cml_wire_report.move("cml_wire", "delay_ps", 9.99, 10.02, "ps") == ("+0.03", "0.01 ps")
+    # a searched margin moves by whole rungs, read to the step toward its bound
+    assert cml_wire_report.move("cml_wire", "cell_fmax_ghz", 14, 12, "GHz") == ("-2", "2 GHz")
+    assert cml_wire_report.move("cml_wire", "cell_fmax_ghz", 12, 14, "GHz") == ("+2", "2 GHz")
+    assert cml_wire_report.move("cml_wire", "min_swing_mv", 70, 50, "mV") == \
+        ("-20", "15 mV or 20 mV")
+    assert cml_wire_report.move("cml_wire", "min_swing_mv", 50, 70, "mV") == \
+        ("+20", "15 mV or 20 mV")
+    assert cml_wire_report.move("divider", "fmax_ghz", 6.0, 6.5, "GHz") == ("+0.5", "0.5 GHz")
+    assert cml_wire_report.move("divider", "fmin_ghz", 2.5, 2.5, "GHz") == ("0", "0.5 GHz")
+
+
+def test_report_move_at_the_search_bound():
+    moved, step = cml_wire_report.move("divider", "fmax_ghz", 7.0, 7.0, "GHz")
+    assert moved == "0 (both at the search's bound; 7.0 reads 7.0 GHz or more)"
+    assert step == "0.5 GHz; open above 7.0 GHz"
+    moved, _ = cml_wire_report.move("divider", "fmin_ghz", 2.0, 2.0, "GHz")
+    assert moved == "0 (both at the search's bound; 2.0 reads 2.0 GHz or less)"
+    moved, step = cml_wire_report.move("cml_wire", "cell_fmax_ghz", 20, 20, "GHz")
+    assert moved.startswith("0 (both at the search's bound; 20.0 reads 20.0 GHz or more")
+    assert step == "2 GHz; open above 20.0 GHz"
+    moved, _ = cml_wire_report.move("cml_wire", "cell_fmin_ghz", 0.5, 0.5, "GHz")
+    assert moved == "0 (both at the search's bound; 0.5 reads 0.5 GHz or less)"
+    moved, _ = cml_wire_report.move("cml_wire", "min_swing_mv", 35, 35, "mV")
+    assert moved == "0 (both at the search's bound; 35 reads 35 mV or less)"
+    # one of the two at the bound: a move, but open on that side, in both orders
+    moved, step = cml_wire_report.move("divider", "fmax_ghz", 7.0, 6.5, "GHz")
+    assert moved.startswith("-0.5 (cmlwire = 1 at the search's bound")
+    assert "fall may be larger" in moved
+    assert step == "0.5 GHz; open above 7.0 GHz"
+    moved, _ = cml_wire_report.move("divider", "fmax_ghz", 6.5, 7.0, "GHz")
+    assert moved.startswith("+0.5 (cmlwire = 2 at the search's bound")
+    assert "rise may be larger" in moved
+    moved, _ = cml_wire_report.move("cml_wire", "cell_fmin_ghz", 0.5, 1.0, "GHz")
+    assert moved.startswith("+0.5 (cmlwire = 1 at the search's bound, 0.5 reads 0.5 GHz or less")
+
+
+def test_report_move_no_self_oscillation():
+    assert cml_wire_report.move("cml_wire", "self_osc_ghz", 0.0, 0.0, "GHz")[0] == \
+        "0 (no self-oscillation at either)"
+    assert cml_wire_report.move("cml_wire", "self_osc_ghz", 6.8, 0.0, "GHz")[0] == \
+        "n/a (no self-oscillation at cmlwire = 2)"
+
+
+def test_report_move_fails_on_garbled_figures():
+    # off the ladder its bench walks, or not a number: not a reading the bench prints
+    for bench, name, one, two, unit in (("cml_wire", "cell_fmax_ghz", 13.0, 12.0, "GHz"),
+                                        ("cml_wire", "min_swing_mv", 70, 60, "mV"),
+                                        ("divider", "fmax_ghz", 6.7, 7.0, "GHz"),
+                                        ("cml_wire", "delay_ps", float("nan"), 14.0, "ps"),
+                                        ("cml_wire", "power_mw", 0.5, float("inf"), "mW")):
+        with pytest.raises(cml_wire_report.ReportError):
+            cml_wire_report.move(bench, name, one, two, unit)
+
+
+def test_report_move_divider_fallback_is_named():
+    # the divider prints another rung of its ladder when its own search finds none
+    moved, _ = cml_wire_report.move("divider", "fmax_ghz", 2.0, 6.5, "GHz")
+    assert moved.startswith("+4.5 (cmlwire = 1 off its search's rungs")
+
+
+def write_runs(root, values, skip=None):
+    """command.log files for every corner and wire load, the figures of `values`."""
+    for bench in ("divider", "cml_wire"):
+        for corner in cml_wire_report.CORNERS:
+            for wire in (1, 2):
+                folder = root / bench / "spec" / bench / f"{corner}_cmlwire_{wire}.0"
+                folder.mkdir(parents=True, exist_ok=True)
+                lines = [f"{bench}: a diagnostic"] + [
+                    f"{name} = {value[wire - 1]}" for (b, name), value in values.items()
+                    if b == bench and (bench, name, corner, wire) != skip]
+                (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+VALUES = {("divider", "fmax_ghz"): (7.0, 6.5), ("divider", "fmin_ghz"): (2.0, 2.0),
+          ("cml_wire", "cell_fmax_ghz"): (20, 18), ("cml_wire", "cell_fmin_ghz"): (0.5, 0.5),
+          ("cml_wire", "self_osc_ghz"): (6.859, 6.827), ("cml_wire", "min_swing_mv"): (70, 70),
+          ("cml_wire", "power_mw"): (0.5051, 0.5044), ("cml_wire", "delay_ps"): (14.51, 14.78)}
+
+
+def test_report_table_has_the_move_column(tmp_path):
+    write_runs(tmp_path, VALUES)
+    lines = cml_wire_report.table(tmp_path)
+    assert lines[2] == "| margin | cmlwire = 1 | cmlwire = 2 | change | move | step of a move |"
+    rows = {line.split(" | ")[0]: line.split(" | ") for line in lines[:12] if line.startswith("| ")}
+    delay = [v for k, v in rows.items() if "delay" in k][0]
+    assert delay[1:5] == ["14.51", "14.78", "+1.9 %", "+0.27"]
+    fmax = [v for k, v in rows.items() if "whole chain, highest" in k][0]
+    assert fmax[4].startswith("-0.5 (cmlwire = 1 at the search's bound")
+    fmin = [v for k, v in rows.items() if "whole chain, lowest" in k][0]
+    assert fmin[4] == "0 (both at the search's bound; 2.0 reads 2.0 GHz or less)"
+    assert sum(line.startswith("### ") for line in lines) == len(cml_wire_report.CORNERS)
+
+
+def test_report_table_fails_on_a_missing_or_garbled_figure(tmp_path):
+    write_runs(tmp_path, VALUES, skip=("cml_wire", "delay_ps", "ss_hot", 2))
+    with pytest.raises(cml_wire_report.ReportError, match="no delay_ps"):
+        cml_wire_report.table(tmp_path)
+    # a figure line that does not read as a number is no figure
+    log = tmp_path / "cml_wire" / "spec" / "cml_wire" / "ss_hot_cmlwire_2.0" / "command.log"
+    log.write_text(log.read_text() + "delay_ps = 14.8 ps\n")
+    with pytest.raises(cml_wire_report.ReportError, match="no delay_ps"):
+        cml_wire_report.table(tmp_path)
+    # a cell figure off its ladder
+    write_runs(tmp_path, VALUES | {("cml_wire", "cell_fmax_ghz"): (20, 17)})
+    with pytest.raises(cml_wire_report.ReportError, match="not a rung"):
+        cml_wire_report.table(tmp_path)
+    # a run missing altogether
+    write_runs(tmp_path, VALUES)
+    log.unlink()
+    with pytest.raises(cml_wire_report.ReportError, match="no run of cml_wire at ss_hot"):
+        cml_wire_report.table(tmp_path)
