@@ -10,7 +10,7 @@ LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
 FLOW_RUN := build/signoff/fagus.sim.flow/spec/flow/tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic flow layout-plot noise-plot cml-wire crossings plot test pytest signoff clean
+.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic flow layout-plot noise-plot tuning-plot cml-wire crossings plot test pytest signoff clean
 
 all: loop plot
 
@@ -69,9 +69,20 @@ flow:
 layout-plot:
 	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/results/asap7/fagus_ctrl/base/6_final.gds doc/layout_ctrl.png
 
-# phase noise by source at typical, an estimate (doc/phase_noise_tt.png)
+# phase noise by source at one corner, an estimate (doc/phase_noise_CORNER.png): make noise-plot
+# CORNER=ss_cold; one transistor run of several CPU minutes
+CORNER ?= tt
 noise-plot: netlists
-	signoff sim $(CONFIG) noise_plot --corner tt
+	signoff sim $(CONFIG) noise_plot --corner $(CORNER)
+
+# the ring's tuning curves (doc/tuning_curves.png) from the vco bench's corner folders of a run,
+# by default the signoff run's; RUN names the run as bench, commit and day, e.g.
+# make tuning-plot RUN="oscillator bench, signoff run on 603c7ea, 23 December 2026"
+VCO_RUN ?= build/signoff/fagus/spec/vco
+tuning-plot:
+	@test -n "$(RUN)" || { echo 'tuning-plot: name the run: RUN="oscillator bench, ... run on COMMIT, DAY"'; exit 1; }
+	@test -n "$(wildcard $(VCO_RUN)/*/command.log)" || { echo "tuning-plot: no vco bench run in $(VCO_RUN)"; exit 1; }
+	$(PYTHON) bench/plot_tuning.py --run "$(RUN)" --out doc/tuning_curves.png $(patsubst %/command.log,%,$(wildcard $(VCO_RUN)/*/command.log))
 
 # the CML cell's margins at cmlwire = 1 and 2 at every corner (doc/cml_wire.md)
 cml-wire: netlists

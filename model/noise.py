@@ -8,6 +8,7 @@
 # by the loop model. Phase noise is single-sideband, L(f) = S_phi(f) / 2.
 
 import argparse
+import datetime
 import importlib.util
 import math
 import os
@@ -1146,13 +1147,13 @@ def budget(header, netlist, vdd, workdir, ring, params=None, sim=None):
     return estimate(header, netlist, vdd, workdir, ring, params, sim)[0]
 
 
-def plot_phase_noise(spectra, path, title):
-    """Output phase noise by source, as a small PNG"""
+def plot_phase_noise(spectra, path, corner, run):
+    """Output phase noise by source, as a small PNG labelled with its corner and run"""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     f = spectra["f"]
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=90)
+    figure, axes = pyplot.subplots(figsize=(7.2, 4.4), dpi=90)
     total = sum(spectra["output"].values())
     f0 = spectra["params"]["ndiv"] * spectra["params"]["fref_hz"]
     for source in SOURCES:
@@ -1164,29 +1165,59 @@ def plot_phase_noise(spectra, path, title):
     axes.axvspan(F_LOW, F_HIGH, color="0.93", zorder=0)
     axes.set_xlim(1e4, 1e9)
     axes.set_ylim(-170, -70)
-    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_xlabel("offset frequency (Hz); shaded: the 100 kHz-100 MHz integration band")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(title, fontsize=10)
+    axes.set_title(f"FAGUS phase noise by source at {corner}, N = 20 (5.0 GHz): an ESTIMATE\n"
+                   f"{run}", fontsize=9)
     axes.grid(True, which="major", lw=0.4)
-    axes.legend(fontsize=7, loc="lower left")
+    # the legend beside the axes, where it hides no curve; jitter of each source over the band
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0),
+                title="rms jitter, 100 kHz-100 MHz", title_fontsize=7)
+    axes.text(1.01, 0.0, "estimate: ISF from charge\nkicks, device .noise at bias\npoints, "
+              "loop model; no\nnoisy transient", transform=axes.transAxes, fontsize=6.5,
+              va="bottom")
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
 
 
+def run_label(corner):
+    """The plot's run: this bench at this corner, the commit it ran on and the day (UTC)"""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+                                cwd=REPOSITORY, capture_output=True, text=True,
+                                check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = ""
+    day = datetime.datetime.now(datetime.timezone.utc)
+    return (f"noise_plot bench (model/noise.py), corner {corner}, commit {commit or 'unknown'}, "
+            f"{day.day} {day:%B %Y}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="FAGUS random jitter estimate at one corner")
-    parser.add_argument("--plot", help="write the phase noise by source to this PNG")
+    parser.add_argument("--plot", metavar="FOLDER",
+                        help="write the phase noise by source to FOLDER/phase_noise_CORNER.png")
     options = parser.parse_args()
     try:
         workdir = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "corner")
+        # the corner that signoff runs the bench at names the plot; there is no default
+        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"noise: {missing} is not set", file=sys.stderr)
         return 2
+    if not re.fullmatch(r"\w+", corner):
+        print(f"noise: SIGNOFF_CORNER {corner!r} is no corner name", file=sys.stderr)
+        return 2
+    plot = None
+    if options.plot:
+        if not pathlib.Path(options.plot).is_dir():
+            print(f"noise: no folder {options.plot} for the plot", file=sys.stderr)
+            return 2
+        plot = pathlib.Path(options.plot) / f"phase_noise_{corner}.png"
     bench = load_bench()
     try:
         sim = bench.Simulator(workdir, vdd, header, netlist)
@@ -1195,9 +1226,10 @@ def main():
     except (NoiseError, loop.LoopError, bench.BenchError) as error:
         print(f"noise: FAILED: {error}", file=sys.stderr)
         return 1
-    if options.plot:
-        plot_phase_noise(spectra, options.plot, f"FAGUS phase noise by source, {corner}, N = 20 "
-                         "(estimate)")
+    if plot is not None:
+        run = run_label(corner)
+        plot_phase_noise(spectra, plot, corner, run)
+        log(f"wrote {plot}: {run}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -438,3 +438,48 @@ def test_pfd_widths_read_the_pulse_on_the_last_edge():
 def test_pfd_run_stops_after_the_second_edge():
     assert noise.PFD_CYCLES == 2
     assert noise.pfd_stop() == pytest.approx(1e-9 + 4e-9 + noise.PFD_TAIL)
+
+
+# ---------------------------------------------------------------- the noise_plot bench
+
+def bench_environment(monkeypatch, tmp_path, corner):
+    for name, value in dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice",
+                            SIGNOFF_NETLIST="cells.spice", SIGNOFF_VDD="0.7").items():
+        monkeypatch.setenv(name, value)
+    if corner is None:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+
+
+def test_bench_takes_its_corner_from_signoff_and_guesses_none(tmp_path, monkeypatch):
+    # each refusal comes before any simulation
+    monkeypatch.setattr(noise, "load_bench", lambda: pytest.fail("the bench went on"))
+    bench_environment(monkeypatch, tmp_path, None)
+    monkeypatch.setattr(sys, "argv", ["noise.py", "--plot", str(tmp_path)])
+    assert noise.main() == 2
+    bench_environment(monkeypatch, tmp_path, "../tt")
+    assert noise.main() == 2
+    bench_environment(monkeypatch, tmp_path, "ss_cold")
+    monkeypatch.setattr(sys, "argv", ["noise.py", "--plot", str(tmp_path / "absent")])
+    assert noise.main() == 2
+
+
+def test_plot_is_named_and_labelled_with_its_corner(tmp_path, monkeypatch):
+    f = numpy.geomspace(1e4, 1e9, 101)
+    params = loop_params()
+    output = {source: numpy.full_like(f, 1e-13) for source in noise.SOURCES}
+    spectra = dict(f=f, output=output, params=loop.gains(params) | dict(fref_hz=noise.FREF,
+                                                                        ndiv=noise.NDIV))
+    titles = []
+    import matplotlib.axes
+    original = matplotlib.axes.Axes.set_title
+    monkeypatch.setattr(matplotlib.axes.Axes, "set_title",
+                        lambda axes, text, **kw: titles.append(text) or original(axes, text, **kw))
+    path = tmp_path / "phase_noise_ss_cold.png"
+    run = noise.run_label("ss_cold")
+    noise.plot_phase_noise(spectra, path, "ss_cold", run)
+    assert path.stat().st_size > 10000
+    assert "at ss_cold" in titles[0] and "ESTIMATE" in titles[0] and run in titles[0]
+    assert run.startswith("noise_plot bench (model/noise.py), corner ss_cold, commit ")
+    assert "/" not in run.split("model/noise.py")[1]
