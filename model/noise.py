@@ -1153,7 +1153,7 @@ def plot_phase_noise(spectra, path, corner, run):
     matplotlib.use("Agg")
     from matplotlib import pyplot
     f = spectra["f"]
-    figure, axes = pyplot.subplots(figsize=(7.2, 4.4), dpi=90)
+    figure, axes = pyplot.subplots(figsize=(8.0, 4.6), dpi=90)
     total = sum(spectra["output"].values())
     f0 = spectra["params"]["ndiv"] * spectra["params"]["fref_hz"]
     for source in SOURCES:
@@ -1165,18 +1165,19 @@ def plot_phase_noise(spectra, path, corner, run):
     axes.axvspan(F_LOW, F_HIGH, color="0.93", zorder=0)
     axes.set_xlim(1e4, 1e9)
     axes.set_ylim(-170, -70)
-    axes.set_xlabel("offset frequency (Hz); shaded: the 100 kHz-100 MHz integration band")
+    axes.set_xlabel("offset frequency (Hz); shaded: the 100 kHz-100 MHz integration band",
+                    fontsize=9)
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"FAGUS phase noise by source at {corner}, N = 20 (5.0 GHz): an ESTIMATE\n"
-                   f"{run}", fontsize=9)
+    figure.suptitle(f"FAGUS phase noise by source at {corner}, N = 20 (5.0 GHz): an ESTIMATE\n"
+                    f"{run}", fontsize=9)
     axes.grid(True, which="major", lw=0.4)
     # the legend beside the axes, where it hides no curve; jitter of each source over the band
-    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0),
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0),
                 title="rms jitter, 100 kHz-100 MHz", title_fontsize=7)
-    axes.text(1.01, 0.0, "estimate: ISF from charge\nkicks, device .noise at bias\npoints, "
-              "loop model; no\nnoisy transient", transform=axes.transAxes, fontsize=6.5,
-              va="bottom")
-    figure.tight_layout()
+    axes.text(1.03, 0.12, "An estimate: ISF from charge\nkicks in a noiseless transient,\n"
+              "device .noise at bias points\nalong the cycle, loop model;\nno noisy transient.",
+              transform=axes.transAxes, fontsize=7, va="bottom")
+    figure.subplots_adjust(left=0.09, right=0.64, top=0.86, bottom=0.12)
     figure.savefig(path)
     pyplot.close(figure)
 

@@ -472,10 +472,10 @@ def test_plot_is_named_and_labelled_with_its_corner(tmp_path, monkeypatch):
     spectra = dict(f=f, output=output, params=loop.gains(params) | dict(fref_hz=noise.FREF,
                                                                         ndiv=noise.NDIV))
     titles = []
-    import matplotlib.axes
-    original = matplotlib.axes.Axes.set_title
-    monkeypatch.setattr(matplotlib.axes.Axes, "set_title",
-                        lambda axes, text, **kw: titles.append(text) or original(axes, text, **kw))
+    from matplotlib.figure import Figure
+    original = Figure.suptitle
+    monkeypatch.setattr(Figure, "suptitle",
+                        lambda figure, text, **kw: titles.append(text) or original(figure, text, **kw))
     path = tmp_path / "phase_noise_ss_cold.png"
     run = noise.run_label("ss_cold")
     noise.plot_phase_noise(spectra, path, "ss_cold", run)
