@@ -42,6 +42,16 @@ SWING_GUARD = 50e-12
 # may spread: more is a ring still settling from reset or a band step
 SWING_CYCLES = 2
 SWING_SPREAD = 0.02
+# The ring-swing run's passes, tried in turn while none finds an operating point: (starts,
+# attempts). Every start of spice.STARTS, then the same with the 0.1 fF shunt, then the oscillator
+# bench's higher start (spice.ring_nodeset's "equal": every stage's two outputs held at 0.8 vdd by
+# .ic for the operating point, released at t = 0 while the ring is in reset), last so that a corner
+# where an earlier start gets through runs as before. At ss_cold with vdd = 0.735 V every start of
+# the first two passes failed (the split start's held half with every solver setting) and the held
+# start converged.
+SWING_PASSES = ((spice.STARTS, tuple(spice.RING_STEPS)),
+                (spice.STARTS, (("2p", spice.CSHUNT),)),
+                (("equal",), tuple(spice.RING_STEPS)))
 # The ring's edges take about a quarter of the period.
 EDGE_SHARE = 0.25
 # The source is a clipped sine, mid + half * clip(CLIP * sin), whose slope at mid-swing is that of a
@@ -434,13 +444,10 @@ class Swing:
                 float(numpy.interp(freq, self.freq, self.high)))
 
 
-def ring_swing(workdir, header, netlist, vdd):
-    """The ring at the corner through SWING_BANDS in one run (vi and vp at vcm): its Swing, its
-    rows and the run's CPU seconds. A run that finds no operating point without a shunt is run again
-    with 0.1 fF on every node, as the pump bench's ring runs are at ss_cold."""
-    sim = spice.Simulator(workdir, vdd, header, netlist)
-    # each band bit holds band 0 until 0.2 ns, while the ring is in reset (the loop bench's band
-    # sweep: its ring decks at the higher bands found no operating point at ff_cold otherwise)
+def swing_band_levels():
+    """The band bits of the ring-swing run: band SWING_BANDS[0] from 0.2 ns, while the ring is in
+    reset (the loop bench's band sweep: its ring decks at the higher bands found no operating point
+    at ff_cold otherwise), then each next band at the start of its slot."""
     levels = {}
     for k in range(4):
         points = [(0, 0), (0.2e-9, 0), (0.2e-9 + 10e-12, (SWING_BANDS[0] >> k) & 1)]
@@ -449,22 +456,36 @@ def ring_swing(workdir, header, netlist, vdd):
             points += [(at, (SWING_BANDS[slot - 1] >> k) & 1),
                        (at + 10e-12, (SWING_BANDS[slot] >> k) & 1)]
         levels[f"band{k}"] = points
+    return levels
+
+
+def swing_body(vdd, start):
+    """The ring-swing deck from one start (vi and vp at vcm)."""
+    return spice.ring_body(swing_band_levels(), "{0.5*vdd}", 0, vdd, start)
+
+
+def ring_swing(workdir, header, netlist, vdd, passes=SWING_PASSES):
+    """The ring at the corner through SWING_BANDS in one run (vi and vp at vcm): its Swing, its
+    rows and the run's CPU seconds. The passes are tried in turn while a pass finds no operating
+    point from any of its starts (SWING_PASSES)."""
+    sim = spice.Simulator(workdir, vdd, header, netlist)
     tstop = SWING_T0 + len(SWING_BANDS) * SWING_SLOT
     title = ("the ring's swing, bands " + " ".join(str(b) for b in SWING_BANDS)
              + ", vi and vp at vcm")
     vectors = ["v(outp)", "v(outn)"]
-
-    def build(start):
-        return spice.ring_body(levels, "{0.5*vdd}", 0, vdd, start)
-
-    try:
-        data = sim.run("ring_swing", title, build, tstop, spice.RING_STEPS, vectors)
-    except spice.BenchError as error:
-        if "no operating point" not in str(error):
-            raise
-        log(f"ring_swing: no operating point without a shunt; run again with {spice.CSHUNT:g} F on "
-            "every node")
-        data = sim.run("ring_swing", title, build, tstop, [("2p", spice.CSHUNT)], vectors)
+    data = None
+    for k, (starts, attempts) in enumerate(passes):
+        try:
+            data = sim.run("ring_swing", title, lambda start: swing_body(vdd, start), tstop,
+                           list(attempts), vectors, starts=starts)
+            break
+        except spice.BenchError as error:
+            if "no operating point" not in str(error) or k == len(passes) - 1:
+                raise
+        later_starts, later_attempts = passes[k + 1]
+        log(f"ring_swing: no operating point from any start; run again from the "
+            f"{', '.join(later_starts)} start{'s' if len(later_starts) > 1 else ''} with "
+            f"{later_attempts[0][1]:g} F on every node")
     rows = swing_rows(data)
     return Swing(rows, vdd), rows, sum(sim.cpu.values())
 

@@ -579,6 +579,67 @@ def test_a_ring_still_settling_is_refused():
         divider.swing_rows(data)
 
 
+# the ring-swing run's starts
+
+def test_ring_swing_tries_the_held_start_after_every_other():
+    spice = divider.spice
+    assert divider.SWING_PASSES[0] == (spice.STARTS, tuple(spice.RING_STEPS))
+    assert divider.SWING_PASSES[1] == (spice.STARTS, (("2p", spice.CSHUNT),))
+    assert divider.SWING_PASSES[-1] == (("equal",), tuple(spice.RING_STEPS))
+    assert "equal" not in spice.STARTS and "equal" not in spice.UIC_STARTS
+
+
+def test_ring_swing_held_start_deck_is_the_plain_deck_with_the_stage_pairs_at_0p8_vdd():
+    plain = divider.swing_body(0.735, "plain")
+    held = divider.swing_body(0.735, "equal")
+    assert not any(line.startswith((".ic", ".nodeset")) for line in plain)
+    assert held[:len(plain)] == plain
+    (ic,) = [line for line in held[len(plain):] if line.startswith(".ic ")]
+    assert ic == divider.spice.equal_outputs(0.8, 0.735)
+    assert not any(line.startswith(".nodeset") for line in held)
+
+
+@pytest.mark.parametrize("through, tried", [(0, 1), (1, 2), (2, 3)])
+def test_ring_swing_stops_at_the_first_pass_that_gets_through(tmp_path, monkeypatch, through,
+                                                               tried):
+    calls = []
+
+    def run(sim, name, title, build, tstop, attempts, vectors, starts=None, until=None):
+        calls.append((tuple(starts), tuple(attempts)))
+        if len(calls) <= through:
+            raise divider.spice.BenchError(f"{name}: no attempt got through: {name}: no operating "
+                                           "point, see a log")
+        return ring_run(BANDS)
+
+    monkeypatch.setattr(divider.spice.Simulator, "run", run)
+    swing, rows, _ = divider.ring_swing(tmp_path, "h.sp", "n.sp", VDD)
+    assert calls == list(divider.SWING_PASSES[:tried])
+    assert len(rows) == len(BANDS)
+
+
+def test_ring_swing_fails_after_its_last_pass_or_on_another_error(tmp_path, monkeypatch):
+    calls = []
+
+    def run(sim, name, title, build, tstop, attempts, vectors, starts=None, until=None):
+        calls.append(starts)
+        raise divider.spice.BenchError(f"{name}: no attempt got through: no operating point")
+
+    monkeypatch.setattr(divider.spice.Simulator, "run", run)
+    with pytest.raises(divider.spice.BenchError):
+        divider.ring_swing(tmp_path, "h.sp", "n.sp", VDD)
+    assert len(calls) == len(divider.SWING_PASSES)
+
+    def collapse(sim, name, *args, **kwargs):
+        calls.append(name)
+        raise divider.spice.BenchError(f"{name}: ngspice exit code 1")
+
+    calls.clear()
+    monkeypatch.setattr(divider.spice.Simulator, "run", collapse)
+    with pytest.raises(divider.spice.BenchError):
+        divider.ring_swing(tmp_path, "h.sp", "n.sp", VDD)
+    assert len(calls) == 1
+
+
 # operating points at the levels of each frequency
 
 def test_start_order_at_the_reference_levels_and_away_from_them(tmp_path):
