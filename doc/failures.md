@@ -726,6 +726,17 @@ loads, as before. The ring run took 25-30 s of CPU on a loaded machine (19 s alo
 point 0.1-1.2 s, and at ss_cold N = 18 still lost 66 s (its nodeset start at the 7 GHz levels) and
 55 s (the default solver at the 2 GHz levels) to points not found.
 
+**The CML cell's smallest swing rose at ss_cold with the steered latches.** In `make cml-wire` on
+06776ce (23 December, doc/cml_wire.md) the smallest input swing divided right at 6.5 GHz is 50 mV at
+ss_cold at both wire loads, against 35 mV (the search's bound) for the cell before the steered
+latches. The clock pair now drives about 85 slvt fins in place of 36 rvt, so the 10 fF coupling
+capacitor passes about 0.75 of the input swing: 70 mV at the inputs arrives as about 53 mV at the
+clock nodes, which does not tip the tail off the hold switch, twice as wide as the sampling side.
+The ring's swing at ss_cold is several hundred mV, so the margin is wide; it is not mended. With no
+input the steered cell now holds its state instead of running free, so its self-oscillation figure
+(5.4-9.9 GHz before) reads none at every corner. The smallest swing fell at tt, ss_hot and ff_hot
+(70 to 50, 100 to 70 and 150 to 70 mV), and the cell's power and delay fell by 19-36 % and 6-20 %.
+
 ## Closed loop (fagus_core)
 
 **No DC operating point with the PFD and a pump together.** The whole core failed gmin and source
@@ -828,6 +839,29 @@ state collapsed at 28 ps.
 maximum, about 1 CPU second a nanosecond at tt. With 10, 20 or 50 ps the step collapsed at the first
 reference or feedback edge, with trap or gear, trtol 1, xmu 0.1, itl4 100, and a reference without
 breakpoints. The run keeps 5 ps; the settling run goes on by 25-cycle chunks only until settled.
+
+**The check run started off frequency (review CR-16).** After ten cycles the check run's error was
+1.6-2.9 times the model's (tt 57.6 against 27.8 ps in the clean-clone CI run on e716d8a). The ring
+ran free in the core from the check run's own start, pumps off, for 40 ns at tt: after the first
+20 ns it held 0.10 % below 5.0 GHz at a 4 ps step (0.08 % at 2 ps), with nbank 0.42 mV below the
+ring runs' 0.45056 V. The pumps' reference branches on nb and pb do not move nbank (the ring deck with
+both pumps added read the same nbank and frequency), and neither does the capacitive shunt, which
+the bench already takes out of vi. The cause is the state in reset: its first run starts from
+initial conditions, whose device-internal nodes at 0 V kick the bias, and the kick leaves the bank
+line's filter (Rf 1 Mohm, Cf 5.4 pF, 5.4 us) 0.40-0.42 mV low. The settled test of the reset runs
+(2 mV over the last 10 ns) cannot see a tail that slow, and with df/dnbank of 20.4 GHz/V the ring runs
+about 0.17 % slow. The state now takes nbank from the operating point the reset runs start from. In
+the loop bench at tt on 8d402d2 (23 December) the check run's errors follow the model's within
+0.96 % of the largest (11.7 % before), and its last error is 46.7 ps against the model's 47.8. The
+ring still runs 0.17 % fast over the 4 ns before the pumps turn on, while vcm settles 0.9 mV lower
+over the next 15 ns as the ring starts, so the model given that start offset for the whole run is
+7.7 % off. The bench prints both comparisons, and the row reads the model started on frequency.
+
+**The reset run's step collapsed with a supply source a block.** With every block of the core on
+its own zero-volt supply source (the power by block), the 300 ns reset run collapsed at its 50 ps
+step at tt and went on at 20 ps, 77 s of CPU against 35 s (loop bench at tt on 8d402d2). The
+sources change only the matrix's order, so this is the solver's luck at the 50 ps step, not the
+circuit.
 
 ## Logic and real-number models (fagus_ctrl, model/rnm)
 
@@ -1098,3 +1132,13 @@ divider runs were at different N: it compared the same edge number in both and r
 at tt (model bench run on e2fd53c, 23 December). Fix: the first fb edge follows ring edge
 N - div_first_lead, and the bench finds the lead and the delay from its two runs, each at its own N:
 lead 4 and 78-134 ps at every corner in `make rnm-cases` on 0964cc8.
+
+**The divider at ss_cold with the high supply, and fmin at its limit (crossing runs of 23 December on
+18db9e3).** Rerun on the final design, every block met every row at every crossing but the divider at
+ss_cold with vdd = 0.735 V, whose bench stopped: the ring run that sets its source levels found no
+operating point from any start it tries, where the oscillator bench's deck, which holds each stage's
+two outputs equal for the operating point, gets through. The ring runs there at 2.41-5.73 GHz in
+bands 0 to 15 from that start. With slow devices and fast passives the divider's fmin reads 2.5 GHz,
+exactly its limit (2.0 GHz before): below band 0 the bench now holds band 0's measured levels, about
+18 % less swing than the typed-in levels before, and the CML cell loses its divide-by-3 at 2.0 GHz.
+The ring's lowest frequency at that crossing is 3.20 GHz, so the loop never takes the divider there.
