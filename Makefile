@@ -10,7 +10,7 @@ LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
 FLOW_RUN := build/signoff/fagus.sim.flow/spec/flow/tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic flow layout-plot noise-plot cml-wire crossings plot test pytest signoff clean
+.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic flow layout-plot noise-plot cml-wire crossings datasheet plot test pytest signoff clean
 
 all: loop plot
 
@@ -82,6 +82,13 @@ cml-wire: netlists
 # each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md)
 crossings: netlists
 	$(PYTHON) bench/crossings.py -j $(JOBS)
+
+# doc/datasheet_figures.json from a sign-off run's clone (make datasheet RUN=CLONE), then the
+# datasheet's generated blocks and the README's results table from it
+datasheet:
+	@test -n "$(RUN)" || { echo "usage: make datasheet RUN=CLONE_OF_THE_RUN"; exit 1; }
+	$(PYTHON) bench/datasheet.py collect $(RUN)
+	$(PYTHON) bench/datasheet.py render
 
 # continuous integration
 test: netlists pytest signoff
