@@ -43,15 +43,18 @@ SWING_GUARD = 50e-12
 SWING_CYCLES = 2
 SWING_SPREAD = 0.02
 # The ring-swing run's passes, tried in turn while none finds an operating point: (starts,
-# attempts). Every start of spice.STARTS, then the same with the 0.1 fF shunt, then the oscillator
-# bench's higher start (spice.ring_nodeset's "equal": every stage's two outputs held at 0.8 vdd by
-# .ic for the operating point, released at t = 0 while the ring is in reset), last so that a corner
-# where an earlier start gets through runs as before. At ss_cold with vdd = 0.735 V every start of
-# the first two passes failed (the split start's held half with every solver setting) and the held
-# start converged.
-SWING_PASSES = ((spice.STARTS, tuple(spice.RING_STEPS)),
-                (spice.STARTS, (("2p", spice.CSHUNT),)),
-                (("equal",), tuple(spice.RING_STEPS)))
+# attempts, held). Every start of spice.STARTS, then the same with the 0.1 fF shunt, then the
+# oscillator bench's higher start: every deck holds each stage's two outputs equal at 0.8 vdd by .ic
+# for the operating point (spice.ring_nodeset's "equal"), released at t = 0 while the ring is in
+# reset, from each start that solves an operating point (as the oscillator bench's decks do; the
+# uic start would skip it). Last, so that where an earlier start gets through nothing changes. At
+# ss_cold with vdd = 0.735 V every start of the first two passes failed (the split start's held
+# half with every solver setting), and so did the held outputs from the plain start; from the split
+# start they got through (13 s of CPU), as the oscillator bench's sweep does there.
+HELD_STARTS = tuple(start for start in spice.STARTS if start not in spice.UIC_STARTS)
+SWING_PASSES = ((spice.STARTS, tuple(spice.RING_STEPS), False),
+                (spice.STARTS, (("2p", spice.CSHUNT),), False),
+                (HELD_STARTS, tuple(spice.RING_STEPS), True))
 # The ring's edges take about a quarter of the period.
 EDGE_SHARE = 0.25
 # The source is a clipped sine, mid + half * clip(CLIP * sin), whose slope at mid-swing is that of a
@@ -459,9 +462,11 @@ def swing_band_levels():
     return levels
 
 
-def swing_body(vdd, start):
-    """The ring-swing deck from one start (vi and vp at vcm)."""
-    return spice.ring_body(swing_band_levels(), "{0.5*vdd}", 0, vdd, start)
+def swing_body(vdd, start, held=False):
+    """The ring-swing deck from one start (vi and vp at vcm); with held, each stage's two outputs
+    held equal for the operating point."""
+    body = spice.ring_body(swing_band_levels(), "{0.5*vdd}", 0, vdd, start)
+    return body + (spice.ring_nodeset("", "equal", vdd) if held else [])
 
 
 def ring_swing(workdir, header, netlist, vdd, passes=SWING_PASSES):
@@ -474,18 +479,19 @@ def ring_swing(workdir, header, netlist, vdd, passes=SWING_PASSES):
              + ", vi and vp at vcm")
     vectors = ["v(outp)", "v(outn)"]
     data = None
-    for k, (starts, attempts) in enumerate(passes):
+    for k, (starts, attempts, held) in enumerate(passes):
         try:
-            data = sim.run("ring_swing", title, lambda start: swing_body(vdd, start), tstop,
+            data = sim.run("ring_swing", title, lambda start: swing_body(vdd, start, held), tstop,
                            list(attempts), vectors, starts=starts)
             break
         except spice.BenchError as error:
             if "no operating point" not in str(error) or k == len(passes) - 1:
                 raise
-        later_starts, later_attempts = passes[k + 1]
+        later_starts, later_attempts, later_held = passes[k + 1]
         log(f"ring_swing: no operating point from any start; run again from the "
-            f"{', '.join(later_starts)} start{'s' if len(later_starts) > 1 else ''} with "
-            f"{later_attempts[0][1]:g} F on every node")
+            f"{', '.join(later_starts)} starts with {later_attempts[0][1]:g} F on every node"
+            + (", each stage's two outputs held equal at "
+               f"{spice.EQUAL_SHARE:g} vdd for the operating point" if later_held else ""))
     rows = swing_rows(data)
     return Swing(rows, vdd), rows, sum(sim.cpu.values())
 

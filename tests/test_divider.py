@@ -583,20 +583,34 @@ def test_a_ring_still_settling_is_refused():
 
 def test_ring_swing_tries_the_held_start_after_every_other():
     spice = divider.spice
-    assert divider.SWING_PASSES[0] == (spice.STARTS, tuple(spice.RING_STEPS))
-    assert divider.SWING_PASSES[1] == (spice.STARTS, (("2p", spice.CSHUNT),))
-    assert divider.SWING_PASSES[-1] == (("equal",), tuple(spice.RING_STEPS))
-    assert "equal" not in spice.STARTS and "equal" not in spice.UIC_STARTS
+    assert divider.SWING_PASSES[0] == (spice.STARTS, tuple(spice.RING_STEPS), False)
+    assert divider.SWING_PASSES[1] == (spice.STARTS, (("2p", spice.CSHUNT),), False)
+    assert divider.SWING_PASSES[-1] == (divider.HELD_STARTS, tuple(spice.RING_STEPS), True)
+    # the held pass: the same starts in the same order, less those that skip the operating point
+    assert divider.HELD_STARTS == tuple(s for s in spice.STARTS if s not in ("uic", "settled"))
+    assert divider.HELD_STARTS[:2] == ("plain", "split")
 
 
-def test_ring_swing_held_start_deck_is_the_plain_deck_with_the_stage_pairs_at_0p8_vdd():
-    plain = divider.swing_body(0.735, "plain")
-    held = divider.swing_body(0.735, "equal")
-    assert not any(line.startswith((".ic", ".nodeset")) for line in plain)
-    assert held[:len(plain)] == plain
-    (ic,) = [line for line in held[len(plain):] if line.startswith(".ic ")]
+@pytest.mark.parametrize("start", ["plain", "nodeset"])
+def test_ring_swing_held_deck_is_the_deck_with_the_stage_pairs_at_0p8_vdd(start):
+    body = divider.swing_body(0.735, start)
+    held = divider.swing_body(0.735, start, held=True)
+    assert not any(line.startswith(".ic") for line in body)
+    assert held[:len(body)] == body
+    (ic,) = [line for line in held if line.startswith(".ic ")]
     assert ic == divider.spice.equal_outputs(0.8, 0.735)
-    assert not any(line.startswith(".nodeset") for line in held)
+    terms = dict(term.split("=") for term in ic.split()[1:])
+    assert set(terms) == {f"v({node})" for node in divider.spice.STAGE_NODES}
+    assert [float(value) for value in terms.values()] == pytest.approx([0.588] * 6)
+
+
+def test_ring_swing_split_start_carries_the_held_outputs(tmp_path):
+    # the split start builds on the plain deck: with held, its deck holds the stage pairs too
+    sim = divider.spice.Simulator(tmp_path, 0.735, "h.sp", "n.sp")
+    sim.split_lines = lambda body: ["", "* split", ".nodeset v(nb)=0.38"]
+    deck = sim.start_body(lambda start: divider.swing_body(0.735, start, True), "split")
+    assert divider.spice.equal_outputs(0.8, 0.735) in deck
+    assert deck[-1] == ".nodeset v(nb)=0.38"
 
 
 @pytest.mark.parametrize("through, tried", [(0, 1), (1, 2), (2, 3)])
@@ -605,7 +619,8 @@ def test_ring_swing_stops_at_the_first_pass_that_gets_through(tmp_path, monkeypa
     calls = []
 
     def run(sim, name, title, build, tstop, attempts, vectors, starts=None, until=None):
-        calls.append((tuple(starts), tuple(attempts)))
+        held = any(line.startswith(".ic ") for line in build("plain"))
+        calls.append((tuple(starts), tuple(attempts), held))
         if len(calls) <= through:
             raise divider.spice.BenchError(f"{name}: no attempt got through: {name}: no operating "
                                            "point, see a log")
