@@ -27,8 +27,8 @@ CROSSINGS = {
 # each block's shortest bench
 BENCHES = {"bias": "bias", "ring": "vco", "pumps and PFD": "pump", "buffer": "buffer",
            "divider": "divider"}
-# the bias bench is a deck that takes no passive scale of its own: signoff refuses --at for a
-# parameter its deck never uses, so the bias runs at the supply crossings only
+# signoff refuses --at for a parameter that the bench's own deck never names, and the bias deck
+# names no passive scale (its cell does), so the bias runs at the supply crossings only
 SUPPLY_ONLY = {"bias"}
 
 
@@ -129,8 +129,10 @@ def main():
             "Each block's shortest bench ran once, from the schematic, at each crossing of the",
             "specification's ranges below, through `signoff sim --at`. The tables are signoff's own",
             "(spec/table.md of each run); a row not met or not measured is a failure at that crossing.",
-            "The bias bench is a deck with no passive scale of its own, so it runs at the supply",
-            "crossings only. Slow and cold at the low supply, and fast and hot at the high supply,",
+            "signoff refuses rscale, cscale and cwire for the bias bench, whose own deck never names",
+            "them though the fagus_bias cell it includes scales with them, so the bias runs at the",
+            "supply crossings only (signoff/pending, crossing_bias_passives, gives its start at the",
+            "passive crossings from its deck). Slow and cold at the low supply, and fast and hot at the high supply,",
             "are the ss_cold and ff_hot corners that CI runs.", ""]
     for crossing, (what, corner, settings) in CROSSINGS.items():
         text += [f"## {crossing}: {what}", "",
