@@ -1137,8 +1137,14 @@ lead 4 and 78-134 ps at every corner in `make rnm-cases` on 0964cc8.
 18db9e3).** Rerun on the final design, every block met every row at every crossing but the divider at
 ss_cold with vdd = 0.735 V, whose bench stopped: the ring run that sets its source levels found no
 operating point from any start it tries, where the oscillator bench's deck, which holds each stage's
-two outputs equal for the operating point, gets through. The ring runs there at 2.41-5.73 GHz in
-bands 0 to 15 from that start. With slow devices and fast passives the divider's fmin reads 2.5 GHz,
+two outputs equal for the operating point, gets through. Holding the outputs equal from the plain
+start alone did not get the divider's ring run through there either (bench on 3397d72). The ring
+run's last pass now holds them equal under every start that solves an operating point, after every
+start it tried before, and the split start then gets through (37519f0): the ring runs at
+2.41-5.73 GHz in bands 0 to 15, and the divider divides right at 7.0 and 2.0 GHz at both wire loads
+(crossing run of 23 December on 37519f0, doc/crossings.md). At tt the divider bench's figures are
+those of the CI run on 603c7ea, since the plain start gets through there. The failed passes cost
+about 160 s of CPU at that crossing. With slow devices and fast passives the divider's fmin reads 2.5 GHz,
 exactly its limit (2.0 GHz before): below band 0 the bench now holds band 0's measured levels, about
 18 % less swing than the typed-in levels before, and the CML cell loses its divide-by-3 at 2.0 GHz.
 The ring's lowest frequency at that crossing is 3.20 GHz, so the loop never takes the divider there.
