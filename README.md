@@ -115,14 +115,18 @@ against fb and adds that delay to the static phase error. Static phase reads 7.1
 run above, of which the nominal die's is 2.5-7.7 ps, the pumps' own switching charge (a skewed ref
 input had hidden it; doc/failures.md).
 
-`make crossings` ran each block's shortest bench at the four crossings of the ranges that no corner
-holds (doc/crossings.md, runs of 22 December on a98670f and 48f5192), and every block meets every row
-there. Two changes made that so. A triode device in series with the CTAT resistor of fagus_bias lets
-the bank current follow rscale about as weakly as the vi swing, so the bank reaches 5.37 GHz with
-fast devices and slow passives (4.87 GHz before) and the least overlap with slow devices and fast
-passives is 3.46 % (2.71 % before). The decks at ss_cold with the high supply that found no operating
-point do have one: the bias alone and the rest with the bias's outputs held each converge, and a
-split start that gives both points together as the nodeset reaches it (doc/failures.md, crossings).
+`make crossings` runs each block's shortest bench at the four crossings of the ranges that no corner
+holds (doc/crossings.md: the runs of 23 December on 18db9e3, and the divider at slow_cold_high_supply
+again on 37519f0), and every block meets every row there. The range is 2.11-5.95 GHz at ss_cold with
+the high supply, 3.34-6.09 GHz at ff_hot with the low supply, 3.20-5.87 GHz with slow devices and fast
+passives and 1.99-5.37 GHz with fast devices and slow passives, whose least overlap is 4.63 %; the
+thinnest overlap is 3.47 % with slow devices and fast passives. The static phase error reads at most
+11.3 ps and the duty cycle 51.1-52.1 % (the farthest seed from 50 %). The divider divides right at
+7.0 and 2.0 GHz at both wire loads everywhere but with slow devices and fast passives, where its
+lowest frequency is 2.5 GHz, at its limit (the ring's lowest there is 3.20 GHz). Its ring run at ss_cold
+with the high supply needed a start that holds each stage's two outputs equal (doc/failures.md,
+crossings). signoff runs the bias at the supply crossings only (pending row crossing_bias_passives);
+its own deck at the passive crossings starts in 32.5 and 52.1 ns.
 
 Five faults are planted, each a patch applied to a copy, and the CI run caught all five:
 tests/faults/logic_relock_clear.patch fails three logic cases; tests/faults/lf_integral_cap.patch (Ci
