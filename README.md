@@ -225,8 +225,8 @@ the steered CML cell at both wire loads at every corner, with its move in its ow
 of the search that found it. Doubling the wire loads moves no margin by a step of its search: the
 whole chain divides right from 2.0 to 7.0 GHz and the cell alone from 0.5 GHz (1.0 GHz at ff_hot)
 to 20 GHz at both loads, the smallest input swing divided right at 6.5 GHz stays 50-70 mV, the
-cell's power moves by at most 0.0001 mW, and only its clock-to-output delay moves, by 0.15-0.18 ps
-(1.2-1.5 %, 10.3-13.9 ps). With no input the steered cell holds its state and does not run free.
+cell's power moves by at most 0.0001 mW, and only its clock-to-output delay moves, by 0.12-0.20 ps
+(1.2-1.5 % of 9.4-13.9 ps). With no input the steered cell holds its state and does not run free.
 
 doc/lock_tt.png, drawn by bench/plot_lock.py from the tt settling run of the CI run above (174
 reference cycles), shows vp, vi and the phase error of each reference cycle. doc/phase_noise_tt.png shows the estimated phase noise by source at tt.
