@@ -202,23 +202,28 @@ pending list (ci_time).
 ### The loop at N = 16
 
 `make loop-n16` runs the loop bench at N = 16 (4.0 GHz) at every corner; no row reads it. The
-figures below come from that target's run of 22 December 2026 on commit eea21f3 (the pumps
-cascoded, the matched bias, the steered CML cell; all five corners at once, 16.5 minutes of wall
-and 89 CPU minutes), each schematic. Every loop row's figure is met at every corner. It was not
-run again after the bank's triode device and the detector's alike inputs.
+figures below come from that target's run of 23 December 2026 on commit c86653b (the final circuits,
+and the loop bench with the power by block and the bank line's start; all five corners at once beside
+a CI run, 36 minutes of wall and 74 CPU minutes), each from the schematic. Every loop row's figure
+is met at every corner.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.52, 8.60 | 9; 2.45, 8.47 | 6; 1.87, 6.45 | 4; 3.00, 10.26 | 0; 2.58, 8.82 |
-| reference cycles run until settled | 198 | 198 | 198 | 173 | 148 |
-| largest phase error, last 25 cycles (ps) | 0.52 | 2.52 | 1.13 | 2.18 | 1.07 |
-| settled phase offset (ps) | -0.48 | -2.35 | 1.03 | -2.13 | -0.92 |
-| ring periods from the release to the first fb edge; first error (ps) | 12.00; 428 | 12.16; 479 | 12.16; 473 | 11.85; 391 | 11.85; 380 |
+| band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.51, 8.60 | 9; 2.24, 8.46 | 7; 1.83, 6.45 | 4; 2.88, 10.26 | 0; 2.59, 8.82 |
+| reference cycles run until settled | 148 | 173 | 198 | 173 | 148 |
+| largest phase error, last 25 cycles (ps) | 0.20 | 1.98 | 3.51 | 0.91 | 1.13 |
+| settled phase offset (ps) | -0.11 | -1.85 | 3.37 | -0.89 | 1.02 |
+| ring periods from the release to the first fb edge; first error (ps) | 11.95; 394 | 12.11; 440 | 12.14; 443 | 11.82; 364 | 11.84; 366 |
 | cycles whose count is not 16 (of 11); first correction right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | 0; 1 |
-| vp / vi moves against Ip/Cp / Ii/Ci | 0.95 / 0.99 | 0.96 / 0.98 | 0.95 / 0.98 | 0.95 / 0.99 | 0.94 / 0.90 |
-| power (mW) | 2.04 | 1.49 | 1.66 | 2.71 | 3.15 |
-| model against the check run; against the settling run (%) | 4.8; 3.0 | 9.7; 4.1 | 4.4; 1.9 | 4.6; 3.2 | 3.1; 2.0 |
-| CPU (minutes) | 16.2 | 18.6 | 18.0 | 23.5 | 12.6 |
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.95 / 0.99 | 0.96 / 0.97 | 0.95 / 0.98 | 0.95 / 0.99 | 0.94 / 0.90 |
+| power (mW) | 2.06 | 1.50 | 1.64 | 2.79 | 3.15 |
+| model against the check run; against the settling run (%) | 1.2; 1.4 | 2.0; 3.7 | 1.9; 2.3 | 4.0; 3.0 | 2.9; 2.5 |
+| ring's offset over the 4 ns before the pumps turn on (%); the model given it (%) | +0.26; 9.4 | -0.09; 5.5 | +0.09; 3.7 | +0.39; 13.0 | +0.35; 8.5 |
+| CPU (minutes) | 11.8 | 15.3 | 16.3 | 20.2 | 10.2 |
+
+Against the run of 22 December on eea21f3, before the bank's triode device, the detector's alike
+inputs and the check run's bank line at its operating point, the model now follows the check run
+within 1.2-4.0 % (3.1-9.7 % before).
 
 doc/cml_wire.md (`make cml-wire`, on 06776ce, 23 December 2026; 65 CPU minutes) gives each margin of
 the steered CML cell at both wire loads at every corner, with its move in its own unit and the step
