@@ -275,7 +275,24 @@ its state and does not run free.
 
 ### The loop at N = 16
 
-Filled from the README's N = 16 table.
+CI closes the transistor loop at N = 20 (5.0 GHz). `make loop-n16` runs the same loop bench at
+N = 16 (4.0 GHz) at every corner; no row reads it. From its run of 23 December 2026 on c86653b
+(schematic; the lock and offset figures from the settling run, the rest from the check run), every
+loop row's figure is met at every corner:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| band for 4.0 GHz; Kvi, Kvp (GHz/V) | 5; 2.51, 8.60 | 9; 2.24, 8.46 | 7; 1.83, 6.45 | 4; 2.88, 10.26 | 0; 2.59, 8.82 |
+| reference cycles run until settled | 148 | 173 | 198 | 173 | 148 |
+| largest phase error, last 25 cycles (ps) | 0.20 | 1.98 | 3.51 | 0.91 | 1.13 |
+| settled phase offset (ps) | -0.11 | -1.85 | 3.37 | -0.89 | 1.02 |
+| ring periods from the release to the first fb edge; first error (ps) | 11.95; 394 | 12.11; 440 | 12.14; 443 | 11.82; 364 | 11.84; 366 |
+| cycles whose count is not 16 (of 11); first correction right | 0; 1 | 0; 1 | 0; 1 | 0; 1 | 0; 1 |
+| vp / vi moves against Ip/Cp / Ii/Ci | 0.95 / 0.99 | 0.96 / 0.97 | 0.95 / 0.98 | 0.95 / 0.99 | 0.94 / 0.90 |
+| power (mW) | 2.06 | 1.50 | 1.64 | 2.79 | 3.15 |
+| model against the check run; against the settling run (%) | 1.2; 1.4 | 2.0; 3.7 | 1.9; 2.3 | 4.0; 3.0 | 2.9; 2.5 |
+| ring's offset over the 4 ns before the pumps turn on (%); the model given it (%) | +0.26; 9.4 | -0.09; 5.5 | +0.09; 3.7 | +0.39; 13.0 | +0.35; 8.5 |
+| CPU (minutes) | 11.8 | 15.3 | 16.3 | 20.2 | 10.2 |
 
 ### The crossings of the ranges
 
