@@ -395,28 +395,79 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        README's N = 16 table is from eea21f3, before the bank's triode device, and
        doc/crossings.md is from a98670f and 48f5192
      - medium
-     - Run ``make cml-wire``, ``make loop-n16`` and ``make crossings`` again on the final design
-       before the datasheet quotes them
-     - those three targets
-     - open: not run again yet (datasheet in ``signoff/pending``)
+     - ``make cml-wire``, ``make loop-n16`` and ``make crossings`` run again on the final design,
+       each document written again from its run. doc/cml_wire.md gives each margin's move in its
+       own unit beside the change in %, with the step of the search that found it. Each figure
+       now worse has a line in doc/failures.md (the CML cell's smallest swing at ss_cold, the
+       divider's lowest frequency with slow devices and fast passives). The divider's ring run at
+       ss_cold with the high supply found no start, and takes the oscillator bench's held outputs
+       under every start as its last pass
+     - ``make cml-wire`` on 06776ce, ``make loop-n16`` on c86653b and ``make crossings`` on 18db9e3
+       with its divider run at ss_cold and 0.735 V on 37519f0 (all 23 December);
+       tests/test_cml_wire.py (the move column), tests/test_divider.py (the ring run's passes)
+     - met: no margin of the CML cell moves by a step of its search with its wire loads doubled
+       (the delay by 0.12-0.20 ps); at N = 16 every loop row is met at every corner; every block
+       meets every row at every crossing (the bias at the passive crossings: pending row
+       crossing_bias_passives)
    * - CR-16
      - After ten cycles the transistor check run's error is 1.6-2.9 times the model's (tt 57.6
        against 27.8 ps); a fit of its ring phase puts the ring 0.10-0.28 % below 5.0 GHz at the
        start, a frequency step the model's run lacks
      - medium
-     - Find whether the check run starts off frequency and why, then start it at the core's own
-       5.0 GHz point or give the model the measured offset, printing both comparisons
-     - loop bench (check run against the model)
-     - open: not investigated yet (datasheet in ``signoff/pending``)
+     - The check run did start slow. Its state in reset starts from initial conditions, whose
+       device-internal nodes at 0 V kick the bias, and the kick leaves the bank line's filter
+       (1 Mohm, 5.4 pF) 0.40-0.42 mV low; the reset runs' settled test cannot see a 5.4 us tail,
+       and with df/dnbank of 20.4 GHz/V the ring ran about 0.17 % slow. Neither the capacitive
+       shunt's correction nor the pumps' load on the bias moves it (a free-running core run and a
+       ring deck with both pumps, at tt). The state now takes nbank from its operating point. The
+       bench prints the model's agreement started on frequency (the row) and given the ring's
+       offset over the 4 ns before the pumps turn on
+     - loop bench: ``step_error_pct``, ``check_start_offset_pct``, ``step_error_offset_pct``;
+       tests/test_model.py (the model's frequency offset), tests/test_loop_bench.py (the start
+       offset)
+     - met: CI_CR16
    * - CR-17
      - The README's results table lost its header and separator lines, so it rendered as text
      - low
-     - Header and separator restored; the table's generator comes with the datasheet
-     - README
-     - header mended; the generator is not written yet (datasheet in ``signoff/pending``)
+     - bench/datasheet.py writes the README's results table and the datasheet's tables from one
+       file of figures collected from a CI run (doc/datasheet_figures.json), and the README's and
+       the datasheet's lists of open items from signoff/pending
+     - tests/test_datasheet.py, which renders every generated block again and fails where a
+       committed one differs
+     - met
    * - CR-18
      - Project files named issues by number (the pending list's ci_time, a failures heading)
      - low
      - Both reworded in the project's own terms
      - ``signoff/pending``, doc/failures.md
      - met
+   * - Power by block
+     - The specification's power row gives one total; the budget by block (ring 3.5, buffer 1.5,
+       divider 1.4 mW ...) was never measured
+     - low
+     - Every block of the core on its own zero-volt supply source in the check run (the CML cell on
+       a supply port of the divider's own), and the core on one more; the blocks must add up to the
+       core's source within 0.5 % or the bench fails, and the rest of the bench's supply is its
+       reference buffer
+     - loop bench (``power_BLOCK_mw``, ``power_blocks_mw``, ``power_core_mw``,
+       ``power_unassigned_mw``); tests/test_loop_bench.py (the split and the sum)
+     - met: CI_POWER
+   * - Crossing: the bias's passives
+     - signoff refuses rscale, cscale and cwire for the bias bench, whose own deck never names them,
+       so ``make crossings`` runs the bias at the supply crossings only
+     - low
+     - none in the tool; its own deck runs with each passive crossing's corner lines in its place
+     - the bias deck at both passive crossings (23 December): 32.5 and 52.1 ns
+     - open (tool): crossing_bias_passives in ``signoff/pending``
+   * - Release readiness
+     - Every row of ``signoff/pending`` must be mended, or stand with its best figure, three
+       recorded attempts and its analysis, before a release
+     - high
+     - The list read row by row: the datasheet row is mended by doc/datasheet.md.
+       core_operating_point stands with its attempts (gmin and source stepping, nodesets, solver
+       settings, the core without a block) and its analysis in doc/failures.md. ci_time stands with
+       its attempts in doc/failures.md (CI time). dr5_drift and pump_ratio_spread stand with their
+       best figures and their analysis in their reasons, but no design attempt on either is
+       recorded, so neither is ready for a release. crossing_bias_passives waits on the tool
+     - ``signoff/pending``; the README's and the datasheet's lists, written from it
+     - open: no release is cut while dr5_drift and pump_ratio_spread lack their attempts
