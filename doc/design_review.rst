@@ -425,7 +425,11 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - loop bench: ``step_error_pct``, ``check_start_offset_pct``, ``step_error_offset_pct``;
        tests/test_model.py (the model's frequency offset), tests/test_loop_bench.py (the start
        offset)
-     - met: CI_CR16
+     - met: in the clean-clone CI run on 1c3f901 (23 December) the model follows the check run
+       within 0.8-3.6 % of its largest error at every corner (5.3-14.5 % in the run on 603c7ea), and
+       at N = 16 within 1.2-4.0 % (``make loop-n16`` on c86653b); given the start offset
+       (-0.05 to +0.29 %) for the whole run it is 3.5-10.6 % off, since vcm settles about 1 mV
+       lower as the ring starts, so the start offset does not hold
    * - CR-17
      - The README's results table lost its header and separator lines, so it rendered as text
      - low
@@ -451,7 +455,9 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        reference buffer
      - loop bench (``power_BLOCK_mw``, ``power_blocks_mw``, ``power_core_mw``,
        ``power_unassigned_mw``); tests/test_loop_bench.py (the split and the sum)
-     - met: CI_POWER
+     - met: in the clean-clone CI run on 1c3f901 the blocks add up to the core's source at every
+       corner (2.24 mW at tt, 3.30 mW at ff_hot, the highest); at tt the ring draws 0.64, the bias
+       0.53, the buffer 0.45, the CML cell 0.35 and the rest 0.27 mW (doc/datasheet.md)
    * - Crossing: the bias's passives
      - signoff refuses rscale, cscale and cwire for the bias bench, whose own deck never names them,
        so ``make crossings`` runs the bias at the supply crossings only

@@ -163,11 +163,14 @@ bench/datasheet.py, as is the datasheet's, so the two cannot disagree.
 
 The loop bench runs the ring runs, the block runs, the settling run and the check run at each
 corner (see The benches). In the CI run above the check run started at the ring runs' lock vi beside
-the settling run; the first fb edge came 15.43-16.32 ring periods after the release (N - 5 = 15 is
-the bench's aim), so the first error was 254-430 ps. vp and vi moved 0.91-0.99 times Ip/Cp and Ii/Ci
+the settling run; the first fb edge came 15.57-16.39 ring periods after the release (N - 5 = 15 is
+the bench's aim), so the first error was 277-438 ps. vp and vi moved 0.91-0.99 times Ip/Cp and Ii/Ci
 over the ten cycles with the cascoded pumps; in the same bench's run at tt on the pumps' branch
-(22 December, the same figures as the CI run) each cycle's move was within
-6 % of its pump's current times that cycle's net pulse.
+(22 December) each cycle's move was within 6 % of its pump's current times that cycle's net pulse.
+The model follows the check run within 0.8-3.6 % of its largest error (the row model_agreement;
+5.3-14.5 % before the bank line's start was mended, doc/failures.md). At tt the check run's last
+error is 46.7 ps against the model's 47.8 ps. The doc/datasheet.md gives the power by block from the
+same run.
 
 CI took 45 minutes and 10 s (2710 s) in that run: 30 minutes of spec benches (1780 s), then 15
 minutes of faults (908 s), with about 314 CPU minutes (309 of them in the benches). The flow bench
@@ -233,8 +236,9 @@ to 20 GHz at both loads, the smallest input swing divided right at 6.5 GHz stays
 cell's power moves by at most 0.0001 mW, and only its clock-to-output delay moves, by 0.12-0.20 ps
 (1.2-1.5 % of 9.4-13.9 ps). With no input the steered cell holds its state and does not run free.
 
-doc/lock_tt.png, drawn by bench/plot_lock.py from the tt settling run of the CI run above (174
-reference cycles), shows vp, vi and the phase error of each reference cycle. doc/phase_noise_tt.png shows the estimated phase noise by source at tt.
+doc/lock_tt.png, drawn by bench/plot_lock.py from the tt settling run of the clean-clone CI run on
+1c3f901 (23 December 2026; 174 reference cycles), shows vp, vi and the phase error of each reference
+cycle.
 
 ### The benches
 

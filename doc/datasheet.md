@@ -359,7 +359,7 @@ clean-clone CI run on 603c7ea (23 December 2026; schematic), whose circuits are 
 
 doc/lock_tt.png: vp, vi and each reference cycle's phase error in the loop bench's settling run at tt
 (schematic, with the ring and divider behavioural), drawn by bench/plot_lock.py from the clean-clone
-CI run on aa59b35 (22 December 2026).
+CI run on 1c3f901 (23 December 2026), which the generated tables name.
 
 ![phase noise at tt](phase_noise_tt.png)
 
