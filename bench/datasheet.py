@@ -574,21 +574,28 @@ def power_block(f):
                                  f"{parts:.4f} against power_blocks_mw {blocks:.4f}, total {total[corner]:.4f} "
                                  f"against {blocks:.4f} + {unassigned:.4f} unassigned")
     lines = [(name, label) for name, label in LOOP_POWER] + [
-        ("power_blocks_mw", "sum of the blocks"), ("power_unassigned_mw", "unassigned (the total less the sum)"),
-        ("power_mw", "total supply power")]
+        ("power_blocks_mw", "sum of the blocks (the core's own supply source, within 0.5 %)"),
+        ("power_unassigned_mw", "the bench's reference buffer (the total less the sum)"),
+        ("power_mw", "total supply power (the row power)")]
     rows = [[label] + [cell for corner in shown for cell in (
         number(f.get("loop", name, corner), ".3f"),
         number(100 * f.get("loop", name, corner) / total[corner], ".1f"))] for name, label in lines]
     header = ["block"] + [h for corner in shown for h in (f"{corner} (mW)", f"{corner} (% of total)")]
     why = ("tt also draws the most of the five corners" if top == "tt"
            else f"{top} draws the most of the five corners")
+    power = f.data["logic_power_mw"]
     return [f"From the loop bench's ten-cycle transistor check run at 5.0 GHz in lock (schematic), in "
-            f"{f.named()}; {why}.", "", *table(header, rows)]
+            f"{f.named()}; {why}. Each block draws from a supply source of its own.", "",
+            *table(header, rows), "",
+            f"The logic, fagus_ctrl, draws about {number(power['slow'], '.2f')} mW at the slow library "
+            f"corner and {number(power['fast'], '.2f')} mW at the fast one, an estimate from the flow's "
+            "power report at OpenSTA's default activity with fb at its timed 500 MHz. It is not in the "
+            "totals above."]
 
 
 def agreement_block(f):
     lines = (("step_error_pct", "model against the check run's phase-step response (%)"),
-             ("check_start_offset_pct", "the check run's ring at its start against N x 250 MHz (%)"),
+             ("check_start_offset_pct", "the check run's ring over the 4 ns before the pumps turn on, against N x 250 MHz (%)"),
              ("step_error_offset_pct", "the model given that offset, against the check run (%)"),
              ("settle_step_error_pct", "the model against the settling run (%)"))
     rows = [[label] + [number(f.get("loop", name, c), "+.2f" if name == "check_start_offset_pct" else ".1f")

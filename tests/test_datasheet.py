@@ -152,9 +152,9 @@ def fake_run(tmp_path, power):
 
 
 def project(tmp_path):
-    """A copy of the two documents that carry generated blocks."""
+    """A copy of the two documents that carry generated blocks, and the pending list they quote."""
     root = tmp_path / "project"
-    for path in (datasheet.README, datasheet.DATASHEET):
+    for path in (datasheet.README, datasheet.DATASHEET, pathlib.Path("signoff/pending")):
         (root / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / path, root / path)
     return root
@@ -217,3 +217,16 @@ def test_a_block_without_its_end_marker_fails(tmp_path):
     figures.write_text(datasheet.dump(datasheet.collect(fake_run(tmp_path, dict.fromkeys(CORNERS, 2.0)))) + "\n")
     with pytest.raises(datasheet.DatasheetError, match="block power has no end marker"):
         datasheet.render(root, figures)
+
+
+def test_pending_blocks_follow_the_list_beside_them(tmp_path):
+    clone = fake_run(tmp_path, {"tt": 2.0, "ss_cold": 1.5, "ss_hot": 1.8, "ff_cold": 2.9, "ff_hot": 3.3})
+    figures = tmp_path / "figures.json"
+    figures.write_text(datasheet.dump(datasheet.collect(clone)) + "\n")
+    root = project(tmp_path)
+    (root / "signoff/pending").write_text("only_row                       the one open item\n")
+    datasheet.render(root, figures)
+    for path in (datasheet.README, datasheet.DATASHEET):
+        text = (root / path).read_text()
+        assert "| `only_row` | the one open item |" in text
+        assert "`ci_time`" not in text
