@@ -578,7 +578,7 @@ def power_block(f):
         ("power_unassigned_mw", "the bench's reference buffer (the total less the sum)"),
         ("power_mw", "total supply power (the row power)")]
     rows = [[label] + [cell for corner in shown for cell in (
-        number(f.get("loop", name, corner), ".3f"),
+        number(f.get("loop", name, corner), ".4f"),
         number(100 * f.get("loop", name, corner) / total[corner], ".1f"))] for name, label in lines]
     header = ["block"] + [h for corner in shown for h in (f"{corner} (mW)", f"{corner} (% of total)")]
     why = ("tt also draws the most of the five corners" if top == "tt"
