@@ -165,7 +165,7 @@ signoff/pending, the project's open items, one row a line:
 | `dr5_drift` | DR-5: each band should reach, either side of its hold level, half a band step plus the drift of a 60 C change after lock. The least margin over the bands of the smaller span less half a step is 1.89 % (tt), 1.83 % (ss_cold), 1.58 % (ss_hot), 2.04 % (ff_cold) and 1.73 % (ff_hot) (oscillator bench, clean-clone CI run on 983f0ce, 23 December); the ring's drift measured by the model bench in the 5.0 GHz band at its lock vi (make rnm-cases on 0964cc8) moves it by 0.82, 2.63, 0.30, 1.60 and 3.11 % over 60 C, so ss_cold falls short by 0.8 % and ff_hot by 1.4 % (the drift of the other bands is not measured). The logic case test_temperature_drift_60c stays locked at every corner on that drift (logic bench, 23 December), because the lock point has room on the side the drift moves vi; a band locked with vi near the other edge would relock on vi_lo/vi_hi |
 | `pump_ratio_spread` | the two pumps trim separate references, so Ip/Ii spreads 11.0-19.8 % sigma over the pump bench's ten seeds in the clean-clone CI run on aa59b35 (8.4-14.9 % on the same pumps in the pump runs of 22 December on ff52e8f; between those runs and this one only the bias changed, by its triode device); wc/wz, and so peaking, and the gain calibration take that spread |
 | `core_operating_point` | the whole transistor core has no DC operating point at tt from any start, solver setting or complete nodeset (gmin, source stepping and the transient operating point fail after about 3 CPU minutes each); the same core converges in 12-33 s without the vi window's low comparator or without fagus_cp_i (doc/failures.md). The check run therefore starts from the core's settled transient state in reset, whose device-internal nodes ngspice cannot preset; the circuit cause is not found |
-| `ci_time` | CI took 3075 s (51 minutes, about 283 CPU minutes: 207 in the spec benches, 76 in the faults) in the clean-clone run on 1c3f901 (23 December), whose first 35 minutes shared the machine with `make loop-n16` (74 CPU minutes more on the same cores), and 2409 s (about 286 CPU minutes) on 603c7ea, 2539 s (about 301) on af00e27 and 2710 s (45 minutes and 10 s, about 314) on 4a1426e the same day, against the 45 minutes and 200 CPU minutes in all asked: alone on the machine the time has been within 45 minutes but for 10 s, and the CPU is about 40 % over the budget (in the run on 1c3f901 the loop bench 70, the divider 44, the model 32 and the flow 14 CPU minutes; the faults 76); without the flow, the run on 955a2c1 took 3297 s and about 418 CPU minutes, so every bench's CPU swings by 30-60 % with the machine's speed (README, CI; doc/failures.md, CI time) |
+| `ci_time` | CI took 2396 s (40 minutes, about 279 CPU minutes: 202 in the spec benches, 77 in the faults) in the clean-clone run on 80db739 (23 December, alone on the machine, with the same figures as 1c3f901's), 3075 s (51 minutes, about 283 CPU minutes) in the run on 1c3f901, whose first 35 minutes shared the machine with `make loop-n16` (74 CPU minutes more on the same cores), and 2409 s (about 286 CPU minutes) on 603c7ea, 2539 s (about 301) on af00e27 and 2710 s (45 minutes and 10 s, about 314) on 4a1426e the same day, against the 45 minutes and 200 CPU minutes in all asked: alone on the machine the time has been within 45 minutes but for 10 s, and the CPU is about 40 % over the budget (in the run on 1c3f901 the loop bench 70, the divider 44, the model 32 and the flow 14 CPU minutes; the faults 76); without the flow, the run on 955a2c1 took 3297 s and about 418 CPU minutes, so every bench's CPU swings by 30-60 % with the machine's speed (README, CI; doc/failures.md, CI time) |
 | `crossing_bias_passives` | tool: signoff sim --at refuses rscale, cscale and cwire for the bias bench ("the deck of bench bias never uses {cscale}"): it reads only bench/bias.sp's own text, though the fagus_bias cell that the deck includes scales its resistors and capacitors with them, so `make crossings` runs the bias at the two supply crossings only. Standing in: the bench's own deck from the crossing run of 23 December on 18db9e3, with the corner lines of each passive crossing, run in ngspice: the bias starts in 32.5 ns with slow devices and fast passives (ss_hot, rscale 0.8, cscale 0.9) and in 52.1 ns with fast devices and slow passives (ff_cold, rscale 1.2, cscale 1.1), against the row's 100 ns (doc/crossings.md) |
 <!-- datasheet.py end pending -->
 
@@ -186,8 +186,9 @@ CI took 51 minutes (3075 s) in that run: 38 minutes of spec benches (2261 s), th
 faults (788 s), with about 283 CPU minutes (207 in the spec benches, 76 in the faults). Its first
 35 minutes shared the machine's eight cores with `make loop-n16` (74 CPU minutes, below), so its
 wall time is longer than the work alone; the runs on 603c7ea (2409 s, about 286 CPU minutes) and
-af00e27 (2539 s, about 301) earlier that day had the machine to themselves. The CI time is on the
-pending list (ci_time). Each bench's CPU minutes a corner in the run on 1c3f901 (the divider's for
+af00e27 (2539 s, about 301) earlier that day had the machine to themselves, as had the run on
+80db739 later (2396 s: 1576 s of spec benches and 798 s of faults, about 279 CPU minutes), whose
+figures equal those of the run on 1c3f901. The CI time is on the pending list (ci_time). Each bench's CPU minutes a corner in the run on 1c3f901 (the divider's for
 cmlwire 1 + 2):
 
 | bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
