@@ -51,7 +51,7 @@ STARTS_KEPT = ("uic", "equal") + tuple(s for s in spice.STARTS if s != "uic")
 RETRIES = 10
 # ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit): the
 # samples are independent once the band is found (FAGUS_JOBS lowers the count on a shared machine)
-JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
+JOBS = spice.bench_jobs()
 
 
 def log(message):

@@ -116,7 +116,7 @@ SOLVERS = spice.RESET_OPTIONS
 # ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit): the two
 # searches, their codes and the power run are independent (FAGUS_JOBS lowers the count on a shared
 # machine)
-JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
+JOBS = spice.bench_jobs()
 
 
 class StepCollapse(Exception):

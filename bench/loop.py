@@ -19,7 +19,8 @@ import divider  # noqa: E402
 import measure  # noqa: E402
 from spice import (CSHUNT, RING_STEPS, SNAPSHOT_LOADS, STARTS, BenchError,  # noqa: E402
                    OperatingPointFailure, Simulator, SimulatorStall,
-                   band_levels, bits, logic_sources, mid_swing, node_values, reference_driver,
+                   band_levels, bits, child_cpu_seconds, logic_sources, mid_swing, node_values,
+                   reference_driver,
                    run_process, ring_body, ring_frequency, ring_nodeset, starts_from, step)
 
 ROOT = pathlib.Path.cwd()
@@ -1290,7 +1291,9 @@ def main():
     if options.model:
         figures.update(band_low_ghz=min(ring["table"]) / 1e9, band_high_ghz=max(ring["table"]) / 1e9)
     figures.update({f"cpu_{name}_s": seconds for name, seconds in sim.cpu.items()})
-    figures["cpu_s"] = sum(sim.cpu.values())
+    # the bench's whole CPU: every ngspice, logic and noise run is a reaped child by now (the per-run
+    # figures above may count a run twice, as the noise runner's total holds its ISF run)
+    figures["cpu_s"] = child_cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     # A fired assertion is a figure, not a failed simulation: the bench prints every figure and

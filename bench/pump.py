@@ -51,7 +51,7 @@ STATE_TIME = 6e-9
 # ngspice runs at once from this bench (each single-threaded by signoff's .spiceinit); the lock
 # runs of the nominal die and the seeds are independent, and so are the static runs and the ring's
 # (FAGUS_JOBS lowers the count on a shared machine)
-JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
+JOBS = spice.bench_jobs()
 # ring runs: a band search (band_search) at vi = vcm, then one run at the band found with vi and
 # vp stepped for the gains
 TRIAL_TIME = 4e-9

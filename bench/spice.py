@@ -99,6 +99,15 @@ def step(at, before, after):
     return [(0, before), (at, before), (at + 20e-12, after)]
 
 
+def bench_jobs(most=4):
+    """ngspice runs a bench starts at once: FAGUS_JOBS where it is set, else at most `most` and no
+    more than the cores this process may run on (nproc), so that a two-core machine is not asked
+    for four runs a bench."""
+    if "FAGUS_JOBS" in os.environ:
+        return max(1, int(os.environ["FAGUS_JOBS"]))
+    return max(1, min(most, len(os.sched_getaffinity(0))))
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

@@ -75,7 +75,7 @@ SEED_STARTS = ("plain", "split", "band0", "nodeset", "klu", "gmin", "snapshot")
 BANK_LOW = 4.0e9
 BANK_HIGH = 5.0e9
 # ngspice runs at once for the seeds (FAGUS_JOBS lowers the count on a shared machine)
-JOBS = int(os.environ.get("FAGUS_JOBS", "4"))
+JOBS = spice.bench_jobs()
 
 
 class VcoError(Exception):
@@ -480,7 +480,8 @@ def main():
     except (spice.BenchError, measure.MeasureError, mismatch.MismatchError, VcoError) as error:
         print(f"vco: FAILED: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = sum(sim.cpu.values())
+    # the bench's whole CPU: every ngspice run is a reaped child by now
+    figures["cpu_s"] = spice.child_cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -64,8 +64,11 @@ NOISE_SWEEP = "dec 10 1e3 1e10 1"
 # that internal node capacitance gives the pumps' and the tail's densities at GHz
 WHITE_FREQUENCY = 1e8
 
-# ngspice runs of one estimate at once, the ISF run's thread counted; each run is single-threaded
-PARALLEL_RUNS = 4
+# ngspice runs of one estimate at once, the ISF run's thread counted; each run is single-threaded.
+# FAGUS_JOBS sets it where given, else 4 at most and no more than the cores this process may run
+# on (as the benches' spice.bench_jobs)
+PARALLEL_RUNS = (max(1, int(os.environ["FAGUS_JOBS"])) if "FAGUS_JOBS" in os.environ
+                 else max(1, min(4, len(os.sched_getaffinity(0)))))
 POLL_SECONDS = 0.05
 
 SOURCES = ("ring", "rp", "cp_p", "cp_i", "bias", "vcm", "divider", "reference")
