@@ -623,6 +623,11 @@ class Bench:
         self.points = {}        # (N, start, solver, levels): a trial deck's point, or None
         self.point_locks = {}
         self.waves = {}         # (Hz, N): a trial run's waveforms
+        # Hz: the attempt (index in ATTEMPTS) that got through after a collapse at that frequency.
+        # At ff_cold every code collapsed at 5 ps in the trials at 7 and 2 GHz (0.81 ns and 2.77 ns
+        # in) and got through at a finer step, the later codes each after the first code had: the
+        # trial's later codes go to that step at once, to the deck that got them through.
+        self.through = {}
 
     def levels(self, freq):
         """The source's (low, high) at freq."""
@@ -641,20 +646,34 @@ class Bench:
     def max_step(freq, cap):
         return min(cap, 1.0 / freq / 25)
 
-    def simulate(self, name, build, stop, vectors, starts=("mid",), halt=None):
+    def simulate(self, name, build, stop, vectors, starts=("mid",), halt=None, key=None):
         """Run the deck build(method, max_step, start) writes with the first attempt that gets
         through: a failed operating point moves on to the next start, a collapsed step to the
         next (method, step). A start whose operating point failed is not tried again at another
-        step: the method, the step and the capacitive shunt leave the operating point as it is."""
+        step: the method, the step and the capacitive shunt leave the operating point as it is.
+        key: the runs that share it (a trial's codes, at one frequency and its levels) start from
+        the attempt that got through after a collapse in the first of them to get through."""
         failures = []
         no_point = set()
-        for method, cap, cshunt in ATTEMPTS:
+        with self.lock:
+            first = self.through.get(key, 0) if key is not None else 0
+        if first:
+            method, cap, cshunt = ATTEMPTS[first]
+            log(f"{name}: from {method} at {cap:g} s with {cshunt:g} F, where an earlier code of "
+                "its trial collapsed before")
+        for k, (method, cap, cshunt) in enumerate(ATTEMPTS):
+            if k < first:
+                continue
             for start in starts:
                 if start in no_point:
                     continue
                 try:
-                    return self.attempt(name, build(method, cap, cshunt, start), stop, vectors,
-                                        halt)
+                    result = self.attempt(name, build(method, cap, cshunt, start), stop, vectors,
+                                          halt)
+                    if key is not None and k:
+                        with self.lock:
+                            self.through.setdefault(key, k)
+                    return result
                 except NoOperatingPoint as failure:
                     no_point.add(start)
                     failures.append(str(failure))
@@ -828,7 +847,7 @@ class Bench:
                               solver)
         _, _, stop = trial_timing(freq, ndiv)
         data, cpu = self.simulate(name, build, stop, ["v(outp)", "v(outn)", "v(rst)", "v(fb)"],
-                                  starts, halt)
+                                  starts, halt, freq)
         self.waves[(freq, ndiv)] = data
         latency, periods = fb_counts(data["time"], data["v(outp)"], data["v(outn)"],
                                      data["v(rst)"], data["v(fb)"], self.vdd)

@@ -352,6 +352,48 @@ def test_trial_deck_analyses():
     assert strip(both) == strip(run) == strip(point)
 
 
+def test_a_trial_s_later_codes_start_from_the_attempt_that_got_through(tmp_path):
+    """A collapse at the first attempt sends the runs of the same key, after the one that got
+    through, to the attempt that did; another key and runs without one start from the first."""
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, 0.3, jobs=1)
+    tried = []
+
+    def attempt(name, text, stop, vectors, halt=None):
+        tried.append((name, text))
+        if text == ATTEMPT_TEXT(divider.ATTEMPTS[0]):
+            raise divider.StepCollapse(f"{name}: collapsed")
+        return {"time": [stop]}, 1.0
+
+    ATTEMPT_TEXT = lambda attempt: f"{attempt[0]} {attempt[1]:g} {attempt[2]:g}"
+    bench.attempt = attempt
+    build = lambda method, cap, cshunt, start: ATTEMPT_TEXT((method, cap, cshunt))
+    bench.simulate("n17_7ghz", build, 1e-9, [], key=7e9)
+    assert [text for _, text in tried] == [ATTEMPT_TEXT(a) for a in divider.ATTEMPTS[:2]]
+    assert bench.through == {7e9: 1}
+    tried.clear()
+    bench.simulate("n19_7ghz", build, 1e-9, [], key=7e9)
+    assert [text for _, text in tried] == [ATTEMPT_TEXT(divider.ATTEMPTS[1])]
+    for name, key in (("n17_2ghz", 2e9), ("power", None)):
+        tried.clear()
+        bench.simulate(name, build, 1e-9, [], key=key)
+        assert [text for _, text in tried] == [ATTEMPT_TEXT(a) for a in divider.ATTEMPTS[:2]]
+    assert bench.through == {7e9: 1, 2e9: 1}
+
+
+def test_a_run_through_at_the_first_attempt_moves_no_later_run(tmp_path):
+    bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, 0.3, jobs=1)
+    tried = []
+
+    def attempt(name, text, stop, vectors, halt=None):
+        tried.append(text)
+        return {"time": [stop]}, 1.0
+
+    bench.attempt = attempt
+    for name in ("n17_7ghz", "n19_7ghz"):
+        bench.simulate(name, lambda method, cap, cshunt, start: cap, 1e-9, [], key=7e9)
+    assert tried == [divider.ATTEMPTS[0][1]] * 2 and bench.through == {}
+
+
 # trials: codes at once, read in CODE_ORDER
 
 def bench_with(outcomes, tmp_path):
@@ -553,7 +595,7 @@ def test_each_trial_takes_the_levels_at_its_frequency(tmp_path):
     bench.point = lambda *args: {}
     decks = {}
 
-    def simulate(name, build, stop, vectors, starts=("mid",), halt=None):
+    def simulate(name, build, stop, vectors, starts=("mid",), halt=None, key=None):
         decks[name] = build("trap", 5e-12, 0.0, starts[0])
         raise divider.BenchError("stand-in: no ngspice")
 
