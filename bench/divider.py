@@ -100,10 +100,17 @@ POWER_GHZ = 5.0
 # shunt) and trap at 2 ps gets through. With the steered CML cell it collapses at ff_cold at 2 GHz
 # too. In a scratch deck at 2 GHz the cell alone on the same source got through at 5 ps, and the
 # cell into its converter did not. The shunt (0.1 fF on every node) delays the chain by about
-# 16 ps at tt, 7 GHz: pessimistic for fmax.
+# 16 ps at tt, 7 GHz: pessimistic for fmax. A collapse is Newton failing at every step down to
+# 1e-23 s, not the step control ("Timestep too small ... trouble with node outp", outp only the
+# first free node ngspice names; the message goes to stderr, which the bench's log holds): at tt,
+# N = 17 at 2 GHz collapses at 10 ps 0.55 ns in, on a sine source as on the clipped one, and
+# 4 ps collapsed at ff_cold 5.38 ns into N = 17's 7 GHz run. Trap at 3 ps, 48 steps of a 7 GHz
+# period, gets N = 17 through at ff_cold at 7 and 2 GHz with the counts of 2 ps and its fb edges
+# 0.6-0.7 ps from theirs, 65-75 ps from the nearest input edge, in 34 s and 81 s of CPU against
+# 59 s and 129 s at 2 ps.
 CSHUNT = 1e-16
-ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
-            ("trap", 5e-12, CSHUNT))
+ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 3e-12, 0.0), ("trap", 2e-12, 0.0),
+            ("gear", 10e-12, CSHUNT), ("trap", 5e-12, CSHUNT))
 
 # Solver settings for a trial deck's operating point, tried in turn where the default finds none:
 # KLU's pivoting order, a smaller gmin, tighter tolerances (spice.RESET_OPTIONS); none moves the

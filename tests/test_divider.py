@@ -380,6 +380,16 @@ def test_a_trial_s_later_codes_start_from_the_attempt_that_got_through(tmp_path)
     assert bench.through == {7e9: 1, 2e9: 1}
 
 
+def test_attempts_go_finer_without_the_shunt_before_any_with_it():
+    plain = [(method, cap) for method, cap, cshunt in divider.ATTEMPTS if not cshunt]
+    assert plain == [("trap", 5e-12), ("trap", 3e-12), ("trap", 2e-12)]
+    assert divider.ATTEMPTS[:3] == tuple((m, c, 0.0) for m, c in plain)
+    # 3 ps: about 48 steps of a 7 GHz period, and the cap, not the period, sets it from 2 to 7 GHz
+    for ghz in (2.0, 7.0):
+        assert divider.Bench.max_step(ghz * 1e9, 3e-12) == 3e-12
+    assert round(1 / 7e9 / 3e-12) == 48
+
+
 def test_a_run_through_at_the_first_attempt_moves_no_later_run(tmp_path):
     bench = divider.Bench(tmp_path, "h.sp", "n.sp", VDD, 0.3, jobs=1)
     tried = []
