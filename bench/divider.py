@@ -100,10 +100,17 @@ POWER_GHZ = 5.0
 # shunt) and trap at 2 ps gets through. With the steered CML cell it collapses at ff_cold at 2 GHz
 # too. In a scratch deck at 2 GHz the cell alone on the same source got through at 5 ps, and the
 # cell into its converter did not. The shunt (0.1 fF on every node) delays the chain by about
-# 16 ps at tt, 7 GHz: pessimistic for fmax.
+# 16 ps at tt, 7 GHz: pessimistic for fmax. A collapse is Newton failing at every step down to
+# 1e-23 s, not the step control ("Timestep too small ... trouble with node outp", outp only the
+# first free node ngspice names; the message goes to stderr, which the bench's log holds): at tt,
+# N = 17 at 2 GHz collapses at 10 ps 0.55 ns in, on a sine source as on the clipped one, and
+# 4 ps collapsed at ff_cold 5.38 ns into N = 17's 7 GHz run. Trap at 3 ps, 48 steps of a 7 GHz
+# period, gets N = 17 through at ff_cold at 7 and 2 GHz with the counts of 2 ps and its fb edges
+# 0.6-0.7 ps from theirs, 65-75 ps from the nearest input edge, in 34 s and 81 s of CPU against
+# 59 s and 129 s at 2 ps.
 CSHUNT = 1e-16
-ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 2e-12, 0.0), ("gear", 10e-12, CSHUNT),
-            ("trap", 5e-12, CSHUNT))
+ATTEMPTS = (("trap", 5e-12, 0.0), ("trap", 3e-12, 0.0), ("trap", 2e-12, 0.0),
+            ("gear", 10e-12, CSHUNT), ("trap", 5e-12, CSHUNT))
 
 # Solver settings for a trial deck's operating point, tried in turn where the default finds none:
 # KLU's pivoting order, a smaller gmin, tighter tolerances (spice.RESET_OPTIONS); none moves the
@@ -623,6 +630,11 @@ class Bench:
         self.points = {}        # (N, start, solver, levels): a trial deck's point, or None
         self.point_locks = {}
         self.waves = {}         # (Hz, N): a trial run's waveforms
+        # Hz: the attempt (index in ATTEMPTS) that got through after a collapse at that frequency.
+        # At ff_cold every code collapsed at 5 ps in the trials at 7 and 2 GHz (0.81 ns and 2.77 ns
+        # in) and got through at a finer step, the later codes each after the first code had: the
+        # trial's later codes go to that step at once, to the deck that got them through.
+        self.through = {}
 
     def levels(self, freq):
         """The source's (low, high) at freq."""
@@ -641,20 +653,34 @@ class Bench:
     def max_step(freq, cap):
         return min(cap, 1.0 / freq / 25)
 
-    def simulate(self, name, build, stop, vectors, starts=("mid",), halt=None):
+    def simulate(self, name, build, stop, vectors, starts=("mid",), halt=None, key=None):
         """Run the deck build(method, max_step, start) writes with the first attempt that gets
         through: a failed operating point moves on to the next start, a collapsed step to the
         next (method, step). A start whose operating point failed is not tried again at another
-        step: the method, the step and the capacitive shunt leave the operating point as it is."""
+        step: the method, the step and the capacitive shunt leave the operating point as it is.
+        key: the runs that share it (a trial's codes, at one frequency and its levels) start from
+        the attempt that got through after a collapse in the first of them to get through."""
         failures = []
         no_point = set()
-        for method, cap, cshunt in ATTEMPTS:
+        with self.lock:
+            first = self.through.get(key, 0) if key is not None else 0
+        if first:
+            method, cap, cshunt = ATTEMPTS[first]
+            log(f"{name}: from {method} at {cap:g} s with {cshunt:g} F, where an earlier code of "
+                "its trial collapsed before")
+        for k, (method, cap, cshunt) in enumerate(ATTEMPTS):
+            if k < first:
+                continue
             for start in starts:
                 if start in no_point:
                     continue
                 try:
-                    return self.attempt(name, build(method, cap, cshunt, start), stop, vectors,
-                                        halt)
+                    result = self.attempt(name, build(method, cap, cshunt, start), stop, vectors,
+                                          halt)
+                    if key is not None and k:
+                        with self.lock:
+                            self.through.setdefault(key, k)
+                    return result
                 except NoOperatingPoint as failure:
                     no_point.add(start)
                     failures.append(str(failure))
@@ -828,7 +854,7 @@ class Bench:
                               solver)
         _, _, stop = trial_timing(freq, ndiv)
         data, cpu = self.simulate(name, build, stop, ["v(outp)", "v(outn)", "v(rst)", "v(fb)"],
-                                  starts, halt)
+                                  starts, halt, freq)
         self.waves[(freq, ndiv)] = data
         latency, periods = fb_counts(data["time"], data["v(outp)"], data["v(outn)"],
                                      data["v(rst)"], data["v(fb)"], self.vdd)
