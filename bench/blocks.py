@@ -178,36 +178,45 @@ def filter_values(sim):
 
 # ---------------------------------------------------------------- detector and sampler
 
-def pfd_reset_width(sim):
-    """Width of the up and dn overlap pulse with ref and fb edges together"""
-    vdd = sim.vdd
-    period = 4e-9
-    lines = ["",
-             "* ref and fb together, through their source impedance",
-             f"Vref refsrc 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12} {period})",
-             f"Vfb fbsrc 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12} {period})",
-             "Rref refsrc ref 200",
-             "Rfb fbsrc fb 200",
-             "Cref ref 0 2f",
-             "Cfb fb 0 2f",
-             "xpfd ref fb up upb dn dnb vdd 0 fagus_pfd",
-             "Cup up 0 2f", "Cdn dn 0 2f", "Cupb upb 0 2f", "Cdnb dnb 0 2f",
-             ".option method=trap",
-             f".tran 1p {1e-9 + 3 * period:.4e} 0 1p",
-             ".control",
-             "set wr_singlescale", "set wr_vecnames",
-             "run",
-             f"wrdata {sim.workdir}/pfd.txt v(up) v(dn)",
-             "quit",
-             ".endc"]
-    run_deck(sim, "pfd", lines)
-    data = measure.read_wrdata(sim.workdir / "pfd.txt", ["time", "v(up)", "v(dn)"])
-    t = data["time"]
+# The PFD's inputs rise together every PFD_PERIOD from PFD_FIRST; the overlap pulse is read at the
+# second pair of edges (the first follows the start), and the run stops PFD_TAIL after that pair:
+# the pulse was 29-37 ps at the five corners (clean-clone CI run on 80db739), and a pulse that has
+# not fallen by then fails the run. The run went on for two more periods before, unread: 13 ns at
+# a 1 ps step against 6 ns, with the same points up to the pulse.
+PFD_PERIOD = 4e-9
+PFD_FIRST = 1e-9
+PFD_TAIL = 1e-9
+
+
+def pfd_reset_deck():
+    """The PFD with ref and fb rising together, through their source impedance: the deck's lines up
+    to its control block's run, and the time the read edge pair starts"""
+    period = PFD_PERIOD
+    read = PFD_FIRST + period
+    return ["",
+            "* ref and fb together, through their source impedance",
+            f"Vref refsrc 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12} {period})",
+            f"Vfb fbsrc 0 pulse(0 {{vdd}} 1n 30p 30p {period / 2 - 30e-12} {period})",
+            "Rref refsrc ref 200",
+            "Rfb fbsrc fb 200",
+            "Cref ref 0 2f",
+            "Cfb fb 0 2f",
+            "xpfd ref fb up upb dn dnb vdd 0 fagus_pfd",
+            "Cup up 0 2f", "Cdn dn 0 2f", "Cupb upb 0 2f", "Cdnb dnb 0 2f",
+            ".option method=trap",
+            f".tran 1p {read + PFD_TAIL:.4e} 0 1p",
+            ".control",
+            "set wr_singlescale", "set wr_vecnames",
+            "run"], read
+
+
+def reset_pulse(t, waves, vdd, after):
+    """The widest of the up and dn pulses that rise first after `after`"""
     widths = []
-    for name in ("v(up)", "v(dn)"):
-        rises = measure.crossings(t, data[name], vdd / 2, "rise")
-        falls = measure.crossings(t, data[name], vdd / 2, "fall")
-        rises = rises[rises > 1e-9 + period]
+    for name, v in waves.items():
+        rises = measure.crossings(t, v, vdd / 2, "rise")
+        falls = measure.crossings(t, v, vdd / 2, "fall")
+        rises = rises[rises > after]
         if len(rises) == 0:
             raise BlockError(f"pfd: no {name} pulse")
         later = falls[falls > rises[0]]
@@ -215,6 +224,16 @@ def pfd_reset_width(sim):
             raise BlockError(f"pfd: {name} never falls")
         widths.append(later[0] - rises[0])
     return float(max(widths))
+
+
+def pfd_reset_width(sim):
+    """Width of the up and dn overlap pulse with ref and fb edges together"""
+    lines, read = pfd_reset_deck()
+    lines += [f"wrdata {sim.workdir}/pfd.txt v(up) v(dn)", "quit", ".endc"]
+    run_deck(sim, "pfd", lines)
+    data = measure.read_wrdata(sim.workdir / "pfd.txt", ["time", "v(up)", "v(dn)"])
+    return reset_pulse(data["time"], {name: data[name] for name in ("v(up)", "v(dn)")}, sim.vdd,
+                       read)
 
 
 # The data edge is stepped across the clock edge by SAMPLER_STEP a reference cycle, from

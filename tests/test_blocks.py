@@ -3,6 +3,7 @@
 import pathlib
 import sys
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
@@ -54,3 +55,39 @@ def test_printed_reads_values_in_order():
 def test_printed_refuses_a_missing_vector():
     with pytest.raises(blocks.BlockError):
         blocks.printed("i(vvi) = 1e-6\n", "i(vvp)")
+
+
+def pulse_train(t, starts, width, vdd=0.7, edge=5e-12):
+    """Rail-to-rail pulses of one width, each rising at one of starts"""
+    v = numpy.zeros_like(t)
+    for start in starts:
+        v = numpy.maximum(v, vdd * numpy.clip(numpy.minimum((t - start) / edge,
+                                                            (start + width + edge - t) / edge), 0, 1))
+    return v
+
+
+def test_pfd_deck_stops_a_tail_after_the_read_edges():
+    lines, read = blocks.pfd_reset_deck()
+    assert read == pytest.approx(blocks.PFD_FIRST + blocks.PFD_PERIOD)
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert tran == [f".tran 1p {read + blocks.PFD_TAIL:.4e} 0 1p"]
+    # the tail is many times the widest pulse at any corner (37 ps)
+    assert blocks.PFD_TAIL > 10 * 37e-12
+
+
+def test_reset_pulse_reads_the_pair_after_the_start():
+    t = numpy.linspace(0, 6e-9, 60001)
+    up = pulse_train(t, [1.0e-9, 5.0e-9], 33e-12)
+    dn = pulse_train(t, [1.0e-9, 5.0e-9], 35e-12)
+    # the start-up pair is wider and is not read
+    up = numpy.maximum(up, pulse_train(t, [1.0e-9], 200e-12))
+    assert blocks.reset_pulse(t, {"v(up)": up, "v(dn)": dn}, 0.7, 5e-9) == pytest.approx(35e-12,
+                                                                                        abs=0.2e-12)
+
+
+def test_reset_pulse_refuses_a_pulse_that_never_falls():
+    t = numpy.linspace(0, 6e-9, 6001)
+    up = numpy.where(t > 5.01e-9, 0.7, 0.0)
+    dn = pulse_train(t, [5.0e-9], 30e-12)
+    with pytest.raises(blocks.BlockError, match="never falls"):
+        blocks.reset_pulse(t, {"v(up)": up, "v(dn)": dn}, 0.7, 5e-9)
