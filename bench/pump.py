@@ -55,6 +55,14 @@ JOBS = spice.bench_jobs()
 # ring runs: a band search (band_search) at vi = vcm, then one run at the band found with vi and
 # vp stepped for the gains
 TRIAL_TIME = 4e-9
+# The band search's first trial, and the ratio of adjacent bands that places its second: band 10
+# is the band nearest 5.0 GHz at vi = vcm at tt (4.94 GHz), and f(b + 1) / f(b) is 1.036-1.044
+# over bands 7-11 of the oscillator bench's tt sweep. From the middle band the search took three
+# runs at tt (7, 11, 10) where this takes two (10, 11), and at ff_cold three either way (7, 11, 8
+# against 10, 8, 7); any search that ends on the pair around 5.0 GHz picks the same band from the
+# same trial decks.
+FIRST_BAND = 10
+BAND_RATIO = 1.04
 RING_START = 2e-9
 SEGMENT = 2e-9
 VI_STEP = 0.04
@@ -368,15 +376,19 @@ def ring_frequency_at(sim, vdd, band, name, state, starts=spice.STARTS):
     return spice.ring_frequency(data, RING_START, TRIAL_TIME)
 
 
-def band_search(f, target, low, high):
+def band_search(f, target, low, high, first=None, ratio=None):
     """The band nearest target among the adjacent pair (b, b + 1) with f(b) < target <= f(b + 1),
     or the nearer of the two end bands where target lies outside, for f rising with the band.
     This is the pair a search by halves finds; the band tried next comes from the straight line
     through the frequencies measured nearest the pair (the middle while fewer than two are),
-    which saved one 4 ns ring run of the four (tt) and of the five (ss_cold) that halving took."""
+    which saved one 4 ns ring run of the four (tt) and of the five (ss_cold) that halving took.
+    With first, the search tries that band first; with ratio (f(b + 1) / f(b), above 1), the band
+    after a single measured one is where that ratio reaches target from it."""
     if high - low < 1:
         raise ValueError("need at least two bands")
-    first, last = low, high
+    if ratio is not None and not ratio > 1:
+        raise ValueError(f"band ratio {ratio} is not above 1")
+    first_band, last = low, high
     measured = {}
 
     def measure_band(band):
@@ -389,11 +401,15 @@ def band_search(f, target, low, high):
     while high - low > 1:
         guess = (low + high) // 2
         known = sorted(measured)
-        if len(known) >= 2:
-            # the two measured bands nearest the pair's ends
-            a = low if low in measured else min(known, key=lambda k: (abs(k - low), k))
-            b = high if high in measured else min((k for k in known if k != a),
-                                                   key=lambda k: (abs(k - high), k))
+        if not known and first is not None:
+            guess = first
+        elif len(known) == 1 and ratio is not None and measured[known[0]] > 0:
+            guess = known[0] + round(math.log(target / measured[known[0]]) / math.log(ratio))
+        elif len(known) >= 2:
+            # the two measured bands nearest the pair (every measured band lies outside it or
+            # at its ends); from the ends alone the two could be one band, as at ff_cold with
+            # bands 10 and 8 measured and the pair (0, 8), which sent the search to band 4
+            a, b = sorted(known, key=lambda k: (max(low - k, k - high), k))[:2]
             if measured[a] != measured[b]:
                 guess = round(a + (target - measured[a]) * (b - a) / (measured[b] - measured[a]))
         guess = min(max(guess, low + 1), high - 1)
@@ -401,7 +417,7 @@ def band_search(f, target, low, high):
             low = guess
         else:
             high = guess
-    if not first <= low < high <= last:
+    if not first_band <= low < high <= last:
         raise ValueError("the search left its range")
     return min((low, high), key=lambda band: abs(measure_band(band) - target))
 
@@ -420,7 +436,7 @@ def ring_gains(sim, vdd):
             log(f"band {band}: {measured[band] / 1e9:.4f} GHz at vi = vcm")
         return measured[band]
 
-    band = band_search(f, FTARGET, 0, 15)
+    band = band_search(f, FTARGET, 0, 15, FIRST_BAND, BAND_RATIO)
 
     sign = 1 if f(band) < FTARGET else -1
     vi_step = sign * VI_STEP

@@ -327,6 +327,52 @@ def test_band_search_finds_the_pair_halving_finds():
     assert runs < halved
 
 
+# the tt band trials of the bench on d306259 (GHz at vi = vcm)
+TT_NOW = {7: 4.3727, 10: 4.9355, 11: 5.1133}
+
+
+def test_band_search_from_the_first_band_at_tt_takes_two_runs():
+    f, seen = counted(TT_NOW)
+    assert pump.band_search(f, 5.0, 0, 15, pump.FIRST_BAND, pump.BAND_RATIO) == 10
+    assert seen == [10, 11]
+    f, seen = counted(TT_NOW)
+    assert pump.band_search(f, 5.0, 0, 15) == 10
+    assert seen == [7, 11, 10]
+
+
+def test_band_search_from_a_first_band_finds_the_pair_halving_finds():
+    rng = numpy.random.default_rng(11)
+    for _ in range(2000):
+        steps = rng.uniform(0.01, 0.4, 15) * rng.choice([1, 1, 1, 3], 15)
+        curve = list(numpy.concatenate(([0.0], numpy.cumsum(steps))) + rng.uniform(1, 5))
+        target = rng.uniform(curve[0] - 1, curve[-1] + 1)
+        first = int(rng.integers(0, 16))
+        ratio = float(rng.uniform(1.005, 1.2))
+        f, seen = counted(curve)
+        assert pump.band_search(f, target, 0, 15, first, ratio) == halving(
+            counted(curve)[0], target, 0, 15)
+        assert len(seen) == len(set(seen))
+
+
+def test_band_search_interpolates_through_two_bands_at_ff_cold():
+    # ff_cold trials of the bench (GHz at vi = vcm): from band 10 the ratio sends the search to
+    # band 8, above the target, and the line through bands 8 and 10 to band 7, the pair's other end
+    curve = {4: 4.0238, 7: 4.7840, 8: 5.0255, 10: 5.4916}
+    f, seen = counted(curve)
+    assert pump.band_search(f, 5.0, 0, 15, pump.FIRST_BAND, pump.BAND_RATIO) == 8
+    assert seen == [10, 8, 7]
+
+
+def test_band_search_ratio_places_the_second_trial():
+    # a geometric bank, 4 % a band from 3.0 GHz at band 0: 5.0 GHz lies between bands 13 and 14
+    curve = [3.0 * 1.04 ** k for k in range(16)]
+    f, seen = counted(curve)
+    assert pump.band_search(f, 5.0, 0, 15, 8, 1.04) == 13
+    assert seen == [8, 13, 14]
+    with pytest.raises(ValueError):
+        pump.band_search(counted(curve)[0], 5.0, 0, 15, 8, 1.0)
+
+
 def test_band_search_fails_on_a_garbled_frequency():
     curve = dict(TT)
     curve[11] = float("nan")
@@ -515,3 +561,4 @@ def test_lock_run_reads_vp_and_vi_through_the_filter_it_is_given(tmp_path, monke
 def test_the_bench_holds_no_typed_in_filter():
     for name in ("RP", "CP", "CI"):
         assert not hasattr(pump, name)
+
