@@ -10,7 +10,7 @@ LOOP_FULL_TT := build/signoff/fagus.sim.loop_full/spec/loop_full/tt
 FLOW_RUN := build/signoff/fagus.sim.flow/spec/flow/tt
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic flow layout-plot noise-plot tuning-plot cml-wire crossings datasheet plot test pytest signoff clean
+.PHONY: all netlists commit-netlists loop loop-n16 loop-full model rnm-cases logic flow layout-plot noise-plot tuning-plot cml-wire crossings datasheet ci-cpu plot test pytest signoff clean
 
 all: loop plot
 
@@ -109,7 +109,13 @@ pytest:
 
 signoff: netlists
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== CPU by bench and fault"; $(PYTHON) bench/ci_cpu.py . || status=1; exit $$status
+
+# CPU minutes by bench, corner and fault of the sign-off run in a clone (make ci-cpu CLONE=...)
+CLONE ?= .
+ci-cpu:
+	$(PYTHON) bench/ci_cpu.py $(CLONE)
 
 clean:
 	rm -rf build
