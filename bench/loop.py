@@ -70,12 +70,23 @@ SETTLE_MAX = 400
 # from the last point of the one before. 2 ns at a 4 ps step from the ring's and pumps' own points
 # brings every node to its level, 20 ns at 10 ps and 300 ns at 50 ps let it settle (a 50 ps run
 # straight from the first collapsed at 30 ps); a run whose step collapses is made again at the next
-# finer step. Every node must then move less than RESET_SETTLED
-# over the last RESET_TAIL; the slowest are the divider's stack nodes between two off devices, which
+# finer step. The 300 ns run is tried by gear at 50 ps before the finer steps: by trap, once every
+# block of the core drew from a zero-volt source of its own, its step collapsed at 41 ps at 50 ps
+# (tt, trouble at the reference buffer's ref_drive, in the uic start's kick) and it went on at
+# 20 ps, 191 s of CPU; by gear it went through at 50 ps in 64 s, its last point the 20 ps trap
+# run's within 0.08 mV on every node (the divider's and sampler's stack nodes; ring, bias and filter
+# within 1 uV) and its largest change over the last 10 ns the same to 0.02 uV. Trap at 50 ps stays
+# first: where it gets through (ff_cold, ff_hot) the state is the one it always was (by gear at
+# ff_cold the largest change over the last 10 ns was 0.451 mV, by trap 0.456). Every node must
+# then move less than RESET_SETTLED over the last RESET_TAIL; the slowest are the divider's stack nodes between two off devices, which
 # settle by leakage alone (0.97 mV over the last 10 ns of 200 at tt). From that settled state the
 # kick in the check run is over within 2 ns: at tt the pump mirrors' gates were back within 1 mV and
 # the bias within 3 mV long before the pumps turn on (7 ns).
-RESET_STAGES = ((2e-9, ("4p", "2p")), (20e-9, ("10p", "4p")), (300e-9, ("50p", "20p", "10p", "4p")))
+# (hold, the (maximum step, integration method) pairs tried in turn)
+RESET_STAGES = ((2e-9, (("4p", "trap"), ("2p", "trap"))),
+                (20e-9, (("10p", "trap"), ("4p", "trap"))),
+                (300e-9, (("50p", "trap"), ("50p", "gear"), ("20p", "trap"), ("10p", "trap"),
+                          ("4p", "trap"))))
 RESET_TAIL = 10e-9
 RESET_SETTLED = 2e-3
 RESET_VI = 2e-3
@@ -404,15 +415,16 @@ def reset_state(sim, ring, vi, name="reset"):
     body = core_body(sim, name, reset_levels(ring), {"xcore.vi": vi}, False, ring,
                      reference=False)
     skip = {"xcore.vi"} | set(SAMPLER_IC)
-    for k, (hold, steps) in enumerate(RESET_STAGES):
-        for max_step in steps:
+    for k, (hold, attempts) in enumerate(RESET_STAGES):
+        for max_step, method in attempts:
             try:
-                last = hold_run(sim, f"{name}{k}", body, start, skip, hold, max_step)
+                last = hold_run(sim, f"{name}{k}", body, start, skip, hold, max_step, method)
                 break
             except SimulatorStall as stall:
-                log(f"{stall}; the same run at a finer step")
+                log(f"{stall}; the same run by the next step and method")
         else:
-            raise BenchError(f"{name}{k}: the step collapsed at every maximum step of {steps}")
+            raise BenchError(f"{name}{k}: the step collapsed at every maximum step and method of "
+                             f"{attempts}")
         start = {node: values[-1] for node, values in last.items()}
     drift = {node: float(numpy.max(v) - numpy.min(v)) for node, v in last.items()}
     worst = max(drift, key=drift.get)
@@ -431,30 +443,35 @@ def reset_state(sim, ring, vi, name="reset"):
     return state, drift[worst]
 
 
-def hold_run(sim, name, body, start, skip, hold, max_step):
+def hold_run(sim, name, body, start, skip, hold, max_step, method="trap"):
     """The core held in reset for hold seconds from initial conditions start (uic), with the
-    capacitive shunt: every node's voltage over the last RESET_TAIL (device-internal nodes, which
-    ngspice cannot preset, left out)"""
+    capacitive shunt, integrated by method (trap or gear): every node's voltage over the last
+    RESET_TAIL (device-internal nodes, which ngspice cannot preset, left out)"""
+    if method not in ("trap", "gear"):
+        raise BenchError(f"{name}: no integration method {method!r}")
     raw = sim.workdir / f"{name}.raw"
     raw.unlink(missing_ok=True)
     path = sim.workdir / f"{name}.sp"
     tail = min(RESET_TAIL, hold / 2)
     path.write_text("\n".join(sim.preamble("core held in reset") + body + [
         ] + state_lines(start, skip) + [
-        f".option cshunt={CSHUNT:g}", ".option method=trap itl1=1000",
+        f".option cshunt={CSHUNT:g}", f".option method={method} itl1=1000",
         f".tran 1p {hold:.4e} {hold - tail:.4e} {max_step} uic",
         ".control", "set filetype=ascii", "run", f"write {raw}", "quit", ".endc", ".end", ""]))
     logfile, text, code, cpu = sim.ngspice(name, path)
-    log(f"run {name}: core held in reset for {hold * 1e9:.0f} ns at maximum step {max_step}, "
-        f"{cpu:.0f} s of CPU")
+    log(f"run {name}: core held in reset for {hold * 1e9:.0f} ns at maximum step {max_step} "
+        f"({method}), {cpu:.0f} s of CPU")
     try:
         sim.classify(name, logfile, text, code, max_step, "uic")
     except OperatingPointFailure as failure:
         raise BenchError(str(failure)) from None
-    nodes = {vector[2:-1]: values for vector, values in read_raw(raw).items()
+    data = read_raw(raw)
+    nodes = {vector[2:-1]: values for vector, values in data.items()
              if vector.startswith("v(") and "#" not in vector}
     if "xcore.vi" not in nodes:
         raise BenchError(f"{name}: no core node voltages in {raw}")
+    if "time" not in data or data["time"][-1] < hold * (1 - 1e-6):
+        raise BenchError(f"{name}: the run did not reach {hold:.4e} s, see {logfile}")
     return nodes
 
 

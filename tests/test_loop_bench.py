@@ -855,3 +855,114 @@ def test_start_offset_pct_flat_ring_fail():
     t = numpy.arange(0.0, 8e-9, 1e-12)
     with pytest.raises((BenchError, loop.measure.MeasureError)):
         loop.start_offset_pct(t, numpy.full_like(t, 0.35), PUMPS_ON, 20)
+
+
+# ---------------------------------------------------------------- hold_run
+
+def hold_sim(tmp_path, end, log_text="No. of Data Rows : 3\n"):
+    """A runner whose ngspice writes a raw file of three points ending at end, and the log given"""
+    decks = []
+
+    def ngspice(name, path):
+        decks.append(path.read_text())
+        raw = tmp_path / f"{name}.raw"
+        times = [0.0, end / 2, end]
+        lines = ["Title: * FAGUS bench: core held in reset", "Plotname: Transient Analysis",
+                 "Flags: real", "No. Variables: 4", "No. Points: 3", "Variables:",
+                 "\t0\ttime\ttime", "\t1\tv(xcore.vi)\tvoltage", "\t2\tv(xcore.vp)\tvoltage",
+                 "\t3\tv(xcore.xring.n#dint)\tvoltage", "Values:"]
+        for k, t in enumerate(times):
+            lines += [f" {k}\t{t:.15e}", "\t3.8e-01", f"\t{0.35 + 1e-4 * k:.15e}", "\t1.0e-01", ""]
+        raw.write_text("\n".join(lines) + "\n")
+        logfile = tmp_path / f"{name}.log"
+        logfile.write_text(log_text)
+        return logfile, log_text, 0, 1.0
+
+    sim = types.SimpleNamespace(
+        workdir=tmp_path, ngspice=ngspice, preamble=lambda title: [f"* {title}"],
+        classify=lambda *args: spice.Simulator.classify(None, *args))
+    return sim, decks
+
+
+def test_hold_run_gear_deck_and_nodes(tmp_path):
+    sim, decks = hold_sim(tmp_path, 300e-9)
+    nodes = loop.hold_run(sim, "reset2", [], {"xcore.vp": 0.35}, set(), 300e-9, "50p", "gear")
+    assert ".option method=gear itl1=1000" in decks[0]
+    assert ".tran 1p 3.0000e-07 2.9000e-07 50p uic" in decks[0]
+    assert sorted(nodes) == ["xcore.vi", "xcore.vp"]
+    assert nodes["xcore.vp"][-1] == pytest.approx(0.3502)
+
+
+def test_hold_run_trap_is_the_default(tmp_path):
+    sim, decks = hold_sim(tmp_path, 20e-9)
+    loop.hold_run(sim, "reset1", [], {}, set(), 20e-9, "10p")
+    assert ".option method=trap itl1=1000" in decks[0]
+
+
+def test_hold_run_unknown_method_fails(tmp_path):
+    sim, decks = hold_sim(tmp_path, 20e-9)
+    with pytest.raises(BenchError):
+        loop.hold_run(sim, "reset1", [], {}, set(), 20e-9, "10p", "euler")
+    assert not decks
+
+
+def test_hold_run_short_of_its_hold_fails(tmp_path):
+    # a run that ends early with exit code 0 is never a state
+    sim, _ = hold_sim(tmp_path, 150e-9)
+    with pytest.raises(BenchError):
+        loop.hold_run(sim, "reset2", [], {}, set(), 300e-9, "50p", "gear")
+
+
+def test_hold_run_collapsed_step_stalls(tmp_path):
+    sim, _ = hold_sim(tmp_path, 300e-9, "doAnalyses: TRAN:  Timestep too small; time = 4.1e-11\n")
+    with pytest.raises(spice.SimulatorStall):
+        loop.hold_run(sim, "reset2", [], {}, set(), 300e-9, "50p", "gear")
+
+
+def test_reset_stages_try_gear_at_50p_after_trap():
+    assert [stage[0] for stage in loop.RESET_STAGES] == [2e-9, 20e-9, 300e-9]
+    for _, attempts in loop.RESET_STAGES:
+        assert attempts[0][1] == "trap"
+        assert all(method in ("trap", "gear") for _, method in attempts)
+    assert loop.RESET_STAGES[-1][1][:3] == (("50p", "trap"), ("50p", "gear"), ("20p", "trap"))
+
+
+def test_reset_state_goes_on_by_gear_where_trap_collapses(tmp_path, monkeypatch):
+    """The third run collapses by trap at 50 ps: the next attempt is gear at 50 ps, and the state
+    is its last point"""
+    calls = []
+
+    def hold_run(sim, name, body, start, skip, hold, max_step, method="trap"):
+        calls.append((name, max_step, method))
+        if name == "reset2" and method == "trap":
+            raise spice.SimulatorStall(f"{name}: 'timestep too small'")
+        level = {"trap": 0.35, "gear": 0.36}[method]
+        return {"xcore.vi": numpy.array([0.38, 0.38]), "xcore.vp": numpy.array([level, level]),
+                "xcore.nbank": numpy.array([0.45, 0.45])}
+
+    sim = types.SimpleNamespace(snapshot={"outp": 0.4, "xcml.a": 0.1}, take_snapshot=None,
+                                vdd=VDD)
+    monkeypatch.setattr(loop, "hold_run", hold_run)
+    monkeypatch.setattr(loop, "pump_point", lambda sim, ring, vi: {"xcore.nbank": 0.45})
+    monkeypatch.setattr(loop, "core_body", lambda *args, **kwargs: [])
+    state, drift = loop.reset_state(sim, {"band": 10, "ndiv": 20}, 0.38)
+    assert calls == [("reset0", "4p", "trap"), ("reset1", "10p", "trap"),
+                     ("reset2", "50p", "trap"), ("reset2", "50p", "gear")]
+    assert state["xcore.vp"] == pytest.approx(0.36)
+    assert drift == pytest.approx(0.0)
+
+
+def test_reset_state_keeps_trap_where_it_gets_through(tmp_path, monkeypatch):
+    calls = []
+
+    def hold_run(sim, name, body, start, skip, hold, max_step, method="trap"):
+        calls.append((name, max_step, method))
+        return {"xcore.vi": numpy.array([0.38, 0.38]), "xcore.nbank": numpy.array([0.45, 0.45])}
+
+    sim = types.SimpleNamespace(snapshot={"outp": 0.4}, take_snapshot=None, vdd=VDD)
+    monkeypatch.setattr(loop, "hold_run", hold_run)
+    monkeypatch.setattr(loop, "pump_point", lambda sim, ring, vi: {"xcore.nbank": 0.45})
+    monkeypatch.setattr(loop, "core_body", lambda *args, **kwargs: [])
+    loop.reset_state(sim, {"band": 10, "ndiv": 20}, 0.38)
+    assert [method for _, _, method in calls] == ["trap", "trap", "trap"]
+    assert calls[-1] == ("reset2", "50p", "trap")
