@@ -72,16 +72,17 @@ SETTLE_MAX = 400
 # straight from the first collapsed at 30 ps); a run whose step collapses is made again at the next
 # finer step. The 300 ns run is tried by gear at 50 ps before the finer steps: by trap, once every
 # block of the core drew from a zero-volt source of its own, its step collapsed at 41 ps at 50 ps
-# (tt, trouble at the reference buffer's ref_drive, in the uic start's kick) and it went on at
-# 20 ps, 191 s of CPU; by gear it went through at 50 ps in 64 s, its last point the 20 ps trap
-# run's within 0.08 mV on every node (the divider's and sampler's stack nodes; ring, bias and filter
+# (tt, trouble at the reference buffer's ref_drive, in the uic start's kick) and it went on at 20
+# ps, 191 s of CPU; by gear it went through at 50 ps in 64 s, its last point the 20 ps trap run's
+# within 0.08 mV on every node (the divider's and sampler's stack nodes; ring, bias and filter
 # within 1 uV) and its largest change over the last 10 ns the same to 0.02 uV. Trap at 50 ps stays
 # first: where it gets through (ff_cold, ff_hot) the state is the one it always was (by gear at
-# ff_cold the largest change over the last 10 ns was 0.451 mV, by trap 0.456). Every node must
-# then move less than RESET_SETTLED over the last RESET_TAIL; the slowest are the divider's stack nodes between two off devices, which
-# settle by leakage alone (0.97 mV over the last 10 ns of 200 at tt). From that settled state the
-# kick in the check run is over within 2 ns: at tt the pump mirrors' gates were back within 1 mV and
-# the bias within 3 mV long before the pumps turn on (7 ns).
+# ff_cold the largest change over the last 10 ns was 0.451 mV, by trap 0.456). Every node must then
+# move less than RESET_SETTLED over the last RESET_TAIL; the slowest are the divider's stack nodes
+# between two off devices, which settle by leakage alone (1.135 mV over the last 10 ns of the 300 ns
+# run at tt, loop bench of 23 December). From that settled state the kick in the check run is over
+# within 2 ns: at tt the pump mirrors' gates were back within 1 mV and the bias within 3 mV long
+# before the pumps turn on (7 ns).
 # (hold, the (maximum step, integration method) pairs tried in turn)
 RESET_STAGES = ((2e-9, (("4p", "trap"), ("2p", "trap"))),
                 (20e-9, (("10p", "trap"), ("4p", "trap"))),
