@@ -1006,6 +1006,70 @@ circuit did not change but for the bias's one device, took 18-47 % more CPU than
 figures, took 2701 s (2070 s of spec benches, 622 s of faults, about 308 CPU minutes). Cutting the
 CPU itself is still open (ci_time in signoff/pending).
 
+**CI on two cores (23 December).** The budget is 200 CPU minutes for the whole of `.ci/run`, about
+100 minutes on two cores; the clean-clone runs of the day took about 280. Each bench's runs were read
+for work that no figure needs, on the code of d306259, and a cut was kept only where every figure the
+bench prints came out equal (the before/after table is doc/ci_cuts.md). Kept:
+1. The divider bench: a run whose step collapses at 5 ps goes on by trap at 3 ps before 2 ps (48
+   steps a 7 GHz period), and once a trial's first code has collapsed its later codes start at the
+   step that got it through. At ff_cold every code collapsed at 5 ps and went on at 2 ps; at 3 ps
+   every code gets through with the same counts, each fb edge within 0.57-0.80 ps of the 2 ps
+   run's and 65-75 ps from the nearest input edge. With the latch-caps fault planted, N = 17 and 19
+   at 7 GHz counted the same at 3 ps as at 2 ps. The bench at ff_cold went from about 1323 to 800
+   CPU seconds a wire load (transient points 87,758 to 58,550); tt runs the same decks as before.
+2. The loop bench: the 300 ns reset run goes on by gear at 50 ps where trap at 50 ps collapses (at
+   tt only, 41 ps in, at the reference buffer's ref_drive, since every block draws from its own
+   zero-volt source), not by trap at 20 ps: 85 against 182 CPU seconds. Trap stays first, so every
+   other corner runs its old decks. At tt the state is within 0.08 mV of the 20 ps run's on every
+   node (ring, bias and filter within 1 uV) and 11 of the bench's 56 figures move in their fifth or
+   sixth digit (the check run's start offset 0.171912 to 0.171873 %, step_error_pct 0.955253 to
+   0.955219 %), within the bench's own resolution of 2 mV for a settled node (RESET_SETTLED).
+3. The PFD's reset-pulse run (the loop and model benches) stops 1 ns after the edge pair it reads,
+   6 ns in place of 13 ns: its points up to the pulse are the same, and the run takes 6 s, not 12-15.
+4. The pump bench's band search starts at band 10 and steps by 4 % a band: one ring trial less at tt
+   (23 s), the same bands chosen.
+5. The benches start as many ngspice runs as the cores they may use (at most four), so that a
+   two-core machine holds two benches' runs, not eight; the loop and oscillator benches print their
+   whole CPU (the model bench's sum had counted its ISF run twice).
+
+Tried and not kept:
+- Fewer Newton iterations before gmin stepping (itl1 100 or 200 for 1000): every ring, pump and
+  buffer deck at tt fails plain Newton and then converges by gmin stepping, so the iterations are
+  lost (the oscillator sweep 12.4 to 5.4 s, bit for bit the same). At ff_cold seed 9 of the
+  oscillator bench needs 100-200 iterations in its last gmin step: with 100 it went on from another
+  start and ring_spread_pct moved from 1.56923 to 1.57299; with 200 the oscillator's ff_cold run
+  matched. In the divider at ff_cold N = 18's 7 GHz deck found no operating point at all with 100.
+  ss_cold needs the 1000 (the note in bench/spice.py), and it was not run there.
+- `.option noopiter`: the operating points move by about 2 uV (xbias.degen), and the oscillator's
+  waveforms by up to 12 uV on outp.
+- The divider at 7, 8 or 10 ps at 2 GHz (tt, N = 17): collapsed at 8.28, 5.28 and 0.55 ns (with a
+  plain sine too); 4 ps at ff_cold collapsed 5.38 ns in. ngspice writes "Timestep too small" on
+  stderr, so a log of stdout alone shows a run that ends early with exit 0.
+- One ring-swing run for both wire loads: the ring's levels depend on the CML cell's wire load (band
+  5's low level 0.3222 V at cmlwire 1 and 0.3221 V at 2).
+- The model bench's ring decks at 3 or 4 ps (2 ps now): 3275 to 2193 or 1656 points but 21.6 to 21.0 or
+  20.1 s, since each point takes more Newton iterations, and f(vcm) moved by -97 or -221 ppm.
+- The pump trims as one dc sweep: it failed at code 10 and was no faster. A bias nodeset on the pump
+  decks: every operating point still went by gmin stepping, and slower.
+- Gear first for the loop bench's 300 ns reset run at every corner: at ff_cold the state moved and
+  the check run's 4 ps step collapsed at 9.4 ns where it had at 17.3. Gear at 100 ps: 36.5 s against
+  64 s, but the largest change over the last 10 ns moved from 1.1350 to 1.1327 mV. Leaving out the
+  20 ns reset run: the divider's floating swallow_stack settled 119 mV elsewhere.
+- Trap with xmu = 0.45, or no .ic on ref_drive and ref_in, for the 300 ns reset run at 50 ps: both
+  still collapsed (58 and 41 ps); with uic those nodes start at 0 V and the matrix is singular.
+- `.save` of only the written vectors (check run, ring decks): no gain; ngspice's time is in the
+  devices.
+- The oscillator seeds' first slot at 0.6 ns for 1.0: seed 1 at tt moved -91 ppm, beyond the bench's
+  14 ppm window tolerance.
+Not tried, as each moves a figure the bench prints: a shorter lead-in to the band sweeps or the drift
+runs, fewer ISF kicks or sampler cycles, coarser settling or check steps (the settling run averages
+4.92 ps a step against its 5 ps maximum, the check run 3.94 against 4), and the settling run's
+25-cycle test (it already stops at its first passing window). Left for later: at ff_cold the
+settling run collapses at 5 ps after 75 ns and the check run at 4 ps after 17.3 ns, both at
+ref_drive, and go again at 3 ps (about 185 CPU seconds lost); four pump seeds collapse at 4 ps there
+and go again at 2 ps; the model bench's transistor divider at ss_cold loses 96 s on a nodeset start
+whose operating point fails. Each of those runs' figures comes from the retry, so a cure moves them.
+
 ## Crossings (bench/crossings.py, doc/crossings.md)
 
 **No operating point at ss_cold with the high supply.** At ss_cold with vdd = 0.735 V three benches
