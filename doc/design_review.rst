@@ -465,6 +465,24 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - none in the tool; its own deck runs with each passive crossing's corner lines in its place
      - the bias deck at both passive crossings (23 December): 32.5 and 52.1 ns
      - open (tool): crossing_bias_passives in ``signoff/pending``
+   * - Two-core budget
+     - CI on a two-core machine: at most 200 CPU minutes for the whole of ``.ci/run``, about 100
+       minutes on two cores, where the clean-clone runs took about 280 CPU minutes
+     - high
+     - Cuts of work, not of checks (doc/failures.md, CI time): the divider's collapsed runs go on at
+       3 ps before 2 ps and a trial's later codes start at the step that got its first through; the
+       loop bench's 300 ns reset run goes on by gear at 50 ps where trap collapses; the PFD run stops
+       after the pulse it reads; the pump bench's band search starts at band 10. Each bench starts
+       as many ngspice runs as it has cores (nproc), and the benches' time-outs allow two cores.
+       ``make test`` prints the CPU by bench, corner and fault
+     - doc/ci_cuts.md (every figure of the run on d306259 against the run after the cuts, written by
+       bench/ci_compare.py); the CPU table of bench/ci_cpu.py in the README; the clean-clone CI on
+       two cores (``taskset -c 0,1``); tests/test_ci_cpu.py, tests/test_ci_compare.py,
+       tests/test_jobs.py
+     - open: ci_time in ``signoff/pending``; the clean-clone CI run on a7bc36e took 5231 s on eight
+       cores and 632 CPU minutes in all (SIGNOFF PASS); the two-core run on 13e0a40 ran 39 minutes
+       and was stopped, at its rate about 332 minutes in all; doc/ci_cuts.md: 1305 of 1320 figures
+       equal
    * - Release readiness
      - Every row of ``signoff/pending`` must be mended, or stand with its best figure, three
        recorded attempts and its analysis, before a release
@@ -472,7 +490,8 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
      - The list read row by row: the datasheet row is mended by doc/datasheet.md.
        core_operating_point stands with its attempts (gmin and source stepping, nodesets, solver
        settings, the core without a block) and its analysis in doc/failures.md. ci_time stands with
-       its attempts in doc/failures.md (CI time). dr5_drift and pump_ratio_spread stand with their
+       its attempts in doc/failures.md (CI time), and ci_cut_divider_step waits on the model bench's
+       divider step. dr5_drift and pump_ratio_spread stand with their
        best figures and their analysis in their reasons, but no design attempt on either is
        recorded, so neither is ready for a release. crossing_bias_passives waits on the tool
      - ``signoff/pending``; the README's and the datasheet's lists, written from it

@@ -1009,7 +1009,8 @@ CPU itself is still open (ci_time in signoff/pending).
 **CI on two cores (23 December).** The budget is 200 CPU minutes for the whole of `.ci/run`, about
 100 minutes on two cores; the clean-clone runs of the day took about 280. Each bench's runs were read
 for work that no figure needs, on the code of d306259, and a cut was kept only where every figure the
-bench prints came out equal (the before/after table is doc/ci_cuts.md). Kept:
+bench prints came out equal on that bench (one moved a figure of the model bench, below; the
+before/after table of every bench is doc/ci_cuts.md). Kept:
 1. The divider bench: a run whose step collapses at 5 ps goes on by trap at 3 ps before 2 ps (48
    steps a 7 GHz period), and once a trial's first code has collapsed its later codes start at the
    step that got it through. At ff_cold every code collapsed at 5 ps and went on at 2 ps; at 3 ps
@@ -1069,6 +1070,15 @@ settling run collapses at 5 ps after 75 ns and the check run at 4 ps after 17.3 
 ref_drive, and go again at 3 ps (about 185 CPU seconds lost); four pump seeds collapse at 4 ps there
 and go again at 2 ps; the model bench's transistor divider at ss_cold loses 96 s on a nodeset start
 whose operating point fails. Each of those runs' figures comes from the retry, so a cure moves them.
+
+**A cut that moved a figure (23 December).** The divider's 3 ps retry was checked on the divider
+bench, whose counts and power are equal at tt and ff_cold; the model bench runs the same transistor
+divider to time its edges, and at ff_cold, where its runs collapse at 5 ps, they now go on at 3 ps
+where they went on at 2 ps. In the clean-clone CI run on a7bc36e against d306259 its div_delay_ps
+moved from 78.16 to 78.82 ps (0.8 %) and count_fmax_ghz in its sixth digit; no row reads them and
+every row's figure is equal (doc/ci_cuts.md). Cause: a fb edge at 3 ps lies 0.57-0.80 ps from the
+2 ps run's. Open (ci_cut_divider_step in signoff/pending): the model bench's divider runs keep 2 ps,
+or the delay's resolution at that step is stated and shown.
 
 ## Crossings (bench/crossings.py, doc/crossings.md)
 
