@@ -16,14 +16,13 @@ no figure (a run that was stopped, by its time-out for one) is listed as such, n
 
 import argparse
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import datasheet  # noqa: E402
+import measure  # noqa: E402
 
 SPEC = pathlib.Path("build") / "signoff" / "fagus" / "spec"
-DECK_FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
 class CompareError(Exception):
@@ -34,7 +33,7 @@ def deck_figures(text):
     """A plain deck's measures from ngspice's log: its `name = number` lines."""
     figures = {}
     for line in text.splitlines():
-        match = DECK_FIGURE.match(line)
+        match = measure.FIGURE_LINE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
