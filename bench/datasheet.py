@@ -476,6 +476,7 @@ SOURCE = {
     "slack_setup": "layout: the flow's timing, slow and fast libraries",
     "slack_hold": "layout: the flow's timing, slow and fast libraries",
     "route_clean": "layout: the router's and the flow's checks",
+    "timed_all": "layout: the flow's timing checks (check_setup)",
     "loop_bw": "model on the corner's measured blocks",
     "peaking": "model on the corner's measured blocks",
     "jitter": "estimate: model and noise budget",
@@ -502,9 +503,9 @@ MISMATCH = {"static_phase", "ref_spur", "ref_spur_stretch", "duty_low", "duty_hi
 # digits of each row's figures in the datasheet
 DIGITS = {"lock_tt": 2, "lock_corners": 2, "lock_count": 0, "lock_sign": 0, "power": 2, "model_agreement": 1,
           "logic_bench": 0, "logic_cases": 0, "logic_reset": 0, "slack_setup": 3, "slack_hold": 3,
-          "route_clean": 0, "loop_bw": 2, "peaking": 2, "jitter": 2, "jitter_stretch": 2, "monitor_detect": 0,
-          "monitor_quiet": 0, "ref_spur": 1, "ref_spur_stretch": 1, "static_phase": 1, "duty_low": 1,
-          "duty_high": 1, "div_fmax": 1, "div_fmin": 1, "div_fmax_wire2": 1, "div_fmin_wire2": 1,
+          "route_clean": 0, "timed_all": 0, "loop_bw": 2, "peaking": 2, "jitter": 2, "jitter_stretch": 2,
+          "monitor_detect": 0, "monitor_quiet": 0, "ref_spur": 1, "ref_spur_stretch": 1, "static_phase": 1,
+          "duty_low": 1, "duty_high": 1, "div_fmax": 1, "div_fmin": 1, "div_fmax_wire2": 1, "div_fmin_wire2": 1,
           "range_low": 2, "range_high": 2, "band_overlap": 2, "bias_start": 1, "model_assertions": 0}
 STATUS = {"pass": "met", "fail": "not met", "open": "not met (pending)"}
 

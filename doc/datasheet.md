@@ -444,6 +444,7 @@ signoff/pending, the project's open items, one row a line:
 | `ci_time` | CI is over its budget of 200 CPU minutes for the whole of .ci/run (about 100 minutes on two cores): the clean-clone CI run on a7bc36e (23 December, eight cores, alone on the machine) took 5231 s and 632 CPU minutes in all (465.5 in the benches, 154.9 in the faults by their cpu_s figures). That day's machine took about 2.2 times the CPU of the day before for the same decks (the loop bench at tt 25.7 CPU minutes on d306259 against 12.4 on 1c3f901; 2396 s and about 279 CPU minutes on 80db739 the day's first run). The clean-clone CI held to two cores (taskset, 13e0a40) ran the loop bench's tt and ss_cold corners side by side in 30 minutes at 95 % of both cores and was stopped after 39 minutes; at that rate the whole run would take about 332 minutes. The cuts kept (the divider's 3 ps retry and carried step, the loop bench's gear reset run, the PFD run's tail, the pump's band search) save a few per cent, with 1305 of 1320 figures equal (doc/ci_cuts.md); the attempts not kept and those left are in doc/failures.md (CI time) |
 | `crossing_bias_passives` | tool: signoff sim --at refuses rscale, cscale and cwire for the bias bench ("the deck of bench bias never uses {cscale}"): it reads only bench/bias.sp's own text, though the fagus_bias cell that the deck includes scales its resistors and capacitors with them, so `make crossings` runs the bias at the two supply crossings only. Standing in: the bench's own deck from the crossing run of 23 December on 18db9e3, with the corner lines of each passive crossing, run in ngspice: the bias starts in 32.5 ns with slow devices and fast passives (ss_hot, rscale 0.8, cscale 0.9) and in 52.1 ns with fast devices and slow passives (ff_cold, rscale 1.2, cscale 1.1), against the row's 100 ns (doc/crossings.md) |
 | `ci_cut_divider_step` | the divider runs' 3 ps retry (kept for CI time) moved the model bench's transistor divider delay at ff_cold from 78.16 to 78.82 ps (div_delay_ps, 0.8 %; count_fmax_ghz in its sixth digit) in the clean-clone CI run on a7bc36e against d306259 (doc/ci_cuts.md): the fb edges of a run at 3 ps lie 0.57-0.80 ps from those at 2 ps. No row reads these figures and every row is equal, but a cut is kept only where every figure stays within the bench's resolution; the model bench's divider runs are to keep 2 ps, or the delay's resolution at a 2-3 ps step is to be stated and shown |
+| `sr_variant` | the supply-regulated ring variant is not built: it has no configuration (signoff/fagus_sr.toml), blocks, benches or model yet, so none of the rows of signoff/fagus_sr.limits.toml (sr_range_low, sr_range_high, sr_band_overlap, sr_pushing, sr_ldo_margin, sr_ldo_start, sr_duty_low, sr_duty_high, sr_div_fmax, sr_div_fmin) is run |
 <!-- datasheet.py end pending -->
 
 ## About this datasheet
