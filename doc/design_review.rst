@@ -496,3 +496,9 @@ The loop bench is ``bench/loop.py``; its runs are named in the README.
        recorded, so neither is ready for a release. crossing_bias_passives waits on the tool
      - ``signoff/pending``; the README's and the datasheet's lists, written from it
      - open: no release is cut while dr5_drift and pump_ratio_spread lack their attempts
+   * - Held band
+     - A supply or temperature change after lock takes vi out of its window, and the loop relocks
+     - medium
+     - none in the circuit; stated in the datasheet (How to drive it)
+     - none
+     - open: dr5_drift in ``signoff/pending``

@@ -162,7 +162,7 @@ signoff/pending, the project's open items, one row a line:
 
 | key | reason |
 |---|---|
-| `dr5_drift` | DR-5: each band should reach, either side of its hold level, half a band step plus the drift of a 60 C change after lock. The least margin over the bands of the smaller span less half a step is 1.89 % (tt), 1.83 % (ss_cold), 1.58 % (ss_hot), 2.04 % (ff_cold) and 1.73 % (ff_hot) (oscillator bench, clean-clone CI run on 983f0ce, 23 December); the ring's drift measured by the model bench in the 5.0 GHz band at its lock vi (make rnm-cases on 0964cc8) moves it by 0.82, 2.63, 0.30, 1.60 and 3.11 % over 60 C, so ss_cold falls short by 0.8 % and ff_hot by 1.4 % (the drift of the other bands is not measured). The logic case test_temperature_drift_60c stays locked at every corner on that drift (logic bench, 23 December), because the lock point has room on the side the drift moves vi; a band locked with vi near the other edge would relock on vi_lo/vi_hi |
+| `dr5_drift` | DR-5: each band should reach, either side of its hold level, half a band step plus the drift of a 60 C change after lock. The least margin over the bands of the smaller span less half a step is 1.89 % (tt), 1.83 % (ss_cold), 1.58 % (ss_hot), 2.04 % (ff_cold) and 1.73 % (ff_hot) (oscillator bench, clean-clone CI run on 983f0ce, 23 December); the ring's drift measured by the model bench in the 5.0 GHz band at its lock vi (make rnm-cases on 0964cc8) moves it by 0.82, 2.63, 0.30, 1.60 and 3.11 % over 60 C, so ss_cold falls short by 0.8 % and ff_hot by 1.4 % (no bench prints the drift of the other bands, and at tt the band chosen for 4.0 GHz at 25 C fails to hold 4.0 GHz inside its vi window at 125 C). The logic case test_temperature_drift_60c stays locked at every corner on that drift (logic bench, 23 December), because the lock point has room on the side the drift moves vi; a band locked with vi near the other edge would relock on vi_lo/vi_hi |
 | `pump_ratio_spread` | the two pumps trim separate references, so Ip/Ii spreads 11.0-19.8 % sigma over the pump bench's ten seeds in the clean-clone CI run on aa59b35 (8.4-14.9 % on the same pumps in the pump runs of 22 December on ff52e8f; between those runs and this one only the bias changed, by its triode device); wc/wz, and so peaking, and the gain calibration take that spread |
 | `core_operating_point` | the whole transistor core has no DC operating point at tt from any start, solver setting or complete nodeset (gmin, source stepping and the transient operating point fail after about 3 CPU minutes each); the same core converges in 12-33 s without the vi window's low comparator or without fagus_cp_i (doc/failures.md). The check run therefore starts from the core's settled transient state in reset, whose device-internal nodes ngspice cannot preset; the circuit cause is not found |
 | `ci_time` | CI is over its budget of 200 CPU minutes for the whole of .ci/run (about 100 minutes on two cores): the clean-clone CI run on a7bc36e (23 December, eight cores, alone on the machine) took 5231 s and 632 CPU minutes in all (465.5 in the benches, 154.9 in the faults by their cpu_s figures). That day's machine took about 2.2 times the CPU of the day before for the same decks (the loop bench at tt 25.7 CPU minutes on d306259 against 12.4 on 1c3f901; 2396 s and about 279 CPU minutes on 80db739 the day's first run). The clean-clone CI held to two cores (taskset, 13e0a40) ran the loop bench's tt and ss_cold corners side by side in 30 minutes at 95 % of both cores and was stopped after 39 minutes; at that rate the whole run would take about 332 minutes. The cuts kept (the divider's 3 ps retry and carried step, the loop bench's gear reset run, the PFD run's tail, the pump's band search) save a few per cent, with 1305 of 1320 figures equal (doc/ci_cuts.md); the attempts not kept and those left are in doc/failures.md (CI time) |
