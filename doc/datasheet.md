@@ -431,7 +431,8 @@ doc/phase_noise_ss_cold.png: the same at ss_cold, the worst jitter corner (2.23 
 
 ## What is not met
 
-Every row of the specification is met at every corner. The project's own open items follow, from
+Every row of the specification is met at every corner, except the rows of the supply-regulated
+variant, which is not built yet (sr_variant). The project's own open items follow, from
 signoff/pending. Two of them, dr5_drift and pump_ratio_spread, give their best figures and their
 analysis but no recorded design attempt, so this design is not ready for a release (doc/design_review.rst,
 release readiness).
